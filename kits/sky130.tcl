@@ -1,0 +1,54 @@
+# SKY130 kit facts
+#
+# Every length is in um. Paths are relative to $PDK_ROOT. The file returns one dict, which
+# yg::kit::load checks and hands to the primitives, the sizing script and the benches.
+
+return [dict create \
+    name            sky130 \
+    signoff_kit     sky130 \
+    pdk             sky130A \
+    magicrc         sky130A/libs.tech/magic/sky130A.magicrc \
+    spice_lib       sky130A/libs.tech/combined/sky130.lib.spice \
+    corners         {tt tt ss ss ff ff sf sf fs fs} \
+    cap_corners     {typical {} high sky130A/libs.tech/combined/continuous/parameters_cap_high.spice low sky130A/libs.tech/combined/continuous/parameters_cap_low.spice} \
+    spice_length    {} \
+    vdd             1.8 \
+    vref            0.75 \
+    fref_hz         1e6 \
+    grid            0.005 \
+    nmos            sky130_fd_pr__nfet_01v8 \
+    pmos            sky130_fd_pr__pfet_01v8 \
+    mos_wmin        0.42 \
+    mos_lmin        0.15 \
+    mos_lmax        100 \
+    mim             sky130_fd_pr__cap_mim_m3_1 \
+    mim_ca_f_um2    2e-15 \
+    mim_dw_um       0.15 \
+    mim_min         2.0 \
+    magic_nmos_draw sky130::sky130_fd_pr__nfet_01v8_draw \
+    magic_nmos_defaults sky130::sky130_fd_pr__nfet_01v8_defaults \
+    magic_pmos_draw sky130::sky130_fd_pr__pfet_01v8_draw \
+    magic_pmos_defaults sky130::sky130_fd_pr__pfet_01v8_defaults \
+    layer_m1        metal1 \
+    layer_m2        metal2 \
+    layer_via1      via1 \
+    layer_li        locali \
+    layer_mcon      viali \
+    layer_ptap      psubdiff \
+    layer_ptapc     psubdiffcont \
+    diff_space      0.27 \
+    poly_space      0.21 \
+    tap_diff_space  0.13 \
+    tap_width       0.41 \
+    licon_size      0.17 \
+    li_width        0.17 \
+    m1_width        0.14 \
+    m1_space        0.14 \
+    m2_width        0.14 \
+    m2_space        0.14 \
+    via1_size       0.26 \
+    via1_m1_extra   0.03 \
+    via1_m2_extra   0.03 \
+    mcon_size       0.17 \
+    track_pitch     0.56 \
+]
