@@ -1,0 +1,38 @@
+* pair bench: dVGS of the 1:10 pair at equal PTAT currents over 0 to 85 C
+*
+* Ideal sources force I_PTAT(T) into M1 and out of M2's source. M1 is diode-connected at its own
+* drain (X1 to G), and the cascode gates sit 0.6 V above G so that M1C stays on at every corner.
+
+xdut d1 d2 g x2 g cg s2 0 yg_pair_1x10
+bin1 0 d1 i = {yg_iptat_na} * 1e-9 * (temper + 273.15) / 300.15
+bin2 s2 0 i = {yg_iptat_na} * 1e-9 * (temper + 273.15) / 300.15
+ecg cg cg_base g 0 1
+vcg_base cg_base 0 0.6
+vd2 d2 0 {vdd / 2}
+
+.control
+* sweep the temperature in one run
+dc temp 0 85 5
+let temp_c = v(s2) * 0 + 0
+let n = length(v(s2))
+let i = 0
+repeat $&n
+  let temp_c[i] = 5 * i
+  let i = i + 1
+end
+
+* fit dVGS(T) with a least-squares line
+let vs = v(s2)
+let tm = mean(temp_c)
+let vm = mean(vs)
+let slope = mean((temp_c - tm) * (vs - vm)) / mean((temp_c - tm) * (temp_c - tm))
+let fit = vm + slope * (temp_c - tm)
+let span = vecmax(vs) - vecmin(vs)
+let ptat_nl_pct = 100 * vecmax(abs(vs - fit)) / span
+let dvgs_slope_uv_c = slope * 1e6
+
+* compare the slope with kT/q ln(10)
+let eta_eff = slope / (1.380649e-23 / 1.602176634e-19 * ln(10))
+print ptat_nl_pct dvgs_slope_uv_c eta_eff
+.endc
+.end

@@ -1,0 +1,28 @@
+# Primitive cells at the sensor's sizes
+#
+# Run in Magic from the project root with KIT set. Magic exits 0 after an uncaught error in batch
+# mode, so every step sits inside one catch that exits 1.
+
+if {[catch {
+    # Load the library and the sizes
+    set kit $::env(KIT)
+    lappend auto_path [file join [pwd] tcl]
+    package require yarrowgen
+    set sizes_path [file join build $kit sizing.tcl]
+    if {![file readable $sizes_path]} {
+        error "$sizes_path is missing: run make size first"
+    }
+    set sizes [source $sizes_path]
+
+    # Draw the 1:10 pair of the PTAT core, cascoded
+    puts "prims.tcl: drawing yg_pair_1x10"
+    set pair [yg::pair [dict create kit $kit name yg_pair_1x10 \
+        ratio [dict get $sizes yg_pair_ratio] units1 [dict get $sizes yg_pair_units1] \
+        w [dict get $sizes yg_pair_w] l [dict get $sizes yg_pair_l] \
+        cascode 1 cascode_units [dict get $sizes yg_casc_units]]]
+    puts "prims.tcl: yg_pair_1x10 bbox [dict get $pair bbox] um"
+} message]} {
+    puts stderr "prims.tcl: $message"
+    exit 1
+}
+exit 0

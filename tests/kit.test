@@ -1,0 +1,25 @@
+# Kit loader tests
+
+package require tcltest
+namespace import ::tcltest::*
+::tcltest::configure {*}$argv
+source [file join [file dirname [file normalize [info script]]] .. tcl yarrowgen kit.tcl]
+
+test kit-sky130-loads {the SKY130 facts load with the plan's values} -body {
+    set facts [yg::kit::load sky130]
+    list [dict get $facts vdd] [dict get $facts vref] [dict get $facts fref_hz] [dict get $facts mim]
+} -result {1.8 0.75 1e6 sky130_fd_pr__cap_mim_m3_1}
+
+test kit-unknown-refused {an unknown kit is refused and named} -body {
+    yg::kit::load nokit
+} -returnCodes error -match glob -result {parameter kit: unknown kit 'nokit'*}
+
+test kit-grid-on {a length on the 5 nm grid passes} -body {
+    yg::kit::on_grid [yg::kit::load sky130] 0.425
+} -result 1
+
+test kit-grid-off {a length 1 nm off the grid fails} -body {
+    yg::kit::on_grid [yg::kit::load sky130] 0.426
+} -result 0
+
+cleanupTests

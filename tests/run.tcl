@@ -1,0 +1,92 @@
+# Own test runner
+#
+# tcltest exits 0 when a case fails, so each file runs in its own tclsh and its summary line is read
+# here. A file that prints no summary, exits non-zero, skips a case or holds no case counts as failed.
+# A failing case listed as yarrowgen:miss:NAME in signoff/pending is a known miss and is only reported;
+# a listed miss that passes again fails, so that its row gets dropped.
+
+set here [file dirname [file normalize [info script]]]
+set pattern [expr {$argc > 0 ? [lindex $argv 0] : "*.test"}]
+set files [lsort [glob -nocomplain -directory $here $pattern]]
+if {[llength $files] == 0} {
+    puts stderr "run.tcl: no test file matches $pattern"
+    exit 1
+}
+
+# Read the listed misses
+set misses {}
+set pending [file join $here .. signoff pending]
+if {![file readable $pending]} {
+    puts stderr "run.tcl: $pending is missing"
+    exit 1
+}
+set channel [open $pending]
+foreach row [split [read $channel] \n] {
+    if {[regexp {^yarrowgen:miss:(\S+)} $row -> case] && $case ne "*"} {
+        lappend misses $case
+    }
+}
+close $channel
+
+set passed 0
+set failed 0
+set missed 0
+set broken {}
+set seen {}
+set output_all ""
+foreach path $files {
+    set name [file tail $path]
+    puts "== $name"
+    flush stdout
+
+    # Run the file and keep its output
+    set status [catch {exec [info nameofexecutable] $path -verbose bpe 2>@1} output options]
+    puts $output
+    append output_all $output \n
+    set summary [regexp -line -- {^[^:]+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} \
+        $output -> total pass skip fail]
+
+    # Sort failed cases into listed misses and failures
+    set listed 0
+    foreach {-> case} [regexp -all -inline -line -- {^==== (\S+) FAILED} $output] {
+        if {$case in $misses} {
+            incr listed
+            lappend seen $case
+            puts "run.tcl: $case fails and is listed as a miss"
+        }
+    }
+
+    # Judge the file
+    if {!$summary} {
+        lappend broken "$name: no tcltest summary"
+        incr failed
+        continue
+    }
+    incr passed $pass
+    incr missed $listed
+    incr failed [expr {$fail - $listed + $skip}]
+    if {$status != 0 && $fail == 0} {
+        lappend broken "$name: exited non-zero"
+        incr failed
+    } elseif {$total == 0} {
+        lappend broken "$name: holds no case"
+        incr failed
+    } elseif {$skip > 0} {
+        lappend broken "$name: $skip cases skipped"
+    }
+}
+
+# Fail a listed miss that ran and passed
+foreach case $misses {
+    if {$case ni $seen && [regexp -line -- "^\\+\\+\\+\\+ [string map {. \\.} $case] PASSED" $output_all]} {
+        lappend broken "$case passes now: drop yarrowgen:miss:$case from signoff/pending"
+        incr failed
+    }
+}
+
+foreach line $broken {
+    puts "run.tcl: $line"
+}
+puts "$missed listed misses"
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0 ? 1 : 0}]
