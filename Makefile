@@ -1,0 +1,54 @@
+# yarrowgen build
+#
+# Every rule deletes its target first and checks afterwards that it was written, because Magic and
+# tclsh can stop early without failing the rule.
+
+KIT ?= sky130
+PDK_ROOT ?= /opt/pdk
+MAGICRC_sky130 = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT))
+BUILD = build/$(KIT)
+LIBRARY = $(wildcard tcl/yarrowgen/*.tcl) kits/$(KIT).tcl
+PAIR = $(BUILD)/mag/yg_pair_1x10.mag $(BUILD)/spice/yg_pair_1x10.spice
+CONFIGS = signoff/prims_sky130.toml
+
+.PHONY: all size layout check test signoff clean
+
+all: signoff
+
+# Size the core from eqs. (4) to (7)
+size: $(BUILD)/sizing.spice
+
+$(BUILD)/sizing.spice: sizing/size.tcl $(LIBRARY)
+	rm -f $(BUILD)/sizing.spice $(BUILD)/sizing.tcl
+	tclsh sizing/size.tcl $(KIT)
+	test -s $(BUILD)/sizing.spice
+	test -s $(BUILD)/sizing.tcl
+
+# Draw the primitives at the sensor's sizes
+layout: $(PAIR)
+
+$(PAIR) &: layout/prims.tcl $(LIBRARY) $(BUILD)/sizing.spice
+	rm -f $(PAIR)
+	mkdir -p $(BUILD)
+	KIT=$(KIT) $(MAGIC) layout/prims.tcl > $(BUILD)/layout.log 2>&1 || { cat $(BUILD)/layout.log; exit 1; }
+	grep '^prims.tcl:' $(BUILD)/layout.log
+	for file in $(PAIR); do test -s $$file || { echo "$$file was not written"; exit 1; }; done
+
+# Run the own tests alone
+check:
+	tclsh tests/run.tcl
+
+# Judge every configuration with signoff
+signoff: layout
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		rm -f build/signoff/$$name/report.json; \
+		signoff run $$config || exit 1; \
+		test -s build/signoff/$$name/report.json || { echo "$$config left no report"; exit 1; }; \
+	done
+
+test: check signoff
+
+clean:
+	rm -rf build

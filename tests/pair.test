@@ -1,0 +1,214 @@
+# Pair placement tests
+
+package require tcltest
+namespace import ::tcltest::*
+::tcltest::configure {*}$argv
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+source [file join $root tcl yarrowgen kit.tcl]
+source [file join $root tcl yarrowgen pair.tcl]
+
+set base {kit sky130 name yg_pair_t ratio 10 units1 1 w 4 l 1 cascode 1 cascode_units 2}
+
+# Return the rows planned for a parameter dict
+proc rows_of {params} {
+    return [yg::pair::plan [yg::pair::check $params]]
+}
+
+# Tell whether every slot on the four edges of the array is a dummy
+proc edges_are_dummies {rows} {
+    set last_row [expr {[llength $rows] - 1}]
+    set r 0
+    foreach row $rows {
+        set slots [dict get $row slots]
+        set last_column [expr {[llength $slots] - 1}]
+        set c 0
+        foreach slot $slots {
+            set edge [expr {$r == 0 || $r == $last_row || $c == 0 || $c == $last_column}]
+            if {$edge && $slot ne "DUM"} {
+                return 0
+            }
+            incr c
+        }
+        incr r
+    }
+    return 1
+}
+
+# Read unit placements from a written .mag as {id x y}
+proc placements {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set result {}
+    foreach {-> id x y} [regexp -all -inline {use \S+\s+(\S+)\n[^\n]*\ntransform -?1 0 (-?\d+) 0 -?1 (-?\d+)} $text] {
+        lappend result [list $id $x $y]
+    }
+    return $result
+}
+
+# Return the mean position of the units whose id starts with a prefix
+proc mean_of {placed prefix} {
+    set sx 0.0
+    set sy 0.0
+    set n 0
+    foreach unit $placed {
+        lassign $unit id x y
+        if {[string match ${prefix}_* $id]} {
+            set sx [expr {$sx + $x}]
+            set sy [expr {$sy + $y}]
+            incr n
+        }
+    }
+    return [list [expr {$sx / $n}] [expr {$sy / $n}] $n]
+}
+
+test plan-centroid-1x10 {M1 and M2 unit centroids coincide at 1:10} -body {
+    set rows [rows_of $base]
+    lassign [yg::pair::centroid $rows M1] x1 y1 n1
+    lassign [yg::pair::centroid $rows M2] x2 y2 n2
+    list [expr {$x1 == $x2 && $y1 == $y2}] $n1 $n2
+} -result {1 1 10}
+
+test plan-centroid-1x1 {a 1:1 pair of two units a side keeps one centroid} -body {
+    set rows [rows_of [dict merge $base {ratio 1 units1 2}]]
+    lassign [yg::pair::centroid $rows M1] x1 y1 n1
+    lassign [yg::pair::centroid $rows M2] x2 y2 n2
+    list [expr {$x1 == $x2 && $y1 == $y2}] $n1 $n2
+} -result {1 2 2}
+
+test plan-centroid-cascode {cascode devices of two units each share one centroid} -body {
+    set rows [rows_of $base]
+    lassign [yg::pair::centroid $rows M1C] x1 y1 n1
+    lassign [yg::pair::centroid $rows M2C] x2 y2 n2
+    list [expr {$x1 == $x2 && $y1 == $y2}] $n1 $n2
+} -result {1 2 2}
+
+test plan-cascode-odd {three cascode units a side stay equal in count and one slot apart at most} -body {
+    set rows [rows_of [dict merge $base {cascode_units 3}]]
+    lassign [yg::pair::centroid $rows M1C] x1 - n1
+    lassign [yg::pair::centroid $rows M2C] x2 - n2
+    list $n1 $n2 [expr {abs($x1 - $x2) <= 1.0}]
+} -result {3 3 1}
+
+test plan-dummy-edges {dummies fill all four edges, with and without cascodes} -body {
+    list [edges_are_dummies [rows_of $base]] [edges_are_dummies [rows_of [dict merge $base {cascode 0}]]]
+} -result {1 1}
+
+test plan-ratio-counts {unit counts follow 1:N for N = 2, 4, 10 and 12} -body {
+    set counts {}
+    foreach ratio {2 4 10 12} {
+        set rows [rows_of [dict merge $base [list ratio $ratio cascode_units 1]]]
+        lappend counts [expr {[lindex [yg::pair::centroid $rows M2] 2] / [lindex [yg::pair::centroid $rows M1] 2]}]
+    }
+    set counts
+} -result {2 4 10 12}
+
+test check-ratio-limit {ratio 1 passes with two units and 0.999 is refused} -body {
+    yg::pair::check [dict merge $base {ratio 1 units1 2}]
+    yg::pair::check [dict merge $base {ratio 0.999 units1 2}]
+} -returnCodes error -match glob -result {parameter ratio: 0.999 is below 1}
+
+test check-units-fraction {a unit count of 1.5 is refused} -body {
+    yg::pair::check [dict merge $base {units1 1.5}]
+} -returnCodes error -match glob -result {parameter units1: *}
+
+test check-ratio-fraction {a ratio that gives a fraction of a unit is refused} -body {
+    yg::pair::check [dict merge $base {ratio 2.5}]
+} -returnCodes error -match glob -result {parameter ratio: *not a whole unit count}
+
+test check-w-minimum {w 0.42 passes and w 0.415 is refused} -body {
+    yg::pair::check [dict merge $base {w 0.42}]
+    yg::pair::check [dict merge $base {w 0.415}]
+} -returnCodes error -match glob -result {parameter w: 0.415 um is under the kit minimum*}
+
+test check-l-minimum {l 0.15 passes and l 0.145 is refused} -body {
+    yg::pair::check [dict merge $base {l 0.15}]
+    yg::pair::check [dict merge $base {l 0.145}]
+} -returnCodes error -match glob -result {parameter l: 0.145 um is under the kit minimum*}
+
+test check-off-grid {w 4.002 is off the 5 nm grid} -body {
+    yg::pair::check [dict merge $base {w 4.002}]
+} -returnCodes error -match glob -result {parameter w: 4.002 um is off the*grid}
+
+test check-kit {an unknown kit is refused} -body {
+    yg::pair::check [dict merge $base {kit nokit}]
+} -returnCodes error -match glob -result {parameter kit: unknown kit 'nokit'*}
+
+test check-body {a body per device is refused with interleaved units} -body {
+    yg::pair::check [dict merge $base {body source}]
+} -returnCodes error -match glob -result {parameter body: *}
+
+test check-cascode-fit {two cascode units a side don't fit beside a 1:2 pair} -body {
+    yg::pair::check [dict merge $base {ratio 2}]
+    rows_of [dict merge $base {ratio 2}]
+} -returnCodes error -match glob -result {parameter cascode_units: 2 units a side don't fit*}
+
+test check-odd-m2 {an odd M2 unit count is refused} -body {
+    yg::pair::check [dict merge $base {ratio 3}]
+} -returnCodes error -match glob -result {parameter ratio: M2 would have 3 units*}
+
+test refused-writes-nothing {every refused dict leaves the output folder empty} -body {
+    set out [makeDirectory refused]
+    set written {}
+    foreach bad {{ratio 0.5} {units1 1.5} {w 0.4} {l 0.1} {w 4.001} {kit nokit} {body source} {ratio 3}} {
+        catch {yg::pair [dict merge $base $bad [list outdir $out]]}
+        lappend written [llength [glob -nocomplain -directory $out -types f */* *]]
+    }
+    set written
+} -cleanup {
+    removeDirectory refused
+} -result {0 0 0 0 0 0 0 0}
+
+test netlist-no-m {the netlist repeats units and carries no m=} -body {
+    set text [yg::pair::netlist [yg::pair::check $base]]
+    list [regexp -all {\nXM2_\d+ X2 G S2 VSS} $text] [regexp -all {\nXM1_\d+ X1 G VSS VSS} $text] \
+        [regexp -all -nocase {\sm=} $text]
+} -result {10 1 0}
+
+# Draw one pair in Magic for the layout tests
+set drawn [makeDirectory drawn]
+set env(PAIR_OUT) $drawn
+set rc [catch {exec magic -dnull -noconsole -rcfile \
+    [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] tests/cases/pair_draw.tcl 2>@1} drawlog]
+puts "pair.test: Magic drew the test pair (status $rc)"
+
+test layout-drawn {Magic draws the test pair and exits 0} -body {
+    set rc
+} -result 0
+
+test layout-centroid {in the written layout M1 and M2 units share one centroid} -body {
+    set placed [placements [file join $drawn mag yg_pair_test.mag]]
+    lassign [mean_of $placed M1] x1 y1 n1
+    lassign [mean_of $placed M2] x2 y2 n2
+    list [expr {abs($x1 - $x2) < 1e-6 && abs($y1 - $y2) < 1e-6}] $n1 $n2
+} -result {1 1 10}
+
+test layout-cascode-centroid {in the written layout the cascode units share one centroid} -body {
+    set placed [placements [file join $drawn mag yg_pair_test.mag]]
+    lassign [mean_of $placed M1C] x1 y1 n1
+    lassign [mean_of $placed M2C] x2 y2 n2
+    list [expr {abs($x1 - $x2) < 1e-6 && abs($y1 - $y2) < 1e-6}] $n1 $n2
+} -result {1 2 2}
+
+test layout-dummy-edges {in the written layout every unit on the outline is a dummy} -body {
+    set placed [placements [file join $drawn mag yg_pair_test.mag]]
+    set xs [lsort -integer -unique [lmap unit $placed {lindex $unit 1}]]
+    set ys [lsort -integer -unique [lmap unit $placed {lindex $unit 2}]]
+    set bad {}
+    foreach unit $placed {
+        lassign $unit id x y
+        set edge [expr {$x == [lindex $xs 0] || $x == [lindex $xs end] || $y == [lindex $ys 0] || $y == [lindex $ys end]}]
+        if {$edge && ![string match DUM_* $id]} {
+            lappend bad $id
+        }
+    }
+    list [llength $xs] [llength $ys] $bad
+} -result {13 4 {}}
+
+test layout-netlist-written {the netlist is written beside the layout} -body {
+    file exists [file join $drawn spice yg_pair_test.spice]
+} -result 1
+
+removeDirectory drawn
+cleanupTests
