@@ -1,0 +1,167 @@
+Design review table
+===================
+
+This table follows the findings R1 to R13 of *Design review of the yarrowgen plan* and the cases of
+the second review of the plan. Each row gives the failing case, its severity, the fix or the reason
+for none, and the test or run that covers it. Where a part is not built yet, the row names the issue
+that builds it and the pending row that keeps it open.
+
+Findings R1 to R13
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - A body at V_S for M2 and at 0 V for M1 can't be drawn when the units share one p-well.
+     - Both bodies go to the island's p-well (VSS). ``yg::pair`` refuses ``body source`` with
+       interleaved units. The sizing script takes η_eff = V_S/(V_T ln 10) from a DC run of the pair in
+       that connection.
+     - Test ``check-body`` in ``tests/pair.test``. η_eff = 1.234 at tt, 27 °C in ``sizing/sky130.md``
+       (run ``tclsh sizing/size.tcl sky130``, 2026-12-22). LVS of ``yg_pair_1x10`` in
+       ``signoff run signoff/prims_sky130.toml``.
+   * - R2
+     - high
+     - CI could run past 60 minutes once the fault re-simulations are counted.
+     - Every run of ``signoff run``, faults included, counts against 50 minutes on 2 cores.
+     - Not measured yet for the sensor. The lock cost is measured in issue 6
+       (``yarrowgen:bench:speed``).
+   * - R3
+     - high
+     - Five 20-period means don't fit the simulated-time budget at 330 kHz.
+     - Lock is three successive 10-period means within 0.05 %, and f_PTAT(0 °C) ≥ 400 kHz.
+     - The 400 kHz rule is checked at all 20 points in ``sizing/sky130.md`` (lowest 714.6 kHz, fs,
+       0 °C) and by tests ``frequency-cold-just-under`` and ``frequency-cold-just-over``. The lock
+       rule waits for issue 6 (``yarrowgen:bench:lock``).
+   * - R4
+     - medium
+     - The 1 MHz ripple aliases to DC with a shift that depends on one arbitrary phase.
+     - The ripple bench runs four phases and reports the worst, over whole ripple periods.
+     - Not built yet (``yarrowgen:bench:ripple``).
+   * - R5
+     - medium
+     - A lock bench that scales {vdd} again starts at 1.46 V and 2.18 V.
+     - The lock bench uses {vdd} unscaled, one start a run.
+     - Not built yet (``yarrowgen:bench:lock``).
+   * - R6
+     - high
+     - Magic in batch mode and tcltest exit 0 after a failure, so ``make`` goes on with an old file.
+     - ``layout/prims.tcl`` and ``tests/cases/pair_draw.tcl`` wrap every step in ``catch`` and exit 1.
+       ``tests/run.tcl`` runs each test file in its own tclsh, reads its summary and exits non-zero on
+       a failure, a skip or a missing summary. Every make rule deletes its target first and checks
+       that it was written.
+     - The ``failing_test`` fault in ``signoff/prims_sky130.toml`` (patch
+       ``tests/faults/failing_test.patch``), caught by the ``faults`` check of
+       ``signoff run signoff/prims_sky130.toml``. Test ``layout-drawn`` checks the exit status of a
+       Magic run.
+   * - R7
+     - high
+     - S_nom rebuilt from a patched design follows the fault and hides it.
+     - S_nom and the stored lock state are committed inputs, written only by a manual target.
+     - Not built yet. ``make calibrate`` comes with issue 6.
+   * - R8
+     - high
+     - No corner reached slow, cold and low supply, where a switch is weakest.
+     - ss is at 0 °C and ff at 85 °C. The sizing script checks V_REF headroom and switch resistance
+       at ss, 0 °C and 0.9 × VDD.
+     - ``sizing/sky130.md`` (run ``tclsh sizing/size.tcl sky130``, 2026-12-22) gives R_on 5.553 kΩ and
+       the four headroom margins at that point. The primitive corners in
+       ``signoff/prims_sky130.limits.toml`` take 1.62 V at ss, 0 °C. Tests ``settling-just-over``
+       and ``ron-just-over`` cover the limits. The crossing runs stay open (``yarrowgen:crossings``).
+   * - R9
+     - high
+     - A wildcard pending row hides a regression of a met row.
+     - Exact rows wherever a configuration has run.
+     - ``signoff/pending`` holds no ``prims_sky130`` wildcard. The ``signoff`` lock check compares the
+       list with the locked one.
+   * - R10
+     - high
+     - The calibrated error was judged without mismatch.
+     - Two rows hold the calibrated error of each of the 40 Monte Carlo samples.
+     - Not built yet (``yarrowgen:bench:mcslope``).
+   * - R11
+     - high
+     - The per-lock CPU budget was far below what was measured.
+     - The lock cost is measured on the schematic before any bench count is fixed.
+     - Not built yet (``yarrowgen:bench:speed``, issue 6).
+   * - R12
+     - high
+     - A plain 1:10 beta multiplier moves 7.3 %/V with VDD, because M2's drain follows VDD.
+     - ``yg::pair`` takes a cascode option with M1C and M2C in their own common-centroid row.
+       ``yg_pair_1x10`` is drawn cascoded.
+     - Tests ``plan-centroid-cascode`` and ``layout-cascode-centroid`` in ``tests/pair.test``. LVS
+       of the cascoded cell in ``signoff run signoff/prims_sky130.toml``. The cascode gate window in
+       ``sizing/sky130.md`` stays open at every point (narrowest 11.0 mV), but no fixed bias serves all
+       20 points, so the bias must track. The mirror cascode comes with issue 3 and the line bench
+       later (``yarrowgen:bench:line``).
+   * - R13
+     - medium
+     - A 50 kΩ switch can't settle a large C_S2 in one phase.
+     - The sizing script checks 7 R_on C_S2 against the phase time for the C_S2 it picks.
+     - ``sizing/sky130.md`` gives 7 R_on C_S2 = 62.2 ns against 450 ns. Tests
+       ``settling-just-under``, ``settling-just-over`` and ``run-settling``. The ``tg_ron`` row waits
+       for issue 3.
+
+Second review of the plan
+-------------------------
+
+Both cases hold for the plan as written. Neither part is built yet, so each rule stands in the
+description of its pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - A loop stuck at a steady wrong frequency (V_OUT on the rail, C_S1 not charging fully) gives
+       three equal 10-period means, so ``locked`` = 1.
+     - ``locked`` = 1 only when the final f_PTAT is also within 1 % of the f_PTAT that the same corner,
+       temperature and VDD reach from the stored lock state.
+     - Not built yet (``yarrowgen:bench:lock``).
+   * - 2
+     - ``mcslope`` takes the error from the 0 to 85 °C slope alone. A bow of +1.97 °C at 0 °C against
+       the 50 °C trim and a slope 4 % low give 2.0 + 1.97 = 3.97 °C, while the bench reports 2.0 °C.
+     - Each sample is also locked at 50 °C, and its errors at 0 and 85 °C come from f − f(50 °C). The
+       40 extra locks go into the CI budget.
+     - Not built yet (``yarrowgen:bench:mcslope``).
+
+Cross-checks of reported figures
+--------------------------------
+
+You can compare each figure that ``signoff`` does not re-simulate with a second calculation or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - figure
+     - reported
+     - second value
+     - second run
+   * - eq. (7) slope with η = 1
+     - 2116.5 Hz/°C (``sizing/sky130.md``)
+     - 2116 Hz/°C by hand
+     - hand calculation in the report, test ``slope-hand``
+   * - V_S slope of the pair at tt
+     - 235.6 µV/°C from the sizing points, (87.20 − 67.17) mV over 85 °C
+     - 234.4 µV/°C, least-squares fit on the extracted cell
+     - ``pair`` bench in ``signoff run signoff/prims_sky130.toml``, 2026-12-22
+   * - R_on of the chosen switch near V_REF
+     - 5.553 kΩ by the 1 µA probe (``sizing/sky130.md``)
+     - 5.168 kΩ from the last decade of C_S2 settling, which reaches 0.1 % in 39.3 ns
+     - ``ngspice -b doc/checks/ron_settling.spice``, 2026-12-22
+   * - C_S2
+     - 1.5995 pF from the kit formula
+     - the same within 0.001 % from an AC run of 16 unit instances
+     - ``tclsh sizing/size.tcl sky130``, 2026-12-22

@@ -1,0 +1,1098 @@
+# Sizing of the PTAT frequency-locked loop
+
+namespace eval yg::size {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+    variable boltzmann 1.380649e-23
+    variable charge 1.602176634e-19
+    variable temperatures_c {0 27 50 85}
+    variable corners {tt ss ff sf fs}
+
+    # Default request, every value can be overridden by a request file
+    variable defaults [dict create \
+        ratio_k          10 \
+        cs2_units        16 \
+        cs1_units        2 \
+        unit_cap_ff      100 \
+        fptat_min_0c_hz  400e3 \
+        gap_ns           25 \
+        ic_limit         0.1 \
+        pair_lengths     {2 3 4} \
+        pair_widths      {4 5 6 7 8 9 10 11 12 13 14 15 16} \
+        casc_units       2 \
+        tg_widths        {1 2 4 8} \
+        tg_p_ratio       2 \
+        tg_l             0.15 \
+        ron_limit_kohm   20 \
+        ron_target_kohm  10 \
+        ron_probe_ua     1 \
+        settle_taus      7 \
+        f2i_w            8 \
+        f2i_l            4 \
+        opamp_w          8 \
+        opamp_l          2 \
+        opamp_ua         0.6 \
+        vco_ua           0.8 \
+        clock_ua         0.3 \
+        idd_budget_ua    4 \
+        cap_budget_um2   15000 \
+        pair_budget_um2  4000 \
+        cb1_ratio        10 \
+        cb2_pf           2 \
+        cc_pf            5 \
+        lock_budget_us   80 \
+        slope_tolerance_pct 10 \
+        cap_tolerance_pct 1 \
+    ]
+}
+
+# Physics
+
+proc yg::size::thermal_voltage {temp_c} {
+    variable boltzmann
+    variable charge
+    return [expr {$boltzmann * ($temp_c + 273.15) / $charge}]
+}
+
+# Invert the EKV interpolation gm/ID = (1/(n V_T)) 2/(1 + sqrt(1 + 4 IC)) for the ratio r of gm/ID to its
+# deep weak inversion value
+proc yg::size::inversion_coefficient {ratio} {
+    if {![string is double -strict $ratio] || $ratio <= 0 || $ratio >= 2} {
+        error "gm/ID ratio $ratio is outside 0 to 2"
+    }
+    set root [expr {2.0 / $ratio - 1.0}]
+    return [expr {($root * $root - 1.0) / 4.0}]
+}
+
+proc yg::size::weak_pass {ic limit} {
+    return [expr {$ic < $limit}]
+}
+
+proc yg::size::worst_high {values} {
+    return [tcl::mathfunc::max {*}$values]
+}
+
+proc yg::size::worst_low {values} {
+    return [tcl::mathfunc::min {*}$values]
+}
+
+# Eq. (7) slope in Hz/K, which equals Hz/°C
+proc yg::size::slope_hz_c {cap_ratio fref_hz vref eta ratio_k} {
+    variable boltzmann
+    variable charge
+    return [expr {$cap_ratio * $fref_hz / $vref * $eta * $boltzmann / $charge * log($ratio_k)}]
+}
+
+# Eq. (7) with the simulated V_S standing for eta V_T ln(K2/K1)
+proc yg::size::fptat_hz {cap_ratio fref_hz vref source_v} {
+    return [expr {$cap_ratio * $fref_hz / $vref * $source_v}]
+}
+
+proc yg::size::eq7_fptat_hz {cap_ratio fref_hz vref eta ratio_k temp_c} {
+    return [expr {[slope_hz_c $cap_ratio $fref_hz $vref $eta $ratio_k] * ($temp_c + 273.15)}]
+}
+
+# Eq. (4)
+proc yg::size::iptat_a {fref_hz cs2_f eta ratio_k temp_c} {
+    return [expr {$fref_hz * $cs2_f * $eta * [thermal_voltage $temp_c] * log($ratio_k)}]
+}
+
+proc yg::size::eta_eff {source_v temp_c} {
+    return [expr {$source_v / ([thermal_voltage $temp_c] * log(10))}]
+}
+
+proc yg::size::fit_slope {xs ys} {
+    set count [llength $xs]
+    set mean_x [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
+    set mean_y [expr {[tcl::mathop::+ {*}$ys] / double($count)}]
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $xs y $ys {
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+    }
+    return [expr {$sxy / $sxx}]
+}
+
+# Capacitors
+
+proc yg::size::mim_f {facts w l} {
+    set dw [dict get $facts mim_dw_um]
+    return [expr {[dict get $facts mim_ca_f_um2] * ($w + $dw) * ($l + $dw)}]
+}
+
+proc yg::size::mim_side {facts target_f} {
+    set side [expr {sqrt($target_f / [dict get $facts mim_ca_f_um2]) - [dict get $facts mim_dw_um]}]
+    set grid [dict get $facts grid]
+    set side [expr {round($side / $grid) * $grid}]
+    set side [format %.3f $side]
+    if {$side < [dict get $facts mim_min]} {
+        error "constraint unit capacitor: side $side um is under the kit minimum [dict get $facts mim_min] um"
+    }
+    return [expr {$side + 0.0}]
+}
+
+# Count array positions with a ring of dummies around the smallest near-square grid
+proc yg::size::array_cells {active} {
+    set columns [expr {int(ceil(sqrt($active)))}]
+    set rows [expr {int(ceil($active / double($columns)))}]
+    return [expr {($rows + 2) * ($columns + 2)}]
+}
+
+proc yg::size::plate_um2 {facts cap_f} {
+    return [expr {$cap_f / [dict get $facts mim_ca_f_um2]}]
+}
+
+# Checks, each returning a list of failures
+
+proc yg::size::frequency_failures {label fmin_hz fmax_hz fref_hz min_0c_hz f0c_hz} {
+    set failures {}
+    if {$f0c_hz < $min_0c_hz} {
+        lappend failures [format "frequency plan: %s f_PTAT(0 C) %.1f kHz is under %.1f kHz" \
+            $label [expr {$f0c_hz / 1e3}] [expr {$min_0c_hz / 1e3}]]
+    }
+    foreach edge [list [expr {$fref_hz / 2.0}] $fref_hz] name {f_REF/2 f_REF} {
+        if {$fmin_hz <= $edge && $fmax_hz >= $edge} {
+            lappend failures [format "frequency plan: %s f_PTAT %.1f to %.1f kHz crosses %s (%.1f kHz)" \
+                $label [expr {$fmin_hz / 1e3}] [expr {$fmax_hz / 1e3}] $name [expr {$edge / 1e3}]]
+        }
+    }
+    return $failures
+}
+
+proc yg::size::phase_s {fref_hz gap_s} {
+    return [expr {0.5 / $fref_hz - 2.0 * $gap_s}]
+}
+
+proc yg::size::settling_failures {ron_ohm cs2_f taus phase_s ron_limit_ohm} {
+    set failures {}
+    set settle_s [expr {$taus * $ron_ohm * $cs2_f}]
+    if {$phase_s <= 0 || $settle_s > $phase_s} {
+        lappend failures [format "switch settling: %d R_on C_S2 = %.1f ns exceeds the %.1f ns phase" \
+            $taus [expr {$settle_s * 1e9}] [expr {$phase_s * 1e9}]]
+    }
+    if {$ron_ohm > $ron_limit_ohm} {
+        lappend failures [format "switch resistance: R_on %.2f kOhm exceeds %.2f kOhm" \
+            [expr {$ron_ohm / 1e3}] [expr {$ron_limit_ohm / 1e3}]]
+    }
+    return $failures
+}
+
+# ngspice output
+
+# Read name = value lines, refusing a missing file, an ngspice error, a missing or repeated name, and any
+# value that is not a finite number
+proc yg::size::parse_output {path names} {
+    if {![file readable $path]} {
+        error "ngspice output $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\M|\merror:|simulation interrupted|timestep too small|singular matrix} $line]} {
+            error "ngspice output $path reports an error: [string trim $line]"
+        }
+    }
+    set wanted [dict create]
+    foreach name $names {
+        dict set wanted $name 1
+    }
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z][A-Za-z0-9_]*)\s*=\s*(\S.*?)\s*$} $line -> name value]} {
+            continue
+        }
+        if {![dict exists $wanted $name]} {
+            continue
+        }
+        if {[dict exists $values $name]} {
+            error "ngspice output $path holds $name twice"
+        }
+        if {[regexp -nocase {nan|inf} $value]} {
+            error "ngspice output $path gives $name = $value"
+        }
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            error "ngspice output $path gives a garbled value for $name: '$value'"
+        }
+        dict set values $name [expr {double($value)}]
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "ngspice output $path lacks $name"
+        }
+    }
+    return $values
+}
+
+proc yg::size::run_ngspice {folder deck_name deck_text} {
+    set deck [file join $folder $deck_name.spice]
+    set log [file join $folder $deck_name.log]
+    file delete -force $log
+    set channel [open $deck w]
+    puts -nonewline $channel $deck_text
+    close $channel
+    set env_before [array get ::env OMP_NUM_THREADS]
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $deck_name.spice >$log 2>@1} message]
+    cd $here
+    if {$status} {
+        set code [lindex $::errorCode 0]
+        if {$code eq "CHILDSTATUS"} {
+            error "ngspice exited [lindex $::errorCode 2] on $deck (see $log)"
+        }
+        if {$code ne "NONE"} {
+            error "ngspice failed on $deck: $message"
+        }
+    }
+    return $log
+}
+
+# Requests
+
+proc yg::size::read_request {path} {
+    variable defaults
+    if {![file readable $path]} {
+        error "parameter request: $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set request [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set key [lindex $line 0]
+        if {![dict exists $defaults $key]} {
+            error "parameter $key: unknown request key in $path"
+        }
+        dict set request $key [lrange $line 1 end]
+        if {[llength [dict get $request $key]] == 1} {
+            dict set request $key [lindex $line 1]
+        }
+    }
+    return $request
+}
+
+proc yg::size::check_request {request} {
+    foreach key {cs2_units cs1_units ratio_k casc_units} {
+        set value [dict get $request $key]
+        if {![string is integer -strict $value] || $value < 1} {
+            error "parameter $key: '$value' is not a positive integer"
+        }
+    }
+    if {[dict get $request ratio_k] < 2} {
+        error "parameter ratio_k: K2/K1 must be at least 2"
+    }
+}
+
+# Decks
+
+proc yg::size::spiceinit {folder} {
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "* ngspice settings of the sizing runs"
+    puts $channel "set ngbehavior=hsa"
+    puts $channel "set ng_nomodcheck"
+    puts $channel "set num_threads=1"
+    close $channel
+}
+
+proc yg::size::lib_line {facts corner} {
+    set lib [file join [yg::kit::pdk_root] [dict get $facts spice_lib]]
+    return ".lib $lib [dict get [dict get $facts corners] $corner]"
+}
+
+proc yg::size::device {name d g s b model w l} {
+    return "X$name $d $g $s $b $model w=$w l=$l"
+}
+
+# Build the switch, headroom and capacitor benches at ss, 0 °C, 0.9 x VDD
+proc yg::size::switch_deck {facts request plan} {
+    set nmos [dict get $facts nmos]
+    set pmos [dict get $facts pmos]
+    set vdd_low [expr {0.9 * [dict get $facts vdd]}]
+    set vref [dict get $facts vref]
+    set probe [expr {[dict get $request ron_probe_ua] * 1e-6}]
+    set lt [dict get $request tg_l]
+    set lines [list "* yarrowgen sizing: switch, headroom and capacitor benches at ss, 0 C, 0.9 x VDD" \
+        [lib_line $facts ss] ".temp 0" "Vdd vdd 0 $vdd_low"]
+    set measures {}
+
+    lappend lines "* transmission gates at 0 V and at V_REF, probed with a small current"
+    set index 0
+    foreach wn [dict get $request tg_widths] {
+        incr index
+        set wp [expr {[dict get $request tg_p_ratio] * $wn}]
+        foreach tag {z r} level [list 0 $vref] {
+            set p $tag$index
+            lappend lines "Va$p a$p 0 $level" \
+                [device tn$p a$p vdd b$p 0 $nmos $wn $lt] \
+                [device tp$p a$p 0 b$p vdd $pmos $wp $lt] \
+                "Ib$p 0 b$p $probe"
+            lappend measures "let ron = (v(b$p)-v(a$p))/$probe" "echo \"tg${index}_ron_$tag = \$&ron\""
+        }
+    }
+
+    lappend lines "* F2I PMOS diode at the F2I current"
+    lappend lines [device f2i pd pd vdd vdd $pmos [dict get $request f2i_w] [dict get $request f2i_l]] \
+        "If2i pd 0 [dict get $plan iptat_0c_a]"
+
+    lappend lines "* op-amp input NMOS under its PMOS diode load, the whole op-amp current in one side"
+    lappend lines "Vref vref 0 $vref" \
+        [device oin od vref os 0 $nmos [dict get $request opamp_w] [dict get $request opamp_l]] \
+        [device oload od od vdd vdd $pmos [dict get $request f2i_w] [dict get $request f2i_l]] \
+        "Itail os 0 [expr {[dict get $request opamp_ua] * 1e-6}]"
+
+    lappend lines "* C_S2 from repeated unit capacitors"
+    lappend lines "Vcap ctop 0 dc 0 ac 1"
+    for {set unit 1} {$unit <= [dict get $request cs2_units]} {incr unit} {
+        lappend lines "Xcu$unit ctop 0 [dict get $facts mim] w=[dict get $plan cmim_w] l=[dict get $plan cmim_l]"
+    }
+
+    lappend lines ".control" "set num_threads=1" "op" {*}$measures \
+        "echo \"f2i_vd = \$&v(pd)\"" "echo \"opamp_vs = \$&v(os)\"" "echo \"opamp_vd = \$&v(od)\"" \
+        "ac lin 1 1e6 1e6" "let cmeas = mag(i(vcap))/(2*pi*1e6)" "echo \"cs2_f = \$&cmeas\"" \
+        ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc yg::size::switch_names {request} {
+    set names {f2i_vd opamp_vs opamp_vd cs2_f}
+    for {set index 1} {$index <= [llength [dict get $request tg_widths]]} {incr index} {
+        lappend names tg${index}_ron_z tg${index}_ron_r
+    }
+    return $names
+}
+
+
+# Build the pair benches of every candidate at one corner: the operating current, the same at I/1000 for
+# the weak inversion reference, and the cascode device with its source 4 V_T above V_S
+proc yg::size::pair_deck {facts request plan corner candidates} {
+    variable temperatures_c
+    set nmos [dict get $facts nmos]
+    set drain [expr {[dict get $facts vdd] / 2.0}]
+    set ratio [dict get $request ratio_k]
+    set casc [dict get $request casc_units]
+    set i27 [dict get $plan iptat_27c_a]
+    variable boltzmann
+    variable charge
+    set lines [list "* yarrowgen sizing: pair benches at $corner" [lib_line $facts $corner]]
+    set index 0
+    foreach candidate $candidates {
+        incr index
+        lassign $candidate w l
+        lappend lines "* candidate $index, W $w um, L $l um"
+        foreach bench {a w} scale {1 1e-3} {
+            set p $bench$index
+            set current "I = [expr {$i27 * $scale}]*(temper+273.15)/300.15"
+            lappend lines "B${p}g 0 ${p}g $current" [device ${p}m1 ${p}g ${p}g 0 0 $nmos $w $l]
+            for {set unit 1} {$unit <= $ratio} {incr unit} {
+                lappend lines [device ${p}m2u$unit ${p}d ${p}g ${p}s 0 $nmos $w $l]
+            }
+            lappend lines "V${p}d ${p}d 0 $drain" "B${p}s ${p}s 0 $current"
+        }
+        set p c$index
+        lappend lines "B${p}g 0 ${p}g I = $i27*(temper+273.15)/300.15"
+        for {set unit 1} {$unit <= $casc} {incr unit} {
+            lappend lines [device ${p}m2cu$unit ${p}g ${p}g ${p}s 0 $nmos $w $l]
+        }
+        lappend lines "B${p}s ${p}s 0 V = v(a${index}s)+4*$boltzmann*(temper+273.15)/$charge"
+    }
+
+    lappend lines ".control" "set num_threads=1"
+    set names {}
+    foreach temp $temperatures_c {
+        lappend lines "option temp=$temp" "op"
+        for {set k 1} {$k <= [llength $candidates]} {incr k} {
+            set key k${k}_t$temp
+            foreach bench {a w} suffix {{} w} {
+                foreach device [list ${bench}${k}m1 ${bench}${k}m2u1] which {1 2} {
+                    set model "@m.x$device.m$nmos"
+                    lappend lines "let q = $model\[gm\]/$model\[id\]" "echo \"${key}_gmid$which$suffix = \$&q\""
+                    lappend names ${key}_gmid$which$suffix
+                }
+            }
+            lappend lines "echo \"${key}_vs = \$&v(a${k}s)\"" "echo \"${key}_vg1 = \$&v(a${k}g)\"" \
+                "echo \"${key}_casc_vg = \$&v(c${k}g)\"" "echo \"${key}_casc_vs = \$&v(c${k}s)\""
+            lappend names ${key}_vs ${key}_vg1 ${key}_casc_vg ${key}_casc_vs
+        }
+    }
+    lappend lines ".endc" ".end"
+    return [list [join $lines \n]\n $names]
+}
+
+proc yg::size::candidates {request} {
+    set list {}
+    foreach l [dict get $request pair_lengths] {
+        foreach w [dict get $request pair_widths] {
+            lappend list [list $w $l]
+        }
+    }
+    return $list
+}
+
+# Plan from eqs. (4) to (7) before any simulation
+
+proc yg::size::plan {facts request} {
+    variable temperatures_c
+    set fref [dict get $facts fref_hz]
+    set vref [dict get $facts vref]
+    set ratio_k [dict get $request ratio_k]
+    set cs2_units [dict get $request cs2_units]
+    set cs1_units [dict get $request cs1_units]
+    set cap_ratio [expr {double($cs2_units) / $cs1_units}]
+    set failures {}
+
+    # Size the unit capacitor
+    set side [mim_side $facts [expr {[dict get $request unit_cap_ff] * 1e-15}]]
+    set unit_f [mim_f $facts $side $side]
+    set cs2_f [expr {$cs2_units * $unit_f}]
+    set cs1_f [expr {$cs1_units * $unit_f}]
+
+    # Plan the frequencies at eta = 1
+    set f0 [eq7_fptat_hz $cap_ratio $fref $vref 1.0 $ratio_k 0]
+    set f85 [eq7_fptat_hz $cap_ratio $fref $vref 1.0 $ratio_k 85]
+    lappend failures {*}[frequency_failures "planned" $f0 $f85 $fref [dict get $request fptat_min_0c_hz] $f0]
+
+    # Set the currents
+    set i27 [iptat_a $fref $cs2_f 1.0 $ratio_k 27]
+    set i0 [iptat_a $fref $cs2_f 1.0 $ratio_k 0]
+    set i85 [iptat_a $fref $cs2_f 1.0 $ratio_k 85]
+    set fixed_ua [expr {[dict get $request opamp_ua] + [dict get $request vco_ua] + [dict get $request clock_ua]}]
+    set idd_ua [expr {5.0 * $i85 * 1e6 + $fixed_ua}]
+    if {$idd_ua > [dict get $request idd_budget_ua]} {
+        lappend failures [format "supply budget: %.2f uA at 85 C exceeds %.2f uA" $idd_ua [dict get $request idd_budget_ua]]
+    }
+
+    # Add up the capacitor plates
+    set cb1_f [expr {[dict get $request cb1_ratio] * $cs2_f}]
+    set cb2_f [expr {[dict get $request cb2_pf] * 1e-12}]
+    set cc_f [expr {[dict get $request cc_pf] * 1e-12}]
+    set cells [array_cells [expr {$cs2_units + $cs1_units}]]
+    set array_um2 [expr {$cells * ($side + [dict get $facts mim_dw_um]) ** 2}]
+    set cap_um2 [expr {$array_um2 + [plate_um2 $facts $cb1_f] + [plate_um2 $facts $cb2_f] + [plate_um2 $facts $cc_f]}]
+    if {$cap_um2 > [dict get $request cap_budget_um2]} {
+        lappend failures [format "capacitor area: %.0f um2 exceeds %.0f um2" $cap_um2 [dict get $request cap_budget_um2]]
+    }
+
+    # Check the phase time left by the gaps
+    set phase [phase_s $fref [expr {[dict get $request gap_ns] * 1e-9}]]
+    if {$phase <= 0} {
+        lappend failures [format "switch settling: gaps of %s ns leave no phase" [dict get $request gap_ns]]
+    }
+
+    return [dict create cap_ratio $cap_ratio cmim_w $side cmim_l $side unit_f $unit_f cs2_f $cs2_f cs1_f $cs1_f \
+        cb1_f $cb1_f cb2_f $cb2_f cc_f $cc_f cells $cells array_um2 $array_um2 cap_um2 $cap_um2 \
+        iptat_0c_a $i0 iptat_27c_a $i27 iptat_85c_a $i85 idd_ua $idd_ua phase_s $phase \
+        plan_f0_hz $f0 plan_f85_hz $f85 failures $failures]
+}
+
+# Judge the switch stage
+
+proc yg::size::judge_switch {facts request plan values} {
+    set vdd_low [expr {0.9 * [dict get $facts vdd]}]
+    set vref [dict get $facts vref]
+    set vt0 [thermal_voltage 0]
+    set failures {}
+
+    # Take the first switch width under the R_on target
+    set gates {}
+    set chosen 0
+    set index 0
+    foreach wn [dict get $request tg_widths] {
+        incr index
+        set ron_z [dict get $values tg${index}_ron_z]
+        set ron_r [dict get $values tg${index}_ron_r]
+        lappend gates [list $wn [expr {[dict get $request tg_p_ratio] * $wn}] $ron_z $ron_r]
+        if {$chosen == 0 && [worst_high [list $ron_z $ron_r]] <= [dict get $request ron_target_kohm] * 1e3} {
+            set chosen $index
+        }
+    }
+    if {$chosen == 0} {
+        set chosen [llength $gates]
+    }
+    lassign [lindex $gates [expr {$chosen - 1}]] wn wp ron_z ron_r
+    set ron [worst_high [list $ron_z $ron_r]]
+    lappend failures {*}[settling_failures $ron [dict get $plan cs2_f] [dict get $request settle_taus] \
+        [dict get $plan phase_s] [expr {[dict get $request ron_limit_kohm] * 1e3}]]
+
+    # Check the headroom of the op-amp and of the directly driven F2I PMOS
+    set vgs_p [expr {$vdd_low - [dict get $values f2i_vd]}]
+    set vgs_n [expr {$vref - [dict get $values opamp_vs]}]
+    set headroom [dict create \
+        f2i_stack [expr {$vdd_low - $vref - 8.0 * $vt0}] \
+        opamp_output [expr {$vdd_low - $vgs_p - [dict get $values opamp_vs] - 4.0 * $vt0}] \
+        opamp_tail [expr {[dict get $values opamp_vs] - 4.0 * $vt0}] \
+        opamp_input [expr {[dict get $values opamp_vd] - [dict get $values opamp_vs] - 4.0 * $vt0}] \
+    ]
+    dict for {name margin} $headroom {
+        if {$margin < 0} {
+            lappend failures [format "V_REF headroom: %s short by %.1f mV" $name [expr {-$margin * 1e3}]]
+        }
+    }
+
+    # Rate the follower F2I, a pass NMOS at node X under a PMOS diode
+    set follower_margin [expr {$vdd_low - $vref - $vgs_p - 4.0 * $vt0}]
+
+    # Compare the simulated C_S2 with the kit formula
+    set cap_err_pct [expr {100.0 * ([dict get $values cs2_f] / [dict get $plan cs2_f] - 1.0)}]
+    if {abs($cap_err_pct) > [dict get $request cap_tolerance_pct]} {
+        lappend failures [format "capacitor model: simulated C_S2 differs from the kit formula by %.2f %%" $cap_err_pct]
+    }
+
+    return [dict create gates $gates tg_wn $wn tg_wp $wp ron_0v_ohm $ron_z ron_vref_ohm $ron_r ron_ohm $ron \
+        settle_s [expr {[dict get $request settle_taus] * $ron * [dict get $plan cs2_f]}] \
+        vgs_p $vgs_p vgs_n $vgs_n headroom $headroom follower_margin $follower_margin \
+        opamp_vd [dict get $values opamp_vd] cap_err_pct $cap_err_pct failures $failures]
+}
+
+# Judge the pair stage
+
+proc yg::size::point {request values key temp} {
+    set limit [dict get $request ic_limit]
+    set ic1 [inversion_coefficient [expr {[dict get $values ${key}_gmid1] / [dict get $values ${key}_gmid1w]}]]
+    set ic2 [inversion_coefficient [expr {[dict get $values ${key}_gmid2] / [dict get $values ${key}_gmid2w]}]]
+    set vs [dict get $values ${key}_vs]
+    set vt [thermal_voltage $temp]
+
+    # Bound the cascode gate: M2 needs 4 V_T above V_S, and M1c needs 4 V_T above M1's drain, taking V_GS of M1c
+    # equal to that of M2c
+    set vg1 [dict get $values ${key}_vg1]
+    set casc_low [dict get $values ${key}_casc_vg]
+    set casc_vgs [expr {$casc_low - [dict get $values ${key}_casc_vs]}]
+    set casc_high [expr {$vg1 + $casc_vgs - 4.0 * $vt}]
+    return [dict create ic1 $ic1 ic2 $ic2 weak [expr {[weak_pass $ic1 $limit] && [weak_pass $ic2 $limit]}] \
+        vs $vs eta [eta_eff $vs $temp] slope_n [expr {1.0 / ($vt * [dict get $values ${key}_gmid1w])}] \
+        vg1 $vg1 casc_vgs $casc_vgs casc_low $casc_low casc_high $casc_high \
+        casc_margin [expr {$casc_high - $casc_low}]]
+}
+
+proc yg::size::judge_pairs {facts request plan results candidates} {
+    variable corners
+    variable temperatures_c
+    set fref [dict get $facts fref_hz]
+    set vref [dict get $facts vref]
+    set ratio [dict get $plan cap_ratio]
+    set failures {}
+
+    # Take the first candidate in weak inversion at every point
+    set chosen 0
+    set index 0
+    foreach candidate $candidates {
+        incr index
+        set pass 1
+        foreach corner $corners {
+            foreach temp $temperatures_c {
+                if {![dict get [point $request [dict get $results $corner] k${index}_t$temp $temp] weak]} {
+                    set pass 0
+                }
+            }
+        }
+        if {$pass} {
+            set chosen $index
+            break
+        }
+    }
+    if {$chosen == 0} {
+        set chosen [llength $candidates]
+        lappend failures "weak inversion: no candidate keeps IC under [dict get $request ic_limit] at every point"
+    }
+    lassign [lindex $candidates [expr {$chosen - 1}]] w l
+
+    # Collect the points of the chosen unit
+    set rows {}
+    foreach corner $corners {
+        set freqs {}
+        foreach temp $temperatures_c {
+            set row [point $request [dict get $results $corner] k${chosen}_t$temp $temp]
+            dict set row corner $corner
+            dict set row temp $temp
+            dict set row fptat [fptat_hz $ratio $fref $vref [dict get $row vs]]
+            lappend freqs [dict get $row fptat]
+            lappend rows $row
+        }
+        set corner_failures [frequency_failures $corner [worst_low $freqs] [worst_high $freqs] $fref \
+            [dict get $request fptat_min_0c_hz] [lindex $freqs 0]]
+        lappend failures {*}$corner_failures
+        dict set frequency_pass $corner [expr {[llength $corner_failures] == 0}]
+    }
+    set marked {}
+    foreach row $rows {
+        dict set row pass [expr {[dict get $row weak] && [dict get $frequency_pass [dict get $row corner]]
+            && [dict get $row casc_margin] >= 0}]
+        lappend marked $row
+        if {[dict get $row casc_margin] < 0} {
+            lappend failures [format "cascode headroom: the cascode gate window is closed by %.1f mV at %s, %s C" \
+                [expr {-[dict get $row casc_margin] * 1e3}] [dict get $row corner] [dict get $row temp]]
+        }
+    }
+    set rows $marked
+
+    # Fit the tt slope and compare with eq. (7)
+    set tt_rows [lrange $rows 0 [expr {[llength $temperatures_c] - 1}]]
+    set temps {}
+    set freqs {}
+    foreach row $tt_rows {
+        lappend temps [dict get $row temp]
+        lappend freqs [dict get $row fptat]
+        if {[dict get $row temp] == 27} {
+            set eta27 [dict get $row eta]
+        }
+    }
+    set fit [fit_slope $temps $freqs]
+    set eq7 [slope_hz_c $ratio $fref $vref $eta27 [dict get $request ratio_k]]
+    set hand [slope_hz_c $ratio $fref $vref 1.0 [dict get $request ratio_k]]
+    set slope_err_pct [expr {100.0 * ($fit / $eq7 - 1.0)}]
+    if {abs($slope_err_pct) > [dict get $request slope_tolerance_pct]} {
+        lappend failures [format "eq. (7) slope: fitted %.1f Hz/C differs from eq. (7) %.1f Hz/C by %.1f %%" \
+            $fit $eq7 $slope_err_pct]
+    }
+
+    # Estimate the pair area with a 1 um margin around every unit
+    set ratio_k [dict get $request ratio_k]
+    set units [expr {1 + $ratio_k + 2 + 2 * [dict get $request casc_units]}]
+    set gate_um2 [expr {$units * $w * $l}]
+    set pair_um2 [expr {$units * ($w + 2.0) * ($l + 2.0)}]
+    if {$pair_um2 > [dict get $request pair_budget_um2]} {
+        lappend failures [format "pair area: %.0f um2 exceeds %.0f um2" $pair_um2 [dict get $request pair_budget_um2]]
+    }
+
+    return [dict create chosen $chosen w $w l $l rows $rows fit_hz_c $fit eq7_hz_c $eq7 hand_hz_c $hand \
+        eta27 $eta27 slope_err_pct $slope_err_pct units $units gate_um2 $gate_um2 pair_um2 $pair_um2 \
+        tt_f0 [lindex $freqs 0] tt_f85 [lindex $freqs end] failures $failures]
+}
+
+# Loop time constant at the slowest point, with K_VCO = f/(n V_T) of a current-starved VCO
+
+proc yg::size::loop_tau_s {cc_f slope_n vt fptat_hz cs1_f vref} {
+    set kvco [expr {$fptat_hz / ($slope_n * $vt)}]
+    return [expr {$cc_f / ($kvco * $cs1_f * $vref)}]
+}
+
+proc yg::size::judge_loop {facts request plan pairs} {
+    set rows [dict get $pairs rows]
+    set slowest [lindex [lsort -real -index 1 [lmap row $rows {list $row [dict get $row fptat]}]] 0 0]
+    set tau [loop_tau_s [dict get $plan cc_f] [dict get $slowest slope_n] [thermal_voltage [dict get $slowest temp]] \
+        [dict get $slowest fptat] [dict get $plan cs1_f] [dict get $facts vref]]
+    set failures {}
+    if {8e6 * $tau > [dict get $request lock_budget_us]} {
+        lappend failures [format "loop time: 8 tau = %.1f us exceeds %s us" [expr {8e6 * $tau}] [dict get $request lock_budget_us]]
+    }
+    return [dict create slowest $slowest tau_s $tau failures $failures]
+}
+
+# Outputs
+
+proc yg::size::values {facts request plan switch pairs} {
+    set fmt {%.6g}
+    return [dict create \
+        yg_vref [dict get $facts vref] \
+        yg_fref_hz [format $fmt [dict get $facts fref_hz]] \
+        yg_iptat_na [format %.3f [expr {[dict get $plan iptat_27c_a] * 1e9}]] \
+        yg_pair_w [dict get $pairs w] \
+        yg_pair_l [dict get $pairs l] \
+        yg_pair_units1 1 \
+        yg_pair_ratio [dict get $request ratio_k] \
+        yg_casc_units [dict get $request casc_units] \
+        yg_cmim_w [dict get $plan cmim_w] \
+        yg_cmim_l [dict get $plan cmim_l] \
+        yg_cs2_units [dict get $request cs2_units] \
+        yg_cs1_units [dict get $request cs1_units] \
+        yg_cs2_pf [format %.4f [expr {[dict get $plan cs2_f] * 1e12}]] \
+        yg_cs1_pf [format %.4f [expr {[dict get $plan cs1_f] * 1e12}]] \
+        yg_tg_wn [dict get $switch tg_wn] \
+        yg_tg_wp [dict get $switch tg_wp] \
+        yg_tg_l [dict get $request tg_l] \
+        yg_cc_pf [format %.3f [expr {[dict get $plan cc_f] * 1e12}]] \
+        yg_cb1_pf [format %.3f [expr {[dict get $plan cb1_f] * 1e12}]] \
+        yg_cb2_pf [format %.3f [expr {[dict get $plan cb2_f] * 1e12}]] \
+        yg_fptat_0c_khz [format %.2f [expr {[dict get $pairs tt_f0] / 1e3}]] \
+        yg_fptat_85c_khz [format %.2f [expr {[dict get $pairs tt_f85] / 1e3}]] \
+        yg_slope_hz_c [format %.1f [dict get $pairs fit_hz_c]] \
+        yg_eta_eff [format %.4f [dict get $pairs eta27]] \
+        yg_gap_ns [dict get $request gap_ns] \
+        yg_f2i_w [dict get $request f2i_w] \
+        yg_f2i_l [dict get $request f2i_l] \
+        yg_opamp_w [dict get $request opamp_w] \
+        yg_opamp_l [dict get $request opamp_l] \
+    ]
+}
+
+proc yg::size::write_params {path values run} {
+    set channel [open $path w]
+    puts $channel "* yarrowgen sizing parameters, generated by sizing/size.tcl"
+    puts $channel "* run: $run"
+    dict for {name value} $values {
+        puts $channel ".param $name=$value"
+    }
+    close $channel
+}
+
+proc yg::size::write_dict {path values run} {
+    set channel [open $path w]
+    puts $channel "# yarrowgen sizing parameters, generated by sizing/size.tcl"
+    puts $channel "# run: $run"
+    puts $channel "return \[dict create \\"
+    dict for {name value} $values {
+        puts $channel "    $name $value \\"
+    }
+    puts $channel "\]"
+    close $channel
+}
+
+proc yg::size::verdict {flag} {
+    return [expr {$flag ? "pass" : "FAIL"}]
+}
+
+proc yg::size::write_report {path facts request plan switch pairs loop values run cpu_s failures} {
+    set vt27 [thermal_voltage 27]
+    set vt0 [thermal_voltage 0]
+    set ratio [dict get $plan cap_ratio]
+    set fref [dict get $facts fref_hz]
+    set vref [dict get $facts vref]
+    set kq_uv [expr {1e6 * $yg::size::boltzmann / $yg::size::charge}]
+    set ln_k [expr {log([dict get $request ratio_k])}]
+    set rows [dict get $pairs rows]
+    set status [expr {[llength $failures] == 0 ? "Every check passes." : "The run FAILS."}]
+    set slowest [dict get $loop slowest]
+    set tau [dict get $loop tau_s]
+
+    set out {}
+    lappend out "# SKY130 sizing report" ""
+    lappend out "This file is generated by sizing/size.tcl. Don't edit it by hand." ""
+    lappend out "It was made by the run \`$run\`, which took [format %.1f $cpu_s] s of CPU in ngspice and tclsh\
+        with one ngspice thread a run. $status" ""
+    if {[llength $failures] > 0} {
+        lappend out "| failed constraint |" "|---|"
+        foreach failure $failures {
+            lappend out "| $failure |"
+        }
+        lappend out ""
+    }
+
+    lappend out "## Design" ""
+    lappend out "You get the values below in \`build/sky130/sizing.spice\` as \`.param\` lines and in\
+        \`build/sky130/sizing.tcl\` as a Tcl dict. Both are written only when every check passes.\
+        M1 and M2 have their bodies on VSS (design review R1). C_S2 and C_S1 are unit counts of one\
+        \`[dict get $facts mim]\` unit, so their ratio is exact in the schematic." ""
+    lappend out "| name | value | unit | reason |" "|---|---|---|---|"
+    set reasons [dict create \
+        yg_vref {V kit value} \
+        yg_fref_hz {Hz kit value} \
+        yg_iptat_na {nA eq. (4) at 27 °C with η = 1} \
+        yg_pair_w {µm first candidate in weak inversion at all 20 points} \
+        yg_pair_l {µm first candidate in weak inversion at all 20 points} \
+        yg_pair_units1 {units M1} \
+        yg_pair_ratio {units K2/K1} \
+        yg_casc_units {units each of M1c and M2c, same unit as the pair (provisional)} \
+        yg_cmim_w {µm unit MIM side for about 100 fF} \
+        yg_cmim_l {µm unit MIM side for about 100 fF} \
+        yg_cs2_units {units C_S2 near 1.6 pF} \
+        yg_cs1_units {units C_S2/C_S1 = 8 puts f_PTAT between f_REF/2 and f_REF} \
+        yg_cs2_pf {pF kit formula} \
+        yg_cs1_pf {pF kit formula} \
+        yg_tg_wn {µm first switch width with R_on under the target (provisional)} \
+        yg_tg_wp {µm switch PMOS (provisional)} \
+        yg_tg_l {µm switch length} \
+        yg_cc_pf {pF integrator, see the loop estimate (provisional)} \
+        yg_cb1_pf {pF noise filter on the source of M2, 10 × C_S2} \
+        yg_cb2_pf {pF noise filter on node X, 10 × C_S1} \
+        yg_fptat_0c_khz {kHz simulated tt point} \
+        yg_fptat_85c_khz {kHz simulated tt point} \
+        yg_slope_hz_c {Hz/°C fit of the four tt points} \
+        yg_eta_eff {{} tt, 27 °C, from the DC run} \
+        yg_gap_ns {ns non-overlap gap of each clock edge} \
+        yg_f2i_w {µm F2I mirror PMOS (provisional)} \
+        yg_f2i_l {µm F2I mirror PMOS (provisional)} \
+        yg_opamp_w {µm op-amp input NMOS (provisional)} \
+        yg_opamp_l {µm op-amp input NMOS (provisional)} \
+    ]
+    dict for {name value} $values {
+        set reason [dict get $reasons $name]
+        lappend out "| `$name` | $value | [lindex $reason 0] | [lrange $reason 1 end] |"
+    }
+    lappend out ""
+
+    lappend out "## Slope of eq. (7)" ""
+    lappend out "With η = 1 the hand calculation is 8 × (1 MHz / 0.75 V) × 86.17 µV/K × ln 10 =\
+        1.3333 MHz/V × 198.4 µV/K × 8 = 2116 Hz/°C. The script computes the same quantity from its inputs\
+        and the simulated points." ""
+    lappend out "| quantity | value |" "|---|---|"
+    lappend out "| hand calculation, η = 1 | 2116 Hz/°C |"
+    lappend out [format "| script, eq. (7) with η = 1 (%.0f × %.4f MHz/V × %.2f µV/K × %.4f) | %.1f Hz/°C |" \
+        $ratio [expr {$fref / $vref / 1e6}] $kq_uv $ln_k [dict get $pairs hand_hz_c]]
+    lappend out [format "| script, eq. (7) with η_eff = %.4f (tt, 27 °C) | %.1f Hz/°C |" \
+        [dict get $pairs eta27] [dict get $pairs eq7_hz_c]]
+    lappend out [format "| script, fit of the simulated tt points over 0 to 85 °C | %.1f Hz/°C |" [dict get $pairs fit_hz_c]]
+    lappend out [format "| fit against eq. (7) with η_eff (limit ±%s %%) | %+.2f %% |" \
+        [dict get $request slope_tolerance_pct] [dict get $pairs slope_err_pct]]
+    lappend out ""
+    lappend out "A factor of 2 would show as about 4230 or 1058 Hz/°C, and ln 5 in place of ln 10 as about 1479 Hz/°C."
+    lappend out ""
+
+    lappend out "## η_eff of the pair" ""
+    lappend out [format "The DC run forces I_PTAT(T) = %.2f nA × (T + 273.15)/300.15 into M1 (one unit, diode-connected, source\
+        at VSS) and into M2 (ten repeated unit instances, source at S2, drain at VDD/2), with every body at VSS. V_S is\
+        V(S2), and η_eff = V_S/(V_T ln 10). At tt and 27 °C it gives η_eff = %.4f. f_PTAT in the table below is\
+        (C_S2/C_S1)(f_REF/V_REF) V_S." [expr {[dict get $plan iptat_27c_a] * 1e9}] [dict get $pairs eta27]]
+    lappend out ""
+    lappend out "IC comes from gm/I_D of the device in the same run against the same device at I/1000, through the EKV\
+        interpolation IC = ((2/r − 1)² − 1)/4. A value just under zero means the device is as deep in weak\
+        inversion as its reference." ""
+    lappend out "| corner | T (°C) | IC of M1 | IC of M2 | V_S (mV) | η_eff | f_PTAT (kHz) | result |" \
+        "|---|---|---|---|---|---|---|---|"
+    foreach row $rows {
+        lappend out [format "| %s | %d | %.4f | %.4f | %.2f | %.4f | %.1f | %s |" [dict get $row corner] \
+            [dict get $row temp] [dict get $row ic1] [dict get $row ic2] [expr {[dict get $row vs] * 1e3}] \
+            [dict get $row eta] [expr {[dict get $row fptat] / 1e3}] [verdict [dict get $row pass]]]
+    }
+    lappend out ""
+    lappend out [format "The weak inversion limit is IC < %s for M1 and for one unit of M2. The frequency plan\
+        needs f_PTAT(0 °C) ≥ %.0f kHz at every corner, and the 0 to 85 °C range of each corner must not cross\
+        f_REF/2 (%.0f kHz) or f_REF." [dict get $request ic_limit] [expr {[dict get $request fptat_min_0c_hz] / 1e3}] \
+        [expr {$fref / 2e3}]]
+    lappend out ""
+
+    lappend out "## Switch settling" ""
+    lappend out [format "Each switch is a transmission gate of length %s µm with a PMOS %s times as wide as its NMOS. The\
+        script probes every listed width with %s µA at ss, 0 °C and 0.9 × VDD, at 0 V and at V_REF, and takes the\
+        first whose worse R_on is under %s kΩ. That leaves half of the %s kΩ \`tg_ron\` limit for the layout. One\
+        phase is half an f_REF period less two non-overlap gaps of %s ns." \
+        [dict get $request tg_l] [dict get $request tg_p_ratio] [dict get $request ron_probe_ua] \
+        [dict get $request ron_target_kohm] [dict get $request ron_limit_kohm] [dict get $request gap_ns]]
+    lappend out ""
+    lappend out "| NMOS W (µm) | PMOS W (µm) | R_on at 0 V (kΩ) | R_on at V_REF (kΩ) | chosen |" "|---|---|---|---|---|"
+    foreach gate [dict get $switch gates] {
+        lassign $gate wn wp ron_z ron_r
+        lappend out [format "| %s | %s | %.3f | %.3f | %s |" $wn $wp [expr {$ron_z / 1e3}] [expr {$ron_r / 1e3}] \
+            [expr {$wn == [dict get $switch tg_wn] ? "yes" : ""}]]
+    }
+    lappend out ""
+    set settle_pass [expr {[dict get $switch settle_s] <= [dict get $plan phase_s]}]
+    set ron_pass [expr {[dict get $switch ron_ohm] <= [dict get $request ron_limit_kohm] * 1e3}]
+    lappend out "| check | value | limit | result |" "|---|---|---|---|"
+    lappend out [format "| worse R_on of the chosen gate | %.3f kΩ | %s kΩ | %s |" [expr {[dict get $switch ron_ohm] / 1e3}] \
+        [dict get $request ron_limit_kohm] [verdict $ron_pass]]
+    lappend out [format "| %d R_on C_S2 | %.1f ns | %.0f ns | %s |" [dict get $request settle_taus] \
+        [expr {[dict get $switch settle_s] * 1e9}] [expr {[dict get $plan phase_s] * 1e9}] [verdict $settle_pass]]
+    lappend out [format "| simulated C_S2 against the kit formula | %+.3f %% | ±%s %% | %s |" [dict get $switch cap_err_pct] \
+        [dict get $request cap_tolerance_pct] [verdict [expr {abs([dict get $switch cap_err_pct]) <= [dict get $request cap_tolerance_pct]}]]]
+    lappend out ""
+
+    lappend out "## V_REF headroom" ""
+    lappend out [format "The rule is provisional until the op-amp is drawn. Every figure comes from devices simulated at\
+        ss, 0 °C and 0.9 × VDD, where 4 V_T is %.1f mV. The F2I PMOS (%s/%s µm) carries I_PTAT(0 °C) = %.2f nA and has\
+        |V_GS,p| = %.1f mV. The op-amp input NMOS (%s/%s µm, body at VSS, gate at V_REF) carries the whole %s µA of the\
+        op-amp under a PMOS diode load of the F2I size, and has V_GS,n = %.1f mV." \
+        [expr {4e3 * $vt0}] [dict get $request f2i_w] [dict get $request f2i_l] [expr {[dict get $plan iptat_0c_a] * 1e9}] \
+        [expr {[dict get $switch vgs_p] * 1e3}] [dict get $request opamp_w] [dict get $request opamp_l] \
+        [dict get $request opamp_ua] [expr {[dict get $switch vgs_n] * 1e3}]]
+    lappend out ""
+    lappend out [format "An F2I in which a pass NMOS holds node X under a diode-connected PMOS mirror would need\
+        0.9 × VDD − V_REF ≥ |V_GS,p| + 4 V_T. On SKY130 that fails by %.1f mV, because \`%s\` needs about 1 V of\
+        |V_GS,p| at this current, and no V_REF can fix it, since the op-amp input needs V_REF ≥ V_GS,n + 4 V_T.\
+        The F2I therefore follows *Low-power temperature-to-frequency converter consisting of subthreshold CMOS\
+        circuits for integrated smart temperature sensors*, Section 2.1.4, with the op-amp output driving the gate of the F2I\
+        PMOS and its drain at node X, and the rules below apply to it." \
+        [expr {-[dict get $switch follower_margin] * 1e3}] [dict get $facts pmos]]
+    lappend out ""
+    lappend out "| device | rule | margin (mV) | result |" "|---|---|---|---|"
+    set rules [dict create \
+        f2i_stack {{F2I PMOS and its cascode} {0.9 × VDD − V_REF ≥ 8 V_T (wide-swing cascode bias)}} \
+        opamp_output {{op-amp output} {0.9 × VDD − \|V_GS,p\| ≥ V_REF − V_GS,n + 4 V_T}} \
+        opamp_tail {{op-amp tail} {V_REF − V_GS,n ≥ 4 V_T}} \
+        opamp_input {{op-amp input NMOS} {V_DS ≥ 4 V_T under the PMOS diode}} \
+    ]
+    dict for {name margin} [dict get $switch headroom] {
+        lassign [dict get $rules $name] device rule
+        lappend out [format "| %s | %s | %.1f | %s |" $device $rule [expr {$margin * 1e3}] [verdict [expr {$margin >= 0}]]]
+    }
+    lappend out [format "| follower F2I (rejected) | 0.9 × VDD − V_REF ≥ \\|V_GS,p\\| + 4 V_T | %.1f | not used |" \
+        [expr {[dict get $switch follower_margin] * 1e3}]]
+    lappend out ""
+
+    lappend out "## Cascode (provisional)" ""
+    set need_low [worst_high [lmap row $rows {dict get $row casc_low}]]
+    set need_high [worst_low [lmap row $rows {dict get $row casc_high}]]
+    set window [worst_low [lmap row $rows {dict get $row casc_margin}]]
+    set vgs_low [worst_low [lmap row $rows {dict get $row casc_vgs}]]
+    set vgs_high [worst_high [lmap row $rows {dict get $row casc_vgs}]]
+    lappend out [format "M1c and M2c are %d units each of the pair unit, on one gate bias. The bias must put M2's drain at\
+        least 4 V_T above V_S, so it needs V_S + 4 V_T + V_GS(M2c). It must also leave M1c 4 V_T of V_DS above M1's\
+        drain, which caps it at V_GS(M1) + V_GS(M1c) − 4 V_T (V_GS of M1c is taken equal to that of M2c). The script\
+        simulates M2c at the operating current with its source at V_S + 4 V_T in the same runs." [dict get $request casc_units]]
+    lappend out ""
+    lappend out "| quantity | value |" "|---|---|"
+    lappend out [format "| V_GS of the cascode over the 20 points | %.1f to %.1f mV |" [expr {$vgs_low * 1e3}] [expr {$vgs_high * 1e3}]]
+    lappend out [format "| highest lower bound of the gate bias | %.1f mV |" [expr {$need_low * 1e3}]]
+    lappend out [format "| lowest upper bound of the gate bias | %.1f mV |" [expr {$need_high * 1e3}]]
+    lappend out [format "| narrowest window at one point | %.1f mV |" [expr {$window * 1e3}]]
+    lappend out ""
+    if {$need_low <= $need_high} {
+        lappend out [format "A fixed gate bias between %.0f and %.0f mV serves all 20 points." [expr {$need_low * 1e3}] [expr {$need_high * 1e3}]]
+    } else {
+        lappend out "No fixed gate bias serves all 20 points, so the bias must track the corner and temperature,\
+            for example from a diode-connected device of the same unit in the bias branch."
+    }
+    lappend out ""
+
+    lappend out "## Capacitors, supply and area" ""
+    lappend out [format "C_B1 is 10 × C_S2. C_B2 is about 10 × C_S1. C_C is provisional. With K_VCO = f/(n V_T) for a\
+        current-starved VCO in weak inversion, the loop time constant is τ = C_C n V_T/(f_PTAT C_S1 V_REF). At the\
+        slowest point (%s, %d °C, n = %.3f from the weak reference of M1) τ is %.2f µs, so 8τ = %.1f µs fits within\
+        %s µs." [dict get $slowest corner] [dict get $slowest temp] [dict get $slowest slope_n] [expr {$tau * 1e6}] \
+        [expr {8e6 * $tau}] [dict get $request lock_budget_us]]
+    lappend out ""
+    set lock_pass [expr {[llength [dict get $loop failures]] == 0}]
+    set pair_pass [expr {[dict get $pairs pair_um2] <= [dict get $request pair_budget_um2]}]
+    lappend out "| quantity | value | budget | result |" "|---|---|---|---|"
+    lappend out [format "| capacitor plates (array of %d cells with its dummy ring, C_B1, C_B2, C_C) | %.0f µm² | %s µm² | %s |" \
+        [dict get $plan cells] [dict get $plan cap_um2] [dict get $request cap_budget_um2] \
+        [verdict [expr {[dict get $plan cap_um2] <= [dict get $request cap_budget_um2]}]]]
+    lappend out [format "| pair, %d units with dummies and cascodes, 1 µm around each unit | %.0f µm² (gates %.0f µm²) | %s µm² | %s |" \
+        [dict get $pairs units] [dict get $pairs pair_um2] [dict get $pairs gate_um2] [dict get $request pair_budget_um2] [verdict $pair_pass]]
+    lappend out [format "| supply, 5 I_PTAT(85 °C) + op-amp, VCO and clocks | %.2f µA | %s µA | %s |" \
+        [dict get $plan idd_ua] [dict get $request idd_budget_ua] \
+        [verdict [expr {[dict get $plan idd_ua] <= [dict get $request idd_budget_ua]}]]]
+    lappend out [format "| 8τ of the loop | %.1f µs | %s µs | %s |" [expr {8e6 * $tau}] [dict get $request lock_budget_us] [verdict $lock_pass]]
+    lappend out ""
+
+    set channel [open $path w]
+    puts -nonewline $channel [join $out \n]\n
+    close $channel
+}
+
+# Main
+
+proc yg::size::say {text} {
+    puts "size.tcl: $text"
+    flush stdout
+}
+
+proc yg::size::main {arguments} {
+    variable root
+    variable defaults
+    variable corners
+
+    # Read the arguments
+    if {[llength $arguments] < 1 || [llength $arguments] % 2 != 1} {
+        error "usage: tclsh sizing/size.tcl KIT ?-request FILE? ?-build FOLDER? ?-report FILE?"
+    }
+    set kit [lindex $arguments 0]
+    set options [dict create -request {} -build {} -report {}]
+    foreach {flag value} [lrange $arguments 1 end] {
+        if {![dict exists $options $flag]} {
+            error "parameter $flag: unknown option"
+        }
+        dict set options $flag $value
+    }
+    set facts [yg::kit::load $kit]
+    set request $defaults
+    if {[dict get $options -request] ne ""} {
+        set request [dict merge $request [read_request [dict get $options -request]]]
+    }
+    check_request $request
+    set build [dict get $options -build]
+    if {$build eq ""} {
+        set build [file join $root build $kit]
+    }
+    set report [dict get $options -report]
+    if {$report eq ""} {
+        set report [file join $root sizing $kit.md]
+    }
+    set run "tclsh sizing/size.tcl [join $arguments { }], [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
+
+    # Delete the outputs first
+    set params_path [file join $build sizing.spice]
+    set dict_path [file join $build sizing.tcl]
+    file delete -force $params_path $dict_path
+    set runs [file join $build sizing_runs]
+    file mkdir $runs
+    spiceinit $runs
+    set start [clock milliseconds]
+    set cpu_before [child_cpu_s]
+
+    # Plan from the equations
+    say "planning from eqs. (4) to (7) for $kit"
+    set plan [plan $facts $request]
+    say [format "C_S2 %d units, C_S1 %d units, unit %.3f um square, C_S2 %.4f pF, I_PTAT(27 C) %.2f nA" \
+        [dict get $request cs2_units] [dict get $request cs1_units] [dict get $plan cmim_w] \
+        [expr {[dict get $plan cs2_f] * 1e12}] [expr {[dict get $plan iptat_27c_a] * 1e9}]]
+    if {[llength [dict get $plan failures]] > 0} {
+        error "constraint [join [dict get $plan failures] {; constraint }]"
+    }
+
+    # Simulate the switch stage
+    say "simulating switch, headroom and C_S2 at ss, 0 C, 0.9 x VDD"
+    set log [run_ngspice $runs switch [switch_deck $facts $request $plan]]
+    set switch_values [parse_output $log [switch_names $request]]
+    set switch [judge_switch $facts $request $plan $switch_values]
+    say [format "R_on %.3f kOhm worst, 7 tau %.1f ns against %.1f ns" [expr {[dict get $switch ron_ohm] / 1e3}] \
+        [expr {[dict get $switch settle_s] * 1e9}] [expr {[dict get $plan phase_s] * 1e9}]]
+    if {[llength [dict get $switch failures]] > 0} {
+        error "constraint [join [dict get $switch failures] {; constraint }]"
+    }
+
+    # Simulate the pair at every corner
+    set candidates [candidates $request]
+    set results [dict create]
+    foreach corner $corners {
+        say "simulating [llength $candidates] pair candidates at $corner, 0 to 85 C"
+        lassign [pair_deck $facts $request $plan $corner $candidates] deck names
+        set log [run_ngspice $runs pair_$corner $deck]
+        dict set results $corner [parse_output $log $names]
+    }
+    set pairs [judge_pairs $facts $request $plan $results $candidates]
+    say [format "pair unit W %s um, L %s um (candidate %d), eta_eff %.4f, slope %.1f Hz/C" [dict get $pairs w] \
+        [dict get $pairs l] [dict get $pairs chosen] [dict get $pairs eta27] [dict get $pairs fit_hz_c]]
+
+    # Write the report and, when every check passes, the parameters
+    set loop [judge_loop $facts $request $plan $pairs]
+    set failures [concat [dict get $pairs failures] [dict get $loop failures]]
+    set values [values $facts $request $plan $switch $pairs]
+    set cpu_s [expr {[child_cpu_s] - $cpu_before + [own_cpu_s]}]
+    write_report $report $facts $request $plan $switch $pairs $loop $values $run $cpu_s $failures
+    say "wrote $report"
+    if {[llength $failures] > 0} {
+        error "constraint [join $failures {; constraint }]"
+    }
+    write_params $params_path $values $run
+    write_dict $dict_path $values $run
+    say "wrote $params_path and $dict_path"
+    say [format "done in %.1f s wall, %.1f s CPU" [expr {([clock milliseconds] - $start) / 1e3}] $cpu_s]
+}
+
+# Read CPU time of finished children and of this process from /proc
+
+proc yg::size::proc_times {} {
+    set channel [open /proc/self/stat]
+    set fields [split [lindex [split [read $channel] )] end]]
+    close $channel
+    # Fields after the name start at state, so utime is the 12th and cutime the 14th
+    set fields [lrange $fields 1 end]
+    set ticks 100.0
+    return [list [expr {([lindex $fields 11] + [lindex $fields 12]) / $ticks}] \
+        [expr {([lindex $fields 13] + [lindex $fields 14]) / $ticks}]]
+}
+
+proc yg::size::own_cpu_s {} {
+    return [lindex [proc_times] 0]
+}
+
+proc yg::size::child_cpu_s {} {
+    return [lindex [proc_times] 1]
+}
+
+source [file join $yg::size::root tcl yarrowgen kit.tcl]
+
+if {[info exists argv0] && [file tail $argv0] eq "size.tcl"} {
+    if {[catch {yg::size::main $argv} message]} {
+        puts stderr "size.tcl: FAIL $message"
+        exit 1
+    }
+    exit 0
+}

@@ -1,0 +1,202 @@
+# Sizing script tests
+
+package require tcltest
+namespace import ::tcltest::*
+::tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases sizing]
+source [file join $root sizing size.tcl]
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+# Run the script on a request into a scratch folder and return its exit status and output
+proc size_run {arguments} {
+    set scratch [file join [::tcltest::temporaryDirectory] sizing_[clock clicks]]
+    file mkdir $scratch
+    set command [list tclsh [file join $::root sizing size.tcl] {*}$arguments \
+        -build [file join $scratch build] -report [file join $scratch report.md]]
+    puts "sizing.test: running $arguments"
+    set status [catch {exec {*}$command 2>@1} output]
+    set written [llength [glob -nocomplain -directory [file join $scratch build] sizing.*]]
+    file delete -force $scratch
+    return [list $status $written $output]
+}
+
+# Weak inversion limit
+
+test ic-just-under {IC 0.0999 is weak inversion} -body {
+    yg::size::weak_pass 0.0999 0.1
+} -result 1
+
+test ic-at-limit {IC exactly 0.1 is not below the limit} -body {
+    yg::size::weak_pass 0.1 0.1
+} -result 0
+
+test ic-just-over {IC 0.1001 fails} -body {
+    yg::size::weak_pass 0.1001 0.1
+} -result 0
+
+test ic-from-gmid-deep {gm/ID equal to its weak reference gives IC 0} -body {
+    near [yg::size::inversion_coefficient 1.0] 0.0 1e-12
+} -result 1
+
+test ic-from-gmid-hand {the gm/ID ratio of IC 0.1 by hand, 2/(1 + sqrt(1.4)) = 0.916080, gives back 0.1} -body {
+    near [yg::size::inversion_coefficient 0.916080] 0.1 1e-5
+} -result 1
+
+test ic-from-gmid-refused {a gm/ID ratio of 2 or more is refused} -body {
+    yg::size::inversion_coefficient 2.0
+} -returnCodes error -match glob -result {gm/ID ratio 2.0 is outside*}
+
+# Worst of several values
+
+test worst-high-orders {the highest value is found in both orders} -body {
+    list [yg::size::worst_high {3.5 7.25}] [yg::size::worst_high {7.25 3.5}]
+} -result {7.25 7.25}
+
+test worst-low-orders {the lowest value is found in both orders} -body {
+    list [yg::size::worst_low {3.5 7.25}] [yg::size::worst_low {7.25 3.5}]
+} -result {3.5 3.5}
+
+# Eq. (7) against a hand calculation
+
+test slope-hand {eq. (7) with eta 1 gives the hand value 8 x 1.3333 MHz/V x 86.17 uV/K x ln 10 = 2116.5 Hz/C} -body {
+    near [yg::size::slope_hz_c 8.0 1e6 0.75 1.0 10] 2116.5 0.5
+} -result 1
+
+test slope-ln5 {K2/K1 = 5 gives ln 5 in place of ln 10 (1479 Hz/C)} -body {
+    near [yg::size::slope_hz_c 8.0 1e6 0.75 1.0 5] 1479.4 0.5
+} -result 1
+
+test eta-one {V_S = V_T ln 10 gives eta_eff 1} -body {
+    near [yg::size::eta_eff [expr {[yg::size::thermal_voltage 27] * log(10)}] 27] 1.0 1e-9
+} -result 1
+
+test iptat-hand {eq. (4) at 27 C with 1.6 pF, eta 1 gives 1 MHz x 1.6 pF x 25.865 mV x ln 10 = 95.29 nA} -body {
+    near [expr {[yg::size::iptat_a 1e6 1.6e-12 1.0 10 27] * 1e9}] 95.29 0.01
+} -result 1
+
+test fit-slope {the fitted slope of a straight line is its slope} -body {
+    near [yg::size::fit_slope {0 27 50 85} {100 154 200 270}] 2.0 1e-9
+} -result 1
+
+# Frequency plan
+
+test frequency-pass {700 to 930 kHz with 700 kHz at 0 C passes} -body {
+    yg::size::frequency_failures tt 700e3 930e3 1e6 400e3 700e3
+} -result {}
+
+test frequency-cold-just-under {f_PTAT(0 C) 399.9 kHz fails} -body {
+    llength [yg::size::frequency_failures tt 399.9e3 480e3 1e6 400e3 399.9e3]
+} -result 1
+
+test frequency-cold-just-over {f_PTAT(0 C) 400.1 kHz passes} -body {
+    llength [yg::size::frequency_failures tt 400.1e3 480e3 1e6 400e3 400.1e3]
+} -result 0
+
+test frequency-crosses-half {a range from 499.9 to 600 kHz crosses f_REF/2} -body {
+    yg::size::frequency_failures tt 499.9e3 600e3 1e6 400e3 499.9e3
+} -match glob -result {*crosses f_REF/2*}
+
+test frequency-above-half {a range from 500.1 to 999.9 kHz crosses nothing} -body {
+    yg::size::frequency_failures tt 500.1e3 999.9e3 1e6 400e3 500.1e3
+} -result {}
+
+test frequency-crosses-fref {a range from 900 kHz to 1.0001 MHz crosses f_REF} -body {
+    yg::size::frequency_failures tt 900e3 1.0001e6 1e6 400e3 900e3
+} -match glob -result {*crosses f_REF (*}
+
+# Switch settling
+
+test settling-just-under {7 R_on C_S2 just under the 450 ns phase passes} -body {
+    set phase [yg::size::phase_s 1e6 25e-9]
+    yg::size::settling_failures [expr {0.999 * $phase / (7 * 1.6e-12)}] 1.6e-12 7 $phase 1e9
+} -result {}
+
+test settling-just-over {7 R_on C_S2 just over the 450 ns phase fails} -body {
+    set phase [yg::size::phase_s 1e6 25e-9]
+    yg::size::settling_failures [expr {1.001 * $phase / (7 * 1.6e-12)}] 1.6e-12 7 $phase 1e9
+} -match glob -result {*switch settling*}
+
+test ron-just-over {R_on 20.01 kOhm fails the 20 kOhm limit} -body {
+    yg::size::settling_failures 20.01e3 1e-15 7 450e-9 20e3
+} -match glob -result {*switch resistance*}
+
+test ron-just-under {R_on 19.99 kOhm passes the 20 kOhm limit} -body {
+    yg::size::settling_failures 19.99e3 1e-15 7 450e-9 20e3
+} -result {}
+
+test phase-hand {a 1 MHz clock with 25 ns gaps leaves 450 ns} -body {
+    near [yg::size::phase_s 1e6 25e-9] 450e-9 1e-15
+} -result 1
+
+# ngspice output
+
+test parse-good {a clean output gives every value} -body {
+    set values [yg::size::parse_output [file join $cases good.out] {alpha beta gamma}]
+    list [near [dict get $values alpha] 1.25e-6 1e-12] [dict get $values beta] [dict get $values gamma]
+} -result {1 -3.5 42.0}
+
+test parse-missing-file {a missing output fails} -body {
+    yg::size::parse_output [file join $cases nothere.out] {alpha}
+} -returnCodes error -match glob -result {*is missing}
+
+test parse-empty {an empty output fails} -body {
+    yg::size::parse_output [file join $cases empty.out] {alpha}
+} -returnCodes error -match glob -result {*lacks alpha}
+
+test parse-garbled {a garbled value fails} -body {
+    yg::size::parse_output [file join $cases garbled.out] {alpha beta gamma}
+} -returnCodes error -match glob -result {*garbled value for beta*}
+
+test parse-nan {a nan fails} -body {
+    yg::size::parse_output [file join $cases nan.out] {alpha beta gamma}
+} -returnCodes error -match glob -result {*gives beta = nan}
+
+test parse-missing-name {a missing name fails} -body {
+    yg::size::parse_output [file join $cases missing_name.out] {alpha beta gamma}
+} -returnCodes error -match glob -result {*lacks beta}
+
+test parse-truncated {a name without a value fails} -body {
+    yg::size::parse_output [file join $cases truncated.out] {alpha beta}
+} -returnCodes error -match glob -result {*lacks beta}
+
+test parse-repeated {a name given twice fails} -body {
+    yg::size::parse_output [file join $cases repeated.out] {alpha beta gamma}
+} -returnCodes error -match glob -result {*holds beta twice}
+
+test parse-error-line {an ngspice error line fails} -body {
+    yg::size::parse_output [file join $cases error.out] {alpha beta gamma}
+} -returnCodes error -match glob -result {*reports an error*}
+
+# Whole runs that must stop
+
+test run-nokit {an unknown kit exits non-zero and names the kit} -body {
+    lassign [size_run nokit] status written output
+    list $status $written [string match {*unknown kit 'nokit'*} $output]
+} -result {1 0 1}
+
+test run-unknown-key {an unknown request key exits non-zero and names it} -body {
+    lassign [size_run [list sky130 -request [file join $cases unknown_key.req]]] status written output
+    list $status $written [string match {*parameter cap_ratio*} $output]
+} -result {1 0 1}
+
+test run-frequency {f_PTAT(0 C) above f_REF can't be met and names the frequency plan} -body {
+    lassign [size_run [list sky130 -request [file join $cases unmeetable_frequency.req]]] status written output
+    list $status $written [string match {*constraint frequency plan*} $output]
+} -result {1 0 1}
+
+test run-settling {a 2 ns phase can't be met and names switch settling} -body {
+    lassign [size_run [list sky130 -request [file join $cases unmeetable_settling.req]]] status written output
+    list $status $written [string match {*constraint switch settling*} $output]
+} -result {1 0 1}
+
+test run-weak {a long, narrow unit at 95 nA can't be met and names weak inversion} -body {
+    lassign [size_run [list sky130 -request [file join $cases unmeetable_weak.req]]] status written output
+    list $status $written [string match {*constraint weak inversion*} $output]
+} -result {1 0 1}
+
+cleanupTests
