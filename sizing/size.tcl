@@ -11,8 +11,9 @@ namespace eval yg::size {
     # Default request, every value can be overridden by a request file
     variable defaults [dict create \
         ratio_k          10 \
-        cs2_units        16 \
-        cs1_units        2 \
+        iptat_target_na  95 \
+        cs2_units        auto \
+        cs1_units        auto \
         unit_cap_ff      100 \
         fptat_min_0c_hz  400e3 \
         gap_ns           25 \
@@ -151,11 +152,16 @@ proc yg::size::frequency_failures {label fmin_hz fmax_hz fref_hz min_0c_hz f0c_h
         lappend failures [format "frequency plan: %s f_PTAT(0 C) %.1f kHz is under %.1f kHz" \
             $label [expr {$f0c_hz / 1e3}] [expr {$min_0c_hz / 1e3}]]
     }
-    foreach edge [list [expr {$fref_hz / 2.0}] $fref_hz] name {f_REF/2 f_REF} {
-        if {$fmin_hz <= $edge && $fmax_hz >= $edge} {
-            lappend failures [format "frequency plan: %s f_PTAT %.1f to %.1f kHz crosses %s (%.1f kHz)" \
-                $label [expr {$fmin_hz / 1e3}] [expr {$fmax_hz / 1e3}] $name [expr {$edge / 1e3}]]
-        }
+    set half [expr {$fref_hz / 2.0}]
+    if {$fmin_hz <= $half && $fmax_hz >= $half} {
+        lappend failures [format "frequency plan: %s f_PTAT %.1f to %.1f kHz crosses f_REF/2 (%.1f kHz)" \
+            $label [expr {$fmin_hz / 1e3}] [expr {$fmax_hz / 1e3}] [expr {$half / 1e3}]]
+    }
+
+    # Keep f_PTAT under f_REF, because the VCO and clock currents of the supply budget are set for it
+    if {$fmax_hz >= $fref_hz} {
+        lappend failures [format "frequency plan: %s f_PTAT %.1f to %.1f kHz reaches f_REF (%.1f kHz)" \
+            $label [expr {$fmin_hz / 1e3}] [expr {$fmax_hz / 1e3}] [expr {$fref_hz / 1e3}]]
     }
     return $failures
 }
@@ -281,6 +287,9 @@ proc yg::size::read_request {path} {
 proc yg::size::check_request {request} {
     foreach key {cs2_units cs1_units ratio_k casc_units} {
         set value [dict get $request $key]
+        if {$key in {cs2_units cs1_units} && $value eq "auto"} {
+            continue
+        }
         if {![string is integer -strict $value] || $value < 1} {
             error "parameter $key: '$value' is not a positive integer"
         }
@@ -349,7 +358,7 @@ proc yg::size::switch_deck {facts request plan} {
 
     lappend lines "* C_S2 from repeated unit capacitors"
     lappend lines "Vcap ctop 0 dc 0 ac 1"
-    for {set unit 1} {$unit <= [dict get $request cs2_units]} {incr unit} {
+    for {set unit 1} {$unit <= [dict get $plan cs2_units]} {incr unit} {
         lappend lines "Xcu$unit ctop 0 [dict get $facts mim] w=[dict get $plan cmim_w] l=[dict get $plan cmim_l]"
     }
 
@@ -435,28 +444,106 @@ proc yg::size::candidates {request} {
     return $list
 }
 
+# Unit counts
+
+# Count C_S2 units from eq. (4) for the target I_PTAT at 27 C with eta = 1
+proc yg::size::pick_cs2 {request fref_hz unit_f} {
+    set per_unit [iptat_a $fref_hz $unit_f 1.0 [dict get $request ratio_k] 27]
+    set units [expr {round([dict get $request iptat_target_na] * 1e-9 / $per_unit)}]
+    if {$units < 1} {
+        error "constraint C_S2: the target I_PTAT is under half of one unit's [format %.2f [expr {$per_unit * 1e9}]] nA"
+    }
+    return $units
+}
+
+# Rate every C_S1 count against the frequency plan over a list of points {temp_c source_v}, and take the
+# count whose range sits furthest, in ratio, from the nearest edge it must not cross
+proc yg::size::cs1_choices {cs2_units fref_hz vref min_0c_hz points} {
+    set choices {}
+    set best 0
+    set best_margin 0.0
+    for {set units 1} {$units <= $cs2_units} {incr units} {
+        set ratio [expr {double($cs2_units) / $units}]
+        set freqs {}
+        set cold {}
+        foreach point $points {
+            lassign $point temp source_v
+            set f [fptat_hz $ratio $fref_hz $vref $source_v]
+            lappend freqs $f
+            if {$temp == 0} {
+                lappend cold $f
+            }
+        }
+        set fmin [worst_low $freqs]
+        set fmax [worst_high $freqs]
+        set failures [frequency_failures "C_S1 $units units" $fmin $fmax $fref_hz $min_0c_hz [worst_low $cold]]
+
+        # Measure the margin to the nearest edge below and above the range
+        set margin 1e9
+        foreach edge [list $min_0c_hz [expr {$fref_hz / 2.0}] $fref_hz] {
+            if {$edge <= $fmin} {
+                set margin [worst_low [list $margin [expr {log($fmin / $edge)}]]]
+            }
+            if {$edge >= $fmax} {
+                set margin [worst_low [list $margin [expr {log($edge / $fmax)}]]]
+            }
+        }
+        set pass [expr {[llength $failures] == 0}]
+        lappend choices [dict create units $units ratio $ratio fmin $fmin fmax $fmax margin_pct \
+            [expr {100.0 * (exp($margin) - 1.0)}] pass $pass]
+        if {$pass && ($best == 0 || $margin > $best_margin)} {
+            set best $units
+            set best_margin $margin
+        }
+    }
+    return [list $best $choices]
+}
+
+# Points at 0 and 85 C from eq. (7) with eta = 1
+proc yg::size::ideal_points {ratio_k} {
+    return [lmap temp {0 85} {list $temp [expr {[thermal_voltage $temp] * log($ratio_k)}]}]
+}
+
 # Plan from eqs. (4) to (7) before any simulation
 
-proc yg::size::plan {facts request} {
+proc yg::size::plan {facts request {simulated_cs1 0}} {
     variable temperatures_c
     set fref [dict get $facts fref_hz]
     set vref [dict get $facts vref]
     set ratio_k [dict get $request ratio_k]
-    set cs2_units [dict get $request cs2_units]
-    set cs1_units [dict get $request cs1_units]
-    set cap_ratio [expr {double($cs2_units) / $cs1_units}]
     set failures {}
 
     # Size the unit capacitor
     set side [mim_side $facts [expr {[dict get $request unit_cap_ff] * 1e-15}]]
     set unit_f [mim_f $facts $side $side]
+
+    # Count the units, C_S1 from eta = 1 until the pair is simulated
+    set cs2_units [dict get $request cs2_units]
+    if {$cs2_units eq "auto"} {
+        set cs2_units [pick_cs2 $request $fref $unit_f]
+    }
+    set cs1_units [dict get $request cs1_units]
+    set choices {}
+    if {$simulated_cs1 > 0} {
+        set cs1_units $simulated_cs1
+    } elseif {$cs1_units eq "auto"} {
+        lassign [cs1_choices $cs2_units $fref $vref [dict get $request fptat_min_0c_hz] [ideal_points $ratio_k]] \
+            cs1_units choices
+        if {$cs1_units == 0} {
+            error "constraint frequency plan: no C_S1 count of 1 to $cs2_units units puts f_PTAT at eta = 1 inside\
+                the plan"
+        }
+    }
+    set cap_ratio [expr {double($cs2_units) / $cs1_units}]
     set cs2_f [expr {$cs2_units * $unit_f}]
     set cs1_f [expr {$cs1_units * $unit_f}]
 
-    # Plan the frequencies at eta = 1
+    # Plan the frequencies at eta = 1, unless the count comes from the simulated points
     set f0 [eq7_fptat_hz $cap_ratio $fref $vref 1.0 $ratio_k 0]
     set f85 [eq7_fptat_hz $cap_ratio $fref $vref 1.0 $ratio_k 85]
-    lappend failures {*}[frequency_failures "planned" $f0 $f85 $fref [dict get $request fptat_min_0c_hz] $f0]
+    if {$simulated_cs1 == 0} {
+        lappend failures {*}[frequency_failures "planned" $f0 $f85 $fref [dict get $request fptat_min_0c_hz] $f0]
+    }
 
     # Set the currents
     set i27 [iptat_a $fref $cs2_f 1.0 $ratio_k 27]
@@ -485,7 +572,7 @@ proc yg::size::plan {facts request} {
         lappend failures [format "switch settling: gaps of %s ns leave no phase" [dict get $request gap_ns]]
     }
 
-    return [dict create cap_ratio $cap_ratio cmim_w $side cmim_l $side unit_f $unit_f cs2_f $cs2_f cs1_f $cs1_f \
+    return [dict create cs2_units $cs2_units cs1_units $cs1_units choices $choices cap_ratio $cap_ratio cmim_w $side cmim_l $side unit_f $unit_f cs2_f $cs2_f cs1_f $cs1_f \
         cb1_f $cb1_f cb2_f $cb2_f cc_f $cc_f cells $cells array_um2 $array_um2 cap_um2 $cap_um2 \
         iptat_0c_a $i0 iptat_27c_a $i27 iptat_85c_a $i85 idd_ua $idd_ua phase_s $phase \
         plan_f0_hz $f0 plan_f85_hz $f85 failures $failures]
@@ -700,8 +787,8 @@ proc yg::size::values {facts request plan switch pairs} {
         yg_casc_units [dict get $request casc_units] \
         yg_cmim_w [dict get $plan cmim_w] \
         yg_cmim_l [dict get $plan cmim_l] \
-        yg_cs2_units [dict get $request cs2_units] \
-        yg_cs1_units [dict get $request cs1_units] \
+        yg_cs2_units [dict get $plan cs2_units] \
+        yg_cs1_units [dict get $plan cs1_units] \
         yg_cs2_pf [format %.4f [expr {[dict get $plan cs2_f] * 1e12}]] \
         yg_cs1_pf [format %.4f [expr {[dict get $plan cs1_f] * 1e12}]] \
         yg_tg_wn [dict get $switch tg_wn] \
@@ -791,8 +878,8 @@ proc yg::size::write_report {path facts request plan switch pairs loop values ru
         yg_casc_units {units each of M1c and M2c, same unit as the pair (provisional)} \
         yg_cmim_w {µm unit MIM side for about 100 fF} \
         yg_cmim_l {µm unit MIM side for about 100 fF} \
-        yg_cs2_units {units C_S2 near 1.6 pF} \
-        yg_cs1_units {units C_S2/C_S1 = 8 puts f_PTAT between f_REF/2 and f_REF} \
+        yg_cs2_units {units eq. (4) for the target I_PTAT at 27 °C with η = 1} \
+        yg_cs1_units {units widest margin of the simulated f_PTAT to the plan's edges, see below} \
         yg_cs2_pf {pF kit formula} \
         yg_cs1_pf {pF kit formula} \
         yg_tg_wn {µm first switch width with R_on under the target (provisional)} \
@@ -853,9 +940,37 @@ proc yg::size::write_report {path facts request plan switch pairs loop values ru
     lappend out ""
     lappend out [format "The weak inversion limit is IC < %s for M1 and for one unit of M2. The frequency plan\
         needs f_PTAT(0 °C) ≥ %.0f kHz at every corner, and the 0 to 85 °C range of each corner must not cross\
-        f_REF/2 (%.0f kHz) or f_REF." [dict get $request ic_limit] [expr {[dict get $request fptat_min_0c_hz] / 1e3}] \
+        f_REF/2 (%.0f kHz). f_PTAT must also stay under f_REF, because the VCO and clock currents of the supply\
+        budget are set for that." [dict get $request ic_limit] [expr {[dict get $request fptat_min_0c_hz] / 1e3}] \
         [expr {$fref / 2e3}]]
     lappend out ""
+
+    lappend out "## Unit counts" ""
+    lappend out [format "C_S2 is %d units of %.2f fF, the count that eq. (4) gives for the %s nA target at 27 °C with\
+        η = 1. C_S1 is then rated count by count against the simulated V_S of the chosen pair at all 20 points, and\
+        the count with the widest margin, in ratio, between its f_PTAT range and the nearest edge of the frequency\
+        plan (%.0f kHz at 0 °C, f_REF/2 and f_REF) is taken." [dict get $plan cs2_units] \
+        [expr {[dict get $plan unit_f] * 1e15}] [dict get $request iptat_target_na] \
+        [expr {[dict get $request fptat_min_0c_hz] / 1e3}]]
+    lappend out ""
+    set choices [dict get $plan simulated_choices]
+    if {[llength $choices] == 0} {
+        lappend out "The request gave C_S1 as [dict get $plan cs1_units] units, so no count was rated." ""
+    } else {
+        lappend out "| C_S1 units | C_S2/C_S1 | lowest f_PTAT (kHz) | highest f_PTAT (kHz) | margin (%) | result |" \
+            "|---|---|---|---|---|---|"
+        foreach choice $choices {
+            if {[dict get $choice ratio] < 2} {
+                continue
+            }
+            set mark [expr {[dict get $choice units] == [dict get $plan cs1_units] ? "chosen" : \
+                ([dict get $choice pass] ? "pass" : "FAIL")}]
+            lappend out [format "| %d | %.3f | %.1f | %.1f | %s | %s |" [dict get $choice units] \
+                [dict get $choice ratio] [expr {[dict get $choice fmin] / 1e3}] [expr {[dict get $choice fmax] / 1e3}] \
+                [expr {[dict get $choice pass] ? [format %.1f [dict get $choice margin_pct]] : ""}] $mark]
+        }
+        lappend out ""
+    }
 
     lappend out "## Switch settling" ""
     lappend out [format "Each switch is a transmission gate of length %s µm with a PMOS %s times as wide as its NMOS. The\
@@ -1020,7 +1135,7 @@ proc yg::size::main {arguments} {
     say "planning from eqs. (4) to (7) for $kit"
     set plan [plan $facts $request]
     say [format "C_S2 %d units, C_S1 %d units, unit %.3f um square, C_S2 %.4f pF, I_PTAT(27 C) %.2f nA" \
-        [dict get $request cs2_units] [dict get $request cs1_units] [dict get $plan cmim_w] \
+        [dict get $plan cs2_units] [dict get $plan cs1_units] [dict get $plan cmim_w] \
         [expr {[dict get $plan cs2_f] * 1e12}] [expr {[dict get $plan iptat_27c_a] * 1e9}]]
     if {[llength [dict get $plan failures]] > 0} {
         error "constraint [join [dict get $plan failures] {; constraint }]"
@@ -1047,6 +1162,27 @@ proc yg::size::main {arguments} {
         dict set results $corner [parse_output $log $names]
     }
     set pairs [judge_pairs $facts $request $plan $results $candidates]
+
+    # Count C_S1 again from the simulated points, and plan again if the count moves
+    set simulated_choices {}
+    if {[dict get $request cs1_units] eq "auto"} {
+        set points [lmap row [dict get $pairs rows] {list [dict get $row temp] [dict get $row vs]}]
+        lassign [cs1_choices [dict get $plan cs2_units] [dict get $facts fref_hz] [dict get $facts vref] \
+            [dict get $request fptat_min_0c_hz] $points] cs1_units simulated_choices
+        if {$cs1_units == 0} {
+            error "constraint frequency plan: no C_S1 count of 1 to [dict get $plan cs2_units] units puts the\
+                simulated f_PTAT inside the plan"
+        }
+        if {$cs1_units != [dict get $plan cs1_units]} {
+            say "C_S1 moves from [dict get $plan cs1_units] to $cs1_units units after the pair runs"
+            set plan [plan $facts $request $cs1_units]
+            if {[llength [dict get $plan failures]] > 0} {
+                error "constraint [join [dict get $plan failures] {; constraint }]"
+            }
+            set pairs [judge_pairs $facts $request $plan $results $candidates]
+        }
+    }
+    dict set plan simulated_choices $simulated_choices
     say [format "pair unit W %s um, L %s um (candidate %d), eta_eff %.4f, slope %.1f Hz/C" [dict get $pairs w] \
         [dict get $pairs l] [dict get $pairs chosen] [dict get $pairs eta27] [dict get $pairs fit_hz_c]]
 

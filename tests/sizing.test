@@ -105,9 +105,39 @@ test frequency-above-half {a range from 500.1 to 999.9 kHz crosses nothing} -bod
     yg::size::frequency_failures tt 500.1e3 999.9e3 1e6 400e3 500.1e3
 } -result {}
 
-test frequency-crosses-fref {a range from 900 kHz to 1.0001 MHz crosses f_REF} -body {
+test frequency-reaches-fref {a range from 900 kHz to 1.0001 MHz reaches f_REF} -body {
     yg::size::frequency_failures tt 900e3 1.0001e6 1e6 400e3 900e3
-} -match glob -result {*crosses f_REF (*}
+} -match glob -result {*reaches f_REF (*}
+
+test frequency-above-fref {a range from 1.43 to 1.86 MHz, wholly above f_REF, fails} -body {
+    yg::size::frequency_failures tt 1.43e6 1.86e6 1e6 400e3 1.43e6
+} -match glob -result {*reaches f_REF (*}
+
+# Unit counts
+
+test pick-cs2-hand {95 nA over 1 MHz x 99.97 fF x 25.865 mV x ln 10 = 5.954 nA a unit gives 16 units} -body {
+    yg::size::pick_cs2 {ratio_k 10 iptat_target_na 95} 1e6 99.97e-15
+} -result 16
+
+test pick-cs2-under-half {a target under half of one unit is refused} -body {
+    yg::size::pick_cs2 {ratio_k 10 iptat_target_na 2.9} 1e6 99.97e-15
+} -returnCodes error -match glob -result {constraint C_S2:*}
+
+test pick-cs1-sized {the simulated V_S of the chosen pair gives 2 of 16 units} -body {
+    lindex [yg::size::cs1_choices 16 1e6 0.75 400e3 {{0 0.06717} {85 0.08720}}] 0
+} -result 2
+
+test pick-cs1-orders {the same points in the other order give the same count} -body {
+    lindex [yg::size::cs1_choices 16 1e6 0.75 400e3 {{85 0.08720} {0 0.06717}}] 0
+} -result 2
+
+test pick-cs1-moves {a V_S that takes the 8:1 range to f_REF gives 3 units} -body {
+    lindex [yg::size::cs1_choices 16 1e6 0.75 400e3 {{0 0.075} {85 0.1}}] 0
+} -result 3
+
+test pick-cs1-none {a range too wide for every band gives no count} -body {
+    lindex [yg::size::cs1_choices 16 1e6 0.75 400e3 {{0 0.01} {85 0.2}}] 0
+} -result 0
 
 # Switch settling
 
