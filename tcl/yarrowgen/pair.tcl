@@ -232,12 +232,6 @@ proc yg::pair {params} {
     return $result
 }
 
-# Paint one rectangle given in internal units
-proc yg::pair::paint_rect {layer x0 y0 x1 y1} {
-    box [format %.3fum [expr {$x0 * 0.005}]] [format %.3fum [expr {$y0 * 0.005}]] \
-        [format %.3fum [expr {$x1 * 0.005}]] [format %.3fum [expr {$y1 * 0.005}]]
-    paint $layer
-}
 
 # Read the gate, strips and gate bar of a saved unit cell
 proc yg::pair::unit_geometry {path} {
@@ -344,17 +338,17 @@ proc yg::pair::draw {p rows magdir} {
         if {$cell eq "${name}_unit"} {
             select top cell
             lassign [box values] ux0 uy0 ux1 uy1
-            yg::pair::save_cell $cell $magdir
+            yg::draw::save_cell $cell $magdir
             set unit [yg::pair::unit_geometry [file join $magdir $cell.mag]]
             lassign [dict get $unit source] sx0 sy0 sx1 sy1
             lassign [dict get $unit drain] dx0 dy0 dx1 dy1
             lassign [dict get $unit bar] bx0 by0 bx1 by1
         } else {
             # Staple the dummy's source, gate and drain together
-            yg::pair::paint_rect metal1 $sx0 $by0 $dx1 $by1
-            yg::pair::paint_rect metal1 $sx0 $by0 $sx1 $sy0
-            yg::pair::paint_rect metal1 $dx0 $by0 $dx1 $sy0
-            yg::pair::save_cell $cell $magdir
+            yg::draw::rect metal1 $sx0 $by0 $dx1 $by1
+            yg::draw::rect metal1 $sx0 $by0 $sx1 $sy0
+            yg::draw::rect metal1 $dx0 $by0 $dx1 $sy0
+            yg::draw::save_cell $cell $magdir
         }
     }
 
@@ -451,25 +445,25 @@ proc yg::pair::draw {p rows magdir} {
             $ring_x0 [expr {$ring_y1 - $inner}] $ring_x1 $ring_y1 \
             $ring_x0 $ring_y0 $inner $ring_y1 \
             [expr {$ring_x1 - $inner}] $ring_y0 $ring_x1 $ring_y1] {
-        yg::pair::paint_rect [dict get $facts layer_ptap] $x0 $y0 $x1 $y1
+        yg::draw::rect [dict get $facts layer_ptap] $x0 $y0 $x1 $y1
     }
     foreach {layer half} [list [dict get $facts layer_ptapc] 17 [dict get $facts layer_li] 33 \
             [dict get $facts layer_mcon] 17 metal1 35] {
         set c0 [expr {$inner / 2 - $half}]
         set c1 [expr {$inner / 2 + $half}]
-        yg::pair::paint_rect $layer [expr {$ring_x0 + $c0}] [expr {$ring_y0 + $c0}] [expr {$ring_x1 - $c0}] [expr {$ring_y0 + $c1}]
-        yg::pair::paint_rect $layer [expr {$ring_x0 + $c0}] [expr {$ring_y1 - $c1}] [expr {$ring_x1 - $c0}] [expr {$ring_y1 - $c0}]
-        yg::pair::paint_rect $layer [expr {$ring_x0 + $c0}] [expr {$ring_y0 + $c0}] [expr {$ring_x0 + $c1}] [expr {$ring_y1 - $c0}]
-        yg::pair::paint_rect $layer [expr {$ring_x1 - $c1}] [expr {$ring_y0 + $c0}] [expr {$ring_x1 - $c0}] [expr {$ring_y1 - $c0}]
+        yg::draw::rect $layer [expr {$ring_x0 + $c0}] [expr {$ring_y0 + $c0}] [expr {$ring_x1 - $c0}] [expr {$ring_y0 + $c1}]
+        yg::draw::rect $layer [expr {$ring_x0 + $c0}] [expr {$ring_y1 - $c1}] [expr {$ring_x1 - $c0}] [expr {$ring_y1 - $c0}]
+        yg::draw::rect $layer [expr {$ring_x0 + $c0}] [expr {$ring_y0 + $c0}] [expr {$ring_x0 + $c1}] [expr {$ring_y1 - $c0}]
+        yg::draw::rect $layer [expr {$ring_x1 - $c1}] [expr {$ring_y0 + $c0}] [expr {$ring_x1 - $c0}] [expr {$ring_y1 - $c0}]
     }
 
     # Run a tap band through every channel, in local interconnect only so that metal crosses it,
     # because the middle of a wide array is otherwise too far from a tap (LU.2)
     foreach y $tap_bands {
-        yg::pair::paint_rect [dict get $facts layer_ptap] $ring_x0 [expr {$y - 41}] $ring_x1 [expr {$y + 41}]
-        yg::pair::paint_rect [dict get $facts layer_ptapc] [expr {$ring_x0 + $inner / 2 - 17}] [expr {$y - 17}] \
+        yg::draw::rect [dict get $facts layer_ptap] $ring_x0 [expr {$y - 41}] $ring_x1 [expr {$y + 41}]
+        yg::draw::rect [dict get $facts layer_ptapc] [expr {$ring_x0 + $inner / 2 - 17}] [expr {$y - 17}] \
             [expr {$ring_x1 - $inner / 2 + 17}] [expr {$y + 17}]
-        yg::pair::paint_rect [dict get $facts layer_li] [expr {$ring_x0 + $inner / 2 - 17}] [expr {$y - 17}] \
+        yg::draw::rect [dict get $facts layer_li] [expr {$ring_x0 + $inner / 2 - 17}] [expr {$y - 17}] \
             [expr {$ring_x1 - $inner / 2 + 17}] [expr {$y + 17}]
     }
     set ring_left_x [expr {$ring_x0 + $inner / 2}]
@@ -486,7 +480,7 @@ proc yg::pair::draw {p rows magdir} {
         if {$track eq "VSS"} {
             set x0 [expr {$ring_left_x - $via_half - 10}]
         }
-        yg::pair::paint_rect metal2 $x0 [expr {$y - $track_half}] $track_x1 [expr {$y + $track_half}]
+        yg::draw::rect metal2 $x0 [expr {$y - $track_half}] $track_x1 [expr {$y + $track_half}]
     }
 
     # Wire each unit to its tracks
@@ -524,11 +518,11 @@ proc yg::pair::draw {p rows magdir} {
             set b0 [expr {$center + $b0}]
             set b1 [expr {$center + $b1}]
             if {$y > $b1} {
-                yg::pair::paint_rect metal1 $x0 $b1 $x1 [expr {$y + $pad_half_y}]
+                yg::draw::rect metal1 $x0 $b1 $x1 [expr {$y + $pad_half_y}]
             } else {
-                yg::pair::paint_rect metal1 $x0 [expr {$y - $pad_half_y}] $x1 $b0
+                yg::draw::rect metal1 $x0 [expr {$y - $pad_half_y}] $x1 $b0
             }
-            yg::pair::via $mid $y
+            yg::draw::via1 $mid $y
         }
     }
 
@@ -537,14 +531,14 @@ proc yg::pair::draw {p rows magdir} {
         foreach {low high x} [list X1 X1C $first_x X2 X2C $last_x] {
             set y0 [dict get $tracks_all $low]
             set y1 [dict get $tracks_all $high]
-            yg::pair::paint_rect metal1 [expr {$x - 23}] [expr {$y0 - $pad_half_y}] [expr {$x + 23}] [expr {$y1 + $pad_half_y}]
-            yg::pair::via $x $y0
-            yg::pair::via $x $y1
+            yg::draw::rect metal1 [expr {$x - 23}] [expr {$y0 - $pad_half_y}] [expr {$x + 23}] [expr {$y1 + $pad_half_y}]
+            yg::draw::via1 $x $y0
+            yg::draw::via1 $x $y1
         }
     }
 
     # Tie the VSS track to the ring
-    yg::pair::via $ring_left_x [dict get $tracks_all VSS]
+    yg::draw::via1 $ring_left_x [dict get $tracks_all VSS]
 
     # Label the ports on metal
     set pins {}
@@ -570,33 +564,13 @@ proc yg::pair::draw {p rows magdir} {
     # Save the top cell
     select top cell
     lassign [box values] bx0 by0 bx1 by1
-    yg::pair::save_cell $name $magdir
+    yg::draw::save_cell $name $magdir
     return [dict create cell $name ports [yg::pair::ports $p] pins $pins \
         bbox [list [expr {$bx0 * 0.005}] [expr {$by0 * 0.005}] [expr {$bx1 * 0.005}] [expr {$by1 * 0.005}]] \
         units [dict create M1 [dict get $p units1] M2 [dict get $p units2]]]
 }
 
-# Save a cell into a folder, keeping its name
-#
-# Magic renames a cell saved under a path, so the save runs from inside the folder.
-proc yg::pair::save_cell {cell folder} {
-    set here [pwd]
-    cd $folder
-    if {[catch {save $cell} message options]} {
-        cd $here
-        return -options $options $message
-    }
-    cd $here
-}
 
-# Draw a via1 with its pads at a point
-proc yg::pair::via {x y} {
-    variable via_half
-    variable pad_half_y
-    yg::pair::paint_rect metal1 [expr {$x - $via_half}] [expr {$y - $pad_half_y}] [expr {$x + $via_half}] [expr {$y + $pad_half_y}]
-    yg::pair::paint_rect metal2 [expr {$x - $pad_half_y}] [expr {$y - $via_half - 4}] [expr {$x + $pad_half_y}] [expr {$y + $via_half + 4}]
-    yg::pair::paint_rect via1 [expr {$x - $via_half}] [expr {$y - $via_half}] [expr {$x + $via_half}] [expr {$y + $via_half}]
-}
 
 # Tie a dummy to its neighbour towards the ring, or to the ring itself
 proc yg::pair::wire_dummy {p unit x center orient role centers rows ring_bottom_y ring_top_y} {
@@ -604,20 +578,20 @@ proc yg::pair::wire_dummy {p unit x center orient role centers rows ring_bottom_
     lassign [dict get $unit source] a0 - a1 -
     set row [lsearch -exact $centers $center]
     if {$row == 0} {
-        yg::pair::paint_rect metal1 [expr {$x - 40}] $ring_bottom_y [expr {$x + 40}] [expr {$center + $b0}]
+        yg::draw::rect metal1 [expr {$x - 40}] $ring_bottom_y [expr {$x + 40}] [expr {$center + $b0}]
     } elseif {$row == [llength $centers] - 1} {
-        yg::pair::paint_rect metal1 [expr {$x - 40}] [expr {$center + $b1}] [expr {$x + 40}] $ring_top_y
+        yg::draw::rect metal1 [expr {$x - 40}] [expr {$center + $b1}] [expr {$x + 40}] $ring_top_y
     } elseif {$orient eq "n"} {
         # Reach down to the source strip of the dummy below
         set below [lindex $centers [expr {$row - 1}]]
         set below_orient [dict get [lindex $rows [expr {$row - 1}]] orient]
         lassign [yg::pair::orient_box [dict get $unit source] $below_orient] - s0 - s1
-        yg::pair::paint_rect metal1 [expr {$x + $a0}] [expr {$below + $s1}] [expr {$x + $a1}] [expr {$center + $b0}]
+        yg::draw::rect metal1 [expr {$x + $a0}] [expr {$below + $s1}] [expr {$x + $a1}] [expr {$center + $b0}]
     } else {
         # Reach up to the source strip of the dummy above
         set above [lindex $centers [expr {$row + 1}]]
         set above_orient [dict get [lindex $rows [expr {$row + 1}]] orient]
         lassign [yg::pair::orient_box [dict get $unit source] $above_orient] - s0 - s1
-        yg::pair::paint_rect metal1 [expr {$x + $a0}] [expr {$center + $b1}] [expr {$x + $a1}] [expr {$above + $s0}]
+        yg::draw::rect metal1 [expr {$x + $a0}] [expr {$center + $b1}] [expr {$x + $a1}] [expr {$above + $s0}]
     }
 }
