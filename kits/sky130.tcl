@@ -51,4 +51,9 @@ return [dict create \
     via1_m2_extra   0.03 \
     mcon_size       0.17 \
     track_pitch     0.56 \
+    route_width     {locali 0.17 metal1 0.14 metal2 0.14 metal3 0.3 metal4 0.3 metal5 1.6} \
+    route_wire      {locali 0.17 metal1 0.2 metal2 0.2 metal3 0.3 metal4 0.3 metal5 1.6} \
+    route_pitch     {locali 0.46 metal1 0.46 metal2 0.46 metal3 0.8 metal4 0.8 metal5 3.4} \
+    route_contacts  {viali via1 via2 via3 via4} \
+    route_pad       {viali {0.17 0.33 0.35} via1 {0.26 0.44 0.44} via2 {0.28 0.46 0.5} via3 {0.32 0.5 0.5} via4 {1.18 1.42 1.6}} \
 ]
