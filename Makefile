@@ -9,7 +9,8 @@ MAGICRC_sky130 = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT))
 BUILD = build/$(KIT)
 LIBRARY = $(wildcard tcl/yarrowgen/*.tcl) kits/$(KIT).tcl
-PAIR = $(BUILD)/mag/yg_pair_1x10.mag $(BUILD)/spice/yg_pair_1x10.spice
+CELLS = yg_pair_1x10 yg_mirror_p1x1 yg_tgpair
+PRIMS = $(foreach cell,$(CELLS),$(BUILD)/mag/$(cell).mag $(BUILD)/spice/$(cell).spice)
 CONFIGS = signoff/prims_sky130.toml
 
 .PHONY: all size layout check test signoff clean
@@ -26,14 +27,14 @@ $(BUILD)/sizing.spice: sizing/size.tcl $(LIBRARY)
 	test -s $(BUILD)/sizing.tcl
 
 # Draw the primitives at the sensor's sizes
-layout: $(PAIR)
+layout: $(PRIMS)
 
-$(PAIR) &: layout/prims.tcl $(LIBRARY) $(BUILD)/sizing.spice
-	rm -f $(PAIR)
+$(PRIMS) &: layout/prims.tcl $(LIBRARY) $(BUILD)/sizing.spice
+	rm -f $(PRIMS)
 	mkdir -p $(BUILD)
 	KIT=$(KIT) $(MAGIC) layout/prims.tcl > $(BUILD)/layout.log 2>&1 || { cat $(BUILD)/layout.log; exit 1; }
 	grep '^prims.tcl:' $(BUILD)/layout.log
-	for file in $(PAIR); do test -s $$file || { echo "$$file was not written"; exit 1; }; done
+	for file in $(PRIMS); do test -s $$file || { echo "$$file was not written"; exit 1; }; done
 
 # Run the own tests alone
 check:

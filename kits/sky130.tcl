@@ -56,4 +56,14 @@ return [dict create \
     route_pitch     {locali 0.46 metal1 0.46 metal2 0.46 metal3 0.8 metal4 0.8 metal5 3.4} \
     route_contacts  {viali via1 via2 via3 via4} \
     route_pad       {viali {0.17 0.33 0.35} via1 {0.26 0.44 0.44} via2 {0.28 0.46 0.5} via3 {0.32 0.5 0.5} via4 {1.18 1.42 1.6}} \
+    layer_ntap      nsubdiff \
+    layer_ntapc     nsubdiffcont \
+    layer_nwell     nwell \
+    nwell_tap_enclosure 0.18 \
+    mim_max         30.0 \
+    magic_mim_draw  sky130::sky130_fd_pr__cap_mim_m3_1_draw \
+    magic_mim_defaults sky130::sky130_fd_pr__cap_mim_m3_1_defaults \
+    layer_m3        metal3 \
+    layer_m4        metal4 \
+    m4_space        0.3 \
 ]

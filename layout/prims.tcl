@@ -14,13 +14,24 @@ if {[catch {
     }
     set sizes [source $sizes_path]
 
-    # Draw the 1:10 pair of the PTAT core, cascoded
-    puts "prims.tcl: drawing yg_pair_1x10"
-    set pair [yg::pair [dict create kit $kit name yg_pair_1x10 \
-        ratio [dict get $sizes yg_pair_ratio] units1 [dict get $sizes yg_pair_units1] \
-        w [dict get $sizes yg_pair_w] l [dict get $sizes yg_pair_l] \
-        cascode 1 cascode_units [dict get $sizes yg_casc_units]]]
-    puts "prims.tcl: yg_pair_1x10 bbox [dict get $pair bbox] um"
+    # List the cells with their procs and parameters
+    set cells [list \
+        yg::pair [dict create kit $kit name yg_pair_1x10 \
+            ratio [dict get $sizes yg_pair_ratio] units1 [dict get $sizes yg_pair_units1] \
+            w [dict get $sizes yg_pair_w] l [dict get $sizes yg_pair_l] \
+            cascode 1 cascode_units [dict get $sizes yg_casc_units]] \
+        yg::mirror [dict create kit $kit name yg_mirror_p1x1 type p ratio 1 units_in 2 \
+            w [dict get $sizes yg_f2i_w] l [dict get $sizes yg_f2i_l] cascode 1 cascode_units 2] \
+        yg::tgpair [dict create kit $kit name yg_tgpair \
+            wn [dict get $sizes yg_tg_wn] wp [dict get $sizes yg_tg_wp] l [dict get $sizes yg_tg_l]] \
+    ]
+
+    # Draw each cell
+    foreach {command params} $cells {
+        puts "prims.tcl: drawing [dict get $params name]"
+        set result [$command $params]
+        puts "prims.tcl: [dict get $result cell] bbox [dict get $result bbox] um"
+    }
 } message]} {
     puts stderr "prims.tcl: $message"
     exit 1

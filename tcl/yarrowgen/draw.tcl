@@ -64,5 +64,5 @@ proc yg::draw::port {name index layer x y} {
     box [format %.3fum [expr {($x - 10) * $unit_um}]] [format %.3fum [expr {($y - 10) * $unit_um}]] \
         [format %.3fum [expr {($x + 10) * $unit_um}]] [format %.3fum [expr {($y + 10) * $unit_um}]]
     label $name c $layer
-    port make $index
+    ::magic::port make $index
 }

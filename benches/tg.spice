@@ -1,0 +1,32 @@
+* tg bench: on-resistance of both gates of the switch pair at 0 V and at V_REF
+*
+* Both gates are on. Node C of one copy is held at 0 V and of the other at V_REF by ideal sources,
+* and 1 uA is forced into A and into B, so each gate drops its own R_on times 1 uA.
+
+xlow a0 b0 c0 vdd 0 vdd 0 vdd 0 yg_tgpair
+xref ar br cr vdd 0 vdd 0 vdd 0 yg_tgpair
+vsupply vdd 0 {vdd}
+vlow c0 0 0
+vref cr 0 {yg_vref}
+ia0 0 a0 1u
+ib0 0 b0 1u
+iar 0 ar 1u
+ibr 0 br 1u
+
+.control
+set num_threads=1
+op
+
+* divide each drop by the probe current
+let probe = @ia0[dc]
+let ron_a_0v_kohm = (v(a0) - v(c0)) / probe / 1e3
+let ron_b_0v_kohm = (v(b0) - v(c0)) / probe / 1e3
+let ron_a_vref_kohm = (v(ar) - v(cr)) / probe / 1e3
+let ron_b_vref_kohm = (v(br) - v(cr)) / probe / 1e3
+
+* take the worst of the four
+compose ron_all values $&ron_a_0v_kohm $&ron_b_0v_kohm $&ron_a_vref_kohm $&ron_b_vref_kohm
+let ron_kohm = vecmax(abs(ron_all))
+print ron_a_0v_kohm ron_b_0v_kohm ron_a_vref_kohm ron_b_vref_kohm ron_kohm
+.endc
+.end

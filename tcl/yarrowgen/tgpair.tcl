@@ -1,0 +1,401 @@
+# Transmission-gate switch pair
+
+namespace eval yg::tgpair {
+    variable defaults {kit sky130 name "" wn "" wp "" l "" outdir ""}
+    variable ports {A B C P1 P1B P2 P2B VDD VSS}
+    # Spacing in internal units of 5 nm
+    variable column_gap 68
+    variable tap_margin 120
+    variable tap_band 114
+    variable outer_gap 120
+    variable track_pitch 112
+    variable track_half 30
+    variable pad_half_y 32
+}
+
+# Check a parameter dict and fill in defaults
+proc yg::tgpair::check {params} {
+    variable defaults
+    set p [dict merge $defaults $params]
+    foreach key [dict keys $params] {
+        if {![dict exists $defaults $key]} {
+            error "parameter $key: unknown parameter of yg::tgpair"
+        }
+    }
+    set facts [yg::kit::load [dict get $p kit]]
+
+    # Name
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $p name]]} {
+        error "parameter name: '[dict get $p name]' is not a cell name"
+    }
+
+    # Sizes
+    set wmin [dict get $facts mos_wmin]
+    set lmin [dict get $facts mos_lmin]
+    set lmax [dict get $facts mos_lmax]
+    foreach {key minimum maximum} [list wn $wmin "" wp $wmin "" l $lmin $lmax] {
+        set value [dict get $p $key]
+        if {![string is double -strict $value]} {
+            error "parameter $key: '$value' is not a length in um"
+        }
+        if {$value < $minimum - 1e-9} {
+            error "parameter $key: $value um is under the kit minimum of $minimum um"
+        }
+        if {$maximum ne "" && $value > $maximum + 1e-9} {
+            error "parameter $key: $value um is over the kit maximum of $maximum um"
+        }
+        if {![yg::kit::on_grid $facts $value]} {
+            error "parameter $key: $value um is off the [dict get $facts grid] um grid"
+        }
+    }
+
+    if {[dict get $p outdir] eq ""} {
+        dict set p outdir [file join build [dict get $p kit]]
+    }
+    return $p
+}
+
+# Return the ports in subcircuit order
+proc yg::tgpair::ports {} {
+    variable ports
+    return $ports
+}
+
+# Return the SPICE subcircuit of a pair, written from its parameters
+proc yg::tgpair::netlist {p} {
+    set facts [yg::kit::load [dict get $p kit]]
+    set nmos [dict get $facts nmos]
+    set pmos [dict get $facts pmos]
+    set l [dict get $p l]
+    set name [dict get $p name]
+    set lines [list "* $name: transmission-gate pair written by yg::tgpair" \
+        ".subckt $name [yg::tgpair::ports]"]
+    foreach {gate outer phase phase_bar} {A A P1 P1B B B P2 P2B} {
+        lappend lines "XN$gate $outer $phase C VSS $nmos w=[dict get $p wn] l=$l" \
+            "XP$gate $outer $phase_bar C VDD $pmos w=[dict get $p wp] l=$l"
+    }
+    lappend lines ".ends $name"
+    return "[join $lines \n]\n"
+}
+
+# Draw a pair in Magic and write its layout and netlist
+proc yg::tgpair {params} {
+    set p [yg::tgpair::check $params]
+    if {[info commands ::magic::box] eq "" && [info commands ::box] eq ""} {
+        error "yg::tgpair draws inside Magic, which is not loaded"
+    }
+
+    set outdir [dict get $p outdir]
+    set magdir [file join $outdir mag]
+    set spicedir [file join $outdir spice]
+    set name [dict get $p name]
+    set written [list [file join $magdir $name.mag] [file join $magdir ${name}_n.mag] \
+        [file join $magdir ${name}_p.mag] [file join $spicedir $name.spice]]
+    foreach path $written {
+        file delete $path
+    }
+
+    # Draw, removing every file of the cell if a step fails
+    if {[catch {
+        file mkdir $magdir $spicedir
+        set result [yg::tgpair::draw $p $magdir]
+        set channel [open [file join $spicedir $name.spice] w]
+        puts -nonewline $channel [yg::tgpair::netlist $p]
+        close $channel
+    } message options]} {
+        foreach path $written {
+            file delete $path
+        }
+        return -options $options $message
+    }
+    return $result
+}
+
+# Read the strips and gate pad of a saved device cell
+#
+# The left strip is the one the cell's gate leaves on its left, the pad is the metal1 over the gate.
+proc yg::tgpair::device_geometry {path gate_layer} {
+    if {![file readable $path]} {
+        error "device cell $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set layer ""
+    set gate {}
+    set metal {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
+            if {$layer eq $gate_layer} {
+                lappend gate [list $x0 $y0 $x1 $y1]
+            } elseif {$layer eq "metal1"} {
+                lappend metal [list $x0 $y0 $x1 $y1]
+            }
+        }
+    }
+    if {[llength $gate] != 1} {
+        error "device cell $path holds [llength $gate] $gate_layer gates, not one"
+    }
+    if {$metal eq ""} {
+        error "device cell $path holds no metal1"
+    }
+    lassign [lindex $gate 0] gx0 gy0 gx1 gy1
+
+    # Sort metal1 into left strip, right strip and gate pad by position
+    set boxes [dict create left {} right {} pad {}]
+    foreach rect $metal {
+        lassign $rect x0 y0 x1 y1
+        if {$x1 <= $gx0} {
+            set part left
+        } elseif {$x0 >= $gx1} {
+            set part right
+        } else {
+            set part pad
+        }
+        set old [dict get $boxes $part]
+        if {$old eq ""} {
+            dict set boxes $part $rect
+        } else {
+            lassign $old a0 b0 a1 b1
+            dict set boxes $part [list [expr {min($a0, $x0)}] [expr {min($b0, $y0)}] \
+                [expr {max($a1, $x1)}] [expr {max($b1, $y1)}]]
+        }
+    }
+    foreach part {left right pad} {
+        if {[dict get $boxes $part] eq ""} {
+            error "device cell $path has no $part metal1"
+        }
+    }
+    dict set boxes gate [list $gx0 $gy0 $gx1 $gy1]
+    return $boxes
+}
+
+# Shift a box by an offset, mirroring it in x first when asked
+proc yg::tgpair::place_box {rect dx dy mirror} {
+    lassign $rect x0 y0 x1 y1
+    if {$mirror} {
+        lassign [list [expr {-$x1}] [expr {-$x0}]] x0 x1
+    }
+    return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+}
+
+# Paint a tap band with its contacts, local interconnect and metal1 along its long axis
+proc yg::tgpair::tap_band {facts diff contact x0 y0 x1 y1} {
+    variable tap_band
+    set half [expr {$tap_band / 2}]
+    set vertical [expr {$y1 - $y0 > $x1 - $x0}]
+    set center [expr {$vertical ? $x0 + $half : $y0 + $half}]
+    yg::draw::rect $diff $x0 $y0 $x1 $y1
+    foreach {layer width} [list $contact 17 [dict get $facts layer_li] 33 [dict get $facts layer_mcon] 17 metal1 35] {
+        if {$vertical} {
+            yg::draw::rect $layer [expr {$center - $width}] [expr {$y0 + $half - $width}] \
+                [expr {$center + $width}] [expr {$y1 - $half + $width}]
+        } else {
+            yg::draw::rect $layer [expr {$x0 + $half - $width}] [expr {$center - $width}] \
+                [expr {$x1 - $half + $width}] [expr {$center + $width}]
+        }
+    }
+}
+
+# Draw the device cells, place both gates mirrored about C, and wire them
+proc yg::tgpair::draw {p magdir} {
+    variable column_gap
+    variable tap_margin
+    variable tap_band
+    variable outer_gap
+    variable track_pitch
+    variable track_half
+    variable pad_half_y
+
+    set facts [yg::kit::load [dict get $p kit]]
+    set name [dict get $p name]
+    foreach cell [list $name ${name}_n ${name}_p] {
+        if {$cell in [cellname list allcells]} {
+            cellname delete $cell
+        }
+    }
+
+    # Draw one NMOS and one PMOS with the kit's generators
+    #
+    # Both keep a single finger, because at minimum length the generator staggers the gate
+    # contacts of a multi-finger device to both ends, which would put gate wiring in the channel
+    # that carries A, B and C.
+    set devices [dict create \
+        n [dict create cell ${name}_n draw magic_nmos_draw defaults magic_nmos_defaults \
+            w [dict get $p wn] topc 0 botc 1 gate nmos] \
+        p [dict create cell ${name}_p draw magic_pmos_draw defaults magic_pmos_defaults \
+            w [dict get $p wp] topc 1 botc 0 gate pmos]]
+    set geometry {}
+    dict for {kind device} $devices {
+        set cell [dict get $device cell]
+        load $cell -silent
+        box 0 0 0 0
+        set device_params [[dict get $facts [dict get $device defaults]]]
+        dict set device_params w [dict get $device w]
+        dict set device_params l [dict get $p l]
+        dict set device_params nf 1
+        dict set device_params guard 0
+        dict set device_params full_metal 1
+        dict set device_params topc [dict get $device topc]
+        dict set device_params botc [dict get $device botc]
+        dict set device_params doports 0
+        [dict get $facts [dict get $device draw]] $device_params
+        select top cell
+        set bbox [box values]
+        yg::draw::save_cell $cell $magdir
+        set shape [yg::tgpair::device_geometry [file join $magdir $cell.mag] [dict get $device gate]]
+        dict set shape bbox $bbox
+        dict set geometry $kind $shape
+    }
+    lassign [dict get $geometry n bbox] nx0 ny0 nx1 ny1
+    lassign [dict get $geometry p bbox] px0 py0 px1 py1
+
+    # Lay out rows and columns in internal units, x = 0 being the axis through C
+    set cell_half [expr {max(-$nx0, $nx1, -$px0, $px1)}]
+    set pitch [expr {2 * $cell_half + $column_gap}]
+    set pitch [expr {$pitch + $pitch % 2}]
+    set column_x [dict create A [expr {-$pitch / 2}] B [expr {$pitch / 2}]]
+    set x_right [expr {$pitch / 2 + $cell_half + $tap_margin + $tap_band}]
+    set x_left [expr {-$x_right}]
+    set channel_height [expr {2 * $outer_gap + $track_pitch}]
+    set track_offset [expr {$outer_gap + $track_pitch / 2}]
+    set gate_track_y [expr {$tap_band + $track_offset}]
+    set n_y [expr {$tap_band + $channel_height - $ny0}]
+    set middle_y [expr {$n_y + $ny1 + $channel_height / 2}]
+    set p_y [expr {$n_y + $ny1 + $channel_height - $py0}]
+    set bar_track_y [expr {$p_y + $py1 + $track_offset}]
+    set vdd_y0 [expr {$p_y + $py1 + $channel_height}]
+    set vdd_y1 [expr {$vdd_y0 + $tap_band}]
+
+    # Place gate A as drawn and gate B mirrored in x
+    load $name -silent
+    foreach gate {A B} {
+        set x [dict get $column_x $gate]
+        foreach {kind y} [list n $n_y p $p_y] {
+            set cell [dict get $devices $kind cell]
+            set at_x [format %.3fum [expr {$x * 0.005}]]
+            set at_y [format %.3fum [expr {$y * 0.005}]]
+            box $at_x $at_y $at_x $at_y
+            if {$gate eq "B"} {
+                getcell $cell h child 0 0 parent $at_x $at_y
+            } else {
+                getcell $cell child 0 0 parent $at_x $at_y
+            }
+            identify [string toupper $kind]$gate
+        }
+    }
+
+    # Find every placed strip and gate pad
+    set shapes {}
+    foreach gate {A B} {
+        set x [dict get $column_x $gate]
+        set mirror [expr {$gate eq "B"}]
+        foreach {kind y} [list n $n_y p $p_y] {
+            foreach part {left right pad} {
+                dict set shapes $gate,$kind,$part \
+                    [yg::tgpair::place_box [dict get $geometry $kind $part] $x $y $mirror]
+            }
+        }
+    }
+
+    # Join each NMOS strip to the PMOS strip above it, the drawn left strips to A or B and the
+    # drawn right strips, which face the axis in both gates once B is mirrored, to C
+    set wires {}
+    foreach gate {A B} {
+        foreach side {left right} net [list $gate C] {
+            lassign [dict get $shapes $gate,n,$side] x0 - x1 n_top
+            lassign [dict get $shapes $gate,p,$side] - p_bottom - -
+            yg::draw::rect metal1 $x0 $n_top $x1 $p_bottom
+            dict set wires $gate,$net [expr {($x0 + $x1) / 2}]
+        }
+    }
+
+    # Bring A and B out on metal2 at the two sides
+    foreach gate {A B} {
+        set x [dict get $wires $gate,$gate]
+        yg::draw::via1 $x $middle_y
+        if {$gate eq "A"} {
+            yg::draw::rect metal2 $x_left [expr {$middle_y - $track_half}] $x [expr {$middle_y + $track_half}]
+        } else {
+            yg::draw::rect metal2 $x [expr {$middle_y - $track_half}] $x_right [expr {$middle_y + $track_half}]
+        }
+    }
+
+    # Join the two C strips across the axis, with a via to metal2 on the axis
+    set c_left [dict get $wires A,C]
+    set c_right [dict get $wires B,C]
+    yg::draw::rect metal1 $c_left [expr {$middle_y - 35}] $c_right [expr {$middle_y + 35}]
+    yg::draw::via1 0 $middle_y
+
+    # Bring the phases out from the gate pads, NMOS gates below and PMOS gates above
+    foreach gate {A B} phase {P1 P2} phase_bar {P1B P2B} {
+        foreach kind {n p} track_y [list $gate_track_y $bar_track_y] {
+            lassign [dict get $shapes $gate,$kind,pad] x0 y0 x1 y1
+            set x [expr {($x0 + $x1) / 2}]
+            if {$kind eq "n"} {
+                yg::draw::rect metal1 $x0 [expr {$track_y - $pad_half_y}] $x1 $y1
+            } else {
+                yg::draw::rect metal1 $x0 $y0 $x1 [expr {$track_y + $pad_half_y}]
+            }
+            yg::draw::via1 $x $track_y
+            if {$gate eq "A"} {
+                yg::draw::rect metal2 $x_left [expr {$track_y - $track_half}] $x [expr {$track_y + $track_half}]
+            } else {
+                yg::draw::rect metal2 $x [expr {$track_y - $track_half}] $x_right [expr {$track_y + $track_half}]
+            }
+        }
+    }
+
+    # Tap the NMOS on VSS with a U of p-tap under and beside its row
+    set ptap [dict get $facts layer_ptap]
+    set ptapc [dict get $facts layer_ptapc]
+    set n_top [expr {$n_y + $ny1}]
+    yg::tgpair::tap_band $facts $ptap $ptapc $x_left 0 $x_right $tap_band
+    yg::tgpair::tap_band $facts $ptap $ptapc $x_left 0 [expr {$x_left + $tap_band}] $n_top
+    yg::tgpair::tap_band $facts $ptap $ptapc [expr {$x_right - $tap_band}] 0 $x_right $n_top
+
+    # Tap the n-well on VDD with a U of n-tap over and beside the PMOS row
+    set ntap [dict get $facts layer_ntap]
+    set ntapc [dict get $facts layer_ntapc]
+    set enclosure [yg::draw::units [dict get $facts nwell_tap_enclosure]]
+    set well_y0 [expr {$p_y + $py0}]
+    yg::draw::rect [dict get $facts layer_nwell] [expr {$x_left - $enclosure}] $well_y0 \
+        [expr {$x_right + $enclosure}] [expr {$vdd_y1 + $enclosure}]
+    set column_y0 [expr {$well_y0 + $enclosure}]
+    yg::tgpair::tap_band $facts $ntap $ntapc $x_left $vdd_y0 $x_right $vdd_y1
+    yg::tgpair::tap_band $facts $ntap $ntapc $x_left $column_y0 [expr {$x_left + $tap_band}] $vdd_y1
+    yg::tgpair::tap_band $facts $ntap $ntapc [expr {$x_right - $tap_band}] $column_y0 $x_right $vdd_y1
+
+    # Label the ports on metal, signals at the ends of their tracks
+    set pin_x [expr {$x_left + 30}]
+    set places [dict create \
+        A [list $pin_x $middle_y metal2] \
+        B [list [expr {-$pin_x}] $middle_y metal2] \
+        C [list 0 $middle_y metal2] \
+        P1 [list $pin_x $gate_track_y metal2] \
+        P1B [list $pin_x $bar_track_y metal2] \
+        P2 [list [expr {-$pin_x}] $gate_track_y metal2] \
+        P2B [list [expr {-$pin_x}] $bar_track_y metal2] \
+        VDD [list 0 [expr {($vdd_y0 + $vdd_y1) / 2}] metal1] \
+        VSS [list 0 [expr {$tap_band / 2}] metal1]]
+    set pins {}
+    set index 1
+    # Label inline, because inside yg::draw::port the call "port make" resolves to that proc itself
+    foreach port [yg::tgpair::ports] {
+        lassign [dict get $places $port] x y layer
+        box [format %.3fum [expr {($x - 10) * 0.005}]] [format %.3fum [expr {($y - 10) * 0.005}]] \
+            [format %.3fum [expr {($x + 10) * 0.005}]] [format %.3fum [expr {($y + 10) * 0.005}]]
+        label $port c $layer
+        port make $index
+        dict set pins $port [list [format %.3f [expr {$x * 0.005}]] [format %.3f [expr {$y * 0.005}]] $layer]
+        incr index
+    }
+
+    # Save the top cell
+    set bbox [yg::draw::bbox_um]
+    yg::draw::save_cell $name $magdir
+    return [dict create cell $name ports [yg::tgpair::ports] pins $pins bbox $bbox]
+}

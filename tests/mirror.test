@@ -1,0 +1,473 @@
+# Mirror arrangement, parameter and bench tests
+
+package require tcltest
+namespace import ::tcltest::*
+::tcltest::configure {*}$argv
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+source [file join $root tcl yarrowgen kit.tcl]
+source [file join $root tcl yarrowgen mirror.tcl]
+
+set base {kit sky130 name yg_mirror_t type p ratio 1 units_in 2 w 8 l 4 cascode 1 cascode_units 2}
+
+# Return the rows planned for a parameter dict
+proc rows_of {params} {
+    return [yg::mirror::plan [yg::mirror::check $params]]
+}
+
+# Return the slots of each row
+proc slots_of {params} {
+    return [lmap row [rows_of $params] {dict get $row slots}]
+}
+
+# Count the slots of a device over all rows
+proc count_of {rows device} {
+    set count 0
+    foreach row $rows {
+        foreach slot [dict get $row slots] {
+            if {$slot eq $device} {
+                incr count
+            }
+        }
+    }
+    return $count
+}
+
+# Tell whether every row starts and ends with a given number of dummies and has none inside
+proc dummies_at_ends {rows dummies} {
+    foreach row $rows {
+        set slots [dict get $row slots]
+        set ends [lrepeat $dummies DUM]
+        if {[lrange $slots 0 $dummies-1] ne $ends || [lrange $slots end-[expr {$dummies - 1}] end] ne $ends} {
+            return 0
+        }
+        if {"DUM" in [lrange $slots $dummies end-$dummies]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Read unit placements from a written .mag as {id x y}
+proc placements {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set result {}
+    foreach {-> id x y} [regexp -all -inline {use \S+\s+(\S+)\n[^\n]*\ntransform -?1 0 (-?\d+) 0 -?1 (-?\d+)} $text] {
+        lappend result [list $id $x $y]
+    }
+    if {$result eq ""} {
+        error "$path places no unit"
+    }
+    return $result
+}
+
+# Return the mean position and count of the units whose id starts with a device name
+proc mean_of {placed device} {
+    set sx 0.0
+    set sy 0.0
+    set n 0
+    foreach unit $placed {
+        lassign $unit id x y
+        if {[string match ${device}_* $id]} {
+            set sx [expr {$sx + $x}]
+            set sy [expr {$sy + $y}]
+            incr n
+        }
+    }
+    if {$n == 0} {
+        return {0 0 0}
+    }
+    return [list [expr {$sx / $n}] [expr {$sy / $n}] $n]
+}
+
+# Return the rows of a written layout, bottom first, each a list of {device x} left to right
+proc layout_rows {placed} {
+    set rows {}
+    foreach unit [lsort -integer -index 1 $placed] {
+        lassign $unit id x y
+        dict lappend rows $y [list [regsub {_\d+$} $id {}] $x]
+    }
+    return [lmap y [lsort -integer [dict keys $rows]] {dict get $rows $y}]
+}
+
+# Tell whether two devices share one centroid in a written layout
+proc shared_centroid {placed a b} {
+    lassign [mean_of $placed $a] xa ya
+    lassign [mean_of $placed $b] xb yb
+    return [expr {abs($xa - $xb) < 1e-6 && abs($ya - $yb) < 1e-6}]
+}
+
+test spread-sensor {two units a side interdigitate as A B B A} -body {
+    yg::mirror::spread 2 2 A B
+} -result {A B B A}
+
+test spread-even {two units among eight spread evenly and mirror-symmetric} -body {
+    yg::mirror::spread 2 8 A B
+} -result {B B A B B B B A B B}
+
+test spread-odd-one {one unit among four sits in the middle} -body {
+    yg::mirror::spread 1 4 A B
+} -result {B B A B B}
+
+test spread-odd-odd {one unit and three units put one of each in the middle} -body {
+    yg::mirror::spread 1 3 A B
+} -result {B A B B}
+
+test plan-sensor {the sensor mirror plans A B B A rows with a dummy at each end} -body {
+    slots_of $base
+} -result {{DUM MIN MOUT MOUT MIN DUM} {DUM MINC MOUTC MOUTC MINC DUM}}
+
+test plan-ratio-counts {unit counts follow 1:M for both levels} -body {
+    set counts {}
+    foreach {ratio units_in cascode_units} {1 2 2 2 1 2 3 2 1 4 1 1 10 1 3} {
+        set rows [rows_of [dict merge $base [list ratio $ratio units_in $units_in cascode_units $cascode_units]]]
+        lappend counts [expr {[count_of $rows MOUT] == $ratio * [count_of $rows MIN]
+            && [count_of $rows MIN] == $units_in
+            && [count_of $rows MOUTC] == $ratio * [count_of $rows MINC]
+            && [count_of $rows MINC] == $cascode_units}]
+    }
+    set counts
+} -result {1 1 1 1 1}
+
+test plan-centroid-claimed {centroids coincide wherever common centroid is claimed} -body {
+    set result {}
+    foreach {ratio units_in cascode_units} {1 2 2 2 1 2 4 1 1 10 1 3 3 2 2} {
+        set rows [rows_of [dict merge $base [list ratio $ratio units_in $units_in cascode_units $cascode_units]]]
+        lassign [yg::mirror::centroid $rows MIN] x1 y1
+        lassign [yg::mirror::centroid $rows MOUT] x2 y2
+        lassign [yg::mirror::centroid $rows MINC] x3 y3
+        lassign [yg::mirror::centroid $rows MOUTC] x4 y4
+        lappend result [yg::mirror::common_centroid $rows] \
+            [expr {$x1 == $x2 && $y1 == $y2 && $x3 == $x4 && $y3 == $y4}]
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+test plan-centroid-odd {two odd counts are not claimed, and sit 1/2 + 1/6 slot apart at 1:3} -body {
+    set rows [rows_of [dict merge $base {ratio 3 units_in 1 cascode 0}]]
+    lassign [yg::mirror::centroid $rows MIN] x1
+    lassign [yg::mirror::centroid $rows MOUT] x2
+    list [yg::mirror::common_centroid $rows] [format %.4f [expr {abs($x1 - $x2)}]] \
+        [yg::mirror::common_centroid [rows_of [dict merge $base {units_in 1 cascode 0}]]]
+} -result {0 0.6667 0}
+
+test plan-centroid-cascode-odd {an odd cascode pair alone withdraws the claim} -body {
+    yg::mirror::common_centroid [rows_of [dict merge $base {ratio 3 units_in 2 cascode_units 1}]]
+} -result 0
+
+test plan-dummy-ends {every row ends in dummies on both sides, one or two deep, and none inside} -body {
+    list [dummies_at_ends [rows_of $base] 1] \
+        [dummies_at_ends [rows_of [dict merge $base {dummies 2 ratio 4 units_in 1 cascode_units 1}]] 2] \
+        [dummies_at_ends [rows_of [dict merge $base {cascode 0 ratio 3 units_in 1}]] 1]
+} -result {1 1 1}
+
+test plan-symmetric {every row reads the same backwards, save the middle pair of two odd counts} -body {
+    set result {}
+    foreach {ratio units_in cascode_units} {1 2 2 2 1 2 4 1 1 3 1 1} {
+        foreach slots [slots_of [dict merge $base [list ratio $ratio units_in $units_in cascode_units $cascode_units]]] {
+            set middle [expr {[llength $slots] / 2}]
+            set odd_pair [expr {[llength $slots] % 2 == 0 && [lindex $slots $middle-1] ne [lindex $slots $middle]}]
+            if {[lreverse $slots] eq $slots} {
+                lappend result mirrored
+            } elseif {$odd_pair && [lreplace [lreverse $slots] $middle-1 $middle {*}[lrange $slots $middle-1 $middle]] eq $slots} {
+                lappend result middle_pair
+            } else {
+                lappend result asymmetric
+            }
+        }
+    }
+    set result
+} -result {mirrored mirrored mirrored mirrored mirrored mirrored middle_pair middle_pair}
+
+test check-ratio-limit {ratio 1 passes and 0.999 is refused} -body {
+    yg::mirror::check [dict merge $base {ratio 1}]
+    yg::mirror::check [dict merge $base {ratio 0.999}]
+} -returnCodes error -result {parameter ratio: 0.999 is below 1}
+
+test check-ratio-fraction {a ratio of 1.5 is not a whole number} -body {
+    yg::mirror::check [dict merge $base {ratio 1.5}]
+} -returnCodes error -result {parameter ratio: 1.5 is not a whole number}
+
+test check-ratio-garbled {a ratio that is no number is refused} -body {
+    yg::mirror::check [dict merge $base {ratio 1:2}]
+} -returnCodes error -result {parameter ratio: '1:2' is not a number}
+
+test check-units-limit {units_in 1 passes and 0 is refused} -body {
+    yg::mirror::check [dict merge $base {units_in 1}]
+    yg::mirror::check [dict merge $base {units_in 0}]
+} -returnCodes error -match glob -result {parameter units_in: '0' is not a whole count*}
+
+test check-units-fraction {a unit count of 1.5 is refused} -body {
+    yg::mirror::check [dict merge $base {units_in 1.5}]
+} -returnCodes error -match glob -result {parameter units_in: '1.5' *}
+
+test check-cascode-units-limit {cascode_units 1 passes and 0 is refused} -body {
+    yg::mirror::check [dict merge $base {cascode_units 1}]
+    yg::mirror::check [dict merge $base {cascode_units 0}]
+} -returnCodes error -match glob -result {parameter cascode_units: '0' *}
+
+test check-dummies-limit {dummies 1 passes and 0 is refused} -body {
+    yg::mirror::check [dict merge $base {dummies 1}]
+    yg::mirror::check [dict merge $base {dummies 0}]
+} -returnCodes error -match glob -result {parameter dummies: '0' *}
+
+test check-w-minimum {w 0.42 passes and 0.415 is refused} -body {
+    yg::mirror::check [dict merge $base {w 0.42}]
+    yg::mirror::check [dict merge $base {w 0.415}]
+} -returnCodes error -result {parameter w: 0.415 um is under the kit minimum of 0.42 um}
+
+test check-l-minimum {l 0.15 passes and 0.145 is refused} -body {
+    yg::mirror::check [dict merge $base {l 0.15}]
+    yg::mirror::check [dict merge $base {l 0.145}]
+} -returnCodes error -result {parameter l: 0.145 um is under the kit minimum of 0.15 um}
+
+test check-l-maximum {l 100 passes and 100.005 is refused} -body {
+    yg::mirror::check [dict merge $base {l 100}]
+    yg::mirror::check [dict merge $base {l 100.005}]
+} -returnCodes error -result {parameter l: 100.005 um is over the kit maximum of 100 um}
+
+test check-off-grid {w 4.002 is off the 5 nm grid} -body {
+    yg::mirror::check [dict merge $base {w 4.002}]
+} -returnCodes error -match glob -result {parameter w: 4.002 um is off the*grid}
+
+test check-w-missing {a dict without w is refused} -body {
+    yg::mirror::check [dict remove $base w]
+} -returnCodes error -result {parameter w: '' is not a length in um}
+
+test check-l-garbled {a length with its unit written in is refused} -body {
+    yg::mirror::check [dict merge $base {l 4um}]
+} -returnCodes error -result {parameter l: '4um' is not a length in um}
+
+test check-type {a device type other than n or p is refused} -body {
+    yg::mirror::check [dict merge $base {type nmos}]
+} -returnCodes error -result {parameter type: 'nmos' is neither n nor p}
+
+test check-kit {an unknown kit is refused} -body {
+    yg::mirror::check [dict merge $base {kit nokit}]
+} -returnCodes error -match glob -result {parameter kit: unknown kit 'nokit'*}
+
+test check-name {a name that is no cell name is refused} -body {
+    yg::mirror::check [dict merge $base {name 1x1}]
+} -returnCodes error -result {parameter name: '1x1' is not a cell name}
+
+test check-cascode {cascode 2 is refused} -body {
+    yg::mirror::check [dict merge $base {cascode 2}]
+} -returnCodes error -result {parameter cascode: '2' is neither 0 nor 1}
+
+test check-unknown {an unknown parameter is refused} -body {
+    yg::mirror::check [dict merge $base {m 2}]
+} -returnCodes error -result {parameter m: unknown parameter of yg::mirror}
+
+test refused-writes-nothing {every refused dict leaves the output folder empty} -body {
+    set out [makeDirectory refused]
+    set written {}
+    foreach bad {{ratio 0.999} {ratio 1.5} {units_in 0} {cascode_units 0} {dummies 0} {w 0.415}
+            {l 0.145} {l 100.005} {w 4.002} {w ""} {type x} {kit nokit} {name 1x1} {cascode 2} {m 2}} {
+        set rc [catch {yg::mirror [dict merge $base $bad [list outdir $out]]} message]
+        lappend written [list $rc [string match "parameter *" $message] \
+            [llength [glob -nocomplain -directory $out -types f */* *]]]
+    }
+    lsort -unique $written
+} -cleanup {
+    removeDirectory refused
+} -result {{1 1 0}}
+
+test netlist-units {the netlist repeats units, wires the wide-swing cascode and carries no m=} -body {
+    set text [yg::mirror::netlist [yg::mirror::check [dict merge $base {ratio 3 units_in 1 cascode_units 2}]]]
+    list [regexp -all {\nXMIN_\d+ MID_IN IN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4} $text] \
+        [regexp -all {\nXMOUT_\d+ MID_OUT IN VDD VDD } $text] \
+        [regexp -all {\nXMINC_\d+ IN CG MID_IN VDD } $text] \
+        [regexp -all {\nXMOUTC_\d+ OUT CG MID_OUT VDD } $text] \
+        [regexp -all -nocase {\sm=} $text] [regexp {\n.subckt yg_mirror_t IN OUT CG VDD\n} $text]
+} -result {1 3 2 6 0 1}
+
+test netlist-nmos-plain {an NMOS mirror without cascodes is diode-connected at IN and tied to VSS} -body {
+    set text [yg::mirror::netlist [yg::mirror::check [dict merge $base {type n cascode 0 ratio 2}]]]
+    list [regexp -all {\nXMIN_\d+ IN IN VSS VSS sky130_fd_pr__nfet_01v8 } $text] \
+        [regexp -all {\nXMOUT_\d+ OUT IN VSS VSS } $text] [regexp {\n.subckt yg_mirror_t IN OUT VSS\n} $text]
+} -result {2 4 1}
+
+test ports-order {ports follow the type and the cascode option} -body {
+    list [yg::mirror::ports [yg::mirror::check $base]] \
+        [yg::mirror::ports [yg::mirror::check [dict merge $base {type n cascode 0}]]]
+} -result {{IN OUT CG VDD} {IN OUT VSS}}
+
+# Draw four mirrors in one Magic run: the sensor's, a longer cascode row of other parity, a
+# longer mirror row with an odd cascode pair and two dummies, and a plain one at the minimum size
+set cells {
+    {name yg_mirror_test_p type p ratio 1 units_in 2 w 8 l 4 cascode 1 cascode_units 2}
+    {name yg_mirror_test_n12 type n ratio 2 units_in 1 w 2 l 1 cascode 1 cascode_units 2}
+    {name yg_mirror_test_n13 type n ratio 3 units_in 2 w 1 l 0.5 cascode 1 cascode_units 1 dummies 2}
+    {name yg_mirror_test_pmin type p ratio 1 units_in 1 w 0.42 l 0.15 cascode 0}
+}
+set drawn [makeDirectory drawn]
+set env(MIRROR_OUT) $drawn
+set env(MIRROR_CELLS) $cells
+set rc [catch {exec magic -dnull -noconsole -rcfile \
+    [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] tests/cases/mirror_draw.tcl 2>@1} drawlog]
+puts "mirror.test: Magic drew [llength $cells] test mirrors (status $rc)"
+foreach line [split $drawlog \n] {
+    if {[string match "mirror_draw:*" $line]} {
+        puts $line
+    }
+}
+
+# Return what the Magic run printed for a cell
+proc reported {cell key} {
+    global drawlog
+    if {![regexp -line "^mirror_draw: $cell $key (\\S+)$" $drawlog -> value]} {
+        error "Magic printed no $key for $cell"
+    }
+    return $value
+}
+
+# Return the placements of a drawn test cell
+proc drawn_units {cell} {
+    global drawn
+    return [placements [file join $drawn mag $cell.mag]]
+}
+
+test layout-drawn {Magic draws the test mirrors and exits 0} -body {
+    set rc
+} -result 0
+
+test layout-drc {every test mirror is clean under Magic's full rules} -body {
+    lmap params $cells {reported [dict get $params name] drc}
+} -result {0 0 0 0}
+
+test layout-counts {the written unit counts equal the ratio times the input units} -body {
+    lmap params $cells {
+        set placed [drawn_units [dict get $params name]]
+        set ratio [dict get $params ratio]
+        set cascode_units [expr {[dict get $params cascode] ? [dict get $params cascode_units] : 0}]
+        expr {[lindex [mean_of $placed MIN] 2] == [dict get $params units_in]
+            && [lindex [mean_of $placed MOUT] 2] == $ratio * [dict get $params units_in]
+            && [lindex [mean_of $placed MINC] 2] == $cascode_units
+            && [lindex [mean_of $placed MOUTC] 2] == $ratio * $cascode_units}
+    }
+} -result {1 1 1 1}
+
+test layout-centroid {written centroids coincide exactly where the cell claims it} -body {
+    lmap params $cells {
+        set cell [dict get $params name]
+        set placed [drawn_units $cell]
+        list [reported $cell common_centroid] [shared_centroid $placed MIN MOUT] \
+            [expr {[dict get $params cascode] ? [shared_centroid $placed MINC MOUTC] : "-"}]
+    }
+} -result {{1 1 1} {1 1 1} {0 1 0} {0 0 -}}
+
+test layout-dummy-ends {every written row ends in its dummies on both sides} -body {
+    lmap params $cells {
+        set dummies [expr {[dict exists $params dummies] ? [dict get $params dummies] : 1}]
+        set ends [lrepeat $dummies DUM]
+        set result 1
+        foreach row [layout_rows [drawn_units [dict get $params name]]] {
+            set names [lmap unit $row {lindex $unit 0}]
+            if {[lrange $names 0 $dummies-1] ne $ends || [lrange $names end-[expr {$dummies - 1}] end] ne $ends} {
+                set result 0
+            }
+        }
+        set result
+    }
+} -result {1 1 1 1}
+
+test layout-symmetric {written rows are centred on one axis, at even spacing} -body {
+    lmap params $cells {
+        set rows [layout_rows [drawn_units [dict get $params name]]]
+        set axes {}
+        set steps {}
+        foreach row $rows {
+            set xs [lmap unit $row {lindex $unit 1}]
+            lappend axes [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+            foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+                lappend steps [expr {$b - $a}]
+            }
+        }
+        list [llength $rows] [llength [lsort -unique $axes]] [llength [lsort -unique $steps]]
+    }
+} -result {{2 1 1} {2 1 1} {2 1 1} {1 1 1}}
+
+test layout-row-lengths {the longer row is picked in both orders and the other centred on it} -body {
+    lmap cell {yg_mirror_test_n12 yg_mirror_test_n13} {
+        lmap row [layout_rows [drawn_units $cell]] {llength $row}
+    }
+} -result {{5 8} {12 8}}
+
+test layout-ports {ports are labelled on metal in the order of the .subckt line} -body {
+    lmap params $cells {
+        set cell [dict get $params name]
+        set channel [open [file join $drawn mag $cell.mag]]
+        set text [read $channel]
+        close $channel
+        set labels {}
+        foreach {-> layer name index} [regexp -all -inline {rlabel (metal\d) [-\d ]+ (\S+)\nport (\d+)} $text] {
+            lappend labels [list $index $name $layer]
+        }
+        set spice [open [file join $drawn spice $cell.spice]]
+        regexp -line {^\.subckt \S+ (.*)$} [read $spice] -> ports
+        close $spice
+        expr {[lmap label [lsort -integer -index 0 $labels] {lindex $label 1}] eq $ports}
+    }
+} -result {1 1 1 1}
+
+removeDirectory drawn
+
+# Run the bench on the stand-in with given errors and return its printed figures
+proc bench_figures {params {stub 1}} {
+    global root
+    set deck [makeFile {} mirror_bench_run.spice]
+    set channel [open [file join $root benches mirror.spice]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set text "[lindex $lines 0]\n.param $params\n"
+    if {$stub} {
+        append text ".include [file join $root tests cases mirror_stub.spice]\n"
+    }
+    append text [join [lrange $lines 1 end] \n]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    set rc [catch {exec ngspice -b $deck 2>@1} output]
+    removeFile mirror_bench_run.spice
+    set figures [dict create status $rc]
+    foreach {-> name value} [regexp -all -inline -line {^(ratio_err\w*) = (\S+)} $output] {
+        dict set figures $name [format %.4f $value]
+    }
+    return $figures
+}
+
+set supply "vdd=1.8 yg_iptat_na=95.261 yg_vref=0.75"
+
+test bench-worst-hot {a larger error at 85 C than at 0 C is taken, as an absolute value} -body {
+    set figures [bench_figures "$supply stub_e0=0.5 stub_e85=-0.8 stub_bump=0"]
+    dict get $figures ratio_err_pct
+} -result 0.8000
+
+test bench-worst-cold {a larger error at 0 C than at 85 C is taken} -body {
+    set figures [bench_figures "$supply stub_e0=-0.8 stub_e85=0.5 stub_bump=0"]
+    dict get $figures ratio_err_pct
+} -result 0.8000
+
+test bench-worst-room {an error that peaks at 27 C is taken there} -body {
+    set figures [bench_figures "$supply stub_e0=0.1 stub_e85=0.1 stub_bump=-1.2"]
+    list [dict get $figures ratio_err_pct] [dict get $figures ratio_err_27c_pct]
+} -result {1.1000 -1.1000}
+
+test bench-three-points {the three printed values are the errors at 0, 27 and 85 C} -body {
+    set figures [bench_figures "$supply stub_e0=0.85 stub_e85=0.17 stub_bump=0"]
+    lmap name {ratio_err_0c_pct ratio_err_27c_pct ratio_err_85c_pct} {dict get $figures $name}
+} -result {0.8500 0.6340 0.1700}
+
+test bench-missing-size {the bench fails and prints no figure without the sizing parameters} -body {
+    set figures [bench_figures "vdd=1.8 stub_e0=0 stub_e85=0 stub_bump=0"]
+    list [expr {[dict get $figures status] != 0}] [dict exists $figures ratio_err_pct]
+} -result {1 0}
+
+test bench-missing-cell {the bench fails and prints no figure without the mirror cell} -body {
+    set figures [bench_figures $supply 0]
+    list [expr {[dict get $figures status] != 0}] [dict exists $figures ratio_err_pct]
+} -result {1 0}
+
+cleanupTests

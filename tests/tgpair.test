@@ -1,0 +1,288 @@
+# Switch pair tests
+
+package require tcltest
+namespace import ::tcltest::*
+::tcltest::configure {*}$argv
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+source [file join $root tcl yarrowgen kit.tcl]
+source [file join $root tcl yarrowgen tgpair.tcl]
+
+set base {kit sky130 name yg_tgpair_t wn 4 wp 8 l 0.15}
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+
+# Return the devices of a netlist as sorted {model {drain source} gate body w l} rows
+proc device_rows {text} {
+    set rows {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$} $line -> d g s b model rest]} {
+            continue
+        }
+        if {![regexp {\mw=(\S+)} $rest -> w] || ![regexp {\ml=(\S+)} $rest -> l]} {
+            error "device line without w or l: $line"
+        }
+        lappend rows [list $model [lsort [list $d $s]] $g $b [format %g $w] [format %g $l]]
+    }
+    return [lsort $rows]
+}
+
+# Return the device rows a pair of given sizes must have
+proc expected_rows {wn wp l} {
+    global nfet pfet
+    set wn [format %g $wn]
+    set wp [format %g $wp]
+    set l [format %g $l]
+    return [lsort [list \
+        [list $nfet {A C} P1 VSS $wn $l] [list $pfet {A C} P1B VDD $wp $l] \
+        [list $nfet {B C} P2 VSS $wn $l] [list $pfet {B C} P2B VDD $wp $l]]]
+}
+
+# Read a whole file
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Read the port labels of a .mag as {index name layer} in port order
+proc port_labels {path} {
+    set labels {}
+    foreach {-> layer name index} [regexp -all -inline {rlabel (\S+) -?\d+ -?\d+ -?\d+ -?\d+ \d+ (\S+)\nport (\d+)} \
+            [read_text $path]] {
+        lappend labels [list $index $name $layer]
+    }
+    return [lsort -integer -index 0 $labels]
+}
+
+# Read the placed subcells of a .mag as id -> {a x y}, a being the x entry of the transform
+proc placements {path} {
+    set result {}
+    foreach {-> id a x y} [regexp -all -inline {use \S+\s+(\S+)\n[^\n]*\ntransform (-?1) 0 (-?\d+) 0 -?1 (-?\d+)} \
+            [read_text $path]] {
+        dict set result $id [list $a $x $y]
+    }
+    return $result
+}
+
+# Run the tg bench on the stand-in pair and return what it prints
+#
+# With no resistances the stand-in is left out, as if the cell were missing.
+proc run_bench {folder resistances} {
+    global root
+    set lines [split [read_text [file join $root benches tg.spice]] \n]
+    set deck [list [lindex $lines 0] ".param vdd=1.8 yg_vref=0.75 [join [lmap {k v} $resistances {string cat $k = $v}]]"]
+    if {$resistances ne ""} {
+        lappend deck ".include [file join $root tests cases tgpair_standin.spice]"
+    }
+    lappend deck {*}[lrange $lines 1 end]
+    set path [file join $folder tg_test.spice]
+    set channel [open $path w]
+    puts $channel [join $deck \n]
+    close $channel
+    catch {exec ngspice -b $path 2>@1} output
+    set printed {}
+    foreach {-> name value} [regexp -all -line -inline {^(\w+) = (\S+)$} $output] {
+        dict set printed $name [format %g $value]
+    }
+    if {![dict exists $printed ron_kohm]} {
+        error "tg bench printed no ron_kohm"
+    }
+    return $printed
+}
+
+test check-wn-minimum {wn 0.42 passes and wn 0.415 is refused} -body {
+    yg::tgpair::check [dict merge $base {wn 0.42}]
+    yg::tgpair::check [dict merge $base {wn 0.415}]
+} -returnCodes error -match glob -result {parameter wn: 0.415 um is under the kit minimum*}
+
+test check-wp-minimum {wp 0.42 passes and wp 0.415 is refused} -body {
+    yg::tgpair::check [dict merge $base {wp 0.42}]
+    yg::tgpair::check [dict merge $base {wp 0.415}]
+} -returnCodes error -match glob -result {parameter wp: 0.415 um is under the kit minimum*}
+
+test check-l-minimum {l 0.15 passes and l 0.145 is refused} -body {
+    yg::tgpair::check [dict merge $base {l 0.15}]
+    yg::tgpair::check [dict merge $base {l 0.145}]
+} -returnCodes error -match glob -result {parameter l: 0.145 um is under the kit minimum*}
+
+test check-l-maximum {l 100 passes and l 100.005 is refused} -body {
+    yg::tgpair::check [dict merge $base {l 100}]
+    yg::tgpair::check [dict merge $base {l 100.005}]
+} -returnCodes error -match glob -result {parameter l: 100.005 um is over the kit maximum*}
+
+test check-off-grid {sizes 2 nm off the 5 nm grid are refused, each naming its parameter} -body {
+    set messages {}
+    foreach bad {{wn 4.002} {wp 8.002} {l 0.152}} {
+        catch {yg::tgpair::check [dict merge $base $bad]} message
+        lappend messages [regexp {^parameter (\w+): \S+ um is off the 0.005 um grid$} $message -> key] $key
+    }
+    set messages
+} -result {1 wn 1 wp 1 l}
+
+test check-kit {an unknown kit is refused} -body {
+    yg::tgpair::check [dict merge $base {kit nokit}]
+} -returnCodes error -match glob -result {parameter kit: unknown kit 'nokit'*}
+
+test check-garbled {garbled sizes, names and keys are refused, each naming its parameter} -body {
+    set keys {}
+    foreach bad {{wn four} {wp {}} {l 0.15um} {name {}} {name 9cell} {fingers 2}} {
+        catch {yg::tgpair::check [dict merge $base $bad]} message
+        regexp {^parameter (\w+):} $message -> key
+        lappend keys $key
+    }
+    set keys
+} -result {wn wp l name name fingers}
+
+test check-missing-size {a dict without wp is refused} -body {
+    yg::tgpair::check [dict remove $base wp]
+} -returnCodes error -match glob -result {parameter wp: '' is not a length in um}
+
+test refused-writes-nothing {every refused dict leaves the output folder empty} -body {
+    set out [makeDirectory refused]
+    set written {}
+    foreach bad {{wn 0.415} {wp 0.4} {l 0.1} {l 100.005} {wn 4.001} {kit nokit} {name {}} {wn four}} {
+        catch {yg::tgpair [dict merge $base $bad [list outdir $out]]} message
+        lappend written [llength [glob -nocomplain -directory $out -types f */* *]]
+    }
+    set written
+} -cleanup {
+    removeDirectory refused
+} -result {0 0 0 0 0 0 0 0}
+
+test netlist-devices {each gate has one NMOS of wn and one PMOS of wp at l, C shared, phases as asked} -body {
+    set p [yg::tgpair::check [dict merge $base {wn 3 wp 7 l 0.2}]]
+    expr {[device_rows [yg::tgpair::netlist $p]] eq [expected_rows 3 7 0.2]}
+} -result 1
+
+test netlist-ports {the subcircuit line holds the ports in order and no device has m=} -body {
+    set text [yg::tgpair::netlist [yg::tgpair::check $base]]
+    list [lindex [regexp -line -inline {^\.subckt .*$} $text] 0] [regexp -all -nocase {\sm=} $text]
+} -result {{.subckt yg_tgpair_t A B C P1 P1B P2 P2B VDD VSS} 0}
+
+test geometry-missing {a missing device cell is refused} -body {
+    yg::tgpair::device_geometry [file join [temporaryDirectory] no_such.mag] nmos
+} -returnCodes error -match glob -result {device cell * is missing}
+
+test geometry-no-gate {a device cell without a gate is refused} -body {
+    set path [makeFile "magic\ntech sky130A\n<< metal1 >>\nrect -67 -369 -21 431\n<< end >>" no_gate.mag]
+    yg::tgpair::device_geometry $path nmos
+} -cleanup {
+    removeFile no_gate.mag
+} -returnCodes error -match glob -result {device cell * holds 0 nmos gates, not one}
+
+test geometry-two-gates {a device cell with two gates is refused} -body {
+    set path [makeFile "magic\n<< nmos >>\nrect -63 -200 -33 200\nrect 33 -200 63 200\n<< metal1 >>\nrect -119 -200 -73 200\n<< end >>" two_gates.mag]
+    yg::tgpair::device_geometry $path nmos
+} -cleanup {
+    removeFile two_gates.mag
+} -returnCodes error -match glob -result {device cell * holds 2 nmos gates, not one}
+
+test geometry-no-pad {a device cell whose gate has no metal1 pad is refused} -body {
+    set path [makeFile "magic\n<< nmos >>\nrect -15 -369 15 431\n<< metal1 >>\nrect -67 -369 -21 431\nrect 21 -369 67 431\n<< end >>" no_pad.mag]
+    yg::tgpair::device_geometry $path nmos
+} -cleanup {
+    removeFile no_pad.mag
+} -returnCodes error -match glob -result {device cell * has no pad metal1}
+
+# Run the bench on stand-in resistances, putting the worst in each of the four places
+set benchdir [makeDirectory bench]
+puts "tgpair.test: running the tg bench on the stand-in pair"
+
+test bench-worst-a-0v {the worst is gate A at 0 V} -body {
+    dict get [run_bench $benchdir {ra_low 9e3 ra_ref 2e3 rb_low 3e3 rb_ref 4e3}] ron_kohm
+} -result 9
+
+test bench-worst-b-vref {the worst is gate B at V_REF, the others reversed} -body {
+    dict get [run_bench $benchdir {ra_low 4e3 ra_ref 3e3 rb_low 2e3 rb_ref 9e3}] ron_kohm
+} -result 9
+
+test bench-worst-a-vref {the worst is gate A at V_REF} -body {
+    dict get [run_bench $benchdir {ra_low 3e3 ra_ref 9e3 rb_low 4e3 rb_ref 2e3}] ron_kohm
+} -result 9
+
+test bench-worst-b-0v {the worst is gate B at 0 V} -body {
+    dict get [run_bench $benchdir {ra_low 2e3 ra_ref 4e3 rb_low 9e3 rb_ref 3e3}] ron_kohm
+} -result 9
+
+test bench-four-values {the bench prints each of the four values in its own name} -body {
+    set printed [run_bench $benchdir {ra_low 1e3 ra_ref 2e3 rb_low 3e3 rb_ref 4e3}]
+    lmap name {ron_a_0v_kohm ron_a_vref_kohm ron_b_0v_kohm ron_b_vref_kohm} {dict get $printed $name}
+} -result {1 2 3 4}
+
+test bench-missing-cell {without the cell the bench prints no figure} -body {
+    run_bench $benchdir {}
+} -returnCodes error -result {tg bench printed no ron_kohm}
+
+removeDirectory bench
+
+# Draw the pair in Magic at the sensor's sizes and at the kit minimum, and extract both
+set drawn {}
+foreach {case extra} {sensor {} minimum {wn 0.42 wp 0.84 l 0.5}} {
+    set folder [makeDirectory drawn_$case]
+    set env(TGPAIR_OUT) $folder
+    set env(TGPAIR_PARAMS) $extra
+    set rc [catch {exec magic -dnull -noconsole -rcfile \
+        [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] tests/cases/tgpair_draw.tcl 2>@1} log]
+    puts "tgpair.test: Magic drew the $case pair (status $rc)"
+    dict set drawn $case [dict create folder $folder rc $rc log $log \
+        sizes [dict merge {wn 4 wp 8 l 0.15} $extra]]
+}
+unset env(TGPAIR_PARAMS)
+
+# Return the DRC count a Magic run printed, refusing a run that printed none
+proc drc_count {log} {
+    if {![regexp -line {^tgpair_draw: drc (\d+)$} $log -> count]} {
+        error "Magic printed no DRC count"
+    }
+    return $count
+}
+
+foreach case {sensor minimum} {
+    set folder [dict get $drawn $case folder]
+    set mag [file join $folder mag yg_tgpair_test.mag]
+
+    test layout-drawn-$case "Magic draws the $case pair and exits 0" -body {
+        dict get $drawn $case rc
+    } -result 0
+
+    test layout-drc-$case "Magic finds no DRC error in the $case pair" -body {
+        drc_count [dict get $drawn $case log]
+    } -result 0
+
+    test layout-devices-$case "the extracted $case pair has the written devices and nets" -body {
+        lassign [dict values [dict get $drawn $case sizes]] wn wp l
+        set extracted [device_rows [read_text [file join $folder extracted.spice]]]
+        set written [device_rows [read_text [file join $folder spice yg_tgpair_test.spice]]]
+        list [expr {$extracted eq [expected_rows $wn $wp $l]}] [expr {$extracted eq $written}]
+    } -result {1 1}
+
+    test layout-ports-$case "the $case pair labels every port on metal in subcircuit order" -body {
+        set labels [port_labels $mag]
+        list [lmap label $labels {lindex $label 1}] \
+            [llength [lsearch -all -inline -regexp [lmap label $labels {lindex $label 2}] {^metal\d$}]]
+    } -result {{A B C P1 P1B P2 P2B VDD VSS} 9}
+
+    test layout-mirror-$case "gate B of the $case pair is gate A mirrored about C" -body {
+        set placed [placements $mag]
+        set result {}
+        foreach kind {N P} {
+            lassign [dict get $placed ${kind}A] a_a a_x a_y
+            lassign [dict get $placed ${kind}B] b_a b_x b_y
+            lappend result [list $a_a $b_a [expr {$a_x == -$b_x && $a_y == $b_y}]]
+        }
+        lassign [dict get $placed NA] - n_x -
+        lassign [dict get $placed PA] - p_x -
+        lappend result [expr {$n_x == $p_x}]
+    } -result {{1 -1 1} {1 -1 1} 1}
+}
+
+test drc-count-garbled {a Magic log without a DRC count fails} -body {
+    drc_count "tgpair_draw: bbox 0 0 1 1"
+} -returnCodes error -result {Magic printed no DRC count}
+
+foreach case {sensor minimum} {
+    removeDirectory drawn_$case
+}
+cleanupTests
