@@ -20,7 +20,7 @@ all: signoff
 # Size the core from eqs. (4) to (7)
 size: $(BUILD)/sizing.spice
 
-$(BUILD)/sizing.spice: sizing/size.tcl $(LIBRARY)
+$(BUILD)/sizing.spice: sizing/size.tcl tcl/yarrowgen/kit.tcl kits/$(KIT).tcl
 	rm -f $(BUILD)/sizing.spice $(BUILD)/sizing.tcl
 	tclsh sizing/size.tcl $(KIT)
 	test -s $(BUILD)/sizing.spice
