@@ -22,6 +22,9 @@ if {[catch {
             cascode 1 cascode_units [dict get $sizes yg_casc_units]] \
         yg::mirror [dict create kit $kit name yg_mirror_p1x1 type p ratio 1 units_in 2 \
             w [dict get $sizes yg_f2i_w] l [dict get $sizes yg_f2i_l] cascode 1 cascode_units 2] \
+        yg::caparray [dict create kit $kit name yg_caparray_16x2 \
+            units2 [dict get $sizes yg_cs2_units] units1 [dict get $sizes yg_cs1_units] \
+            w [dict get $sizes yg_cmim_w] l [dict get $sizes yg_cmim_l]] \
         yg::tgpair [dict create kit $kit name yg_tgpair \
             wn [dict get $sizes yg_tg_wn] wp [dict get $sizes yg_tg_wp] l [dict get $sizes yg_tg_l]] \
     ]

@@ -1,0 +1,331 @@
+# Capacitor array and MIM count tests
+
+package require tcltest
+namespace import ::tcltest::*
+::tcltest::configure {*}$argv
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+source [file join $root tcl yarrowgen kit.tcl]
+source [file join $root tcl yarrowgen caparray.tcl]
+
+set base {kit sky130 name yg_caparray_t units2 16 units1 2 w 6.92 l 6.92}
+set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+
+# Return the rows planned for a parameter dict
+proc rows_of {params} {
+    return [yg::caparray::plan [yg::caparray::check $params]]
+}
+
+# Tell whether every slot on the four edges of the array is a dummy
+proc edges_are_dummies {rows} {
+    set last_row [expr {[llength $rows] - 1}]
+    set r 0
+    foreach row $rows {
+        set last_column [expr {[llength $row] - 1}]
+        set c 0
+        foreach slot $row {
+            set edge [expr {$r == 0 || $r == $last_row || $c == 0 || $c == $last_column}]
+            if {$edge && $slot ne "DUM"} {
+                return 0
+            }
+            incr c
+        }
+        incr r
+    }
+    return 1
+}
+
+# Read unit placements from a written .mag as {id x y}
+proc placements {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set result {}
+    foreach {-> id x y} [regexp -all -inline {use \S+\s+(\S+)\n[^\n]*\ntransform 1 0 (-?\d+) 0 1 (-?\d+)} $text] {
+        lappend result [list $id $x $y]
+    }
+    return $result
+}
+
+# Return the mean position and count of the units whose id starts with a prefix
+proc mean_of {placed prefix} {
+    set sx 0.0
+    set sy 0.0
+    set n 0
+    foreach unit $placed {
+        lassign $unit id x y
+        if {[string match ${prefix}_* $id]} {
+            set sx [expr {$sx + $x}]
+            set sy [expr {$sy + $y}]
+            incr n
+        }
+    }
+    if {$n == 0} {
+        return [list {} {} 0]
+    }
+    return [list [expr {$sx / $n}] [expr {$sy / $n}] $n]
+}
+
+# Run the MIM count and return its exit status and output
+proc mim_count {args} {
+    set status [catch {exec [info nameofexecutable] checks/mim_count.tcl {*}$args 2>@1} output]
+    return [list $status $output]
+}
+
+# Return the value printed under a name
+proc printed {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        error "no '$name' in output: $output"
+    }
+    return $value
+}
+
+test plan-counts {each capacitor gets exactly the units asked for} -body {
+    set counts {}
+    foreach {units2 units1} {16 2 8 2 4 4 12 6} {
+        set rows [rows_of [dict merge $base [list units2 $units2 units1 $units1]]]
+        lappend counts [lindex [yg::caparray::centroid $rows C2] 2] [lindex [yg::caparray::centroid $rows C1] 2]
+    }
+    set counts
+} -result {16 2 8 2 4 4 12 6}
+
+test plan-centroid {C_S2 and C_S1 share one centroid at 16:2 and 12:6} -body {
+    set same {}
+    foreach {units2 units1} {16 2 12 6} {
+        set rows [rows_of [dict merge $base [list units2 $units2 units1 $units1]]]
+        lassign [yg::caparray::centroid $rows C2] x2 y2
+        lassign [yg::caparray::centroid $rows C1] x1 y1
+        lappend same [expr {$x1 == $x2 && $y1 == $y2}]
+    }
+    set same
+} -result {1 1}
+
+test plan-dummy-ring {every edge slot is a dummy at 16:2 and 4:4} -body {
+    list [edges_are_dummies [rows_of $base]] [edges_are_dummies [rows_of [dict merge $base {units2 4 units1 4}]]]
+} -result {1 1}
+
+test check-units-fraction {a unit count of 1.5 is refused} -body {
+    yg::caparray::check [dict merge $base {units1 1.5}]
+} -returnCodes error -match glob -result {parameter units1: '1.5' is not a whole unit count*}
+
+test check-units-text {a unit count that is no number is refused} -body {
+    yg::caparray::check [dict merge $base {units2 sixteen}]
+} -returnCodes error -match glob -result {parameter units2: 'sixteen' is not a whole unit count*}
+
+test check-units-zero {units1 of 0 is refused} -body {
+    yg::caparray::check [dict merge $base {units1 0}]
+} -returnCodes error -match glob -result {parameter units1: '0' is not a whole unit count*}
+
+test check-ratio-limit {4:4 passes and 4:6 is a ratio below 1} -body {
+    yg::caparray::check [dict merge $base {units2 4 units1 4}]
+    yg::caparray::check [dict merge $base {units2 4 units1 6}]
+} -returnCodes error -match glob -result {parameter units2: 4 units against 6 of C_S1 is a ratio below 1}
+
+test check-units1-odd {units1 of 2 passes and 3 is refused} -body {
+    yg::caparray::check [dict merge $base {units1 2}]
+    yg::caparray::check [dict merge $base {units1 3}]
+} -returnCodes error -match glob -result {parameter units1: 3 is odd*}
+
+test check-units2-columns {units2 of 16 passes and 18 is refused} -body {
+    yg::caparray::check [dict merge $base {units2 16}]
+    yg::caparray::check [dict merge $base {units2 18}]
+} -returnCodes error -match glob -result {parameter units2: 18 is no multiple of 4*}
+
+test check-w-minimum {w 2.0 passes and w 1.995 is under the MIM minimum} -body {
+    yg::caparray::check [dict merge $base {w 2.0}]
+    yg::caparray::check [dict merge $base {w 1.995}]
+} -returnCodes error -match glob -result {parameter w: 1.995 um is under the kit minimum of 2.0 um}
+
+test check-l-minimum {l 2.0 passes and l 1.995 is under the MIM minimum} -body {
+    yg::caparray::check [dict merge $base {l 2.0}]
+    yg::caparray::check [dict merge $base {l 1.995}]
+} -returnCodes error -match glob -result {parameter l: 1.995 um is under the kit minimum of 2.0 um}
+
+test check-w-maximum {w 30 passes and w 30.005 is over the MIM maximum} -body {
+    yg::caparray::check [dict merge $base {w 30}]
+    yg::caparray::check [dict merge $base {w 30.005}]
+} -returnCodes error -match glob -result {parameter w: 30.005 um is over the kit maximum of 30.0 um}
+
+test check-l-maximum {l 30 passes and l 30.005 is over the MIM maximum} -body {
+    yg::caparray::check [dict merge $base {l 30}]
+    yg::caparray::check [dict merge $base {l 30.005}]
+} -returnCodes error -match glob -result {parameter l: 30.005 um is over the kit maximum of 30.0 um}
+
+test check-off-grid {w 6.922 is off the 5 nm grid} -body {
+    yg::caparray::check [dict merge $base {w 6.922}]
+} -returnCodes error -match glob -result {parameter w: 6.922 um is off the 0.005 um grid}
+
+test check-l-off-grid {l 6.921 is off the 5 nm grid} -body {
+    yg::caparray::check [dict merge $base {l 6.921}]
+} -returnCodes error -match glob -result {parameter l: 6.921 um is off the 0.005 um grid}
+
+test check-size-text {a side that is no number is refused} -body {
+    yg::caparray::check [dict merge $base {w wide}]
+} -returnCodes error -match glob -result {parameter w: 'wide' is not a length in um}
+
+test check-kit {an unknown kit is refused} -body {
+    yg::caparray::check [dict merge $base {kit nokit}]
+} -returnCodes error -match glob -result {parameter kit: unknown kit 'nokit'*}
+
+test check-unknown {an unknown parameter is refused} -body {
+    yg::caparray::check [dict merge $base {ratio 8}]
+} -returnCodes error -match glob -result {parameter ratio: unknown parameter*}
+
+test check-name {a name that is no cell name is refused} -body {
+    yg::caparray::check [dict merge $base {name 9caps}]
+} -returnCodes error -match glob -result {parameter name: *}
+
+test refused-writes-nothing {every refused dict leaves the output folder empty} -body {
+    set out [makeDirectory refused]
+    set written {}
+    foreach bad {{units1 1.5} {units2 4 units1 6} {units1 3} {units2 18} {w 1.995} {l 1.995} {w 30.005}
+            {w 6.922} {kit nokit} {name ""}} {
+        set code [catch {yg::caparray [dict merge $base $bad [list outdir $out]]} message]
+        lappend written $code[string match {parameter *} $message][llength [glob -nocomplain -directory $out -types f */* *]]
+    }
+    set written
+} -cleanup {
+    removeDirectory refused
+} -result {110 110 110 110 110 110 110 110 110 110}
+
+test netlist-units {the netlist repeats units, top plate first, and carries no m=} -body {
+    set text [yg::caparray::netlist [yg::caparray::check $base]]
+    list [regexp -all {\nXC2_\d+ C2 VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92} $text] \
+        [regexp -all {\nXC1_\d+ C1 VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92} $text] \
+        [regexp -all -nocase {\sm=} $text] [regexp {\.subckt yg_caparray_t C2 C1 VSS\n} $text]
+} -result {16 2 0 1}
+
+test count-ratio {the count gives areas, perimeters and a ratio of 2} -body {
+    lassign [mim_count tests/cases/caparray_count_two.mag A B] status output
+    list $status [printed $output A_area_um2] [printed $output A_perimeter_um] [printed $output B_area_um2] \
+        [printed $output B_perimeter_um] [printed $output B_c_ff] [printed $output ratio]
+} -result {0 200.0000 80.0000 100.0000 40.0000 206.0450 2.000000}
+
+test count-order {naming the nets the other way round gives the inverse ratio} -body {
+    lassign [mim_count tests/cases/caparray_count_two.mag B A] status output
+    list $status [printed $output ratio]
+} -result {0 0.500000}
+
+test count-rect-order {rects in another order and split otherwise give the same count} -body {
+    lassign [mim_count tests/cases/caparray_count_reversed.mag A B] status output
+    list $status [printed $output A_area_um2] [printed $output B_perimeter_um] [printed $output ratio]
+} -result {0 200.0000 40.0000 2.000000}
+
+test count-hierarchy {plates in subcells, one turned by 90 degrees, are counted} -body {
+    lassign [mim_count tests/cases/caparray_count_top.mag P Q] status output
+    list $status [printed $output P_area_um2] [printed $output Q_perimeter_um] [printed $output ratio]
+} -result {0 200.0000 40.0000 2.000000}
+
+test count-within-limit {2 against an expected 2.02 passes within 1 % and fails within 0.99 %} -body {
+    lassign [mim_count -expect 2.02 -within 1 tests/cases/caparray_count_two.mag A B] pass_status
+    lassign [mim_count -expect 2.02 -within 0.99 tests/cases/caparray_count_two.mag A B] fail_status output
+    list $pass_status $fail_status [string match {*FAIL, A/B is 2.000000, 0.9901 % from 2.02*} $output]
+} -result {0 1 1}
+
+test count-swapped {the inverse ratio fails against the expected one} -body {
+    lassign [mim_count -expect 2 -within 1 tests/cases/caparray_count_two.mag B A] status output
+    list $status [string match {*FAIL*} $output]
+} -result {1 1}
+
+test count-missing {a missing .mag fails} -body {
+    lassign [mim_count tests/cases/caparray_count_absent.mag A B] status output
+    list $status [string match {*is missing or unreadable*} $output]
+} -result {1 1}
+
+test count-garbled {a rect line with three numbers fails and names the line} -body {
+    lassign [mim_count tests/cases/caparray_count_garbled.mag A B] status output
+    list $status [string match {*caparray_count_garbled.mag:11: unparsed line*} $output]
+} -result {1 1}
+
+test count-truncated {a .mag without its end line fails} -body {
+    lassign [mim_count tests/cases/caparray_count_truncated.mag A B] status output
+    list $status [string match {*truncated*} $output]
+} -result {1 1}
+
+test count-missing-subcell {a use of a cell with no file fails} -body {
+    lassign [mim_count tests/cases/caparray_count_orphan.mag P Q] status output
+    list $status [string match {*caparray_count_nothing.mag is missing*} $output]
+} -result {1 1}
+
+test count-shorted {two port labels on one net fail} -body {
+    lassign [mim_count tests/cases/caparray_count_shorted.mag A B] status output
+    list $status [string match {*labels A and B name one net*} $output]
+} -result {1 1}
+
+test count-unknown-net {a net without a plate fails} -body {
+    lassign [mim_count tests/cases/caparray_count_two.mag A VSS] status output
+    list $status [string match {*net VSS has no MIM plate*} $output]
+} -result {1 1}
+
+test count-options {-expect without -within fails} -body {
+    lassign [mim_count -expect 2 tests/cases/caparray_count_two.mag A B] status output
+    list $status [string match {*go together*} $output]
+} -result {1 1}
+
+# Draw the array at the sensor's sizes and at the kit minimum in Magic
+set drawn [makeDirectory drawn]
+set env(CAPARRAY_OUT) $drawn
+set env(CAPARRAY_DRC) 1
+set rc [catch {exec magic -dnull -noconsole -rcfile $magicrc tests/cases/caparray_draw.tcl 2>@1} drawlog]
+puts "caparray.test: Magic drew the sensor's array (status $rc)"
+set env(CAPARRAY_PARAMS) {name yg_caparray_min units2 4 units1 2 w 2 l 2}
+set rc_min [catch {exec magic -dnull -noconsole -rcfile $magicrc tests/cases/caparray_draw.tcl 2>@1} drawlog_min]
+puts "caparray.test: Magic drew the smallest array (status $rc_min)"
+unset env(CAPARRAY_PARAMS)
+set mag [file join $drawn mag yg_caparray_16x2.mag]
+
+test layout-drawn {Magic draws both arrays and exits 0} -body {
+    list $rc $rc_min
+} -result {0 0}
+
+test layout-drc {Magic finds no DRC error in either array} -body {
+    list [regexp -line {^caparray_draw: drc errors (\d+)$} $drawlog -> count] $count \
+        [regexp -line {^caparray_draw: drc errors (\d+)$} $drawlog_min -> count_min] $count_min
+} -result {1 0 1 0}
+
+test layout-counts {the written layout holds 16 C2, 2 C1 and 26 dummy units} -body {
+    set placed [placements $mag]
+    list [lindex [mean_of $placed C2] 2] [lindex [mean_of $placed C1] 2] [lindex [mean_of $placed DUM] 2]
+} -result {16 2 26}
+
+test layout-centroid {in the written layout C2 and C1 units share one centroid} -body {
+    set placed [placements $mag]
+    lassign [mean_of $placed C2] x2 y2
+    lassign [mean_of $placed C1] x1 y1
+    expr {abs($x1 - $x2) < 1e-6 && abs($y1 - $y2) < 1e-6}
+} -result 1
+
+test layout-dummy-ring {in the written layout every unit on the outline is a dummy} -body {
+    set placed [placements $mag]
+    set xs [lsort -integer -unique [lmap unit $placed {lindex $unit 1}]]
+    set ys [lsort -integer -unique [lmap unit $placed {lindex $unit 2}]]
+    set bad {}
+    foreach unit $placed {
+        lassign $unit id x y
+        set edge [expr {$x == [lindex $xs 0] || $x == [lindex $xs end] || $y == [lindex $ys 0] || $y == [lindex $ys end]}]
+        if {$edge && ![string match DUM_* $id]} {
+            lappend bad $id
+        }
+    }
+    list [llength $xs] [llength $ys] $bad
+} -result {11 4 {}}
+
+test layout-ports {the ports are labelled on metal in the order of the .subckt line} -body {
+    set channel [open $mag]
+    set text [read $channel]
+    close $channel
+    regexp -all -inline {rlabel (metal\d) [-\d ]+ (\S+)\nport (\d+)} $text
+} -match glob -result {*metal4 C2 1* *metal4 C1 2* *metal3 VSS 3*}
+
+test layout-count {the MIM count of the written layout gives 16 and 2 plates and a ratio of 8} -body {
+    lassign [mim_count -expect 8 -within 0.01 $mag C2 C1] status output
+    list $status [regexp -line {net C2: 16 plates} $output] [regexp -line {net C1: 2 plates} $output] \
+        [printed $output ratio]
+} -result {0 1 1 8.000000}
+
+test layout-netlist-written {the netlist is written beside the layout} -body {
+    file exists [file join $drawn spice yg_caparray_16x2.spice]
+} -result 1
+
+removeDirectory drawn
+cleanupTests

@@ -1,0 +1,23 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< mimcapcontact >>
+rect 1000 3000 2000 5000
+rect 3000 0 5000 2000
+rect 0 0 2000 2000
+<< metal4 >>
+rect 2000 3900 2500 4100
+rect 2000 900 3000 1100
+<< mimcap >>
+rect 0 3000 1000 5000
+<< metal3 >>
+rect -100 -100 5100 5100
+<< labels >>
+rlabel metal3 -50 -50 -40 -40 0 VSS
+port 3 nsew
+rlabel metal4 2400 3950 2450 4000 0 B
+port 2 nsew
+rlabel metal4 2400 950 2450 1000 0 A
+port 1 nsew
+<< end >>
