@@ -24,7 +24,7 @@ Findings R1 to R13
      - Both bodies go to the island's p-well (VSS). ``yg::pair`` refuses ``body source`` with
        interleaved units. The sizing script takes η_eff = V_S/(V_T ln 10) from a DC run of the pair in
        that connection.
-     - Test ``check-body`` in ``tests/pair.test``. η_eff = 1.234 at tt, 27 °C in ``sizing/sky130.md``
+     - Test ``check-body`` in ``tests/pair.test``. η_eff = 1.235 at tt, 27 °C in ``sizing/sky130.md``
        (run ``tclsh sizing/size.tcl sky130``, 2026-12-22). LVS of ``yg_pair_1x10`` in
        ``signoff run signoff/prims_sky130.toml``.
    * - R2
@@ -37,7 +37,7 @@ Findings R1 to R13
      - high
      - Five 20-period means don't fit the simulated-time budget at 330 kHz.
      - Lock is three successive 10-period means within 0.05 %, and f_PTAT(0 °C) ≥ 400 kHz.
-     - The 400 kHz rule is checked at all 20 points in ``sizing/sky130.md`` (lowest 714.6 kHz, fs,
+     - The 400 kHz rule is checked at all 20 points in ``sizing/sky130.md`` (lowest 715.2 kHz, fs,
        0 °C) and by tests ``frequency-cold-just-under`` and ``frequency-cold-just-over``. The lock
        rule waits for issue 6 (``yarrowgen:bench:lock``).
    * - R4
@@ -73,8 +73,10 @@ Findings R1 to R13
        at ss, 0 °C and 0.9 × VDD.
      - ``sizing/sky130.md`` (run ``tclsh sizing/size.tcl sky130``, 2026-12-22) gives R_on 5.553 kΩ and
        the four headroom margins at that point. The primitive corners in
-       ``signoff/prims_sky130.limits.toml`` take 1.62 V at ss, 0 °C. Tests ``settling-just-over``
-       and ``ron-just-over`` cover the limits. The crossing runs stay open (``yarrowgen:crossings``).
+       ``signoff/prims_sky130.limits.toml`` take 1.62 V at ss, 0 °C, where the ``tg`` bench gives
+       5.553 kΩ on the extracted ``yg_tgpair`` (``signoff run signoff/prims_sky130.toml``,
+       2026-12-22). Tests ``settling-just-over`` and ``ron-just-over`` cover the limits. The
+       crossing runs stay open (``yarrowgen:crossings``).
    * - R9
      - high
      - A wildcard pending row hides a regression of a met row.
@@ -98,16 +100,19 @@ Findings R1 to R13
        ``yg_pair_1x10`` is drawn cascoded.
      - Tests ``plan-centroid-cascode`` and ``layout-cascode-centroid`` in ``tests/pair.test``. LVS
        of the cascoded cell in ``signoff run signoff/prims_sky130.toml``. The cascode gate window in
-       ``sizing/sky130.md`` stays open at every point (narrowest 11.0 mV), but no fixed bias serves all
-       20 points, so the bias must track. The mirror cascode comes with issue 3 and the line bench
+       ``sizing/sky130.md`` stays open at every point (narrowest 12.5 mV), but no fixed bias serves all
+       20 points, so the bias must track. ``yg::mirror`` takes the same option, and
+       ``yg_mirror_p1x1`` is drawn cascoded (tests ``plan-centroid-cascode-odd``, ``layout-centroid``
+       and ``layout-symmetric`` in ``tests/mirror.test``, LVS in the same run). The line bench comes
        later (``yarrowgen:bench:line``).
    * - R13
      - medium
      - A 50 kΩ switch can't settle a large C_S2 in one phase.
      - The sizing script checks 7 R_on C_S2 against the phase time for the C_S2 it picks.
-     - ``sizing/sky130.md`` gives 7 R_on C_S2 = 62.2 ns against 450 ns. Tests
-       ``settling-just-under``, ``settling-just-over`` and ``run-settling``. The ``tg_ron`` row waits
-       for issue 3.
+     - ``sizing/sky130.md`` gives 7 R_on C_S2 = 68.3 ns against 450 ns, with the wired C_S2 of 1.756 pF. Tests
+       ``settling-just-under``, ``settling-just-over`` and ``run-settling``. The ``tg_ron`` row is met
+       at tt, ss and ff with 5.553 kΩ at worst (``signoff run signoff/prims_sky130.toml``,
+       2026-12-22).
 
 Second review of the plan
 -------------------------
@@ -154,14 +159,14 @@ You can compare each figure that ``signoff`` does not re-simulate with a second 
      - 2116 Hz/°C by hand
      - hand calculation in the report, test ``slope-hand``
    * - V_S slope of the pair at tt
-     - 235.6 µV/°C from the sizing points, (87.20 − 67.17) mV over 85 °C
+     - 235.9 µV/°C from the sizing points, (87.27 − 67.22) mV over 85 °C
      - 234.4 µV/°C, least-squares fit on the extracted cell
      - ``pair`` bench in ``signoff run signoff/prims_sky130.toml``, 2026-12-22
    * - R_on of the chosen switch near V_REF
      - 5.553 kΩ by the 1 µA probe (``sizing/sky130.md``)
-     - 5.168 kΩ from the last decade of C_S2 settling, which reaches 0.1 % in 39.3 ns
+     - 5.167 kΩ from the last decade of settling of the wired C_S2, which reaches 0.1 % in 43.1 ns
      - ``ngspice -b doc/checks/ron_settling.spice``, 2026-12-22
    * - C_S2
-     - 1.5995 pF from the kit formula
+     - 1.5995 pF of MIM plate from the kit formula
      - the same within 0.001 % from an AC run of 16 unit instances
      - ``tclsh sizing/size.tcl sky130``, 2026-12-22

@@ -14,12 +14,15 @@ namespace eval yg::size {
         iptat_target_na  95 \
         cs2_units        auto \
         cs1_units        auto \
+        cs2_step         4 \
+        cs1_step         2 \
+        unit_wiring_ff   9.8 \
         unit_cap_ff      100 \
         fptat_min_0c_hz  400e3 \
         gap_ns           25 \
         ic_limit         0.1 \
         pair_lengths     {2 3 4} \
-        pair_widths      {4 5 6 7 8 9 10 11 12 13 14 15 16} \
+        pair_widths      {4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20} \
         casc_units       2 \
         tg_widths        {1 2 4 8} \
         tg_p_ratio       2 \
@@ -285,7 +288,7 @@ proc yg::size::read_request {path} {
 }
 
 proc yg::size::check_request {request} {
-    foreach key {cs2_units cs1_units ratio_k casc_units} {
+    foreach key {cs2_units cs1_units cs2_step cs1_step ratio_k casc_units} {
         set value [dict get $request $key]
         if {$key in {cs2_units cs1_units} && $value eq "auto"} {
             continue
@@ -446,23 +449,25 @@ proc yg::size::candidates {request} {
 
 # Unit counts
 
-# Count C_S2 units from eq. (4) for the target I_PTAT at 27 C with eta = 1
+# Count C_S2 units from eq. (4) for the target I_PTAT at 27 C with eta = 1, in whole steps of the array
 proc yg::size::pick_cs2 {request fref_hz unit_f} {
     set per_unit [iptat_a $fref_hz $unit_f 1.0 [dict get $request ratio_k] 27]
-    set units [expr {round([dict get $request iptat_target_na] * 1e-9 / $per_unit)}]
+    set step [dict get $request cs2_step]
+    set units [expr {$step * round([dict get $request iptat_target_na] * 1e-9 / $per_unit / $step)}]
     if {$units < 1} {
-        error "constraint C_S2: the target I_PTAT is under half of one unit's [format %.2f [expr {$per_unit * 1e9}]] nA"
+        error "constraint C_S2: the target I_PTAT is under half of one step of $step units\
+            ([format %.2f [expr {$step * $per_unit * 1e9}]] nA)"
     }
     return $units
 }
 
 # Rate every C_S1 count against the frequency plan over a list of points {temp_c source_v}, and take the
 # count whose range sits furthest, in ratio, from the nearest edge it must not cross
-proc yg::size::cs1_choices {cs2_units fref_hz vref min_0c_hz points} {
+proc yg::size::cs1_choices {cs2_units fref_hz vref min_0c_hz points {step 1}} {
     set choices {}
     set best 0
     set best_margin 0.0
-    for {set units 1} {$units <= $cs2_units} {incr units} {
+    for {set units $step} {$units <= $cs2_units} {incr units $step} {
         set ratio [expr {double($cs2_units) / $units}]
         set freqs {}
         set cold {}
@@ -515,7 +520,8 @@ proc yg::size::plan {facts request {simulated_cs1 0}} {
 
     # Size the unit capacitor
     set side [mim_side $facts [expr {[dict get $request unit_cap_ff] * 1e-15}]]
-    set unit_f [mim_f $facts $side $side]
+    set mim_unit_f [mim_f $facts $side $side]
+    set unit_f [expr {$mim_unit_f + [dict get $request unit_wiring_ff] * 1e-15}]
 
     # Count the units, C_S1 from eta = 1 until the pair is simulated
     set cs2_units [dict get $request cs2_units]
@@ -527,8 +533,8 @@ proc yg::size::plan {facts request {simulated_cs1 0}} {
     if {$simulated_cs1 > 0} {
         set cs1_units $simulated_cs1
     } elseif {$cs1_units eq "auto"} {
-        lassign [cs1_choices $cs2_units $fref $vref [dict get $request fptat_min_0c_hz] [ideal_points $ratio_k]] \
-            cs1_units choices
+        lassign [cs1_choices $cs2_units $fref $vref [dict get $request fptat_min_0c_hz] [ideal_points $ratio_k] \
+            [dict get $request cs1_step]] cs1_units choices
         if {$cs1_units == 0} {
             error "constraint frequency plan: no C_S1 count of 1 to $cs2_units units puts f_PTAT at eta = 1 inside\
                 the plan"
@@ -537,6 +543,8 @@ proc yg::size::plan {facts request {simulated_cs1 0}} {
     set cap_ratio [expr {double($cs2_units) / $cs1_units}]
     set cs2_f [expr {$cs2_units * $unit_f}]
     set cs1_f [expr {$cs1_units * $unit_f}]
+    set cs2_mim_f [expr {$cs2_units * $mim_unit_f}]
+    set cs1_mim_f [expr {$cs1_units * $mim_unit_f}]
 
     # Plan the frequencies at eta = 1, unless the count comes from the simulated points
     set f0 [eq7_fptat_hz $cap_ratio $fref $vref 1.0 $ratio_k 0]
@@ -572,7 +580,8 @@ proc yg::size::plan {facts request {simulated_cs1 0}} {
         lappend failures [format "switch settling: gaps of %s ns leave no phase" [dict get $request gap_ns]]
     }
 
-    return [dict create cs2_units $cs2_units cs1_units $cs1_units choices $choices cap_ratio $cap_ratio cmim_w $side cmim_l $side unit_f $unit_f cs2_f $cs2_f cs1_f $cs1_f \
+    return [dict create cs2_units $cs2_units cs1_units $cs1_units choices $choices cap_ratio $cap_ratio cmim_w $side cmim_l $side unit_f $unit_f \
+        mim_unit_f $mim_unit_f cs2_f $cs2_f cs1_f $cs1_f cs2_mim_f $cs2_mim_f cs1_mim_f $cs1_mim_f \
         cb1_f $cb1_f cb2_f $cb2_f cc_f $cc_f cells $cells array_um2 $array_um2 cap_um2 $cap_um2 \
         iptat_0c_a $i0 iptat_27c_a $i27 iptat_85c_a $i85 idd_ua $idd_ua phase_s $phase \
         plan_f0_hz $f0 plan_f85_hz $f85 failures $failures]
@@ -626,7 +635,7 @@ proc yg::size::judge_switch {facts request plan values} {
     set follower_margin [expr {$vdd_low - $vref - $vgs_p - 4.0 * $vt0}]
 
     # Compare the simulated C_S2 with the kit formula
-    set cap_err_pct [expr {100.0 * ([dict get $values cs2_f] / [dict get $plan cs2_f] - 1.0)}]
+    set cap_err_pct [expr {100.0 * ([dict get $values cs2_f] / [dict get $plan cs2_mim_f] - 1.0)}]
     if {abs($cap_err_pct) > [dict get $request cap_tolerance_pct]} {
         lappend failures [format "capacitor model: simulated C_S2 differs from the kit formula by %.2f %%" $cap_err_pct]
     }
@@ -789,8 +798,11 @@ proc yg::size::values {facts request plan switch pairs} {
         yg_cmim_l [dict get $plan cmim_l] \
         yg_cs2_units [dict get $plan cs2_units] \
         yg_cs1_units [dict get $plan cs1_units] \
-        yg_cs2_pf [format %.4f [expr {[dict get $plan cs2_f] * 1e12}]] \
-        yg_cs1_pf [format %.4f [expr {[dict get $plan cs1_f] * 1e12}]] \
+        yg_cs2_pf [format %.4f [expr {[dict get $plan cs2_mim_f] * 1e12}]] \
+        yg_cs1_pf [format %.4f [expr {[dict get $plan cs1_mim_f] * 1e12}]] \
+        yg_unit_wiring_ff [dict get $request unit_wiring_ff] \
+        yg_cs2_wired_pf [format %.4f [expr {[dict get $plan cs2_f] * 1e12}]] \
+        yg_cs1_wired_pf [format %.4f [expr {[dict get $plan cs1_f] * 1e12}]] \
         yg_tg_wn [dict get $switch tg_wn] \
         yg_tg_wp [dict get $switch tg_wp] \
         yg_tg_l [dict get $request tg_l] \
@@ -870,7 +882,7 @@ proc yg::size::write_report {path facts request plan switch pairs loop values ru
     set reasons [dict create \
         yg_vref {V kit value} \
         yg_fref_hz {Hz kit value} \
-        yg_iptat_na {nA eq. (4) at 27 °C with η = 1} \
+        yg_iptat_na {nA eq. (4) at 27 °C with η = 1 and the wired C_S2} \
         yg_pair_w {µm first candidate in weak inversion at all 20 points} \
         yg_pair_l {µm first candidate in weak inversion at all 20 points} \
         yg_pair_units1 {units M1} \
@@ -878,16 +890,19 @@ proc yg::size::write_report {path facts request plan switch pairs loop values ru
         yg_casc_units {units each of M1c and M2c, same unit as the pair (provisional)} \
         yg_cmim_w {µm unit MIM side for about 100 fF} \
         yg_cmim_l {µm unit MIM side for about 100 fF} \
-        yg_cs2_units {units eq. (4) for the target I_PTAT at 27 °C with η = 1} \
+        yg_cs2_units {units eq. (4) for the target I_PTAT at 27 °C with η = 1, in steps of the array} \
         yg_cs1_units {units widest margin of the simulated f_PTAT to the plan's edges, see below} \
-        yg_cs2_pf {pF kit formula} \
-        yg_cs1_pf {pF kit formula} \
+        yg_cs2_pf {pF MIM plates, kit formula} \
+        yg_cs1_pf {pF MIM plates, kit formula} \
+        yg_unit_wiring_ff {fF wiring of one unit in the drawn array, see below} \
+        yg_cs2_wired_pf {pF plates and wiring, as extracted} \
+        yg_cs1_wired_pf {pF plates and wiring, as extracted} \
         yg_tg_wn {µm first switch width with R_on under the target (provisional)} \
         yg_tg_wp {µm switch PMOS (provisional)} \
         yg_tg_l {µm switch length} \
         yg_cc_pf {pF integrator, see the loop estimate (provisional)} \
         yg_cb1_pf {pF noise filter on the source of M2, 10 × C_S2} \
-        yg_cb2_pf {pF noise filter on node X, 10 × C_S1} \
+        yg_cb2_pf {pF noise filter on node X, about 10 × C_S1} \
         yg_fptat_0c_khz {kHz simulated tt point} \
         yg_fptat_85c_khz {kHz simulated tt point} \
         yg_slope_hz_c {Hz/°C fit of the four tt points} \
@@ -946,11 +961,15 @@ proc yg::size::write_report {path facts request plan switch pairs loop values ru
     lappend out ""
 
     lappend out "## Unit counts" ""
-    lappend out [format "C_S2 is %d units of %.2f fF, the count that eq. (4) gives for the %s nA target at 27 °C with\
-        η = 1. C_S1 is then rated count by count against the simulated V_S of the chosen pair at all 20 points, and\
+    lappend out [format "A unit is %.2f fF of MIM plate and %s fF of wiring, the share of one unit that the extracted\
+        \`yg_caparray_16x2\` carries (see the unit-capacitor array report, Results). The currents and the loop use\
+        the %.2f fF sum, so that they follow the drawn array. C_S2 is %d units, the count in steps of %d (the\
+        array's common centroid needs whole columns) that eq. (4) gives for the %s nA target at 27 °C with η = 1.\
+        C_S1 is then rated in steps of %d units against the simulated V_S of the chosen pair at all 20 points, and\
         the count with the widest margin, in ratio, between its f_PTAT range and the nearest edge of the frequency\
-        plan (%.0f kHz at 0 °C, f_REF/2 and f_REF) is taken." [dict get $plan cs2_units] \
-        [expr {[dict get $plan unit_f] * 1e15}] [dict get $request iptat_target_na] \
+        plan (%.0f kHz at 0 °C, f_REF/2 and f_REF) is taken." [expr {[dict get $plan mim_unit_f] * 1e15}] \
+        [dict get $request unit_wiring_ff] [expr {[dict get $plan unit_f] * 1e15}] [dict get $plan cs2_units] \
+        [dict get $request cs2_step] [dict get $request iptat_target_na] [dict get $request cs1_step] \
         [expr {[dict get $request fptat_min_0c_hz] / 1e3}]]
     lappend out ""
     set choices [dict get $plan simulated_choices]
@@ -1168,12 +1187,11 @@ proc yg::size::main {arguments} {
     if {[dict get $request cs1_units] eq "auto"} {
         set points [lmap row [dict get $pairs rows] {list [dict get $row temp] [dict get $row vs]}]
         lassign [cs1_choices [dict get $plan cs2_units] [dict get $facts fref_hz] [dict get $facts vref] \
-            [dict get $request fptat_min_0c_hz] $points] cs1_units simulated_choices
+            [dict get $request fptat_min_0c_hz] $points [dict get $request cs1_step]] cs1_units simulated_choices
+        # Keep the planned count when none fits, so that the judged points name every failure
         if {$cs1_units == 0} {
-            error "constraint frequency plan: no C_S1 count of 1 to [dict get $plan cs2_units] units puts the\
-                simulated f_PTAT inside the plan"
-        }
-        if {$cs1_units != [dict get $plan cs1_units]} {
+            say "no C_S1 count puts the simulated f_PTAT inside the plan, keeping [dict get $plan cs1_units] units"
+        } elseif {$cs1_units != [dict get $plan cs1_units]} {
             say "C_S1 moves from [dict get $plan cs1_units] to $cs1_units units after the pair runs"
             set plan [plan $facts $request $cs1_units]
             if {[llength [dict get $plan failures]] > 0} {

@@ -116,12 +116,24 @@ test frequency-above-fref {a range from 1.43 to 1.86 MHz, wholly above f_REF, fa
 # Unit counts
 
 test pick-cs2-hand {95 nA over 1 MHz x 99.97 fF x 25.865 mV x ln 10 = 5.954 nA a unit gives 16 units} -body {
-    yg::size::pick_cs2 {ratio_k 10 iptat_target_na 95} 1e6 99.97e-15
+    yg::size::pick_cs2 {ratio_k 10 iptat_target_na 95 cs2_step 1} 1e6 99.97e-15
 } -result 16
 
+test pick-cs2-step {95 nA at 6.537 nA a wired unit is 14.5 units, so 16 in steps of 4} -body {
+    yg::size::pick_cs2 {ratio_k 10 iptat_target_na 95 cs2_step 4} 1e6 109.77e-15
+} -result 16
+
+test pick-cs2-step-down {83 nA is 12.7 wired units, so 12 in steps of 4} -body {
+    yg::size::pick_cs2 {ratio_k 10 iptat_target_na 83 cs2_step 4} 1e6 109.77e-15
+} -result 12
+
 test pick-cs2-under-half {a target under half of one unit is refused} -body {
-    yg::size::pick_cs2 {ratio_k 10 iptat_target_na 2.9} 1e6 99.97e-15
+    yg::size::pick_cs2 {ratio_k 10 iptat_target_na 2.9 cs2_step 1} 1e6 99.97e-15
 } -returnCodes error -match glob -result {constraint C_S2:*}
+
+test pick-cs2-over-half {a target just over half of one unit gives one unit} -body {
+    yg::size::pick_cs2 {ratio_k 10 iptat_target_na 3.0 cs2_step 1} 1e6 99.97e-15
+} -result 1
 
 test pick-cs1-sized {the simulated V_S of the chosen pair gives 2 of 16 units} -body {
     lindex [yg::size::cs1_choices 16 1e6 0.75 400e3 {{0 0.06717} {85 0.08720}}] 0
@@ -134,6 +146,10 @@ test pick-cs1-orders {the same points in the other order give the same count} -b
 test pick-cs1-moves {a V_S that takes the 8:1 range to f_REF gives 3 units} -body {
     lindex [yg::size::cs1_choices 16 1e6 0.75 400e3 {{0 0.075} {85 0.1}}] 0
 } -result 3
+
+test pick-cs1-step {in steps of 2 the count that moves to 3 units is not offered, so none fits} -body {
+    lindex [yg::size::cs1_choices 16 1e6 0.75 400e3 {{0 0.075} {85 0.1}} 2] 0
+} -result 0
 
 test pick-cs1-none {a range too wide for every band gives no count} -body {
     lindex [yg::size::cs1_choices 16 1e6 0.75 400e3 {{0 0.01} {85 0.2}}] 0
@@ -224,7 +240,7 @@ test run-settling {a 2 ns phase can't be met and names switch settling} -body {
     list $status $written [string match {*constraint switch settling*} $output]
 } -result {1 0 1}
 
-test run-weak {a long, narrow unit at 95 nA can't be met and names weak inversion} -body {
+test run-weak {a long, narrow unit at the sensor's current can't be met and names weak inversion} -body {
     lassign [size_run [list sky130 -request [file join $cases unmeetable_weak.req]]] status written output
     list $status $written [string match {*constraint weak inversion*} $output]
 } -result {1 0 1}

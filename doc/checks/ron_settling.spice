@@ -18,18 +18,18 @@ vckb ckb 0 pwl 0 1.62 1n 0
 * chosen transmission gate and C_S2
 xn a ck b 0 sky130_fd_pr__nfet_01v8 w={yg_tg_wn} l={yg_tg_l}
 xp a ckb b vdd sky130_fd_pr__pfet_01v8 w={yg_tg_wp} l={yg_tg_l}
-c1 b 0 {yg_cs2_pf * 1p}
+c1 b 0 {yg_cs2_wired_pf * 1p}
 .ic v(b)=0
 
 .control
 set num_threads=1
 tran 0.05n 300n uic
 
-* time the last decade of settling, V_REF = 0.75 V and C_S2 = 1.5995 pF
+* time the last decade of settling, V_REF = 0.75 V and C_S2 with its wiring = 1.7563 pF
 meas tran t1 when v(b)=0.7425 rise=1
 meas tran t01 when v(b)=0.74925 rise=1
 let tau = (t01 - t1) / ln(10)
-let ron_kohm = tau / 1.5995e-12 / 1e3
+let ron_kohm = tau / 1.7563e-12 / 1e3
 print tau ron_kohm t01
 .endc
 .end

@@ -80,16 +80,16 @@ nothing is written.
 
 ```tcl
 package require yarrowgen
-yg::pair {kit sky130 name yg_pair_1x10 ratio 10 units1 1 w 16 l 2 cascode 1 cascode_units 2}
+yg::pair {kit sky130 name yg_pair_1x10 ratio 10 units1 1 w 17 l 2 cascode 1 cascode_units 2}
 ```
 
 ### Results
 
 | figure | value | limit | run |
 |---|---|---|---|
-| unit size of M1 and M2 | W 16 µm, L 2 µm | IC < 0.1 at 20 points | `tclsh sizing/size.tcl sky130`, 2026-12-22 |
-| η_eff of the pair at tt, 27 °C | 1.234 | reported | same run |
-| f_PTAT at tt, 0 to 85 °C | 716 to 930 kHz | 400 kHz at 0 °C, no f_REF/2 crossing | same run |
+| unit size of M1 and M2 | W 17 µm, L 2 µm | IC < 0.1 at 20 points | `tclsh sizing/size.tcl sky130`, 2026-12-22 |
+| η_eff of the pair at tt, 27 °C | 1.235 | reported | same run |
+| f_PTAT at tt, 0 to 85 °C | 717 to 931 kHz | 400 kHz at 0 °C, no f_REF/2 crossing | same run |
 | `pair_ptat_nl` at tt, ss, ff | see `build/signoff/prims_sky130/report.json` | ≤ 0.5 % | `signoff run signoff/prims_sky130.toml` |
 
 ## Layout of the repository
