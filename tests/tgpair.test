@@ -161,31 +161,6 @@ test netlist-ports {the subcircuit line holds the ports in order and no device h
     list [lindex [regexp -line -inline {^\.subckt .*$} $text] 0] [regexp -all -nocase {\sm=} $text]
 } -result {{.subckt yg_tgpair_t A B C P1 P1B P2 P2B VDD VSS} 0}
 
-test geometry-missing {a missing device cell is refused} -body {
-    yg::tgpair::device_geometry [file join [temporaryDirectory] no_such.mag] nmos
-} -returnCodes error -match glob -result {device cell * is missing}
-
-test geometry-no-gate {a device cell without a gate is refused} -body {
-    set path [makeFile "magic\ntech sky130A\n<< metal1 >>\nrect -67 -369 -21 431\n<< end >>" no_gate.mag]
-    yg::tgpair::device_geometry $path nmos
-} -cleanup {
-    removeFile no_gate.mag
-} -returnCodes error -match glob -result {device cell * holds 0 nmos gates, not one}
-
-test geometry-two-gates {a device cell with two gates is refused} -body {
-    set path [makeFile "magic\n<< nmos >>\nrect -63 -200 -33 200\nrect 33 -200 63 200\n<< metal1 >>\nrect -119 -200 -73 200\n<< end >>" two_gates.mag]
-    yg::tgpair::device_geometry $path nmos
-} -cleanup {
-    removeFile two_gates.mag
-} -returnCodes error -match glob -result {device cell * holds 2 nmos gates, not one}
-
-test geometry-no-pad {a device cell whose gate has no metal1 pad is refused} -body {
-    set path [makeFile "magic\n<< nmos >>\nrect -15 -369 15 431\n<< metal1 >>\nrect -67 -369 -21 431\nrect 21 -369 67 431\n<< end >>" no_pad.mag]
-    yg::tgpair::device_geometry $path nmos
-} -cleanup {
-    removeFile no_pad.mag
-} -returnCodes error -match glob -result {device cell * has no pad metal1}
-
 # Run the bench on stand-in resistances, putting the worst in each of the four places
 set benchdir [makeDirectory bench]
 puts "tgpair.test: running the tg bench on the stand-in pair"

@@ -66,3 +66,74 @@ proc yg::draw::port {name index layer x y} {
     label $name c $layer
     ::magic::port make $index
 }
+
+# Read the gate, the source and drain strips and the gate bar of a saved device cell
+#
+# Metal1 above or below the gate is the bar, and the rest is sorted by side. Sort by height first,
+# because a short gate leaves pieces of the bar beside the gate.
+proc yg::draw::device_geometry {path gate_layer} {
+    if {![file readable $path]} {
+        error "device cell $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set layer ""
+    set gate {}
+    set metal {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
+            if {$layer eq $gate_layer} {
+                lappend gate [list $x0 $y0 $x1 $y1]
+            } elseif {$layer eq "metal1"} {
+                lappend metal [list $x0 $y0 $x1 $y1]
+            }
+        }
+    }
+    if {[llength $gate] != 1} {
+        error "device cell $path holds [llength $gate] $gate_layer gates, not one"
+    }
+    lassign [lindex $gate 0] gx0 gy0 gx1 gy1
+
+    # Sort metal1 by position
+    set boxes [dict create source {} drain {} bar {}]
+    foreach rect $metal {
+        lassign $rect x0 y0 x1 y1
+        if {$y1 <= $gy0 || $y0 >= $gy1} {
+            set part bar
+        } elseif {$x1 <= $gx0} {
+            set part source
+        } elseif {$x0 >= $gx1} {
+            set part drain
+        } else {
+            error "device cell $path has metal1 over its gate"
+        }
+        set old [dict get $boxes $part]
+        if {$old eq ""} {
+            dict set boxes $part $rect
+        } else {
+            lassign $old a0 b0 a1 b1
+            dict set boxes $part [list [expr {min($a0, $x0)}] [expr {min($b0, $y0)}] \
+                [expr {max($a1, $x1)}] [expr {max($b1, $y1)}]]
+        }
+    }
+    foreach part {source drain bar} {
+        if {[dict get $boxes $part] eq ""} {
+            error "device cell $path has no $part metal1"
+        }
+    }
+    dict set boxes gate [list $gx0 $gy0 $gx1 $gy1]
+    return $boxes
+}
+
+# Mirror a box in y when the orientation asks for it
+proc yg::draw::orient_box {rect orient} {
+    lassign $rect x0 y0 x1 y1
+    if {$orient eq "v"} {
+        return [list $x0 [expr {-$y1}] $x1 [expr {-$y0}]]
+    }
+    return $rect
+}

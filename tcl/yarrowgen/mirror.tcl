@@ -249,73 +249,6 @@ proc yg::mirror {params} {
     return $result
 }
 
-# Read the gate, strips and gate bar of a saved unit cell
-proc yg::mirror::unit_geometry {path gate_layer} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set layer ""
-    set gate {}
-    set metal {}
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} {
-            continue
-        }
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
-            if {$layer eq $gate_layer} {
-                set gate [list $x0 $y0 $x1 $y1]
-            } elseif {$layer eq "metal1"} {
-                lappend metal [list $x0 $y0 $x1 $y1]
-            }
-        }
-    }
-    if {$gate eq "" || $metal eq ""} {
-        error "unit cell $path holds no gate or no metal1"
-    }
-    lassign $gate gx0 gy0 gx1 gy1
-
-    # Sort metal1 into gate bar, source strip and drain strip by position
-    #
-    # Sort by height first, because a short gate leaves pieces of the bar beside the gate.
-    set boxes [dict create source {} drain {} bar {}]
-    foreach rect $metal {
-        lassign $rect x0 y0 x1 y1
-        if {$y1 <= $gy0 || $y0 >= $gy1} {
-            set part bar
-        } elseif {$x1 <= $gx0} {
-            set part source
-        } elseif {$x0 >= $gx1} {
-            set part drain
-        } else {
-            error "unit cell $path has metal1 over its gate"
-        }
-        set old [dict get $boxes $part]
-        if {$old eq ""} {
-            dict set boxes $part $rect
-        } else {
-            lassign $old a0 b0 a1 b1
-            dict set boxes $part [list [expr {min($a0, $x0)}] [expr {min($b0, $y0)}] \
-                [expr {max($a1, $x1)}] [expr {max($b1, $y1)}]]
-        }
-    }
-    foreach part {source drain bar} {
-        if {[dict get $boxes $part] eq ""} {
-            error "unit cell $path has no $part metal"
-        }
-    }
-    dict set boxes gate $gate
-    return $boxes
-}
-
-# Mirror a box in y when the orientation asks for it
-proc yg::mirror::orient_box {rect orient} {
-    lassign $rect x0 y0 x1 y1
-    if {$orient eq "v"} {
-        return [list $x0 [expr {-$y1}] $x1 [expr {-$y0}]]
-    }
-    return $rect
-}
-
 # Format a length in internal units as um for Magic
 proc yg::mirror::um {value} {
     return [format %.3fum [expr {$value * 0.005}]]
@@ -377,7 +310,7 @@ proc yg::mirror::draw {p rows magdir} {
             select top cell
             lassign [box values] ux0 uy0 ux1 uy1
             yg::draw::save_cell $cell $magdir
-            set unit [yg::mirror::unit_geometry [file join $magdir $cell.mag] $gate_layer]
+            set unit [yg::draw::device_geometry [file join $magdir $cell.mag] $gate_layer]
             lassign [dict get $unit source] sx0 sy0 sx1 sy1
             lassign [dict get $unit drain] dx0 dy0 dx1 dy1
             lassign [dict get $unit bar] bx0 by0 bx1 by1
@@ -432,7 +365,7 @@ proc yg::mirror::draw {p rows magdir} {
         set cursor [expr {$cursor + $height}]
         if {$index < [llength $rows]} {
             set orient [dict get [lindex $rows $index] orient]
-            lassign [yg::mirror::orient_box [list $ux0 $uy0 $ux1 $uy1] $orient] - low - high
+            lassign [yg::draw::orient_box [list $ux0 $uy0 $ux1 $uy1] $orient] - low - high
             set center [expr {$cursor - $low}]
             lappend centers $center
             set cursor [expr {$center + $high}]
@@ -533,7 +466,7 @@ proc yg::mirror::draw {p rows magdir} {
 
         # Tie a dummy through its gate bar to the nearer side of the ring
         if {$slot eq "DUM"} {
-            lassign [yg::mirror::orient_box [dict get $unit bar] $orient] - b0 - b1
+            lassign [yg::draw::orient_box [dict get $unit bar] $orient] - b0 - b1
             if {$orient eq "n"} {
                 yg::draw::rect metal1 [expr {$x - 40}] $ring_bottom_y [expr {$x + 40}] [expr {$center + $b0}]
             } else {
@@ -544,7 +477,7 @@ proc yg::mirror::draw {p rows magdir} {
         foreach {terminal track} [dict get $routes $role,$slot] {
             set y [dict get $tracks $track]
             set part [expr {$terminal eq "gate" ? "bar" : $terminal}]
-            lassign [yg::mirror::orient_box [dict get $unit $part] $orient] a0 b0 a1 b1
+            lassign [yg::draw::orient_box [dict get $unit $part] $orient] a0 b0 a1 b1
             set x0 [expr {$x + $a0}]
             set x1 [expr {$x + $a1}]
             set b0 [expr {$center + $b0}]

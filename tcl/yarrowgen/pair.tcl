@@ -233,72 +233,6 @@ proc yg::pair {params} {
 }
 
 
-# Read the gate, strips and gate bar of a saved unit cell
-proc yg::pair::unit_geometry {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set layer ""
-    set gate {}
-    set metal {}
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} {
-            continue
-        }
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
-            if {$layer eq "nmos"} {
-                set gate [list $x0 $y0 $x1 $y1]
-            } elseif {$layer eq "metal1"} {
-                lappend metal [list $x0 $y0 $x1 $y1]
-            }
-        }
-    }
-    if {$gate eq "" || $metal eq ""} {
-        error "unit cell $path holds no gate or no metal1"
-    }
-    lassign $gate gx0 gy0 gx1 gy1
-
-    # Sort metal1 into source strip, drain strip and gate bar by position
-    set boxes {}
-    foreach part {source drain bar} {
-        dict set boxes $part {}
-    }
-    foreach rect $metal {
-        lassign $rect x0 y0 x1 y1
-        if {$x1 <= $gx0} {
-            set part source
-        } elseif {$x0 >= $gx1} {
-            set part drain
-        } else {
-            set part bar
-        }
-        set old [dict get $boxes $part]
-        if {$old eq ""} {
-            dict set boxes $part $rect
-        } else {
-            lassign $old a0 b0 a1 b1
-            dict set boxes $part [list [expr {min($a0, $x0)}] [expr {min($b0, $y0)}] \
-                [expr {max($a1, $x1)}] [expr {max($b1, $y1)}]]
-        }
-    }
-    foreach part {source drain bar} {
-        if {[dict get $boxes $part] eq ""} {
-            error "unit cell $path has no $part metal"
-        }
-    }
-    dict set boxes gate $gate
-    return $boxes
-}
-
-# Mirror a box in y when the orientation asks for it
-proc yg::pair::orient_box {rect orient} {
-    lassign $rect x0 y0 x1 y1
-    if {$orient eq "v"} {
-        return [list $x0 [expr {-$y1}] $x1 [expr {-$y0}]]
-    }
-    return $rect
-}
-
 # Draw the unit cells, the array, its wiring and its tap ring
 proc yg::pair::draw {p rows magdir} {
     variable column_gap
@@ -339,7 +273,7 @@ proc yg::pair::draw {p rows magdir} {
             select top cell
             lassign [box values] ux0 uy0 ux1 uy1
             yg::draw::save_cell $cell $magdir
-            set unit [yg::pair::unit_geometry [file join $magdir $cell.mag]]
+            set unit [yg::draw::device_geometry [file join $magdir $cell.mag] nmos]
             lassign [dict get $unit source] sx0 sy0 sx1 sy1
             lassign [dict get $unit drain] dx0 dy0 dx1 dy1
             lassign [dict get $unit bar] bx0 by0 bx1 by1
@@ -371,7 +305,7 @@ proc yg::pair::draw {p rows magdir} {
     set index 0
     foreach row $rows {
         set orient [dict get $row orient]
-        lassign [yg::pair::orient_box [list $ux0 $uy0 $ux1 $uy1] $orient] - low - high
+        lassign [yg::draw::orient_box [list $ux0 $uy0 $ux1 $uy1] $orient] - low - high
         set center [expr {$cursor - $low}]
         lappend centers $center
         set cursor [expr {$center + $high}]
@@ -505,12 +439,12 @@ proc yg::pair::draw {p rows magdir} {
         foreach {terminal track} [dict get $routes $role,$slot] {
             set y [dict get $tracks_all $track]
             if {$terminal eq "gate"} {
-                lassign [yg::pair::orient_box [dict get $unit bar] $orient] a0 b0 a1 b1
+                lassign [yg::draw::orient_box [dict get $unit bar] $orient] a0 b0 a1 b1
                 set x0 [expr {$x + $a0}]
                 set x1 [expr {$x + $a1}]
                 set mid [expr {($x0 + $x1) / 2}]
             } else {
-                lassign [yg::pair::orient_box [dict get $unit $terminal] $orient] a0 b0 a1 b1
+                lassign [yg::draw::orient_box [dict get $unit $terminal] $orient] a0 b0 a1 b1
                 set x0 [expr {$x + $a0}]
                 set x1 [expr {$x + $a1}]
                 set mid [expr {($x0 + $x1) / 2}]
@@ -574,7 +508,7 @@ proc yg::pair::draw {p rows magdir} {
 
 # Tie a dummy to its neighbour towards the ring, or to the ring itself
 proc yg::pair::wire_dummy {p unit x center orient role centers rows ring_bottom_y ring_top_y} {
-    lassign [yg::pair::orient_box [dict get $unit bar] $orient] - b0 - b1
+    lassign [yg::draw::orient_box [dict get $unit bar] $orient] - b0 - b1
     lassign [dict get $unit source] a0 - a1 -
     set row [lsearch -exact $centers $center]
     if {$row == 0} {
@@ -585,13 +519,13 @@ proc yg::pair::wire_dummy {p unit x center orient role centers rows ring_bottom_
         # Reach down to the source strip of the dummy below
         set below [lindex $centers [expr {$row - 1}]]
         set below_orient [dict get [lindex $rows [expr {$row - 1}]] orient]
-        lassign [yg::pair::orient_box [dict get $unit source] $below_orient] - s0 - s1
+        lassign [yg::draw::orient_box [dict get $unit source] $below_orient] - s0 - s1
         yg::draw::rect metal1 [expr {$x + $a0}] [expr {$below + $s1}] [expr {$x + $a1}] [expr {$center + $b0}]
     } else {
         # Reach up to the source strip of the dummy above
         set above [lindex $centers [expr {$row + 1}]]
         set above_orient [dict get [lindex $rows [expr {$row + 1}]] orient]
-        lassign [yg::pair::orient_box [dict get $unit source] $above_orient] - s0 - s1
+        lassign [yg::draw::orient_box [dict get $unit source] $above_orient] - s0 - s1
         yg::draw::rect metal1 [expr {$x + $a0}] [expr {$center + $b1}] [expr {$x + $a1}] [expr {$above + $s0}]
     }
 }

@@ -111,68 +111,6 @@ proc yg::tgpair {params} {
     return $result
 }
 
-# Read the strips and gate pad of a saved device cell
-#
-# The left strip is the one the cell's gate leaves on its left, the pad is the metal1 over the gate.
-proc yg::tgpair::device_geometry {path gate_layer} {
-    if {![file readable $path]} {
-        error "device cell $path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set layer ""
-    set gate {}
-    set metal {}
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} {
-            continue
-        }
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
-            if {$layer eq $gate_layer} {
-                lappend gate [list $x0 $y0 $x1 $y1]
-            } elseif {$layer eq "metal1"} {
-                lappend metal [list $x0 $y0 $x1 $y1]
-            }
-        }
-    }
-    if {[llength $gate] != 1} {
-        error "device cell $path holds [llength $gate] $gate_layer gates, not one"
-    }
-    if {$metal eq ""} {
-        error "device cell $path holds no metal1"
-    }
-    lassign [lindex $gate 0] gx0 gy0 gx1 gy1
-
-    # Sort metal1 into left strip, right strip and gate pad by position
-    set boxes [dict create left {} right {} pad {}]
-    foreach rect $metal {
-        lassign $rect x0 y0 x1 y1
-        if {$x1 <= $gx0} {
-            set part left
-        } elseif {$x0 >= $gx1} {
-            set part right
-        } else {
-            set part pad
-        }
-        set old [dict get $boxes $part]
-        if {$old eq ""} {
-            dict set boxes $part $rect
-        } else {
-            lassign $old a0 b0 a1 b1
-            dict set boxes $part [list [expr {min($a0, $x0)}] [expr {min($b0, $y0)}] \
-                [expr {max($a1, $x1)}] [expr {max($b1, $y1)}]]
-        }
-    }
-    foreach part {left right pad} {
-        if {[dict get $boxes $part] eq ""} {
-            error "device cell $path has no $part metal1"
-        }
-    }
-    dict set boxes gate [list $gx0 $gy0 $gx1 $gy1]
-    return $boxes
-}
-
 # Shift a box by an offset, mirroring it in x first when asked
 proc yg::tgpair::place_box {rect dx dy mirror} {
     lassign $rect x0 y0 x1 y1
@@ -246,7 +184,7 @@ proc yg::tgpair::draw {p magdir} {
         select top cell
         set bbox [box values]
         yg::draw::save_cell $cell $magdir
-        set shape [yg::tgpair::device_geometry [file join $magdir $cell.mag] [dict get $device gate]]
+        set shape [yg::draw::device_geometry [file join $magdir $cell.mag] [dict get $device gate]]
         dict set shape bbox $bbox
         dict set geometry $kind $shape
     }
@@ -288,24 +226,24 @@ proc yg::tgpair::draw {p magdir} {
         }
     }
 
-    # Find every placed strip and gate pad
+    # Find every placed strip and gate bar
     set shapes {}
     foreach gate {A B} {
         set x [dict get $column_x $gate]
         set mirror [expr {$gate eq "B"}]
         foreach {kind y} [list n $n_y p $p_y] {
-            foreach part {left right pad} {
+            foreach part {source drain bar} {
                 dict set shapes $gate,$kind,$part \
                     [yg::tgpair::place_box [dict get $geometry $kind $part] $x $y $mirror]
             }
         }
     }
 
-    # Join each NMOS strip to the PMOS strip above it, the drawn left strips to A or B and the
-    # drawn right strips, which face the axis in both gates once B is mirrored, to C
+    # Join each NMOS strip to the PMOS strip above it, the source strips (drawn on the left) to A or B
+    # and the drain strips, which face the axis in both gates once B is mirrored, to C
     set wires {}
     foreach gate {A B} {
-        foreach side {left right} net [list $gate C] {
+        foreach side {source drain} net [list $gate C] {
             lassign [dict get $shapes $gate,n,$side] x0 - x1 n_top
             lassign [dict get $shapes $gate,p,$side] - p_bottom - -
             yg::draw::rect metal1 $x0 $n_top $x1 $p_bottom
@@ -333,7 +271,7 @@ proc yg::tgpair::draw {p magdir} {
     # Bring the phases out from the gate pads, NMOS gates below and PMOS gates above
     foreach gate {A B} phase {P1 P2} phase_bar {P1B P2B} {
         foreach kind {n p} track_y [list $gate_track_y $bar_track_y] {
-            lassign [dict get $shapes $gate,$kind,pad] x0 y0 x1 y1
+            lassign [dict get $shapes $gate,$kind,bar] x0 y0 x1 y1
             set x [expr {($x0 + $x1) / 2}]
             if {$kind eq "n"} {
                 yg::draw::rect metal1 $x0 [expr {$track_y - $pad_half_y}] $x1 $y1
