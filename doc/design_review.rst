@@ -170,3 +170,31 @@ You can compare each figure that ``signoff`` does not re-simulate with a second 
      - 1.5995 pF of MIM plate from the kit formula
      - the same within 0.001 % from an AC run of 16 unit instances
      - ``tclsh sizing/size.tcl sky130``, 2026-12-22
+
+Weaknesses found while building
+-------------------------------
+
+These cases came up while the primitives were built. None of them fails a row of the primitive
+configuration, and each is carried to the part that will show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - case
+     - what was seen
+     - where it goes
+   * - mirror mismatch
+     - A 30-sample mismatch run of the ``mirror`` bench at tt gave about 2 % σ of ratio error for
+       ``yg_mirror_p1x1`` (two 8/4 µm units a side), against the 1 % limit of a row that is judged
+       without mismatch (``signoff sim`` with ``--samples 30``, 2026-12-22).
+     - The Monte Carlo rows of the sensor (``yarrowgen:bench:mcslope``). Larger units or a lower
+       gm/I_D in the mirrors are the levers.
+   * - cascode bias of the pair
+     - No fixed cascode gate bias keeps both M1C and M2C with 4 V_T of V_DS at all 20 points, while
+       each point has a window of at least 12.5 mV (``sizing/sky130.md``).
+     - The schematics of issue 6 bias the cascodes from a diode-connected unit that tracks.
+   * - wiring of the capacitor array
+     - The extracted array carries about 9.8 fF of wiring a unit, 10 % above the MIM plates
+       (``doc/caparray_sky130.md``). It leaves the ratio alone but raises I_PTAT.
+     - Taken into the sizing as ``unit_wiring_ff``, which moved the pair from W 16 to W 17 µm.

@@ -7,8 +7,9 @@ sensor locks a VCO so that the current of a switched capacitor C_S1 at f_PTAT eq
 set by a second switched capacitor C_S2 at f_REF. f_PTAT is then proportional to absolute
 temperature. The project targets SKY130 and IHP SG13G2.
 
-This release holds the sizing script and the first central cell, the 1:10 common-centroid pair of
-the PTAT core with its cascodes, on SKY130.
+This release holds the sizing script and the primitives of the sensor on SKY130: the 1:10
+common-centroid pair of the PTAT core, the ratioed mirror, the unit-capacitor array of C_S2 and
+C_S1, the transmission-gate switch pair, and a router for wiring between their pins.
 
 ## Set up
 
@@ -83,14 +84,69 @@ package require yarrowgen
 yg::pair {kit sky130 name yg_pair_1x10 ratio 10 units1 1 w 17 l 2 cascode 1 cascode_units 2}
 ```
 
+### `yg_mirror_p1x1`
+
+A cascoded PMOS mirror 1:1 at the F2I unit size, drawn by `yg::mirror` in `tcl/yarrowgen/mirror.tcl`.
+Both rows are interdigitated in common centroid with a dummy at each end, inside an n-well with an
+n-tap ring. The input side is wide-swing, with both mirror gates tied to the input cascode's drain.
+
+| port | direction | meaning |
+|---|---|---|
+| `IN` | input | input current, gate of both mirror devices |
+| `OUT` | output | drain of the output cascode |
+| `CG` | input | gate of both cascodes |
+| `VDD` | supply | sources, n-well and ring |
+
+### `yg_caparray_16x2`
+
+C_S2 (16 units) and C_S1 (2 units) of `sky130_fd_pr__cap_mim_m3_1` in one common-centroid array
+with a complete dummy ring, drawn by `yg::caparray`. Every active unit has the same top-plate
+stub. The report `doc/caparray_sky130.md` gives the design, the MIM count and the fault.
+
+| port | direction | meaning |
+|---|---|---|
+| `C2` | inout | top plates of C_S2 |
+| `C1` | inout | top plates of C_S1 |
+| `VSS` | supply | bottom plates and dummies |
+
+### `yg_tgpair`
+
+The two transmission gates of a switched-capacitor resistor, drawn by `yg::tgpair`. Gate B is
+gate A mirrored about the shared node C, so both see the same wiring.
+
+| port | direction | meaning |
+|---|---|---|
+| `A` | inout | outer node of gate A |
+| `B` | inout | outer node of gate B |
+| `C` | inout | capacitor node shared by both gates |
+| `P1`, `P1B` | input | phase 1 and its complement, gate A |
+| `P2`, `P2B` | input | phase 2 and its complement, gate B |
+| `VDD`, `VSS` | supply | n-well tap and p-tap |
+
+### `yg::route`
+
+`yg::route {kit sky130 from {x y layer} to {x y layer} layer metal2 blocked {boxes}}` draws a wire
+on the track grid of its layer between two pins, round the boxes it is given, with via stacks down
+to each pin's layer. It returns the corner points and the length.
+
 ### Results
+
+Each figure below names the run that made it. The signoff figures are the worst of tt, ss and ff on
+the extracted cells.
 
 | figure | value | limit | run |
 |---|---|---|---|
 | unit size of M1 and M2 | W 17 µm, L 2 µm | IC < 0.1 at 20 points | `tclsh sizing/size.tcl sky130`, 2026-12-22 |
 | η_eff of the pair at tt, 27 °C | 1.235 | reported | same run |
 | f_PTAT at tt, 0 to 85 °C | 717 to 931 kHz | 400 kHz at 0 °C, no f_REF/2 crossing | same run |
-| `pair_ptat_nl` at tt, ss, ff | see `build/signoff/prims_sky130/report.json` | ≤ 0.5 % | `signoff run signoff/prims_sky130.toml` |
+| `pair_ptat_nl` | 0.102 % | ≤ 0.5 % | `signoff run signoff/prims_sky130.toml`, 2026-12-22 |
+| `mirror_ratio` | 0.0016 % | ≤ 1 % | same run |
+| `cap_ratio` | 0.074 % | ≤ 0.5 % | same run |
+| `tg_ron` | 5.553 kΩ | ≤ 20 kΩ | same run |
+
+The `mirror_ratio` row is judged without mismatch. A 30-sample mismatch run of the mirror bench at
+tt (`signoff sim` with `--samples 30`, 2026-12-22) gave a ratio error of about 2 % σ, so the mirror
+mismatch will show in the Monte Carlo rows of the sensor.
 
 ## Layout of the repository
 
