@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root tcl yarrowgen kit.tcl]
+source [file join $root tcl yarrowgen draw.tcl]
 source [file join $root tcl yarrowgen caparray.tcl]
 
 set base {kit sky130 name yg_caparray_t units2 16 units1 2 w 6.92 l 6.92}

@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root tcl yarrowgen kit.tcl]
+source [file join $root tcl yarrowgen draw.tcl]
 source [file join $root tcl yarrowgen mirror.tcl]
 
 set base {kit sky130 name yg_mirror_t type p ratio 1 units_in 2 w 8 l 4 cascode 1 cascode_units 2}

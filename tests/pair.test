@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root tcl yarrowgen kit.tcl]
+source [file join $root tcl yarrowgen draw.tcl]
 source [file join $root tcl yarrowgen pair.tcl]
 
 set base {kit sky130 name yg_pair_t ratio 10 units1 1 w 4 l 1 cascode 1 cascode_units 2}

@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root tcl yarrowgen kit.tcl]
+source [file join $root tcl yarrowgen draw.tcl]
 source [file join $root tcl yarrowgen tgpair.tcl]
 
 set base {kit sky130 name yg_tgpair_t wn 4 wp 8 l 0.15}

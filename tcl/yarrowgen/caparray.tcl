@@ -13,18 +13,7 @@ namespace eval yg::caparray {
 # Check a parameter dict and fill in defaults
 proc yg::caparray::check {params} {
     variable defaults
-    set p [dict merge $defaults $params]
-    foreach key [dict keys $params] {
-        if {![dict exists $defaults $key]} {
-            error "parameter $key: unknown parameter of yg::caparray"
-        }
-    }
-    set facts [yg::kit::load [dict get $p kit]]
-
-    # Check the name
-    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $p name]]} {
-        error "parameter name: '[dict get $p name]' is not a cell name"
-    }
+    lassign [yg::draw::params yg::caparray $defaults $params] p facts
 
     # Check the unit counts
     foreach key {units2 units1} {
@@ -46,25 +35,8 @@ proc yg::caparray::check {params} {
     }
 
     # Check the sides
-    set minimum [dict get $facts mim_min]
-    set maximum [dict get $facts mim_max]
     foreach key {w l} {
-        set value [dict get $p $key]
-        if {![string is double -strict $value]} {
-            error "parameter $key: '$value' is not a length in um"
-        }
-        if {$value < $minimum - 1e-9} {
-            error "parameter $key: $value um is under the kit minimum of $minimum um"
-        }
-        if {$value > $maximum + 1e-9} {
-            error "parameter $key: $value um is over the kit maximum of $maximum um"
-        }
-        if {![yg::kit::on_grid $facts $value]} {
-            error "parameter $key: $value um is off the [dict get $facts grid] um grid"
-        }
-    }
-    if {[dict get $p outdir] eq ""} {
-        dict set p outdir [file join build [dict get $p kit]]
+        yg::draw::check_length $facts $key [dict get $p $key] [dict get $facts mim_min] [dict get $facts mim_max]
     }
     return $p
 }
@@ -137,34 +109,7 @@ proc yg::caparray::netlist {p} {
 proc yg::caparray {params} {
     set p [yg::caparray::check $params]
     set rows [yg::caparray::plan $p]
-    if {[info commands ::magic::box] eq "" && [info commands ::box] eq ""} {
-        error "yg::caparray draws inside Magic, which is not loaded"
-    }
-
-    set outdir [dict get $p outdir]
-    set magdir [file join $outdir mag]
-    set spicedir [file join $outdir spice]
-    set name [dict get $p name]
-    set written [list [file join $magdir $name.mag] [file join $magdir ${name}_unit.mag] \
-        [file join $magdir ${name}_dummy.mag] [file join $spicedir $name.spice]]
-    foreach path $written {
-        file delete $path
-    }
-
-    # Draw, removing every file of the cell if a step fails
-    if {[catch {
-        file mkdir $magdir $spicedir
-        set result [yg::caparray::draw $p $rows $magdir]
-        set channel [open [file join $spicedir $name.spice] w]
-        puts -nonewline $channel [yg::caparray::netlist $p]
-        close $channel
-    } message options]} {
-        foreach path $written {
-            file delete $path
-        }
-        return -options $options $message
-    }
-    return $result
+    return [yg::draw::write_cell yg::caparray $p {unit dummy} [list yg::caparray::draw $p $rows] [yg::caparray::netlist $p]]
 }
 
 # Read the plates, bottom contact and metal3 of a saved unit cell

@@ -137,3 +137,74 @@ proc yg::draw::orient_box {rect orient} {
     }
     return $rect
 }
+
+# Merge a parameter dict with its defaults, refusing unknown keys and a bad name
+#
+# Returns the merged dict, with outdir filled in, and the kit facts.
+proc yg::draw::params {who defaults params} {
+    set p [dict merge $defaults $params]
+    foreach key [dict keys $params] {
+        if {![dict exists $defaults $key]} {
+            error "parameter $key: unknown parameter of $who"
+        }
+    }
+    set facts [yg::kit::load [dict get $p kit]]
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $p name]]} {
+        error "parameter name: '[dict get $p name]' is not a cell name"
+    }
+    if {[dict get $p outdir] eq ""} {
+        dict set p outdir [file join build [dict get $p kit]]
+    }
+    return [list $p $facts]
+}
+
+# Refuse a length that is garbled, out of the kit's range or off its grid
+proc yg::draw::check_length {facts key value minimum {maximum ""}} {
+    if {![string is double -strict $value]} {
+        error "parameter $key: '$value' is not a length in um"
+    }
+    if {$value < $minimum - 1e-9} {
+        error "parameter $key: $value um is under the kit minimum of $minimum um"
+    }
+    if {$maximum ne "" && $value > $maximum + 1e-9} {
+        error "parameter $key: $value um is over the kit maximum of $maximum um"
+    }
+    if {![yg::kit::on_grid $facts $value]} {
+        error "parameter $key: $value um is off the [dict get $facts grid] um grid"
+    }
+}
+
+# Draw a cell and write its layout and netlist, removing every file of the cell if a step fails
+#
+# subcells names the suffixes of the cell's own subcells, draw is a command that takes the layout
+# folder and returns the proc's result, and netlist is the text of the netlist.
+proc yg::draw::write_cell {who p subcells draw netlist} {
+    if {[info commands ::magic::box] eq "" && [info commands ::box] eq ""} {
+        error "$who draws inside Magic, which is not loaded"
+    }
+    set magdir [file join [dict get $p outdir] mag]
+    set spicedir [file join [dict get $p outdir] spice]
+    set name [dict get $p name]
+    set written [list [file join $magdir $name.mag] [file join $spicedir $name.spice]]
+    foreach suffix $subcells {
+        lappend written [file join $magdir ${name}_$suffix.mag]
+    }
+    foreach path $written {
+        file delete $path
+    }
+
+    # Draw, then write the netlist
+    if {[catch {
+        file mkdir $magdir $spicedir
+        set result [{*}$draw $magdir]
+        set channel [open [file join $spicedir $name.spice] w]
+        puts -nonewline $channel $netlist
+        close $channel
+    } message options]} {
+        foreach path $written {
+            file delete $path
+        }
+        return -options $options $message
+    }
+    return $result
+}

@@ -20,18 +20,9 @@ namespace eval yg::mirror {
 # Check a parameter dict and fill in defaults
 proc yg::mirror::check {params} {
     variable defaults
-    set p [dict merge $defaults $params]
-    foreach key [dict keys $params] {
-        if {![dict exists $defaults $key]} {
-            error "parameter $key: unknown parameter of yg::mirror"
-        }
-    }
-    set facts [yg::kit::load [dict get $p kit]]
+    lassign [yg::draw::params yg::mirror $defaults $params] p facts
 
-    # Name and device type
-    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $p name]]} {
-        error "parameter name: '[dict get $p name]' is not a cell name"
-    }
+    # Device type
     if {[dict get $p type] ni {n p}} {
         error "parameter type: '[dict get $p type]' is neither n nor p"
     }
@@ -57,29 +48,12 @@ proc yg::mirror::check {params} {
     dict set p cascode_units_out [expr {$ratio * [dict get $p cascode_units]}]
 
     # Sizes
-    foreach {key minimum maximum} [list w [dict get $facts mos_wmin] {} \
-            l [dict get $facts mos_lmin] [dict get $facts mos_lmax]] {
-        set value [dict get $p $key]
-        if {![string is double -strict $value]} {
-            error "parameter $key: '$value' is not a length in um"
-        }
-        if {$value < $minimum - 1e-9} {
-            error "parameter $key: $value um is under the kit minimum of $minimum um"
-        }
-        if {$maximum ne "" && $value > $maximum + 1e-9} {
-            error "parameter $key: $value um is over the kit maximum of $maximum um"
-        }
-        if {![yg::kit::on_grid $facts $value]} {
-            error "parameter $key: $value um is off the [dict get $facts grid] um grid"
-        }
-    }
+    yg::draw::check_length $facts w [dict get $p w] [dict get $facts mos_wmin]
+    yg::draw::check_length $facts l [dict get $p l] [dict get $facts mos_lmin] [dict get $facts mos_lmax]
 
     # Options
     if {[dict get $p cascode] ni {0 1}} {
         error "parameter cascode: '[dict get $p cascode]' is neither 0 nor 1"
-    }
-    if {[dict get $p outdir] eq ""} {
-        dict set p outdir [file join build [dict get $p kit]]
     }
     return $p
 }
@@ -219,34 +193,7 @@ proc yg::mirror::netlist {p} {
 proc yg::mirror {params} {
     set p [yg::mirror::check $params]
     set rows [yg::mirror::plan $p]
-    if {[info commands ::magic::box] eq "" && [info commands ::box] eq ""} {
-        error "yg::mirror draws inside Magic, which is not loaded"
-    }
-
-    set outdir [dict get $p outdir]
-    set magdir [file join $outdir mag]
-    set spicedir [file join $outdir spice]
-    set name [dict get $p name]
-    set written [list [file join $magdir $name.mag] [file join $magdir ${name}_unit.mag] \
-        [file join $magdir ${name}_dummy.mag] [file join $spicedir $name.spice]]
-    foreach path $written {
-        file delete $path
-    }
-
-    # Draw, removing every file of the cell if a step fails
-    if {[catch {
-        file mkdir $magdir $spicedir
-        set result [yg::mirror::draw $p $rows $magdir]
-        set channel [open [file join $spicedir $name.spice] w]
-        puts -nonewline $channel [yg::mirror::netlist $p]
-        close $channel
-    } message options]} {
-        foreach path $written {
-            file delete $path
-        }
-        return -options $options $message
-    }
-    return $result
+    return [yg::draw::write_cell yg::mirror $p {unit dummy} [list yg::mirror::draw $p $rows] [yg::mirror::netlist $p]]
 }
 
 # Format a length in internal units as um for Magic

@@ -19,18 +19,7 @@ namespace eval yg::pair {
 # Check a parameter dict and fill in defaults
 proc yg::pair::check {params} {
     variable defaults
-    set p [dict merge $defaults $params]
-    foreach key [dict keys $params] {
-        if {![dict exists $defaults $key]} {
-            error "parameter $key: unknown parameter of yg::pair"
-        }
-    }
-    set facts [yg::kit::load [dict get $p kit]]
-
-    # Name
-    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $p name]]} {
-        error "parameter name: '[dict get $p name]' is not a cell name"
-    }
+    lassign [yg::draw::params yg::pair $defaults $params] p facts
 
     # Unit counts
     foreach key {units1 cascode_units} {
@@ -57,18 +46,8 @@ proc yg::pair::check {params} {
     dict set p units2 $units2
 
     # Sizes
-    foreach {key minimum} [list w [dict get $facts mos_wmin] l [dict get $facts mos_lmin]] {
-        set value [dict get $p $key]
-        if {![string is double -strict $value]} {
-            error "parameter $key: '$value' is not a length in um"
-        }
-        if {$value < $minimum - 1e-9} {
-            error "parameter $key: $value um is under the kit minimum of $minimum um"
-        }
-        if {![yg::kit::on_grid $facts $value]} {
-            error "parameter $key: $value um is off the [dict get $facts grid] um grid"
-        }
-    }
+    yg::draw::check_length $facts w [dict get $p w] [dict get $facts mos_wmin]
+    yg::draw::check_length $facts l [dict get $p l] [dict get $facts mos_lmin] [dict get $facts mos_lmax]
 
     # Options
     if {[dict get $p dummies] ni {1}} {
@@ -79,9 +58,6 @@ proc yg::pair::check {params} {
     }
     if {[dict get $p body] ne "common"} {
         error "parameter body: '[dict get $p body]' asks for a body per device, which interleaved units can't have (one shared p-well)"
-    }
-    if {[dict get $p outdir] eq ""} {
-        dict set p outdir [file join build [dict get $p kit]]
     }
     return $p
 }
@@ -202,36 +178,8 @@ proc yg::pair::netlist {p} {
 proc yg::pair {params} {
     set p [yg::pair::check $params]
     set rows [yg::pair::plan $p]
-    if {[info commands ::magic::box] eq "" && [info commands ::box] eq ""} {
-        error "yg::pair draws inside Magic, which is not loaded"
-    }
-
-    set outdir [dict get $p outdir]
-    set magdir [file join $outdir mag]
-    set spicedir [file join $outdir spice]
-    set name [dict get $p name]
-    set written [list [file join $magdir $name.mag] [file join $magdir ${name}_unit.mag] \
-        [file join $magdir ${name}_dummy.mag] [file join $spicedir $name.spice]]
-    foreach path $written {
-        file delete $path
-    }
-
-    # Draw, removing every file of the cell if a step fails
-    if {[catch {
-        file mkdir $magdir $spicedir
-        set result [yg::pair::draw $p $rows $magdir]
-        set channel [open [file join $spicedir $name.spice] w]
-        puts -nonewline $channel [yg::pair::netlist $p]
-        close $channel
-    } message options]} {
-        foreach path $written {
-            file delete $path
-        }
-        return -options $options $message
-    }
-    return $result
+    return [yg::draw::write_cell yg::pair $p {unit dummy} [list yg::pair::draw $p $rows] [yg::pair::netlist $p]]
 }
-
 
 # Draw the unit cells, the array, its wiring and its tap ring
 proc yg::pair::draw {p rows magdir} {
@@ -503,8 +451,6 @@ proc yg::pair::draw {p rows magdir} {
         bbox [list [expr {$bx0 * 0.005}] [expr {$by0 * 0.005}] [expr {$bx1 * 0.005}] [expr {$by1 * 0.005}]] \
         units [dict create M1 [dict get $p units1] M2 [dict get $p units2]]]
 }
-
-
 
 # Tie a dummy to its neighbour towards the ring, or to the ring itself
 proc yg::pair::wire_dummy {p unit x center orient role centers rows ring_bottom_y ring_top_y} {

@@ -16,42 +16,12 @@ namespace eval yg::tgpair {
 # Check a parameter dict and fill in defaults
 proc yg::tgpair::check {params} {
     variable defaults
-    set p [dict merge $defaults $params]
-    foreach key [dict keys $params] {
-        if {![dict exists $defaults $key]} {
-            error "parameter $key: unknown parameter of yg::tgpair"
-        }
-    }
-    set facts [yg::kit::load [dict get $p kit]]
-
-    # Name
-    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $p name]]} {
-        error "parameter name: '[dict get $p name]' is not a cell name"
-    }
+    lassign [yg::draw::params yg::tgpair $defaults $params] p facts
 
     # Sizes
-    set wmin [dict get $facts mos_wmin]
-    set lmin [dict get $facts mos_lmin]
-    set lmax [dict get $facts mos_lmax]
-    foreach {key minimum maximum} [list wn $wmin "" wp $wmin "" l $lmin $lmax] {
-        set value [dict get $p $key]
-        if {![string is double -strict $value]} {
-            error "parameter $key: '$value' is not a length in um"
-        }
-        if {$value < $minimum - 1e-9} {
-            error "parameter $key: $value um is under the kit minimum of $minimum um"
-        }
-        if {$maximum ne "" && $value > $maximum + 1e-9} {
-            error "parameter $key: $value um is over the kit maximum of $maximum um"
-        }
-        if {![yg::kit::on_grid $facts $value]} {
-            error "parameter $key: $value um is off the [dict get $facts grid] um grid"
-        }
-    }
-
-    if {[dict get $p outdir] eq ""} {
-        dict set p outdir [file join build [dict get $p kit]]
-    }
+    yg::draw::check_length $facts wn [dict get $p wn] [dict get $facts mos_wmin]
+    yg::draw::check_length $facts wp [dict get $p wp] [dict get $facts mos_wmin]
+    yg::draw::check_length $facts l [dict get $p l] [dict get $facts mos_lmin] [dict get $facts mos_lmax]
     return $p
 }
 
@@ -81,34 +51,7 @@ proc yg::tgpair::netlist {p} {
 # Draw a pair in Magic and write its layout and netlist
 proc yg::tgpair {params} {
     set p [yg::tgpair::check $params]
-    if {[info commands ::magic::box] eq "" && [info commands ::box] eq ""} {
-        error "yg::tgpair draws inside Magic, which is not loaded"
-    }
-
-    set outdir [dict get $p outdir]
-    set magdir [file join $outdir mag]
-    set spicedir [file join $outdir spice]
-    set name [dict get $p name]
-    set written [list [file join $magdir $name.mag] [file join $magdir ${name}_n.mag] \
-        [file join $magdir ${name}_p.mag] [file join $spicedir $name.spice]]
-    foreach path $written {
-        file delete $path
-    }
-
-    # Draw, removing every file of the cell if a step fails
-    if {[catch {
-        file mkdir $magdir $spicedir
-        set result [yg::tgpair::draw $p $magdir]
-        set channel [open [file join $spicedir $name.spice] w]
-        puts -nonewline $channel [yg::tgpair::netlist $p]
-        close $channel
-    } message options]} {
-        foreach path $written {
-            file delete $path
-        }
-        return -options $options $message
-    }
-    return $result
+    return [yg::draw::write_cell yg::tgpair $p {n p} [list yg::tgpair::draw $p] [yg::tgpair::netlist $p]]
 }
 
 # Shift a box by an offset, mirroring it in x first when asked
