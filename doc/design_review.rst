@@ -166,6 +166,18 @@ You can compare each figure that ``signoff`` does not re-simulate with a second 
      - 5.553 kΩ by the 1 µA probe (``sizing/sky130.md``)
      - 5.167 kΩ from the last decade of settling of the wired C_S2, which reaches 0.1 % in 43.1 ns
      - ``ngspice -b doc/checks/ron_settling.spice``, 2026-12-22
+   * - ``caps`` ratio C_S2/C_S1
+     - 8.0052 at tt (``caps`` bench on the extracted array)
+     - 8.0000 from the MIM area and perimeter of each net
+     - ``tclsh checks/mim_count.tcl``, see ``doc/caparray_sky130.md``, 2026-12-22
+   * - ``tg`` on-resistance at ss
+     - 5.553 kΩ (``tg`` bench on the extracted ``yg_tgpair``)
+     - 5.553 kΩ in the sizing probe and 5.167 kΩ from settling, above
+     - ``signoff run signoff/prims_sky130.toml`` and the sizing run, 2026-12-22
+   * - ``csinv`` stage delay at I, tt
+     - 91.05 ns (``csinv`` bench on the extracted ``yg_csinv``)
+     - an extracted seven-stage ring at the same bias ran at 786 kHz, against 1/(14 × 91.05 ns) = 784.5 kHz
+     - a ring deck on the ``signoff extract`` netlist, 2026-12-22
    * - C_S2
      - 1.5995 pF of MIM plate from the kit formula
      - the same within 0.001 % from an AC run of 16 unit instances
@@ -198,3 +210,11 @@ configuration, and each is carried to the part that will show it.
      - The extracted array carries about 9.8 fF of wiring a unit, 10 % above the MIM plates
        (``doc/caparray_sky130.md``). It leaves the ratio alone but raises I_PTAT.
      - Taken into the sizing as ``unit_wiring_ff``, which moved the pair from W 16 to W 17 µm.
+   * - weak inversion of the VCO starving devices
+     - The starving PMOS of ``yg_csinv`` reaches IC 1.26 at 4I, and no practical size brings it under
+       0.1 with this model (0.46 at 400/0.25 µm). The starving NMOS keeps IC under 0.1 at the tt lock
+       bias (0.094 at 4I), but at ff, 85 °C the ring needs about 161 nA and the NMOS then reaches 0.112
+       (gm/I_D runs over the 20 points and the ``csinv`` bench, 2026-12-22, recorded in
+       ``sizing/sky130.md``). The ``csinv_lin`` row is met at tt, ss and ff.
+     - The VCO of the sensor (issue 6). Its line and tempco rows show whether the PMOS in moderate
+       inversion costs linearity in the loop.

@@ -66,4 +66,5 @@ return [dict create \
     layer_m3        metal3 \
     layer_m4        metal4 \
     m4_space        0.3 \
+    mos_lmin_folded 0.26 \
 ]

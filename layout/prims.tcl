@@ -20,13 +20,20 @@ if {[catch {
             ratio [dict get $sizes yg_pair_ratio] units1 [dict get $sizes yg_pair_units1] \
             w [dict get $sizes yg_pair_w] l [dict get $sizes yg_pair_l] \
             cascode 1 cascode_units [dict get $sizes yg_casc_units]] \
-        yg::mirror [dict create kit $kit name yg_mirror_p1x1 type p ratio 1 units_in 2 \
-            w [dict get $sizes yg_f2i_w] l [dict get $sizes yg_f2i_l] cascode 1 cascode_units 2] \
+        yg::mirror [dict create kit $kit name yg_mirror_p1x1 type p ratio 1 \
+            units_in [dict get $sizes yg_mirror_units] w [dict get $sizes yg_f2i_w] l [dict get $sizes yg_f2i_l] \
+            cascode 1 cascode_units [dict get $sizes yg_mirror_casc_units]] \
         yg::caparray [dict create kit $kit name yg_caparray_16x2 \
             units2 [dict get $sizes yg_cs2_units] units1 [dict get $sizes yg_cs1_units] \
             w [dict get $sizes yg_cmim_w] l [dict get $sizes yg_cmim_l]] \
         yg::tgpair [dict create kit $kit name yg_tgpair \
             wn [dict get $sizes yg_tg_wn] wp [dict get $sizes yg_tg_wp] l [dict get $sizes yg_tg_l]] \
+        yg::csinv [dict create kit $kit name yg_csinv \
+            wn [dict get $sizes yg_csinv_wn] ln [dict get $sizes yg_csinv_ln] \
+            wp [dict get $sizes yg_csinv_wp] lp [dict get $sizes yg_csinv_lp] \
+            wsn [dict get $sizes yg_csinv_wsn] lsn [dict get $sizes yg_csinv_lsn] \
+            wsp [dict get $sizes yg_csinv_wsp] lsp [dict get $sizes yg_csinv_lsp] \
+            fingers [dict get $sizes yg_csinv_fingers]] \
     ]
 
     # Draw each cell

@@ -32,6 +32,18 @@ namespace eval yg::size {
         ron_probe_ua     1 \
         settle_taus      7 \
         f2i_w            8 \
+        mirror_units     2 \
+        csinv_i_na       108 \
+        csinv_wn         1.5 \
+        csinv_ln         0.25 \
+        csinv_wp         3 \
+        csinv_lp         0.25 \
+        csinv_wsn        10 \
+        csinv_lsn        0.2 \
+        csinv_wsp        10 \
+        csinv_lsp        0.2 \
+        csinv_fingers    1 \
+        mirror_casc_units 2 \
         f2i_l            4 \
         opamp_w          8 \
         opamp_l          2 \
@@ -288,7 +300,7 @@ proc yg::size::read_request {path} {
 }
 
 proc yg::size::check_request {request} {
-    foreach key {cs2_units cs1_units cs2_step cs1_step ratio_k casc_units} {
+    foreach key {cs2_units cs1_units cs2_step cs1_step ratio_k casc_units mirror_units mirror_casc_units} {
         set value [dict get $request $key]
         if {$key in {cs2_units cs1_units} && $value eq "auto"} {
             continue
@@ -816,6 +828,18 @@ proc yg::size::values {facts request plan switch pairs} {
         yg_gap_ns [dict get $request gap_ns] \
         yg_f2i_w [dict get $request f2i_w] \
         yg_f2i_l [dict get $request f2i_l] \
+        yg_mirror_units [dict get $request mirror_units] \
+        yg_csinv_i_na [dict get $request csinv_i_na] \
+        yg_csinv_wn [dict get $request csinv_wn] \
+        yg_csinv_ln [dict get $request csinv_ln] \
+        yg_csinv_wp [dict get $request csinv_wp] \
+        yg_csinv_lp [dict get $request csinv_lp] \
+        yg_csinv_wsn [dict get $request csinv_wsn] \
+        yg_csinv_lsn [dict get $request csinv_lsn] \
+        yg_csinv_wsp [dict get $request csinv_wsp] \
+        yg_csinv_lsp [dict get $request csinv_lsp] \
+        yg_csinv_fingers [dict get $request csinv_fingers] \
+        yg_mirror_casc_units [dict get $request mirror_casc_units] \
         yg_opamp_w [dict get $request opamp_w] \
         yg_opamp_l [dict get $request opamp_l] \
     ]
@@ -910,6 +934,18 @@ proc yg::size::write_report {path facts request plan switch pairs loop values ru
         yg_gap_ns {ns non-overlap gap of each clock edge} \
         yg_f2i_w {µm F2I mirror PMOS (provisional)} \
         yg_f2i_l {µm F2I mirror PMOS (provisional)} \
+        yg_csinv_i_na {nA per-stage VCO bias at lock, tt, 27 °C, see below} \
+        yg_csinv_wn {µm VCO inverter NMOS, see below} \
+        yg_csinv_ln {µm VCO inverter NMOS} \
+        yg_csinv_wp {µm VCO inverter PMOS} \
+        yg_csinv_lp {µm VCO inverter PMOS} \
+        yg_csinv_wsn {µm starving NMOS, see below} \
+        yg_csinv_lsn {µm starving NMOS} \
+        yg_csinv_wsp {µm starving PMOS, see below} \
+        yg_csinv_lsp {µm starving PMOS} \
+        yg_csinv_fingers {fingers of each starving device} \
+        yg_mirror_units {units each side of a 1:1 PMOS mirror at the F2I unit (provisional, mismatch about 2 % σ)} \
+        yg_mirror_casc_units {units each side of its cascode (provisional)} \
         yg_opamp_w {µm op-amp input NMOS (provisional)} \
         yg_opamp_l {µm op-amp input NMOS (provisional)} \
     ]
@@ -1015,6 +1051,21 @@ proc yg::size::write_report {path facts request plan switch pairs loop values ru
         [expr {[dict get $switch settle_s] * 1e9}] [expr {[dict get $plan phase_s] * 1e9}] [verdict $settle_pass]]
     lappend out [format "| simulated C_S2 against the kit formula | %+.3f %% | ±%s %% | %s |" [dict get $switch cap_err_pct] \
         [dict get $request cap_tolerance_pct] [verdict [expr {abs([dict get $switch cap_err_pct]) <= [dict get $request cap_tolerance_pct]}]]]
+    lappend out ""
+
+    lappend out "## VCO inverter" ""
+    lappend out "The sizes of the current-starved inverter are request values, chosen with the \`csinv\` bench on the\
+        extracted \`yg_csinv\` (third of five stages, so that it sees the edge of a ring) and with gm/I_D runs at the\
+        20 points. They are not simulated again here. At I = [dict get $request csinv_i_na] nA a stage delays 91.05 ns at\
+        tt, 27 °C, which is 1/(14 × 784.5 kHz), so a seven-stage ring meets f_PTAT(tt, 27 °C) at that bias. The\
+        starving NMOS ([dict get $request csinv_wsn]/[dict get $request csinv_lsn] µm) keeps IC under 0.1 up to 4I at\
+        that bias (worst 0.094). The starving PMOS can't reach IC < 0.1 at any practical size with this model (1.26\
+        at 10/0.2 µm, 0.46 at 400/0.25 µm at 4I), so it is sized for the linearity of delay × current instead. The\
+        0.2 µm length makes both starving devices copy slightly more current as it rises, which offsets the drift of\
+        the inverter itself. The inverter devices ([dict get $request csinv_wn]/[dict get $request csinv_ln] and\
+        [dict get $request csinv_wp]/[dict get $request csinv_lp] µm) are the smallest tried that keep the\
+        \`csinv_lin\` row under 5 % at tt, ss and ff. At ff, 85 °C the ring needs about 161 nA to reach 931 kHz, and the\
+        starving NMOS then reaches IC 0.112 at 4I."
     lappend out ""
 
     lappend out "## V_REF headroom" ""

@@ -1,0 +1,456 @@
+# Current-starved inverter
+
+namespace eval yg::csinv {
+    variable defaults {
+        kit sky130 name "" wn "" ln "" wp "" lp "" wsn "" lsn "" wsp "" lsp "" fingers 1 outdir ""
+    }
+    variable ports {IN OUT VBN VBP VDD VSS}
+    # Spacing in internal units of 5 nm
+    variable tap_band 114
+    variable row_gap 60
+    variable column_gap 120
+    variable bar_reach 120
+    variable out_gap 50
+    variable out_half 20
+    variable pad_gap 60
+    variable well_diff_space 70
+    variable well_enclosure 40
+    variable track_half 30
+}
+
+# Check a parameter dict and fill in defaults
+proc yg::csinv::check {params} {
+    variable defaults
+    lassign [yg::draw::params yg::csinv $defaults $params] p facts
+    set wmin [dict get $facts mos_wmin]
+    set lmin [dict get $facts mos_lmin]
+    set lmax [dict get $facts mos_lmax]
+
+    # Finger count of the starving devices
+    set fingers [dict get $p fingers]
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "parameter fingers: '$fingers' is not a whole finger count of 1 or more"
+    }
+
+    # Inverter sizes
+    foreach key {wn wp} {
+        yg::draw::check_length $facts $key [dict get $p $key] $wmin
+    }
+    foreach key {ln lp} {
+        yg::draw::check_length $facts $key [dict get $p $key] $lmin $lmax
+    }
+
+    # Starving sizes, each finger on the grid and over the minimum width
+    foreach key {wsn wsp} {
+        set value [dict get $p $key]
+        yg::draw::check_length $facts $key $value $wmin
+        set finger [format %g [expr {double($value) / $fingers}]]
+        if {$finger < $wmin - 1e-9} {
+            error "parameter $key: $value um in $fingers fingers gives $finger um a finger, under the kit minimum of $wmin um"
+        }
+        if {![yg::kit::on_grid $facts $finger]} {
+            error "parameter $key: $value um in $fingers fingers gives $finger um a finger, off the [dict get $facts grid] um grid"
+        }
+    }
+
+    # Refuse a folded gate so short that the generator staggers its contacts to both ends
+    set folded_min [expr {$fingers > 1 ? [dict get $facts mos_lmin_folded] : $lmin}]
+    foreach key {lsn lsp} {
+        set value [dict get $p $key]
+        yg::draw::check_length $facts $key $value $lmin $lmax
+        if {$value < $folded_min - 1e-9} {
+            error "parameter $key: $value um is under $folded_min um, the shortest gate the kit generator contacts on one side in $fingers fingers"
+        }
+    }
+    return $p
+}
+
+# Return the ports in subcircuit order
+proc yg::csinv::ports {} {
+    variable ports
+    return $ports
+}
+
+# Return the width of one finger of a starving device
+proc yg::csinv::finger_width {p key} {
+    return [format %g [expr {double([dict get $p $key]) / [dict get $p fingers]}]]
+}
+
+# Return the SPICE subcircuit of an inverter, written from its parameters
+#
+# XP and XN are the drains of the starving PMOS and NMOS, which feed the inverter's sources.
+proc yg::csinv::netlist {p} {
+    set facts [yg::kit::load [dict get $p kit]]
+    set nmos [dict get $facts nmos]
+    set pmos [dict get $facts pmos]
+    set name [dict get $p name]
+    set lines [list "* $name: current-starved inverter written by yg::csinv" \
+        ".subckt $name [yg::csinv::ports]"]
+    set wsp [yg::csinv::finger_width $p wsp]
+    set wsn [yg::csinv::finger_width $p wsn]
+    for {set i 0} {$i < [dict get $p fingers]} {incr i} {
+        lappend lines "XMSP_$i XP VBP VDD VDD $pmos w=$wsp l=[dict get $p lsp]"
+    }
+    lappend lines "XMP OUT IN XP VDD $pmos w=[dict get $p wp] l=[dict get $p lp]" \
+        "XMN OUT IN XN VSS $nmos w=[dict get $p wn] l=[dict get $p ln]"
+    for {set i 0} {$i < [dict get $p fingers]} {incr i} {
+        lappend lines "XMSN_$i XN VBN VSS VSS $nmos w=$wsn l=[dict get $p lsn]"
+    }
+    lappend lines ".ends $name"
+    return "[join $lines \n]\n"
+}
+
+# Draw an inverter in Magic and write its layout and netlist
+proc yg::csinv {params} {
+    set p [yg::csinv::check $params]
+    return [yg::draw::write_cell yg::csinv $p {msp mp mn msn} [list yg::csinv::draw $p] \
+        [yg::csinv::netlist $p]]
+}
+
+# Merge boxes that overlap or touch in x into one box each, sorted left to right
+proc yg::csinv::merge_columns {rects} {
+    set merged {}
+    foreach rect [lsort -integer -index 0 $rects] {
+        lassign $rect x0 y0 x1 y1
+        if {[llength $merged] > 0} {
+            lassign [lindex $merged end] a0 b0 a1 b1
+            if {$x0 <= $a1} {
+                lset merged end [list $a0 [expr {min($b0, $y0)}] [expr {max($a1, $x1)}] [expr {max($b1, $y1)}]]
+                continue
+            }
+        }
+        lappend merged $rect
+    }
+    return $merged
+}
+
+# Return the bounding box of a list of boxes
+proc yg::csinv::bound {rects} {
+    lassign [lindex $rects 0] x0 y0 x1 y1
+    foreach rect $rects {
+        lassign $rect a0 b0 a1 b1
+        set x0 [expr {min($x0, $a0)}]
+        set y0 [expr {min($y0, $b0)}]
+        set x1 [expr {max($x1, $a1)}]
+        set y1 [expr {max($y1, $b1)}]
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+# Read the strips, gate pads and gate span of a saved device cell of one or more fingers
+#
+# Metal1 (with the contacts under it) beside the gates forms the strips, source first and then
+# alternating. Metal1 above or below the gates is the pads, returned as the box that spans them.
+proc yg::csinv::device_geometry {path gate_layer fingers} {
+    if {![file readable $path]} {
+        error "device cell $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set layer ""
+    set gates {}
+    set metal {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
+            if {$layer eq $gate_layer} {
+                lappend gates [list $x0 $y0 $x1 $y1]
+            } elseif {$layer in {metal1 viali}} {
+                lappend metal [list $x0 $y0 $x1 $y1]
+            }
+        }
+    }
+    if {[llength $gates] != $fingers} {
+        error "device cell $path holds [llength $gates] $gate_layer gates, not $fingers"
+    }
+    lassign [yg::csinv::bound $gates] gx0 gy0 gx1 gy1
+
+    # Sort metal1 into strips and pads by height
+    set strips {}
+    set pads {}
+    foreach rect $metal {
+        lassign $rect x0 y0 x1 y1
+        if {$y1 <= $gy0 || $y0 >= $gy1} {
+            lappend pads $rect
+        } else {
+            lappend strips $rect
+        }
+    }
+    set strips [yg::csinv::merge_columns $strips]
+    if {[llength $strips] != $fingers + 1} {
+        error "device cell $path has [llength $strips] metal1 strips, not [expr {$fingers + 1}]"
+    }
+    if {[llength $pads] == 0} {
+        error "device cell $path has no gate pad"
+    }
+    return [dict create strips $strips bar [yg::csinv::bound $pads] gate [list $gx0 $gy0 $gx1 $gy1]]
+}
+
+# Shift a box by an offset
+proc yg::csinv::shift {rect dx dy} {
+    lassign $rect x0 y0 x1 y1
+    return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+}
+
+# Paint a tap band with its contacts, local interconnect and metal1 along its long axis
+proc yg::csinv::tap_band {facts diff contact x0 y0 x1 y1} {
+    variable tap_band
+    set half [expr {$tap_band / 2}]
+    set vertical [expr {$y1 - $y0 > $x1 - $x0}]
+    set center [expr {$vertical ? $x0 + $half : $y0 + $half}]
+    yg::draw::rect $diff $x0 $y0 $x1 $y1
+    foreach {layer width} [list $contact 17 [dict get $facts layer_li] 33 [dict get $facts layer_mcon] 17 metal1 35] {
+        if {$vertical} {
+            yg::draw::rect $layer [expr {$center - $width}] [expr {$y0 + $half - $width}] \
+                [expr {$center + $width}] [expr {$y1 - $half + $width}]
+        } else {
+            yg::draw::rect $layer [expr {$x0 + $half - $width}] [expr {$center - $width}] \
+                [expr {$x1 - $half + $width}] [expr {$center + $width}]
+        }
+    }
+}
+
+# Place a device cell with its origin at a point in internal units
+proc yg::csinv::place {cell id x y} {
+    set at_x [format %.3fum [expr {$x * 0.005}]]
+    set at_y [format %.3fum [expr {$y * 0.005}]]
+    box $at_x $at_y $at_x $at_y
+    getcell $cell child 0 0 parent $at_x $at_y
+    identify $id
+}
+
+# Draw the four devices, two rows with the bias channel between them, the taps and the wiring
+proc yg::csinv::draw {p magdir} {
+    variable tap_band
+    variable row_gap
+    variable column_gap
+    variable bar_reach
+    variable pad_gap
+    variable well_diff_space
+    variable well_enclosure
+    variable track_half
+    variable out_gap
+    variable out_half
+
+    set facts [yg::kit::load [dict get $p kit]]
+    set name [dict get $p name]
+    set fingers [dict get $p fingers]
+    foreach cell [list $name ${name}_msp ${name}_mp ${name}_mn ${name}_msn] {
+        if {$cell in [cellname list allcells]} {
+            cellname delete $cell
+        }
+    }
+
+    # Draw each device once with the kit's generators, every gate pad facing the middle channel
+    set devices [dict create \
+        msp [list pmos [yg::csinv::finger_width $p wsp] [dict get $p lsp] $fingers 0 1] \
+        mp [list pmos [dict get $p wp] [dict get $p lp] 1 0 1] \
+        mn [list nmos [dict get $p wn] [dict get $p ln] 1 1 0] \
+        msn [list nmos [yg::csinv::finger_width $p wsn] [dict get $p lsn] $fingers 1 0]]
+    set geometry {}
+    dict for {kind device} $devices {
+        lassign $device type w l nf topc botc
+        set cell ${name}_$kind
+        load $cell -silent
+        box 0 0 0 0
+        set device_params [[dict get $facts magic_${type}_defaults]]
+        dict set device_params w $w
+        dict set device_params l $l
+        dict set device_params nf $nf
+        dict set device_params guard 0
+        dict set device_params full_metal 1
+        dict set device_params topc $topc
+        dict set device_params botc $botc
+        dict set device_params doports 0
+        [dict get $facts magic_${type}_draw] $device_params
+        select top cell
+        set bbox [box values]
+        yg::draw::save_cell $cell $magdir
+        set shape [yg::csinv::device_geometry [file join $magdir $cell.mag] $type $nf]
+        dict set shape bbox $bbox
+        dict set geometry $kind $shape
+    }
+
+    # Lay out the columns, starving devices on the left and the inverter on the right
+    set half_left [dict create]
+    set half_right [dict create]
+    dict for {kind shape} $geometry {
+        lassign [dict get $shape bbox] x0 - x1 -
+        dict set half_left $kind [expr {-$x0}]
+        dict set half_right $kind $x1
+    }
+    set x_left 0
+    set starve_x [expr {$x_left + $tap_band + $bar_reach \
+        + max([dict get $half_left msp], [dict get $half_left msn])}]
+    set inverter_x [expr {$starve_x + max([dict get $half_right msp], [dict get $half_right msn]) \
+        + $column_gap + max([dict get $half_left mp], [dict get $half_left mn])}]
+    set out_x [expr {$inverter_x + max([dict get $half_right mp], [dict get $half_right mn]) + $out_gap}]
+    set x_right [expr {$out_x + $out_half + $bar_reach + $tap_band}]
+    set column_x [dict create msp $starve_x msn $starve_x mp $inverter_x mn $inverter_x]
+
+    # Lay out the NMOS row over the VSS band, tops level so that both gate pads face up
+    set n_height 0
+    foreach kind {msn mn} {
+        lassign [dict get $geometry $kind bbox] - y0 - y1
+        set n_height [expr {max($n_height, $y1 - $y0)}]
+    }
+    set n_top [expr {$tap_band + $row_gap + $n_height}]
+    set row_y [dict create]
+    foreach kind {msn mn} {
+        dict set row_y $kind [expr {$n_top - [lindex [dict get $geometry $kind bbox] 3]}]
+    }
+    set msn_y [dict get $row_y msn]
+    set mn_y [dict get $row_y mn]
+
+    # Lay out the PMOS row clear of the n-well spacing and of the NMOS pads
+    set n_diff_top [expr {max($msn_y + [lindex [dict get $geometry msn gate] 3], \
+        $mn_y + [lindex [dict get $geometry mn gate] 3])}]
+    set n_pad_top [expr {max($msn_y + [lindex [dict get $geometry msn bar] 3], \
+        $mn_y + [lindex [dict get $geometry mn bar] 3])}]
+    set well_y0 [expr {$n_diff_top + $well_diff_space}]
+    set p_y {}
+    foreach kind {msp mp} {
+        set gate_y0 [lindex [dict get $geometry $kind gate] 1]
+        set bar_y0 [lindex [dict get $geometry $kind bar] 1]
+        set by_well [expr {$well_y0 + $well_enclosure - $gate_y0}]
+        set by_pads [expr {$n_pad_top + 2 * $pad_gap - $bar_y0}]
+        lappend p_y [expr {max($by_well, $by_pads)}]
+    }
+    set p_base [tcl::mathfunc::max {*}$p_y]
+    dict set row_y msp $p_base
+    dict set row_y mp $p_base
+    set p_top [expr {$p_base + max([lindex [dict get $geometry msp bbox] 3], [lindex [dict get $geometry mp bbox] 3])}]
+    set vdd_y0 [expr {$p_top + $row_gap}]
+    set vdd_y1 [expr {$vdd_y0 + $tap_band}]
+
+    # Place the devices
+    load $name -silent
+    foreach kind {msp mp mn msn} id {MSP MP MN MSN} {
+        yg::csinv::place ${name}_$kind $id [dict get $column_x $kind] [dict get $row_y $kind]
+    }
+
+    # Find every placed strip and bar
+    set shapes {}
+    foreach kind {msp mp mn msn} {
+        set dx [dict get $column_x $kind]
+        set dy [dict get $row_y $kind]
+        dict set shapes $kind strips [lmap strip [dict get $geometry $kind strips] {yg::csinv::shift $strip $dx $dy}]
+        dict set shapes $kind bar [yg::csinv::shift [dict get $geometry $kind bar] $dx $dy]
+    }
+
+    # Tap the substrate on VSS and the n-well on VDD with a U of tap around each row, so that no
+    # diffusion of a tall device sits too far from a tap (LU.2, LU.3)
+    set ptap [dict get $facts layer_ptap]
+    set ptapc [dict get $facts layer_ptapc]
+    set ntap [dict get $facts layer_ntap]
+    set ntapc [dict get $facts layer_ntapc]
+    set enclosure [yg::draw::units [dict get $facts nwell_tap_enclosure]]
+    set p_column_top [expr {$well_y0 - $well_diff_space}]
+    set n_column_bottom [expr {$well_y0 + $enclosure}]
+    yg::csinv::tap_band $facts $ptap $ptapc $x_left 0 $x_right $tap_band
+    yg::csinv::tap_band $facts $ptap $ptapc $x_left 0 [expr {$x_left + $tap_band}] $p_column_top
+    yg::csinv::tap_band $facts $ptap $ptapc [expr {$x_right - $tap_band}] 0 $x_right $p_column_top
+    yg::csinv::tap_band $facts $ntap $ntapc $x_left $vdd_y0 $x_right $vdd_y1
+    yg::csinv::tap_band $facts $ntap $ntapc $x_left $n_column_bottom [expr {$x_left + $tap_band}] $vdd_y1
+    yg::csinv::tap_band $facts $ntap $ntapc [expr {$x_right - $tap_band}] $n_column_bottom $x_right $vdd_y1
+    yg::draw::rect [dict get $facts layer_nwell] [expr {$x_left - $enclosure}] $well_y0 \
+        [expr {$x_right + $enclosure}] [expr {$vdd_y1 + $enclosure}]
+    set vss_y [expr {$tap_band / 2}]
+    set vdd_y [expr {($vdd_y0 + $vdd_y1) / 2}]
+
+    # Run the sources of the starving devices into their rails
+    foreach kind {msp msn} rail_y [list $vdd_y $vss_y] {
+        set index 0
+        foreach strip [dict get $shapes $kind strips] {
+            lassign $strip x0 y0 x1 y1
+            if {$index % 2 == 0} {
+                if {$kind eq "msp"} {
+                    yg::draw::rect metal1 $x0 $y1 $x1 $rail_y
+                } else {
+                    yg::draw::rect metal1 $x0 $rail_y $x1 $y0
+                }
+            }
+            incr index
+        }
+    }
+
+    # Join the starving drains to the inverter's source on metal2, midway along the span both strips share
+    set middles {}
+    foreach starve {msp msn} inverter {mp mn} {
+        lassign [lindex [dict get $shapes $inverter strips] 0] sx0 sy0 sx1 sy1
+        lassign [lindex [dict get $shapes $starve strips] 1] - ty0 - ty1
+        set y [expr {(max($sy0, $ty0) + min($sy1, $ty1)) / 2}]
+        dict set middles $inverter $y
+        set first_x [expr {($sx0 + $sx1) / 2}]
+        set index 0
+        foreach strip [dict get $shapes $starve strips] {
+            lassign $strip x0 y0 x1 y1
+            if {$index % 2 == 1} {
+                set x [expr {($x0 + $x1) / 2}]
+                set first_x [expr {min($first_x, $x)}]
+                yg::draw::via1 $x $y
+            }
+            incr index
+        }
+        yg::draw::via1 [expr {($sx0 + $sx1) / 2}] $y
+        yg::draw::rect metal2 $first_x [expr {$y - $track_half}] [expr {($sx0 + $sx1) / 2}] [expr {$y + $track_half}]
+    }
+
+    # Join the two inverter drains on metal1 down the right side, clear of the gates and the jumpers
+    foreach kind {mp mn} {
+        lassign [lindex [dict get $shapes $kind strips] 1] x0 - x1 -
+        set y [dict get $middles $kind]
+        yg::draw::rect metal1 $x0 [expr {$y - $out_half}] [expr {$out_x + $out_half}] [expr {$y + $out_half}]
+    }
+    yg::draw::rect metal1 [expr {$out_x - $out_half}] [expr {[dict get $middles mn] - $out_half}] \
+        [expr {$out_x + $out_half}] [expr {[dict get $middles mp] + $out_half}]
+    set channel_y [expr {($n_pad_top + $p_base + [lindex [dict get $geometry mp bar] 1]) / 2}]
+
+    # Join the inverter gates on metal1 across the channel
+    lassign [dict get $shapes mn bar] ax0 - ax1 ay1
+    lassign [dict get $shapes mp bar] bx0 by0 bx1 -
+    set in_x0 [expr {max($ax0, $bx0)}]
+    set in_x1 [expr {min($ax1, $bx1)}]
+    yg::draw::rect metal1 $in_x0 $ay1 $in_x1 $by0
+
+    # Join the starving gate pads and bring VBP and VBN out to the left edge on metal2
+    set bias_y {}
+    foreach kind {msp msn} port {VBP VBN} {
+        lassign [dict get $shapes $kind bar] x0 y0 x1 y1
+        set reach [expr {min($x0, [lindex [dict get $shapes $kind strips] 0 0]) - $bar_reach}]
+        yg::draw::rect metal1 $reach $y0 $x1 $y1
+        set y [expr {($y0 + $y1) / 2}]
+        yg::draw::via1 [expr {$reach + 26}] $y
+        yg::draw::rect metal2 $x_left [expr {$y - $track_half}] [expr {$reach + 26}] [expr {$y + $track_half}]
+        dict set bias_y $port $y
+    }
+
+    # Label the ports on metal
+    set pin_x [expr {$x_left + 30}]
+    set places [dict create \
+        IN [list [expr {($in_x0 + $in_x1) / 2}] [expr {($ay1 + $by0) / 2}] metal1] \
+        OUT [list $out_x $channel_y metal1] \
+        VBN [list $pin_x [dict get $bias_y VBN] metal2] \
+        VBP [list $pin_x [dict get $bias_y VBP] metal2] \
+        VDD [list [expr {($x_left + $x_right) / 2}] $vdd_y metal1] \
+        VSS [list [expr {($x_left + $x_right) / 2}] $vss_y metal1]]
+    set pins {}
+    set index 1
+    foreach port [yg::csinv::ports] {
+        lassign [dict get $places $port] x y layer
+        box [format %.3fum [expr {($x - 10) * 0.005}]] [format %.3fum [expr {($y - 10) * 0.005}]] \
+            [format %.3fum [expr {($x + 10) * 0.005}]] [format %.3fum [expr {($y + 10) * 0.005}]]
+        label $port c $layer
+        port make $index
+        dict set pins $port [list [format %.3f [expr {$x * 0.005}]] [format %.3f [expr {$y * 0.005}]] $layer]
+        incr index
+    }
+
+    # Save the top cell
+    set bbox [yg::draw::bbox_um]
+    yg::draw::save_cell $name $magdir
+    return [dict create cell $name ports [yg::csinv::ports] pins $pins bbox $bbox]
+}

@@ -1,0 +1,365 @@
+# Current-starved inverter tests
+
+package require tcltest
+namespace import ::tcltest::*
+::tcltest::configure {*}$argv
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+source [file join $root tcl yarrowgen kit.tcl]
+source [file join $root tcl yarrowgen draw.tcl]
+source [file join $root tcl yarrowgen csinv.tcl]
+
+set base {kit sky130 name yg_csinv_t wn 1.5 ln 0.25 wp 3 lp 0.25 wsn 10 lsn 0.2 wsp 10 lsp 0.2}
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+set ports {IN OUT VBN VBP VDD VSS}
+
+# Read a whole file
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Return the devices of a netlist as sorted {model {drain source} gate body w l} rows
+#
+# A net that is no port is named XP when a device gated by VBP touches it and XN when one gated
+# by VBN does, so that written and extracted netlists compare.
+proc device_rows {text} {
+    global ports
+    set devices {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$} $line -> d g s b model rest]} {
+            continue
+        }
+        if {![regexp {\mw=(\S+)} $rest -> w] || ![regexp {\ml=(\S+)} $rest -> l]} {
+            error "device line without w or l: $line"
+        }
+        lappend devices [list $model $d $g $s $b [format %g $w] [format %g $l]]
+    }
+    set names {}
+    foreach device $devices {
+        lassign $device - d g s
+        foreach net [list $d $s] {
+            if {$net ni $ports && $g in {VBP VBN}} {
+                dict set names $net [expr {$g eq "VBP" ? "XP" : "XN"}]
+            }
+        }
+    }
+    set rows {}
+    foreach device $devices {
+        lassign $device model d g s b w l
+        set d [expr {[dict exists $names $d] ? [dict get $names $d] : $d}]
+        set s [expr {[dict exists $names $s] ? [dict get $names $s] : $s}]
+        lappend rows [list $model [lsort [list $d $s]] $g $b $w $l]
+    }
+    return [lsort $rows]
+}
+
+# Return the device rows an inverter of given sizes must have
+proc expected_rows {sizes} {
+    global nfet pfet
+    set p [dict merge {fingers 1} $sizes]
+    set fingers [dict get $p fingers]
+    set g {value {format %g $value}}
+    set rows [list \
+        [list $pfet {OUT XP} IN VDD [apply $g [dict get $p wp]] [apply $g [dict get $p lp]]] \
+        [list $nfet {OUT XN} IN VSS [apply $g [dict get $p wn]] [apply $g [dict get $p ln]]]]
+    for {set i 0} {$i < $fingers} {incr i} {
+        lappend rows [list $pfet {VDD XP} VBP VDD [apply $g [expr {[dict get $p wsp] / double($fingers)}]] \
+            [apply $g [dict get $p lsp]]]
+        lappend rows [list $nfet {VSS XN} VBN VSS [apply $g [expr {[dict get $p wsn] / double($fingers)}]] \
+            [apply $g [dict get $p lsn]]]
+    }
+    return [lsort $rows]
+}
+
+# Read the port labels of a .mag as {index name layer} in port order
+proc port_labels {path} {
+    set labels {}
+    foreach {-> layer name index} [regexp -all -inline {rlabel (\S+) -?\d+ -?\d+ -?\d+ -?\d+ \d+ (\S+)\nport (\d+)} \
+            [read_text $path]] {
+        lappend labels [list $index $name $layer]
+    }
+    return [lsort -integer -index 0 $labels]
+}
+
+# Run the csinv bench on the stand-in inverter with delays d1, d2 and d4 and return what it prints
+#
+# With no delays the stand-in is left out, as if the cell were missing.
+proc run_bench {folder delays} {
+    global root
+    set lines [split [read_text [file join $root benches csinv.spice]] \n]
+    set params ".param vdd=1.8 yg_csinv_i_na=100 yg_csinv_wsn=1 yg_csinv_lsn=1 yg_csinv_wsp=1 yg_csinv_lsp=1"
+    append params " yg_csinv_fingers=1 [join [lmap {k v} $delays {string cat $k = $v}]]"
+    set deck [list [lindex $lines 0] $params]
+    if {$delays ne ""} {
+        lappend deck ".include [file join $root tests cases csinv_standin.spice]"
+    }
+    lappend deck {*}[lrange $lines 1 end]
+    set path [file join $folder csinv_test.spice]
+    set channel [open $path w]
+    puts $channel [join $deck \n]
+    close $channel
+    catch {exec ngspice -b $path 2>@1} output
+    set printed {}
+    foreach {-> name value} [regexp -all -line -inline {^(\w+) = (\S+)$} $output] {
+        dict set printed $name $value
+    }
+    if {![dict exists $printed lin_err_pct]} {
+        error "csinv bench printed no lin_err_pct"
+    }
+    return $printed
+}
+
+# Return the spread the bench must print for three delays
+proc spread_of {delays} {
+    lassign $delays d1 d2 d4
+    set products [list $d1 [expr {2 * $d2}] [expr {4 * $d4}]]
+    set mean [expr {([lindex $products 0] + [lindex $products 1] + [lindex $products 2]) / 3.0}]
+    return [expr {100 * ([tcl::mathfunc::max {*}$products] - [tcl::mathfunc::min {*}$products]) / $mean}]
+}
+
+test check-w-minimum {each width passes at 0.42 um and is refused at 0.415 um} -body {
+    set keys {}
+    foreach key {wn wp wsn wsp} {
+        yg::csinv::check [dict merge $base [list $key 0.42]]
+        catch {yg::csinv::check [dict merge $base [list $key 0.415]]} message
+        lappend keys [regexp "^parameter $key: 0.415 um is under the kit minimum" $message]
+    }
+    set keys
+} -result {1 1 1 1}
+
+test check-l-minimum {each length passes at 0.15 um and is refused at 0.145 um} -body {
+    set keys {}
+    foreach key {ln lp lsn lsp} {
+        yg::csinv::check [dict merge $base [list $key 0.15]]
+        catch {yg::csinv::check [dict merge $base [list $key 0.145]]} message
+        lappend keys [regexp "^parameter $key: 0.145 um is under the kit minimum" $message]
+    }
+    set keys
+} -result {1 1 1 1}
+
+test check-l-maximum {each length passes at 100 um and is refused at 100.005 um} -body {
+    set keys {}
+    foreach key {ln lp lsn lsp} {
+        yg::csinv::check [dict merge $base [list $key 100]]
+        catch {yg::csinv::check [dict merge $base [list $key 100.005]]} message
+        lappend keys [regexp "^parameter $key: 100.005 um is over the kit maximum" $message]
+    }
+    set keys
+} -result {1 1 1 1}
+
+test check-off-grid {sizes 2 nm off the 5 nm grid are refused, each naming its parameter} -body {
+    set keys {}
+    foreach key {wn ln wp lp wsn lsn wsp lsp} {
+        catch {yg::csinv::check [dict merge $base [list $key 1.002]]} message
+        regexp {^parameter (\w+): 1.002 um is off the 0.005 um grid$} $message -> name
+        lappend keys $name
+    }
+    set keys
+} -result {wn ln wp lp wsn lsn wsp lsp}
+
+test check-finger-minimum {a finger of 0.42 um passes and one of 0.415 um is refused} -body {
+    yg::csinv::check [dict merge $base {fingers 2 wsn 0.84 lsn 0.26 lsp 0.26}]
+    yg::csinv::check [dict merge $base {fingers 2 wsn 0.83 lsn 0.26 lsp 0.26}]
+} -returnCodes error -result {parameter wsn: 0.83 um in 2 fingers gives 0.415 um a finger, under the kit minimum of 0.42 um}
+
+test check-finger-grid {a finger off the grid is refused though the total is on it} -body {
+    yg::csinv::check [dict merge $base {fingers 3 wsn 9 wsp 1.5 lsn 0.26 lsp 0.26}]
+    yg::csinv::check [dict merge $base {fingers 3 wsn 9 wsp 1.51 lsn 0.26 lsp 0.26}]
+} -returnCodes error -match glob -result {parameter wsp: 1.51 um in 3 fingers gives 0.50333* um a finger, off the 0.005 um grid}
+
+test check-folded-length {folded, lsn passes at 0.26 um and is refused at 0.255 um} -body {
+    yg::csinv::check [dict merge $base {fingers 2 lsn 0.26 lsp 0.26}]
+    yg::csinv::check [dict merge $base {fingers 2 lsn 0.255 lsp 0.26}]
+} -returnCodes error -match glob -result {parameter lsn: 0.255 um is under 0.26 um, the shortest gate*}
+
+test check-folded-length-p {folded, lsp at 0.255 um is refused while one finger takes 0.15 um} -body {
+    yg::csinv::check [dict merge $base {fingers 1 lsn 0.15 lsp 0.15}]
+    yg::csinv::check [dict merge $base {fingers 2 lsn 0.26 lsp 0.255}]
+} -returnCodes error -match glob -result {parameter lsp: 0.255 um is under 0.26 um*}
+
+test check-fingers {finger counts of 0, 1.5, two and none are refused} -body {
+    set results {}
+    foreach bad {0 1.5 two {}} {
+        lappend results [catch {yg::csinv::check [dict merge $base [list fingers $bad]]} message] \
+            [string match {parameter fingers: *} $message]
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1}
+
+test check-kit {an unknown kit is refused} -body {
+    yg::csinv::check [dict merge $base {kit nokit}]
+} -returnCodes error -match glob -result {parameter kit: unknown kit 'nokit'*}
+
+test check-garbled {garbled sizes, names and keys are refused, each naming its parameter} -body {
+    set keys {}
+    foreach bad {{wn four} {lp {}} {wsn 10um} {name {}} {name 9cell} {ratio 2}} {
+        catch {yg::csinv::check [dict merge $base $bad]} message
+        regexp {^parameter (\w+):} $message -> key
+        lappend keys $key
+    }
+    set keys
+} -result {wn lp wsn name name ratio}
+
+test check-missing-size {a dict without lsn is refused} -body {
+    yg::csinv::check [dict remove $base lsn]
+} -returnCodes error -result {parameter lsn: '' is not a length in um}
+
+test refused-writes-nothing {every refused dict leaves the output folder empty} -body {
+    set out [makeDirectory csinv_refused]
+    set written {}
+    foreach bad {{wn 0.415} {lp 0.1} {lsn 100.005} {wsp 10.001} {kit nokit} {name {}} {fingers 0}
+            {fingers 2 wsn 0.83 lsn 0.26 lsp 0.26} {fingers 2 lsn 0.2 lsp 0.26}} {
+        catch {yg::csinv [dict merge $base $bad [list outdir $out]]} message
+        lappend written [llength [glob -nocomplain -directory $out -types f */* *]]
+    }
+    set written
+} -cleanup {
+    removeDirectory csinv_refused
+} -result {0 0 0 0 0 0 0 0 0}
+
+test netlist-devices {the inverter sits between the starving devices, gates on IN, VBP and VBN} -body {
+    set sizes {wn 0.84 ln 0.5 wp 1.4 lp 0.4 wsn 12 lsn 0.26 wsp 8 lsp 0.3}
+    set p [yg::csinv::check [dict merge $base $sizes]]
+    expr {[device_rows [yg::csinv::netlist $p]] eq [expected_rows $sizes]}
+} -result 1
+
+test netlist-fingers {folded starving devices are repeated instances of a finger each} -body {
+    set sizes {wn 1 ln 0.5 wp 2 lp 0.5 wsn 12 lsn 0.26 wsp 9 lsp 0.3 fingers 3}
+    set p [yg::csinv::check [dict merge $base $sizes]]
+    set text [yg::csinv::netlist $p]
+    list [expr {[device_rows $text] eq [expected_rows $sizes]}] [regexp -all {\nXMSN_\d+ XN VBN VSS VSS} $text] \
+        [regexp -all {\nXMSP_\d+ XP VBP VDD VDD} $text]
+} -result {1 3 3}
+
+test netlist-ports {the subcircuit line holds the ports in order and no device has m=} -body {
+    set text [yg::csinv::netlist [yg::csinv::check $base]]
+    list [lindex [regexp -line -inline {^\.subckt .*$} $text] 0] [regexp -all -nocase {\sm=} $text]
+} -result {{.subckt yg_csinv_t IN OUT VBN VBP VDD VSS} 0}
+
+test bound-orders {the bounding box is the same whichever box comes first} -body {
+    set boxes {{0 0 10 10} {-5 3 4 20} {2 -7 30 1}}
+    list [yg::csinv::bound $boxes] [yg::csinv::bound [lreverse $boxes]]
+} -result {{-5 -7 30 20} {-5 -7 30 20}}
+
+test merge-columns-orders {touching pieces merge into left-to-right strips in either order} -body {
+    set pieces {{0 0 6 100} {6 0 40 10} {100 0 140 100} {34 0 40 100} {100 -5 140 0}}
+    list [yg::csinv::merge_columns $pieces] [yg::csinv::merge_columns [lreverse $pieces]]
+} -result {{{0 0 40 100} {100 -5 140 100}} {{0 0 40 100} {100 -5 140 100}}}
+
+test geometry-two-fingers {a two-finger device reads as three strips and one bar over both pads} -body {
+    set shape [yg::csinv::device_geometry tests/cases/csinv_device_two.mag nmos 2]
+    list [dict get $shape strips] [dict get $shape bar]
+} -result {{{-133 -569 -87 631} {-23 -569 23 631} {87 -569 133 631}} {-84 -647 84 -601}}
+
+test geometry-wrong-count {a device with one gate fewer than asked is refused} -body {
+    yg::csinv::device_geometry tests/cases/csinv_device_two.mag nmos 3
+} -returnCodes error -match glob -result {device cell * holds 2 nmos gates, not 3}
+
+test geometry-garbled {a device whose metal1 was cut short is refused} -body {
+    yg::csinv::device_geometry tests/cases/csinv_device_garbled.mag nmos 2
+} -returnCodes error -match glob -result {device cell * has 2 metal1 strips, not 3}
+
+test geometry-missing {a missing device cell is refused} -body {
+    yg::csinv::device_geometry tests/cases/csinv_device_none.mag nmos 2
+} -returnCodes error -match glob -result {device cell * is missing}
+
+# Run the bench on the stand-in, whose delays land exactly on the bench's 0.5 ns time grid
+set benchdir [makeDirectory csinv_bench]
+puts "csinv.test: running the csinv bench on the stand-in inverter"
+
+test bench-equal {delays halving with each doubling of the current give no spread} -body {
+    dict get [run_bench $benchdir {d1 100n d2 50n d4 25n}] lin_err_pct
+} -result 0.000000e+00
+
+test bench-slowest-first {the largest product at I gives the spread of the formula} -body {
+    set printed [run_bench $benchdir {d1 106n d2 50n d4 25n}]
+    list [format %.4f [dict get $printed lin_err_pct]] [format %.4f [spread_of {106 50 25}]]
+} -result {5.8824 5.8824}
+
+test bench-slowest-last {the largest product at 4I gives the same spread} -body {
+    format %.4f [dict get [run_bench $benchdir {d1 100n d2 50n d4 26.5n}] lin_err_pct]
+} -result 5.8824
+
+test bench-fastest-middle {the smallest product at 2I, largest at I, gives the spread of the formula} -body {
+    set printed [run_bench $benchdir {d1 102n d2 47n d4 25n}]
+    list [format %.4f [dict get $printed lin_err_pct]] [format %.4f [spread_of {102 47 25}]]
+} -result {8.1081 8.1081}
+
+test bench-just-under {a product 5 % over the other two stays under the 5 % row} -body {
+    expr {[dict get [run_bench $benchdir {d1 100n d2 52.5n d4 25n}] lin_err_pct] < 5}
+} -result 1
+
+test bench-just-over {a product 5.5 % over the other two exceeds the 5 % row} -body {
+    expr {[dict get [run_bench $benchdir {d1 105.5n d2 50n d4 25n}] lin_err_pct] > 5}
+} -result 1
+
+test bench-delays {the bench prints the three delays in ns} -body {
+    set printed [run_bench $benchdir {d1 120n d2 61n d4 30.5n}]
+    lmap name {delay_i_ns delay_2i_ns delay_4i_ns} {format %g [dict get $printed $name]}
+} -result {120 61 30.5}
+
+test bench-missing-cell {without the cell the bench prints no figure} -body {
+    run_bench $benchdir {}
+} -returnCodes error -result {csinv bench printed no lin_err_pct}
+
+test bench-stuck-chain {a chain that never switches leaves the bench without a figure} -body {
+    run_bench $benchdir {d1 100n d2 50n d4 1}
+} -returnCodes error -result {csinv bench printed no lin_err_pct}
+
+removeDirectory csinv_bench
+
+# Draw the sensor's inverter, one at the kit minimum, a folded one and a tall one in Magic
+set cases [dict create \
+    sensor {wn 1.5 ln 0.25 wp 3 lp 0.25 wsn 10 lsn 0.2 wsp 10 lsp 0.2} \
+    minimum {wn 0.42 ln 0.15 wp 0.42 lp 0.15 wsn 0.42 lsn 0.15 wsp 0.42 lsp 0.15} \
+    folded {wn 0.84 ln 0.5 wp 1.4 lp 0.5 wsn 12 lsn 0.26 wsp 8 lsp 0.3 fingers 2} \
+    tall {wn 1.5 ln 0.25 wp 3 lp 0.25 wsn 10 lsn 0.2 wsp 20 lsp 0.2}]
+set drawn [makeDirectory csinv_drawn]
+set env(CSINV_OUT) $drawn
+set env(CSINV_CELLS) [lmap {case sizes} $cases {dict merge [list name yg_csinv_$case] $sizes}]
+set rc [catch {exec magic -dnull -noconsole -rcfile \
+    [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] tests/cases/csinv_draw.tcl 2>@1} drawlog]
+puts "csinv.test: Magic drew [dict size $cases] inverters (status $rc)"
+
+# Return the DRC count Magic printed for a cell, refusing a log that holds none
+proc drc_count {log cell} {
+    if {![regexp -line "^csinv_draw: $cell drc (\\d+)$" $log -> count]} {
+        error "Magic printed no DRC count for $cell"
+    }
+    return $count
+}
+
+test layout-drawn {Magic draws every inverter and exits 0} -body {
+    set rc
+} -result 0
+
+dict for {case sizes} $cases {
+    set cell yg_csinv_$case
+
+    test layout-drc-$case "Magic finds no DRC error in the $case inverter under the full rules" -body {
+        drc_count $drawlog $cell
+    } -result 0
+
+    test layout-devices-$case "the extracted $case inverter has the written devices and nets" -body {
+        set extracted [device_rows [read_text [file join $drawn $cell.extracted.spice]]]
+        set written [device_rows [read_text [file join $drawn spice $cell.spice]]]
+        list [expr {$extracted eq [expected_rows $sizes]}] [expr {$extracted eq $written}]
+    } -result {1 1}
+
+    test layout-ports-$case "the $case inverter labels every port on metal in subcircuit order" -body {
+        set labels [port_labels [file join $drawn mag $cell.mag]]
+        list [lmap label $labels {lindex $label 1}] \
+            [llength [lsearch -all -inline -regexp [lmap label $labels {lindex $label 2}] {^metal\d$}]]
+    } -result {{IN OUT VBN VBP VDD VSS} 6}
+}
+
+test drc-count-garbled {a Magic log without a DRC count fails} -body {
+    drc_count "csinv_draw: yg_csinv_sensor bbox 0 0 1 1" yg_csinv_sensor
+} -returnCodes error -result {Magic printed no DRC count for yg_csinv_sensor}
+
+removeDirectory csinv_drawn
+cleanupTests

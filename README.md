@@ -123,6 +123,18 @@ gate A mirrored about the shared node C, so both see the same wiring.
 | `P2`, `P2B` | input | phase 2 and its complement, gate B |
 | `VDD`, `VSS` | supply | n-well tap and p-tap |
 
+### `yg_csinv`
+
+One stage of the seven-stage current-starved VCO, drawn by `yg::csinv`. The inverter sits between
+a starving NMOS to VSS and a starving PMOS to VDD, each with a U of tap round its row.
+
+| port | direction | meaning |
+|---|---|---|
+| `IN` | input | inverter gates |
+| `OUT` | output | inverter drains |
+| `VBN`, `VBP` | input | gates of the starving NMOS and PMOS |
+| `VDD`, `VSS` | supply | starving sources, taps and bodies |
+
 ### `yg::route`
 
 `yg::route {kit sky130 from {x y layer} to {x y layer} layer metal2 blocked {boxes}}` draws a wire
@@ -143,6 +155,7 @@ the extracted cells.
 | `mirror_ratio` | 0.0016 % | ≤ 1 % | same run |
 | `cap_ratio` | 0.074 % | ≤ 0.5 % | same run |
 | `tg_ron` | 5.553 kΩ | ≤ 20 kΩ | same run |
+| `csinv_lin` | 3.19 % | ≤ 5 % | same run |
 
 The `mirror_ratio` row is judged without mismatch. A 30-sample mismatch run of the mirror bench at
 tt (`signoff sim` with `--samples 30`, 2026-12-22) gave a ratio error of about 2 % σ, so the mirror
