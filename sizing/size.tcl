@@ -1055,8 +1055,9 @@ proc yg::size::write_report {path facts request plan switch pairs loop values ru
 
     lappend out "## VCO inverter" ""
     lappend out "The sizes of the current-starved inverter are request values, chosen with the \`csinv\` bench on the\
-        extracted \`yg_csinv\` (third of five stages, so that it sees the edge of a ring) and with gm/I_D runs at the\
-        20 points. They are not simulated again here. At I = [dict get $request csinv_i_na] nA a stage delays 91.05 ns at\
+        extracted \`yg_csinv\` (third of five stages, so that it sees the edge of a ring, in \`signoff run\
+        signoff/prims_sky130.toml\` of 2026-12-22) and with gm/I_D runs at the 20 points. They are not simulated\
+        again here, so the figures of this paragraph come from those runs. At I = [dict get $request csinv_i_na] nA a stage delays 91.05 ns at\
         tt, 27 °C, which is 1/(14 × 784.5 kHz), so a seven-stage ring meets f_PTAT(tt, 27 °C) at that bias. The\
         starving NMOS ([dict get $request csinv_wsn]/[dict get $request csinv_lsn] µm) keeps IC under 0.1 up to 4I at\
         that bias (worst 0.094). The starving PMOS can't reach IC < 0.1 at any practical size with this model (1.26\
