@@ -242,7 +242,7 @@ test netlist-ports {the subcircuit line holds the ports in order and no device h
 
 test bound-orders {the bounding box is the same whichever box comes first} -body {
     set boxes {{0 0 10 10} {-5 3 4 20} {2 -7 30 1}}
-    list [yg::csinv::bound $boxes] [yg::csinv::bound [lreverse $boxes]]
+    list [yg::draw::bound $boxes] [yg::draw::bound [lreverse $boxes]]
 } -result {{-5 -7 30 20} {-5 -7 30 20}}
 
 test merge-columns-orders {touching pieces merge into left-to-right strips in either order} -body {

@@ -134,7 +134,7 @@ proc yg::caparray::unit_geometry {path} {
     }
 
     # Sort metal4 into top plate and bottom contact by the via3 beside the plate
-    set capm [yg::caparray::bound [concat [dict get $boxes mimcap] [dict get $boxes mimcapcontact]]]
+    set capm [yg::draw::bound [concat [dict get $boxes mimcap] [dict get $boxes mimcapcontact]]]
     set plate [dict get $boxes mimcapcontact]
     set contact {}
     foreach rect [dict get $boxes metal4] {
@@ -147,29 +147,8 @@ proc yg::caparray::unit_geometry {path} {
     if {$contact eq ""} {
         error "unit cell $path has no bottom-plate contact beside its plate"
     }
-    return [dict create capm $capm plate [yg::caparray::bound $plate] \
-        contact [yg::caparray::bound $contact] metal3 [yg::caparray::bound [dict get $boxes metal3]]]
-}
-
-# Return the box bounding a list of boxes
-proc yg::caparray::bound {rects} {
-    lassign [lindex $rects 0] x0 y0 x1 y1
-    foreach rect $rects {
-        lassign $rect a0 b0 a1 b1
-        set x0 [expr {min($x0, $a0)}]
-        set y0 [expr {min($y0, $b0)}]
-        set x1 [expr {max($x1, $a1)}]
-        set y1 [expr {max($y1, $b1)}]
-    }
-    return [list $x0 $y0 $x1 $y1]
-}
-
-# Place a cell with its origin at a point in internal units
-proc yg::caparray::place {cell id x y} {
-    set at [list [format %.3fum [expr {$x * 0.005}]] [format %.3fum [expr {$y * 0.005}]]]
-    box {*}$at {*}$at
-    getcell $cell child 0 0 parent {*}$at
-    identify $id
+    return [dict create capm $capm plate [yg::draw::bound $plate] \
+        contact [yg::draw::bound $contact] metal3 [yg::draw::bound [dict get $boxes metal3]]]
 }
 
 # Draw the unit cells, the array and its wiring
@@ -230,7 +209,7 @@ proc yg::caparray::draw {p rows magdir} {
         foreach slot $row {
             set cell [expr {$slot eq "DUM" ? "${name}_dummy" : "${name}_unit"}]
             dict incr counters $slot
-            yg::caparray::place $cell "${slot}_[expr {[dict get $counters $slot] - 1}]" $x $y
+            yg::draw::place $cell "${slot}_[expr {[dict get $counters $slot] - 1}]" $x $y
             lappend placed [list $slot $x $y]
             incr x $pitch_x
         }

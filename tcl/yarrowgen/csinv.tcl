@@ -6,7 +6,7 @@ namespace eval yg::csinv {
     }
     variable ports {IN OUT VBN VBP VDD VSS}
     # Spacing in internal units of 5 nm
-    variable tap_band 114
+    variable tap_band $::yg::draw::tap_band
     variable row_gap 60
     variable column_gap 120
     variable bar_reach 120
@@ -124,19 +124,6 @@ proc yg::csinv::merge_columns {rects} {
     return $merged
 }
 
-# Return the bounding box of a list of boxes
-proc yg::csinv::bound {rects} {
-    lassign [lindex $rects 0] x0 y0 x1 y1
-    foreach rect $rects {
-        lassign $rect a0 b0 a1 b1
-        set x0 [expr {min($x0, $a0)}]
-        set y0 [expr {min($y0, $b0)}]
-        set x1 [expr {max($x1, $a1)}]
-        set y1 [expr {max($y1, $b1)}]
-    }
-    return [list $x0 $y0 $x1 $y1]
-}
-
 # Read the strips, gate pads and gate span of a saved device cell of one or more fingers
 #
 # Metal1 (with the contacts under it) beside the gates forms the strips, source first and then
@@ -166,7 +153,7 @@ proc yg::csinv::device_geometry {path gate_layer fingers} {
     if {[llength $gates] != $fingers} {
         error "device cell $path holds [llength $gates] $gate_layer gates, not $fingers"
     }
-    lassign [yg::csinv::bound $gates] gx0 gy0 gx1 gy1
+    lassign [yg::draw::bound $gates] gx0 gy0 gx1 gy1
 
     # Sort metal1 into strips and pads by height
     set strips {}
@@ -186,40 +173,13 @@ proc yg::csinv::device_geometry {path gate_layer fingers} {
     if {[llength $pads] == 0} {
         error "device cell $path has no gate pad"
     }
-    return [dict create strips $strips bar [yg::csinv::bound $pads] gate [list $gx0 $gy0 $gx1 $gy1]]
+    return [dict create strips $strips bar [yg::draw::bound $pads] gate [list $gx0 $gy0 $gx1 $gy1]]
 }
 
 # Shift a box by an offset
 proc yg::csinv::shift {rect dx dy} {
     lassign $rect x0 y0 x1 y1
     return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
-}
-
-# Paint a tap band with its contacts, local interconnect and metal1 along its long axis
-proc yg::csinv::tap_band {facts diff contact x0 y0 x1 y1} {
-    variable tap_band
-    set half [expr {$tap_band / 2}]
-    set vertical [expr {$y1 - $y0 > $x1 - $x0}]
-    set center [expr {$vertical ? $x0 + $half : $y0 + $half}]
-    yg::draw::rect $diff $x0 $y0 $x1 $y1
-    foreach {layer width} [list $contact 17 [dict get $facts layer_li] 33 [dict get $facts layer_mcon] 17 metal1 35] {
-        if {$vertical} {
-            yg::draw::rect $layer [expr {$center - $width}] [expr {$y0 + $half - $width}] \
-                [expr {$center + $width}] [expr {$y1 - $half + $width}]
-        } else {
-            yg::draw::rect $layer [expr {$x0 + $half - $width}] [expr {$center - $width}] \
-                [expr {$x1 - $half + $width}] [expr {$center + $width}]
-        }
-    }
-}
-
-# Place a device cell with its origin at a point in internal units
-proc yg::csinv::place {cell id x y} {
-    set at_x [format %.3fum [expr {$x * 0.005}]]
-    set at_y [format %.3fum [expr {$y * 0.005}]]
-    box $at_x $at_y $at_x $at_y
-    getcell $cell child 0 0 parent $at_x $at_y
-    identify $id
 }
 
 # Draw the four devices, two rows with the bias channel between them, the taps and the wiring
@@ -329,7 +289,7 @@ proc yg::csinv::draw {p magdir} {
     # Place the devices
     load $name -silent
     foreach kind {msp mp mn msn} id {MSP MP MN MSN} {
-        yg::csinv::place ${name}_$kind $id [dict get $column_x $kind] [dict get $row_y $kind]
+        yg::draw::place ${name}_$kind $id [dict get $column_x $kind] [dict get $row_y $kind]
     }
 
     # Find every placed strip and bar
@@ -350,12 +310,12 @@ proc yg::csinv::draw {p magdir} {
     set enclosure [yg::draw::units [dict get $facts nwell_tap_enclosure]]
     set p_column_top [expr {$well_y0 - $well_diff_space}]
     set n_column_bottom [expr {$well_y0 + $enclosure}]
-    yg::csinv::tap_band $facts $ptap $ptapc $x_left 0 $x_right $tap_band
-    yg::csinv::tap_band $facts $ptap $ptapc $x_left 0 [expr {$x_left + $tap_band}] $p_column_top
-    yg::csinv::tap_band $facts $ptap $ptapc [expr {$x_right - $tap_band}] 0 $x_right $p_column_top
-    yg::csinv::tap_band $facts $ntap $ntapc $x_left $vdd_y0 $x_right $vdd_y1
-    yg::csinv::tap_band $facts $ntap $ntapc $x_left $n_column_bottom [expr {$x_left + $tap_band}] $vdd_y1
-    yg::csinv::tap_band $facts $ntap $ntapc [expr {$x_right - $tap_band}] $n_column_bottom $x_right $vdd_y1
+    yg::draw::tap_band $facts $ptap $ptapc $x_left 0 $x_right $tap_band
+    yg::draw::tap_band $facts $ptap $ptapc $x_left 0 [expr {$x_left + $tap_band}] $p_column_top
+    yg::draw::tap_band $facts $ptap $ptapc [expr {$x_right - $tap_band}] 0 $x_right $p_column_top
+    yg::draw::tap_band $facts $ntap $ntapc $x_left $vdd_y0 $x_right $vdd_y1
+    yg::draw::tap_band $facts $ntap $ntapc $x_left $n_column_bottom [expr {$x_left + $tap_band}] $vdd_y1
+    yg::draw::tap_band $facts $ntap $ntapc [expr {$x_right - $tap_band}] $n_column_bottom $x_right $vdd_y1
     yg::draw::rect [dict get $facts layer_nwell] [expr {$x_left - $enclosure}] $well_y0 \
         [expr {$x_right + $enclosure}] [expr {$vdd_y1 + $enclosure}]
     set vss_y [expr {$tap_band / 2}]

@@ -3,6 +3,8 @@
 namespace eval yg::draw {
     # Internal unit of the Magic database, in um
     variable unit_um 0.005
+    # Width of a tap band in internal units
+    variable tap_band 114
 }
 
 # Turn a length in um into internal units, refusing one off the 5 nm grid
@@ -207,4 +209,44 @@ proc yg::draw::write_cell {who p subcells draw netlist} {
         return -options $options $message
     }
     return $result
+}
+
+# Return the box bounding a list of boxes
+proc yg::draw::bound {rects} {
+    lassign [lindex $rects 0] x0 y0 x1 y1
+    foreach rect $rects {
+        lassign $rect a0 b0 a1 b1
+        set x0 [expr {min($x0, $a0)}]
+        set y0 [expr {min($y0, $b0)}]
+        set x1 [expr {max($x1, $a1)}]
+        set y1 [expr {max($y1, $b1)}]
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+# Place a cell with its origin at a point in internal units
+proc yg::draw::place {cell id x y} {
+    variable unit_um
+    set at [list [format %.3fum [expr {$x * $unit_um}]] [format %.3fum [expr {$y * $unit_um}]]]
+    box {*}$at {*}$at
+    getcell $cell child 0 0 parent {*}$at
+    identify $id
+}
+
+# Paint a tap band with its contacts, local interconnect and metal1 along its long axis
+proc yg::draw::tap_band {facts diff contact x0 y0 x1 y1} {
+    variable tap_band
+    set half [expr {$tap_band / 2}]
+    set vertical [expr {$y1 - $y0 > $x1 - $x0}]
+    set center [expr {$vertical ? $x0 + $half : $y0 + $half}]
+    rect $diff $x0 $y0 $x1 $y1
+    foreach {layer width} [list $contact 17 [dict get $facts layer_li] 33 [dict get $facts layer_mcon] 17 metal1 35] {
+        if {$vertical} {
+            rect $layer [expr {$center - $width}] [expr {$y0 + $half - $width}] \
+                [expr {$center + $width}] [expr {$y1 - $half + $width}]
+        } else {
+            rect $layer [expr {$x0 + $half - $width}] [expr {$center - $width}] \
+                [expr {$x1 - $half + $width}] [expr {$center + $width}]
+        }
+    }
 }

@@ -6,7 +6,7 @@ namespace eval yg::tgpair {
     # Spacing in internal units of 5 nm
     variable column_gap 68
     variable tap_margin 120
-    variable tap_band 114
+    variable tap_band $::yg::draw::tap_band
     variable outer_gap 120
     variable track_pitch 112
     variable track_half 30
@@ -61,24 +61,6 @@ proc yg::tgpair::place_box {rect dx dy mirror} {
         lassign [list [expr {-$x1}] [expr {-$x0}]] x0 x1
     }
     return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
-}
-
-# Paint a tap band with its contacts, local interconnect and metal1 along its long axis
-proc yg::tgpair::tap_band {facts diff contact x0 y0 x1 y1} {
-    variable tap_band
-    set half [expr {$tap_band / 2}]
-    set vertical [expr {$y1 - $y0 > $x1 - $x0}]
-    set center [expr {$vertical ? $x0 + $half : $y0 + $half}]
-    yg::draw::rect $diff $x0 $y0 $x1 $y1
-    foreach {layer width} [list $contact 17 [dict get $facts layer_li] 33 [dict get $facts layer_mcon] 17 metal1 35] {
-        if {$vertical} {
-            yg::draw::rect $layer [expr {$center - $width}] [expr {$y0 + $half - $width}] \
-                [expr {$center + $width}] [expr {$y1 - $half + $width}]
-        } else {
-            yg::draw::rect $layer [expr {$x0 + $half - $width}] [expr {$center - $width}] \
-                [expr {$x1 - $half + $width}] [expr {$center + $width}]
-        }
-    }
 }
 
 # Draw the device cells, place both gates mirrored about C, and wire them
@@ -234,9 +216,9 @@ proc yg::tgpair::draw {p magdir} {
     set ptap [dict get $facts layer_ptap]
     set ptapc [dict get $facts layer_ptapc]
     set n_top [expr {$n_y + $ny1}]
-    yg::tgpair::tap_band $facts $ptap $ptapc $x_left 0 $x_right $tap_band
-    yg::tgpair::tap_band $facts $ptap $ptapc $x_left 0 [expr {$x_left + $tap_band}] $n_top
-    yg::tgpair::tap_band $facts $ptap $ptapc [expr {$x_right - $tap_band}] 0 $x_right $n_top
+    yg::draw::tap_band $facts $ptap $ptapc $x_left 0 $x_right $tap_band
+    yg::draw::tap_band $facts $ptap $ptapc $x_left 0 [expr {$x_left + $tap_band}] $n_top
+    yg::draw::tap_band $facts $ptap $ptapc [expr {$x_right - $tap_band}] 0 $x_right $n_top
 
     # Tap the n-well on VDD with a U of n-tap over and beside the PMOS row
     set ntap [dict get $facts layer_ntap]
@@ -246,9 +228,9 @@ proc yg::tgpair::draw {p magdir} {
     yg::draw::rect [dict get $facts layer_nwell] [expr {$x_left - $enclosure}] $well_y0 \
         [expr {$x_right + $enclosure}] [expr {$vdd_y1 + $enclosure}]
     set column_y0 [expr {$well_y0 + $enclosure}]
-    yg::tgpair::tap_band $facts $ntap $ntapc $x_left $vdd_y0 $x_right $vdd_y1
-    yg::tgpair::tap_band $facts $ntap $ntapc $x_left $column_y0 [expr {$x_left + $tap_band}] $vdd_y1
-    yg::tgpair::tap_band $facts $ntap $ntapc [expr {$x_right - $tap_band}] $column_y0 $x_right $vdd_y1
+    yg::draw::tap_band $facts $ntap $ntapc $x_left $vdd_y0 $x_right $vdd_y1
+    yg::draw::tap_band $facts $ntap $ntapc $x_left $column_y0 [expr {$x_left + $tap_band}] $vdd_y1
+    yg::draw::tap_band $facts $ntap $ntapc [expr {$x_right - $tap_band}] $column_y0 $x_right $vdd_y1
 
     # Label the ports on metal, signals at the ends of their tracks
     set pin_x [expr {$x_left + 30}]
