@@ -401,10 +401,7 @@ proc yg::csinv::draw {p magdir} {
     set index 1
     foreach port [yg::csinv::ports] {
         lassign [dict get $places $port] x y layer
-        box [format %.3fum [expr {($x - 10) * 0.005}]] [format %.3fum [expr {($y - 10) * 0.005}]] \
-            [format %.3fum [expr {($x + 10) * 0.005}]] [format %.3fum [expr {($y + 10) * 0.005}]]
-        label $port c $layer
-        port make $index
+        yg::draw::port $port $index $layer $x $y
         dict set pins $port [list [format %.3f [expr {$x * 0.005}]] [format %.3f [expr {$y * 0.005}]] $layer]
         incr index
     }

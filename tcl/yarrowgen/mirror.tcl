@@ -484,10 +484,7 @@ proc yg::mirror::draw {p rows magdir} {
             set py [dict get $tracks $port]
             set layer metal2
         }
-        box [yg::mirror::um [expr {$px - 10}]] [yg::mirror::um [expr {$py - 10}]] \
-            [yg::mirror::um [expr {$px + 10}]] [yg::mirror::um [expr {$py + 10}]]
-        label $port c $layer
-        port make $index
+        yg::draw::port $port $index $layer $px $py
         incr index
         dict set pins $port [list [format %.3f [expr {$px * 0.005}]] [format %.3f [expr {$py * 0.005}]] $layer]
     }

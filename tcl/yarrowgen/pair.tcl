@@ -435,10 +435,7 @@ proc yg::pair::draw {p rows magdir} {
             set py [dict get $tracks_all $port]
             set layer metal2
         }
-        box [format %.3fum [expr {($px - 10) * 0.005}]] [format %.3fum [expr {($py - 10) * 0.005}]] \
-            [format %.3fum [expr {($px + 10) * 0.005}]] [format %.3fum [expr {($py + 10) * 0.005}]]
-        label $port c $layer
-        port make $index
+        yg::draw::port $port $index $layer $px $py
         incr index
         dict set pins $port [list [expr {$px * 0.005}] [expr {$py * 0.005}] $layer]
     }

@@ -246,13 +246,9 @@ proc yg::tgpair::draw {p magdir} {
         VSS [list 0 [expr {$tap_band / 2}] metal1]]
     set pins {}
     set index 1
-    # Label inline, because inside yg::draw::port the call "port make" resolves to that proc itself
     foreach port [yg::tgpair::ports] {
         lassign [dict get $places $port] x y layer
-        box [format %.3fum [expr {($x - 10) * 0.005}]] [format %.3fum [expr {($y - 10) * 0.005}]] \
-            [format %.3fum [expr {($x + 10) * 0.005}]] [format %.3fum [expr {($y + 10) * 0.005}]]
-        label $port c $layer
-        port make $index
+        yg::draw::port $port $index $layer $x $y
         dict set pins $port [list [format %.3f [expr {$x * 0.005}]] [format %.3f [expr {$y * 0.005}]] $layer]
         incr index
     }
