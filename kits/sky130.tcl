@@ -20,7 +20,7 @@ return [dict create \
     pmos            sky130_fd_pr__pfet_01v8 \
     mos_wmin        0.42 \
     mos_lmin        0.15 \
-    mos_lmax        100 \
+    mos_lmax        20 \
     mim             sky130_fd_pr__cap_mim_m3_1 \
     mim_ca_f_um2    2e-15 \
     mim_dw_um       0.15 \

@@ -141,12 +141,12 @@ test check-l-minimum {each length passes at 0.15 um and is refused at 0.145 um} 
     set keys
 } -result {1 1 1 1}
 
-test check-l-maximum {each length passes at 100 um and is refused at 100.005 um} -body {
+test check-l-maximum {each length passes at 20 um and is refused at 20.005 um} -body {
     set keys {}
     foreach key {ln lp lsn lsp} {
-        yg::csinv::check [dict merge $base [list $key 100]]
-        catch {yg::csinv::check [dict merge $base [list $key 100.005]]} message
-        lappend keys [regexp "^parameter $key: 100.005 um is over the kit maximum" $message]
+        yg::csinv::check [dict merge $base [list $key 20]]
+        catch {yg::csinv::check [dict merge $base [list $key 20.005]]} message
+        lappend keys [regexp "^parameter $key: 20.005 um is over the kit maximum" $message]
     }
     set keys
 } -result {1 1 1 1}
@@ -211,7 +211,7 @@ test check-missing-size {a dict without lsn is refused} -body {
 test refused-writes-nothing {every refused dict leaves the output folder empty} -body {
     set out [makeDirectory csinv_refused]
     set written {}
-    foreach bad {{wn 0.415} {lp 0.1} {lsn 100.005} {wsp 10.001} {kit nokit} {name {}} {fingers 0}
+    foreach bad {{wn 0.415} {lp 0.1} {lsn 20.005} {wsp 10.001} {kit nokit} {name {}} {fingers 0}
             {fingers 2 wsn 0.83 lsn 0.26 lsp 0.26} {fingers 2 lsn 0.2 lsp 0.26}} {
         catch {yg::csinv [dict merge $base $bad [list outdir $out]]} message
         lappend written [llength [glob -nocomplain -directory $out -types f */* *]]

@@ -10,9 +10,22 @@ test kit-sky130-loads {the SKY130 facts load with the plan's values} -body {
     list [dict get $facts vdd] [dict get $facts vref] [dict get $facts fref_hz] [dict get $facts mim]
 } -result {1.8 0.75 1e6 sky130_fd_pr__cap_mim_m3_1}
 
+test kit-sg13g2-loads {the SG13G2 simulation facts load} -body {
+    set facts [yg::kit::load sg13g2]
+    list [dict get $facts vdd] [dict get $facts nmos] [dict get $facts spice_length]
+} -result {1.2 sg13_lv_nmos u}
+
+test kit-sg13g2-no-layout {SG13G2 is refused for drawing and the missing fact is named} -body {
+    yg::kit::load_layout sg13g2
+} -returnCodes error -match glob -result {parameter kit: kit 'sg13g2' has no layout facts yet (lacks 'magic_nmos_draw')}
+
+test kit-sky130-layout {SKY130 loads for drawing} -body {
+    dict get [yg::kit::load_layout sky130] magic_nmos_draw
+} -result sky130::sky130_fd_pr__nfet_01v8_draw
+
 test kit-unknown-refused {an unknown kit is refused and named} -body {
     yg::kit::load nokit
-} -returnCodes error -match glob -result {parameter kit: unknown kit 'nokit'*}
+} -returnCodes error -result {parameter kit: unknown kit 'nokit' (known: sky130, sg13g2)}
 
 test kit-grid-on {a length on the 5 nm grid passes} -body {
     yg::kit::on_grid [yg::kit::load sky130] 0.425

@@ -224,10 +224,10 @@ test check-l-minimum {l 0.15 passes and 0.145 is refused} -body {
     yg::mirror::check [dict merge $base {l 0.145}]
 } -returnCodes error -result {parameter l: 0.145 um is under the kit minimum of 0.15 um}
 
-test check-l-maximum {l 100 passes and 100.005 is refused} -body {
-    yg::mirror::check [dict merge $base {l 100}]
-    yg::mirror::check [dict merge $base {l 100.005}]
-} -returnCodes error -result {parameter l: 100.005 um is over the kit maximum of 100 um}
+test check-l-maximum {l 20 passes and 20.005 is refused} -body {
+    yg::mirror::check [dict merge $base {l 20}]
+    yg::mirror::check [dict merge $base {l 20.005}]
+} -returnCodes error -result {parameter l: 20.005 um is over the kit maximum of 20 um}
 
 test check-off-grid {w 4.002 is off the 5 nm grid} -body {
     yg::mirror::check [dict merge $base {w 4.002}]
@@ -265,7 +265,7 @@ test refused-writes-nothing {every refused dict leaves the output folder empty} 
     set out [makeDirectory refused]
     set written {}
     foreach bad {{ratio 0.999} {ratio 1.5} {units_in 0} {cascode_units 0} {dummies 0} {w 0.415}
-            {l 0.145} {l 100.005} {w 4.002} {w ""} {type x} {kit nokit} {name 1x1} {cascode 2} {m 2}} {
+            {l 0.145} {l 20.005} {w 4.002} {w ""} {type x} {kit nokit} {name 1x1} {cascode 2} {m 2}} {
         set rc [catch {yg::mirror [dict merge $base $bad [list outdir $out]]} message]
         lappend written [list $rc [string match "parameter *" $message] \
             [llength [glob -nocomplain -directory $out -types f */* *]]]

@@ -108,10 +108,10 @@ test check-l-minimum {l 0.15 passes and l 0.145 is refused} -body {
     yg::tgpair::check [dict merge $base {l 0.145}]
 } -returnCodes error -match glob -result {parameter l: 0.145 um is under the kit minimum*}
 
-test check-l-maximum {l 100 passes and l 100.005 is refused} -body {
-    yg::tgpair::check [dict merge $base {l 100}]
-    yg::tgpair::check [dict merge $base {l 100.005}]
-} -returnCodes error -match glob -result {parameter l: 100.005 um is over the kit maximum*}
+test check-l-maximum {l 20 passes and l 20.005 is refused} -body {
+    yg::tgpair::check [dict merge $base {l 20}]
+    yg::tgpair::check [dict merge $base {l 20.005}]
+} -returnCodes error -match glob -result {parameter l: 20.005 um is over the kit maximum*}
 
 test check-off-grid {sizes 2 nm off the 5 nm grid are refused, each naming its parameter} -body {
     set messages {}
@@ -143,7 +143,7 @@ test check-missing-size {a dict without wp is refused} -body {
 test refused-writes-nothing {every refused dict leaves the output folder empty} -body {
     set out [makeDirectory refused]
     set written {}
-    foreach bad {{wn 0.415} {wp 0.4} {l 0.1} {l 100.005} {wn 4.001} {kit nokit} {name {}} {wn four}} {
+    foreach bad {{wn 0.415} {wp 0.4} {l 0.1} {l 20.005} {wn 4.001} {kit nokit} {name {}} {wn four}} {
         catch {yg::tgpair [dict merge $base $bad [list outdir $out]]} message
         lappend written [llength [glob -nocomplain -directory $out -types f */* *]]
     }

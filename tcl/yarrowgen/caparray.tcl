@@ -87,7 +87,7 @@ proc yg::caparray::ports {} {
 
 # Return the SPICE subcircuit of an array, written from its parameters
 proc yg::caparray::netlist {p} {
-    set facts [yg::kit::load [dict get $p kit]]
+    set facts [yg::kit::load_layout [dict get $p kit]]
     set device [dict get $facts mim]
     set size "w=[dict get $p w] l=[dict get $p l]"
     set name [dict get $p name]
@@ -159,7 +159,7 @@ proc yg::caparray::draw {p rows magdir} {
     variable row_gap
     variable outer_margin
 
-    set facts [yg::kit::load [dict get $p kit]]
+    set facts [yg::kit::load_layout [dict get $p kit]]
     set name [dict get $p name]
     set m3 [dict get $facts layer_m3]
     set m4 [dict get $facts layer_m4]

@@ -80,7 +80,7 @@ proc yg::csinv::finger_width {p key} {
 #
 # XP and XN are the drains of the starving PMOS and NMOS, which feed the inverter's sources.
 proc yg::csinv::netlist {p} {
-    set facts [yg::kit::load [dict get $p kit]]
+    set facts [yg::kit::load_layout [dict get $p kit]]
     set nmos [dict get $facts nmos]
     set pmos [dict get $facts pmos]
     set name [dict get $p name]
@@ -195,7 +195,7 @@ proc yg::csinv::draw {p magdir} {
     variable out_gap
     variable out_half
 
-    set facts [yg::kit::load [dict get $p kit]]
+    set facts [yg::kit::load_layout [dict get $p kit]]
     set name [dict get $p name]
     set fingers [dict get $p fingers]
     foreach cell [list $name ${name}_msp ${name}_mp ${name}_mn ${name}_msn] {

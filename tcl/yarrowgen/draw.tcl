@@ -150,7 +150,7 @@ proc yg::draw::params {who defaults params} {
             error "parameter $key: unknown parameter of $who"
         }
     }
-    set facts [yg::kit::load [dict get $p kit]]
+    set facts [yg::kit::load_layout [dict get $p kit]]
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $p name]]} {
         error "parameter name: '[dict get $p name]' is not a cell name"
     }

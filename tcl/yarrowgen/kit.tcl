@@ -2,9 +2,10 @@
 
 namespace eval yg::kit {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
-    variable known {sky130}
-    variable required {name pdk magicrc spice_lib corners vdd vref fref_hz grid nmos pmos
-        mos_wmin mos_lmin mim magic_nmos_draw magic_nmos_defaults layer_m1 layer_m2 layer_via1}
+    variable known {sky130 sg13g2}
+    variable required {name pdk magicrc spice_lib corners spice_length vdd vref fref_hz grid nmos pmos
+        mos_wmin mos_lmin mos_lmax mim}
+    variable layout_required {magic_nmos_draw magic_nmos_defaults layer_m1 layer_m2 layer_via1}
 }
 
 # Return the fact dict of a kit, refusing any name without a kit file
@@ -23,6 +24,18 @@ proc yg::kit::load {name} {
     foreach key $required {
         if {![dict exists $facts $key]} {
             error "parameter kit: kit file $path lacks '$key'"
+        }
+    }
+    return $facts
+}
+
+# Return the fact dict of a kit for drawing, refusing a kit without layout facts
+proc yg::kit::load_layout {name} {
+    variable layout_required
+    set facts [load $name]
+    foreach key $layout_required {
+        if {![dict exists $facts $key]} {
+            error "parameter kit: kit '$name' has no layout facts yet (lacks '$key')"
         }
     }
     return $facts

@@ -160,7 +160,7 @@ proc yg::mirror::ports {p} {
 
 # Return the SPICE subcircuit of a mirror, written from its parameters
 proc yg::mirror::netlist {p} {
-    set facts [yg::kit::load [dict get $p kit]]
+    set facts [yg::kit::load_layout [dict get $p kit]]
     set device [dict get $facts [expr {[dict get $p type] eq "p" ? "pmos" : "nmos"}]]
     set size "w=[dict get $p w] l=[dict get $p l]"
     set name [dict get $p name]
@@ -213,7 +213,7 @@ proc yg::mirror::draw {p rows magdir} {
     variable pad_half_y
     variable band_half
 
-    set facts [yg::kit::load [dict get $p kit]]
+    set facts [yg::kit::load_layout [dict get $p kit]]
     set name [dict get $p name]
     set cascode [dict get $p cascode]
     set type [dict get $p type]

@@ -146,7 +146,7 @@ proc yg::pair::ports {p} {
 
 # Return the SPICE subcircuit of a pair, written from its parameters
 proc yg::pair::netlist {p} {
-    set facts [yg::kit::load [dict get $p kit]]
+    set facts [yg::kit::load_layout [dict get $p kit]]
     set device [dict get $facts nmos]
     set size "w=[dict get $p w] l=[dict get $p l]"
     set name [dict get $p name]
@@ -192,7 +192,7 @@ proc yg::pair::draw {p rows magdir} {
     variable via_half
     variable pad_half_y
 
-    set facts [yg::kit::load [dict get $p kit]]
+    set facts [yg::kit::load_layout [dict get $p kit]]
     set name [dict get $p name]
     set cascode [dict get $p cascode]
 

@@ -122,7 +122,7 @@ proc yg::route::check {params} {
             error "parameter $key: unknown parameter of yg::route"
         }
     }
-    set facts [yg::kit::load [dict get $p kit]]
+    set facts [yg::kit::load_layout [dict get $p kit]]
     set widths [dict get $facts route_width]
     if {![dict exists $widths [dict get $p layer]]} {
         error "parameter layer: '[dict get $p layer]' is not a routing layer of kit [dict get $p kit]"

@@ -33,7 +33,7 @@ proc yg::tgpair::ports {} {
 
 # Return the SPICE subcircuit of a pair, written from its parameters
 proc yg::tgpair::netlist {p} {
-    set facts [yg::kit::load [dict get $p kit]]
+    set facts [yg::kit::load_layout [dict get $p kit]]
     set nmos [dict get $facts nmos]
     set pmos [dict get $facts pmos]
     set l [dict get $p l]
@@ -73,7 +73,7 @@ proc yg::tgpair::draw {p magdir} {
     variable track_half
     variable pad_half_y
 
-    set facts [yg::kit::load [dict get $p kit]]
+    set facts [yg::kit::load_layout [dict get $p kit]]
     set name [dict get $p name]
     foreach cell [list $name ${name}_n ${name}_p] {
         if {$cell in [cellname list allcells]} {

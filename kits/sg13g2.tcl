@@ -1,0 +1,29 @@
+# IHP SG13G2 kit facts
+#
+# Every length is in um. Paths are relative to $PDK_ROOT. This file holds the simulation facts; the
+# layout facts that yg::draw needs come with the SG13G2 primitives, so a primitive refuses this kit
+# and names the first missing fact. V_REF is provisional until the SG13G2 sizing picks it.
+
+return [dict create \
+    name            sg13g2 \
+    signoff_kit     ihp-sg13g2 \
+    pdk             ihp-sg13g2 \
+    magicrc         ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+    spice_lib       ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib \
+    spice_osdi      {ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi} \
+    corners         {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs} \
+    spice_length    u \
+    vdd             1.2 \
+    vref            0.6 \
+    fref_hz         1e6 \
+    grid            0.005 \
+    nmos            sg13_lv_nmos \
+    pmos            sg13_lv_pmos \
+    mos_wmin        0.15 \
+    mos_lmin        0.13 \
+    mos_lmax        10 \
+    mim             cap_cmim \
+    mim_ca_f_um2    1.5e-15 \
+    mim_dw_um       0.0 \
+    mim_min         1.14 \
+]
