@@ -13,14 +13,14 @@ CELLS = yg_pair_1x10 yg_mirror_p1x1 yg_caparray_16x2 yg_tgpair yg_csinv
 PRIMS = $(foreach cell,$(CELLS),$(BUILD)/mag/$(cell).mag $(BUILD)/spice/$(cell).spice)
 CONFIGS = signoff/prims_sky130.toml
 
-.PHONY: all size layout check test signoff clean
+.PHONY: all size layout check test signoff compare clean
 
 all: signoff
 
 # Size the core from eqs. (4) to (7)
 size: $(BUILD)/sizing.spice
 
-$(BUILD)/sizing.spice: sizing/size.tcl tcl/yarrowgen/kit.tcl kits/$(KIT).tcl
+$(BUILD)/sizing.spice: sizing/size.tcl sizing/core.tcl tcl/yarrowgen/kit.tcl kits/$(KIT).tcl
 	rm -f $(BUILD)/sizing.spice $(BUILD)/sizing.tcl
 	tclsh sizing/size.tcl $(KIT)
 	test -s $(BUILD)/sizing.spice
@@ -35,6 +35,12 @@ $(PRIMS) &: layout/prims.tcl $(LIBRARY) $(BUILD)/sizing.spice
 	KIT=$(KIT) $(MAGIC) layout/prims.tcl > $(BUILD)/layout.log 2>&1 || { cat $(BUILD)/layout.log; exit 1; }
 	grep '^prims.tcl:' $(BUILD)/layout.log
 	for file in $(PRIMS); do test -s $$file || { echo "$$file was not written"; exit 1; }; done
+
+# Compare the core connections on both kits, by hand: it rewrites doc/core_sky130_sg13g2.md
+compare: build/sky130/sizing.spice
+	rm -f doc/core_sky130_sg13g2.md
+	tclsh sizing/compare.tcl
+	test -s doc/core_sky130_sg13g2.md
 
 # Run the own tests alone
 check:

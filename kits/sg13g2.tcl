@@ -14,7 +14,7 @@ return [dict create \
     corners         {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs} \
     spice_length    u \
     vdd             1.2 \
-    vref            0.6 \
+    vref            0.65 \
     fref_hz         1e6 \
     grid            0.005 \
     nmos            sg13_lv_nmos \

@@ -23,7 +23,37 @@ namespace eval yg::size {
         ic_limit         0.1 \
         pair_lengths     {2 3 4} \
         pair_widths      {4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20} \
-        casc_units       2 \
+        casc_units       1 \
+        casc_ratio       10 \
+        core_topology    follower \
+        core_follower_w  4 \
+        core_follower_l  2 \
+        core_sink_w      4 \
+        core_sink_l      2 \
+        core_copy_w      8 \
+        core_copy_l      2 \
+        core_nbias_w     1 \
+        core_nbias_l     20 \
+        core_pbias_w     0.42 \
+        core_pbias_l     20 \
+        core_kick_w      1 \
+        core_kick_l      1 \
+        core_sense_w     8 \
+        core_sense_l     4 \
+        core_leak_w      0.42 \
+        core_leak_l      1 \
+        core_comp_pf     0.2 \
+        core_startup_pf  0.1 \
+        core_ramp_us     5 \
+        core_settle_us   60 \
+        core_window_us   10 \
+        vco_in_w         8 \
+        vco_in_l         4 \
+        vco_n_w          4 \
+        vco_n_l          4 \
+        vco_p_w          4 \
+        vco_p_l          4 \
+        vco_ref_khz      784.5 \
         tg_widths        {1 2 4 8} \
         tg_p_ratio       2 \
         tg_l             0.15 \
@@ -53,9 +83,9 @@ namespace eval yg::size {
         idd_budget_ua    4 \
         cap_budget_um2   15000 \
         pair_budget_um2  4000 \
-        cb1_ratio        10 \
-        cb2_pf           2 \
-        cc_pf            5 \
+        cb1_ratio        5 \
+        cb2_pf           1 \
+        cc_pf            15 \
         lock_budget_us   80 \
         slope_tolerance_pct 10 \
         cap_tolerance_pct 1 \
@@ -271,6 +301,62 @@ proc yg::size::run_ngspice {folder deck_name deck_text} {
     return $log
 }
 
+# Run several decks at once, each in a folder of its own with one ngspice thread, at most jobs at a time,
+# and return their logs in order
+proc yg::size::run_batch {runs jobs facts} {
+    set pending {}
+    foreach run $runs {
+        lassign $run folder deck_name deck_text
+        file mkdir $folder
+        spiceinit $folder $facts
+        set channel [open [file join $folder $deck_name.spice] w]
+        puts -nonewline $channel $deck_text
+        close $channel
+        file delete -force [file join $folder $deck_name.log] [file join $folder $deck_name.rc]
+        lappend pending [list $folder $deck_name]
+    }
+    set running {}
+    set logs {}
+    while {[llength $pending] > 0 || [llength $running] > 0} {
+        # Start runs up to the job count
+        while {[llength $running] < $jobs && [llength $pending] > 0} {
+            lassign [lindex $pending 0] folder deck_name
+            set pending [lrange $pending 1 end]
+            exec sh -c "cd '$folder' && OMP_NUM_THREADS=1 ngspice -b '$deck_name.spice' > '$deck_name.log' 2>&1;\
+                echo \$? > '$deck_name.rc'" &
+            lappend running [list $folder $deck_name]
+        }
+
+        # Collect the runs that have ended
+        after 100
+        set still {}
+        foreach item $running {
+            lassign $item folder deck_name
+            set rc_path [file join $folder $deck_name.rc]
+            if {![file exists $rc_path] || [file size $rc_path] == 0} {
+                lappend still $item
+                continue
+            }
+            set channel [open $rc_path]
+            set code [string trim [read $channel]]
+            close $channel
+            if {$code ne "0"} {
+                error "ngspice exited $code on [file join $folder $deck_name.spice] (see $deck_name.log)"
+            }
+        }
+        set running $still
+    }
+    return [lmap run $runs {file join [lindex $run 0] [lindex $run 1].log}]
+}
+
+# Return how many runs may go at once: the machine's cores
+proc yg::size::jobs {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
 # Requests
 
 proc yg::size::read_request {path} {
@@ -300,7 +386,7 @@ proc yg::size::read_request {path} {
 }
 
 proc yg::size::check_request {request} {
-    foreach key {cs2_units cs1_units cs2_step cs1_step ratio_k casc_units mirror_units mirror_casc_units} {
+    foreach key {cs2_units cs1_units cs2_step cs1_step ratio_k casc_units casc_ratio mirror_units mirror_casc_units} {
         set value [dict get $request $key]
         if {$key in {cs2_units cs1_units} && $value eq "auto"} {
             continue
@@ -316,12 +402,18 @@ proc yg::size::check_request {request} {
 
 # Decks
 
-proc yg::size::spiceinit {folder} {
+proc yg::size::spiceinit {folder facts} {
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "* ngspice settings of the sizing runs"
     puts $channel "set ngbehavior=hsa"
     puts $channel "set ng_nomodcheck"
     puts $channel "set num_threads=1"
+    # Load the compiled device models that the kit's netlists name
+    if {[dict exists $facts spice_osdi]} {
+        foreach model [dict get $facts spice_osdi] {
+            puts $channel "osdi '[file join [yg::kit::pdk_root] $model]'"
+        }
+    }
     close $channel
 }
 
@@ -393,38 +485,29 @@ proc yg::size::switch_names {request} {
 }
 
 
-# Build the pair benches of every candidate at one corner: the operating current, the same at I/1000 for
-# the weak inversion reference, and the cascode device with its source 4 V_T above V_S
-proc yg::size::pair_deck {facts request plan corner candidates} {
+# Build the pair benches of every candidate at one corner: the operating current times a scale, and the
+# same at I/1000 for the weak inversion reference
+proc yg::size::pair_deck {facts request plan corner candidates {scale 1.0}} {
     variable temperatures_c
     set nmos [dict get $facts nmos]
     set drain [expr {[dict get $facts vdd] / 2.0}]
     set ratio [dict get $request ratio_k]
-    set casc [dict get $request casc_units]
-    set i27 [dict get $plan iptat_27c_a]
-    variable boltzmann
-    variable charge
+    set i27 [expr {[dict get $plan iptat_27c_a] * $scale}]
     set lines [list "* yarrowgen sizing: pair benches at $corner" [lib_line $facts $corner]]
     set index 0
     foreach candidate $candidates {
         incr index
         lassign $candidate w l
         lappend lines "* candidate $index, W $w um, L $l um"
-        foreach bench {a w} scale {1 1e-3} {
+        foreach bench {a w} factor {1 1e-3} {
             set p $bench$index
-            set current "I = [expr {$i27 * $scale}]*(temper+273.15)/300.15"
+            set current "I = [expr {$i27 * $factor}]*(temper+273.15)/300.15"
             lappend lines "B${p}g 0 ${p}g $current" [device ${p}m1 ${p}g ${p}g 0 0 $nmos $w $l]
             for {set unit 1} {$unit <= $ratio} {incr unit} {
                 lappend lines [device ${p}m2u$unit ${p}d ${p}g ${p}s 0 $nmos $w $l]
             }
             lappend lines "V${p}d ${p}d 0 $drain" "B${p}s ${p}s 0 $current"
         }
-        set p c$index
-        lappend lines "B${p}g 0 ${p}g I = $i27*(temper+273.15)/300.15"
-        for {set unit 1} {$unit <= $casc} {incr unit} {
-            lappend lines [device ${p}m2cu$unit ${p}g ${p}g ${p}s 0 $nmos $w $l]
-        }
-        lappend lines "B${p}s ${p}s 0 V = v(a${index}s)+4*$boltzmann*(temper+273.15)/$charge"
     }
 
     lappend lines ".control" "set num_threads=1"
@@ -440,9 +523,6 @@ proc yg::size::pair_deck {facts request plan corner candidates} {
                     lappend names ${key}_gmid$which$suffix
                 }
             }
-            lappend lines "echo \"${key}_vs = \$&v(a${k}s)\"" "echo \"${key}_vg1 = \$&v(a${k}g)\"" \
-                "echo \"${key}_casc_vg = \$&v(c${k}g)\"" "echo \"${key}_casc_vs = \$&v(c${k}s)\""
-            lappend names ${key}_vs ${key}_vg1 ${key}_casc_vg ${key}_casc_vs
         }
     }
     lappend lines ".endc" ".end"
@@ -565,23 +645,20 @@ proc yg::size::plan {facts request {simulated_cs1 0}} {
         lappend failures {*}[frequency_failures "planned" $f0 $f85 $fref [dict get $request fptat_min_0c_hz] $f0]
     }
 
-    # Set the currents
+    # Set the currents at eta = 1, which the whole core replaces once it is simulated
     set i27 [iptat_a $fref $cs2_f 1.0 $ratio_k 27]
     set i0 [iptat_a $fref $cs2_f 1.0 $ratio_k 0]
     set i85 [iptat_a $fref $cs2_f 1.0 $ratio_k 85]
-    set fixed_ua [expr {[dict get $request opamp_ua] + [dict get $request vco_ua] + [dict get $request clock_ua]}]
-    set idd_ua [expr {5.0 * $i85 * 1e6 + $fixed_ua}]
-    if {$idd_ua > [dict get $request idd_budget_ua]} {
-        lappend failures [format "supply budget: %.2f uA at 85 C exceeds %.2f uA" $idd_ua [dict get $request idd_budget_ua]]
-    }
 
-    # Add up the capacitor plates
+    # Add up the capacitor plates, the core's compensation and kick capacitors among them
     set cb1_f [expr {[dict get $request cb1_ratio] * $cs2_f}]
     set cb2_f [expr {[dict get $request cb2_pf] * 1e-12}]
     set cc_f [expr {[dict get $request cc_pf] * 1e-12}]
+    set core_f [expr {([dict get $request core_comp_pf] + [dict get $request core_startup_pf]) * 1e-12}]
     set cells [array_cells [expr {$cs2_units + $cs1_units}]]
     set array_um2 [expr {$cells * ($side + [dict get $facts mim_dw_um]) ** 2}]
-    set cap_um2 [expr {$array_um2 + [plate_um2 $facts $cb1_f] + [plate_um2 $facts $cb2_f] + [plate_um2 $facts $cc_f]}]
+    set cap_um2 [expr {$array_um2 + [plate_um2 $facts $cb1_f] + [plate_um2 $facts $cb2_f] + [plate_um2 $facts $cc_f] \
+        + [plate_um2 $facts $core_f]}]
     if {$cap_um2 > [dict get $request cap_budget_um2]} {
         lappend failures [format "capacitor area: %.0f um2 exceeds %.0f um2" $cap_um2 [dict get $request cap_budget_um2]]
     }
@@ -595,7 +672,7 @@ proc yg::size::plan {facts request {simulated_cs1 0}} {
     return [dict create cs2_units $cs2_units cs1_units $cs1_units choices $choices cap_ratio $cap_ratio cmim_w $side cmim_l $side unit_f $unit_f \
         mim_unit_f $mim_unit_f cs2_f $cs2_f cs1_f $cs1_f cs2_mim_f $cs2_mim_f cs1_mim_f $cs1_mim_f \
         cb1_f $cb1_f cb2_f $cb2_f cc_f $cc_f cells $cells array_um2 $array_um2 cap_um2 $cap_um2 \
-        iptat_0c_a $i0 iptat_27c_a $i27 iptat_85c_a $i85 idd_ua $idd_ua phase_s $phase \
+        iptat_0c_a $i0 iptat_27c_a $i27 iptat_85c_a $i85 core_f $core_f phase_s $phase \
         plan_f0_hz $f0 plan_f85_hz $f85 failures $failures]
 }
 
@@ -664,30 +741,16 @@ proc yg::size::point {request values key temp} {
     set limit [dict get $request ic_limit]
     set ic1 [inversion_coefficient [expr {[dict get $values ${key}_gmid1] / [dict get $values ${key}_gmid1w]}]]
     set ic2 [inversion_coefficient [expr {[dict get $values ${key}_gmid2] / [dict get $values ${key}_gmid2w]}]]
-    set vs [dict get $values ${key}_vs]
     set vt [thermal_voltage $temp]
-
-    # Bound the cascode gate: M2 needs 4 V_T above V_S, and M1c needs 4 V_T above M1's drain, taking V_GS of M1c
-    # equal to that of M2c
-    set vg1 [dict get $values ${key}_vg1]
-    set casc_low [dict get $values ${key}_casc_vg]
-    set casc_vgs [expr {$casc_low - [dict get $values ${key}_casc_vs]}]
-    set casc_high [expr {$vg1 + $casc_vgs - 4.0 * $vt}]
     return [dict create ic1 $ic1 ic2 $ic2 weak [expr {[weak_pass $ic1 $limit] && [weak_pass $ic2 $limit]}] \
-        vs $vs eta [eta_eff $vs $temp] slope_n [expr {1.0 / ($vt * [dict get $values ${key}_gmid1w])}] \
-        vg1 $vg1 casc_vgs $casc_vgs casc_low $casc_low casc_high $casc_high \
-        casc_margin [expr {$casc_high - $casc_low}]]
+        slope_n [expr {1.0 / ($vt * [dict get $values ${key}_gmid1w])}]]
 }
 
-proc yg::size::judge_pairs {facts request plan results candidates} {
+# Take the first candidate in weak inversion at every point
+proc yg::size::judge_pairs {request results candidates} {
     variable corners
     variable temperatures_c
-    set fref [dict get $facts fref_hz]
-    set vref [dict get $facts vref]
-    set ratio [dict get $plan cap_ratio]
     set failures {}
-
-    # Take the first candidate in weak inversion at every point
     set chosen 0
     set index 0
     foreach candidate $candidates {
@@ -714,14 +777,110 @@ proc yg::size::judge_pairs {facts request plan results candidates} {
     # Collect the points of the chosen unit
     set rows {}
     foreach corner $corners {
-        set freqs {}
         foreach temp $temperatures_c {
             set row [point $request [dict get $results $corner] k${chosen}_t$temp $temp]
             dict set row corner $corner
             dict set row temp $temp
-            dict set row fptat [fptat_hz $ratio $fref $vref [dict get $row vs]]
-            lappend freqs [dict get $row fptat]
             lappend rows $row
+        }
+    }
+
+    # Estimate the drawn pair: a dummy row, the pair row, the cascode row and a dummy row, each as wide as
+    # the pair row with a dummy at each end. The column pitch and the row overhead are those of yg_pair_1x10
+    # as drawn at W 17 and W 20 um (3319 and 3805 um2).
+    set ratio_k [dict get $request ratio_k]
+    set columns [expr {1 + $ratio_k + 2}]
+    set sites [expr {4 * $columns}]
+    set units [expr {1 + $ratio_k + [dict get $request casc_units] * (1 + [dict get $request casc_ratio])}]
+    set gate_um2 [expr {$units * $w * $l}]
+    set pair_um2 [expr {$columns * ($l + 1.12) * 4 * ($w + 3.455)}]
+    if {$pair_um2 > [dict get $request pair_budget_um2]} {
+        lappend failures [format "pair area: %.0f um2 exceeds %.0f um2" $pair_um2 [dict get $request pair_budget_um2]]
+    }
+    return [dict create chosen $chosen w $w l $l rows $rows units $units sites $sites gate_um2 $gate_um2 \
+        pair_um2 $pair_um2 failures $failures]
+}
+
+# Simulate the pair candidates at every corner with the current scaled
+proc yg::size::pair_results {facts request plan candidates runs scale} {
+    variable corners
+    say [format "simulating %d pair candidates at every corner, 0 to 85 C, %.3f x the planned current" \
+        [llength $candidates] $scale]
+    set batch {}
+    set wanted {}
+    foreach corner $corners {
+        lassign [pair_deck $facts $request $plan $corner $candidates $scale] deck names
+        lappend batch [list [file join $runs pair_$corner] pair $deck]
+        lappend wanted $names
+    }
+    set results [dict create]
+    foreach corner $corners log [run_batch $batch [jobs] $facts] names $wanted {
+        dict set results $corner [parse_output $log $names]
+    }
+    return $results
+}
+
+# Return the size dict of the whole core and its loop for yg::core
+proc yg::size::core_sizes {facts request plan pairs} {
+    set sizes [dict create pair_w [dict get $pairs w] pair_l [dict get $pairs l] \
+        ratio_k [dict get $request ratio_k] casc_units [dict get $request casc_units] \
+        casc_units2 [expr {[dict get $request casc_units] * [dict get $request casc_ratio]}] \
+        mirror_w [dict get $request f2i_w] mirror_l [dict get $request f2i_l] \
+        mirror_units [dict get $request mirror_units] mirror_casc_units [dict get $request mirror_casc_units] \
+        rs2_ohm [expr {1.0 / ([dict get $facts fref_hz] * [dict get $plan cs2_f])}] \
+        cap_ratio [dict get $plan cap_ratio] fref_hz [dict get $facts fref_hz] vref [dict get $facts vref] \
+        vco_ref_na [dict get $request csinv_i_na] vco_ref_hz [expr {[dict get $request vco_ref_khz] * 1e3}] \
+        vco_ref_vdd [dict get $facts vdd]]
+    foreach key {follower sink copy nbias pbias kick sense leak} {
+        dict set sizes ${key}_w [dict get $request core_${key}_w]
+        dict set sizes ${key}_l [dict get $request core_${key}_l]
+    }
+    foreach key {vco_in vco_n vco_p} {
+        dict set sizes ${key}_w [dict get $request ${key}_w]
+        dict set sizes ${key}_l [dict get $request ${key}_l]
+    }
+    foreach key {comp_pf startup_pf ramp_us settle_us window_us} {
+        dict set sizes $key [dict get $request core_$key]
+    }
+    return $sizes
+}
+
+# Return how much more current than planned the core carries, the largest ratio over every point at
+# nominal supply, and never under 1
+proc yg::size::core_current_scale {facts plan core} {
+    set scale 1.0
+    foreach row [yg::core::source_points $core] {
+        lassign $row corner temp vs
+        set planned [iptat_a [dict get $facts fref_hz] [dict get $plan cs2_f] 1.0 10 $temp]
+        set real [expr {$vs * [dict get $facts fref_hz] * [dict get $plan cs2_f]}]
+        set scale [worst_high [list $scale [expr {$real / $planned}]]]
+    }
+    return $scale
+}
+
+# Judge the frequency plan and eq. (7) from V_S of the whole core at nominal supply
+proc yg::size::judge_plan {facts request plan core pairs} {
+    variable corners
+    variable temperatures_c
+    set fref [dict get $facts fref_hz]
+    set vref [dict get $facts vref]
+    set ratio [dict get $plan cap_ratio]
+    set failures {}
+    set by_point [dict create]
+    foreach pair_row [dict get $pairs rows] {
+        dict set by_point [dict get $pair_row corner],[dict get $pair_row temp] $pair_row
+    }
+    set rows {}
+    foreach corner $corners {
+        set freqs {}
+        foreach temp $temperatures_c {
+            set vs [dict get $core $corner [yg::core::point_key $temp 1.0] vs]
+            set pair_row [dict get $by_point $corner,$temp]
+            set f [fptat_hz $ratio $fref $vref $vs]
+            lappend freqs $f
+            lappend rows [dict create corner $corner temp $temp vs $vs eta [eta_eff $vs $temp] fptat $f \
+                iptat [expr {$vs * $fref * [dict get $plan cs2_f]}] ic1 [dict get $pair_row ic1] \
+                ic2 [dict get $pair_row ic2] weak [dict get $pair_row weak] slope_n [dict get $pair_row slope_n]]
         }
         set corner_failures [frequency_failures $corner [worst_low $freqs] [worst_high $freqs] $fref \
             [dict get $request fptat_min_0c_hz] [lindex $freqs 0]]
@@ -730,27 +889,16 @@ proc yg::size::judge_pairs {facts request plan results candidates} {
     }
     set marked {}
     foreach row $rows {
-        dict set row pass [expr {[dict get $row weak] && [dict get $frequency_pass [dict get $row corner]]
-            && [dict get $row casc_margin] >= 0}]
+        dict set row pass [expr {[dict get $row weak] && [dict get $frequency_pass [dict get $row corner]]}]
         lappend marked $row
-        if {[dict get $row casc_margin] < 0} {
-            lappend failures [format "cascode headroom: the cascode gate window is closed by %.1f mV at %s, %s C" \
-                [expr {-[dict get $row casc_margin] * 1e3}] [dict get $row corner] [dict get $row temp]]
-        }
     }
     set rows $marked
 
     # Fit the tt slope and compare with eq. (7)
     set tt_rows [lrange $rows 0 [expr {[llength $temperatures_c] - 1}]]
-    set temps {}
-    set freqs {}
-    foreach row $tt_rows {
-        lappend temps [dict get $row temp]
-        lappend freqs [dict get $row fptat]
-        if {[dict get $row temp] == 27} {
-            set eta27 [dict get $row eta]
-        }
-    }
+    set temps [lmap row $tt_rows {dict get $row temp}]
+    set freqs [lmap row $tt_rows {dict get $row fptat}]
+    set eta27 [dict get [lindex $tt_rows [lsearch $temps 27]] eta]
     set fit [fit_slope $temps $freqs]
     set eq7 [slope_hz_c $ratio $fref $vref $eta27 [dict get $request ratio_k]]
     set hand [slope_hz_c $ratio $fref $vref 1.0 [dict get $request ratio_k]]
@@ -759,19 +907,42 @@ proc yg::size::judge_pairs {facts request plan results candidates} {
         lappend failures [format "eq. (7) slope: fitted %.1f Hz/C differs from eq. (7) %.1f Hz/C by %.1f %%" \
             $fit $eq7 $slope_err_pct]
     }
+    return [dict create rows $rows fit_hz_c $fit eq7_hz_c $eq7 hand_hz_c $hand eta27 $eta27 \
+        slope_err_pct $slope_err_pct tt_f0 [lindex $freqs 0] tt_f85 [lindex $freqs end] \
+        iptat27 [dict get [lindex $tt_rows [lsearch $temps 27]] iptat] failures $failures]
+}
 
-    # Estimate the pair area with a 1 um margin around every unit
-    set ratio_k [dict get $request ratio_k]
-    set units [expr {1 + $ratio_k + 2 + 2 * [dict get $request casc_units]}]
-    set gate_um2 [expr {$units * $w * $l}]
-    set pair_um2 [expr {$units * ($w + 2.0) * ($l + 2.0)}]
-    if {$pair_um2 > [dict get $request pair_budget_um2]} {
-        lappend failures [format "pair area: %.0f um2 exceeds %.0f um2" $pair_um2 [dict get $request pair_budget_um2]]
+# Simulate the whole core and its loop at every corner, temperature and supply
+proc yg::size::run_core {facts request plan pairs runs} {
+    set topology [dict get $request core_topology]
+    say "simulating the $topology core and its loop at every corner, 0 to 85 C, 0.9 to 1.1 x VDD"
+    set core [yg::core::simulate $facts [core_sizes $facts $request $plan $pairs] $topology $runs]
+    set worst [lindex [lsort -real -index 1 [lmap {device row} [yg::core::device_worst $core] \
+        {list $device [lindex $row 0]}]] 0]
+    say [format "least margin over 4 V_T: %s, %.1f mV" [lindex $worst 0] [expr {[lindex $worst 1] * 1e3}]]
+    return $core
+}
+
+# Estimate the supply current from the simulated core and loop and the budgets of the rest
+#
+# The simulated current holds the core, the subtractor, the F2I device and the VCO bias at every point
+# at nominal supply. The op-amp, VCO and clock budgets are added whole, so the VCO bias counts twice.
+proc yg::size::judge_supply {request plan core} {
+    lassign [lindex [lsort -real -decreasing -index 0 [lmap row [yg::core::source_points $core] {
+        lassign $row corner temp
+        set point [dict get $core $corner [yg::core::point_key $temp 1.0]]
+        list [dict get $point idd] [dict get $point icore] [dict get $point iptat] $corner $temp
+    }]] 0] idd icore iptat corner temp
+    set fixed_ua [expr {[dict get $request opamp_ua] + [dict get $request vco_ua] + [dict get $request clock_ua]}]
+    set total_ua [expr {$idd * 1e6 + $fixed_ua}]
+    set failures {}
+    if {$total_ua > [dict get $request idd_budget_ua]} {
+        lappend failures [format "supply budget: %.2f uA at %s, %d C exceeds %.2f uA" $total_ua $corner $temp \
+            [dict get $request idd_budget_ua]]
     }
-
-    return [dict create chosen $chosen w $w l $l rows $rows fit_hz_c $fit eq7_hz_c $eq7 hand_hz_c $hand \
-        eta27 $eta27 slope_err_pct $slope_err_pct units $units gate_um2 $gate_um2 pair_um2 $pair_um2 \
-        tt_f0 [lindex $freqs 0] tt_f85 [lindex $freqs end] failures $failures]
+    return [dict create simulated_ua [expr {$idd * 1e6}] core_ua [expr {$icore * 1e6}] \
+        core_iptat [expr {$icore / $iptat}] iptat_na [expr {$iptat * 1e9}] corner $corner temp $temp \
+        fixed_ua $fixed_ua total_ua $total_ua failures $failures]
 }
 
 # Loop time constant at the slowest point, with K_VCO = f/(n V_T) of a current-starved VCO
@@ -781,8 +952,8 @@ proc yg::size::loop_tau_s {cc_f slope_n vt fptat_hz cs1_f vref} {
     return [expr {$cc_f / ($kvco * $cs1_f * $vref)}]
 }
 
-proc yg::size::judge_loop {facts request plan pairs} {
-    set rows [dict get $pairs rows]
+proc yg::size::judge_loop {facts request plan judged} {
+    set rows [dict get $judged rows]
     set slowest [lindex [lsort -real -index 1 [lmap row $rows {list $row [dict get $row fptat]}]] 0 0]
     set tau [loop_tau_s [dict get $plan cc_f] [dict get $slowest slope_n] [thermal_voltage [dict get $slowest temp]] \
         [dict get $slowest fptat] [dict get $plan cs1_f] [dict get $facts vref]]
@@ -795,17 +966,18 @@ proc yg::size::judge_loop {facts request plan pairs} {
 
 # Outputs
 
-proc yg::size::values {facts request plan switch pairs} {
+proc yg::size::values {facts request plan switch pairs judged} {
     set fmt {%.6g}
-    return [dict create \
+    set values [dict create \
         yg_vref [dict get $facts vref] \
         yg_fref_hz [format $fmt [dict get $facts fref_hz]] \
-        yg_iptat_na [format %.3f [expr {[dict get $plan iptat_27c_a] * 1e9}]] \
+        yg_iptat_na [format %.3f [expr {[dict get $judged iptat27] * 1e9}]] \
         yg_pair_w [dict get $pairs w] \
         yg_pair_l [dict get $pairs l] \
         yg_pair_units1 1 \
         yg_pair_ratio [dict get $request ratio_k] \
         yg_casc_units [dict get $request casc_units] \
+        yg_casc_ratio [dict get $request casc_ratio] \
         yg_cmim_w [dict get $plan cmim_w] \
         yg_cmim_l [dict get $plan cmim_l] \
         yg_cs2_units [dict get $plan cs2_units] \
@@ -821,10 +993,10 @@ proc yg::size::values {facts request plan switch pairs} {
         yg_cc_pf [format %.3f [expr {[dict get $plan cc_f] * 1e12}]] \
         yg_cb1_pf [format %.3f [expr {[dict get $plan cb1_f] * 1e12}]] \
         yg_cb2_pf [format %.3f [expr {[dict get $plan cb2_f] * 1e12}]] \
-        yg_fptat_0c_khz [format %.2f [expr {[dict get $pairs tt_f0] / 1e3}]] \
-        yg_fptat_85c_khz [format %.2f [expr {[dict get $pairs tt_f85] / 1e3}]] \
-        yg_slope_hz_c [format %.1f [dict get $pairs fit_hz_c]] \
-        yg_eta_eff [format %.4f [dict get $pairs eta27]] \
+        yg_fptat_0c_khz [format %.2f [expr {[dict get $judged tt_f0] / 1e3}]] \
+        yg_fptat_85c_khz [format %.2f [expr {[dict get $judged tt_f85] / 1e3}]] \
+        yg_slope_hz_c [format %.1f [dict get $judged fit_hz_c]] \
+        yg_eta_eff [format %.4f [dict get $judged eta27]] \
         yg_gap_ns [dict get $request gap_ns] \
         yg_f2i_w [dict get $request f2i_w] \
         yg_f2i_l [dict get $request f2i_l] \
@@ -843,6 +1015,17 @@ proc yg::size::values {facts request plan switch pairs} {
         yg_opamp_w [dict get $request opamp_w] \
         yg_opamp_l [dict get $request opamp_l] \
     ]
+    foreach key {follower sink copy nbias pbias kick sense leak} {
+        dict set values yg_core_${key}_w [dict get $request core_${key}_w]
+        dict set values yg_core_${key}_l [dict get $request core_${key}_l]
+    }
+    dict set values yg_core_comp_pf [dict get $request core_comp_pf]
+    dict set values yg_core_startup_pf [dict get $request core_startup_pf]
+    foreach key {vco_in vco_n vco_p} {
+        dict set values yg_${key}_w [dict get $request ${key}_w]
+        dict set values yg_${key}_l [dict get $request ${key}_l]
+    }
+    return $values
 }
 
 proc yg::size::write_params {path values run} {
@@ -871,18 +1054,19 @@ proc yg::size::verdict {flag} {
     return [expr {$flag ? "pass" : "FAIL"}]
 }
 
-proc yg::size::write_report {path facts request plan switch pairs loop values run cpu_s failures} {
-    set vt27 [thermal_voltage 27]
+proc yg::size::write_report {path facts request plan switch pairs judged core supply loop values run cpu_s failures} {
     set vt0 [thermal_voltage 0]
     set ratio [dict get $plan cap_ratio]
     set fref [dict get $facts fref_hz]
     set vref [dict get $facts vref]
     set kq_uv [expr {1e6 * $yg::size::boltzmann / $yg::size::charge}]
     set ln_k [expr {log([dict get $request ratio_k])}]
-    set rows [dict get $pairs rows]
+    set rows [dict get $judged rows]
     set status [expr {[llength $failures] == 0 ? "Every check passes." : "The run FAILS."}]
     set slowest [dict get $loop slowest]
     set tau [dict get $loop tau_s]
+    set topology [dict get $request core_topology]
+    set sizes [core_sizes $facts $request $plan $pairs]
 
     set out {}
     lappend out "# SKY130 sizing report" ""
@@ -891,8 +1075,11 @@ proc yg::size::write_report {path facts request plan switch pairs loop values ru
         with one ngspice thread a run. $status" ""
     if {[llength $failures] > 0} {
         lappend out "| failed constraint |" "|---|"
-        foreach failure $failures {
+        foreach failure [lrange $failures 0 29] {
             lappend out "| $failure |"
+        }
+        if {[llength $failures] > 30} {
+            lappend out "| and [expr {[llength $failures] - 30}] more |"
         }
         lappend out ""
     }
@@ -901,21 +1088,23 @@ proc yg::size::write_report {path facts request plan switch pairs loop values ru
     lappend out "You get the values below in \`build/sky130/sizing.spice\` as \`.param\` lines and in\
         \`build/sky130/sizing.tcl\` as a Tcl dict. Both are written only when every check passes.\
         M1 and M2 have their bodies on VSS (design review R1). C_S2 and C_S1 are unit counts of one\
-        \`[dict get $facts mim]\` unit, so their ratio is exact in the schematic." ""
+        \`[dict get $facts mim]\` unit, so their ratio is exact in the schematic. The core connection\
+        is \`$topology\` (see Core, below)." ""
     lappend out "| name | value | unit | reason |" "|---|---|---|---|"
     set reasons [dict create \
         yg_vref {V kit value} \
         yg_fref_hz {Hz kit value} \
-        yg_iptat_na {nA eq. (4) at 27 °C with η = 1 and the wired C_S2} \
-        yg_pair_w {µm first candidate in weak inversion at all 20 points} \
-        yg_pair_l {µm first candidate in weak inversion at all 20 points} \
+        yg_iptat_na {nA V_S/R_S2 of the whole core at tt, 27 °C} \
+        yg_pair_w {µm first candidate in weak inversion at all 20 points, at the core's current} \
+        yg_pair_l {µm first candidate in weak inversion at all 20 points, at the core's current} \
         yg_pair_units1 {units M1} \
         yg_pair_ratio {units K2/K1} \
-        yg_casc_units {units each of M1c and M2c, same unit as the pair (provisional)} \
+        yg_casc_units {units M1C, of the pair unit} \
+        yg_casc_ratio {{} M2C over M1C, the pair's ratio} \
         yg_cmim_w {µm unit MIM side for about 100 fF} \
         yg_cmim_l {µm unit MIM side for about 100 fF} \
         yg_cs2_units {units eq. (4) for the target I_PTAT at 27 °C with η = 1, in steps of the array} \
-        yg_cs1_units {units widest margin of the simulated f_PTAT to the plan's edges, see below} \
+        yg_cs1_units {units widest margin of the whole core's f_PTAT to the plan's edges, see below} \
         yg_cs2_pf {pF MIM plates, kit formula} \
         yg_cs1_pf {pF MIM plates, kit formula} \
         yg_unit_wiring_ff {fF wiring of one unit in the drawn array, see below} \
@@ -924,16 +1113,16 @@ proc yg::size::write_report {path facts request plan switch pairs loop values ru
         yg_tg_wn {µm first switch width with R_on under the target (provisional)} \
         yg_tg_wp {µm switch PMOS (provisional)} \
         yg_tg_l {µm switch length} \
-        yg_cc_pf {pF integrator, see the loop estimate (provisional)} \
-        yg_cb1_pf {pF noise filter on the source of M2, 10 × C_S2} \
-        yg_cb2_pf {pF noise filter on node X, about 10 × C_S1} \
-        yg_fptat_0c_khz {kHz simulated tt point} \
-        yg_fptat_85c_khz {kHz simulated tt point} \
-        yg_slope_hz_c {Hz/°C fit of the four tt points} \
-        yg_eta_eff {{} tt, 27 °C, from the DC run} \
+        yg_cc_pf {pF integrator, the value that locked in the loop probe (design review R26, R33)} \
+        yg_cb1_pf {pF noise filter on the source of M2, 5 × C_S2 (design review R33)} \
+        yg_cb2_pf {pF noise filter on node X, about 5 × C_S1 (design review R33)} \
+        yg_fptat_0c_khz {kHz whole core, tt} \
+        yg_fptat_85c_khz {kHz whole core, tt} \
+        yg_slope_hz_c {Hz/°C fit of the four tt points of the whole core} \
+        yg_eta_eff {{} whole core at tt, 27 °C} \
         yg_gap_ns {ns non-overlap gap of each clock edge} \
-        yg_f2i_w {µm F2I mirror PMOS (provisional)} \
-        yg_f2i_l {µm F2I mirror PMOS (provisional)} \
+        yg_f2i_w {µm F2I and core mirror PMOS (provisional)} \
+        yg_f2i_l {µm F2I and core mirror PMOS (provisional)} \
         yg_csinv_i_na {nA per-stage VCO bias at lock, tt, 27 °C, see below} \
         yg_csinv_wn {µm VCO inverter NMOS, see below} \
         yg_csinv_ln {µm VCO inverter NMOS} \
@@ -948,45 +1137,174 @@ proc yg::size::write_report {path facts request plan switch pairs loop values ru
         yg_mirror_casc_units {units each side of its cascode (provisional)} \
         yg_opamp_w {µm op-amp input NMOS (provisional)} \
         yg_opamp_l {µm op-amp input NMOS (provisional)} \
+        yg_core_comp_pf {pF from M1C's drain to G, see Core} \
+        yg_core_startup_pf {pF holding the kick on at power-up, see Core} \
     ]
+    foreach key {follower sink copy nbias pbias kick sense leak} {
+        foreach side {w l} {
+            dict set reasons yg_core_${key}_$side [list µm "[yg::core::describe [dict get \
+                {follower mf sink ms copy mn3 nbias mnw pbias mpw kick msu sense mss leak msl} $key]], see Core"]
+        }
+    }
+    foreach key {vco_in vco_n vco_p} device {mv mvn mvp} {
+        foreach side {w l} {
+            dict set reasons yg_${key}_$side [list µm "[yg::core::describe $device] (provisional)"]
+        }
+    }
     dict for {name value} $values {
         set reason [dict get $reasons $name]
         lappend out "| `$name` | $value | [lindex $reason 0] | [lrange $reason 1 end] |"
     }
     lappend out ""
 
+    write_report_core out $facts $request $sizes $topology $core $supply
+    write_report_plan out $facts $request $plan $judged
+    write_report_rest out $facts $request $plan $switch $pairs $supply $loop
+
+    set channel [open $path w]
+    puts -nonewline $channel [join $out \n]\n
+    close $channel
+}
+
+# Name a point of the core runs
+proc yg::size::where {corner key} {
+    lassign [yg::core::scale_label $key] temp scale
+    return "$corner, $temp °C, $scale × VDD"
+}
+
+# Write the core section: the connection, its devices and the saturation check
+proc yg::size::write_report_core {name facts request sizes topology core supply} {
+    upvar 1 $name out
+    set vdd [dict get $facts vdd]
+    lappend out "## Core" ""
+    lappend out "The core is the 1:[dict get $request ratio_k] pair with its cascodes in the same ratio (M1C one unit,\
+        M2C [dict get $sizes casc_units2] units, so M1's drain sits near M2's drain less V_T ln 10), a wide-swing\
+        PMOS mirror, and a level-shifted diode: a follower from M1C's drain drives G, so M1's V_DS is set by the\
+        cascode bias and not by its V_GS, which falls to a few tens of mV at ff, 85 °C on SG13G2. A capacitor from\
+        M1C's drain to G keeps that local loop stable (without it the core oscillates). The two cascode biases track\
+        corner and temperature: G feeds a PMOS diode whose gate biases the PMOS cascodes, and a copy of it feeds an\
+        NMOS diode whose gate biases the NMOS cascodes. Both are fed from G, so the core has one zero-current state,\
+        which a power-on kick into G leaves; a copy of the mirror current ends the kick. The comparison with the\
+        other connections on both kits is in *Core connection on SKY130 and SG13G2*." ""
+    lappend out "Every point below is a power-up from 0 V on every node, with VDD ramped in\
+        [dict get $sizes ramp_us] µs and read after [dict get $sizes settle_us] µs, at the 5 corners, at 0, 27, 50 and\
+        85 °C, and at 0.9, 1.0 and 1.1 × VDD. The loop is held at lock by bench elements: C_S2 is its mean resistance\
+        1/(f_REF C_S2) = [format %.1f [expr {[dict get $sizes rs2_ohm] / 1e3}]] kΩ, X is held at V_REF, the op-amp\
+        output is the gate of a diode-connected replica of the F2I device that carries V_S/R_S2, and V_OUT is the\
+        gate of a replica of the VCO input that carries the lock current, [dict get $sizes vco_ref_na] nA at\
+        [dict get $request vco_ref_khz] kHz and [format %g $vdd] V, scaled with f_PTAT and VDD (the \`csinv\` figure, provisional\
+        until the schematic locks). The replicas have a supply of their own." ""
+    lappend out "| device | does | type | W/L (µm) | units | rule |" "|---|---|---|---|---|---|"
+    foreach row [yg::core::devices $sizes $topology] {
+        lassign $row device drain gate source body type size units role
+        set rule [dict get {sat {V_DS ≥ 4 V_T} driver {M1's V_DS within 10 mV of its target} \
+            kick {off at the operating point, under 1 % of I_PTAT} free {in triode by design, not checked}} $role]
+        lappend out "| $device | [yg::core::describe $device] | $type | [dict get $sizes ${size}_w]/[dict get $sizes ${size}_l]\
+            | $units | $rule |"
+    }
+    lappend out ""
+
+    lappend out "Each device's least margin over 4 V_T, over all 60 points, is below. The core ends at \`mnw\`; the\
+        rows from \`mns\` on are the loop devices at lock." ""
+    lappend out "| device | least V_DS − 4 V_T (mV) | at |" "|---|---|---|"
+    dict for {device worst} [yg::core::device_worst $core] {
+        lassign $worst margin corner key
+        lappend out [format "| %s | %.1f | %s |" $device [expr {$margin * 1e3}] [where $corner $key]]
+    }
+    lappend out ""
+
+    lappend out "The least margin at each point, and the device that holds it, is below." ""
+    lappend out "| corner | T (°C) | 0.9 × VDD | 1.0 × VDD | 1.1 × VDD | result |" "|---|---|---|---|---|---|"
+    foreach corner $yg::core::corners {
+        foreach temp $yg::core::temperatures_c {
+            set cells {}
+            set pass 1
+            foreach scale $yg::core::supply_scales {
+                set point [dict get $core $corner [yg::core::point_key $temp $scale]]
+                lappend cells [format "%.1f mV, %s" [expr {[dict get $point worst_margin] * 1e3}] [dict get $point worst_name]]
+                set pass [expr {$pass && [dict get $point pass]}]
+            }
+            lappend out "| $corner | $temp | [join $cells { | }] | [verdict $pass] |"
+        }
+    }
+    lappend out ""
+
+    # Sum up the driver, the kick, the power-up and V_OUT
+    lassign [yg::core::largest $core m1_error] error error_corner error_key
+    lassign [yg::core::largest $core kick] kick kick_corner kick_key
+    lassign [yg::core::largest $core t_up] t_up up_corner up_key
+    lassign [yg::core::largest $core drift] drift drift_corner drift_key
+    set vout_ff [worst_low [lmap scale $yg::core::supply_scales {dict get $core ff [yg::core::point_key 85 $scale] vout}]]
+    set vt85 [thermal_voltage 85]
+    lappend out "The device that drives M1's gate is \`ms\`, the follower's sink, whose drain is G, so its V_DS is M1's\
+        V_GS, which on SG13G2 falls under 4 V_T at ff, 85 °C. It is held instead to keeping M1's V_DS within 10 mV of\
+        its target, which is the source of a replica of M1C that carries M1's current with its drain where M2C's\
+        drain is." ""
+    lappend out "| check | value | limit | at |" "|---|---|---|---|"
+    lappend out [format "| M1's V_DS against its target | %+.2f mV | ±10 mV | %s |" \
+        [expr {$error * 1e3}] [where $error_corner $error_key]]
+    lappend out [format "| kick current at the operating point | %.3g pA | 1 %% of I_PTAT | %s |" \
+        [expr {$kick * 1e12}] [where $kick_corner $kick_key]]
+    lappend out [format "| last time V_S stood 1 %% off its end value | %.1f µs | within the %s µs run | %s |" \
+        [expr {$t_up * 1e6}] [dict get $sizes settle_us] [where $up_corner $up_key]]
+    lappend out [format "| largest node change over the last %s µs | %.3f mV | 0.5 mV | %s |" \
+        [dict get $sizes window_us] [expr {$drift * 1e3}] [where $drift_corner $drift_key]]
+    lassign [yg::core::line_sensitivity $core [dict get $facts vdd]] line line_corner line_temp
+    lappend out [format "| change of V_S over 0.9 to 1.1 × VDD | %.3f %%/V | reported, the \`line\` row holds f_PTAT to 1 %%/V | %s, %d °C |" \
+        $line $line_corner $line_temp]
+    lappend out [format "| V_OUT at ff, 85 °C, lowest of the three supplies | %.1f mV | 8 V_T = %.1f mV | ff, 85 °C |" \
+        [expr {$vout_ff * 1e3}] [expr {8e3 * $vt85}]]
+    lappend out [format "| core current against I_PTAT | %.2f | reported | %s, %d °C |" [dict get $supply core_iptat] \
+        [dict get $supply corner] [dict get $supply temp]]
+    lappend out ""
+    lappend out "The VCO input is a PMOS with its gate at V_OUT, as in *Low-power temperature-to-frequency converter\
+        consisting of subthreshold CMOS circuits for integrated smart temperature sensors*, eq. (5), so V_OUT sits one\
+        PMOS V_GS below VDD, far above the 8 V_T that the subtractor's cascoded sink needs, and the binding rule is\
+        the subtractor source's cascode above it, which the table above holds." ""
+}
+
+# Write the slope, the weak inversion and frequency plan, and the unit counts
+proc yg::size::write_report_plan {name facts request plan judged} {
+    upvar 1 $name out
+    set ratio [dict get $plan cap_ratio]
+    set fref [dict get $facts fref_hz]
+    set vref [dict get $facts vref]
+    set kq_uv [expr {1e6 * $yg::size::boltzmann / $yg::size::charge}]
+    set ln_k [expr {log([dict get $request ratio_k])}]
+    set rows [dict get $judged rows]
+
     lappend out "## Slope of eq. (7)" ""
     lappend out "With η = 1 the hand calculation is 8 × (1 MHz / 0.75 V) × 86.17 µV/K × ln 10 =\
         1.3333 MHz/V × 198.4 µV/K × 8 = 2116 Hz/°C. The script computes the same quantity from its inputs\
-        and the simulated points." ""
+        and the whole core's points." ""
     lappend out "| quantity | value |" "|---|---|"
     lappend out "| hand calculation, η = 1 | 2116 Hz/°C |"
     lappend out [format "| script, eq. (7) with η = 1 (%.0f × %.4f MHz/V × %.2f µV/K × %.4f) | %.1f Hz/°C |" \
-        $ratio [expr {$fref / $vref / 1e6}] $kq_uv $ln_k [dict get $pairs hand_hz_c]]
-    lappend out [format "| script, eq. (7) with η_eff = %.4f (tt, 27 °C) | %.1f Hz/°C |" \
-        [dict get $pairs eta27] [dict get $pairs eq7_hz_c]]
-    lappend out [format "| script, fit of the simulated tt points over 0 to 85 °C | %.1f Hz/°C |" [dict get $pairs fit_hz_c]]
+        $ratio [expr {$fref / $vref / 1e6}] $kq_uv $ln_k [dict get $judged hand_hz_c]]
+    lappend out [format "| script, eq. (7) with η_eff = %.4f (whole core, tt, 27 °C) | %.1f Hz/°C |" \
+        [dict get $judged eta27] [dict get $judged eq7_hz_c]]
+    lappend out [format "| script, fit of the whole core's tt points over 0 to 85 °C | %.1f Hz/°C |" [dict get $judged fit_hz_c]]
     lappend out [format "| fit against eq. (7) with η_eff (limit ±%s %%) | %+.2f %% |" \
-        [dict get $request slope_tolerance_pct] [dict get $pairs slope_err_pct]]
+        [dict get $request slope_tolerance_pct] [dict get $judged slope_err_pct]]
     lappend out ""
     lappend out "A factor of 2 would show as about 4230 or 1058 Hz/°C, and ln 5 in place of ln 10 as about 1479 Hz/°C."
     lappend out ""
 
-    lappend out "## η_eff of the pair" ""
-    lappend out [format "The DC run forces I_PTAT(T) = %.2f nA × (T + 273.15)/300.15 into M1 (one unit, diode-connected, source\
-        at VSS) and into M2 (ten repeated unit instances, source at S2, drain at VDD/2), with every body at VSS. V_S is\
-        V(S2), and η_eff = V_S/(V_T ln 10). At tt and 27 °C it gives η_eff = %.4f. f_PTAT in the table below is\
-        (C_S2/C_S1)(f_REF/V_REF) V_S." [expr {[dict get $plan iptat_27c_a] * 1e9}] [dict get $pairs eta27]]
+    lappend out "## Weak inversion and the frequency plan" ""
+    lappend out [format "V_S is V(S2) of the whole core at nominal VDD, η_eff = V_S/(V_T ln 10), and f_PTAT is\
+        (C_S2/C_S1)(f_REF/V_REF) V_S. The inversion coefficients come from a DC run of the pair alone, which forces\
+        %.3f × I_PTAT(T) of eq. (4) with η = 1, the most that the whole core carries over the 20 points, into M1\
+        (diode-connected) and M2 (ten repeated unit instances, drain at VDD/2). IC comes from gm/I_D of the device\
+        against the same device at I/1000, through the EKV interpolation IC = ((2/r − 1)² − 1)/4. A value just under\
+        zero means the device is as deep in weak inversion as its reference." [dict get $plan pair_scale]]
     lappend out ""
-    lappend out "IC comes from gm/I_D of the device in the same run against the same device at I/1000, through the EKV\
-        interpolation IC = ((2/r − 1)² − 1)/4. A value just under zero means the device is as deep in weak\
-        inversion as its reference." ""
-    lappend out "| corner | T (°C) | IC of M1 | IC of M2 | V_S (mV) | η_eff | f_PTAT (kHz) | result |" \
-        "|---|---|---|---|---|---|---|---|"
+    lappend out "| corner | T (°C) | IC of M1 | IC of M2 | V_S (mV) | η_eff | I_PTAT (nA) | f_PTAT (kHz) | result |" \
+        "|---|---|---|---|---|---|---|---|---|"
     foreach row $rows {
-        lappend out [format "| %s | %d | %.4f | %.4f | %.2f | %.4f | %.1f | %s |" [dict get $row corner] \
+        lappend out [format "| %s | %d | %.4f | %.4f | %.2f | %.4f | %.2f | %.1f | %s |" [dict get $row corner] \
             [dict get $row temp] [dict get $row ic1] [dict get $row ic2] [expr {[dict get $row vs] * 1e3}] \
-            [dict get $row eta] [expr {[dict get $row fptat] / 1e3}] [verdict [dict get $row pass]]]
+            [dict get $row eta] [expr {[dict get $row iptat] * 1e9}] [expr {[dict get $row fptat] / 1e3}] \
+            [verdict [dict get $row pass]]]
     }
     lappend out ""
     lappend out [format "The weak inversion limit is IC < %s for M1 and for one unit of M2. The frequency plan\
@@ -1001,9 +1319,9 @@ proc yg::size::write_report {path facts request plan switch pairs loop values ru
         \`yg_caparray_16x2\` carries (see the unit-capacitor array report, Results). The currents and the loop use\
         the %.2f fF sum, so that they follow the drawn array. C_S2 is %d units, the count in steps of %d (the\
         array's common centroid needs whole columns) that eq. (4) gives for the %s nA target at 27 °C with η = 1.\
-        C_S1 is then rated in steps of %d units against the simulated V_S of the chosen pair at all 20 points, and\
-        the count with the widest margin, in ratio, between its f_PTAT range and the nearest edge of the frequency\
-        plan (%.0f kHz at 0 °C, f_REF/2 and f_REF) is taken." [expr {[dict get $plan mim_unit_f] * 1e15}] \
+        C_S1 is then rated in steps of %d units against V_S of the whole core at all 20 points, and the count with\
+        the widest margin, in ratio, between its f_PTAT range and the nearest edge of the frequency plan (%.0f kHz at\
+        0 °C, f_REF/2 and f_REF) is taken." [expr {[dict get $plan mim_unit_f] * 1e15}] \
         [dict get $request unit_wiring_ff] [expr {[dict get $plan unit_f] * 1e15}] [dict get $plan cs2_units] \
         [dict get $request cs2_step] [dict get $request iptat_target_na] [dict get $request cs1_step] \
         [expr {[dict get $request fptat_min_0c_hz] / 1e3}]]
@@ -1026,7 +1344,14 @@ proc yg::size::write_report {path facts request plan switch pairs loop values ru
         }
         lappend out ""
     }
+}
 
+# Write the switch, VCO, headroom, capacitor, supply and area sections
+proc yg::size::write_report_rest {name facts request plan switch pairs supply loop} {
+    upvar 1 $name out
+    set vt0 [thermal_voltage 0]
+    set slowest [dict get $loop slowest]
+    set tau [dict get $loop tau_s]
     lappend out "## Switch settling" ""
     lappend out [format "Each switch is a transmission gate of length %s µm with a PMOS %s times as wide as its NMOS. The\
         script probes every listed width with %s µA at ss, 0 °C and 0.9 × VDD, at 0 V and at V_REF, and takes the\
@@ -1101,55 +1426,36 @@ proc yg::size::write_report {path facts request plan switch pairs loop values ru
         [expr {[dict get $switch follower_margin] * 1e3}]]
     lappend out ""
 
-    lappend out "## Cascode (provisional)" ""
-    set need_low [worst_high [lmap row $rows {dict get $row casc_low}]]
-    set need_high [worst_low [lmap row $rows {dict get $row casc_high}]]
-    set window [worst_low [lmap row $rows {dict get $row casc_margin}]]
-    set vgs_low [worst_low [lmap row $rows {dict get $row casc_vgs}]]
-    set vgs_high [worst_high [lmap row $rows {dict get $row casc_vgs}]]
-    lappend out [format "M1c and M2c are %d units each of the pair unit, on one gate bias. The bias must put M2's drain at\
-        least 4 V_T above V_S, so it needs V_S + 4 V_T + V_GS(M2c). It must also leave M1c 4 V_T of V_DS above M1's\
-        drain, which caps it at V_GS(M1) + V_GS(M1c) − 4 V_T (V_GS of M1c is taken equal to that of M2c). The script\
-        simulates M2c at the operating current with its source at V_S + 4 V_T in the same runs." [dict get $request casc_units]]
-    lappend out ""
-    lappend out "| quantity | value |" "|---|---|"
-    lappend out [format "| V_GS of the cascode over the 20 points | %.1f to %.1f mV |" [expr {$vgs_low * 1e3}] [expr {$vgs_high * 1e3}]]
-    lappend out [format "| highest lower bound of the gate bias | %.1f mV |" [expr {$need_low * 1e3}]]
-    lappend out [format "| lowest upper bound of the gate bias | %.1f mV |" [expr {$need_high * 1e3}]]
-    lappend out [format "| narrowest window at one point | %.1f mV |" [expr {$window * 1e3}]]
-    lappend out ""
-    if {$need_low <= $need_high} {
-        lappend out [format "A fixed gate bias between %.0f and %.0f mV serves all 20 points." [expr {$need_low * 1e3}] [expr {$need_high * 1e3}]]
-    } else {
-        lappend out "No fixed gate bias serves all 20 points, so the bias must track the corner and temperature,\
-            for example from a diode-connected device of the same unit in the bias branch."
-    }
-    lappend out ""
-
     lappend out "## Capacitors, supply and area" ""
-    lappend out [format "C_B1 is 10 × C_S2. C_B2 is about 10 × C_S1. C_C is provisional. With K_VCO = f/(n V_T) for a\
-        current-starved VCO in weak inversion, the loop time constant is τ = C_C n V_T/(f_PTAT C_S1 V_REF). At the\
-        slowest point (%s, %d °C, n = %.3f from the weak reference of M1) τ is %.2f µs, so 8τ = %.1f µs fits within\
-        %s µs." [dict get $slowest corner] [dict get $slowest temp] [dict get $slowest slope_n] [expr {$tau * 1e6}] \
+    lappend out [format "C_C is %.0f pF, the value that locked in the loop probe (design review R26), and C_B1 (5 × C_S2) and\
+        C_B2 (%.0f pF) are half of their first values, so that the plates stay within the capacitor budget (design review\
+        R33). With K_VCO = f/(n V_T) for a current-starved VCO in weak inversion, the loop time constant is\
+        τ = C_C n V_T/(f_PTAT C_S1 V_REF). At the slowest point (%s, %d °C, n = %.3f from the weak reference of M1) τ\
+        is %.2f µs, so 8τ = %.1f µs fits within %s µs. The op-amp pole is left out of this estimate, which the loop's\
+        own bench replaces." [expr {[dict get $plan cc_f] * 1e12}] [expr {[dict get $plan cb2_f] * 1e12}] \
+        [dict get $slowest corner] [dict get $slowest temp] [dict get $slowest slope_n] [expr {$tau * 1e6}] \
         [expr {8e6 * $tau}] [dict get $request lock_budget_us]]
+    lappend out ""
+    lappend out [format "The supply row adds the largest DC current of the core, the subtractor, the F2I device and the\
+        VCO bias over the 20 points at nominal VDD (%.3f µA at %s, %d °C, of which the core draws %.3f µA, %.2f ×\
+        I_PTAT) to the whole budgets of the op-amp, the VCO and the clock generators (%.2f µA), so the VCO bias counts\
+        twice." [dict get $supply simulated_ua] [dict get $supply corner] [dict get $supply temp] \
+        [dict get $supply core_ua] [dict get $supply core_iptat] [dict get $supply fixed_ua]]
     lappend out ""
     set lock_pass [expr {[llength [dict get $loop failures]] == 0}]
     set pair_pass [expr {[dict get $pairs pair_um2] <= [dict get $request pair_budget_um2]}]
     lappend out "| quantity | value | budget | result |" "|---|---|---|---|"
-    lappend out [format "| capacitor plates (array of %d cells with its dummy ring, C_B1, C_B2, C_C) | %.0f µm² | %s µm² | %s |" \
-        [dict get $plan cells] [dict get $plan cap_um2] [dict get $request cap_budget_um2] \
-        [verdict [expr {[dict get $plan cap_um2] <= [dict get $request cap_budget_um2]}]]]
-    lappend out [format "| pair, %d units with dummies and cascodes, 1 µm around each unit | %.0f µm² (gates %.0f µm²) | %s µm² | %s |" \
-        [dict get $pairs units] [dict get $pairs pair_um2] [dict get $pairs gate_um2] [dict get $request pair_budget_um2] [verdict $pair_pass]]
-    lappend out [format "| supply, 5 I_PTAT(85 °C) + op-amp, VCO and clocks | %.2f µA | %s µA | %s |" \
-        [dict get $plan idd_ua] [dict get $request idd_budget_ua] \
-        [verdict [expr {[dict get $plan idd_ua] <= [dict get $request idd_budget_ua]}]]]
+    lappend out [format "| capacitor plates (array of %d cells with its dummy ring, C_B1, C_B2, C_C and the core's %.1f pF) | %.0f µm² | %s µm² | %s |" \
+        [dict get $plan cells] [expr {[dict get $plan core_f] * 1e12}] [dict get $plan cap_um2] \
+        [dict get $request cap_budget_um2] [verdict [expr {[dict get $plan cap_um2] <= [dict get $request cap_budget_um2]}]]]
+    lappend out [format "| pair, %d sites (dummy rows, pair and cascode rows) at the drawn pitch | %.0f µm² (gates %.0f µm²) | %s µm² | %s |" \
+        [dict get $pairs sites] [dict get $pairs pair_um2] [dict get $pairs gate_um2] [dict get $request pair_budget_um2] \
+        [verdict $pair_pass]]
+    lappend out [format "| supply, simulated DC current + op-amp, VCO and clocks | %.2f µA | %s µA | %s |" \
+        [dict get $supply total_ua] [dict get $request idd_budget_ua] \
+        [verdict [expr {[llength [dict get $supply failures]] == 0}]]]
     lappend out [format "| 8τ of the loop | %.1f µs | %s µs | %s |" [expr {8e6 * $tau}] [dict get $request lock_budget_us] [verdict $lock_pass]]
     lappend out ""
-
-    set channel [open $path w]
-    puts -nonewline $channel [join $out \n]\n
-    close $channel
 }
 
 # Main
@@ -1198,7 +1504,7 @@ proc yg::size::main {arguments} {
     file delete -force $params_path $dict_path
     set runs [file join $build sizing_runs]
     file mkdir $runs
-    spiceinit $runs
+    spiceinit $runs $facts
     set start [clock milliseconds]
     set cpu_before [child_cpu_s]
 
@@ -1223,45 +1529,63 @@ proc yg::size::main {arguments} {
         error "constraint [join [dict get $switch failures] {; constraint }]"
     }
 
-    # Simulate the pair at every corner
+    # Simulate the pair at every corner and pick the unit
     set candidates [candidates $request]
-    set results [dict create]
-    foreach corner $corners {
-        say "simulating [llength $candidates] pair candidates at $corner, 0 to 85 C"
-        lassign [pair_deck $facts $request $plan $corner $candidates] deck names
-        set log [run_ngspice $runs pair_$corner $deck]
-        dict set results $corner [parse_output $log $names]
-    }
-    set pairs [judge_pairs $facts $request $plan $results $candidates]
+    set scale 1.0
+    set pairs [judge_pairs $request [pair_results $facts $request $plan $candidates $runs $scale] $candidates]
+    say "pair unit W [dict get $pairs w] um, L [dict get $pairs l] um (candidate [dict get $pairs chosen])"
 
-    # Count C_S1 again from the simulated points, and plan again if the count moves
+    # Stop before the core when no unit serves, because the core runs would only add noise to the reason
+    if {[llength [dict get $pairs failures]] > 0} {
+        error "constraint [join [dict get $pairs failures] {; constraint }]"
+    }
+
+    # Simulate the whole core, and pick the unit again at the current that the core really carries
+    set core [run_core $facts $request $plan $pairs $runs]
+    set core_scale [core_current_scale $facts $plan $core]
+    if {$core_scale > $scale} {
+        set scale $core_scale
+        set chosen [dict get $pairs chosen]
+        set pairs [judge_pairs $request [pair_results $facts $request $plan $candidates $runs $scale] $candidates]
+        if {[dict get $pairs chosen] != $chosen} {
+            say "pair unit moves to W [dict get $pairs w] um, L [dict get $pairs l] um at the core's current"
+            set core [run_core $facts $request $plan $pairs $runs]
+        }
+    }
+
+    # Count C_S1 again from V_S of the whole core, and simulate again if the count moves
     set simulated_choices {}
     if {[dict get $request cs1_units] eq "auto"} {
-        set points [lmap row [dict get $pairs rows] {list [dict get $row temp] [dict get $row vs]}]
+        set points [lmap row [yg::core::source_points $core] {lrange $row 1 2}]
         lassign [cs1_choices [dict get $plan cs2_units] [dict get $facts fref_hz] [dict get $facts vref] \
             [dict get $request fptat_min_0c_hz] $points [dict get $request cs1_step]] cs1_units simulated_choices
         # Keep the planned count when none fits, so that the judged points name every failure
         if {$cs1_units == 0} {
             say "no C_S1 count puts the simulated f_PTAT inside the plan, keeping [dict get $plan cs1_units] units"
         } elseif {$cs1_units != [dict get $plan cs1_units]} {
-            say "C_S1 moves from [dict get $plan cs1_units] to $cs1_units units after the pair runs"
+            say "C_S1 moves from [dict get $plan cs1_units] to $cs1_units units after the core runs"
             set plan [plan $facts $request $cs1_units]
             if {[llength [dict get $plan failures]] > 0} {
                 error "constraint [join [dict get $plan failures] {; constraint }]"
             }
-            set pairs [judge_pairs $facts $request $plan $results $candidates]
+            set core [run_core $facts $request $plan $pairs $runs]
         }
     }
     dict set plan simulated_choices $simulated_choices
-    say [format "pair unit W %s um, L %s um (candidate %d), eta_eff %.4f, slope %.1f Hz/C" [dict get $pairs w] \
-        [dict get $pairs l] [dict get $pairs chosen] [dict get $pairs eta27] [dict get $pairs fit_hz_c]]
+    dict set plan pair_scale $scale
+    set judged [judge_plan $facts $request $plan $core $pairs]
+    say [format "eta_eff %.4f, slope %.1f Hz/C, I_PTAT(tt, 27 C) %.2f nA" [dict get $judged eta27] \
+        [dict get $judged fit_hz_c] [expr {[dict get $judged iptat27] * 1e9}]]
 
     # Write the report and, when every check passes, the parameters
-    set loop [judge_loop $facts $request $plan $pairs]
-    set failures [concat [dict get $pairs failures] [dict get $loop failures]]
-    set values [values $facts $request $plan $switch $pairs]
+    set loop [judge_loop $facts $request $plan $judged]
+    set supply [judge_supply $request $plan $core]
+    set failures [concat [dict get $pairs failures] [dict get $judged failures] [yg::core::failures $core] \
+        [dict get $loop failures] [dict get $supply failures]]
+    set values [values $facts $request $plan $switch $pairs $judged]
     set cpu_s [expr {[child_cpu_s] - $cpu_before + [own_cpu_s]}]
-    write_report $report $facts $request $plan $switch $pairs $loop $values $run $cpu_s $failures
+    write_report $report $facts $request $plan $switch $pairs $judged $core $supply $loop $values $run $cpu_s \
+        $failures
     say "wrote $report"
     if {[llength $failures] > 0} {
         error "constraint [join $failures {; constraint }]"
@@ -1294,6 +1618,7 @@ proc yg::size::child_cpu_s {} {
 }
 
 source [file join $yg::size::root tcl yarrowgen kit.tcl]
+source [file join $yg::size::root sizing core.tcl]
 
 if {[info exists argv0] && [file tail $argv0] eq "size.tcl"} {
     if {[catch {yg::size::main $argv} message]} {

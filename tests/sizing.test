@@ -218,6 +218,88 @@ test parse-error-line {an ngspice error line fails} -body {
     yg::size::parse_output [file join $cases error.out] {alpha beta gamma}
 } -returnCodes error -match glob -result {*reports an error*}
 
+# Whole-core figures in the sizing
+
+# Return a whole core whose nominal points carry the given V_S(T) at every corner, and the pair rows
+proc core_of {vs_script {idd_of {}}} {
+    set core [dict create]
+    set pair_rows {}
+    foreach corner {tt ss ff sf fs} {
+        foreach temp {0 27 50 85} {
+            set vs [apply [list {temp corner} $vs_script] $temp $corner]
+            set idd [expr {$idd_of eq "" ? 1e-6 : [apply [list {corner} $idd_of] $corner]}]
+            dict set core $corner [yg::core::point_key $temp 1.0] \
+                [dict create vs $vs idd $idd icore 3e-7 iptat [expr {$vs / 569400.0}]]
+            lappend pair_rows [dict create corner $corner temp $temp ic1 0.05 ic2 0.02 weak 1 slope_n 1.4]
+        }
+    }
+    return [list $core [dict create rows $pair_rows]]
+}
+
+set sky_facts [yg::kit::load sky130]
+set sky_plan [yg::size::plan $sky_facts $yg::size::defaults]
+
+proc slope_error_case {error} {
+    # V_S = V0 + b T fits b, while eq. (7) at eta_eff of 27 C gives (V0 + 27 b)/300.15
+    set b 0.2e-3
+    set v0 [expr {$b * (300.15 / (1.0 + $error) - 27.0)}]
+    lassign [core_of "expr {$v0 + $b * \$temp}"] core pairs
+    set judged [yg::size::judge_plan $::sky_facts $yg::size::defaults $::sky_plan $core $pairs]
+    return [list [format %.2f [dict get $judged slope_err_pct]] [llength [dict get $judged failures]]]
+}
+
+test eq7-just-inside-high {a fit 9.9 % over eq. (7) passes} -body {
+    slope_error_case 0.099
+} -result {9.90 0}
+
+test eq7-just-outside-high {a fit 10.1 % over eq. (7) fails} -body {
+    slope_error_case 0.101
+} -result {10.10 1}
+
+test eq7-just-outside-low {a fit 10.1 % under eq. (7) fails} -body {
+    slope_error_case -0.101
+} -result {-10.10 1}
+
+test eq7-ptat {an exactly PTAT V_S agrees with eq. (7)} -body {
+    lassign [core_of {expr {0.0714 * ($temp + 273.15) / 300.15}}] core pairs
+    expr {abs([dict get [yg::size::judge_plan $sky_facts $yg::size::defaults $sky_plan $core $pairs] slope_err_pct]) < 1e-9}
+} -result 1
+
+test core-scale-hand {V_S of 1.2 V_T ln 10 at every point carries 1.2 times the planned current} -body {
+    lassign [core_of {expr {1.2 * [yg::size::thermal_voltage $temp] * log(10)}}] core
+    format %.4f [yg::size::core_current_scale $sky_facts $sky_plan $core]
+} -result 1.2000
+
+test core-scale-orders {the largest ratio is taken whichever corner holds it} -body {
+    set first [lindex [core_of {expr {($corner eq "ss" ? 1.3 : 1.2) * [yg::size::thermal_voltage $temp] * log(10)}}] 0]
+    set second [lindex [core_of {expr {($corner eq "tt" ? 1.3 : 1.2) * [yg::size::thermal_voltage $temp] * log(10)}}] 0]
+    list [format %.4f [yg::size::core_current_scale $sky_facts $sky_plan $first]] \
+        [format %.4f [yg::size::core_current_scale $sky_facts $sky_plan $second]]
+} -result {1.3000 1.3000}
+
+test core-scale-floor {a core carrying less than planned keeps the planned current} -body {
+    lassign [core_of {expr {0.9 * [yg::size::thermal_voltage $temp] * log(10)}}] core
+    yg::size::core_current_scale $sky_facts $sky_plan $core
+} -result 1.0
+
+test supply-just-under {2.299 uA simulated and 1.7 uA of budgets pass the 4 uA row} -body {
+    lassign [core_of {expr {0.07}} {expr {2.299e-6}}] core
+    set supply [yg::size::judge_supply $yg::size::defaults $sky_plan $core]
+    list [format %.3f [dict get $supply total_ua]] [llength [dict get $supply failures]]
+} -result {3.999 0}
+
+test supply-just-over {2.301 uA simulated fails the 4 uA row} -body {
+    lassign [core_of {expr {0.07}} {expr {2.301e-6}}] core
+    llength [dict get [yg::size::judge_supply $yg::size::defaults $sky_plan $core] failures]
+} -result 1
+
+test supply-orders {the largest current is taken whichever corner holds it} -body {
+    set first [lindex [core_of {expr {0.07}} {expr {$corner eq "ff" ? 2.0e-6 : 1.0e-6}}] 0]
+    set second [lindex [core_of {expr {0.07}} {expr {$corner eq "tt" ? 2.0e-6 : 1.0e-6}}] 0]
+    list [dict get [yg::size::judge_supply $yg::size::defaults $sky_plan $first] corner] \
+        [dict get [yg::size::judge_supply $yg::size::defaults $sky_plan $second] corner]
+} -result {ff tt}
+
 # Whole runs that must stop
 
 test run-nokit {an unknown kit exits non-zero and names the kit} -body {
