@@ -99,12 +99,12 @@ Findings R1 to R13
      - ``yg::pair`` takes a cascode option with M1C and M2C in their own common-centroid row.
        ``yg_pair_1x10`` is drawn cascoded.
      - Tests ``plan-centroid-cascode`` and ``layout-cascode-centroid`` in ``tests/pair.test``. LVS
-       of the cascoded cell in ``signoff run signoff/prims_sky130.toml``. The cascode gate window in
-       ``sizing/sky130.md`` stays open at every point (narrowest 12.5 mV), but no fixed bias serves all
-       20 points, so the bias must track. ``yg::mirror`` takes the same option, and
-       ``yg_mirror_p1x1`` is drawn cascoded (tests ``plan-centroid-cascode-odd``, ``layout-centroid``
-       and ``layout-symmetric`` in ``tests/mirror.test``, LVS in the same run). The line bench comes
-       later (``yarrowgen:bench:line``).
+       of the cascoded cell in ``signoff run signoff/prims_sky130.toml``. The cascodes now repeat
+       the pair's 1:10 ratio on biases that track (R28), and the *SKY130 sizing report*, Core, gives
+       the change of V_S over 0.9 to 1.1 × VDD of the whole core. ``yg::mirror`` takes the same
+       option, and ``yg_mirror_p1x1`` is drawn cascoded (tests ``plan-centroid-cascode-odd``,
+       ``layout-centroid`` and ``layout-symmetric`` in ``tests/mirror.test``, LVS in the same run).
+       The line bench of the sensor comes later (``yarrowgen:bench:line``).
    * - R13
      - medium
      - A 50 kΩ switch can't settle a large C_S2 in one phase.
@@ -113,6 +113,69 @@ Findings R1 to R13
        ``settling-just-under``, ``settling-just-over`` and ``run-settling``. The ``tg_ron`` row is met
        at tt, ss and ff with 5.553 kΩ at worst (``signoff run signoff/prims_sky130.toml``,
        2026-12-22).
+
+Findings R28 and R30 to R33
+---------------------------
+
+These findings concern the core connection, which the repair of the PTAT core settled. Each figure
+names its run: the sizing run is ``tclsh sizing/size.tcl sky130`` (through ``make size``) and the
+comparison run is ``tclsh sizing/compare.tcl`` (through ``make compare``), both of 2026-12-22, and
+both power the core and its loop up from 0 V at the 5 corners, at 0, 27, 50 and 85 °C and at 0.9, 1.0
+and 1.1 × VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R28
+     - high
+     - On SG13G2 M1's V_GS falls to about 50 mV at ff, 85 °C, so a plain diode leaves M1 under
+       4 V_T, a diode through the cascode leaves M1C in triode, and no fixed cascode bias serves
+       every point.
+     - The core is a level-shifted diode: a follower from M1C's drain drives G, M1's V_DS is set
+       by the cascode bias, M1C:M2C repeat the pair's 1:10 ratio, and both cascode biases track
+       (PMOS and NMOS diodes fed from G). A capacitor from M1C's drain to G keeps the local loop
+       stable.
+     - *Core connection on SKY130 and SG13G2*: the plain diode fails 24 of 60 points on SG13G2
+       (M1 63.4 mV short at ff, 85 °C, 0.9 × VDD), the diode through the cascode fails all 60
+       (M1C 121.1 mV short), and the level-shifted diode passes all 60 points on both kits (least
+       margin 21.3 mV on SKY130, 19.1 mV on SG13G2). The saturation check and its cases are in
+       ``tests/core.test``.
+   * - R30
+     - high
+     - The device that drives M1's gate sits at V_DS = V_GS of M1 and can't meet 4 V_T.
+     - The driver is named (``ms``, the follower's sink) and held instead to M1's V_DS within
+       10 mV of its target, the source of a replica of M1C at M1's current with its drain where
+       M2C's drain is.
+     - *SKY130 sizing report*, Core: at most 2.63 mV off, at ss, 0 °C, 0.9 × VDD. Tests
+       ``driver-just-inside``, ``driver-just-outside`` and ``driver-just-outside-below``.
+   * - R31
+     - high
+     - The saturation check stopped at the core, while V_OUT and X set the loop devices.
+     - The check holds the subtractor, the F2I device and the VCO bias at lock, with X at V_REF and
+       V_OUT from a replica of the VCO input at its lock current. The VCO input is a PMOS with its
+       gate at V_OUT, as in the paper's eq. (5), so V_OUT sits far above 8 V_T.
+     - *SKY130 sizing report*, Core: V_OUT is at least 741.3 mV at ff, 85 °C against
+       8 V_T = 246.9 mV, and every loop device keeps 4 V_T (least margin 21.5 mV, ``mpf``). The lock
+       current is provisional until the schematic locks (issue 6).
+   * - R32
+     - high
+     - A check at nominal VDD only misses the SKY130 M1 branch at 1.62 V.
+     - Every point is run at 0.9, 1.0 and 1.1 × VDD, and the PMOS mirror is wide-swing.
+     - *SKY130 sizing report*, Core: every device passes at 0.9 × VDD at all 20 points. The
+       change of V_S over 0.9 to 1.1 × VDD is reported there.
+   * - R33
+     - medium
+     - The C_C that locked (15 pF) breaks the capacitor budget.
+     - The area check counts C_C = 15 pF. C_B1 drops to 5 × C_S2 and C_B2 to 1 pF.
+     - *SKY130 sizing report*, Capacitors, supply and area: 14640 µm² against 15,000 µm². On
+       SG13G2 the plates need 19523 µm² with MIM (*Core connection on SKY130 and SG13G2*,
+       Budgets), which the SG13G2 sizing must win back (issue 4).
 
 Second review of the plan
 -------------------------
@@ -158,10 +221,20 @@ You can compare each figure that ``signoff`` does not re-simulate with a second 
      - 2116.5 Hz/°C (``sizing/sky130.md``)
      - 2116 Hz/°C by hand
      - hand calculation in the report, test ``slope-hand``
-   * - V_S slope of the pair at tt
-     - 235.9 µV/°C from the sizing points, (87.27 − 67.22) mV over 85 °C
-     - 234.4 µV/°C, least-squares fit on the extracted cell
+   * - V_S slope at tt
+     - 229.1 µV/°C from the whole core's points in the *SKY130 sizing report*, (84.76 − 65.29) mV
+       over 85 °C
+     - 234.4 µV/°C, least-squares fit of ΔV_GS of the extracted pair alone, whose drains sit
+       apart, so about 2 % apart is expected
      - ``pair`` bench in ``signoff run signoff/prims_sky130.toml``, 2026-12-22
+   * - I_PTAT of the whole core at tt, 27 °C
+     - 125.47 nA as V_S/R_S2 (71.441 mV over 569.4 kΩ)
+     - 125.48 nA through an ammeter in M1's source
+     - ``make size``, 2026-12-22 (values ``p27_100_s2`` and ``p27_100_im1`` of the tt run)
+   * - operating point read at the end of a power-up
+     - every node of the core and loop at tt, 27 °C, 1.8 V after 60 µs
+     - a DC solution started from those nodes: V_S within 0.05 mV and every node within 2 mV
+     - test ``power-up-equals-dc`` in ``tests/core.test``
    * - R_on of the chosen switch near V_REF
      - 5.553 kΩ by the 1 µA probe (``sizing/sky130.md``)
      - 5.167 kΩ from the last decade of settling of the wired C_S2, which reaches 0.1 % in 43.1 ns
@@ -204,8 +277,8 @@ configuration, and each is carried to the part that will show it.
        gm/I_D in the mirrors are the levers.
    * - cascode bias of the pair
      - No fixed cascode gate bias keeps both M1C and M2C with 4 V_T of V_DS at all 20 points, while
-       each point has a window of at least 12.5 mV (``sizing/sky130.md``).
-     - The schematics of issue 6 bias the cascodes from a diode-connected unit that tracks.
+       each point had a window of at least 12.5 mV (sizing run of 2026-12-22 before the repair).
+     - Mended by the repair of the PTAT core: both cascode biases track (R28).
    * - wiring of the capacitor array
      - The extracted array carries about 9.8 fF of wiring a unit, 10 % above the MIM plates
        (``doc/caparray_sky130.md``). It leaves the ratio alone but raises I_PTAT.

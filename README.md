@@ -7,9 +7,10 @@ sensor locks a VCO so that the current of a switched capacitor C_S1 at f_PTAT eq
 set by a second switched capacitor C_S2 at f_REF. f_PTAT is then proportional to absolute
 temperature. The project targets SKY130 and IHP SG13G2.
 
-This release holds the sizing script and the primitives of the sensor on SKY130: the 1:10
-common-centroid pair of the PTAT core, the ratioed mirror, the unit-capacitor array of C_S2 and
-C_S1, the transmission-gate switch pair, and a router for wiring between their pins.
+This release holds the sizing script, the check of the whole PTAT core, and the primitives of the
+sensor on SKY130: the 1:10 common-centroid pair of the PTAT core with its 1:10 cascodes, the core
+bias (level shift, cascode biases and power-on kick), the ratioed mirror, the unit-capacitor array of
+C_S2 and C_S1, the transmission-gate switch pair, and a router for wiring between their pins.
 
 ## Set up
 
@@ -51,10 +52,20 @@ row each. No release is cut while that list holds a row.
 ## Sizing
 
 `sizing/size.tcl` implements eqs. (4) to (7) of the paper. It picks C_S2 and C_S1 as unit-capacitor
-counts, the unit sizes of M1 and M2, and the switch, and then simulates operating points at tt, ss,
-ff, sf and fs and at 0, 27, 50 and 85 °C. It stops with a non-zero exit and names the constraint when
-a request can't be met. `sizing/sky130.md` gives the chosen values and the check table, and names
-the run that made it.
+counts, the unit sizes of M1 and M2, and the switch. It then powers the whole PTAT core and its loop
+devices (subtractor, F2I device and VCO bias, held at lock) up from 0 V at tt, ss, ff, sf and fs, at
+0, 27, 50 and 85 °C and at 0.9, 1.0 and 1.1 × VDD, and checks that every device keeps V_DS ≥ 4 V_T,
+that the gate driver of M1 keeps M1's V_DS within 10 mV of its target, and that the core starts and
+settles. V_S, I_PTAT, η_eff and the frequency plan come from that run, and M1 and M2 are held in weak
+inversion at the current the core really carries. The script stops with a non-zero exit and names the
+constraint when a request can't be met. `sizing/sky130.md` gives the chosen values and the check
+tables, and names the run that made it. `sizing/core.tcl` holds the core's device table, decks and
+judgement, which you can also run alone from Tcl.
+
+`make compare` simulates three connections of M1 (plain diode, diode through the cascode,
+level-shifted diode) on SKY130 and on SG13G2, with the provisional SG13G2 sizes of
+`sizing/sg13g2_core.req`, and rewrites `doc/core_sky130_sg13g2.md` with the comparison and the
+choice. It takes about a minute on 8 cores and is not part of `make` or `make test`.
 
 ## Cells
 
