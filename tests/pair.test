@@ -92,6 +92,32 @@ test plan-cascode-odd {three cascode units a side stay equal in count and one sl
     list $n1 $n2 [expr {abs($x1 - $x2) <= 1.0}]
 } -result {3 3 1}
 
+test plan-cascode-ratio10 {at 1:10 the cascode row repeats the pair row, so M1C and M2C share one centroid} -body {
+    set rows [rows_of [dict merge $base {cascode_units 1 cascode_ratio 10}]]
+    lassign [yg::pair::centroid $rows M1C] x1 y1 n1
+    lassign [yg::pair::centroid $rows M2C] x2 y2 n2
+    lassign [yg::pair::centroid $rows M1] x0
+    set pair [string map {M1 C M2 C} [dict get [lindex $rows 1] slots]]
+    set cascode [string map {M1C C M2C C} [dict get [lindex $rows 2] slots]]
+    list [expr {$x1 == $x2 && $y1 == $y2}] [expr {$x1 == $x0}] $n1 $n2 [expr {$pair eq $cascode}]
+} -result {1 1 1 10 1}
+
+test plan-cascode-ratio-other {at 1:4 and at 2 units of 1:2 M1C and M2C keep one centroid} -body {
+    set result {}
+    foreach extra {{cascode_units 1 cascode_ratio 4} {cascode_units 2 cascode_ratio 2}} {
+        set rows [rows_of [dict merge $base $extra]]
+        lassign [yg::pair::centroid $rows M1C] x1 y1 n1
+        lassign [yg::pair::centroid $rows M2C] x2 y2 n2
+        set slots [dict get [lindex $rows 2] slots]
+        lappend result [list [expr {$x1 == $x2 && $y1 == $y2}] $n1 $n2 [lindex $slots 0] [lindex $slots end]]
+    }
+    set result
+} -result {{1 1 4 DUM DUM} {1 2 4 DUM DUM}}
+
+test plan-cascode-ratio1 {cascode_ratio 1 leaves the cascode row as it was} -body {
+    expr {[rows_of $base] eq [rows_of [dict merge $base {cascode_ratio 1}]]}
+} -result 1
+
 test plan-dummy-edges {dummies fill all four edges, with and without cascodes} -body {
     list [edges_are_dummies [rows_of $base]] [edges_are_dummies [rows_of [dict merge $base {cascode 0}]]]
 } -result {1 1}
@@ -149,23 +175,60 @@ test check-odd-m2 {an odd M2 unit count is refused} -body {
     yg::pair::check [dict merge $base {ratio 3}]
 } -returnCodes error -match glob -result {parameter ratio: M2 would have 3 units*}
 
+test check-cascode-ratio-odd {an odd M2C unit count is refused, naming cascode_ratio} -body {
+    yg::pair::check [dict merge $base {cascode_units 1 cascode_ratio 3}]
+} -returnCodes error -match glob -result {parameter cascode_ratio: M2C would have 3 units, an odd count*}
+
+test check-cascode-ratio-wide {a cascode row wider than the pair row is refused, naming cascode_ratio} -body {
+    yg::pair::check [dict merge $base {cascode_units 1 cascode_ratio 10}]
+    yg::pair::check [dict merge $base {cascode_units 2 cascode_ratio 10}]
+} -returnCodes error -match glob -result {parameter cascode_ratio: M1C and M2C would fill 22 slots, more than the pair row's 11}
+
+test check-cascode-ratio-garbled {a cascode ratio of 0, 1.5 or ten is refused} -body {
+    set messages {}
+    foreach bad {0 1.5 ten} {
+        catch {yg::pair::check [dict merge $base [list cascode_ratio $bad]]} message
+        lappend messages [string match {parameter cascode_ratio: * is not a whole number of 1 or more} $message]
+    }
+    set messages
+} -result {1 1 1}
+
 test refused-writes-nothing {every refused dict leaves the output folder empty} -body {
     set out [makeDirectory refused]
     set written {}
-    foreach bad {{ratio 0.5} {units1 1.5} {w 0.4} {l 0.1} {w 4.001} {kit nokit} {body source} {ratio 3}} {
+    foreach bad {{ratio 0.5} {units1 1.5} {w 0.4} {l 0.1} {w 4.001} {kit nokit} {body source} {ratio 3}
+            {cascode_units 1 cascode_ratio 3} {cascode_units 2 cascode_ratio 10} {cascode_ratio 0}} {
         catch {yg::pair [dict merge $base $bad [list outdir $out]]}
         lappend written [llength [glob -nocomplain -directory $out -types f */* *]]
     }
     set written
 } -cleanup {
     removeDirectory refused
-} -result {0 0 0 0 0 0 0 0}
+} -result {0 0 0 0 0 0 0 0 0 0 0}
 
 test netlist-no-m {the netlist repeats units and carries no m=} -body {
     set text [yg::pair::netlist [yg::pair::check $base]]
     list [regexp -all {\nXM2_\d+ X2 G S2 VSS} $text] [regexp -all {\nXM1_\d+ X1 G VSS VSS} $text] \
         [regexp -all -nocase {\sm=} $text]
 } -result {10 1 0}
+
+test netlist-cascode-ratio {at cascode_ratio 10 the netlist repeats M2C ten times beside one M1C} -body {
+    set p [yg::pair::check [dict merge $base {cascode_units 1 cascode_ratio 10}]]
+    set text [yg::pair::netlist $p]
+    list [regexp -all {\nXM1C_\d+ D1 CG X1 VSS} $text] [regexp -all {\nXM2C_\d+ D2 CG X2 VSS} $text] \
+        [regexp -all -nocase {\sm=} $text] [lindex [regexp -line -inline {^\.subckt .*$} $text] 0]
+} -result {1 10 0 {.subckt yg_pair_t D1 D2 X1 X2 G CG S2 VSS}}
+
+test plan-netlist-agree {plan and netlist hold the same unit counts at cascode_ratio 10} -body {
+    set p [yg::pair::check [dict merge $base {cascode_units 1 cascode_ratio 10}]]
+    set rows [yg::pair::plan $p]
+    set text [yg::pair::netlist $p]
+    set result {}
+    foreach device {M1 M2 M1C M2C} {
+        lappend result [expr {[lindex [yg::pair::centroid $rows $device] 2] == [regexp -all "\nX${device}_\\d+ " $text]}]
+    }
+    set result
+} -result {1 1 1 1}
 
 # Draw one pair in Magic for the layout tests
 set drawn [makeDirectory drawn]
@@ -211,5 +274,34 @@ test layout-netlist-written {the netlist is written beside the layout} -body {
     file exists [file join $drawn spice yg_pair_test.spice]
 } -result 1
 
+# Draw a pair with 1:10 cascodes, as the sensor has
+set drawn_ratio [makeDirectory drawn_ratio]
+set env(PAIR_OUT) $drawn_ratio
+set env(PAIR_PARAMS) {cascode_units 1 cascode_ratio 10}
+set rc_ratio [catch {exec magic -dnull -noconsole -rcfile \
+    [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] tests/cases/pair_draw.tcl 2>@1} drawlog]
+unset env(PAIR_PARAMS)
+puts "pair.test: Magic drew the pair with 1:10 cascodes (status $rc_ratio)"
+
+test layout-ratio-drawn {Magic draws the pair with 1:10 cascodes and exits 0} -body {
+    set rc_ratio
+} -result 0
+
+test layout-ratio-centroid {in the written layout M1C over M2C shares one centroid, on the pair's axis} -body {
+    set placed [placements [file join $drawn_ratio mag yg_pair_test.mag]]
+    lassign [mean_of $placed M1C] x1 y1 n1
+    lassign [mean_of $placed M2C] x2 y2 n2
+    lassign [mean_of $placed M1] x0
+    list [expr {abs($x1 - $x2) < 1e-6 && abs($y1 - $y2) < 1e-6}] [expr {abs($x1 - $x0) < 1e-6}] $n1 $n2
+} -result {1 1 1 10}
+
+test layout-ratio-netlist {the written netlist holds one M1C and ten M2C} -body {
+    set channel [open [file join $drawn_ratio spice yg_pair_test.spice]]
+    set text [read $channel]
+    close $channel
+    list [regexp -all -line {^XM1C_\d+ } $text] [regexp -all -line {^XM2C_\d+ } $text]
+} -result {1 10}
+
+removeDirectory drawn_ratio
 removeDirectory drawn
 cleanupTests

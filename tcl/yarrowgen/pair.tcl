@@ -3,7 +3,7 @@
 namespace eval yg::pair {
     variable defaults {
         kit sky130 name "" ratio 10 units1 1 w "" l "" dummies 1 cascode 0 cascode_units 1
-        body common outdir ""
+        cascode_ratio 1 body common outdir ""
     }
     # Spacing in internal units of 5 nm
     variable column_gap 68
@@ -28,6 +28,10 @@ proc yg::pair::check {params} {
             error "parameter $key: '$value' is not a whole unit count of 1 or more"
         }
     }
+    set value [dict get $p cascode_ratio]
+    if {![string is integer -strict $value] || $value < 1} {
+        error "parameter cascode_ratio: '$value' is not a whole number of 1 or more"
+    }
     set ratio [dict get $p ratio]
     if {![string is double -strict $ratio]} {
         error "parameter ratio: '$ratio' is not a number"
@@ -44,6 +48,20 @@ proc yg::pair::check {params} {
         error "parameter ratio: M2 would have $units2 units, an odd count that has no common centroid in one row"
     }
     dict set p units2 $units2
+
+    # Ratioed cascodes, M2C split evenly on both sides of M1C in a row no wider than the pair's
+    set count1 [dict get $p cascode_units]
+    set count2 [expr {$count1 * [dict get $p cascode_ratio]}]
+    dict set p cascode_units2 $count2
+    if {[dict get $p cascode] eq "1" && [dict get $p cascode_ratio] > 1} {
+        if {$count2 % 2 != 0} {
+            error "parameter cascode_ratio: M2C would have $count2 units, an odd count that has no common centroid in one row"
+        }
+        set inner [expr {[dict get $p units1] + $units2}]
+        if {$count1 + $count2 > $inner} {
+            error "parameter cascode_ratio: M1C and M2C would fill [expr {$count1 + $count2}] slots, more than the pair row's $inner"
+        }
+    }
 
     # Sizes
     yg::draw::check_length $facts w [dict get $p w] [dict get $facts mos_wmin]
@@ -80,8 +98,20 @@ proc yg::pair::plan {p} {
     set rows [list [dict create orient n role dummy slots $dummy_row] \
         [dict create orient n role pair slots $pair]]
 
-    # Cascode row, the two devices alternating outwards from the middle (ABBA)
-    if {[dict get $p cascode]} {
+    # Cascode row at 1:N, arranged like the pair row
+    #
+    # When the spare slots are odd, the extra dummy goes on the right, so the cascodes' common
+    # centroid sits half a slot right of the pair's.
+    if {[dict get $p cascode] && [dict get $p cascode_ratio] > 1} {
+        set count1 [dict get $p cascode_units]
+        set side [expr {[dict get $p cascode_units2] / 2}]
+        set run [list {*}[lrepeat $side M2C] {*}[lrepeat $count1 M1C] {*}[lrepeat $side M2C]]
+        set left [expr {($width - [llength $run]) / 2}]
+        set slots [lrepeat $width DUM]
+        set slots [lreplace $slots $left [expr {$left + [llength $run] - 1}] {*}$run]
+        lappend rows [dict create orient v role cascode slots $slots]
+    } elseif {[dict get $p cascode]} {
+        # Alternate the two devices outwards from the middle (ABBA)
         set count [dict get $p cascode_units]
         set inner [expr {$width - 2}]
         if {2 * $count > $inner} {
@@ -166,7 +196,7 @@ proc yg::pair::netlist {p} {
         for {set i 0} {$i < [dict get $p cascode_units]} {incr i} {
             lappend lines "XM1C_$i D1 CG X1 VSS $device $size"
         }
-        for {set i 0} {$i < [dict get $p cascode_units]} {incr i} {
+        for {set i 0} {$i < [dict get $p cascode_units2]} {incr i} {
             lappend lines "XM2C_$i D2 CG X2 VSS $device $size"
         }
     }
@@ -446,7 +476,9 @@ proc yg::pair::draw {p rows magdir} {
     yg::draw::save_cell $name $magdir
     return [dict create cell $name ports [yg::pair::ports $p] pins $pins \
         bbox [list [expr {$bx0 * 0.005}] [expr {$by0 * 0.005}] [expr {$bx1 * 0.005}] [expr {$by1 * 0.005}]] \
-        units [dict create M1 [dict get $p units1] M2 [dict get $p units2]]]
+        units [dict create M1 [dict get $p units1] M2 [dict get $p units2] \
+            M1C [expr {$cascode ? [dict get $p cascode_units] : 0}] \
+            M2C [expr {$cascode ? [dict get $p cascode_units2] : 0}]]]
 }
 
 # Tie a dummy to its neighbour towards the ring, or to the ring itself
