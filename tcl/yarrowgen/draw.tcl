@@ -60,12 +60,17 @@ proc yg::draw::bbox_um {} {
     return [lmap value [box values] {expr {$value * $unit_um}}]
 }
 
-# Label a port on a metal layer at a point in internal units
-proc yg::draw::port {name index layer x y} {
+# Label a net on a metal layer at a point in internal units
+proc yg::draw::label {name layer x y} {
     variable unit_um
     box [format %.3fum [expr {($x - 10) * $unit_um}]] [format %.3fum [expr {($y - 10) * $unit_um}]] \
         [format %.3fum [expr {($x + 10) * $unit_um}]] [format %.3fum [expr {($y + 10) * $unit_um}]]
-    label $name c $layer
+    ::magic::label $name c $layer
+}
+
+# Label a port on a metal layer at a point in internal units
+proc yg::draw::port {name index layer x y} {
+    yg::draw::label $name $layer $x $y
     ::magic::port make $index
 }
 
