@@ -9,7 +9,7 @@ MAGICRC_sky130 = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT))
 BUILD = build/$(KIT)
 LIBRARY = $(wildcard tcl/yarrowgen/*.tcl) kits/$(KIT).tcl
-CELLS = yg_pair_1x10 yg_mirror_p1x1 yg_caparray_16x2 yg_tgpair yg_csinv
+CELLS = yg_pair_1x10 yg_mirror_p1x1 yg_caparray_16x2 yg_tgpair yg_csinv yg_corebias
 PRIMS = $(foreach cell,$(CELLS),$(BUILD)/mag/$(cell).mag $(BUILD)/spice/$(cell).spice)
 CONFIGS = signoff/prims_sky130.toml
 

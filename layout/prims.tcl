@@ -3,6 +3,16 @@
 # Run in Magic from the project root with KIT set. Magic exits 0 after an uncaught error in batch
 # mode, so every step sits inside one catch that exits 1.
 
+# Return the parameters of the core bias cell, each size read from its yg_core_ key
+proc yg_corebias_params {kit sizes} {
+    set params [dict create kit $kit name yg_corebias]
+    foreach key {follower_w follower_l sink_w sink_l copy_w copy_l nbias_w nbias_l pbias_w pbias_l
+            kick_w kick_l sense_w sense_l leak_w leak_l comp_pf startup_pf} {
+        dict set params $key [dict get $sizes yg_core_$key]
+    }
+    return $params
+}
+
 if {[catch {
     # Load the library and the sizes
     set kit $::env(KIT)
@@ -19,7 +29,8 @@ if {[catch {
         yg::pair [dict create kit $kit name yg_pair_1x10 \
             ratio [dict get $sizes yg_pair_ratio] units1 [dict get $sizes yg_pair_units1] \
             w [dict get $sizes yg_pair_w] l [dict get $sizes yg_pair_l] \
-            cascode 1 cascode_units [dict get $sizes yg_casc_units]] \
+            cascode 1 cascode_units [dict get $sizes yg_casc_units] \
+            cascode_ratio [dict get $sizes yg_casc_ratio]] \
         yg::mirror [dict create kit $kit name yg_mirror_p1x1 type p ratio 1 \
             units_in [dict get $sizes yg_mirror_units] w [dict get $sizes yg_f2i_w] l [dict get $sizes yg_f2i_l] \
             cascode 1 cascode_units [dict get $sizes yg_mirror_casc_units]] \
@@ -34,6 +45,7 @@ if {[catch {
             wsn [dict get $sizes yg_csinv_wsn] lsn [dict get $sizes yg_csinv_lsn] \
             wsp [dict get $sizes yg_csinv_wsp] lsp [dict get $sizes yg_csinv_lsp] \
             fingers [dict get $sizes yg_csinv_fingers]] \
+        yg::corebias [yg_corebias_params $kit $sizes] \
     ]
 
     # Draw each cell
