@@ -8,8 +8,9 @@ set by a second switched capacitor C_S2 at f_REF. f_PTAT is then proportional to
 temperature. The project targets SKY130 and IHP SG13G2.
 
 This release holds the sizing script and the primitives of the sensor on SKY130: the 1:10
-common-centroid pair of the PTAT core, the ratioed mirror, the unit-capacitor array of C_S2 and
-C_S1, the transmission-gate switch pair, and a router for wiring between their pins.
+common-centroid pair of the PTAT core, the bias and start-up cell of the core, the ratioed mirror,
+the unit-capacitor array of C_S2 and C_S1, the transmission-gate switch pair, and a router for
+wiring between their pins.
 
 ## Set up
 
@@ -62,8 +63,10 @@ the run that made it.
 
 The M1:M2 pair of the PTAT core, K2/K1 = 1:10, drawn by `yg::pair` in `tcl/yarrowgen/pair.tcl`. The
 eleven units sit in one row in common centroid with a dummy at each end, a full dummy row above and
-below, and a p-tap ring. The cascodes M1C and M2C sit in a row of their own, also in common
-centroid. Every body is on the island's p-well (VSS).
+below, and a p-tap ring. The cascodes M1C and M2C have the same 1:10 ratio (one unit and ten units)
+and sit in a row of their own that is arranged like the pair row, with M1C in the middle and M2C
+split evenly on both sides, so that both centroids coincide. Every body is on the island's p-well
+(VSS).
 
 | port | direction | meaning |
 |---|---|---|
@@ -76,13 +79,65 @@ centroid. Every body is on the island's p-well (VSS).
 | `S2` | inout | source of M2 (V_S) |
 | `VSS` | supply | source of M1, every body, ring and dummies |
 
-You call it in Magic as below. A bad parameter stops it with an error that names the parameter, and
-nothing is written.
+You call it in Magic as below. `cascode_units` gives the units of M1C, and M2C gets
+`cascode_units` times `cascode_ratio`. At a `cascode_ratio` of 1 the two cascodes alternate
+outwards from the middle of their row (ABBA). An odd M2C count and a cascode row wider than the
+pair row are refused. A bad parameter stops it with an error that names the parameter, and nothing
+is written.
 
 ```tcl
 package require yarrowgen
-yg::pair {kit sky130 name yg_pair_1x10 ratio 10 units1 1 w 17 l 2 cascode 1 cascode_units 2}
+yg::pair {kit sky130 name yg_pair_1x10 ratio 10 units1 1 w 17 l 2 cascode 1 cascode_units 1 cascode_ratio 10}
 ```
+
+### `yg_corebias`
+
+The level shifter, the cascode biases and the power-on kick of the PTAT core, drawn by
+`yg::corebias` in `tcl/yarrowgen/corebias.tcl`. One device table gives the devices below, and both
+the layout and the netlist are made from it. Each transistor is a single kit device (nf 1). The
+NMOS devices sit in a row over a p-tap band on VSS, and the PMOS devices in a row inside one n-well
+with an n-tap band on VDD, so every NMOS body is on VSS and every PMOS body on VDD. The two MIM
+capacitors (`sky130_fd_pr__cap_mim_m3_1`) sit in the room that short devices leave in their rows,
+or to the right of the NMOS row where none is large enough.
+
+| device | role | size keys | drain | gate | source |
+|---|---|---|---|---|---|
+| MF | level-shift follower, NMOS | `follower_w`, `follower_l` | VDD | D1 | G |
+| MS | sink of MF, NMOS diode | `sink_w`, `sink_l` | G | G | VSS |
+| MN3 | copy of G to PCG, NMOS | `copy_w`, `copy_l` | PCG | G | VSS |
+| MNW | cascode-bias diode, NMOS | `nbias_w`, `nbias_l` | CG | CG | VSS |
+| MSL | reset leak, NMOS | `leak_w`, `leak_l` | SUB | VSS | VSS |
+| MPW | PMOS bias diode | `pbias_w`, `pbias_l` | PCG | PCG | VDD |
+| MP3 | copy of PCG to CG, PMOS | `pbias_w`, `pbias_l` | CG | PCG | VDD |
+| MSU | power-on kick, PMOS | `kick_w`, `kick_l` | G | SUB | VDD |
+| MSS | kick sense, PMOS | `sense_w`, `sense_l` | SUB | PG | VDD |
+| CDG | compensation, MIM | `comp_pf` | top plate D1 | | bottom plate G |
+| CSU | kick hold, MIM | `startup_pf` | top plate SUB | | bottom plate VSS |
+
+| port | direction | meaning |
+|---|---|---|
+| `D1` | input | drain of the M1 cascode, gate of MF and top plate of CDG |
+| `G` | output | gate of M1 and M2, driven by MF into MS and kicked by MSU |
+| `CG` | output | gate of the NMOS cascodes, from MNW fed by MP3 |
+| `PCG` | output | gate of the PMOS cascodes, from MPW fed by MN3 |
+| `PG` | input | gate of the kick sense MSS |
+| `VDD`, `VSS` | supply | sources, bodies, n-tap and p-tap |
+
+The inner node `SUB` is labelled too, so that a bench can probe it. Each MIM is square, and its
+side comes from the capacitance through the kit's capacitance per area and edge allowance
+(`mim_ca_f_um2` and `mim_dw_um`), rounded to 10 nm because the kit generator draws the plate about
+its centre. At the sensor's values CDG is 9.85 µm and CSU 6.92 µm square. A size off the grid or
+under the kit minimum, a length over the kit maximum of 20 µm and a capacitance under the smallest
+MIM stop the proc with an error that names the parameter, and nothing is written.
+
+```tcl
+yg::corebias {kit sky130 name yg_corebias follower_w 4 follower_l 2 sink_w 4 sink_l 2
+    copy_w 8 copy_l 2 nbias_w 1 nbias_l 20 pbias_w 0.42 pbias_l 20 kick_w 1 kick_l 1
+    sense_w 8 sense_l 4 leak_w 0.42 leak_l 1 comp_pf 0.2 startup_pf 0.1}
+```
+
+`make layout` reads these sizes from `build/sky130/sizing.tcl` under the same keys with the prefix
+`yg_core_`.
 
 ### `yg_mirror_p1x1`
 
