@@ -206,7 +206,7 @@ the extracted cells.
 | unit size of M1 and M2 | W 17 µm, L 2 µm | IC < 0.1 at 20 points | `tclsh sizing/size.tcl sky130`, 2026-12-22 |
 | η_eff of the pair at tt, 27 °C | 1.235 | reported | same run |
 | f_PTAT at tt, 0 to 85 °C | 717 to 931 kHz | 400 kHz at 0 °C, no f_REF/2 crossing | same run |
-| `pair_ptat_nl` | 0.102 % | ≤ 0.5 % | `signoff run signoff/prims_sky130.toml`, 2026-12-22 |
+| `pair_ptat_nl` | 0.109 % | ≤ 0.5 % | `signoff run signoff/prims_sky130.toml`, 2026-12-23 |
 | `mirror_ratio` | 0.0016 % | ≤ 1 % | same run |
 | `cap_ratio` | 0.074 % | ≤ 0.5 % | same run |
 | `tg_ron` | 5.553 kΩ | ≤ 20 kΩ | same run |
