@@ -37,9 +37,9 @@ namespace eval yg::corebias {
     variable mim_gap 280
     variable pocket_gap 60
     variable band_half 41
+    variable margin 120
     # Keep every diffusion within 14 um of a tap of its own kind, against the 15 um of LU.2 and LU.3
     variable tap_reach 2800
-    variable margin 120
 }
 
 # Check a parameter dict and fill in defaults and the MIM sides
