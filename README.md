@@ -97,7 +97,7 @@ is written.
 
 ```tcl
 package require yarrowgen
-yg::pair {kit sky130 name yg_pair_1x10 ratio 10 units1 1 w 17 l 2 cascode 1 cascode_units 1 cascode_ratio 10}
+yg::pair {kit sky130 name yg_pair_1x10 ratio 10 units1 1 w 20 l 2 cascode 1 cascode_units 1 cascode_ratio 10}
 ```
 
 ### `yg_corebias`
@@ -213,14 +213,25 @@ the extracted cells.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| unit size of M1 and M2 | W 17 µm, L 2 µm | IC < 0.1 at 20 points | `tclsh sizing/size.tcl sky130`, 2026-12-22 |
-| η_eff of the pair at tt, 27 °C | 1.235 | reported | same run |
-| f_PTAT at tt, 0 to 85 °C | 717 to 931 kHz | 400 kHz at 0 °C, no f_REF/2 crossing | same run |
-| `pair_ptat_nl` | 0.109 % | ≤ 0.5 % | `signoff run signoff/prims_sky130.toml`, 2026-12-23 |
-| `mirror_ratio` | 0.0016 % | ≤ 1 % | same run |
+| unit size of M1 and M2 | W 20 µm, L 2 µm | IC < 0.1 at 20 points, at the core's current | `make size` (`tclsh sizing/size.tcl sky130`), 2026-12-22 |
+| least V_DS − 4 V_T over the core and loop devices | 21.3 mV (`mp1`, fs, 0 °C, 0.9 × VDD) | ≥ 0 at 60 points | same run |
+| M1's V_DS against its target | 2.63 mV | ≤ 10 mV | same run |
+| η_eff of the whole core at tt, 27 °C | 1.200 | reported | same run |
+| I_PTAT at tt, 27 °C | 125.5 nA | reported | same run |
+| f_PTAT at tt, 0 to 85 °C | 696 to 904 kHz | 400 kHz at 0 °C, no f_REF/2 crossing | same run |
+| `pair_ptat_nl` | 0.111 % | ≤ 0.5 % | `signoff run signoff/prims_sky130.toml`, 2026-12-23 |
+| `mirror_ratio` | 0.0015 % | ≤ 1 % | same run |
 | `cap_ratio` | 0.074 % | ≤ 0.5 % | same run |
 | `tg_ron` | 5.553 kΩ | ≤ 20 kΩ | same run |
 | `csinv_lin` | 3.19 % | ≤ 5 % | same run |
+| `core_sat_margin` | 30.3 mV | ≥ 0 | same run |
+| `core_m1_err` | 2.66 mV | ≤ 10 mV | same run |
+| `core_drift` | 0.0015 mV | ≤ 0.5 mV | same run |
+
+The `core` bench powers the extracted `yg_pair_1x10`, `yg_mirror_p1x1` and `yg_corebias` up together
+from 0 V at each primitive corner, with C_S2 as its mean resistance, and checks the saturation of
+every core device, the gate driver's rule and the settling. Its rows are the project's own
+(`core_*`), beside the locked ones.
 
 The `mirror_ratio` row is judged without mismatch. A 30-sample mismatch run of the mirror bench at
 tt (`signoff sim` with `--samples 30`, 2026-12-22) gave a ratio error of about 2 % σ, so the mirror
