@@ -470,3 +470,32 @@ proc yg::core::line_sensitivity {results vdd} {
     }
     return $best
 }
+
+# Return the rows of a markdown table of every point: the least margin at each supply with the device
+# that holds it, the worst error of M1's V_DS against its target, and the verdict
+proc yg::core::point_rows {results} {
+    variable corners
+    variable temperatures_c
+    variable supply_scales
+    set lines [list "| corner | T (°C) | 0.9 × VDD | 1.0 × VDD | 1.1 × VDD | M1's V_DS against its target, worst | result |" \
+        "|---|---|---|---|---|---|---|"]
+    foreach corner $corners {
+        foreach temp $temperatures_c {
+            set cells {}
+            set error 0.0
+            set pass 1
+            foreach scale $supply_scales {
+                set point [dict get $results $corner [point_key $temp $scale]]
+                lappend cells [format "%.1f mV, %s" [expr {[dict get $point worst_margin] * 1e3}] \
+                    [dict get $point worst_name]]
+                if {abs([dict get $point m1_error]) > abs($error)} {
+                    set error [dict get $point m1_error]
+                }
+                set pass [expr {$pass && [dict get $point pass]}]
+            }
+            lappend lines [format "| %s | %d | %s | %+.1f mV | %s |" $corner $temp [join $cells { | }] \
+                [expr {$error * 1e3}] [expr {$pass ? "pass" : "FAIL"}]]
+        }
+    }
+    return $lines
+}

@@ -1055,16 +1055,7 @@ proc yg::size::verdict {flag} {
 }
 
 proc yg::size::write_report {path facts request plan switch pairs judged core supply loop values run cpu_s failures} {
-    set vt0 [thermal_voltage 0]
-    set ratio [dict get $plan cap_ratio]
-    set fref [dict get $facts fref_hz]
-    set vref [dict get $facts vref]
-    set kq_uv [expr {1e6 * $yg::size::boltzmann / $yg::size::charge}]
-    set ln_k [expr {log([dict get $request ratio_k])}]
-    set rows [dict get $judged rows]
     set status [expr {[llength $failures] == 0 ? "Every check passes." : "The run FAILS."}]
-    set slowest [dict get $loop slowest]
-    set tau [dict get $loop tau_s]
     set topology [dict get $request core_topology]
     set sizes [core_sizes $facts $request $plan $pairs]
 
@@ -1214,20 +1205,7 @@ proc yg::size::write_report_core {name facts request sizes topology core supply}
     lappend out ""
 
     lappend out "The least margin at each point, and the device that holds it, is below." ""
-    lappend out "| corner | T (°C) | 0.9 × VDD | 1.0 × VDD | 1.1 × VDD | result |" "|---|---|---|---|---|---|"
-    foreach corner $yg::core::corners {
-        foreach temp $yg::core::temperatures_c {
-            set cells {}
-            set pass 1
-            foreach scale $yg::core::supply_scales {
-                set point [dict get $core $corner [yg::core::point_key $temp $scale]]
-                lappend cells [format "%.1f mV, %s" [expr {[dict get $point worst_margin] * 1e3}] [dict get $point worst_name]]
-                set pass [expr {$pass && [dict get $point pass]}]
-            }
-            lappend out "| $corner | $temp | [join $cells { | }] | [verdict $pass] |"
-        }
-    }
-    lappend out ""
+    lappend out {*}[yg::core::point_rows $core] ""
 
     # Sum up the driver, the kick, the power-up and V_OUT
     lassign [yg::core::largest $core m1_error] error error_corner error_key
