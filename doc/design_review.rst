@@ -22,10 +22,10 @@ Findings R1 to R13
      - high
      - A body at V_S for M2 and at 0 V for M1 can't be drawn when the units share one p-well.
      - Both bodies go to the island's p-well (VSS). ``yg::pair`` refuses ``body source`` with
-       interleaved units. The sizing script takes η_eff = V_S/(V_T ln 10) from a DC run of the pair in
-       that connection.
-     - Test ``check-body`` in ``tests/pair.test``. η_eff = 1.235 at tt, 27 °C in ``sizing/sky130.md``
-       (run ``tclsh sizing/size.tcl sky130``, 2026-12-22). LVS of ``yg_pair_1x10`` in
+       interleaved units. The sizing script takes η_eff = V_S/(V_T ln 10) from the whole core in
+       that connection (R28).
+     - Test ``check-body`` in ``tests/pair.test``. η_eff = 1.200 at tt, 27 °C in the *SKY130 sizing
+       report* (run ``tclsh sizing/size.tcl sky130``, 2026-12-23). LVS of ``yg_pair_1x10`` in
        ``signoff run signoff/prims_sky130.toml``.
    * - R2
      - high
@@ -119,7 +119,7 @@ Findings R28 and R30 to R33
 
 These findings concern the core connection, which the repair of the PTAT core settled. Each figure
 names its run: the sizing run is ``tclsh sizing/size.tcl sky130`` (through ``make size``) and the
-comparison run is ``tclsh sizing/compare.tcl`` (through ``make compare``), both of 2026-12-22, and
+comparison run is ``tclsh sizing/compare.tcl`` (through ``make compare``), both of 2026-12-23, and
 both power the core and its loop up from 0 V at the 5 corners, at 0, 27, 50 and 85 °C and at 0.9, 1.0
 and 1.1 × VDD.
 
@@ -144,7 +144,7 @@ and 1.1 × VDD.
      - *Core connection on SKY130 and SG13G2*: the plain diode fails 24 of 60 points on SG13G2
        (M1 63.4 mV short at ff, 85 °C, 0.9 × VDD), the diode through the cascode fails all 60
        (M1C 121.1 mV short), and the level-shifted diode passes all 60 points on both kits (least
-       margin 21.3 mV on SKY130, 19.1 mV on SG13G2). The saturation check and its cases are in
+       margin 21.3 mV on SKY130, 38.9 mV on SG13G2). The saturation check and its cases are in
        ``tests/core.test``.
    * - R30
      - high
@@ -176,6 +176,68 @@ and 1.1 × VDD.
      - *SKY130 sizing report*, Capacitors, supply and area: 14640 µm² against 15,000 µm². On
        SG13G2 the plates need 19523 µm² with MIM (*Core connection on SKY130 and SG13G2*,
        Budgets), which the SG13G2 sizing must win back (issue 4).
+
+Review of the core connection
+-----------------------------
+
+One reviewer who had no part in the core read only the specification, the issue and *Core connection
+on SKY130 and SG13G2* as it stood before the fixes below, rebuilt the core from that report, and
+worked start-up, headroom, the biases, DIBL, stability and the extra current with decks of its own.
+It found no fault in the headroom claims, the cascode biases, the stability of the level-shift loop
+(phase margin 59.5 to 63.4° on SKY130, 96 to 107° on SG13G2) or the current figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - F1
+     - high
+     - On SKY130 a 1 s VDD ramp at 0 °C left 13 of 15 points at zero current: leakage pulled PG low
+       while the cascode biases were still off, the kick's sense read that as a running core and
+       ended the one-shot kick, and the zero-current state is stable at 0 °C.
+     - The kick is a level: an NMOS follower from VDD drives G while its gate SUB is high, a small
+       PMOS on PG pulls SUB up, and an NMOS on CG, which rises only once the whole bias chain runs,
+       pulls it down. A first try with the pull-down on G ended the kick as soon as G rose, before
+       the biases came up, and left the fast power-up at tt, 27 °C at zero current (test
+       ``power-up-equals-dc``).
+     - Every sizing run now ramps VDD over 100 ms and 1 s at 0 and 27 °C and 0.9 and 1.1 × VDD at the
+       5 corners and needs V_S within 1 % of the fast power-up 1 ms later (*SKY130 sizing report*,
+       Start-up from slow VDD ramps; both kits in *Core connection on SKY130 and SG13G2*). Tests
+       ``slow-just-inside``, ``slow-just-outside``, ``slow-start-voltage`` and ``slow-failed-run``.
+   * - F2
+     - high
+     - On SG13G2 V_S moved 2.7 to 3.9 %/V over 0.9 to 1.1 × VDD at ss, because the two PMOS devices
+       of the M1 branch held 4 V_T but, in moderate inversion, carried only 86 to 88 % of their
+       saturated current.
+     - The core's V_S is held to half of the ``line`` row, 0.5 %/V, at every corner and
+       temperature. SG13G2 sizes moved to a 0.8/10 µm mirror and a 0.2/10 µm follower.
+     - SKY130 passes (*SKY130 sizing report*, Core). SG13G2 still misses it at about 1 %/V after
+       three recorded attempts (*Core connection on SKY130 and SG13G2*, More than saturation), and the
+       SG13G2 sizing carries it (issue 4). Tests ``line-just-under``, ``line-just-over`` and
+       ``line-falling``.
+   * - F3
+     - medium
+     - The report gave no V_OUT, and 8 V_T is not the true floor, which is V(XS) + 4 V_T.
+     - Both reports give V_OUT over every point; the ``mnsc`` row of the saturation check is the
+       floor V(XS) + 4 V_T.
+     - *SKY130 sizing report*, Core; *Core connection on SKY130 and SG13G2*. Test ``vout-orders``.
+   * - F4
+     - low
+     - The comparison report did not define the gate driver's target, left ``ms`` out of its tables,
+       and gave the SG13G2 follower current as about twice I_PTAT against 2.0 to 3.6 × simulated.
+     - The target is defined in both reports, the least V_DS of ``ms`` is listed, and the follower
+       figure is gone in favour of the sink's size.
+     - *Core connection on SKY130 and SG13G2*, More than saturation.
+   * - F5
+     - low
+     - The nets S1, GK and VIN had no meaning in the circuit table.
+     - They are named as ammeter nodes tied by 0 V sources to VSS, G and VBN.
+     - *Core connection on SKY130 and SG13G2*, Circuit.
 
 Second review of the plan
 -------------------------
@@ -230,7 +292,7 @@ You can compare each figure that ``signoff`` does not re-simulate with a second 
    * - I_PTAT of the whole core at tt, 27 °C
      - 125.47 nA as V_S/R_S2 (71.441 mV over 569.4 kΩ)
      - 125.48 nA through an ammeter in M1's source
-     - ``make size``, 2026-12-22 (values ``p27_100_s2`` and ``p27_100_im1`` of the tt run)
+     - ``make size``, 2026-12-23 (values ``p27_100_s2`` and ``p27_100_im1`` of the tt run)
    * - operating point read at the end of a power-up
      - every node of the core and loop at tt, 27 °C, 1.8 V after 60 µs
      - a DC solution started from those nodes: V_S within 0.05 mV and every node within 2 mV

@@ -8,6 +8,12 @@ namespace eval yg::compare {
     variable names {
         plain {plain diode} wide {diode through the cascode} follower {level-shifted diode}
     }
+    # Sizes tried on SG13G2 against the line share, the last being the request's own
+    variable attempts {
+        {mirror 0.5/10, follower 0.15/10} {f2i_w 0.5 core_follower_w 0.15}
+        {mirror 1/10, follower 0.6/10} {f2i_w 1 core_follower_w 0.6}
+        {mirror 0.8/10, follower 0.2/10} {}
+    }
 }
 
 proc yg::compare::say {text} {
@@ -91,6 +97,26 @@ proc yg::compare::where {corner key} {
     return "$corner, $temp °C, $scale × VDD"
 }
 
+# Run the SG13G2 attempts at the line share, and return {label summary} pairs
+proc yg::compare::run_attempts {} {
+    variable attempts
+    lassign [setup sg13g2] facts request plan pair
+    set results {}
+    set index 0
+    foreach {label overrides} $attempts {
+        incr index
+        say "simulating SG13G2 attempt $index, $label"
+        set tried [dict merge $request $overrides]
+        set sizes [yg::size::core_sizes $facts $tried $plan $pair]
+        set core [yg::core::simulate $facts $sizes follower \
+            [file join $yg::size::root build compare sg13g2 attempt$index] 0]
+        set summary [summary $facts $tried $plan $core]
+        dict set summary line [yg::core::line_sensitivity [dict get $summary core] [dict get $facts vdd]]
+        lappend results $label $summary
+    }
+    return $results
+}
+
 # Run every topology on every kit
 proc yg::compare::run {} {
     variable kits
@@ -106,6 +132,16 @@ proc yg::compare::run {} {
             set sizes [yg::size::core_sizes $facts $request $plan $pair]
             set core [yg::core::simulate $facts $sizes $topology [file join $folder $topology] 0]
             set summary [summary $facts $request $plan $core]
+            if {$topology eq "follower"} {
+                say "simulating slow VDD ramps of the follower core on $kit"
+                set slow [yg::core::simulate_slow $facts $sizes $topology [file join $folder $topology] \
+                    [dict get $summary core] 0]
+                dict set all $kit slow $slow
+                dict set summary slow_failures [yg::core::slow_failures $slow]
+                dict set summary line_failures [yg::core::line_failures [dict get $summary core] [dict get $facts vdd]]
+                dict set summary line [yg::core::line_sensitivity [dict get $summary core] [dict get $facts vdd]]
+                dict set summary vout [yg::core::vout_range [dict get $summary core]]
+            }
             dict set all $kit $topology [dict create core $core summary $summary]
             set worst [dict get $summary worst]
             say [format "%s on %s: %d of %d points fail, least margin %.1f mV (%s at %s)" $topology $kit \
@@ -113,6 +149,7 @@ proc yg::compare::run {} {
                 [lindex $worst 0] [where [lindex $worst 2] [lindex $worst 3]]]
         }
     }
+    dict set all attempts [run_attempts]
     return $all
 }
 
@@ -126,7 +163,7 @@ proc yg::compare::write_circuit {all} {
         X1 and X2 their drains, S2 the source of M2 (V_S), D1 the drain of M1C, PG the drain of M2C and the gate of\
         the PMOS mirror, Y1 and Y2 the mirror drains, CG and PCG the NMOS and PMOS cascode gates, SUB the kick's\
         gate, VOUT the integrator node, XF node X, OA the op-amp output, VIN, VBN and VBP the VCO bias. VDDC is VDD\
-        through an ammeter. Every NMOS body is on VSS (0), every PMOS body on VDD. Units are repeated instances." ""
+        through an ammeter, and S1, GK and VIN are ammeter nodes tied by 0 V sources to VSS, G and VBN. Every NMOS body is on VSS (0), every PMOS body on VDD. Units are repeated instances." ""
     set kit_sizes {}
     foreach kit $kits {
         lassign [dict get $all $kit setup] facts request plan pair
@@ -150,8 +187,8 @@ proc yg::compare::write_circuit {all} {
         lappend rows [format "| %s | %.1f kΩ | %s pF | %s pF | %s V |" $kit [expr {[dict get $sizes rs2_ohm] / 1e3}] \
             [dict get $sizes comp_pf] [dict get $sizes startup_pf] [dict get $sizes vref]]
     }
-    lappend out "Two capacitors complete the core: C_DG from D1 to G, and C_SU from SUB to VSS, which holds the kick on\
-        while VDD ramps. The bench elements are R_S2 from S2 to VSS, a source holding XF at V_REF, and the two\
+    lappend out "Two capacitors complete the core: C_DG from D1 to G, and C_SU from VDD to SUB, which raises SUB with a\
+        fast VDD ramp. The bench elements are R_S2 from S2 to VSS, a source holding XF at V_REF, and the two\
         replicas that set OA and VOUT." ""
     lappend out "| kit | R_S2 | C_DG | C_SU | V_REF |" "|---|---|---|---|---|" {*}$rows ""
 
@@ -196,18 +233,72 @@ proc yg::compare::write_summary {all} {
         lappend out "The level-shifted diode is chosen, because it is the only connection that holds every device on\
             both kits. On SKY130, where M1's V_GS stays near 0.4 V, all three pass. On SG13G2, M1's V_GS falls to\
             about 50 mV at ff, 85 °C, so the plain diode leaves M1 under 4 V_T, and the diode through the cascode,\
-            which needs V_GS of M1 ≥ 8 V_T, leaves M1C in triode and does not even power up at every corner. The\
-            follower lifts M1C's drain by its own V_GS and leaves M1's drain to the cascode bias, so its sink, the\
-            gate driver, may sit in triode without moving M1's V_DS. Its cost is a follower branch, a capacitor from\
-            M1C's drain to G that keeps the local loop stable (the core oscillates without it), and, on SG13G2, a\
-            follower current of about twice I_PTAT, because the follower's V_GS falls with temperature while the\
-            lift it must give rises." ""
+            which needs V_GS of M1 ≥ 8 V_T, leaves M1C under 4 V_T. The follower lifts M1C's drain by its own V_GS\
+            and leaves M1's drain to the cascode bias, so its sink, the gate driver, may sit under 4 V_T without\
+            moving M1's V_DS. Its cost is a follower branch, a capacitor from M1C's drain to G that keeps the local\
+            loop stable (the core oscillates without it), and, on SG13G2, a follower sink twice the pair unit, so\
+            that the follower carries several times I_PTAT, because its V_GS falls with temperature while the lift\
+            it must give rises." ""
     } else {
         lappend out "## Choice" ""
         lappend out "Connections that pass on both kits: [expr {$both eq "" ? "none" : [join $both {, }]}]. The sizing\
             uses \`core_topology\` of its request." ""
     }
+    write_other_rules $all
+}
 
+# Return the lowest V(G), the V_DS of the follower's sink, as {value corner key}
+proc yg::compare::least_gate {core} {
+    set least {}
+    dict for {corner points} $core {
+        dict for {key point} $points {
+            if {$least eq "" || [dict get $point g] < [lindex $least 0]} {
+                set least [list [dict get $point g] $corner $key]
+            }
+        }
+    }
+    return $least
+}
+
+# Write the start-up, line, driver and V_OUT figures of the chosen connection on both kits
+proc yg::compare::write_other_rules {all} {
+    upvar 1 out out
+    variable kits
+    lappend out "### More than saturation" ""
+    lappend out "A device can hold 4 V_T and still carry visibly less than its saturated current when it is not in\
+        weak inversion, and that shows as a change of V_S with VDD. The core's share of the 1 %/V \`line\` row is\
+        taken as half of it. The start-up check ramps VDD over 100 ms and 1 s at 0 and 27 °C and 0.9 and 1.1 × VDD\
+        and needs V_S within 1 % of the fast power-up 1 ms after the ramp. M1's target is the source of a replica\
+        of M1C that carries M1's current (V_S/R_S2) with its drain at PG, where M2C's drain is; M1C sets M1's\
+        drain, so the rule shows that the follower lifts M1C's drain far enough. The sink \`ms\` has V_DS = V(G),\
+        given in the last column; it is the one device held to that rule instead of 4 V_T." ""
+    lappend out "| kit | slow start-ups failing (of 40) | largest change of V_S with VDD | V_OUT over every point | least V_DS of \`ms\` |" \
+        "|---|---|---|---|---|"
+    foreach kit $kits {
+        set summary [dict get $all $kit follower summary]
+        lassign [dict get $summary line] line line_corner line_temp
+        lassign [dict get $summary vout] vout_low vout_high
+        lassign [least_gate [dict get $summary core]] gate gate_corner gate_key
+        lappend out [format "| %s | %d | %.3f %%/V at %s, %d °C (%s) | %.0f to %.0f mV | %.1f mV at %s |" $kit \
+            [llength [dict get $summary slow_failures]] $line $line_corner $line_temp \
+            [expr {[llength [dict get $summary line_failures]] == 0 ? "pass" : "FAIL"}] \
+            [expr {$vout_low * 1e3}] [expr {$vout_high * 1e3}] [expr {$gate * 1e3}] [where $gate_corner $gate_key]]
+    }
+    lappend out ""
+    lappend out "On SG13G2 at 1.08 V the M1 branch leaves its two PMOS devices little more than 4 V_T each, and they\
+        are in moderate inversion, so V_S follows VDD. Three attempts at the sizes are below, the last being the\
+        one the table above uses. None reaches the core's share of the \`line\` row; the SG13G2 sizing must win it\
+        back, for example with a lower D1 at 0.9 × VDD or PMOS devices deeper in weak inversion." ""
+    lappend out "| attempt | points failing (of 60) | least V_DS − 4 V_T | largest change of V_S with VDD |" "|---|---|---|---|"
+    set index 0
+    foreach {label summary} [dict get $all attempts] {
+        incr index
+        lassign [dict get $summary worst] device margin corner key
+        lassign [dict get $summary line] line line_corner line_temp
+        lappend out [format "| %d, %s | %d | %.1f mV (%s at %s) | %.2f %%/V at %s, %d °C |" $index $label \
+            [dict get $summary failed] [expr {$margin * 1e3}] $device [where $corner $key] $line $line_corner $line_temp]
+    }
+    lappend out ""
 }
 
 # Write the current and area of the chosen connection on both kits

@@ -10,6 +10,12 @@ namespace eval yg::core {
     variable driver_limit_v 0.010
     variable kick_limit 0.01
     variable settle_limit_v 0.0005
+    variable slow_ramps_us {100000 1000000}
+    variable slow_temperatures_c {0 27}
+    variable slow_scales {0.9 1.1}
+    variable slow_hold_us 1000
+    variable slow_match 0.01
+    variable line_limit_pct_v 0.5
 }
 
 proc yg::core::thermal_voltage {temp_c} {
@@ -64,10 +70,13 @@ proc yg::core::devices {sizes topology} {
         [list mp3 cg pcg vddc vddc p pbias 1 sat] \
         [list mnw cg cg 0 0 n nbias 1 sat]
 
-    # Power-on kick into G, ended by a copy of the mirror current
-    lappend rows [list msu gk sub vddc vddc p kick 1 kick] \
+    # Kick into G while the core is off. A PMOS on PG pulls SUB up and an NMOS on CG pulls it down, so SUB
+    # is high in the zero-current state, where leakage pulls PG low and leaves CG low, and near VSS once
+    # the whole bias chain runs; a source follower from VDD on SUB drives G while SUB is high. The
+    # pull-down sits on CG rather than G, because G rises with the kick before the biases do.
+    lappend rows [list msu vddc sub gk 0 n kick 1 kick] \
         [list mss sub pg vddc vddc p sense 1 free] \
-        [list msl sub 0 0 0 n leak 1 free]
+        [list msl sub cg 0 0 n leak 1 free]
 
     # Subtractor, F2I mirror and VCO bias at lock
     lappend rows [list mns xs g 0 0 n pair 1 sat] \
@@ -125,7 +134,7 @@ proc yg::core::instance_lines {facts sizes rows {loop 1}} {
 proc yg::core::bench_lines {facts sizes topology {loop 1}} {
     set lines [list "Rs2 s2 0 [dict get $sizes rs2_ohm]" "Vam1 s1 0 0" "Vamk gk g 0" "Vamc vdd vddc 0" \
         "Cdg [expr {$topology eq "follower" ? "d1 g" : "g 0"}] [expr {max([dict get $sizes comp_pf], 1e-6)}]p" \
-        "Csu sub 0 [dict get $sizes startup_pf]p"]
+        "Csu sub vddc [dict get $sizes startup_pf]p"]
     if {$loop} {
         set per_volt [expr {[dict get $sizes cap_ratio] * [dict get $sizes fref_hz] / [dict get $sizes vref]}]
         set amps_per_hz_volt [expr {[dict get $sizes vco_ref_na] * 1e-9 / [dict get $sizes vco_ref_hz] \
@@ -175,6 +184,9 @@ proc yg::core::points_deck {facts sizes topology corner {temperatures_c {}} {sup
     set ramp [dict get $sizes ramp_us]
     set stop [dict get $sizes settle_us]
     set early [expr {$stop - [dict get $sizes window_us]}]
+
+    # Cap the time step at 100 ns, or for a slow ramp at a twentieth of the window
+    set step [expr {min(max(100, round($ramp * 0.5)), round([dict get $sizes window_us] * 50))}]
     set lines [header $facts $corner "power-up of the $topology core and loop at $corner"]
     lappend lines "Vdd vdd 0 pwl(0 0 ${ramp}u $vdd)" {*}[instance_lines $facts $sizes $rows] \
         {*}[bench_lines $facts $sizes $topology] ".options itl1=2000" ".control" "set num_threads=1"
@@ -186,7 +198,7 @@ proc yg::core::points_deck {facts sizes topology corner {temperatures_c {}} {sup
             set key [point_key $temp $scale]
             set level [expr {$scale * $vdd}]
             lappend lines "option temp=$temp" "alter @vdd\[pwl\] = \[ 0 0 ${ramp}u $level \]" \
-                "tran 20n ${stop}u 0 100n uic" "let last = length(time) - 1"
+                "tran 20n ${stop}u 0 ${step}n uic" "let last = length(time) - 1" "let time_end = time\[last\]"
 
             # Read every node at the end, and the largest change over the last window
             lappend lines "let drift = 0"
@@ -199,7 +211,7 @@ proc yg::core::points_deck {facts sizes topology corner {temperatures_c {}} {sup
             lappend lines "echo \"${key}_drift = \$&drift\""
             # Average the currents over the last window, which holds the switching of no clock
             foreach {name probe} {im1 i(vam1) kick i(vamk) vco i(vamv) idd i(vdd) icore i(vamc)} {
-                lappend lines "meas tran mean_$name avg $probe from=${early}u to=${stop}u" \
+                lappend lines "meas tran mean_$name avg $probe from=${early}u to=\$&time_end" \
                     "echo \"${key}_$name = \$&mean_$name\""
             }
 
@@ -303,6 +315,7 @@ proc yg::core::judge_point {rows values key temp_c vdd sizes} {
     if {[dict exists $voltages vout]} {
         dict set result vout [dict get $voltages vout]
     }
+    dict set result g [dict get $voltages g]
     return $result
 }
 
@@ -347,6 +360,86 @@ proc yg::core::simulate {facts sizes topology folder {strict 1}} {
         dict set results $corner $points
     }
     return $results
+}
+
+# Simulate power-ups from slow VDD ramps, which leakage can leave in the zero-current state, and judge
+# each against the fast power-up at the same point: it must run within 1 ms of the ramp's end and come
+# within 1 % of the fast power-up's V_S
+proc yg::core::simulate_slow {facts sizes topology folder fast {strict 1}} {
+    variable corners
+    variable slow_ramps_us
+    variable slow_temperatures_c
+    variable slow_scales
+    variable slow_hold_us
+    set batch {}
+    set wanted {}
+    set runs {}
+    foreach ramp $slow_ramps_us {
+        set slow_sizes [dict merge $sizes [dict create ramp_us $ramp settle_us [expr {$ramp + $slow_hold_us}] \
+            window_us [expr {$slow_hold_us / 5}]]]
+        foreach corner $corners {
+            lassign [points_deck $facts $slow_sizes $topology $corner $slow_temperatures_c $slow_scales] deck names
+            lappend batch [list [file join $folder core_${topology}_slow_${corner}_[expr {$ramp / 1000}]ms] core $deck]
+            lappend wanted $names
+            lappend runs [list $ramp $corner $slow_sizes]
+        }
+    }
+    set results [dict create]
+    foreach run $runs log [yg::size::run_batch $batch [yg::size::jobs] $facts] names $wanted {
+        lassign $run ramp corner slow_sizes
+        if {[catch {judge_slow $facts $slow_sizes $topology $corner [yg::size::parse_output $log $names] $fast} \
+                points]} {
+            if {$strict} {
+                error $points
+            }
+            set points [dict create error $points]
+        }
+        dict set results $corner [expr {$ramp / 1000}] $points
+    }
+    return $results
+}
+
+proc yg::core::judge_slow {facts sizes topology corner values fast} {
+    variable slow_temperatures_c
+    variable slow_scales
+    variable slow_match
+    set rows [devices $sizes $topology]
+    set points [dict create]
+    foreach temp $slow_temperatures_c {
+        foreach scale $slow_scales {
+            set key [point_key $temp $scale]
+            set point [judge_point $rows $values $key $temp [expr {$scale * [dict get $facts vdd]}] $sizes]
+            set reference [dict get $fast $corner $key vs]
+            set off [expr {[dict get $point vs] / $reference - 1.0}]
+            dict set point off $off
+            dict set point start_vdd [expr {$scale * [dict get $facts vdd] * \
+                min(1.0, [dict get $point t_up] / ([dict get $sizes ramp_us] * 1e-6))}]
+            dict set point pass [expr {[dict get $point pass] && abs($off) <= $slow_match}]
+            dict set points $key $point
+        }
+    }
+    return $points
+}
+
+# Return the failures of the slow power-ups as sentences
+proc yg::core::slow_failures {slow} {
+    set failures {}
+    dict for {corner ramps} $slow {
+        dict for {ramp points} $ramps {
+            if {[dict exists $points error]} {
+                lappend failures "slow start-up: the run with a $ramp ms ramp at $corner failed: [dict get $points error]"
+                continue
+            }
+            dict for {key point} $points {
+                lassign [scale_label $key] temp scale
+                if {![dict get $point pass]} {
+                    lappend failures [format "slow start-up: with a %s ms ramp at %s, %s C, %s x VDD, V_S ends %.2f %% off the fast power-up" \
+                        $ramp $corner $temp $scale [expr {[dict get $point off] * 100}]]
+                }
+            }
+        }
+    }
+    return $failures
 }
 
 # Summaries
@@ -441,7 +534,7 @@ proc yg::core::describe {name} {
         mf {follower from M1C's drain to G} ms {sink of the follower on G} \
         mn3 {copy of G that feeds the PMOS cascode bias} mpw {diode of the PMOS cascode bias} \
         mp3 {copy that feeds the NMOS cascode bias} mnw {diode of the NMOS cascode bias} \
-        msu {power-on kick into G} mss {kick sense, a copy of the mirror} msl {reset leak of the kick} \
+        msu {kick into G, a follower from VDD} mss {pull-up of the kick's gate, on PG} msl {pull-down of the kick's gate, on CG} \
         mns {subtractor sink, a copy of M1} mnsc {cascode of the subtractor sink} \
         mpo {subtractor source, a copy of I_OUT} mpoc {cascode of the subtractor source} \
         mpf {F2I device} mpfc {cascode of the F2I device, its drain at X} \
@@ -498,4 +591,65 @@ proc yg::core::point_rows {results} {
         }
     }
     return $lines
+}
+
+# Return a markdown section of the slow power-ups
+proc yg::core::slow_rows {slow} {
+    variable slow_hold_us
+    set lines [list "### Start-up from slow VDD ramps" "" \
+        "Leakage can leave the core in its zero-current state while VDD rises slowly. Each point below ramps VDD\
+        from 0 V over the time given and holds it for [expr {$slow_hold_us / 1000}] ms; V_S must then come within 1 % of\
+        the fast power-up at the same point, with every other rule of the fast power-up. The core starts once VDD\
+        reaches the level given." "" \
+        "| corner | T (°C) | supply | ramp (ms) | VDD at start (V) | V_S against the fast power-up | result |" \
+        "|---|---|---|---|---|---|---|"]
+    dict for {corner ramps} $slow {
+        dict for {ramp points} $ramps {
+            if {[dict exists $points error]} {
+                lappend lines "| $corner | | | $ramp | | the run failed | FAIL |"
+                continue
+            }
+            dict for {key point} $points {
+                lassign [scale_label $key] temp scale
+                lappend lines [format "| %s | %d | %s × VDD | %s | %.2f | %+.3f %% | %s |" $corner $temp $scale $ramp \
+                    [dict get $point start_vdd] [expr {[dict get $point off] * 100}] \
+                    [expr {[dict get $point pass] ? "pass" : "FAIL"}]]
+            }
+        }
+    }
+    return $lines
+}
+
+# Return the points whose V_S moves more than the core's share of the line row, half of its 1 %/V, over
+# 0.9 to 1.1 x VDD, as sentences
+#
+# A device can hold 4 V_T and still carry visibly less than its saturated current, which shows here
+proc yg::core::line_failures {results vdd} {
+    variable temperatures_c
+    variable line_limit_pct_v
+    set failures {}
+    dict for {corner points} $results {
+        foreach temp $temperatures_c {
+            set low [dict get $points [point_key $temp 0.9] vs]
+            set high [dict get $points [point_key $temp 1.1] vs]
+            set nominal [dict get $points [point_key $temp 1.0] vs]
+            set value [expr {100.0 * abs($high - $low) / $nominal / (0.2 * $vdd)}]
+            if {$value > $line_limit_pct_v} {
+                lappend failures [format "line: V_S moves %.3f %%/V over 0.9 to 1.1 x VDD at %s, %d C, over %s %%/V" \
+                    $value $corner $temp $line_limit_pct_v]
+            }
+        }
+    }
+    return $failures
+}
+
+# Return the lowest and highest V_OUT over every point
+proc yg::core::vout_range {results} {
+    set values {}
+    dict for {corner points} $results {
+        dict for {key point} $points {
+            lappend values [dict get $point vout]
+        }
+    }
+    return [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
 }

@@ -38,10 +38,10 @@ namespace eval yg::size {
         core_pbias_l     20 \
         core_kick_w      1 \
         core_kick_l      1 \
-        core_sense_w     8 \
+        core_sense_w     2 \
         core_sense_l     4 \
-        core_leak_w      0.42 \
-        core_leak_l      1 \
+        core_leak_w      8 \
+        core_leak_l      2 \
         core_comp_pf     0.2 \
         core_startup_pf  0.1 \
         core_ramp_us     5 \
@@ -1054,7 +1054,7 @@ proc yg::size::verdict {flag} {
     return [expr {$flag ? "pass" : "FAIL"}]
 }
 
-proc yg::size::write_report {path facts request plan switch pairs judged core supply loop values run cpu_s failures} {
+proc yg::size::write_report {path facts request plan switch pairs judged core slow supply loop values run cpu_s failures} {
     set status [expr {[llength $failures] == 0 ? "Every check passes." : "The run FAILS."}]
     set topology [dict get $request core_topology]
     set sizes [core_sizes $facts $request $plan $pairs]
@@ -1149,6 +1149,7 @@ proc yg::size::write_report {path facts request plan switch pairs judged core su
     lappend out ""
 
     write_report_core out $facts $request $sizes $topology $core $supply
+    lappend out {*}[yg::core::slow_rows $slow] ""
     write_report_plan out $facts $request $plan $judged
     write_report_rest out $facts $request $plan $switch $pairs $supply $loop
 
@@ -1174,8 +1175,11 @@ proc yg::size::write_report_core {name facts request sizes topology core supply}
         cascode bias and not by its V_GS, which falls to a few tens of mV at ff, 85 °C on SG13G2. A capacitor from\
         M1C's drain to G keeps that local loop stable (without it the core oscillates). The two cascode biases track\
         corner and temperature: G feeds a PMOS diode whose gate biases the PMOS cascodes, and a copy of it feeds an\
-        NMOS diode whose gate biases the NMOS cascodes. Both are fed from G, so the core has one zero-current state,\
-        which a power-on kick into G leaves; a copy of the mirror current ends the kick. The comparison with the\
+        NMOS diode whose gate biases the NMOS cascodes. Both are fed from G, so the core has one zero-current state.\
+        A source follower from VDD drives G while its gate SUB is high: a small PMOS copy on PG pulls SUB up and an\
+        NMOS on G pulls it down, so SUB is high while the core is off (leakage then leaves G low and pulls PG low) and\
+        near VSS once the core runs, whatever the VDD ramp. A capacitor from VDD to SUB raises SUB with a fast ramp.\
+        The comparison with the\
         other connections on both kits is in *Core connection on SKY130 and SG13G2*." ""
     lappend out "Every point below is a power-up from 0 V on every node, with VDD ramped in\
         [dict get $sizes ramp_us] µs and read after [dict get $sizes settle_us] µs, at the 5 corners, at 0, 27, 50 and\
@@ -1217,7 +1221,8 @@ proc yg::size::write_report_core {name facts request sizes topology core supply}
     lappend out "The device that drives M1's gate is \`ms\`, the follower's sink, whose drain is G, so its V_DS is M1's\
         V_GS, which on SG13G2 falls under 4 V_T at ff, 85 °C. It is held instead to keeping M1's V_DS within 10 mV of\
         its target, which is the source of a replica of M1C that carries M1's current with its drain where M2C's\
-        drain is." ""
+        drain is. M1C sets M1's drain, so the rule holds while M1C stays saturated; it shows that the follower lifts\
+        M1C's drain far enough and that the sink's own V_DS does not matter." ""
     lappend out "| check | value | limit | at |" "|---|---|---|---|"
     lappend out [format "| M1's V_DS against its target | %+.2f mV | ±10 mV | %s |" \
         [expr {$error * 1e3}] [where $error_corner $error_key]]
@@ -1228,10 +1233,13 @@ proc yg::size::write_report_core {name facts request sizes topology core supply}
     lappend out [format "| largest node change over the last %s µs | %.3f mV | 0.5 mV | %s |" \
         [dict get $sizes window_us] [expr {$drift * 1e3}] [where $drift_corner $drift_key]]
     lassign [yg::core::line_sensitivity $core [dict get $facts vdd]] line line_corner line_temp
-    lappend out [format "| change of V_S over 0.9 to 1.1 × VDD | %.3f %%/V | reported, the \`line\` row holds f_PTAT to 1 %%/V | %s, %d °C |" \
-        $line $line_corner $line_temp]
+    lappend out [format "| change of V_S over 0.9 to 1.1 × VDD | %.3f %%/V | %s %%/V, half of the \`line\` row | %s, %d °C |" \
+        $line $yg::core::line_limit_pct_v $line_corner $line_temp]
     lappend out [format "| V_OUT at ff, 85 °C, lowest of the three supplies | %.1f mV | 8 V_T = %.1f mV | ff, 85 °C |" \
         [expr {$vout_ff * 1e3}] [expr {8e3 * $vt85}]]
+    lassign [yg::core::vout_range $core] vout_low vout_high
+    lappend out [format "| V_OUT over every point | %.1f to %.1f mV | above V(XS) + 4 V_T, the \`mnsc\` row | all |" \
+        [expr {$vout_low * 1e3}] [expr {$vout_high * 1e3}]]
     lappend out [format "| core current against I_PTAT | %.2f | reported | %s, %d °C |" [dict get $supply core_iptat] \
         [dict get $supply corner] [dict get $supply temp]]
     lappend out ""
@@ -1551,6 +1559,12 @@ proc yg::size::main {arguments} {
     }
     dict set plan simulated_choices $simulated_choices
     dict set plan pair_scale $scale
+
+    # Power the core up from slow ramps too
+    set topology [dict get $request core_topology]
+    say "simulating slow VDD ramps of [join [lmap ramp $yg::core::slow_ramps_us {expr {$ramp / 1000}}] { and }] ms\
+        at 0 and 27 C, 0.9 and 1.1 x VDD"
+    set slow [yg::core::simulate_slow $facts [core_sizes $facts $request $plan $pairs] $topology $runs $core]
     set judged [judge_plan $facts $request $plan $core $pairs]
     say [format "eta_eff %.4f, slope %.1f Hz/C, I_PTAT(tt, 27 C) %.2f nA" [dict get $judged eta27] \
         [dict get $judged fit_hz_c] [expr {[dict get $judged iptat27] * 1e9}]]
@@ -1559,11 +1573,12 @@ proc yg::size::main {arguments} {
     set loop [judge_loop $facts $request $plan $judged]
     set supply [judge_supply $request $plan $core]
     set failures [concat [dict get $pairs failures] [dict get $judged failures] [yg::core::failures $core] \
+        [yg::core::slow_failures $slow] [yg::core::line_failures $core [dict get $facts vdd]] \
         [dict get $loop failures] [dict get $supply failures]]
     set values [values $facts $request $plan $switch $pairs $judged]
     set cpu_s [expr {[child_cpu_s] - $cpu_before + [own_cpu_s]}]
-    write_report $report $facts $request $plan $switch $pairs $judged $core $supply $loop $values $run $cpu_s \
-        $failures
+    write_report $report $facts $request $plan $switch $pairs $judged $core $slow $supply $loop $values $run \
+        $cpu_s $failures
     say "wrote $report"
     if {[llength $failures] > 0} {
         error "constraint [join $failures {; constraint }]"

@@ -183,6 +183,92 @@ test key-round-trip {a point key gives back its temperature and supply} -body {
     yg::core::scale_label [yg::core::point_key 85 1.1]
 } -result {85 1.1}
 
+# Line share, slow start-ups and V_OUT
+
+proc line_case {high} {
+    set points {}
+    foreach temp {0 27 50 85} {
+        foreach scale {0.9 1.0 1.1} vs [list 0.0700 0.0701 $high] {
+            dict set points [yg::core::point_key $temp $scale] vs $vs
+        }
+    }
+    return [yg::core::line_failures [dict create tt $points] 1.8]
+}
+
+test line-just-under {V_S moving 0.49 %/V passes the core's share of the line row} -body {
+    # 0.49 %/V of 70.1 mV over 0.36 V is 0.1237 mV
+    llength [line_case [expr {0.0700 + 0.0049 * 0.0701 * 0.36}]]
+} -result 0
+
+test line-just-over {V_S moving 0.51 %/V fails at every temperature and names the point} -body {
+    set failures [line_case [expr {0.0700 + 0.0051 * 0.0701 * 0.36}]]
+    list [llength $failures] [string match {line: V_S moves 0.510 %/V * at tt, 0 C,*} [lindex $failures 0]]
+} -result {4 1}
+
+test line-falling {V_S falling with VDD counts the same as rising} -body {
+    llength [line_case [expr {0.0700 - 0.0051 * 0.0701 * 0.36}]]
+} -result 4
+
+# Judge slow power-ups against a fast one at 0.9 x VDD, 0 and 27 C
+proc slow_case {ratio} {
+    set table {{m1 x1 g s1 0 n pair 1 sat} {m2 x2 g s2 0 n pair 10 sat} {ms g g 0 0 n sink 1 driver}}
+    set fast [dict create tt [dict create p0_90 {vs 0.0714} p27_90 {vs 0.0714}]]
+    set values {}
+    foreach key {p0_90 p27_90} {
+        set vs [expr {0.0714 * $ratio}]
+        dict set values ${key}_x1 0.2
+        dict set values ${key}_x2 0.3
+        dict set values ${key}_g 0.44
+        dict set values ${key}_s2 $vs
+        dict set values ${key}_x1rep 0.2
+        dict set values ${key}_im1 [expr {$vs / 569400.0}]
+        foreach {name value} {kick 1e-12 drift 1e-6 t_up 0.7 idd -1e-6 icore 4e-7} {
+            dict set values ${key}_$name $value
+        }
+    }
+    set saved [list $yg::core::slow_temperatures_c $yg::core::slow_scales]
+    set yg::core::slow_temperatures_c {0 27}
+    set yg::core::slow_scales {0.9}
+    set sizes {rs2_ohm 569400.0 ramp_us 1000000 ratio_k 10 casc_units 1 casc_units2 10 mirror_units 2 mirror_casc_units 2}
+    set facts {vdd 1.8}
+    # Stand a small table in for the core's own while judging
+    rename ::yg::core::devices ::core_test_devices
+    proc ::yg::core::devices {sizes topology} [list return $table]
+    set status [catch {yg::core::judge_slow $facts $sizes follower tt $values $fast} points]
+    rename ::yg::core::devices {}
+    rename ::core_test_devices ::yg::core::devices
+    lassign $saved yg::core::slow_temperatures_c yg::core::slow_scales
+    if {$status} {
+        error $points
+    }
+    return $points
+}
+
+test slow-just-inside {a slow power-up 0.99 % off the fast one passes} -body {
+    dict get [slow_case 0.9901] p0_90 pass
+} -result 1
+
+test slow-just-outside {a slow power-up 1.01 % off the fast one fails and is named} -body {
+    set points [slow_case 1.0101]
+    list [dict get $points p0_90 pass] \
+        [string match {slow start-up: with a 1000 ms ramp at tt, 0 C, 0.9 x VDD, V_S ends 1.01 % off*} \
+            [lindex [yg::core::slow_failures [dict create tt [dict create 1000 $points]]] 0]]
+} -result {0 1}
+
+test slow-start-voltage {a core up at 0.7 of a 1 s ramp to 1.62 V started at 1.134 V} -body {
+    format %.3f [dict get [slow_case 1.0] p27_90 start_vdd]
+} -result 1.134
+
+test slow-failed-run {a slow run that failed is named} -body {
+    yg::core::slow_failures [dict create ss [dict create 100 [dict create error {timestep too small}]]]
+} -result {{slow start-up: the run with a 100 ms ramp at ss failed: timestep too small}}
+
+test vout-orders {the V_OUT range is found whichever corner holds each end} -body {
+    set one [dict create tt [dict create p0_90 {vout 0.7}] ss [dict create p0_90 {vout 0.9}]]
+    set two [dict create ss [dict create p0_90 {vout 0.9}] tt [dict create p0_90 {vout 0.7}]]
+    list [yg::core::vout_range $one] [yg::core::vout_range $two]
+} -result {{0.7 0.9} {0.7 0.9}}
+
 # Device tables
 
 set table_sizes {ratio_k 10 casc_units 1 casc_units2 10 mirror_units 2 mirror_casc_units 2}

@@ -63,15 +63,15 @@ proc expected_rows {params} {
     global nfet pfet mim
     set rows {}
     foreach {type size drain gate source} {
-        n follower VDD D1 G  n sink G G VSS  n copy PCG G VSS  n nbias CG CG VSS  n leak SUB VSS VSS
-        p pbias PCG PCG VDD  p pbias CG PCG VDD  p kick G SUB VDD  p sense SUB PG VDD
+        n follower VDD D1 G  n sink G G VSS  n copy PCG G VSS  n nbias CG CG VSS  n leak SUB CG VSS
+        n kick VDD SUB G  p pbias PCG PCG VDD  p pbias CG PCG VDD  p sense SUB PG VDD
     } {
         set model [expr {$type eq "n" ? $nfet : $pfet}]
         set body [expr {$type eq "n" ? "VSS" : "VDD"}]
         lappend rows [list $model [lsort [list $drain $source]] $gate $body \
             [format %g [dict get $params ${size}_w]] [format %g [dict get $params ${size}_l]]]
     }
-    foreach {size top bottom} {comp D1 G startup SUB VSS} {
+    foreach {size top bottom} {comp D1 G startup SUB VDD} {
         set side [format %g [yg::corebias::mim_side [yg::kit::load sky130] ${size}_pf [dict get $params ${size}_pf]]]
         lappend rows [list $mim [list $top $bottom] $side $side]
     }
@@ -178,7 +178,7 @@ test netlist-ports {the subcircuit line holds the ports in order, MIMs list thei
     list [lindex [regexp -line -inline {^\.subckt .*$} $text] 0] \
         [lindex [regexp -line -inline {^XCDG .*$} $text] 0] [lindex [regexp -line -inline {^XCSU .*$} $text] 0] \
         [regexp -all -nocase {\sm=} $text] [regexp -all -line {^X} $text]
-} -result {{.subckt yg_corebias_t D1 G CG PCG PG VDD VSS} {XCDG D1 G sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85} {XCSU SUB VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92} 0 11}
+} -result {{.subckt yg_corebias_t D1 G CG PCG PG VDD VSS} {XCDG D1 G sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85} {XCSU SUB VDD sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92} 0 11}
 
 test channels-no-rail-tracks {no channel carries a track of its own row's rail, and every port off the rails has a middle track} -body {
     set nets [yg::corebias::channels]

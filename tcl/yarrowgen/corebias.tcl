@@ -16,13 +16,13 @@ namespace eval yg::corebias {
         MS  n   sink     G   G   VSS
         MN3 n   copy     PCG G   VSS
         MNW n   nbias    CG  CG  VSS
-        MSL n   leak     SUB VSS VSS
+        MSL n   leak     SUB CG  VSS
+        MSU n   kick     VDD SUB G
         MPW p   pbias    PCG PCG VDD
         MP3 p   pbias    CG  PCG VDD
-        MSU p   kick     G   SUB VDD
         MSS p   sense    SUB PG  VDD
         CDG mim comp     D1  -   G
-        CSU mim startup  SUB -   VSS
+        CSU mim startup  SUB -   VDD
     }
     variable rails {n VSS p VDD}
     # Spacing in internal units of 5 nm

@@ -9,7 +9,7 @@ temperature. The project targets SKY130 and IHP SG13G2.
 
 This release holds the sizing script, the check of the whole PTAT core, and the primitives of the
 sensor on SKY130: the 1:10 common-centroid pair of the PTAT core with its 1:10 cascodes, the core
-bias (level shift, cascode biases and power-on kick), the ratioed mirror, the unit-capacitor array of
+bias (level shift, cascode biases and start-up kick), the ratioed mirror, the unit-capacitor array of
 C_S2 and C_S1, the transmission-gate switch pair, and a router for wiring between their pins.
 
 ## Set up
@@ -55,8 +55,10 @@ row each. No release is cut while that list holds a row.
 counts, the unit sizes of M1 and M2, and the switch. It then powers the whole PTAT core and its loop
 devices (subtractor, F2I device and VCO bias, held at lock) up from 0 V at tt, ss, ff, sf and fs, at
 0, 27, 50 and 85 °C and at 0.9, 1.0 and 1.1 × VDD, and checks that every device keeps V_DS ≥ 4 V_T,
-that the gate driver of M1 keeps M1's V_DS within 10 mV of its target, and that the core starts and
-settles. V_S, I_PTAT, η_eff and the frequency plan come from that run, and M1 and M2 are held in weak
+that the gate driver of M1 keeps M1's V_DS within 10 mV of its target, that the core starts and
+settles, and that V_S moves no more than 0.5 %/V with VDD, half of the `line` row. It also ramps VDD
+over 100 ms and 1 s at 0 and 27 °C, where leakage can hold the core at zero current, and needs the
+same V_S as the fast power-up 1 ms after the ramp. V_S, I_PTAT, η_eff and the frequency plan come from that run, and M1 and M2 are held in weak
 inversion at the current the core really carries. The script stops with a non-zero exit and names the
 constraint when a request can't be met. `sizing/sky130.md` gives the chosen values and the check
 tables, and names the run that made it. `sizing/core.tcl` holds the core's device table, decks and
@@ -65,7 +67,8 @@ judgement, which you can also run alone from Tcl.
 `make compare` simulates three connections of M1 (plain diode, diode through the cascode,
 level-shifted diode) on SKY130 and on SG13G2, with the provisional SG13G2 sizes of
 `sizing/sg13g2_core.req`, and rewrites `doc/core_sky130_sg13g2.md` with the comparison and the
-choice. It takes about a minute on 8 cores and is not part of `make` or `make test`.
+choice, with the start-up, line and V_OUT figures of the chosen one. It takes several minutes on 8
+cores and is not part of `make` or `make test`.
 
 ## Cells
 
@@ -102,7 +105,7 @@ yg::pair {kit sky130 name yg_pair_1x10 ratio 10 units1 1 w 20 l 2 cascode 1 casc
 
 ### `yg_corebias`
 
-The level shifter, the cascode biases and the power-on kick of the PTAT core, drawn by
+The level shifter, the cascode biases and the start-up kick of the PTAT core, drawn by
 `yg::corebias` in `tcl/yarrowgen/corebias.tcl`. One device table gives the devices below, and both
 the layout and the netlist are made from it. Each transistor is a single kit device (nf 1). The
 NMOS devices sit in a row over a p-tap band on VSS, and the PMOS devices in a row inside one n-well
@@ -116,21 +119,21 @@ or to the right of the NMOS row where none is large enough.
 | MS | sink of MF, NMOS diode | `sink_w`, `sink_l` | G | G | VSS |
 | MN3 | copy of G to PCG, NMOS | `copy_w`, `copy_l` | PCG | G | VSS |
 | MNW | cascode-bias diode, NMOS | `nbias_w`, `nbias_l` | CG | CG | VSS |
-| MSL | reset leak, NMOS | `leak_w`, `leak_l` | SUB | VSS | VSS |
+| MSL | pull-down of the kick's gate, NMOS | `leak_w`, `leak_l` | SUB | CG | VSS |
+| MSU | kick, NMOS follower | `kick_w`, `kick_l` | VDD | SUB | G |
 | MPW | PMOS bias diode | `pbias_w`, `pbias_l` | PCG | PCG | VDD |
 | MP3 | copy of PCG to CG, PMOS | `pbias_w`, `pbias_l` | CG | PCG | VDD |
-| MSU | power-on kick, PMOS | `kick_w`, `kick_l` | G | SUB | VDD |
-| MSS | kick sense, PMOS | `sense_w`, `sense_l` | SUB | PG | VDD |
+| MSS | pull-up of the kick's gate, PMOS | `sense_w`, `sense_l` | SUB | PG | VDD |
 | CDG | compensation, MIM | `comp_pf` | top plate D1 | | bottom plate G |
-| CSU | kick hold, MIM | `startup_pf` | top plate SUB | | bottom plate VSS |
+| CSU | raises SUB with a fast ramp, MIM | `startup_pf` | top plate SUB | | bottom plate VDD |
 
 | port | direction | meaning |
 |---|---|---|
 | `D1` | input | drain of the M1 cascode, gate of MF and top plate of CDG |
 | `G` | output | gate of M1 and M2, driven by MF into MS and kicked by MSU |
-| `CG` | output | gate of the NMOS cascodes, from MNW fed by MP3 |
+| `CG` | output | gate of the NMOS cascodes, from MNW fed by MP3, and gate of MSL |
 | `PCG` | output | gate of the PMOS cascodes, from MPW fed by MN3 |
-| `PG` | input | gate of the kick sense MSS |
+| `PG` | input | gate of MSS |
 | `VDD`, `VSS` | supply | sources, bodies, n-tap and p-tap |
 
 The inner node `SUB` is labelled too, so that a bench can probe it. Each MIM is square, and its
@@ -143,7 +146,7 @@ MIM stop the proc with an error that names the parameter, and nothing is written
 ```tcl
 yg::corebias {kit sky130 name yg_corebias follower_w 4 follower_l 2 sink_w 4 sink_l 2
     copy_w 8 copy_l 2 nbias_w 1 nbias_l 20 pbias_w 0.42 pbias_l 20 kick_w 1 kick_l 1
-    sense_w 8 sense_l 4 leak_w 0.42 leak_l 1 comp_pf 0.2 startup_pf 0.1}
+    sense_w 2 sense_l 4 leak_w 8 leak_l 2 comp_pf 0.2 startup_pf 0.1}
 ```
 
 `make layout` reads these sizes from `build/sky130/sizing.tcl` under the same keys with the prefix
@@ -213,9 +216,11 @@ the extracted cells.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| unit size of M1 and M2 | W 20 µm, L 2 µm | IC < 0.1 at 20 points, at the core's current | `make size` (`tclsh sizing/size.tcl sky130`), 2026-12-22 |
+| unit size of M1 and M2 | W 20 µm, L 2 µm | IC < 0.1 at 20 points, at the core's current | `make size` (`tclsh sizing/size.tcl sky130`), 2026-12-23 |
 | least V_DS − 4 V_T over the core and loop devices | 21.3 mV (`mp1`, fs, 0 °C, 0.9 × VDD) | ≥ 0 at 60 points | same run |
 | M1's V_DS against its target | 2.63 mV | ≤ 10 mV | same run |
+| change of V_S over 0.9 to 1.1 × VDD | 0.103 %/V | ≤ 0.5 %/V | same run |
+| slow VDD ramps (100 ms and 1 s) that start the core | 40 of 40 | all | same run |
 | η_eff of the whole core at tt, 27 °C | 1.200 | reported | same run |
 | I_PTAT at tt, 27 °C | 125.5 nA | reported | same run |
 | f_PTAT at tt, 0 to 85 °C | 696 to 904 kHz | 400 kHz at 0 °C, no f_REF/2 crossing | same run |
@@ -226,7 +231,7 @@ the extracted cells.
 | `csinv_lin` | 3.19 % | ≤ 5 % | same run |
 | `core_sat_margin` | 30.3 mV | ≥ 0 | same run |
 | `core_m1_err` | 2.66 mV | ≤ 10 mV | same run |
-| `core_drift` | 0.0015 mV | ≤ 0.5 mV | same run |
+| `core_drift` | 0.0004 mV | ≤ 0.5 mV | same run |
 
 The `core` bench powers the extracted `yg_pair_1x10`, `yg_mirror_p1x1` and `yg_corebias` up together
 from 0 V at each primitive corner, with C_S2 as its mean resistance, and checks the saturation of
