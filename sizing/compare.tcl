@@ -157,13 +157,13 @@ proc yg::compare::run {} {
 proc yg::compare::write_circuit {all} {
     upvar 1 out out
     variable kits
-    variable names
     lappend out "## Circuit" ""
     lappend out "The level-shifted diode, with its loop devices at lock, is below. Nets: G is the gate of M1 and M2,\
         X1 and X2 their drains, S2 the source of M2 (V_S), D1 the drain of M1C, PG the drain of M2C and the gate of\
         the PMOS mirror, Y1 and Y2 the mirror drains, CG and PCG the NMOS and PMOS cascode gates, SUB the kick's\
         gate, VOUT the integrator node, XF node X, OA the op-amp output, VIN, VBN and VBP the VCO bias. VDDC is VDD\
-        through an ammeter, and S1, GK and VIN are ammeter nodes tied by 0 V sources to VSS, G and VBN. Every NMOS body is on VSS (0), every PMOS body on VDD. Units are repeated instances." ""
+        through an ammeter, and S1, GK and VIN are ammeter nodes tied by 0 V sources to VSS, G and VBN. Every\
+        NMOS body is on VSS (0), every PMOS body on VDD. Units are repeated instances." ""
     set kit_sizes {}
     foreach kit $kits {
         lassign [dict get $all $kit setup] facts request plan pair
@@ -191,7 +191,6 @@ proc yg::compare::write_circuit {all} {
         fast VDD ramp. The bench elements are R_S2 from S2 to VSS, a source holding XF at V_REF, and the two\
         replicas that set OA and VOUT." ""
     lappend out "| kit | R_S2 | C_DG | C_SU | V_REF |" "|---|---|---|---|---|" {*}$rows ""
-
 }
 
 # Write the table of every connection on both kits and the choice
@@ -305,7 +304,6 @@ proc yg::compare::write_other_rules {all} {
 proc yg::compare::write_budgets {all} {
     upvar 1 out out
     variable kits
-    variable names
     lappend out "## Budgets" ""
     lappend out "The supply estimate adds the largest simulated DC current at nominal VDD (core, subtractor, F2I device,\
         VCO bias) to the whole budgets of the op-amp, VCO and clock generators. The capacitor plates count C_C at\
@@ -330,14 +328,12 @@ proc yg::compare::write_budgets {all} {
         On SG13G2 the MIM density (1.5 fF/µm² against 2 fF/µm²) puts the plates over the capacitor budget with\
         C_C at 15 pF; C_C as a MOS capacitor, which has several times the density and whose voltage dependence the\
         integrator tolerates, is the lever for the SG13G2 sizing." ""
-
 }
 
 # Write every point of the chosen connection on both kits
 proc yg::compare::write_points {all} {
     upvar 1 out out
     variable kits
-    variable names
     foreach kit $kits {
         set core [dict get $all $kit follower core]
         if {[llength [dict get $all $kit follower summary errors]] > 0} {
@@ -349,7 +345,6 @@ proc yg::compare::write_points {all} {
         lappend out "The least V_DS − 4 V_T at each point, with the device that holds it." ""
         lappend out {*}[yg::core::point_rows $core] ""
     }
-
 }
 
 # Write where the other connections fail
@@ -391,7 +386,7 @@ proc yg::compare::write_doc {path all run cpu_s} {
         1.1 × VDD, in one topology for both kits. The device that drives M1's gate is held instead to keeping M1's\
         V_DS within 10 mV of its target. Three connections of M1 were simulated with the same devices around them:\
         the cascoded pair with M1C:M2C in the pair's 1:10 ratio, a wide-swing PMOS mirror, cascode biases that\
-        track (PMOS and NMOS diodes fed from G), a power-on kick, and the subtractor, F2I device and VCO bias at\
+        track (PMOS and NMOS diodes fed from G), a start-up kick, and the subtractor, F2I device and VCO bias at\
         lock." ""
     lappend out "| connection | M1's gate | M1's V_DS |" "|---|---|---|"
     lappend out "| plain diode | on M1's own drain, M1 without a cascode | V_GS of M1 |"

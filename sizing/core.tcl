@@ -546,19 +546,28 @@ proc yg::core::describe {name} {
     return [dict get $words $name]
 }
 
-# Return the largest change of V_S over 0.9 to 1.1 x VDD in %/V as {value corner temp}
-proc yg::core::line_sensitivity {results vdd} {
+# Return the change of V_S over 0.9 to 1.1 x VDD in %/V at every corner and temperature, as
+# {value corner temp} rows
+proc yg::core::line_points {results vdd} {
     variable temperatures_c
-    set best {}
+    set rows {}
     dict for {corner points} $results {
         foreach temp $temperatures_c {
             set low [dict get $points [point_key $temp 0.9] vs]
             set high [dict get $points [point_key $temp 1.1] vs]
             set nominal [dict get $points [point_key $temp 1.0] vs]
-            set value [expr {100.0 * abs($high - $low) / $nominal / (0.2 * $vdd)}]
-            if {$best eq "" || $value > [lindex $best 0]} {
-                set best [list $value $corner $temp]
-            }
+            lappend rows [list [expr {100.0 * abs($high - $low) / $nominal / (0.2 * $vdd)}] $corner $temp]
+        }
+    }
+    return $rows
+}
+
+# Return the largest change of V_S over 0.9 to 1.1 x VDD in %/V as {value corner temp}
+proc yg::core::line_sensitivity {results vdd} {
+    set best {}
+    foreach row [line_points $results $vdd] {
+        if {$best eq "" || [lindex $row 0] > [lindex $best 0]} {
+            set best $row
         }
     }
     return $best
@@ -625,19 +634,13 @@ proc yg::core::slow_rows {slow} {
 #
 # A device can hold 4 V_T and still carry visibly less than its saturated current, which shows here
 proc yg::core::line_failures {results vdd} {
-    variable temperatures_c
     variable line_limit_pct_v
     set failures {}
-    dict for {corner points} $results {
-        foreach temp $temperatures_c {
-            set low [dict get $points [point_key $temp 0.9] vs]
-            set high [dict get $points [point_key $temp 1.1] vs]
-            set nominal [dict get $points [point_key $temp 1.0] vs]
-            set value [expr {100.0 * abs($high - $low) / $nominal / (0.2 * $vdd)}]
-            if {$value > $line_limit_pct_v} {
-                lappend failures [format "line: V_S moves %.3f %%/V over 0.9 to 1.1 x VDD at %s, %d C, over %s %%/V" \
-                    $value $corner $temp $line_limit_pct_v]
-            }
+    foreach row [line_points $results $vdd] {
+        lassign $row value corner temp
+        if {$value > $line_limit_pct_v} {
+            lappend failures [format "line: V_S moves %.3f %%/V over 0.9 to 1.1 x VDD at %s, %d C, over %s %%/V" \
+                $value $corner $temp $line_limit_pct_v]
         }
     }
     return $failures
