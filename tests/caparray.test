@@ -7,6 +7,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root tcl yarrowgen kit.tcl]
 source [file join $root tcl yarrowgen draw.tcl]
+source [file join $root tcl yarrowgen array.tcl]
 source [file join $root tcl yarrowgen caparray.tcl]
 
 set base {kit sky130 name yg_caparray_t units2 16 units1 2 w 6.92 l 6.92}
@@ -22,9 +23,10 @@ proc edges_are_dummies {rows} {
     set last_row [expr {[llength $rows] - 1}]
     set r 0
     foreach row $rows {
-        set last_column [expr {[llength $row] - 1}]
+        set slots [dict get $row slots]
+        set last_column [expr {[llength $slots] - 1}]
         set c 0
-        foreach slot $row {
+        foreach slot $slots {
             set edge [expr {$r == 0 || $r == $last_row || $c == 0 || $c == $last_column}]
             if {$edge && $slot ne "DUM"} {
                 return 0
@@ -85,7 +87,7 @@ test plan-counts {each capacitor gets exactly the units asked for} -body {
     set counts {}
     foreach {units2 units1} {16 2 8 2 4 4 12 6} {
         set rows [rows_of [dict merge $base [list units2 $units2 units1 $units1]]]
-        lappend counts [lindex [yg::caparray::centroid $rows C2] 2] [lindex [yg::caparray::centroid $rows C1] 2]
+        lappend counts [lindex [yg::array::centroid $rows C2] 2] [lindex [yg::array::centroid $rows C1] 2]
     }
     set counts
 } -result {16 2 8 2 4 4 12 6}
@@ -94,8 +96,8 @@ test plan-centroid {C_S2 and C_S1 share one centroid at 16:2 and 12:6} -body {
     set same {}
     foreach {units2 units1} {16 2 12 6} {
         set rows [rows_of [dict merge $base [list units2 $units2 units1 $units1]]]
-        lassign [yg::caparray::centroid $rows C2] x2 y2
-        lassign [yg::caparray::centroid $rows C1] x1 y1
+        lassign [yg::array::centroid $rows C2] x2 y2
+        lassign [yg::array::centroid $rows C1] x1 y1
         lappend same [expr {$x1 == $x2 && $y1 == $y2}]
     }
     set same

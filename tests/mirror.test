@@ -7,6 +7,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root tcl yarrowgen kit.tcl]
 source [file join $root tcl yarrowgen draw.tcl]
+source [file join $root tcl yarrowgen array.tcl]
 source [file join $root tcl yarrowgen mirror.tcl]
 
 set base {kit sky130 name yg_mirror_t type p ratio 1 units_in 2 w 8 l 4 cascode 1 cascode_units 2}
@@ -101,19 +102,19 @@ proc shared_centroid {placed a b} {
 }
 
 test spread-sensor {two units a side interdigitate as A B B A} -body {
-    yg::mirror::spread 2 2 A B
+    yg::array::spread 2 2 A B
 } -result {A B B A}
 
 test spread-even {two units among eight spread evenly and mirror-symmetric} -body {
-    yg::mirror::spread 2 8 A B
+    yg::array::spread 2 8 A B
 } -result {B B A B B B B A B B}
 
 test spread-odd-one {one unit among four sits in the middle} -body {
-    yg::mirror::spread 1 4 A B
+    yg::array::spread 1 4 A B
 } -result {B B A B B}
 
 test spread-odd-odd {one unit and three units put one of each in the middle} -body {
-    yg::mirror::spread 1 3 A B
+    yg::array::spread 1 3 A B
 } -result {B A B B}
 
 test plan-sensor {the sensor mirror plans A B B A rows with a dummy at each end} -body {
@@ -136,10 +137,10 @@ test plan-centroid-claimed {centroids coincide wherever common centroid is claim
     set result {}
     foreach {ratio units_in cascode_units} {1 2 2 2 1 2 4 1 1 10 1 3 3 2 2} {
         set rows [rows_of [dict merge $base [list ratio $ratio units_in $units_in cascode_units $cascode_units]]]
-        lassign [yg::mirror::centroid $rows MIN] x1 y1
-        lassign [yg::mirror::centroid $rows MOUT] x2 y2
-        lassign [yg::mirror::centroid $rows MINC] x3 y3
-        lassign [yg::mirror::centroid $rows MOUTC] x4 y4
+        lassign [yg::array::centroid $rows MIN] x1 y1
+        lassign [yg::array::centroid $rows MOUT] x2 y2
+        lassign [yg::array::centroid $rows MINC] x3 y3
+        lassign [yg::array::centroid $rows MOUTC] x4 y4
         lappend result [yg::mirror::common_centroid $rows] \
             [expr {$x1 == $x2 && $y1 == $y2 && $x3 == $x4 && $y3 == $y4}]
     }
@@ -148,8 +149,8 @@ test plan-centroid-claimed {centroids coincide wherever common centroid is claim
 
 test plan-centroid-odd {two odd counts are not claimed, and sit 1/2 + 1/6 slot apart at 1:3} -body {
     set rows [rows_of [dict merge $base {ratio 3 units_in 1 cascode 0}]]
-    lassign [yg::mirror::centroid $rows MIN] x1
-    lassign [yg::mirror::centroid $rows MOUT] x2
+    lassign [yg::array::centroid $rows MIN] x1
+    lassign [yg::array::centroid $rows MOUT] x2
     list [yg::mirror::common_centroid $rows] [format %.4f [expr {abs($x1 - $x2)}]] \
         [yg::mirror::common_centroid [rows_of [dict merge $base {units_in 1 cascode 0}]]]
 } -result {0 0.6667 0}

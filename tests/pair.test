@@ -7,6 +7,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root tcl yarrowgen kit.tcl]
 source [file join $root tcl yarrowgen draw.tcl]
+source [file join $root tcl yarrowgen array.tcl]
 source [file join $root tcl yarrowgen pair.tcl]
 
 set base {kit sky130 name yg_pair_t ratio 10 units1 1 w 4 l 1 cascode 1 cascode_units 2}
@@ -66,37 +67,37 @@ proc mean_of {placed prefix} {
 
 test plan-centroid-1x10 {M1 and M2 unit centroids coincide at 1:10} -body {
     set rows [rows_of $base]
-    lassign [yg::pair::centroid $rows M1] x1 y1 n1
-    lassign [yg::pair::centroid $rows M2] x2 y2 n2
+    lassign [yg::array::centroid $rows M1] x1 y1 n1
+    lassign [yg::array::centroid $rows M2] x2 y2 n2
     list [expr {$x1 == $x2 && $y1 == $y2}] $n1 $n2
 } -result {1 1 10}
 
 test plan-centroid-1x1 {a 1:1 pair of two units a side keeps one centroid} -body {
     set rows [rows_of [dict merge $base {ratio 1 units1 2}]]
-    lassign [yg::pair::centroid $rows M1] x1 y1 n1
-    lassign [yg::pair::centroid $rows M2] x2 y2 n2
+    lassign [yg::array::centroid $rows M1] x1 y1 n1
+    lassign [yg::array::centroid $rows M2] x2 y2 n2
     list [expr {$x1 == $x2 && $y1 == $y2}] $n1 $n2
 } -result {1 2 2}
 
 test plan-centroid-cascode {cascode devices of two units each share one centroid} -body {
     set rows [rows_of $base]
-    lassign [yg::pair::centroid $rows M1C] x1 y1 n1
-    lassign [yg::pair::centroid $rows M2C] x2 y2 n2
+    lassign [yg::array::centroid $rows M1C] x1 y1 n1
+    lassign [yg::array::centroid $rows M2C] x2 y2 n2
     list [expr {$x1 == $x2 && $y1 == $y2}] $n1 $n2
 } -result {1 2 2}
 
 test plan-cascode-odd {three cascode units a side stay equal in count and one slot apart at most} -body {
     set rows [rows_of [dict merge $base {cascode_units 3}]]
-    lassign [yg::pair::centroid $rows M1C] x1 - n1
-    lassign [yg::pair::centroid $rows M2C] x2 - n2
+    lassign [yg::array::centroid $rows M1C] x1 - n1
+    lassign [yg::array::centroid $rows M2C] x2 - n2
     list $n1 $n2 [expr {abs($x1 - $x2) <= 1.0}]
 } -result {3 3 1}
 
 test plan-cascode-ratio10 {at 1:10 the cascode row repeats the pair row, so M1C and M2C share one centroid} -body {
     set rows [rows_of [dict merge $base {cascode_units 1 cascode_ratio 10}]]
-    lassign [yg::pair::centroid $rows M1C] x1 y1 n1
-    lassign [yg::pair::centroid $rows M2C] x2 y2 n2
-    lassign [yg::pair::centroid $rows M1] x0
+    lassign [yg::array::centroid $rows M1C] x1 y1 n1
+    lassign [yg::array::centroid $rows M2C] x2 y2 n2
+    lassign [yg::array::centroid $rows M1] x0
     set pair [string map {M1 C M2 C} [dict get [lindex $rows 1] slots]]
     set cascode [string map {M1C C M2C C} [dict get [lindex $rows 2] slots]]
     list [expr {$x1 == $x2 && $y1 == $y2}] [expr {$x1 == $x0}] $n1 $n2 [expr {$pair eq $cascode}]
@@ -106,8 +107,8 @@ test plan-cascode-ratio-other {at 1:4 and at 2 units of 1:2 M1C and M2C keep one
     set result {}
     foreach extra {{cascode_units 1 cascode_ratio 4} {cascode_units 2 cascode_ratio 2}} {
         set rows [rows_of [dict merge $base $extra]]
-        lassign [yg::pair::centroid $rows M1C] x1 y1 n1
-        lassign [yg::pair::centroid $rows M2C] x2 y2 n2
+        lassign [yg::array::centroid $rows M1C] x1 y1 n1
+        lassign [yg::array::centroid $rows M2C] x2 y2 n2
         set slots [dict get [lindex $rows 2] slots]
         lappend result [list [expr {$x1 == $x2 && $y1 == $y2}] $n1 $n2 [lindex $slots 0] [lindex $slots end]]
     }
@@ -126,7 +127,7 @@ test plan-ratio-counts {unit counts follow 1:N for N = 2, 4, 10 and 12} -body {
     set counts {}
     foreach ratio {2 4 10 12} {
         set rows [rows_of [dict merge $base [list ratio $ratio cascode_units 1]]]
-        lappend counts [expr {[lindex [yg::pair::centroid $rows M2] 2] / [lindex [yg::pair::centroid $rows M1] 2]}]
+        lappend counts [expr {[lindex [yg::array::centroid $rows M2] 2] / [lindex [yg::array::centroid $rows M1] 2]}]
     }
     set counts
 } -result {2 4 10 12}
@@ -225,7 +226,7 @@ test plan-netlist-agree {plan and netlist hold the same unit counts at cascode_r
     set text [yg::pair::netlist $p]
     set result {}
     foreach device {M1 M2 M1C M2C} {
-        lappend result [expr {[lindex [yg::pair::centroid $rows $device] 2] == [regexp -all "\nX${device}_\\d+ " $text]}]
+        lappend result [expr {[lindex [yg::array::centroid $rows $device] 2] == [regexp -all "\nX${device}_\\d+ " $text]}]
     }
     set result
 } -result {1 1 1 1}

@@ -181,10 +181,12 @@ proc yg::draw::check_length {facts key value minimum {maximum ""}} {
     }
 }
 
-# Draw a cell and write its layout and netlist, removing every file of the cell if a step fails
+# Draw a cell and write its layout and netlist, moving them into place only when the whole cell is drawn
 #
 # subcells names the suffixes of the cell's own subcells, draw is a command that takes the layout
-# folder and returns the proc's result, and netlist is the text of the netlist.
+# folder and returns the proc's result, and netlist is the text of the netlist. Every file is drawn
+# into a scratch folder first, so a step that fails, or a run that is stopped, leaves nothing of the
+# cell in the output folder.
 proc yg::draw::write_cell {who p subcells draw netlist} {
     if {[info commands ::magic::box] eq "" && [info commands ::box] eq ""} {
         error "$who draws inside Magic, which is not loaded"
@@ -192,28 +194,41 @@ proc yg::draw::write_cell {who p subcells draw netlist} {
     set magdir [file join [dict get $p outdir] mag]
     set spicedir [file join [dict get $p outdir] spice]
     set name [dict get $p name]
+
+    # Remove the cell's earlier files
     set written [list [file join $magdir $name.mag] [file join $spicedir $name.spice]]
     foreach suffix $subcells {
         lappend written [file join $magdir ${name}_$suffix.mag]
     }
-    foreach path $written {
-        file delete $path
-    }
+    file delete {*}$written
 
-    # Draw, then write the netlist
+    # Draw and write the netlist in the scratch folder, then move every file
+    set scratch [yg::draw::scratch $name]
     if {[catch {
-        file mkdir $magdir $spicedir
-        set result [{*}$draw $magdir]
-        set channel [open [file join $spicedir $name.spice] w]
+        file mkdir [file join $scratch mag] [file join $scratch spice]
+        set result [{*}$draw [file join $scratch mag]]
+        set channel [open [file join $scratch spice $name.spice] w]
         puts -nonewline $channel $netlist
         close $channel
-    } message options]} {
-        foreach path $written {
-            file delete $path
+        file mkdir $magdir $spicedir
+        foreach path [glob -directory [file join $scratch mag] *.mag] {
+            file rename -force $path $magdir
         }
+        file rename -force [file join $scratch spice $name.spice] $spicedir
+    } message options]} {
+        file delete -force $scratch {*}$written
         return -options $options $message
     }
+    file delete -force $scratch
     return $result
+}
+
+# Return a new scratch folder for a cell, outside the output folder
+proc yg::draw::scratch {name} {
+    set root [expr {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set path [file join $root yarrowgen_[pid]_$name]
+    file delete -force $path
+    return $path
 }
 
 # Return the box bounding a list of boxes
@@ -229,12 +244,16 @@ proc yg::draw::bound {rects} {
     return [list $x0 $y0 $x1 $y1]
 }
 
-# Place a cell with its origin at a point in internal units
-proc yg::draw::place {cell id x y} {
+# Place a cell with its origin at a point in internal units, mirrored in y when orient is v
+proc yg::draw::place {cell id x y {orient n}} {
     variable unit_um
     set at [list [format %.3fum [expr {$x * $unit_um}]] [format %.3fum [expr {$y * $unit_um}]]]
     box {*}$at {*}$at
-    getcell $cell child 0 0 parent {*}$at
+    if {$orient eq "v"} {
+        getcell $cell v child 0 0 parent {*}$at
+    } else {
+        getcell $cell child 0 0 parent {*}$at
+    }
     identify $id
 }
 

@@ -1,0 +1,706 @@
+# Matched-unit array
+
+namespace eval yg::array {
+    # Bounds of a plan, so that a mistyped count is refused at once instead of drawn for minutes
+    variable max_units 128
+    variable max_slots 48
+    variable max_rows 16
+    variable max_side_um 1000
+    # Spacing in internal units of 5 nm
+    variable column_gap 68
+    variable ring_margin 120
+    variable ring_band 114
+    variable outer_gap 120
+    variable track_pitch 112
+    variable track_half 30
+    variable via_half 26
+    variable pad_half_y 32
+    variable band_half 41
+    variable join_pitch 100
+}
+
+# Interleave two devices in one run of slots, mirror-symmetric where the counts allow
+#
+# The run reads the same backwards unless both counts are odd. Then one unit of each sits in the
+# middle, and the two centroids lie 1/(2 count_a) + 1/(2 count_b) slots apart.
+proc yg::array::spread {count_a count_b a b} {
+    set middle {}
+    if {$count_a % 2 == 1 && $count_b % 2 == 1} {
+        set middle [list $a $b]
+    } elseif {$count_a % 2 == 1} {
+        set middle [list $a]
+    } elseif {$count_b % 2 == 1} {
+        set middle [list $b]
+    }
+    set half_a [expr {$count_a / 2}]
+    set half_b [expr {$count_b / 2}]
+    set half [expr {$half_a + $half_b}]
+
+    # Spread the units of a evenly over the left half, outermost slot first
+    set left {}
+    for {set i 0} {$i < $half} {incr i} {
+        set before [expr {(2 * $i * $half_a + $half) / (2 * $half)}]
+        set after [expr {(2 * ($i + 1) * $half_a + $half) / (2 * $half)}]
+        lappend left [expr {$after > $before ? $a : $b}]
+    }
+    return [list {*}$left {*}$middle {*}[lreverse $left]]
+}
+
+# Return a row of a given width with a run in its middle and dummies elsewhere
+#
+# When the spare slots are odd, the extra dummy goes on the right.
+proc yg::array::pad {run width} {
+    set left [expr {($width - [llength $run]) / 2}]
+    set right [expr {$width - [llength $run] - $left}]
+    return [list {*}[lrepeat $left DUM] {*}$run {*}[lrepeat $right DUM]]
+}
+
+# Return the unit count of every device in a plan
+proc yg::array::counts {rows} {
+    set counts {}
+    foreach row $rows {
+        foreach slot [dict get $row slots] {
+            if {$slot ne "DUM"} {
+                dict incr counts $slot
+            }
+        }
+    }
+    return $counts
+}
+
+# Return the unit centroid of a device as {x y count}
+#
+# x is in slots from the middle of its row, so rows of unequal length share one axis.
+proc yg::array::centroid {rows device} {
+    set sum_x 0.0
+    set sum_y 0.0
+    set count 0
+    set y 0
+    foreach row $rows {
+        set slots [dict get $row slots]
+        set middle [expr {([llength $slots] - 1) / 2.0}]
+        set x 0
+        foreach slot $slots {
+            if {$slot eq $device} {
+                set sum_x [expr {$sum_x + $x - $middle}]
+                set sum_y [expr {$sum_y + $y}]
+                incr count
+            }
+            incr x
+        }
+        incr y
+    }
+    if {$count == 0} {
+        error "device $device has no unit"
+    }
+    return [list [expr {$sum_x / $count}] [expr {$sum_y / $count}] $count]
+}
+
+# Tell whether the two devices of every matched pair share one centroid
+proc yg::array::coincide {rows pairs} {
+    foreach pair $pairs {
+        lassign [centroid $rows [lindex $pair 0]] xa ya
+        lassign [centroid $rows [lindex $pair 1]] xb yb
+        if {abs($xa - $xb) > 1e-9 || abs($ya - $yb) > 1e-9} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Tell whether the first and last rows are all dummies and every row ends in a dummy on both sides
+proc yg::array::dummy_ring {rows} {
+    foreach row [list [lindex $rows 0] [lindex $rows end]] {
+        if {[lsort -unique [dict get $row slots]] ne "DUM"} {
+            return 0
+        }
+    }
+    foreach row $rows {
+        set slots [dict get $row slots]
+        if {[lindex $slots 0] ne "DUM" || [lindex $slots end] ne "DUM"} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Refuse a plan that is empty, garbled or beyond the bounds
+proc yg::array::check_plan {spec} {
+    variable max_slots
+    variable max_rows
+    set rows [dict get $spec plan]
+    set table [dict get $spec table]
+    if {[llength $rows] == 0} {
+        error "parameter plan: the plan has no row"
+    }
+    if {[llength $rows] > $max_rows} {
+        error "parameter plan: [llength $rows] rows, over the bound of $max_rows"
+    }
+    set index 0
+    foreach row $rows {
+        if {[catch {dict get $row orient} orient] || $orient ni {n v}} {
+            error "parameter plan: row $index has no orientation n or v"
+        }
+        if {[catch {dict get $row slots} slots] || [llength $slots] == 0} {
+            error "parameter plan: row $index is empty"
+        }
+        if {[llength $slots] > $max_slots} {
+            error "parameter plan: row $index holds [llength $slots] slots, over the bound of $max_slots"
+        }
+        foreach slot $slots {
+            if {$slot ne "DUM" && ![dict exists $table $slot]} {
+                error "parameter plan: row $index names device '$slot', which the table lacks"
+            }
+        }
+        if {[lindex $slots 0] ne "DUM" || [lindex $slots end] ne "DUM"} {
+            error "parameter plan: row $index does not end in a dummy on both sides"
+        }
+        incr index
+    }
+}
+
+# Refuse a connection table with a device that has no unit, no net on a terminal or a stray body
+proc yg::array::check_table {spec} {
+    variable max_units
+    set counts [counts [dict get $spec plan]]
+    set terminals [dict get $spec terminals]
+    dict for {device nets} [dict get $spec table] {
+        if {![dict exists $counts $device]} {
+            error "parameter table: device $device has no unit in the plan"
+        }
+        if {[dict get $counts $device] > $max_units} {
+            error "parameter table: device $device has [dict get $counts $device] units, over the bound of $max_units"
+        }
+        if {[catch {dict keys $nets} keys]} {
+            error "parameter table: the connections of $device are not a dict"
+        }
+        foreach terminal $terminals {
+            if {![dict exists $nets $terminal]} {
+                error "parameter table: device $device has no net on terminal $terminal"
+            }
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $nets $terminal]]} {
+                error "parameter table: '[dict get $nets $terminal]' on terminal $terminal of $device is not a net name"
+            }
+        }
+        foreach key $keys {
+            if {$key ni $terminals} {
+                error "parameter table: device $device names terminal $key, which is none of $terminals"
+            }
+        }
+        if {"b" in $terminals && [dict get $nets b] ne [dict get $spec ring]} {
+            error "parameter table: the body of $device is on [dict get $nets b], not on the ring net [dict get $spec ring]"
+        }
+    }
+    set used [nets $spec]
+    foreach port [dict get $spec ports] {
+        if {$port ni $used && $port ne [dict get $spec ring]} {
+            error "parameter table: port $port is on no device"
+        }
+    }
+    if {[dict get $spec ring] ni [dict get $spec ports]} {
+        error "parameter table: the ring net [dict get $spec ring] is not a port"
+    }
+}
+
+# Return every net of the table in order of first use
+proc yg::array::nets {spec} {
+    set result {}
+    dict for {device nets} [dict get $spec table] {
+        foreach terminal [dict get $spec terminals] {
+            set net [dict get $nets $terminal]
+            if {$net ni $result} {
+                lappend result $net
+            }
+        }
+    }
+    return $result
+}
+
+# Check the plan and table of an array, and fill in the terminals, the kit's device and its size
+#
+# type is n or p for a MOS array, whose terminals are d g s b, or mim for a capacitor array, whose
+# terminals are top and bottom.
+proc yg::array::check {spec} {
+    foreach key {kit name type w l plan table ports ring title} {
+        if {![dict exists $spec $key]} {
+            error "parameter $key: the array needs a $key"
+        }
+    }
+    set type [dict get $spec type]
+    set devices {n nmos p pmos mim mim}
+    if {![dict exists $devices $type]} {
+        error "parameter type: '$type' is none of n, p and mim"
+    }
+    dict set spec terminals [expr {$type eq "mim" ? {top bottom} : {d g s b}}]
+    dict set spec model [dict get [yg::kit::load_layout [dict get $spec kit]] [dict get $devices $type]]
+    dict set spec size "w=[dict get $spec w] l=[dict get $spec l]"
+    check_plan $spec
+    check_table $spec
+    dummy_links [dict get $spec plan]
+    return $spec
+}
+
+# Return the wires that tie every dummy to the ring, refusing a dummy with no way there
+#
+# A dummy is tied to the dummy above it in the same column, and a dummy in the first or last row to
+# the ring on its side, so a column of dummies reaches the ring when it touches either edge row.
+# Each wire is {row slot row slot} or {row slot ring side}.
+proc yg::array::dummy_links {rows} {
+    set dummy {}
+    set r 0
+    foreach row $rows {
+        set slots [dict get $row slots]
+        set i 0
+        foreach slot $slots {
+            if {$slot eq "DUM"} {
+                dict set dummy $r,[expr {2 * $i - [llength $slots] + 1}] $i
+            }
+            incr i
+        }
+        incr r
+    }
+    set last [expr {[llength $rows] - 1}]
+    set links {}
+    dict for {key i} $dummy {
+        lassign [split $key ,] r position
+
+        # Walk down and up through dummies to an edge row
+        set reach 0
+        foreach step {-1 1} {
+            for {set k $r} {[dict exists $dummy $k,$position]} {incr k $step} {
+                if {$k == 0 || $k == $last} {
+                    set reach 1
+                }
+            }
+        }
+        if {!$reach} {
+            error "parameter plan: the dummy in row $r, slot $i can't reach the ring through dummies"
+        }
+        set above [expr {$r + 1}]
+        if {[dict exists $dummy $above,$position]} {
+            lappend links [list $r $i $above [dict get $dummy $above,$position]]
+        }
+        if {$r == 0 && ($last > 0 || [dict get [lindex $rows 0] orient] eq "n")} {
+            lappend links [list $r $i ring bottom]
+        } elseif {$r == $last} {
+            lappend links [list $r $i ring top]
+        }
+    }
+    return $links
+}
+
+# Return the SPICE subcircuit of an array, one line for every unit
+proc yg::array::netlist {spec} {
+    set name [dict get $spec name]
+    set counts [counts [dict get $spec plan]]
+    set lines [list "* $name: [dict get $spec title], written by yg::array from its plan and table" \
+        ".subckt $name [dict get $spec ports]"]
+    dict for {device nets} [dict get $spec table] {
+        set line_nets [lmap terminal [dict get $spec terminals] {dict get $nets $terminal}]
+        for {set i 0} {$i < [dict get $counts $device]} {incr i} {
+            lappend lines "X${device}_$i [join $line_nets] [dict get $spec model] [dict get $spec size]"
+        }
+    }
+    lappend lines ".ends $name"
+    return "[join $lines \n]\n"
+}
+
+# Place the cells of every row, centred on an axis, and return each as {slot x y orient row column}
+#
+# cells maps each slot name to the suffix of the cell drawn there.
+proc yg::array::place {name rows cells axis pitch centers} {
+    load $name -silent
+    set counters {}
+    set placed {}
+    set r 0
+    foreach row $rows center $centers {
+        set orient [dict get $row orient]
+        set slots [dict get $row slots]
+        set x [expr {$axis - ([llength $slots] - 1) * $pitch / 2}]
+        set column 0
+        foreach slot $slots {
+            dict incr counters $slot
+            yg::draw::place ${name}_[dict get $cells $slot] "${slot}_[expr {[dict get $counters $slot] - 1}]" \
+                $x $center $orient
+            lappend placed [list $slot $x $center $orient $r $column]
+            incr x $pitch
+            incr column
+        }
+        incr r
+    }
+    return $placed
+}
+
+# Draw a matched MOS array in Magic, and write its layout and netlist from one plan and table
+#
+# spec holds kit, name, outdir, type (n or p), w, l, plan, table, ports, ring and title.
+proc yg::array::mos {spec} {
+    set spec [check $spec]
+    set facts [yg::kit::load_layout [dict get $spec kit]]
+    return [yg::draw::write_cell yg::array $spec {unit dummy} [list yg::array::draw $spec $facts] \
+        [netlist $spec]]
+}
+
+# Draw the unit cells, the rows, the ring, the wiring and the labels
+proc yg::array::draw {spec facts magdir} {
+    set name [dict get $spec name]
+    foreach cell [list $name ${name}_unit ${name}_dummy] {
+        if {$cell in [cellname list allcells]} {
+            cellname delete $cell
+        }
+    }
+    set unit [units $spec $facts $magdir]
+    set frame [frame $spec $unit]
+    set cells {DUM dummy}
+    foreach device [dict keys [dict get $spec table]] {
+        dict set cells $device unit
+    }
+    set placed [place $name [dict get $spec plan] $cells [dict get $frame axis] [dict get $frame pitch] \
+        [dict get $frame centers]]
+    ring $spec $facts $frame
+    tracks $spec $frame
+    wire_units $spec $unit $frame $placed
+    wire_dummies $spec $unit $frame $placed
+    join_tracks $spec $frame
+    set pins [label $spec $frame]
+
+    # Save the top cell
+    select top cell
+    lassign [box values] bx0 by0 bx1 by1
+    yg::draw::save_cell $name $magdir
+    return [dict create cell $name ports [dict get $spec ports] pins $pins \
+        bbox [lmap value [list $bx0 $by0 $bx1 $by1] {format %.3f [expr {$value * 0.005}]}] \
+        units [counts [dict get $spec plan]]]
+}
+
+# Draw the unit and dummy cells with the kit's generator, and return the unit's geometry
+#
+# The dummy is the unit with its source, gate and drain stapled together in metal1.
+proc yg::array::units {spec facts magdir} {
+    set name [dict get $spec name]
+    set type [dict get $spec type]
+    set params [[dict get $facts magic_${type}mos_defaults]]
+    dict set params w [dict get $spec w]
+    dict set params l [dict get $spec l]
+    foreach {key value} {nf 1 guard 0 full_metal 1 botc 1 topc 0 doports 0} {
+        dict set params $key $value
+    }
+    foreach cell [list ${name}_unit ${name}_dummy] {
+        load $cell -silent
+        box 0 0 0 0
+        [dict get $facts magic_${type}mos_draw] $params
+        if {$cell eq "${name}_unit"} {
+            select top cell
+            set bbox [box values]
+            yg::draw::save_cell $cell $magdir
+            set unit [yg::draw::device_geometry [file join $magdir $cell.mag] ${type}mos]
+            dict set unit box $bbox
+        } else {
+            lassign [dict get $unit source] sx0 sy0 sx1 sy1
+            lassign [dict get $unit drain] dx0 dy0 dx1 dy1
+            lassign [dict get $unit bar] bx0 by0 bx1 by1
+            yg::draw::rect metal1 $sx0 $by0 $dx1 $by1
+            yg::draw::rect metal1 $sx0 $by0 $sx1 $sy0
+            yg::draw::rect metal1 $dx0 $by0 $dx1 $sy0
+            yg::draw::save_cell $cell $magdir
+        }
+    }
+    return $unit
+}
+
+# Return the terminals that a unit of an orientation turns towards one side
+#
+# A unit in orientation n has its gate bar at the bottom, and v is n mirrored in y.
+proc yg::array::facing {orient side} {
+    if {($orient eq "n") == ($side eq "down")} {
+        return g
+    }
+    return {s d}
+}
+
+# Return the nets that the units of a row reach on one side, in table order
+proc yg::array::row_nets {spec r side} {
+    set row [lindex [dict get $spec plan] $r]
+    set slots [dict get $row slots]
+    set nets {}
+    foreach terminal [facing [dict get $row orient] $side] {
+        dict for {device connections} [dict get $spec table] {
+            set net [dict get $connections $terminal]
+            if {$device in $slots && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
+# Return the track keys of a channel as net@row.channel, those of the row below first
+#
+# Channel c lies under row c. Every row has tracks of its own, below those of the row above, so a
+# wire of the row below always ends under a wire of the row above in the same column.
+proc yg::array::channel_tracks {spec c} {
+    set keys {}
+    foreach r [list [expr {$c - 1}] $c] side {up down} {
+        if {$r >= 0 && $r < [llength [dict get $spec plan]]} {
+            foreach net [row_nets $spec $r $side] {
+                lappend keys $net@$r.$c
+            }
+        }
+    }
+    return $keys
+}
+
+# Lay out the columns, channels, rows, ring and joins in internal units
+proc yg::array::frame {spec unit} {
+    variable column_gap
+    variable ring_margin
+    variable ring_band
+    variable outer_gap
+    variable track_pitch
+    variable join_pitch
+    variable max_side_um
+    lassign [dict get $unit box] ux0 uy0 ux1 uy1
+    set rows [dict get $spec plan]
+
+    # Keep the pitch even so that a row of other parity sits half a pitch over on the grid
+    set pitch [expr {$ux1 - $ux0 + $column_gap}]
+    if {$pitch % 2 == 1} {
+        incr pitch
+    }
+    set widest [tcl::mathfunc::max {*}[lmap row $rows {llength [dict get $row slots]}]]
+    set span [expr {($widest - 1) * $pitch / 2}]
+    set axis [expr {$ring_band + $ring_margin - $ux0 + $span}]
+
+    # Stack channels and rows upwards from the ring, with a tap band through every inner channel
+    set cursor $ring_band
+    set centers {}
+    set tracks {}
+    set bands {}
+    set count [llength $rows]
+    for {set c 0} {$c <= $count} {incr c} {
+        set keys [channel_tracks $spec $c]
+        set inner [expr {$c > 0 && $c < $count}]
+        set height $ring_margin
+        if {$inner || [llength $keys] > 0} {
+            set height [expr {max([llength $keys], 1) * $track_pitch + 2 * $outer_gap}]
+        }
+        set k 0
+        foreach key $keys {
+            dict set tracks $key [expr {$cursor + $outer_gap + $track_pitch / 2 + $k * $track_pitch}]
+            incr k
+        }
+        if {$inner} {
+            lappend bands [expr {$cursor + $height / 2}]
+        }
+        set cursor [expr {$cursor + $height}]
+        if {$c < $count} {
+            set orient [dict get [lindex $rows $c] orient]
+            lassign [yg::draw::orient_box [list $ux0 $uy0 $ux1 $uy1] $orient] - low - high
+            lappend centers [expr {$cursor - $low}]
+            set cursor [expr {$cursor - $low + $high}]
+        }
+    }
+    set track_x0 [expr {$axis - $span + $ux0}]
+    set track_x1 [expr {$axis + $span + $ux1}]
+    set ring [list 0 0 [expr {$track_x1 + $ring_margin + $ring_band}] [expr {$cursor + $ring_band}]]
+
+    # Give every net with more than one track a join column left of the ring
+    set places {}
+    dict for {key y} $tracks {
+        dict lappend places [lindex [split $key @] 0] $key
+    }
+    set joins {}
+    set x [expr {-$outer_gap - $join_pitch / 2}]
+    dict for {net keys} $places {
+        if {[llength $keys] > 1 && $net ne [dict get $spec ring]} {
+            dict set joins $net $x
+            incr x -$join_pitch
+        }
+    }
+    set port_x0 [expr {[dict size $joins] > 0 ? $x : -$outer_gap}]
+
+    # Refuse an array beyond the bound before any unit is placed
+    set width_um [expr {([lindex $ring 2] - $port_x0) * 0.005}]
+    set height_um [expr {[lindex $ring 3] * 0.005}]
+    if {max($width_um, $height_um) > $max_side_um} {
+        error "parameter plan: the array would be [format %.0f $width_um] by [format %.0f $height_um] um, over the bound of $max_side_um um a side"
+    }
+    return [dict create pitch $pitch axis $axis centers $centers tracks $tracks bands $bands ring $ring \
+        track_x0 $track_x0 track_x1 $track_x1 port_x0 $port_x0 places $places joins $joins]
+}
+
+# Draw the tap ring on the ring net, a tap band through every inner channel and, for PMOS, the n-well
+#
+# The bands carry local interconnect only, so that metal crosses them, because the middle of a wide
+# array is otherwise too far from a tap (LU.2, LU.3).
+proc yg::array::ring {spec facts frame} {
+    variable ring_band
+    variable band_half
+    set well [expr {[dict get $spec type] eq "p" ? "n" : "p"}]
+    set tap [dict get $facts layer_${well}tap]
+    set contact [dict get $facts layer_${well}tapc]
+    set li [dict get $facts layer_li]
+    lassign [dict get $frame ring] x0 y0 x1 y1
+    set b $ring_band
+    foreach {a0 b0 a1 b1} [list $x0 $y0 $x1 [expr {$y0 + $b}] $x0 [expr {$y1 - $b}] $x1 $y1 \
+            $x0 $y0 [expr {$x0 + $b}] $y1 [expr {$x1 - $b}] $y0 $x1 $y1] {
+        yg::draw::rect $tap $a0 $b0 $a1 $b1
+    }
+    foreach {layer half} [list $contact 17 $li 33 [dict get $facts layer_mcon] 17 metal1 35] {
+        set c0 [expr {$b / 2 - $half}]
+        set c1 [expr {$b / 2 + $half}]
+        yg::draw::rect $layer [expr {$x0 + $c0}] [expr {$y0 + $c0}] [expr {$x1 - $c0}] [expr {$y0 + $c1}]
+        yg::draw::rect $layer [expr {$x0 + $c0}] [expr {$y1 - $c1}] [expr {$x1 - $c0}] [expr {$y1 - $c0}]
+        yg::draw::rect $layer [expr {$x0 + $c0}] [expr {$y0 + $c0}] [expr {$x0 + $c1}] [expr {$y1 - $c0}]
+        yg::draw::rect $layer [expr {$x1 - $c1}] [expr {$y0 + $c0}] [expr {$x1 - $c0}] [expr {$y1 - $c0}]
+    }
+    foreach y [dict get $frame bands] {
+        yg::draw::rect $tap $x0 [expr {$y - $band_half}] $x1 [expr {$y + $band_half}]
+        foreach layer [list $contact $li] {
+            yg::draw::rect $layer [expr {$x0 + $b / 2 - 17}] [expr {$y - 17}] [expr {$x1 - $b / 2 + 17}] [expr {$y + 17}]
+        }
+    }
+    if {$well eq "n"} {
+        set enclosure [yg::draw::units [dict get $facts nwell_tap_enclosure]]
+        yg::draw::rect [dict get $facts layer_nwell] [expr {$x0 - $enclosure}] [expr {$y0 - $enclosure}] \
+            [expr {$x1 + $enclosure}] [expr {$y1 + $enclosure}]
+    }
+}
+
+# Draw the tracks on metal2, from the port column, the join column or the ring to the right end
+proc yg::array::tracks {spec frame} {
+    variable ring_band
+    variable via_half
+    variable track_half
+    variable pad_half_y
+    dict for {key y} [dict get $frame tracks] {
+        set net [lindex [split $key @] 0]
+        if {$net eq [dict get $spec ring]} {
+            set x0 [expr {$ring_band / 2 - $via_half - 10}]
+        } elseif {$net in [dict get $spec ports]} {
+            set x0 [dict get $frame port_x0]
+        } elseif {[dict exists $frame joins $net]} {
+            set x0 [expr {[dict get $frame joins $net] - $pad_half_y}]
+        } else {
+            set x0 [dict get $frame track_x0]
+        }
+        yg::draw::rect metal2 $x0 [expr {$y - $track_half}] [dict get $frame track_x1] [expr {$y + $track_half}]
+    }
+}
+
+# Wire every terminal of every unit to its track in the channel that the terminal faces
+proc yg::array::wire_units {spec unit frame placed} {
+    variable pad_half_y
+    set parts {s source d drain g bar}
+    foreach unit_place $placed {
+        lassign $unit_place slot x center orient r
+        if {$slot eq "DUM"} {
+            continue
+        }
+        foreach terminal {s d g} {
+            set c [expr {$terminal in [facing $orient down] ? $r : $r + 1}]
+            set net [dict get $spec table $slot $terminal]
+            set y [dict get $frame tracks $net@$r.$c]
+            lassign [yg::draw::orient_box [dict get $unit [dict get $parts $terminal]] $orient] a0 b0 a1 b1
+            set x0 [expr {$x + $a0}]
+            set x1 [expr {$x + $a1}]
+            if {$y > $center + $b1} {
+                yg::draw::rect metal1 $x0 [expr {$center + $b1}] $x1 [expr {$y + $pad_half_y}]
+            } else {
+                yg::draw::rect metal1 $x0 [expr {$y - $pad_half_y}] $x1 [expr {$center + $b0}]
+            }
+            yg::draw::via1 [expr {($x0 + $x1) / 2}] $y
+        }
+    }
+}
+
+# Tie every dummy along its source strip to the dummy above it, and the edge rows' dummies to the ring
+proc yg::array::wire_dummies {spec unit frame placed} {
+    variable ring_band
+    lassign [dict get $unit source] a0 - a1 -
+
+    # Find the reach of the unit's metal1 in both orientations
+    set reach {}
+    foreach orient {n v} {
+        set ys {}
+        foreach part {source drain bar} {
+            lassign [yg::draw::orient_box [dict get $unit $part] $orient] - b0 - b1
+            lappend ys $b0 $b1
+        }
+        dict set reach $orient [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    }
+    set at {}
+    foreach unit_place $placed {
+        lassign $unit_place slot x center orient r column
+        dict set at $r,$column [list $x $center $orient]
+    }
+    set ring_top_y [expr {[lindex [dict get $frame ring] 3] - $ring_band / 2}]
+
+    # Draw each link
+    foreach link [dummy_links [dict get $spec plan]] {
+        lassign $link r i other side
+        lassign [dict get $at $r,$i] x center orient
+        lassign [dict get $reach $orient] low high
+        if {$other ne "ring"} {
+            lassign [dict get $at $other,$side] - center_above orient_above
+            set y0 [expr {$center + $high}]
+            set y1 [expr {$center_above + [lindex [dict get $reach $orient_above] 0]}]
+        } elseif {$side eq "bottom"} {
+            set y0 [expr {$ring_band / 2}]
+            set y1 [expr {$center + $low}]
+        } else {
+            set y0 [expr {$center + $high}]
+            set y1 $ring_top_y
+        }
+        yg::draw::rect metal1 [expr {$x + $a0}] $y0 [expr {$x + $a1}] $y1
+    }
+}
+
+# Join the tracks of every net that has more than one left of the ring, and tie the ring net's tracks
+proc yg::array::join_tracks {spec frame} {
+    variable via_half
+    variable ring_band
+    dict for {net x} [dict get $frame joins] {
+        set ys [lmap key [dict get $frame places $net] {dict get $frame tracks $key}]
+        yg::draw::rect metal1 [expr {$x - $via_half}] [tcl::mathfunc::min {*}$ys] [expr {$x + $via_half}] \
+            [tcl::mathfunc::max {*}$ys]
+        foreach y $ys {
+            yg::draw::via1 $x $y
+        }
+    }
+    set ring [dict get $spec ring]
+    if {[dict exists $frame places $ring]} {
+        foreach key [dict get $frame places $ring] {
+            yg::draw::via1 [expr {$ring_band / 2}] [dict get $frame tracks $key]
+        }
+    }
+}
+
+# Label the ports on metal and every inner net on its first track, and return the pins in um
+proc yg::array::label {spec frame} {
+    variable ring_band
+    lassign [dict get $frame ring] x0 y0 x1 y1
+    set pins {}
+    set index 1
+    foreach port [dict get $spec ports] {
+        if {$port eq [dict get $spec ring]} {
+            set px [expr {$ring_band / 2}]
+            set py [expr {($y0 + $y1) / 2}]
+            set layer metal1
+        } else {
+            set px [expr {[dict get $frame port_x0] + 30}]
+            set py [dict get $frame tracks [lindex [dict get $frame places $port] 0]]
+            set layer metal2
+        }
+        yg::draw::port $port $index $layer $px $py
+        dict set pins $port [list [format %.3f [expr {$px * 0.005}]] [format %.3f [expr {$py * 0.005}]] $layer]
+        incr index
+    }
+    dict for {net keys} [dict get $frame places] {
+        if {$net ni [dict get $spec ports]} {
+            set px [expr {[dict exists $frame joins $net] ? [dict get $frame joins $net] : [dict get $frame track_x0] + 30}]
+            yg::draw::label $net metal2 $px [dict get $frame tracks [lindex $keys 0]]
+        }
+    }
+    return $pins
+}
