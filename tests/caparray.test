@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 ::tcltest::configure {*}$argv
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join $root tests lib.tcl]
 source [file join $root tcl yarrowgen kit.tcl]
 source [file join $root tcl yarrowgen draw.tcl]
 source [file join $root tcl yarrowgen array.tcl]
@@ -16,57 +17,6 @@ set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 # Return the rows planned for a parameter dict
 proc rows_of {params} {
     return [yg::caparray::plan [yg::caparray::check $params]]
-}
-
-# Tell whether every slot on the four edges of the array is a dummy
-proc edges_are_dummies {rows} {
-    set last_row [expr {[llength $rows] - 1}]
-    set r 0
-    foreach row $rows {
-        set slots [dict get $row slots]
-        set last_column [expr {[llength $slots] - 1}]
-        set c 0
-        foreach slot $slots {
-            set edge [expr {$r == 0 || $r == $last_row || $c == 0 || $c == $last_column}]
-            if {$edge && $slot ne "DUM"} {
-                return 0
-            }
-            incr c
-        }
-        incr r
-    }
-    return 1
-}
-
-# Read unit placements from a written .mag as {id x y}
-proc placements {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set result {}
-    foreach {-> id x y} [regexp -all -inline {use \S+\s+(\S+)\n[^\n]*\ntransform 1 0 (-?\d+) 0 1 (-?\d+)} $text] {
-        lappend result [list $id $x $y]
-    }
-    return $result
-}
-
-# Return the mean position and count of the units whose id starts with a prefix
-proc mean_of {placed prefix} {
-    set sx 0.0
-    set sy 0.0
-    set n 0
-    foreach unit $placed {
-        lassign $unit id x y
-        if {[string match ${prefix}_* $id]} {
-            set sx [expr {$sx + $x}]
-            set sy [expr {$sy + $y}]
-            incr n
-        }
-    }
-    if {$n == 0} {
-        return [list {} {} 0]
-    }
-    return [list [expr {$sx / $n}] [expr {$sy / $n}] $n]
 }
 
 # Run the MIM count and return its exit status and output
@@ -267,24 +217,20 @@ test count-options {-expect without -within fails} -body {
 
 # Draw the array at the sensor's sizes and at the kit minimum in Magic
 set drawn [makeDirectory drawn]
-set env(CAPARRAY_OUT) $drawn
-set env(CAPARRAY_DRC) 1
-set rc [catch {exec magic -dnull -noconsole -rcfile $magicrc tests/cases/caparray_draw.tcl 2>@1} drawlog]
-puts "caparray.test: Magic drew the sensor's array (status $rc)"
-set env(CAPARRAY_PARAMS) {name yg_caparray_min units2 4 units1 2 w 2 l 2}
-set rc_min [catch {exec magic -dnull -noconsole -rcfile $magicrc tests/cases/caparray_draw.tcl 2>@1} drawlog_min]
-puts "caparray.test: Magic drew the smallest array (status $rc_min)"
-unset env(CAPARRAY_PARAMS)
+lassign [draw_cells $drawn {
+    yg::caparray {name yg_caparray_16x2 units2 16 units1 2 w 6.92 l 6.92}
+    yg::caparray {name yg_caparray_min units2 4 units1 2 w 2 l 2}
+} drc] rc drawlog
+puts "caparray.test: Magic drew the sensor's and the smallest array (status $rc)"
 set mag [file join $drawn mag yg_caparray_16x2.mag]
 
 test layout-drawn {Magic draws both arrays and exits 0} -body {
-    list $rc $rc_min
-} -result {0 0}
+    set rc
+} -result 0
 
 test layout-drc {Magic finds no DRC error in either array} -body {
-    list [regexp -line {^caparray_draw: drc errors (\d+)$} $drawlog -> count] $count \
-        [regexp -line {^caparray_draw: drc errors (\d+)$} $drawlog_min -> count_min] $count_min
-} -result {1 0 1 0}
+    list [reported $drawlog yg_caparray_16x2 drc] [reported $drawlog yg_caparray_min drc]
+} -result {0 0}
 
 test layout-counts {the written layout holds 16 C2, 2 C1 and 26 dummy units} -body {
     set placed [placements $mag]
@@ -299,18 +245,7 @@ test layout-centroid {in the written layout C2 and C1 units share one centroid} 
 } -result 1
 
 test layout-dummy-ring {in the written layout every unit on the outline is a dummy} -body {
-    set placed [placements $mag]
-    set xs [lsort -integer -unique [lmap unit $placed {lindex $unit 1}]]
-    set ys [lsort -integer -unique [lmap unit $placed {lindex $unit 2}]]
-    set bad {}
-    foreach unit $placed {
-        lassign $unit id x y
-        set edge [expr {$x == [lindex $xs 0] || $x == [lindex $xs end] || $y == [lindex $ys 0] || $y == [lindex $ys end]}]
-        if {$edge && ![string match DUM_* $id]} {
-            lappend bad $id
-        }
-    }
-    list [llength $xs] [llength $ys] $bad
+    outline_devices [placements $mag]
 } -result {11 4 {}}
 
 test layout-ports {the ports are labelled on metal in the order of the .subckt line} -body {

@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 ::tcltest::configure {*}$argv
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join $root tests lib.tcl]
 source [file join $root tcl yarrowgen kit.tcl]
 source [file join $root tcl yarrowgen draw.tcl]
 source [file join $root tcl yarrowgen corebias.tcl]
@@ -18,14 +19,6 @@ set minimum {follower_w 0.42 follower_l 0.15 sink_w 0.42 sink_l 0.15 copy_w 0.42
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set mim sky130_fd_pr__cap_mim_m3_1
-
-# Read a whole file
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # Return the devices of a netlist as sorted rows
 #
@@ -76,16 +69,6 @@ proc expected_rows {params} {
         lappend rows [list $mim [list $top $bottom] $side $side]
     }
     return [lsort $rows]
-}
-
-# Read the labels of a .mag as {name layer port}, port being 0 for a label that is no port
-proc labels_of {path} {
-    set labels {}
-    foreach {-> layer name port} [regexp -all -inline {rlabel (\S+) -?\d+ -?\d+ -?\d+ -?\d+ \d+ (\S+)\n(?:port (\d+))?} \
-            [read_text $path]] {
-        lappend labels [list $name $layer [expr {$port eq "" ? 0 : $port}]]
-    }
-    return $labels
 }
 
 test check-kit {an unknown kit is refused} -body {
@@ -189,42 +172,37 @@ test channels-no-rail-tracks {no channel carries a track of its own row's rail, 
 
 # Draw the cell in Magic at the sensor's sizes, at the kit minimum, and at sizes large enough for
 # middle tap bands and a MIM beside the NMOS row, and extract each
-set drawn {}
-foreach {case extra} [list sensor {} minimum $minimum large {copy_w 20 sense_w 15 comp_pf 1 startup_pf 0.5 nbias_l 5}] {
-    set folder [makeDirectory drawn_$case]
-    set env(COREBIAS_OUT) $folder
-    set env(COREBIAS_PARAMS) $extra
-    set rc [catch {exec magic -dnull -noconsole -rcfile \
-        [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] tests/cases/corebias_draw.tcl 2>@1} log]
-    puts "corebias.test: Magic drew the $case cell (status $rc)"
-    dict set drawn $case [dict create folder $folder rc $rc log $log params [dict merge $base $extra]]
-}
-unset env(COREBIAS_PARAMS)
+set cases [list sensor {} minimum $minimum large {copy_w 20 sense_w 15 comp_pf 1 startup_pf 0.5 nbias_l 5}]
+set drawn [makeDirectory drawn]
+lassign [draw_cells $drawn [concat {*}[lmap {case extra} $cases {
+    list yg::corebias [dict merge $base $extra [list name yg_corebias_$case]]
+}]] {drc extract}] rc drawlog
+puts "corebias.test: Magic drew the three cells (status $rc)"
 
 # Return the DRC count a Magic run printed, refusing a run that printed none
-proc drc_count {log} {
-    if {![regexp -line {^corebias_draw: drc (\d+)$} $log -> count]} {
+proc drc_count {log cell} {
+    if {![regexp -line "^draw: $cell drc (\\d+)\$" $log -> count]} {
         error "Magic printed no DRC count"
     }
     return $count
 }
 
-foreach case {sensor minimum large} {
-    set folder [dict get $drawn $case folder]
-    set mag [file join $folder mag yg_corebias_test.mag]
+test layout-drawn {Magic draws the three cells and exits 0} -body {
+    set rc
+} -result 0
 
-    test layout-drawn-$case "Magic draws the $case cell and exits 0" -body {
-        dict get $drawn $case rc
-    } -result 0
+foreach {case extra} $cases {
+    set cell yg_corebias_$case
+    set mag [file join $drawn mag $cell.mag]
 
     test layout-drc-$case "Magic finds no DRC error in the $case cell under the full rules" -body {
-        drc_count [dict get $drawn $case log]
+        drc_count $drawlog $cell
     } -result 0
 
     test layout-devices-$case "the extracted $case cell has the written devices, nets and sizes" -body {
-        set extracted [device_rows [read_text [file join $folder extracted.spice]]]
-        set written [device_rows [read_text [file join $folder spice yg_corebias_test.spice]]]
-        list [expr {$extracted eq [expected_rows [dict get $drawn $case params]]}] [expr {$extracted eq $written}]
+        set extracted [device_rows [read_text [file join $drawn $cell.extracted.spice]]]
+        set written [device_rows [read_text [file join $drawn spice $cell.spice]]]
+        list [expr {$extracted eq [expected_rows [dict merge $base $extra]]}] [expr {$extracted eq $written}]
     } -result {1 1}
 
     test layout-ports-$case "the $case cell labels every port on metal in subcircuit order, and SUB as no port" -body {
@@ -237,15 +215,13 @@ foreach case {sensor minimum large} {
 }
 
 test layout-area {the cell at the sensor's sizes stays inside 60 x 32 um} -body {
-    regexp -line {^corebias_draw: bbox (\S+) (\S+) (\S+) (\S+)$} [dict get $drawn sensor log] -> x0 y0 x1 y1
+    lassign [reported $drawlog yg_corebias_sensor bbox] x0 y0 x1 y1
     list [expr {$x1 - $x0 <= 60}] [expr {$y1 - $y0 <= 32}]
 } -result {1 1}
 
 test drc-count-garbled {a Magic log without a DRC count fails} -body {
-    drc_count "corebias_draw: bbox 0 0 1 1"
+    drc_count "draw: yg_corebias_sensor bbox 0 0 1 1" yg_corebias_sensor
 } -returnCodes error -result {Magic printed no DRC count}
 
-foreach case {sensor minimum large} {
-    removeDirectory drawn_$case
-}
+removeDirectory drawn
 cleanupTests

@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 ::tcltest::configure {*}$argv
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join $root tests lib.tcl]
 source [file join $root tcl yarrowgen kit.tcl]
 source [file join $root tcl yarrowgen draw.tcl]
 source [file join $root tcl yarrowgen array.tcl]
@@ -48,40 +49,6 @@ proc dummies_at_ends {rows dummies} {
         }
     }
     return 1
-}
-
-# Read unit placements from a written .mag as {id x y}
-proc placements {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set result {}
-    foreach {-> id x y} [regexp -all -inline {use \S+\s+(\S+)\n[^\n]*\ntransform -?1 0 (-?\d+) 0 -?1 (-?\d+)} $text] {
-        lappend result [list $id $x $y]
-    }
-    if {$result eq ""} {
-        error "$path places no unit"
-    }
-    return $result
-}
-
-# Return the mean position and count of the units whose id starts with a device name
-proc mean_of {placed device} {
-    set sx 0.0
-    set sy 0.0
-    set n 0
-    foreach unit $placed {
-        lassign $unit id x y
-        if {[string match ${device}_* $id]} {
-            set sx [expr {$sx + $x}]
-            set sy [expr {$sy + $y}]
-            incr n
-        }
-    }
-    if {$n == 0} {
-        return {0 0 0}
-    }
-    return [list [expr {$sx / $n}] [expr {$sy / $n}] $n]
 }
 
 # Return the rows of a written layout, bottom first, each a list of {device x} left to right
@@ -305,25 +272,8 @@ set cells {
     {name yg_mirror_test_pmin type p ratio 1 units_in 1 w 0.42 l 0.15 cascode 0}
 }
 set drawn [makeDirectory drawn]
-set env(MIRROR_OUT) $drawn
-set env(MIRROR_CELLS) $cells
-set rc [catch {exec magic -dnull -noconsole -rcfile \
-    [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] tests/cases/mirror_draw.tcl 2>@1} drawlog]
+lassign [draw_cells $drawn [concat {*}[lmap params $cells {list yg::mirror $params}]] drc] rc drawlog
 puts "mirror.test: Magic drew [llength $cells] test mirrors (status $rc)"
-foreach line [split $drawlog \n] {
-    if {[string match "mirror_draw:*" $line]} {
-        puts $line
-    }
-}
-
-# Return what the Magic run printed for a cell
-proc reported {cell key} {
-    global drawlog
-    if {![regexp -line "^mirror_draw: $cell $key (\\S+)$" $drawlog -> value]} {
-        error "Magic printed no $key for $cell"
-    }
-    return $value
-}
 
 # Return the placements of a drawn test cell
 proc drawn_units {cell} {
@@ -336,7 +286,7 @@ test layout-drawn {Magic draws the test mirrors and exits 0} -body {
 } -result 0
 
 test layout-drc {every test mirror is clean under Magic's full rules} -body {
-    lmap params $cells {reported [dict get $params name] drc}
+    lmap params $cells {reported $drawlog [dict get $params name] drc}
 } -result {0 0 0 0}
 
 test layout-counts {the written unit counts equal the ratio times the input units} -body {
@@ -355,7 +305,7 @@ test layout-centroid {written centroids coincide exactly where the cell claims i
     lmap params $cells {
         set cell [dict get $params name]
         set placed [drawn_units $cell]
-        list [reported $cell common_centroid] [shared_centroid $placed MIN MOUT] \
+        list [reported $drawlog $cell common_centroid] [shared_centroid $placed MIN MOUT] \
             [expr {[dict get $params cascode] ? [shared_centroid $placed MINC MOUTC] : "-"}]
     }
 } -result {{1 1 1} {1 1 1} {0 1 0} {0 0 -}}
@@ -400,17 +350,10 @@ test layout-row-lengths {the longer row is picked in both orders and the other c
 test layout-ports {ports are labelled on metal in the order of the .subckt line} -body {
     lmap params $cells {
         set cell [dict get $params name]
-        set channel [open [file join $drawn mag $cell.mag]]
-        set text [read $channel]
-        close $channel
-        set labels {}
-        foreach {-> layer name index} [regexp -all -inline {rlabel (metal\d) [-\d ]+ (\S+)\nport (\d+)} $text] {
-            lappend labels [list $index $name $layer]
-        }
-        set spice [open [file join $drawn spice $cell.spice]]
-        regexp -line {^\.subckt \S+ (.*)$} [read $spice] -> ports
-        close $spice
-        expr {[lmap label [lsort -integer -index 0 $labels] {lindex $label 1}] eq $ports}
+        set labels [labels_of [file join $drawn mag $cell.mag]]
+        set ports [lsort -integer -index 2 [lsearch -all -inline -not -index 2 $labels 0]]
+        regexp -line {^\.subckt \S+ (.*)$} [read_text [file join $drawn spice $cell.spice]] -> subckt
+        expr {[lmap label $ports {lindex $label 0}] eq $subckt}
     }
 } -result {1 1 1 1}
 

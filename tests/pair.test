@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 ::tcltest::configure {*}$argv
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join $root tests lib.tcl]
 source [file join $root tcl yarrowgen kit.tcl]
 source [file join $root tcl yarrowgen draw.tcl]
 source [file join $root tcl yarrowgen array.tcl]
@@ -15,54 +16,6 @@ set base {kit sky130 name yg_pair_t ratio 10 units1 1 w 4 l 1 cascode 1 cascode_
 # Return the rows planned for a parameter dict
 proc rows_of {params} {
     return [yg::pair::plan [yg::pair::check $params]]
-}
-
-# Tell whether every slot on the four edges of the array is a dummy
-proc edges_are_dummies {rows} {
-    set last_row [expr {[llength $rows] - 1}]
-    set r 0
-    foreach row $rows {
-        set slots [dict get $row slots]
-        set last_column [expr {[llength $slots] - 1}]
-        set c 0
-        foreach slot $slots {
-            set edge [expr {$r == 0 || $r == $last_row || $c == 0 || $c == $last_column}]
-            if {$edge && $slot ne "DUM"} {
-                return 0
-            }
-            incr c
-        }
-        incr r
-    }
-    return 1
-}
-
-# Read unit placements from a written .mag as {id x y}
-proc placements {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set result {}
-    foreach {-> id x y} [regexp -all -inline {use \S+\s+(\S+)\n[^\n]*\ntransform -?1 0 (-?\d+) 0 -?1 (-?\d+)} $text] {
-        lappend result [list $id $x $y]
-    }
-    return $result
-}
-
-# Return the mean position of the units whose id starts with a prefix
-proc mean_of {placed prefix} {
-    set sx 0.0
-    set sy 0.0
-    set n 0
-    foreach unit $placed {
-        lassign $unit id x y
-        if {[string match ${prefix}_* $id]} {
-            set sx [expr {$sx + $x}]
-            set sy [expr {$sy + $y}]
-            incr n
-        }
-    }
-    return [list [expr {$sx / $n}] [expr {$sy / $n}] $n]
 }
 
 test plan-centroid-1x10 {M1 and M2 unit centroids coincide at 1:10} -body {
@@ -231,16 +184,37 @@ test plan-netlist-agree {plan and netlist hold the same unit counts at cascode_r
     set result
 } -result {1 1 1 1}
 
-# Draw one pair in Magic for the layout tests
-set drawn [makeDirectory drawn]
-set env(PAIR_OUT) $drawn
-set rc [catch {exec magic -dnull -noconsole -rcfile \
-    [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] tests/cases/pair_draw.tcl 2>@1} drawlog]
-puts "pair.test: Magic drew the test pair (status $rc)"
+test refused-oversize {the review's pair of 1000 units a side is refused at once and writes nothing} -body {
+    set out [makeDirectory oversize]
+    set started [clock milliseconds]
+    set rc [catch {yg::pair [list kit sky130 name p5 ratio 10 units1 1000 w 17 l 2 outdir $out]} message]
+    list $rc $message [expr {[clock milliseconds] - $started < 2000}] \
+        [llength [glob -nocomplain -directory $out -types f */* *]]
+} -cleanup {
+    removeDirectory oversize
+} -result {1 {parameter ratio: M2 would have 10000 units, over the bound of 40} 1 0}
 
-test layout-drawn {Magic draws the test pair and exits 0} -body {
+test check-units-bound {40 M2 units pass and 42 are refused} -body {
+    yg::pair::check [dict merge $base {ratio 20 units1 2 cascode 0}]
+    yg::pair::check [dict merge $base {ratio 21 units1 2 cascode 0}]
+} -returnCodes error -result {parameter ratio: M2 would have 42 units, over the bound of 40}
+
+# Draw two pairs in Magic for the layout tests: cascodes of two units a side, and 1:10 cascodes as
+# the sensor has
+set sensor_like {kit sky130 ratio 10 w 4 l 1 cascode 1 cascode_units 2}
+set drawn [makeDirectory drawn]
+lassign [draw_cells $drawn [list \
+    yg::pair [dict merge $sensor_like {name yg_pair_test}] \
+    yg::pair [dict merge $sensor_like {name yg_pair_ratio cascode_units 1 cascode_ratio 10}]] drc] rc drawlog
+puts "pair.test: Magic drew the test pairs (status $rc)"
+
+test layout-drawn {Magic draws both test pairs and exits 0} -body {
     set rc
 } -result 0
+
+test layout-drc {both test pairs are clean under Magic's full rules} -body {
+    list [reported $drawlog yg_pair_test drc] [reported $drawlog yg_pair_ratio drc]
+} -result {0 0}
 
 test layout-centroid {in the written layout M1 and M2 units share one centroid} -body {
     set placed [placements [file join $drawn mag yg_pair_test.mag]]
@@ -257,39 +231,15 @@ test layout-cascode-centroid {in the written layout the cascode units share one 
 } -result {1 2 2}
 
 test layout-dummy-edges {in the written layout every unit on the outline is a dummy} -body {
-    set placed [placements [file join $drawn mag yg_pair_test.mag]]
-    set xs [lsort -integer -unique [lmap unit $placed {lindex $unit 1}]]
-    set ys [lsort -integer -unique [lmap unit $placed {lindex $unit 2}]]
-    set bad {}
-    foreach unit $placed {
-        lassign $unit id x y
-        set edge [expr {$x == [lindex $xs 0] || $x == [lindex $xs end] || $y == [lindex $ys 0] || $y == [lindex $ys end]}]
-        if {$edge && ![string match DUM_* $id]} {
-            lappend bad $id
-        }
-    }
-    list [llength $xs] [llength $ys] $bad
+    outline_devices [placements [file join $drawn mag yg_pair_test.mag]]
 } -result {13 4 {}}
 
 test layout-netlist-written {the netlist is written beside the layout} -body {
     file exists [file join $drawn spice yg_pair_test.spice]
 } -result 1
 
-# Draw a pair with 1:10 cascodes, as the sensor has
-set drawn_ratio [makeDirectory drawn_ratio]
-set env(PAIR_OUT) $drawn_ratio
-set env(PAIR_PARAMS) {cascode_units 1 cascode_ratio 10}
-set rc_ratio [catch {exec magic -dnull -noconsole -rcfile \
-    [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] tests/cases/pair_draw.tcl 2>@1} drawlog]
-unset env(PAIR_PARAMS)
-puts "pair.test: Magic drew the pair with 1:10 cascodes (status $rc_ratio)"
-
-test layout-ratio-drawn {Magic draws the pair with 1:10 cascodes and exits 0} -body {
-    set rc_ratio
-} -result 0
-
 test layout-ratio-centroid {in the written layout M1C over M2C shares one centroid, on the pair's axis} -body {
-    set placed [placements [file join $drawn_ratio mag yg_pair_test.mag]]
+    set placed [placements [file join $drawn mag yg_pair_ratio.mag]]
     lassign [mean_of $placed M1C] x1 y1 n1
     lassign [mean_of $placed M2C] x2 y2 n2
     lassign [mean_of $placed M1] x0
@@ -297,12 +247,15 @@ test layout-ratio-centroid {in the written layout M1C over M2C shares one centro
 } -result {1 1 1 10}
 
 test layout-ratio-netlist {the written netlist holds one M1C and ten M2C} -body {
-    set channel [open [file join $drawn_ratio spice yg_pair_test.spice]]
-    set text [read $channel]
-    close $channel
+    set text [read_text [file join $drawn spice yg_pair_ratio.spice]]
     list [regexp -all -line {^XM1C_\d+ } $text] [regexp -all -line {^XM2C_\d+ } $text]
 } -result {1 10}
 
-removeDirectory drawn_ratio
+test layout-ports {ports are labelled on metal in the order of the .subckt line} -body {
+    set labels [labels_of [file join $drawn mag yg_pair_ratio.mag]]
+    set ports [lsort -integer -index 2 [lsearch -all -inline -not -index 2 $labels 0]]
+    lmap label $ports {lindex $label 0}
+} -result {D1 D2 X1 X2 G CG S2 VSS}
+
 removeDirectory drawn
 cleanupTests
