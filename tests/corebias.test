@@ -20,37 +20,6 @@ set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set mim sky130_fd_pr__cap_mim_m3_1
 
-# Return the devices of a netlist as sorted rows
-#
-# A transistor gives {model {drain source} gate body w l}, a MIM {model {top bottom} w l}.
-proc device_rows {text} {
-    set rows {}
-    foreach line [split $text \n] {
-        if {![regexp -nocase {^x\S*\s+(.*)$} $line -> rest]} {
-            continue
-        }
-        set nets {}
-        set model ""
-        foreach word $rest {
-            if {$model eq "" && [string match sky130_* $word]} {
-                set model $word
-            } elseif {$model eq ""} {
-                lappend nets $word
-            }
-        }
-        if {![regexp {\mw=(\S+)} $rest -> w] || ![regexp {\ml=(\S+)} $rest -> l]} {
-            error "device line without w or l: $line"
-        }
-        if {[llength $nets] == 4} {
-            lassign $nets d g s b
-            lappend rows [list $model [lsort [list $d $s]] $g $b [format %g $w] [format %g $l]]
-        } else {
-            lappend rows [list $model $nets [format %g $w] [format %g $l]]
-        }
-    }
-    return [lsort $rows]
-}
-
 # Return the device rows the cell must have for a parameter dict, from the table of the design
 proc expected_rows {params} {
     global nfet pfet mim

@@ -111,3 +111,34 @@ proc labels_of {path} {
     }
     return $labels
 }
+
+# Return the devices of a netlist as sorted rows
+#
+# A transistor gives {model {drain source} gate body w l}, a MIM {model {top bottom} w l}.
+proc device_rows {text} {
+    set rows {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^x\S*\s+(.*)$} $line -> rest]} {
+            continue
+        }
+        set nets {}
+        set model ""
+        foreach word $rest {
+            if {$model eq "" && [string match sky130_* $word]} {
+                set model $word
+            } elseif {$model eq ""} {
+                lappend nets $word
+            }
+        }
+        if {![regexp {\mw=(\S+)} $rest -> w] || ![regexp {\ml=(\S+)} $rest -> l]} {
+            error "device line without w or l: $line"
+        }
+        if {[llength $nets] == 4} {
+            lassign $nets d g s b
+            lappend rows [list $model [lsort [list $d $s]] $g $b [format %g $w] [format %g $l]]
+        } else {
+            lappend rows [list $model $nets [format %g $w] [format %g $l]]
+        }
+    }
+    return [lsort $rows]
+}

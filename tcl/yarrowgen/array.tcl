@@ -333,9 +333,16 @@ proc yg::array::place {name rows cells axis pitch centers} {
 
 # Draw a matched MOS array in Magic, and write its layout and netlist from one plan and table
 #
-# spec holds kit, name, outdir, type (n or p), w, l, plan, table, ports, ring and title.
+# spec holds kit, name, type (n or p), w, l, plan, table, ports, ring, title and outdir, which is
+# build/KIT when left out.
 proc yg::array::mos {spec} {
     set spec [check $spec]
+    if {[dict get $spec type] ni {n p}} {
+        error "parameter type: yg::array::mos draws MOS units of type n or p, not [dict get $spec type]"
+    }
+    if {![dict exists $spec outdir] || [dict get $spec outdir] eq ""} {
+        dict set spec outdir [file join build [dict get $spec kit]]
+    }
     set facts [yg::kit::load_layout [dict get $spec kit]]
     return [yg::draw::write_cell yg::array $spec {unit dummy} [list yg::array::draw $spec $facts] \
         [netlist $spec]]
