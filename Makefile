@@ -4,6 +4,10 @@
 # tclsh can stop early without failing the rule.
 
 KIT ?= sky130
+KITS = $(sort $(basename $(notdir $(wildcard kits/*.tcl))))
+ifeq ($(filter $(KIT),$(KITS)),)
+$(error KIT=$(KIT) is no kit of this project; the kits it knows are: $(KITS))
+endif
 PDK_ROOT ?= /opt/pdk
 MAGICRC_sky130 = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT))

@@ -27,6 +27,11 @@ test kit-unknown-refused {an unknown kit is refused and named} -body {
     yg::kit::load nokit
 } -returnCodes error -result {parameter kit: unknown kit 'nokit' (known: sky130, sg13g2)}
 
+test make-unknown-kit {make with an unknown kit stops with a message that names the known kits} -body {
+    set rc [catch {exec make -n KIT=nokit 2>@1} output]
+    list $rc [string match {*KIT=nokit is no kit of this project; the kits it knows are: sg13g2 sky130*} $output]
+} -result {1 1}
+
 test kit-grid-on {a length on the 5 nm grid passes} -body {
     yg::kit::on_grid [yg::kit::load sky130] 0.425
 } -result 1
