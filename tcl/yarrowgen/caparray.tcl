@@ -173,7 +173,7 @@ proc yg::caparray::draw {p spec magdir} {
     lassign [box values] bx0 by0 bx1 by1
     yg::draw::save_cell $name $magdir
     return [dict create cell $name ports [yg::caparray::ports] pins $pins \
-        bbox [list [expr {$bx0 * 0.005}] [expr {$by0 * 0.005}] [expr {$bx1 * 0.005}] [expr {$by1 * 0.005}]] \
+        bbox [lmap value [list $bx0 $by0 $bx1 $by1] {format %.3f [expr {$value * 0.005}]}] \
         units [dict create C2 [dict get $p units2] C1 [dict get $p units1]] \
         c1_lead_um [expr {[dict get $wires drop] * 0.005}]]
 }

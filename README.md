@@ -43,7 +43,8 @@ make test     # own tests, then signoff
 `make` sizes the core (`make size`, which writes `build/sky130/sizing.spice` and the committed
 report `sizing/sky130.md`), draws the primitives at those sizes (`make layout`, which writes
 `build/sky130/mag/` and `build/sky130/spice/`) and runs `signoff`. `make check` runs the own tests
-alone. Pass `KIT=` to pick a kit. Only `sky130` is built so far.
+alone. Pass `KIT=` to pick a kit. Only `sky130` is built so far, and a name without a file in
+`kits/` stops `make` with a message that lists the kits it knows.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
 listed in `signoff/pending`, which holds the open figures and the parts not yet built, one exact
@@ -72,6 +73,62 @@ cores and is not part of `make` or `make test`.
 
 ## Cells
 
+Every proc draws its cell into a scratch folder under `$TMPDIR` (or `/tmp`) and moves the layout
+and the netlist into `build/KIT/mag/` and `build/KIT/spice/` only when the whole cell is drawn. A
+refused parameter, a failed step or a stopped run leaves no file of the cell there.
+
+### Matched-unit array
+
+`yg::array::mos` in `tcl/yarrowgen/array.tcl` draws the array under `yg_pair_1x10` and
+`yg_mirror_p1x1`. You give it a plan and a connection table, and both the layout and the netlist
+are made from them. The plan is a list of rows, bottom first. Each row has an orientation (`n`, or
+`v` for mirrored in y, which turns the gate bar up) and its slots, each naming a device of the table
+or `DUM` for a dummy. The table gives each device's drain, gate, source and body net (`d g s b`).
+
+The array places one unit cell of the kit's generator in every slot and a stapled dummy in every
+`DUM` slot, centres the rows on one axis and runs a channel of metal2 tracks between the rows. Every
+terminal reaches a track in the channel it faces, and the tracks of the row below sit under those of
+the row above, so no two wires of different nets meet. A net with tracks in more than one place is
+joined in metal1 left of the ring, and the ring net's tracks end on the ring. The tap ring carries the
+ring net, which must be every device's body, and a tap band runs through every channel between rows.
+Each dummy is tied along its column of dummies to the ring, so a column must reach the first or last
+row. Ports are labelled on their first track at the left, in the order you give, and inner nets get
+a plain label.
+
+You add a primitive by writing a check of its own parameters, a plan and a table. The input pair
+over its tail below is the example of `tests/array.test`:
+
+```tcl
+yg::array::mos {kit sky130 name yg_array_tail type n w 2 l 1 ring VSS title "input pair over its tail"
+    plan {
+        {orient n slots {DUM DUM DUM DUM DUM DUM}}
+        {orient n slots {DUM A B B A DUM}}
+        {orient v slots {DUM T T T T DUM}}
+        {orient v slots {DUM DUM DUM DUM DUM DUM}}
+    }
+    table {A {d OA g INP s TAIL b VSS} B {d OB g INN s TAIL b VSS} T {d TAIL g VB s VSS b VSS}}
+    ports {OA OB INP INN VB VSS}}
+```
+
+`yg::array::spread` interleaves two devices in common centroid for a row, `yg::array::pad` fills a
+row out with dummies, and `yg::array::centroid`, `yg::array::coincide` and `yg::array::dummy_ring`
+check a plan. `yg::caparray` uses the same plan, centroid, dummy-ring, placement and netlist steps
+with its own MIM wiring.
+
+The array refuses a plan that is beyond these bounds before it draws, with an error that names
+`plan` or `table`:
+
+| bound | value |
+|---|---|
+| units of one device | 128 |
+| slots in a row | 48 |
+| rows | 16 |
+| drawn width or height, checked once the unit cell is drawn | 1000 µm |
+
+It also refuses an empty row, a slot that names a device the table lacks, a device with no unit, a
+terminal without a net, a body off the ring net, a row that does not end in a dummy on both sides,
+a port on no device and a dummy that can't reach the ring.
+
 ### `yg_pair_1x10`
 
 The M1:M2 pair of the PTAT core, K2/K1 = 1:10, drawn by `yg::pair` in `tcl/yarrowgen/pair.tcl`. The
@@ -93,10 +150,10 @@ split evenly on both sides, so that both centroids coincide. Every body is on th
 | `VSS` | supply | source of M1, every body, ring and dummies |
 
 You call it in Magic as below. `cascode_units` gives the units of M1C, and M2C gets
-`cascode_units` times `cascode_ratio`. At a `cascode_ratio` of 1 the two cascodes alternate
-outwards from the middle of their row (ABBA). An odd M2C count and a cascode row wider than the
-pair row are refused. A bad parameter stops it with an error that names the parameter, and nothing
-is written.
+`cascode_units` times `cascode_ratio`. At a `cascode_ratio` of 1 the two cascodes are
+interleaved mirror-symmetrically (ABBA). An odd M2C count, a cascode row wider than the pair row
+and more than 40 units of M2 are refused. A bad parameter stops it with an error that names the
+parameter, and nothing is written.
 
 ```tcl
 package require yarrowgen
@@ -157,6 +214,8 @@ yg::corebias {kit sky130 name yg_corebias follower_w 4 follower_l 2 sink_w 4 sin
 A cascoded PMOS mirror 1:1 at the F2I unit size, drawn by `yg::mirror` in `tcl/yarrowgen/mirror.tcl`.
 Both rows are interdigitated in common centroid with a dummy at each end, inside an n-well with an
 n-tap ring. The input side is wide-swing, with both mirror gates tied to the input cascode's drain.
+`type n` gives the NMOS mirror on VSS, `cascode 0` drops the cascode row, and `dummies` sets the
+dummies at each end (1 to 4). An output side of more than 40 units is refused.
 
 | port | direction | meaning |
 |---|---|---|
@@ -169,7 +228,8 @@ n-tap ring. The input side is wide-swing, with both mirror gates tied to the inp
 
 C_S2 (16 units) and C_S1 (2 units) of `sky130_fd_pr__cap_mim_m3_1` in one common-centroid array
 with a complete dummy ring, drawn by `yg::caparray`. Every active unit has the same top-plate
-stub. The report `doc/caparray_sky130.md` gives the design, the MIM count and the fault.
+stub. The report `doc/caparray_sky130.md` gives the design, the MIM count and the fault. More than
+64 units of C_S2 or 16 of C_S1 are refused.
 
 | port | direction | meaning |
 |---|---|---|
