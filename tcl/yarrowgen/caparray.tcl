@@ -22,10 +22,7 @@ proc yg::caparray::check {params} {
 
     # Check the unit counts
     foreach key {units2 units1} {
-        set value [dict get $p $key]
-        if {![string is integer -strict $value] || $value < 1} {
-            error "parameter $key: '$value' is not a whole unit count of 1 or more"
-        }
+        yg::draw::check_count $p $key "a whole unit count"
     }
     set units2 [dict get $p units2]
     set units1 [dict get $p units1]

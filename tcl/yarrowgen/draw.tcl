@@ -181,6 +181,14 @@ proc yg::draw::check_length {facts key value minimum {maximum ""}} {
     }
 }
 
+# Refuse a count that is garbled or under 1, naming it as what it counts
+proc yg::draw::check_count {p key what} {
+    set value [dict get $p $key]
+    if {![string is integer -strict $value] || $value < 1} {
+        error "parameter $key: '$value' is not $what of 1 or more"
+    }
+}
+
 # Draw a cell and write its layout and netlist, moving them into place only when the whole cell is drawn
 #
 # subcells names the suffixes of the cell's own subcells, draw is a command that takes the layout

@@ -34,10 +34,7 @@ proc yg::mirror::check {params} {
         error "parameter ratio: $ratio is not a whole number"
     }
     foreach key {units_in cascode_units dummies} {
-        set value [dict get $p $key]
-        if {![string is integer -strict $value] || $value < 1} {
-            error "parameter $key: '$value' is not a whole count of 1 or more"
-        }
+        yg::draw::check_count $p $key "a whole count"
     }
     if {[dict get $p dummies] > $max_dummies} {
         error "parameter dummies: [dict get $p dummies] dummies at each end, over the bound of $max_dummies"

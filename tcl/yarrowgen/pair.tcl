@@ -9,14 +9,6 @@ namespace eval yg::pair {
     variable max_units2 40
 }
 
-# Refuse a count that is garbled or under 1
-proc yg::pair::check_count {p key what} {
-    set value [dict get $p $key]
-    if {![string is integer -strict $value] || $value < 1} {
-        error "parameter $key: '$value' is not $what of 1 or more"
-    }
-}
-
 # Check a parameter dict and fill in defaults
 proc yg::pair::check {params} {
     variable defaults
@@ -24,9 +16,9 @@ proc yg::pair::check {params} {
     lassign [yg::draw::params yg::pair $defaults $params] p facts
 
     # Unit counts and ratios
-    yg::pair::check_count $p units1 "a whole unit count"
-    yg::pair::check_count $p cascode_units "a whole unit count"
-    yg::pair::check_count $p cascode_ratio "a whole number"
+    yg::draw::check_count $p units1 "a whole unit count"
+    yg::draw::check_count $p cascode_units "a whole unit count"
+    yg::draw::check_count $p cascode_ratio "a whole number"
     set ratio [dict get $p ratio]
     if {![string is double -strict $ratio]} {
         error "parameter ratio: '$ratio' is not a number"
