@@ -353,3 +353,50 @@ configuration, and each is carried to the part that will show it.
        ``sizing/sky130.md``). The ``csinv_lin`` row is met at tt, ss and ff.
      - The VCO of the sensor (issue 6). Its line and tempco rows show whether the PMOS in moderate
        inversion costs linearity in the loop.
+
+Review of the matched-unit array
+--------------------------------
+
+These cases come from the review of the pair, the mirror and the capacitor array that the repair of
+the matched-unit array answers. Each signoff figure below is from ``signoff run
+signoff/prims_sky130.toml`` of 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - A1
+     - medium
+     - ``yg::pair::draw`` (266 lines) and ``yg::mirror::draw`` (298 lines) drew the same array twice,
+       and each netlist came from a loop of its own, so layout and netlist followed two sources.
+     - ``yg::array::mos`` draws both from a plan and a connection table in named steps (units,
+       frame, place, ring, tracks, wires, dummies, joins, labels), and writes the netlist from the
+       same table. ``yg::caparray`` uses its plan, centroid, dummy-ring, placement and netlist
+       steps. No proc of ``tcl/yarrowgen/`` is longer than 80 lines.
+     - Tests ``netlist-several``, ``layout-devices`` and ``centroid-several`` in
+       ``tests/array.test``. LVS of every pair, mirror and array cell in signoff.
+   * - A2
+     - high
+     - ``yg::pair {kit sky130 name p5 ratio 10 units1 1000 w 17 l 2}`` drew for over two minutes and
+       left ``p5_unit.mag`` and ``p5_dummy.mag`` in the output folder when it was stopped.
+     - The pair refuses more than 40 units of M2, and the array more than 128 units a device, 48
+       slots a row, 16 rows or 1000 µm a side. Every cell is drawn into a scratch folder and moved
+       into the output folder only when it is whole.
+     - Test ``refused-oversize`` in ``tests/pair.test`` (refused in under 2 s, no file), tests
+       ``bound-*``, ``frame-*-bound`` and ``layout-refused-long`` in ``tests/array.test``.
+   * - A3
+     - low
+     - ``make KIT=nokit`` stopped on a missing make rule.
+     - The Makefile stops with a message that names the kits it knows.
+     - Test ``make-unknown-kit`` in ``tests/kit.test``.
+   * - A4
+     - medium
+     - Every primitive was signed off at the sensor's sizes only.
+     - ``signoff/prims_sky130.toml`` holds two or three more cells of every primitive at the corners
+       of its generator's range, drawn from source by ``layout/sizes.tcl``.
+     - DRC, LVS and pex of every cell in signoff.
