@@ -464,7 +464,6 @@ proc yg::array::frame {spec unit} {
     variable ring_band
     variable outer_gap
     variable track_pitch
-    variable join_pitch
     variable max_side_um
     lassign [dict get $unit box] ux0 uy0 ux1 uy1
     set rows [dict get $spec plan]
@@ -511,7 +510,23 @@ proc yg::array::frame {spec unit} {
     set track_x1 [expr {$axis + $span + $ux1}]
     set ring [list 0 0 [expr {$track_x1 + $ring_margin + $ring_band}] [expr {$cursor + $ring_band}]]
 
-    # Give every net with more than one track a join column left of the ring
+    lassign [joins $spec $tracks] places joins port_x0
+
+    # Refuse an array beyond the bound before any unit is placed
+    set width_um [expr {([lindex $ring 2] - $port_x0) * 0.005}]
+    set height_um [expr {[lindex $ring 3] * 0.005}]
+    if {max($width_um, $height_um) > $max_side_um} {
+        error "parameter plan: the array would be [format %.0f $width_um] by [format %.0f $height_um] um, over the bound of $max_side_um um a side"
+    }
+    return [dict create pitch $pitch axis $axis centers $centers tracks $tracks bands $bands ring $ring \
+        track_x0 $track_x0 track_x1 $track_x1 port_x0 $port_x0 places $places joins $joins]
+}
+
+# Return the track keys of every net, a join column left of the ring for every net with more than
+# one track, and the left end of the port tracks
+proc yg::array::joins {spec tracks} {
+    variable outer_gap
+    variable join_pitch
     set places {}
     dict for {key y} $tracks {
         dict lappend places [lindex [split $key @] 0] $key
@@ -524,16 +539,7 @@ proc yg::array::frame {spec unit} {
             incr x -$join_pitch
         }
     }
-    set port_x0 [expr {[dict size $joins] > 0 ? $x : -$outer_gap}]
-
-    # Refuse an array beyond the bound before any unit is placed
-    set width_um [expr {([lindex $ring 2] - $port_x0) * 0.005}]
-    set height_um [expr {[lindex $ring 3] * 0.005}]
-    if {max($width_um, $height_um) > $max_side_um} {
-        error "parameter plan: the array would be [format %.0f $width_um] by [format %.0f $height_um] um, over the bound of $max_side_um um a side"
-    }
-    return [dict create pitch $pitch axis $axis centers $centers tracks $tracks bands $bands ring $ring \
-        track_x0 $track_x0 track_x1 $track_x1 port_x0 $port_x0 places $places joins $joins]
+    return [list $places $joins [expr {[dict size $joins] > 0 ? $x : -$outer_gap}]]
 }
 
 # Draw the tap ring on the ring net, a tap band through every inner channel and, for PMOS, the n-well
