@@ -53,7 +53,7 @@ Findings R1 to R13
    * - R6
      - high
      - Magic in batch mode and tcltest exit 0 after a failure, so ``make`` goes on with an old file.
-     - ``layout/prims.tcl`` and ``tests/cases/pair_draw.tcl`` wrap every step in ``catch`` and exit 1.
+     - ``layout/prims.tcl`` and ``tests/cases/draw_cells.tcl`` wrap every step in ``catch`` and exit 1.
        ``tests/run.tcl`` runs each test file in its own tclsh, reads its summary and exits non-zero on
        a failure, a skip or a missing summary. Every make rule deletes its target first and checks
        that it was written.

@@ -74,9 +74,8 @@ current. It prints `ratio_err_pct`, which is |(Q2/Q1)/(N2/N1) − 1| × 100. The
 | ff, cap low, 85 °C | 1.98 | 3055.7 | 381.68 | 8.0059 | 0.074 | 0.5 |
 
 The same run gives no DRC violation, an LVS match of 18 devices and 3 ports, and 239 fF of wiring
-capacitance. Magic's own DRC count of the cell is 0 in the run `CAPARRAY_OUT=build/sky130 CAPARRAY_DRC=1
-magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-tests/cases/caparray_draw.tcl` of 2026-12-22.
+capacitance. Magic's own DRC count of the cell under its full rules is 0 in the test `layout-drc`
+of `tests/caparray.test` (run `tclsh tests/run.tcl caparray.test`, 2026-12-23).
 
 The extracted capacitors are larger than the kit formula gives. At tt C_S2 is 1757 fF and C_S1 is
 219.5 fF (Q/VDD), against 1599.5 fF and 199.9 fF in the schematic. Of the wiring, 157.7 fF lies on C2
