@@ -226,6 +226,8 @@ test refused-bad {a bad plan or table is refused with the parameter named, and n
     set bad [list \
         plan {{orient n slots {DUM A X DUM}}} \
         table {A {d OA g INP s TAIL b VSS} B {} T {d TAIL g VB s VSS b VSS}} \
+        table {A {d OA g INP s TAIL b VSS} B} \
+        table {A {d OA g INP s TAIL b VSS} B {d OB g INN s TAIL b VSS} T {d TAIL g VB s VSS b VSS} DUM {d X g X s X b VSS}} \
         plan {{orient n slots {DUM A B B A DUM}} {orient v slots {}} {orient v slots {DUM T T T T DUM}}} \
         plan {{orient n slots {DUM A B B A DUM}} {slots {DUM T T T T DUM}}} \
         plan {{orient n slots {DUM A B B A}} {orient v slots {DUM T T T T DUM}}} \
@@ -241,7 +243,7 @@ test refused-bad {a bad plan or table is refused with the parameter named, and n
         lassign [refused [with $tail_spec $key $value]] rc message files
         list $rc [lindex [split $message :] 0] $files
     }]
-    expr {$result eq [list {*}{{1 {parameter plan} 0} {1 {parameter table} 0} {1 {parameter plan} 0} {1 {parameter plan} 0}
+    expr {$result eq [list {*}{{1 {parameter plan} 0} {1 {parameter table} 0} {1 {parameter table} 0} {1 {parameter table} 0} {1 {parameter plan} 0} {1 {parameter plan} 0}
     {1 {parameter plan} 0} {1 {parameter plan} 0} {1 {parameter table} 0} {1 {parameter table} 0}
     {1 {parameter table} 0} {1 {parameter table} 0} {1 {parameter table} 0} {1 {parameter table} 0}
     {1 {parameter type} 0}}]}

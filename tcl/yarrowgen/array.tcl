@@ -165,6 +165,9 @@ proc yg::array::check_table {spec} {
     set counts [counts [dict get $spec plan]]
     set terminals [dict get $spec terminals]
     dict for {device nets} [dict get $spec table] {
+        if {$device eq "DUM" || ![regexp {^[A-Za-z][A-Za-z0-9]*$} $device]} {
+            error "parameter table: '$device' can't name a device (DUM is the dummy)"
+        }
         if {![dict exists $counts $device]} {
             error "parameter table: device $device has no unit in the plan"
         }
@@ -225,6 +228,9 @@ proc yg::array::check {spec} {
         if {![dict exists $spec $key]} {
             error "parameter $key: the array needs a $key"
         }
+    }
+    if {[catch {dict size [dict get $spec table]}]} {
+        error "parameter table: the connection table is not a dict of devices"
     }
     set type [dict get $spec type]
     set devices {n nmos p pmos mim mim}
