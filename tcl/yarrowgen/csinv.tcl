@@ -182,29 +182,11 @@ proc yg::csinv::shift {rect dx dy} {
     return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
 }
 
-# Draw the four devices, two rows with the bias channel between them, the taps and the wiring
-proc yg::csinv::draw {p magdir} {
-    variable tap_band
-    variable row_gap
-    variable column_gap
-    variable bar_reach
-    variable pad_gap
-    variable well_diff_space
-    variable well_enclosure
-    variable track_half
-    variable out_gap
-    variable out_half
-
-    set facts [yg::kit::load_layout [dict get $p kit]]
+# Draw each device once with the kit's generators and read its geometry, every gate pad facing
+# the middle channel
+proc yg::csinv::draw_devices {p facts magdir} {
     set name [dict get $p name]
     set fingers [dict get $p fingers]
-    foreach cell [list $name ${name}_msp ${name}_mp ${name}_mn ${name}_msn] {
-        if {$cell in [cellname list allcells]} {
-            cellname delete $cell
-        }
-    }
-
-    # Draw each device once with the kit's generators, every gate pad facing the middle channel
     set devices [dict create \
         msp [list pmos [yg::csinv::finger_width $p wsp] [dict get $p lsp] $fingers 0 1] \
         mp [list pmos [dict get $p wp] [dict get $p lp] 1 0 1] \
@@ -233,8 +215,16 @@ proc yg::csinv::draw {p magdir} {
         dict set shape bbox $bbox
         dict set geometry $kind $shape
     }
+    return $geometry
+}
 
-    # Lay out the columns, starving devices on the left and the inverter on the right
+# Lay out the columns in internal units, starving devices on the left and the inverter on the right
+proc yg::csinv::plan_columns {geometry} {
+    variable tap_band
+    variable column_gap
+    variable bar_reach
+    variable out_gap
+    variable out_half
     set half_left [dict create]
     set half_right [dict create]
     dict for {kind shape} $geometry {
@@ -248,10 +238,20 @@ proc yg::csinv::draw {p magdir} {
     set inverter_x [expr {$starve_x + max([dict get $half_right msp], [dict get $half_right msn]) \
         + $column_gap + max([dict get $half_left mp], [dict get $half_left mn])}]
     set out_x [expr {$inverter_x + max([dict get $half_right mp], [dict get $half_right mn]) + $out_gap}]
-    set x_right [expr {$out_x + $out_half + $bar_reach + $tap_band}]
-    set column_x [dict create msp $starve_x msn $starve_x mp $inverter_x mn $inverter_x]
+    return [dict create x_left $x_left x_right [expr {$out_x + $out_half + $bar_reach + $tap_band}] \
+        out_x $out_x column_x [dict create msp $starve_x msn $starve_x mp $inverter_x mn $inverter_x]]
+}
 
-    # Lay out the NMOS row over the VSS band, tops level so that both gate pads face up
+# Lay out the rows in internal units, the NMOS row over the VSS band and the PMOS row under the
+# VDD band
+proc yg::csinv::plan_rows {geometry} {
+    variable tap_band
+    variable row_gap
+    variable pad_gap
+    variable well_diff_space
+    variable well_enclosure
+
+    # Level the tops of the NMOS row, so that both gate pads face up
     set n_height 0
     foreach kind {msn mn} {
         lassign [dict get $geometry $kind bbox] - y0 - y1
@@ -265,7 +265,7 @@ proc yg::csinv::draw {p magdir} {
     set msn_y [dict get $row_y msn]
     set mn_y [dict get $row_y mn]
 
-    # Lay out the PMOS row clear of the n-well spacing and of the NMOS pads
+    # Keep the PMOS row clear of the n-well spacing and of the NMOS pads
     set n_diff_top [expr {max($msn_y + [lindex [dict get $geometry msn gate] 3], \
         $mn_y + [lindex [dict get $geometry mn gate] 3])}]
     set n_pad_top [expr {max($msn_y + [lindex [dict get $geometry msn bar] 3], \
@@ -285,24 +285,34 @@ proc yg::csinv::draw {p magdir} {
     set p_top [expr {$p_base + max([lindex [dict get $geometry msp bbox] 3], [lindex [dict get $geometry mp bbox] 3])}]
     set vdd_y0 [expr {$p_top + $row_gap}]
     set vdd_y1 [expr {$vdd_y0 + $tap_band}]
+    return [dict create row_y $row_y well_y0 $well_y0 vdd_y0 $vdd_y0 vdd_y1 $vdd_y1 \
+        vss_y [expr {$tap_band / 2}] vdd_y [expr {($vdd_y0 + $vdd_y1) / 2}] \
+        channel_y [expr {($n_pad_top + $p_base + [lindex [dict get $geometry mp bar] 1]) / 2}]]
+}
 
-    # Place the devices
-    load $name -silent
-    foreach kind {msp mp mn msn} id {MSP MP MN MSN} {
-        yg::draw::place ${name}_$kind $id [dict get $column_x $kind] [dict get $row_y $kind]
-    }
-
-    # Find every placed strip and bar
+# Place the devices and return every placed strip and bar
+proc yg::csinv::place_devices {name layout geometry} {
     set shapes {}
-    foreach kind {msp mp mn msn} {
-        set dx [dict get $column_x $kind]
-        set dy [dict get $row_y $kind]
+    foreach kind {msp mp mn msn} id {MSP MP MN MSN} {
+        set dx [dict get $layout column_x $kind]
+        set dy [dict get $layout row_y $kind]
+        yg::draw::place ${name}_$kind $id $dx $dy
         dict set shapes $kind strips [lmap strip [dict get $geometry $kind strips] {yg::csinv::shift $strip $dx $dy}]
         dict set shapes $kind bar [yg::csinv::shift [dict get $geometry $kind bar] $dx $dy]
     }
+    return $shapes
+}
 
-    # Tap the substrate on VSS and the n-well on VDD with a U of tap around each row, so that no
-    # diffusion of a tall device sits too far from a tap (LU.2, LU.3)
+# Tap the substrate on VSS and the n-well on VDD with a U of tap around each row, so that no
+# diffusion of a tall device sits too far from a tap (LU.2, LU.3)
+proc yg::csinv::draw_taps {layout facts} {
+    variable tap_band
+    variable well_diff_space
+    set x_left [dict get $layout x_left]
+    set x_right [dict get $layout x_right]
+    set well_y0 [dict get $layout well_y0]
+    set vdd_y0 [dict get $layout vdd_y0]
+    set vdd_y1 [dict get $layout vdd_y1]
     set ptap [dict get $facts layer_ptap]
     set ptapc [dict get $facts layer_ptapc]
     set ntap [dict get $facts layer_ntap]
@@ -318,11 +328,11 @@ proc yg::csinv::draw {p magdir} {
     yg::draw::tap_band $facts $ntap $ntapc [expr {$x_right - $tap_band}] $n_column_bottom $x_right $vdd_y1
     yg::draw::rect [dict get $facts layer_nwell] [expr {$x_left - $enclosure}] $well_y0 \
         [expr {$x_right + $enclosure}] [expr {$vdd_y1 + $enclosure}]
-    set vss_y [expr {$tap_band / 2}]
-    set vdd_y [expr {($vdd_y0 + $vdd_y1) / 2}]
+}
 
-    # Run the sources of the starving devices into their rails
-    foreach kind {msp msn} rail_y [list $vdd_y $vss_y] {
+# Run the sources of the starving devices into their rails
+proc yg::csinv::wire_sources {layout shapes} {
+    foreach kind {msp msn} rail_y [list [dict get $layout vdd_y] [dict get $layout vss_y]] {
         set index 0
         foreach strip [dict get $shapes $kind strips] {
             lassign $strip x0 y0 x1 y1
@@ -336,8 +346,16 @@ proc yg::csinv::draw {p magdir} {
             incr index
         }
     }
+}
 
-    # Join the starving drains to the inverter's source on metal2, midway along the span both strips share
+# Join the starving drains to the inverter's sources and the two inverter drains to OUT
+proc yg::csinv::wire_drains {layout shapes} {
+    variable track_half
+    variable out_half
+    set out_x [dict get $layout out_x]
+
+    # Join each starving drain to the inverter's source on metal2, midway along the span both
+    # strips share
     set middles {}
     foreach starve {msp msn} inverter {mp mn} {
         lassign [lindex [dict get $shapes $inverter strips] 0] sx0 sy0 sx1 sy1
@@ -367,7 +385,14 @@ proc yg::csinv::draw {p magdir} {
     }
     yg::draw::rect metal1 [expr {$out_x - $out_half}] [expr {[dict get $middles mn] - $out_half}] \
         [expr {$out_x + $out_half}] [expr {[dict get $middles mp] + $out_half}]
-    set channel_y [expr {($n_pad_top + $p_base + [lindex [dict get $geometry mp bar] 1]) / 2}]
+}
+
+# Join the inverter gates across the channel and bring VBP and VBN out to the left edge
+#
+# Returns the spots of the IN, VBN and VBP labels.
+proc yg::csinv::wire_gates {layout shapes} {
+    variable bar_reach
+    variable track_half
 
     # Join the inverter gates on metal1 across the channel
     lassign [dict get $shapes mn bar] ax0 - ax1 ay1
@@ -375,28 +400,29 @@ proc yg::csinv::draw {p magdir} {
     set in_x0 [expr {max($ax0, $bx0)}]
     set in_x1 [expr {min($ax1, $bx1)}]
     yg::draw::rect metal1 $in_x0 $ay1 $in_x1 $by0
+    set spots [dict create IN [list [expr {($in_x0 + $in_x1) / 2}] [expr {($ay1 + $by0) / 2}] metal1]]
 
-    # Join the starving gate pads and bring VBP and VBN out to the left edge on metal2
-    set bias_y {}
+    # Join the starving gate pads and bring VBP and VBN out on metal2
+    set pin_x [expr {[dict get $layout x_left] + 30}]
     foreach kind {msp msn} port {VBP VBN} {
         lassign [dict get $shapes $kind bar] x0 y0 x1 y1
         set reach [expr {min($x0, [lindex [dict get $shapes $kind strips] 0 0]) - $bar_reach}]
         yg::draw::rect metal1 $reach $y0 $x1 $y1
         set y [expr {($y0 + $y1) / 2}]
         yg::draw::via1 [expr {$reach + 26}] $y
-        yg::draw::rect metal2 $x_left [expr {$y - $track_half}] [expr {$reach + 26}] [expr {$y + $track_half}]
-        dict set bias_y $port $y
+        yg::draw::rect metal2 [dict get $layout x_left] [expr {$y - $track_half}] [expr {$reach + 26}] [expr {$y + $track_half}]
+        dict set spots $port [list $pin_x $y metal2]
     }
+    return $spots
+}
 
-    # Label the ports on metal
-    set pin_x [expr {$x_left + 30}]
-    set places [dict create \
-        IN [list [expr {($in_x0 + $in_x1) / 2}] [expr {($ay1 + $by0) / 2}] metal1] \
-        OUT [list $out_x $channel_y metal1] \
-        VBN [list $pin_x [dict get $bias_y VBN] metal2] \
-        VBP [list $pin_x [dict get $bias_y VBP] metal2] \
-        VDD [list [expr {($x_left + $x_right) / 2}] $vdd_y metal1] \
-        VSS [list [expr {($x_left + $x_right) / 2}] $vss_y metal1]]
+# Label the ports on metal at their spots and the rest, and return the pins
+proc yg::csinv::draw_labels {layout spots} {
+    set x_middle [expr {([dict get $layout x_left] + [dict get $layout x_right]) / 2}]
+    set places [dict merge $spots [dict create \
+        OUT [list [dict get $layout out_x] [dict get $layout channel_y] metal1] \
+        VDD [list $x_middle [dict get $layout vdd_y] metal1] \
+        VSS [list $x_middle [dict get $layout vss_y] metal1]]]
     set pins {}
     set index 1
     foreach port [yg::csinv::ports] {
@@ -405,8 +431,31 @@ proc yg::csinv::draw {p magdir} {
         dict set pins $port [list [format %.3f [expr {$x * 0.005}]] [format %.3f [expr {$y * 0.005}]] $layer]
         incr index
     }
+    return $pins
+}
 
-    # Save the top cell
+# Draw the four devices, two rows with the bias channel between them, the taps and the wiring
+proc yg::csinv::draw {p magdir} {
+    set facts [yg::kit::load_layout [dict get $p kit]]
+    set name [dict get $p name]
+    foreach cell [list $name ${name}_msp ${name}_mp ${name}_mn ${name}_msn] {
+        if {$cell in [cellname list allcells]} {
+            cellname delete $cell
+        }
+    }
+    set geometry [yg::csinv::draw_devices $p $facts $magdir]
+    set layout [dict merge [yg::csinv::plan_columns $geometry] [yg::csinv::plan_rows $geometry]]
+
+    # Place, tap and wire the devices
+    load $name -silent
+    set shapes [yg::csinv::place_devices $name $layout $geometry]
+    yg::csinv::draw_taps $layout $facts
+    yg::csinv::wire_sources $layout $shapes
+    yg::csinv::wire_drains $layout $shapes
+    set spots [yg::csinv::wire_gates $layout $shapes]
+
+    # Label and save
+    set pins [yg::csinv::draw_labels $layout $spots]
     set bbox [yg::draw::bbox_um]
     yg::draw::save_cell $name $magdir
     return [dict create cell $name ports [yg::csinv::ports] pins $pins bbox $bbox]

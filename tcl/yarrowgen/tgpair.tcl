@@ -63,29 +63,13 @@ proc yg::tgpair::place_box {rect dx dy mirror} {
     return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
 }
 
-# Draw the device cells, place both gates mirrored about C, and wire them
-proc yg::tgpair::draw {p magdir} {
-    variable column_gap
-    variable tap_margin
-    variable tap_band
-    variable outer_gap
-    variable track_pitch
-    variable track_half
-    variable pad_half_y
-
-    set facts [yg::kit::load_layout [dict get $p kit]]
+# Draw one NMOS and one PMOS with the kit's generators and read their geometry
+#
+# Both keep a single finger, because at minimum length the generator staggers the gate contacts of
+# a multi-finger device to both ends, which would put gate wiring in the channel that carries A, B
+# and C.
+proc yg::tgpair::draw_devices {p facts magdir} {
     set name [dict get $p name]
-    foreach cell [list $name ${name}_n ${name}_p] {
-        if {$cell in [cellname list allcells]} {
-            cellname delete $cell
-        }
-    }
-
-    # Draw one NMOS and one PMOS with the kit's generators
-    #
-    # Both keep a single finger, because at minimum length the generator staggers the gate
-    # contacts of a multi-finger device to both ends, which would put gate wiring in the channel
-    # that carries A, B and C.
     set devices [dict create \
         n [dict create cell ${name}_n draw magic_nmos_draw defaults magic_nmos_defaults \
             w [dict get $p wn] topc 0 botc 1 gate nmos] \
@@ -111,61 +95,83 @@ proc yg::tgpair::draw {p magdir} {
         yg::draw::save_cell $cell $magdir
         set shape [yg::draw::device_geometry [file join $magdir $cell.mag] [dict get $device gate]]
         dict set shape bbox $bbox
+        dict set shape cell $cell
         dict set geometry $kind $shape
     }
+    return $geometry
+}
+
+# Lay out rows and columns in internal units, x = 0 being the axis through C
+#
+# Bottom to top: the VSS tap band, the NMOS gate tracks, the NMOS row, the A, B and C channel, the
+# PMOS row, the PMOS gate tracks and the VDD tap band.
+proc yg::tgpair::plan {geometry} {
+    variable column_gap
+    variable tap_margin
+    variable tap_band
+    variable outer_gap
+    variable track_pitch
     lassign [dict get $geometry n bbox] nx0 ny0 nx1 ny1
     lassign [dict get $geometry p bbox] px0 py0 px1 py1
 
-    # Lay out rows and columns in internal units, x = 0 being the axis through C
+    # Set the columns
     set cell_half [expr {max(-$nx0, $nx1, -$px0, $px1)}]
     set pitch [expr {2 * $cell_half + $column_gap}]
     set pitch [expr {$pitch + $pitch % 2}]
-    set column_x [dict create A [expr {-$pitch / 2}] B [expr {$pitch / 2}]]
     set x_right [expr {$pitch / 2 + $cell_half + $tap_margin + $tap_band}]
-    set x_left [expr {-$x_right}]
+
+    # Set the rows
     set channel_height [expr {2 * $outer_gap + $track_pitch}]
     set track_offset [expr {$outer_gap + $track_pitch / 2}]
-    set gate_track_y [expr {$tap_band + $track_offset}]
     set n_y [expr {$tap_band + $channel_height - $ny0}]
-    set middle_y [expr {$n_y + $ny1 + $channel_height / 2}]
     set p_y [expr {$n_y + $ny1 + $channel_height - $py0}]
-    set bar_track_y [expr {$p_y + $py1 + $track_offset}]
     set vdd_y0 [expr {$p_y + $py1 + $channel_height}]
-    set vdd_y1 [expr {$vdd_y0 + $tap_band}]
+    return [dict create \
+        column_x [dict create A [expr {-$pitch / 2}] B [expr {$pitch / 2}]] \
+        x_left [expr {-$x_right}] x_right $x_right \
+        n_y $n_y n_top [expr {$n_y + $ny1}] p_y $p_y well_y0 [expr {$p_y + $py0}] \
+        gate_track_y [expr {$tap_band + $track_offset}] \
+        middle_y [expr {$n_y + $ny1 + $channel_height / 2}] \
+        bar_track_y [expr {$p_y + $py1 + $track_offset}] \
+        vdd_y0 $vdd_y0 vdd_y1 [expr {$vdd_y0 + $tap_band}]]
+}
 
-    # Place gate A as drawn and gate B mirrored in x
-    load $name -silent
+# Place gate A as drawn and gate B mirrored in x, and return every placed strip and gate bar
+proc yg::tgpair::place_gates {layout geometry} {
+    set shapes {}
     foreach gate {A B} {
-        set x [dict get $column_x $gate]
-        foreach {kind y} [list n $n_y p $p_y] {
-            set cell [dict get $devices $kind cell]
+        set x [dict get $layout column_x $gate]
+        set mirror [expr {$gate eq "B"}]
+        foreach kind {n p} {
+            set y [dict get $layout ${kind}_y]
+            set cell [dict get $geometry $kind cell]
             set at_x [format %.3fum [expr {$x * 0.005}]]
             set at_y [format %.3fum [expr {$y * 0.005}]]
             box $at_x $at_y $at_x $at_y
-            if {$gate eq "B"} {
+            if {$mirror} {
                 getcell $cell h child 0 0 parent $at_x $at_y
             } else {
                 getcell $cell child 0 0 parent $at_x $at_y
             }
             identify [string toupper $kind]$gate
-        }
-    }
-
-    # Find every placed strip and gate bar
-    set shapes {}
-    foreach gate {A B} {
-        set x [dict get $column_x $gate]
-        set mirror [expr {$gate eq "B"}]
-        foreach {kind y} [list n $n_y p $p_y] {
             foreach part {source drain bar} {
                 dict set shapes $gate,$kind,$part \
                     [yg::tgpair::place_box [dict get $geometry $kind $part] $x $y $mirror]
             }
         }
     }
+    return $shapes
+}
 
-    # Join each NMOS strip to the PMOS strip above it, the source strips (drawn on the left) to A or B
-    # and the drain strips, which face the axis in both gates once B is mirrored, to C
+# Wire the strips to A, B and C
+#
+# Each NMOS strip joins the PMOS strip above it. The source strips, drawn on the left, go to A or B,
+# and the drain strips, which face the axis in both gates once B is mirrored, go to C.
+proc yg::tgpair::wire_signals {layout shapes} {
+    variable track_half
+    set middle_y [dict get $layout middle_y]
+
+    # Join each NMOS strip to the PMOS strip above it
     set wires {}
     foreach gate {A B} {
         foreach side {source drain} net [list $gate C] {
@@ -181,21 +187,25 @@ proc yg::tgpair::draw {p magdir} {
         set x [dict get $wires $gate,$gate]
         yg::draw::via1 $x $middle_y
         if {$gate eq "A"} {
-            yg::draw::rect metal2 $x_left [expr {$middle_y - $track_half}] $x [expr {$middle_y + $track_half}]
+            yg::draw::rect metal2 [dict get $layout x_left] [expr {$middle_y - $track_half}] \
+                $x [expr {$middle_y + $track_half}]
         } else {
-            yg::draw::rect metal2 $x [expr {$middle_y - $track_half}] $x_right [expr {$middle_y + $track_half}]
+            yg::draw::rect metal2 $x [expr {$middle_y - $track_half}] \
+                [dict get $layout x_right] [expr {$middle_y + $track_half}]
         }
     }
 
     # Join the two C strips across the axis, with a via to metal2 on the axis
-    set c_left [dict get $wires A,C]
-    set c_right [dict get $wires B,C]
-    yg::draw::rect metal1 $c_left [expr {$middle_y - 35}] $c_right [expr {$middle_y + 35}]
+    yg::draw::rect metal1 [dict get $wires A,C] [expr {$middle_y - 35}] [dict get $wires B,C] [expr {$middle_y + 35}]
     yg::draw::via1 0 $middle_y
+}
 
-    # Bring the phases out from the gate pads, NMOS gates below and PMOS gates above
-    foreach gate {A B} phase {P1 P2} phase_bar {P1B P2B} {
-        foreach kind {n p} track_y [list $gate_track_y $bar_track_y] {
+# Bring the phases out from the gate pads, NMOS gates below and PMOS gates above
+proc yg::tgpair::wire_phases {layout shapes} {
+    variable track_half
+    variable pad_half_y
+    foreach gate {A B} {
+        foreach kind {n p} track_y [list [dict get $layout gate_track_y] [dict get $layout bar_track_y]] {
             lassign [dict get $shapes $gate,$kind,bar] x0 y0 x1 y1
             set x [expr {($x0 + $x1) / 2}]
             if {$kind eq "n"} {
@@ -205,35 +215,52 @@ proc yg::tgpair::draw {p magdir} {
             }
             yg::draw::via1 $x $track_y
             if {$gate eq "A"} {
-                yg::draw::rect metal2 $x_left [expr {$track_y - $track_half}] $x [expr {$track_y + $track_half}]
+                yg::draw::rect metal2 [dict get $layout x_left] [expr {$track_y - $track_half}] \
+                    $x [expr {$track_y + $track_half}]
             } else {
-                yg::draw::rect metal2 $x [expr {$track_y - $track_half}] $x_right [expr {$track_y + $track_half}]
+                yg::draw::rect metal2 $x [expr {$track_y - $track_half}] \
+                    [dict get $layout x_right] [expr {$track_y + $track_half}]
             }
         }
     }
+}
 
-    # Tap the NMOS on VSS with a U of p-tap under and beside its row
+# Tap the NMOS on VSS and the n-well on VDD, each with a U of tap around its row
+proc yg::tgpair::draw_taps {layout facts} {
+    variable tap_band
+    set x_left [dict get $layout x_left]
+    set x_right [dict get $layout x_right]
+    set vdd_y0 [dict get $layout vdd_y0]
+    set vdd_y1 [dict get $layout vdd_y1]
+
+    # Draw the p-tap U under and beside the NMOS row
     set ptap [dict get $facts layer_ptap]
     set ptapc [dict get $facts layer_ptapc]
-    set n_top [expr {$n_y + $ny1}]
+    set n_top [dict get $layout n_top]
     yg::draw::tap_band $facts $ptap $ptapc $x_left 0 $x_right $tap_band
     yg::draw::tap_band $facts $ptap $ptapc $x_left 0 [expr {$x_left + $tap_band}] $n_top
     yg::draw::tap_band $facts $ptap $ptapc [expr {$x_right - $tap_band}] 0 $x_right $n_top
 
-    # Tap the n-well on VDD with a U of n-tap over and beside the PMOS row
+    # Draw the n-well and the n-tap U over and beside the PMOS row
     set ntap [dict get $facts layer_ntap]
     set ntapc [dict get $facts layer_ntapc]
     set enclosure [yg::draw::units [dict get $facts nwell_tap_enclosure]]
-    set well_y0 [expr {$p_y + $py0}]
+    set well_y0 [dict get $layout well_y0]
     yg::draw::rect [dict get $facts layer_nwell] [expr {$x_left - $enclosure}] $well_y0 \
         [expr {$x_right + $enclosure}] [expr {$vdd_y1 + $enclosure}]
     set column_y0 [expr {$well_y0 + $enclosure}]
     yg::draw::tap_band $facts $ntap $ntapc $x_left $vdd_y0 $x_right $vdd_y1
     yg::draw::tap_band $facts $ntap $ntapc $x_left $column_y0 [expr {$x_left + $tap_band}] $vdd_y1
     yg::draw::tap_band $facts $ntap $ntapc [expr {$x_right - $tap_band}] $column_y0 $x_right $vdd_y1
+}
 
-    # Label the ports on metal, signals at the ends of their tracks
-    set pin_x [expr {$x_left + 30}]
+# Label the ports on metal, signals at the ends of their tracks, and return the pins
+proc yg::tgpair::draw_labels {layout} {
+    variable tap_band
+    set pin_x [expr {[dict get $layout x_left] + 30}]
+    set middle_y [dict get $layout middle_y]
+    set gate_track_y [dict get $layout gate_track_y]
+    set bar_track_y [dict get $layout bar_track_y]
     set places [dict create \
         A [list $pin_x $middle_y metal2] \
         B [list [expr {-$pin_x}] $middle_y metal2] \
@@ -242,7 +269,7 @@ proc yg::tgpair::draw {p magdir} {
         P1B [list $pin_x $bar_track_y metal2] \
         P2 [list [expr {-$pin_x}] $gate_track_y metal2] \
         P2B [list [expr {-$pin_x}] $bar_track_y metal2] \
-        VDD [list 0 [expr {($vdd_y0 + $vdd_y1) / 2}] metal1] \
+        VDD [list 0 [expr {([dict get $layout vdd_y0] + [dict get $layout vdd_y1]) / 2}] metal1] \
         VSS [list 0 [expr {$tap_band / 2}] metal1]]
     set pins {}
     set index 1
@@ -252,8 +279,30 @@ proc yg::tgpair::draw {p magdir} {
         dict set pins $port [list [format %.3f [expr {$x * 0.005}]] [format %.3f [expr {$y * 0.005}]] $layer]
         incr index
     }
+    return $pins
+}
 
-    # Save the top cell
+# Draw the device cells, place both gates mirrored about C, and wire them
+proc yg::tgpair::draw {p magdir} {
+    set facts [yg::kit::load_layout [dict get $p kit]]
+    set name [dict get $p name]
+    foreach cell [list $name ${name}_n ${name}_p] {
+        if {$cell in [cellname list allcells]} {
+            cellname delete $cell
+        }
+    }
+    set geometry [yg::tgpair::draw_devices $p $facts $magdir]
+    set layout [yg::tgpair::plan $geometry]
+
+    # Place and wire the gates
+    load $name -silent
+    set shapes [yg::tgpair::place_gates $layout $geometry]
+    yg::tgpair::wire_signals $layout $shapes
+    yg::tgpair::wire_phases $layout $shapes
+
+    # Tap, label and save
+    yg::tgpair::draw_taps $layout $facts
+    set pins [yg::tgpair::draw_labels $layout]
     set bbox [yg::draw::bbox_um]
     yg::draw::save_cell $name $magdir
     return [dict create cell $name ports [yg::tgpair::ports] pins $pins bbox $bbox]
