@@ -193,9 +193,10 @@ test bench-missing-cell {without the cell the bench prints no figure} -body {
 
 removeDirectory bench
 
-# Draw the pair in Magic at the sensor's sizes and at the kit minimum, and extract both
+# Draw the pair in Magic at the sensor's sizes, at the kit minimum and long and wide enough for a
+# tap column on the axis, and extract each
 set drawn {}
-foreach {case extra} {sensor {} minimum {wn 0.42 wp 0.84 l 0.5}} {
+foreach {case extra} {sensor {} minimum {wn 0.42 wp 0.84 l 0.5} long {wn 20 wp 20 l 20}} {
     set folder [makeDirectory drawn_$case]
     set env(TGPAIR_OUT) $folder
     set env(TGPAIR_PARAMS) $extra
@@ -215,7 +216,7 @@ proc drc_count {log} {
     return $count
 }
 
-foreach case {sensor minimum} {
+foreach case {sensor minimum long} {
     set folder [dict get $drawn $case folder]
     set mag [file join $folder mag yg_tgpair_test.mag]
 
@@ -254,11 +255,33 @@ foreach case {sensor minimum} {
     } -result {{1 -1 1} {1 -1 1} 1}
 }
 
+# Return the tap layers that have a column on the axis, inside the gap between the two gates
+proc axis_columns {path} {
+    set layers {}
+    set layer ""
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {$layer in {psubdiff nsubdiff} && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]
+                && $x0 >= -57 && $x1 <= 57 && $y1 - $y0 > 114 && $layer ni $layers} {
+            lappend layers $layer
+        }
+    }
+    return [lsort $layers]
+}
+
+test layout-axis-taps {only the long pair, whose inner strips are out of reach of the outer taps, has tap columns on the axis} -body {
+    lmap case {sensor minimum long} {
+        axis_columns [file join [dict get $drawn $case folder] mag yg_tgpair_test.mag]
+    }
+} -result {{} {} {nsubdiff psubdiff}}
+
 test drc-count-garbled {a Magic log without a DRC count fails} -body {
     drc_count "tgpair_draw: bbox 0 0 1 1"
 } -returnCodes error -result {Magic printed no DRC count}
 
-foreach case {sensor minimum} {
+foreach case {sensor minimum long} {
     removeDirectory drawn_$case
 }
 cleanupTests

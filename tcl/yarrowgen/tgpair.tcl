@@ -11,6 +11,8 @@ namespace eval yg::tgpair {
     variable track_pitch 112
     variable track_half 30
     variable pad_half_y 32
+    # Keep every diffusion within 14 um of a tap of its own kind, against the 15 um of LU.2 and LU.3
+    variable tap_reach 2800
 }
 
 # Check a parameter dict and fill in defaults
@@ -104,8 +106,9 @@ proc yg::tgpair::draw_devices {p facts magdir} {
 # Lay out rows and columns in internal units, x = 0 being the axis through C
 #
 # Bottom to top: the VSS tap band, the NMOS gate tracks, the NMOS row, the A, B and C channel, the
-# PMOS row, the PMOS gate tracks and the VDD tap band.
-proc yg::tgpair::plan {geometry} {
+# PMOS row, the PMOS gate tracks and the VDD tap band. With middle set, a tap column runs up the
+# axis between the two gates.
+proc yg::tgpair::plan {geometry middle} {
     variable column_gap
     variable tap_margin
     variable tap_band
@@ -116,7 +119,8 @@ proc yg::tgpair::plan {geometry} {
 
     # Set the columns
     set cell_half [expr {max(-$nx0, $nx1, -$px0, $px1)}]
-    set pitch [expr {2 * $cell_half + $column_gap}]
+    set gap [expr {$middle ? 2 * $tap_margin + $tap_band : $column_gap}]
+    set pitch [expr {2 * $cell_half + $gap}]
     set pitch [expr {$pitch + $pitch % 2}]
     set x_right [expr {$pitch / 2 + $cell_half + $tap_margin + $tap_band}]
 
@@ -126,7 +130,7 @@ proc yg::tgpair::plan {geometry} {
     set n_y [expr {$tap_band + $channel_height - $ny0}]
     set p_y [expr {$n_y + $ny1 + $channel_height - $py0}]
     set vdd_y0 [expr {$p_y + $py1 + $channel_height}]
-    return [dict create \
+    return [dict create middle $middle \
         column_x [dict create A [expr {-$pitch / 2}] B [expr {$pitch / 2}]] \
         x_left [expr {-$x_right}] x_right $x_right \
         n_y $n_y n_top [expr {$n_y + $ny1}] p_y $p_y well_y0 [expr {$p_y + $py0}] \
@@ -134,6 +138,35 @@ proc yg::tgpair::plan {geometry} {
         middle_y [expr {$n_y + $ny1 + $channel_height / 2}] \
         bar_track_y [expr {$p_y + $py1 + $track_offset}] \
         vdd_y0 $vdd_y0 vdd_y1 [expr {$vdd_y0 + $tap_band}]]
+}
+
+# Return how far the strip farthest from a tap of its own kind lies from it
+#
+# The tap bands span the whole width and the tap columns the height of their row, so a strip's
+# distance is the lesser of its far end's height over its band and its gap to the nearest column.
+proc yg::tgpair::farthest_strip {layout geometry} {
+    variable tap_band
+    set farthest 0
+    foreach gate {A B} {
+        set x [dict get $layout column_x $gate]
+        set mirror [expr {$gate eq "B"}]
+        foreach kind {n p} {
+            set y [dict get $layout ${kind}_y]
+            lassign [yg::tgpair::place_box [dict get $geometry $kind gate] $x $y $mirror] - g0 - g1
+            set height [expr {$kind eq "n" ? $g1 - $tap_band : [dict get $layout vdd_y0] - $g0}]
+            foreach part {source drain} {
+                lassign [yg::tgpair::place_box [dict get $geometry $kind $part] $x $y $mirror] x0 - x1 -
+                set inner [expr {min(abs($x0), abs($x1))}]
+                set outer [expr {max(abs($x0), abs($x1))}]
+                set gap [expr {[dict get $layout x_right] - $tap_band - $outer}]
+                if {[dict get $layout middle]} {
+                    set gap [expr {min($gap, $inner - $tap_band / 2)}]
+                }
+                set farthest [expr {max($farthest, min($height, $gap))}]
+            }
+        }
+    }
+    return $farthest
 }
 
 # Place gate A as drawn and gate B mirrored in x, and return every placed strip and gate bar
@@ -241,6 +274,12 @@ proc yg::tgpair::draw_taps {layout facts} {
     yg::draw::tap_band $facts $ptap $ptapc $x_left 0 [expr {$x_left + $tap_band}] $n_top
     yg::draw::tap_band $facts $ptap $ptapc [expr {$x_right - $tap_band}] 0 $x_right $n_top
 
+    # Run a p-tap column up the axis when planned
+    set half [expr {$tap_band / 2}]
+    if {[dict get $layout middle]} {
+        yg::draw::tap_band $facts $ptap $ptapc [expr {-$half}] 0 $half $n_top
+    }
+
     # Draw the n-well and the n-tap U over and beside the PMOS row
     set ntap [dict get $facts layer_ntap]
     set ntapc [dict get $facts layer_ntapc]
@@ -252,6 +291,9 @@ proc yg::tgpair::draw_taps {layout facts} {
     yg::draw::tap_band $facts $ntap $ntapc $x_left $vdd_y0 $x_right $vdd_y1
     yg::draw::tap_band $facts $ntap $ntapc $x_left $column_y0 [expr {$x_left + $tap_band}] $vdd_y1
     yg::draw::tap_band $facts $ntap $ntapc [expr {$x_right - $tap_band}] $column_y0 $x_right $vdd_y1
+    if {[dict get $layout middle]} {
+        yg::draw::tap_band $facts $ntap $ntapc [expr {-$half}] $column_y0 $half $vdd_y1
+    }
 }
 
 # Label the ports on metal, signals at the ends of their tracks, and return the pins
@@ -284,6 +326,7 @@ proc yg::tgpair::draw_labels {layout} {
 
 # Draw the device cells, place both gates mirrored about C, and wire them
 proc yg::tgpair::draw {p magdir} {
+    variable tap_reach
     set facts [yg::kit::load_layout [dict get $p kit]]
     set name [dict get $p name]
     foreach cell [list $name ${name}_n ${name}_p] {
@@ -292,7 +335,12 @@ proc yg::tgpair::draw {p magdir} {
         }
     }
     set geometry [yg::tgpair::draw_devices $p $facts $magdir]
-    set layout [yg::tgpair::plan $geometry]
+
+    # Plan, with a tap column on the axis if a strip is out of reach of the outer taps
+    set layout [yg::tgpair::plan $geometry 0]
+    if {[yg::tgpair::farthest_strip $layout $geometry] > $tap_reach} {
+        set layout [yg::tgpair::plan $geometry 1]
+    }
 
     # Place and wire the gates
     load $name -silent

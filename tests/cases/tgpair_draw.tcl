@@ -1,7 +1,7 @@
 # Switch pair drawn, checked and extracted for the layout tests
 #
 # Run in Magic with TGPAIR_OUT naming the output folder and TGPAIR_PARAMS holding extra parameters.
-# It prints the DRC count and writes a flat extracted netlist to TGPAIR_OUT/extracted.spice.
+# It prints the DRC count under the full rules and writes a flat extracted netlist to TGPAIR_OUT/extracted.spice.
 
 if {[catch {
     lappend auto_path [file join [pwd] tcl]
@@ -15,16 +15,17 @@ if {[catch {
     puts "tgpair_draw: bbox [dict get $result bbox]"
     puts "tgpair_draw: pins [dict get $result pins]"
 
-    # Count DRC errors over the whole cell
+    # Count DRC errors over the whole cell under the full rules, latch-up included
     set cell [dict get $result cell]
     load $cell
     select top cell
+    drc style drc(full)
     drc check
     drc catchup
     set count [drc list count total]
-    puts "tgpair_draw: drc $count"
-    if {$count > 0} {
-        puts [drc listall why]
+    puts "tgpair_draw: drc [expr {$count eq "" ? 0 : $count}]"
+    foreach {why boxes} [drc listall why] {
+        puts "tgpair_draw: drc why $why ([llength $boxes]) [lrange $boxes 0 2]"
     }
 
     # Extract a flat netlist beside the layout
