@@ -312,12 +312,14 @@ test bench-stuck-chain {a chain that never switches leaves the bench without a f
 
 removeDirectory csinv_bench
 
-# Draw the sensor's inverter, one at the kit minimum, a folded one and a tall one in Magic
+# Draw the sensor's inverter, one at the kit minimum, a folded one, a tall one and a long one that
+# needs middle tap columns in Magic
 set cases [dict create \
     sensor {wn 1.5 ln 0.25 wp 3 lp 0.25 wsn 10 lsn 0.2 wsp 10 lsp 0.2} \
     minimum {wn 0.42 ln 0.15 wp 0.42 lp 0.15 wsn 0.42 lsn 0.15 wsp 0.42 lsp 0.15} \
     folded {wn 0.84 ln 0.5 wp 1.4 lp 0.5 wsn 12 lsn 0.26 wsp 8 lsp 0.3 fingers 2} \
-    tall {wn 1.5 ln 0.25 wp 3 lp 0.25 wsn 10 lsn 0.2 wsp 20 lsp 0.2}]
+    tall {wn 1.5 ln 0.25 wp 3 lp 0.25 wsn 10 lsn 0.2 wsp 20 lsp 0.2} \
+    long {wn 20 ln 20 wp 20 lp 20 wsn 20 lsn 20 wsp 20 lsp 20}]
 set drawn [makeDirectory csinv_drawn]
 set env(CSINV_OUT) $drawn
 set env(CSINV_CELLS) [lmap {case sizes} $cases {dict merge [list name yg_csinv_$case] $sizes}]
@@ -360,6 +362,17 @@ dict for {case sizes} $cases {
 test drc-count-garbled {a Magic log without a DRC count fails} -body {
     drc_count "csinv_draw: yg_csinv_sensor bbox 0 0 1 1" yg_csinv_sensor
 } -returnCodes error -result {Magic printed no DRC count for yg_csinv_sensor}
+
+# Draw an inverter whose long, wide starving fingers no tap can reach
+set env(CSINV_CELLS) [list {name yg_csinv_far wn 20 ln 20 wp 20 lp 20 wsn 80 lsn 20 wsp 80 lsp 20 fingers 4}]
+set far_rc [catch {exec magic -dnull -noconsole -rcfile \
+    [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] tests/cases/csinv_draw.tcl 2>@1} far_log]
+puts "csinv.test: Magic tried the out-of-reach inverter (status $far_rc)"
+
+test layout-refused-reach {an inverter with diffusion out of reach of every tap is refused, naming the width, and leaves no file} -body {
+    list $far_rc [regexp -line {^csinv_draw: parameter wsp: 80 um puts diffusion \S+ um from the nearest tap, over the 14 um kept against latch-up} $far_log] \
+        [llength [glob -nocomplain -directory $drawn mag/yg_csinv_far* spice/yg_csinv_far*]]
+} -result {1 1 0}
 
 removeDirectory csinv_drawn
 cleanupTests

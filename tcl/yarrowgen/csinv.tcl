@@ -16,6 +16,8 @@ namespace eval yg::csinv {
     variable well_diff_space 70
     variable well_enclosure 40
     variable track_half 30
+    # Keep every diffusion within 14 um of a tap of its own kind, against the 15 um of LU.2 and LU.3
+    variable tap_reach 2800
 }
 
 # Check a parameter dict and fill in defaults
@@ -219,7 +221,9 @@ proc yg::csinv::draw_devices {p facts magdir} {
 }
 
 # Lay out the columns in internal units, starving devices on the left and the inverter on the right
-proc yg::csinv::plan_columns {geometry} {
+#
+# With middle set, a tap column runs up each row between the starving devices and the inverter.
+proc yg::csinv::plan_columns {geometry middle} {
     variable tap_band
     variable column_gap
     variable bar_reach
@@ -235,11 +239,19 @@ proc yg::csinv::plan_columns {geometry} {
     set x_left 0
     set starve_x [expr {$x_left + $tap_band + $bar_reach \
         + max([dict get $half_left msp], [dict get $half_left msn])}]
-    set inverter_x [expr {$starve_x + max([dict get $half_right msp], [dict get $half_right msn]) \
-        + $column_gap + max([dict get $half_left mp], [dict get $half_left mn])}]
+    set starve_right [expr {$starve_x + max([dict get $half_right msp], [dict get $half_right msn])}]
+    set gap [expr {$middle ? 2 * $column_gap + $tap_band : $column_gap}]
+    set inverter_x [expr {$starve_right + $gap + max([dict get $half_left mp], [dict get $half_left mn])}]
     set out_x [expr {$inverter_x + max([dict get $half_right mp], [dict get $half_right mn]) + $out_gap}]
-    return [dict create x_left $x_left x_right [expr {$out_x + $out_half + $bar_reach + $tap_band}] \
-        out_x $out_x column_x [dict create msp $starve_x msn $starve_x mp $inverter_x mn $inverter_x]]
+    set x_right [expr {$out_x + $out_half + $bar_reach + $tap_band}]
+
+    # List the tap columns as {x0 x1}
+    set columns [list [list $x_left [expr {$x_left + $tap_band}]] [list [expr {$x_right - $tap_band}] $x_right]]
+    if {$middle} {
+        lappend columns [list [expr {$starve_right + $column_gap}] [expr {$starve_right + $column_gap + $tap_band}]]
+    }
+    return [dict create x_left $x_left x_right $x_right out_x $out_x columns $columns \
+        column_x [dict create msp $starve_x msn $starve_x mp $inverter_x mn $inverter_x]]
 }
 
 # Lay out the rows in internal units, the NMOS row over the VSS band and the PMOS row under the
@@ -290,6 +302,53 @@ proc yg::csinv::plan_rows {geometry} {
         channel_y [expr {($n_pad_top + $p_base + [lindex [dict get $geometry mp bar] 1]) / 2}]]
 }
 
+# Return how far the strip farthest from a tap of its own kind lies from it, and the width
+# parameter of its device
+#
+# The tap bands span the whole width and the tap columns the height of their row, so a strip's
+# distance is the lesser of its far end's height over its band and its gap to the nearest column.
+proc yg::csinv::farthest_strip {layout geometry} {
+    variable tap_band
+    set farthest {0 ""}
+    foreach kind {msp mp mn msn} key {wsp wp wn wsn} {
+        set dx [dict get $layout column_x $kind]
+        set dy [dict get $layout row_y $kind]
+        lassign [yg::csinv::shift [dict get $geometry $kind gate] $dx $dy] - g0 - g1
+        set height [expr {$kind in {mn msn} ? $g1 - $tap_band : [dict get $layout vdd_y0] - $g0}]
+        foreach strip [dict get $geometry $kind strips] {
+            lassign [yg::csinv::shift $strip $dx $dy] x0 - x1 -
+            set gaps [lmap column [dict get $layout columns] {
+                lassign $column c0 c1
+                expr {max(0, $c0 - $x1, $x0 - $c1)}
+            }]
+            set distance [expr {min($height, [tcl::mathfunc::min {*}$gaps])}]
+            if {$distance > [lindex $farthest 0]} {
+                set farthest [list $distance $key]
+            }
+        }
+    }
+    return $farthest
+}
+
+# Lay out columns and rows, adding a middle tap column if a strip is out of reach of the outer taps
+#
+# A strip still out of reach is refused, naming the width of its device: it lies inside a device
+# of several long fingers, too high over its tap band.
+proc yg::csinv::plan {p geometry} {
+    variable tap_reach
+    set rows [yg::csinv::plan_rows $geometry]
+    foreach middle {0 1} {
+        set layout [dict merge [yg::csinv::plan_columns $geometry $middle] $rows]
+        lassign [yg::csinv::farthest_strip $layout $geometry] distance key
+        if {$distance <= $tap_reach} {
+            return $layout
+        }
+    }
+    error [format "parameter %s: %s um puts diffusion %.2f um from the nearest tap, over the %g um kept\
+        against latch-up (LU.2, LU.3), so use narrower or shorter fingers" $key [dict get $p $key] \
+        [expr {$distance * 0.005}] [expr {$tap_reach * 0.005}]]
+}
+
 # Place the devices and return every placed strip and bar
 proc yg::csinv::place_devices {name layout geometry} {
     set shapes {}
@@ -326,6 +385,13 @@ proc yg::csinv::draw_taps {layout facts} {
     yg::draw::tap_band $facts $ntap $ntapc $x_left $vdd_y0 $x_right $vdd_y1
     yg::draw::tap_band $facts $ntap $ntapc $x_left $n_column_bottom [expr {$x_left + $tap_band}] $vdd_y1
     yg::draw::tap_band $facts $ntap $ntapc [expr {$x_right - $tap_band}] $n_column_bottom $x_right $vdd_y1
+
+    # Run the middle tap columns, if any, up both rows
+    foreach column [lrange [dict get $layout columns] 2 end] {
+        lassign $column x0 x1
+        yg::draw::tap_band $facts $ptap $ptapc $x0 0 $x1 $p_column_top
+        yg::draw::tap_band $facts $ntap $ntapc $x0 $n_column_bottom $x1 $vdd_y1
+    }
     yg::draw::rect [dict get $facts layer_nwell] [expr {$x_left - $enclosure}] $well_y0 \
         [expr {$x_right + $enclosure}] [expr {$vdd_y1 + $enclosure}]
 }
@@ -444,7 +510,7 @@ proc yg::csinv::draw {p magdir} {
         }
     }
     set geometry [yg::csinv::draw_devices $p $facts $magdir]
-    set layout [dict merge [yg::csinv::plan_columns $geometry] [yg::csinv::plan_rows $geometry]]
+    set layout [yg::csinv::plan $p $geometry]
 
     # Place, tap and wire the devices
     load $name -silent
