@@ -187,10 +187,14 @@ test channels-no-rail-tracks {no channel carries a track of its own row's rail, 
         [lmap port {D1 G CG PCG PG SUB} {expr {$port in $middle}}]
 } -result {0 0 {1 1 1 1 1 1}}
 
-# Draw the cell in Magic at the sensor's sizes, at the kit minimum, and at sizes large enough for
-# middle tap bands and a MIM beside the NMOS row, and extract each
+# Draw the cell in Magic at the sensor's sizes, at the kit minimum, at sizes large enough for
+# middle tap bands and a MIM beside the NMOS row, and with every transistor 20 um wide beside MIMs
+# taller than the row, and extract each
+set wide {follower_w 20 sink_w 20 copy_w 20 nbias_w 20 pbias_w 20 kick_w 20 sense_w 20 leak_w 20
+    follower_l 4 sink_l 4 copy_l 4 kick_l 4 sense_l 4 leak_l 4 comp_pf 1.8 startup_pf 1.5}
 set drawn {}
-foreach {case extra} [list sensor {} minimum $minimum large {copy_w 20 sense_w 15 comp_pf 1 startup_pf 0.5 nbias_l 5}] {
+foreach {case extra} [list sensor {} minimum $minimum large {copy_w 20 sense_w 15 comp_pf 1 startup_pf 0.5 nbias_l 5} \
+        wide $wide] {
     set folder [makeDirectory drawn_$case]
     set env(COREBIAS_OUT) $folder
     set env(COREBIAS_PARAMS) $extra
@@ -209,7 +213,7 @@ proc drc_count {log} {
     return $count
 }
 
-foreach case {sensor minimum large} {
+foreach case {sensor minimum large wide} {
     set folder [dict get $drawn $case folder]
     set mag [file join $folder mag yg_corebias_test.mag]
 
@@ -245,7 +249,22 @@ test drc-count-garbled {a Magic log without a DRC count fails} -body {
     drc_count "corebias_draw: bbox 0 0 1 1"
 } -returnCodes error -result {Magic printed no DRC count}
 
-foreach case {sensor minimum large} {
+# Draw a cell whose follower is too wide for the tap bands of its row to reach
+set far [makeDirectory drawn_far]
+set env(COREBIAS_OUT) $far
+set env(COREBIAS_PARAMS) {follower_w 28}
+set far_rc [catch {exec magic -dnull -noconsole -rcfile \
+    [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] tests/cases/corebias_draw.tcl 2>@1} far_log]
+unset env(COREBIAS_PARAMS)
+puts "corebias.test: Magic tried the out-of-reach cell (status $far_rc)"
+
+test layout-refused-reach {a transistor with diffusion out of reach of both tap bands is refused, naming its width, and leaves no file} -body {
+    list $far_rc [regexp -line {^corebias_draw: parameter follower_w: 28 um leaves \S+ um of the diffusion of MF over 14 um from the tap bands} $far_log] \
+        [llength [glob -nocomplain -directory $far -types f */* *]]
+} -result {1 1 0}
+removeDirectory drawn_far
+
+foreach case {sensor minimum large wide} {
     removeDirectory drawn_$case
 }
 cleanupTests

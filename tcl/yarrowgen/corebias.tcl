@@ -363,9 +363,13 @@ proc yg::corebias::arrange {geometry beside grow {bands auto}} {
     set y [yg::corebias::stack_tracks tracks [dict filter $nets key nsd] $tap_band [dict get $grow nsd]]
     set mim_y [expr {$tap_band + $outer_gap}]
     set y [yg::corebias::stack_row place $geometry n $y $mim_y $beside]
+
+    # Run the middle VSS band just over the NMOS devices, under any taller MIM beside them, so that
+    # it stays in reach of their diffusion
     if {"VSS" in $bands} {
-        dict set middle VSS [expr {$y + $outer_gap / 2 + $band_half}]
-        set y [expr {$y + $outer_gap / 2 + 2 * $band_half}]
+        set band_y [expr {[yg::corebias::devices_top $place $geometry n] + $outer_gap / 2 + $band_half}]
+        dict set middle VSS $band_y
+        set y [expr {max($y, $band_y + $band_half)}]
     }
     set y [yg::corebias::stack_tracks tracks [dict filter $nets key gate_n gate_p] $y]
     set well_y0 $y
@@ -503,6 +507,57 @@ proc yg::corebias::stack_row {place_name geometry row y mim_y beside} {
         set top [expr {max($top, $origin + $b1 + ($type eq "mim" ? $outer_gap : 0))}]
     }
     return $top
+}
+
+# Return the top of the transistors of a row, MIMs left out
+proc yg::corebias::devices_top {place geometry row} {
+    set top 0
+    dict for {device shape} $geometry {
+        if {[dict get $shape type] eq $row} {
+            set top [expr {max($top, [lindex [dict get $place $device] 1] + [lindex [dict get $shape bbox] 3])}]
+        }
+    }
+    return $top
+}
+
+# Refuse a transistor whose diffusion runs out of reach of both tap bands of its row
+#
+# The bands span the whole width, so only heights count. Such a transistor is refused naming its
+# width, because the cell has no tap beside its rows.
+proc yg::corebias::check_reach {p layout geometry} {
+    variable devices
+    variable tap_band
+    variable band_half
+    variable tap_reach
+    foreach {device type size drain gate source} $devices {
+        if {$type eq "mim"} {
+            continue
+        }
+        set y [lindex [dict get $layout place $device] 1]
+        lassign [dict get $geometry $device gate] - g0 - g1
+        set g0 [expr {$y + $g0}]
+        set g1 [expr {$y + $g1}]
+
+        # Find the span out of reach of the outer band and of the middle band, if any
+        if {$type eq "n"} {
+            set low [expr {max($g0, $tap_band + $tap_reach)}]
+            set high $g1
+            if {[dict exists $layout middle VSS]} {
+                set high [expr {min($g1, [dict get $layout middle VSS] - $band_half - $tap_reach)}]
+            }
+        } else {
+            set low $g0
+            set high [expr {min($g1, [dict get $layout vdd_y0] - $tap_reach)}]
+            if {[dict exists $layout middle VDD]} {
+                set low [expr {max($g0, [dict get $layout middle VDD] + $band_half + $tap_reach)}]
+            }
+        }
+        if {$low < $high} {
+            error [format "parameter %s_w: %s um leaves %.2f um of the diffusion of %s over %g um from the\
+                tap bands of its row, the reach kept against latch-up (LU.2, LU.3)" $size [dict get $p ${size}_w] \
+                [expr {($high - $low) * 0.005}] $device [expr {$tap_reach * 0.005}]]
+        }
+    }
 }
 
 # Wire a transistor's strips and gate bar to their tracks, or into its rail
@@ -710,6 +765,7 @@ proc yg::corebias::draw {p magdir} {
     }
     set geometry [yg::corebias::draw_devices $p $facts $magdir]
     set layout [yg::corebias::plan $geometry]
+    yg::corebias::check_reach $p $layout $geometry
 
     # Place every device
     load $name -silent
