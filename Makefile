@@ -9,7 +9,9 @@ MAGICRC_sky130 = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT))
 BUILD = build/$(KIT)
 LIBRARY = $(wildcard tcl/yarrowgen/*.tcl) kits/$(KIT).tcl
-CELLS = yg_pair_1x10 yg_mirror_p1x1 yg_caparray_16x2 yg_tgpair yg_csinv yg_corebias
+SIZES = yg_tgpair_min yg_tgpair_large yg_tgpair_long yg_csinv_min yg_csinv_f4 yg_csinv_large \
+	yg_corebias_min yg_corebias_large
+CELLS = yg_pair_1x10 yg_mirror_p1x1 yg_caparray_16x2 yg_tgpair yg_csinv yg_corebias $(SIZES)
 PRIMS = $(foreach cell,$(CELLS),$(BUILD)/mag/$(cell).mag $(BUILD)/spice/$(cell).spice)
 CONFIGS = signoff/prims_sky130.toml
 
@@ -26,10 +28,10 @@ $(BUILD)/sizing.spice: sizing/size.tcl sizing/core.tcl tcl/yarrowgen/kit.tcl kit
 	test -s $(BUILD)/sizing.spice
 	test -s $(BUILD)/sizing.tcl
 
-# Draw the primitives at the sensor's sizes
+# Draw the primitives at the sensor's sizes and at the sizes of layout/sizes.tcl
 layout: $(PRIMS)
 
-$(PRIMS) &: layout/prims.tcl $(LIBRARY) $(BUILD)/sizing.spice
+$(PRIMS) &: layout/prims.tcl layout/sizes.tcl $(LIBRARY) $(BUILD)/sizing.spice
 	rm -f $(PRIMS)
 	mkdir -p $(BUILD)
 	KIT=$(KIT) $(MAGIC) layout/prims.tcl > $(BUILD)/layout.log 2>&1 || { cat $(BUILD)/layout.log; exit 1; }

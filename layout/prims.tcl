@@ -1,4 +1,4 @@
-# Primitive cells at the sensor's sizes
+# Primitive cells at the sensor's sizes and at more sizes
 #
 # Run in Magic from the project root with KIT set. Magic exits 0 after an uncaught error in batch
 # mode, so every step sits inside one catch that exits 1.
@@ -47,6 +47,9 @@ if {[catch {
             fingers [dict get $sizes yg_csinv_fingers]] \
         yg::corebias [yg_corebias_params $kit $sizes] \
     ]
+
+    # Add the cells at more sizes
+    lappend cells {*}[source [file join layout sizes.tcl]]
 
     # Draw each cell
     foreach {command params} $cells {

@@ -41,9 +41,10 @@ make test     # own tests, then signoff
 ```
 
 `make` sizes the core (`make size`, which writes `build/sky130/sizing.spice` and the committed
-report `sizing/sky130.md`), draws the primitives at those sizes (`make layout`, which writes
-`build/sky130/mag/` and `build/sky130/spice/`) and runs `signoff`. `make check` runs the own tests
-alone. Pass `KIT=` to pick a kit. Only `sky130` is built so far.
+report `sizing/sky130.md`), draws the primitives at those sizes and at the more sizes of
+`layout/sizes.tcl` (`make layout`, which writes `build/sky130/mag/` and `build/sky130/spice/`) and
+runs `signoff`. `make check` runs the own tests alone. Pass `KIT=` to pick a kit. Only `sky130` is
+built so far.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
 listed in `signoff/pending`, which holds the open figures and the parts not yet built, one exact
@@ -111,7 +112,10 @@ the layout and the netlist are made from it. Each transistor is a single kit dev
 NMOS devices sit in a row over a p-tap band on VSS, and the PMOS devices in a row inside one n-well
 with an n-tap band on VDD, so every NMOS body is on VSS and every PMOS body on VDD. The two MIM
 capacitors (`sky130_fd_pr__cap_mim_m3_1`) sit in the room that short devices leave in their rows,
-or to the right of the NMOS row where none is large enough.
+or to the right of the NMOS row where none is large enough. When a row's diffusion reaches more than
+14 µm from its band, a second tap band runs in local interconnect along the row's inner side, just
+clear of the transistors and under any taller MIM beside them, because latch-up rules LU.2 and LU.3
+allow 15 µm.
 
 | device | role | size keys | drain | gate | source |
 |---|---|---|---|---|---|
@@ -140,8 +144,9 @@ The inner node `SUB` is labelled too, so that a bench can probe it. Each MIM is 
 side comes from the capacitance through the kit's capacitance per area and edge allowance
 (`mim_ca_f_um2` and `mim_dw_um`), rounded to 10 nm because the kit generator draws the plate about
 its centre. At the sensor's values CDG is 9.85 µm and CSU 6.92 µm square. A size off the grid or
-under the kit minimum, a length over the kit maximum of 20 µm and a capacitance under the smallest
-MIM stop the proc with an error that names the parameter, and nothing is written.
+under the kit minimum, a length over the kit maximum of 20 µm, a capacitance under the smallest
+MIM and a transistor too wide for the two bands of its row to reach (from about 23 µm, depending on
+the channels) stop the proc with an error that names the parameter, and nothing is written.
 
 ```tcl
 yg::corebias {kit sky130 name yg_corebias follower_w 4 follower_l 2 sink_w 4 sink_l 2
@@ -180,7 +185,9 @@ stub. The report `doc/caparray_sky130.md` gives the design, the MIM count and th
 ### `yg_tgpair`
 
 The two transmission gates of a switched-capacitor resistor, drawn by `yg::tgpair`. Gate B is
-gate A mirrored about the shared node C, so both see the same wiring.
+gate A mirrored about the shared node C, so both see the same wiring. Each row has a U of tap round
+it. When the strips next to C lie more than 14 µm from those taps (gates both long and wide, such
+as W 20 µm and L 20 µm), a p-tap and an n-tap column also run up the axis between the two gates.
 
 | port | direction | meaning |
 |---|---|---|
@@ -194,7 +201,10 @@ gate A mirrored about the shared node C, so both see the same wiring.
 ### `yg_csinv`
 
 One stage of the seven-stage current-starved VCO, drawn by `yg::csinv`. The inverter sits between
-a starving NMOS to VSS and a starving PMOS to VDD, each with a U of tap round its row.
+a starving NMOS to VSS and a starving PMOS to VDD, each with a U of tap round its row. When a strip
+lies more than 14 µm from those taps, a tap column is added in each row between the starving
+devices and the inverter. A strip that is still out of reach, inside starving fingers that are
+both long and wide, stops the proc with an error that names the device's width.
 
 | port | direction | meaning |
 |---|---|---|
@@ -202,6 +212,26 @@ a starving NMOS to VSS and a starving PMOS to VDD, each with a U of tap round it
 | `OUT` | output | inverter drains |
 | `VBN`, `VBP` | input | gates of the starving NMOS and PMOS |
 | `VDD`, `VSS` | supply | starving sources, taps and bodies |
+
+### More sizes
+
+`layout/sizes.tcl` lists the primitives at sizes beside the sensor's, chosen at the ends of each
+proc's range, and `make layout` draws them after the sensor's cells. They have the drawn checks
+only (DRC, LVS and pex) and no bench. When you add a cell, add its name to `SIZES` in the
+`Makefile` and to `signoff/prims_sky130.toml` too.
+
+| cell | parameters |
+|---|---|
+| `yg_tgpair_min` | `wn` 0.42, `wp` 0.42, `l` 0.15 |
+| `yg_tgpair_large` | `wn` 10, `wp` 20, `l` 4 |
+| `yg_tgpair_long` | `wn` 20, `wp` 20, `l` 20, with tap columns on the axis |
+| `yg_csinv_min` | every device W 0.42, L 0.15, 1 finger |
+| `yg_csinv_f4` | `wn` 1, `ln` 0.5, `wp` 2, `lp` 0.5, `wsn` and `wsp` 1.68 in 4 fingers of 0.42, `lsn` and `lsp` 0.26 |
+| `yg_csinv_large` | every device W 20, L 20, 1 finger, with middle tap columns |
+| `yg_corebias_min` | every transistor W 0.42, L 0.15, `comp_pf` and `startup_pf` 0.01 (MIMs of 2.09 µm) |
+| `yg_corebias_large` | every transistor W 20, L 4 but `nbias_l` and `pbias_l` 20, `comp_pf` 1.8 and `startup_pf` 1.5 (MIMs of 29.85 and 27.24 µm) |
+
+Lengths and widths are in µm. The pair, the mirror and the array are not listed yet.
 
 ### `yg::route`
 
@@ -232,6 +262,7 @@ the extracted cells.
 | `core_sat_margin` | 30.3 mV | ≥ 0 | same run |
 | `core_m1_err` | 2.66 mV | ≤ 10 mV | same run |
 | `core_drift` | 0.0004 mV | ≤ 0.5 mV | same run |
+| DRC, LVS and pex of the 14 cells, the 8 of `layout/sizes.tcl` among them | all pass | no violation, every device and port matched | `signoff run signoff/prims_sky130.toml --only drc,lvs,pex`, 2026-12-23 |
 
 The `core` bench powers the extracted `yg_pair_1x10`, `yg_mirror_p1x1` and `yg_corebias` up together
 from 0 V at each primitive corner, with C_S2 as its mean resistance, and checks the saturation of
@@ -248,7 +279,7 @@ mismatch will show in the Monte Carlo rows of the sensor.
 |---|---|
 | `kits/` | kit facts, one Tcl file a kit |
 | `tcl/yarrowgen/` | the Magic Tcl package |
-| `layout/` | Magic batch scripts that draw the cells at the sensor's sizes |
+| `layout/` | Magic batch scripts that draw the cells at the sensor's sizes and at more sizes |
 | `sizing/` | sizing script and its reports |
 | `benches/` | ngspice benches that `signoff` runs |
 | `signoff/` | configurations, locked limits and the pending list |
