@@ -139,14 +139,18 @@ test channels-no-rail-tracks {no channel carries a track of its own row's rail, 
         [lmap port {D1 G CG PCG PG SUB} {expr {$port in $middle}}]
 } -result {0 0 {1 1 1 1 1 1}}
 
-# Draw the cell in Magic at the sensor's sizes, at the kit minimum, and at sizes large enough for
-# middle tap bands and a MIM beside the NMOS row, and extract each
-set cases [list sensor {} minimum $minimum large {copy_w 20 sense_w 15 comp_pf 1 startup_pf 0.5 nbias_l 5}]
+# Draw the cell in Magic at the sensor's sizes, at the kit minimum, at sizes large enough for
+# middle tap bands and a MIM beside the NMOS row, and with every transistor 20 um wide beside MIMs
+# taller than the row, and extract each
+set wide {follower_w 20 sink_w 20 copy_w 20 nbias_w 20 pbias_w 20 kick_w 20 sense_w 20 leak_w 20
+    follower_l 4 sink_l 4 copy_l 4 kick_l 4 sense_l 4 leak_l 4 comp_pf 1.8 startup_pf 1.5}
+set cases [list sensor {} minimum $minimum large {copy_w 20 sense_w 15 comp_pf 1 startup_pf 0.5 nbias_l 5} \
+    wide $wide]
 set drawn [makeDirectory drawn]
 lassign [draw_cells $drawn [concat {*}[lmap {case extra} $cases {
     list yg::corebias [dict merge $base $extra [list name yg_corebias_$case]]
 }]] {drc extract}] rc drawlog
-puts "corebias.test: Magic drew the three cells (status $rc)"
+puts "corebias.test: Magic drew the four cells (status $rc)"
 
 # Return the DRC count a Magic run printed, refusing a run that printed none
 proc drc_count {log cell} {
@@ -156,7 +160,7 @@ proc drc_count {log cell} {
     return $count
 }
 
-test layout-drawn {Magic draws the three cells and exits 0} -body {
+test layout-drawn {Magic draws the four cells and exits 0} -body {
     set rc
 } -result 0
 
@@ -193,4 +197,15 @@ test drc-count-garbled {a Magic log without a DRC count fails} -body {
 } -returnCodes error -result {Magic printed no DRC count}
 
 removeDirectory drawn
+
+# Draw a cell whose follower is too wide for the tap bands of its row to reach
+set far [makeDirectory drawn_far]
+lassign [draw_cells $far [list yg::corebias [dict merge $base {name yg_corebias_far follower_w 28}]]] far_rc far_log
+puts "corebias.test: Magic tried the out-of-reach cell (status $far_rc)"
+
+test layout-refused-reach {a transistor with diffusion out of reach of both tap bands is refused, naming its width, and leaves no file} -body {
+    list $far_rc [regexp -line {^draw: yg_corebias_far refused parameter follower_w: 28 um leaves \S+ um of the diffusion of MF over 14 um from the tap bands} $far_log] \
+        [llength [glob -nocomplain -directory $far -types f */* *]]
+} -result {1 1 0}
+removeDirectory drawn_far
 cleanupTests
