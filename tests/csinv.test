@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 ::tcltest::configure {*}$argv
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join $root tests lib.tcl]
 source [file join $root tcl yarrowgen kit.tcl]
 source [file join $root tcl yarrowgen draw.tcl]
 source [file join $root tcl yarrowgen csinv.tcl]
@@ -14,19 +15,11 @@ set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set ports {IN OUT VBN VBP VDD VSS}
 
-# Read a whole file
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Return the devices of a netlist as sorted {model {drain source} gate body w l} rows
 #
 # A net that is no port is named XP when a device gated by VBP touches it and XN when one gated
 # by VBN does, so that written and extracted netlists compare.
-proc device_rows {text} {
+proc inverter_rows {text} {
     global ports
     set devices {}
     foreach line [split $text \n] {
@@ -73,16 +66,6 @@ proc expected_rows {sizes} {
             [apply $g [dict get $p lsn]]]
     }
     return [lsort $rows]
-}
-
-# Read the port labels of a .mag as {index name layer} in port order
-proc port_labels {path} {
-    set labels {}
-    foreach {-> layer name index} [regexp -all -inline {rlabel (\S+) -?\d+ -?\d+ -?\d+ -?\d+ \d+ (\S+)\nport (\d+)} \
-            [read_text $path]] {
-        lappend labels [list $index $name $layer]
-    }
-    return [lsort -integer -index 0 $labels]
 }
 
 # Run the csinv bench on the stand-in inverter with delays d1, d2 and d4 and return what it prints
@@ -321,15 +304,14 @@ set cases [dict create \
     tall {wn 1.5 ln 0.25 wp 3 lp 0.25 wsn 10 lsn 0.2 wsp 20 lsp 0.2} \
     long {wn 20 ln 20 wp 20 lp 20 wsn 20 lsn 20 wsp 20 lsp 20}]
 set drawn [makeDirectory csinv_drawn]
-set env(CSINV_OUT) $drawn
-set env(CSINV_CELLS) [lmap {case sizes} $cases {dict merge [list name yg_csinv_$case] $sizes}]
-set rc [catch {exec magic -dnull -noconsole -rcfile \
-    [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] tests/cases/csinv_draw.tcl 2>@1} drawlog]
+lassign [draw_cells $drawn [concat {*}[lmap {case sizes} $cases {
+    list yg::csinv [dict merge [list name yg_csinv_$case] $sizes]
+}]] {drc extract}] rc drawlog
 puts "csinv.test: Magic drew [dict size $cases] inverters (status $rc)"
 
 # Return the DRC count Magic printed for a cell, refusing a log that holds none
 proc drc_count {log cell} {
-    if {![regexp -line "^csinv_draw: $cell drc (\\d+)$" $log -> count]} {
+    if {![regexp -line "^draw: $cell drc (\\d+)$" $log -> count]} {
         error "Magic printed no DRC count for $cell"
     }
     return $count
@@ -347,8 +329,8 @@ dict for {case sizes} $cases {
     } -result 0
 
     test layout-devices-$case "the extracted $case inverter has the written devices and nets" -body {
-        set extracted [device_rows [read_text [file join $drawn $cell.extracted.spice]]]
-        set written [device_rows [read_text [file join $drawn spice $cell.spice]]]
+        set extracted [inverter_rows [read_text [file join $drawn $cell.extracted.spice]]]
+        set written [inverter_rows [read_text [file join $drawn spice $cell.spice]]]
         list [expr {$extracted eq [expected_rows $sizes]}] [expr {$extracted eq $written}]
     } -result {1 1}
 
@@ -360,17 +342,17 @@ dict for {case sizes} $cases {
 }
 
 test drc-count-garbled {a Magic log without a DRC count fails} -body {
-    drc_count "csinv_draw: yg_csinv_sensor bbox 0 0 1 1" yg_csinv_sensor
+    drc_count "draw: yg_csinv_sensor bbox 0 0 1 1" yg_csinv_sensor
 } -returnCodes error -result {Magic printed no DRC count for yg_csinv_sensor}
 
 # Draw an inverter whose long, wide starving fingers no tap can reach
-set env(CSINV_CELLS) [list {name yg_csinv_far wn 20 ln 20 wp 20 lp 20 wsn 80 lsn 20 wsp 80 lsp 20 fingers 4}]
-set far_rc [catch {exec magic -dnull -noconsole -rcfile \
-    [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] tests/cases/csinv_draw.tcl 2>@1} far_log]
+lassign [draw_cells $drawn {
+    yg::csinv {name yg_csinv_far wn 20 ln 20 wp 20 lp 20 wsn 80 lsn 20 wsp 80 lsp 20 fingers 4}
+}] far_rc far_log
 puts "csinv.test: Magic tried the out-of-reach inverter (status $far_rc)"
 
 test layout-refused-reach {an inverter with diffusion out of reach of every tap is refused, naming the width, and leaves no file} -body {
-    list $far_rc [regexp -line {^csinv_draw: parameter wsp: 80 um puts diffusion \S+ um from the nearest tap, over the 14 um kept against latch-up} $far_log] \
+    list $far_rc [regexp -line {^draw: yg_csinv_far refused parameter wsp: 80 um puts diffusion \S+ um from the nearest tap, over the 14 um kept against latch-up} $far_log] \
         [llength [glob -nocomplain -directory $drawn mag/yg_csinv_far* spice/yg_csinv_far*]]
 } -result {1 1 0}
 

@@ -142,3 +142,13 @@ proc device_rows {text} {
     }
     return [lsort $rows]
 }
+
+# Read the port labels of a .mag as {index name layer} in port order
+proc port_labels {path} {
+    set labels {}
+    foreach {-> layer name index} [regexp -all -inline {rlabel (\S+) -?\d+ -?\d+ -?\d+ -?\d+ \d+ (\S+)\nport (\d+)} \
+            [read_text $path]] {
+        lappend labels [list $index $name $layer]
+    }
+    return [lsort -integer -index 0 $labels]
+}

@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 ::tcltest::configure {*}$argv
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join $root tests lib.tcl]
 source [file join $root tcl yarrowgen kit.tcl]
 source [file join $root tcl yarrowgen draw.tcl]
 source [file join $root tcl yarrowgen tgpair.tcl]
@@ -12,21 +13,6 @@ source [file join $root tcl yarrowgen tgpair.tcl]
 set base {kit sky130 name yg_tgpair_t wn 4 wp 8 l 0.15}
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
-
-# Return the devices of a netlist as sorted {model {drain source} gate body w l} rows
-proc device_rows {text} {
-    set rows {}
-    foreach line [split $text \n] {
-        if {![regexp -nocase {^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$} $line -> d g s b model rest]} {
-            continue
-        }
-        if {![regexp {\mw=(\S+)} $rest -> w] || ![regexp {\ml=(\S+)} $rest -> l]} {
-            error "device line without w or l: $line"
-        }
-        lappend rows [list $model [lsort [list $d $s]] $g $b [format %g $w] [format %g $l]]
-    }
-    return [lsort $rows]
-}
 
 # Return the device rows a pair of given sizes must have
 proc expected_rows {wn wp l} {
@@ -39,26 +25,8 @@ proc expected_rows {wn wp l} {
         [list $nfet {B C} P2 VSS $wn $l] [list $pfet {B C} P2B VDD $wp $l]]]
 }
 
-# Read a whole file
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Read the port labels of a .mag as {index name layer} in port order
-proc port_labels {path} {
-    set labels {}
-    foreach {-> layer name index} [regexp -all -inline {rlabel (\S+) -?\d+ -?\d+ -?\d+ -?\d+ \d+ (\S+)\nport (\d+)} \
-            [read_text $path]] {
-        lappend labels [list $index $name $layer]
-    }
-    return [lsort -integer -index 0 $labels]
-}
-
 # Read the placed subcells of a .mag as id -> {a x y}, a being the x entry of the transform
-proc placements {path} {
+proc transforms {path} {
     set result {}
     foreach {-> id a x y} [regexp -all -inline {use \S+\s+(\S+)\n[^\n]*\ntransform (-?1) 0 (-?\d+) 0 -?1 (-?\d+)} \
             [read_text $path]] {
@@ -195,43 +163,37 @@ removeDirectory bench
 
 # Draw the pair in Magic at the sensor's sizes, at the kit minimum and long and wide enough for a
 # tap column on the axis, and extract each
-set drawn {}
-foreach {case extra} {sensor {} minimum {wn 0.42 wp 0.84 l 0.5} long {wn 20 wp 20 l 20}} {
-    set folder [makeDirectory drawn_$case]
-    set env(TGPAIR_OUT) $folder
-    set env(TGPAIR_PARAMS) $extra
-    set rc [catch {exec magic -dnull -noconsole -rcfile \
-        [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] tests/cases/tgpair_draw.tcl 2>@1} log]
-    puts "tgpair.test: Magic drew the $case pair (status $rc)"
-    dict set drawn $case [dict create folder $folder rc $rc log $log \
-        sizes [dict merge {wn 4 wp 8 l 0.15} $extra]]
-}
-unset env(TGPAIR_PARAMS)
+set cases {sensor {} minimum {wn 0.42 wp 0.84 l 0.5} long {wn 20 wp 20 l 20}}
+set drawn [makeDirectory drawn]
+lassign [draw_cells $drawn [concat {*}[lmap {case extra} $cases {
+    list yg::tgpair [dict merge {wn 4 wp 8 l 0.15} $extra [list name yg_tgpair_$case]]
+}]] {drc extract}] rc drawlog
+puts "tgpair.test: Magic drew the three pairs (status $rc)"
 
 # Return the DRC count a Magic run printed, refusing a run that printed none
-proc drc_count {log} {
-    if {![regexp -line {^tgpair_draw: drc (\d+)$} $log -> count]} {
+proc drc_count {log cell} {
+    if {![regexp -line "^draw: $cell drc (\\d+)\$" $log -> count]} {
         error "Magic printed no DRC count"
     }
     return $count
 }
 
-foreach case {sensor minimum long} {
-    set folder [dict get $drawn $case folder]
-    set mag [file join $folder mag yg_tgpair_test.mag]
+test layout-drawn {Magic draws the three pairs and exits 0} -body {
+    set rc
+} -result 0
 
-    test layout-drawn-$case "Magic draws the $case pair and exits 0" -body {
-        dict get $drawn $case rc
-    } -result 0
+foreach {case extra} $cases {
+    set cell yg_tgpair_$case
+    set mag [file join $drawn mag $cell.mag]
 
     test layout-drc-$case "Magic finds no DRC error in the $case pair" -body {
-        drc_count [dict get $drawn $case log]
+        drc_count $drawlog $cell
     } -result 0
 
     test layout-devices-$case "the extracted $case pair has the written devices and nets" -body {
-        lassign [dict values [dict get $drawn $case sizes]] wn wp l
-        set extracted [device_rows [read_text [file join $folder extracted.spice]]]
-        set written [device_rows [read_text [file join $folder spice yg_tgpair_test.spice]]]
+        lassign [dict values [dict merge {wn 4 wp 8 l 0.15} $extra]] wn wp l
+        set extracted [device_rows [read_text [file join $drawn $cell.extracted.spice]]]
+        set written [device_rows [read_text [file join $drawn spice $cell.spice]]]
         list [expr {$extracted eq [expected_rows $wn $wp $l]}] [expr {$extracted eq $written}]
     } -result {1 1}
 
@@ -242,7 +204,7 @@ foreach case {sensor minimum long} {
     } -result {{A B C P1 P1B P2 P2B VDD VSS} 9}
 
     test layout-mirror-$case "gate B of the $case pair is gate A mirrored about C" -body {
-        set placed [placements $mag]
+        set placed [transforms $mag]
         set result {}
         foreach kind {N P} {
             lassign [dict get $placed ${kind}A] a_a a_x a_y
@@ -273,15 +235,13 @@ proc axis_columns {path} {
 
 test layout-axis-taps {only the long pair, whose inner strips are out of reach of the outer taps, has tap columns on the axis} -body {
     lmap case {sensor minimum long} {
-        axis_columns [file join [dict get $drawn $case folder] mag yg_tgpair_test.mag]
+        axis_columns [file join $drawn mag yg_tgpair_$case.mag]
     }
 } -result {{} {} {nsubdiff psubdiff}}
 
 test drc-count-garbled {a Magic log without a DRC count fails} -body {
-    drc_count "tgpair_draw: bbox 0 0 1 1"
+    drc_count "draw: yg_tgpair_sensor bbox 0 0 1 1" yg_tgpair_sensor
 } -returnCodes error -result {Magic printed no DRC count}
 
-foreach case {sensor minimum long} {
-    removeDirectory drawn_$case
-}
+removeDirectory drawn
 cleanupTests
