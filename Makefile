@@ -13,7 +13,8 @@ MAGICRC_sky130 = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT))
 BUILD = build/$(KIT)
 LIBRARY = $(wildcard tcl/yarrowgen/*.tcl) kits/$(KIT).tcl
-SIZES = yg_tgpair_min yg_tgpair_large yg_tgpair_long yg_csinv_min yg_csinv_f4 yg_csinv_large \
+SIZES = yg_pair_min yg_pair_2x2 yg_pair_large yg_mirror_n1x4_min yg_mirror_n2x4 yg_mirror_p2x6_large \
+	yg_caparray_4x2 yg_caparray_32x8 yg_tgpair_min yg_tgpair_large yg_tgpair_long yg_csinv_min yg_csinv_f4 yg_csinv_large \
 	yg_corebias_min yg_corebias_large
 CELLS = yg_pair_1x10 yg_mirror_p1x1 yg_caparray_16x2 yg_tgpair yg_csinv yg_corebias $(SIZES)
 PRIMS = $(foreach cell,$(CELLS),$(BUILD)/mag/$(cell).mag $(BUILD)/spice/$(cell).spice)

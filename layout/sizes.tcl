@@ -16,6 +16,18 @@ proc yg_corebias_sizes {kit name w l bias_l comp_pf startup_pf} {
 }
 
 return [list \
+    yg::pair [dict create kit $kit name yg_pair_min ratio 4 units1 1 w 0.42 l 0.15 cascode 0] \
+    yg::pair [dict create kit $kit name yg_pair_2x2 ratio 1 units1 2 w 5 l 1 cascode 1 cascode_units 1] \
+    yg::pair [dict create kit $kit name yg_pair_large ratio 12 units1 2 w 20 l 8 cascode 1 cascode_units 2 \
+        cascode_ratio 12] \
+    yg::mirror [dict create kit $kit name yg_mirror_n1x4_min type n ratio 4 units_in 1 w 0.42 l 0.15 \
+        cascode 0] \
+    yg::mirror [dict create kit $kit name yg_mirror_n2x4 type n ratio 2 units_in 2 w 4 l 1 cascode 1 \
+        cascode_units 2] \
+    yg::mirror [dict create kit $kit name yg_mirror_p2x6_large type p ratio 3 units_in 2 w 20 l 10 \
+        cascode 1 cascode_units 1 dummies 2] \
+    yg::caparray [dict create kit $kit name yg_caparray_4x2 units2 4 units1 2 w 2 l 2] \
+    yg::caparray [dict create kit $kit name yg_caparray_32x8 units2 32 units1 8 w 12 l 12] \
     yg::tgpair [dict create kit $kit name yg_tgpair_min wn 0.42 wp 0.42 l 0.15] \
     yg::tgpair [dict create kit $kit name yg_tgpair_large wn 10 wp 20 l 4] \
     yg::tgpair [dict create kit $kit name yg_tgpair_long wn 20 wp 20 l 20] \
