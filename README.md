@@ -282,6 +282,14 @@ only (DRC, LVS and pex) and no bench. When you add a cell, add its name to `SIZE
 
 | cell | parameters |
 |---|---|
+| `yg_pair_min` | 1:4, `units1` 1, W 0.42, L 0.15, no cascode |
+| `yg_pair_2x2` | 1:1, `units1` 2, W 5, L 1, cascodes of one unit a side |
+| `yg_pair_large` | 1:12, `units1` 2, W 20, L 8, cascodes 2:24 (28 slots a row) |
+| `yg_mirror_n1x4_min` | NMOS 1:4, `units_in` 1, W 0.42, L 0.15, no cascode |
+| `yg_mirror_n2x4` | NMOS 1:2, `units_in` 2, W 4, L 1, cascodes of two units on the input side |
+| `yg_mirror_p2x6_large` | PMOS 1:3, `units_in` 2, W 20, L 10, cascodes 1:3, two dummies at each end |
+| `yg_caparray_4x2` | `units2` 4, `units1` 2, MIM 2 × 2, the smallest array |
+| `yg_caparray_32x8` | `units2` 32, `units1` 8, MIM 12 × 12 |
 | `yg_tgpair_min` | `wn` 0.42, `wp` 0.42, `l` 0.15 |
 | `yg_tgpair_large` | `wn` 10, `wp` 20, `l` 4 |
 | `yg_tgpair_long` | `wn` 20, `wp` 20, `l` 20, with tap columns on the axis |
@@ -291,7 +299,7 @@ only (DRC, LVS and pex) and no bench. When you add a cell, add its name to `SIZE
 | `yg_corebias_min` | every transistor W 0.42, L 0.15, `comp_pf` and `startup_pf` 0.01 (MIMs of 2.09 µm) |
 | `yg_corebias_large` | every transistor W 20, L 4 but `nbias_l` and `pbias_l` 20, `comp_pf` 1.8 and `startup_pf` 1.5 (MIMs of 29.85 and 27.24 µm) |
 
-Lengths and widths are in µm. The pair, the mirror and the array are not listed yet.
+Lengths and widths are in µm.
 
 ### `yg::route`
 
@@ -322,7 +330,7 @@ the extracted cells.
 | `core_sat_margin` | 30.3 mV | ≥ 0 | same run |
 | `core_m1_err` | 2.66 mV | ≤ 10 mV | same run |
 | `core_drift` | 0.0004 mV | ≤ 0.5 mV | same run |
-| DRC, LVS and pex of the 14 cells, the 8 of `layout/sizes.tcl` among them | all pass | no violation, every device and port matched | `signoff run signoff/prims_sky130.toml --only drc,lvs,pex`, 2026-12-23 |
+| DRC, LVS and pex of the 22 cells, the 16 of `layout/sizes.tcl` among them | all pass | no violation, every device and port matched | `signoff run signoff/prims_sky130.toml`, 2026-12-23 |
 
 The `core` bench powers the extracted `yg_pair_1x10`, `yg_mirror_p1x1` and `yg_corebias` up together
 from 0 V at each primitive corner, with C_S2 as its mean resistance, and checks the saturation of
