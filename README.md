@@ -329,7 +329,7 @@ the extracted cells.
 | `csinv_lin` | 3.19 % | ≤ 5 % | same run |
 | `core_sat_margin` | 30.3 mV | ≥ 0 | same run |
 | `core_m1_err` | 2.66 mV | ≤ 10 mV | same run |
-| `core_drift` | 0.0004 mV | ≤ 0.5 mV | same run |
+| `core_drift` | 0.0003 mV | ≤ 0.5 mV | same run |
 | DRC, LVS and pex of the 22 cells, the 16 of `layout/sizes.tcl` among them | all pass | no violation, every device and port matched | `signoff run signoff/prims_sky130.toml`, 2026-12-23 |
 
 The `core` bench powers the extracted `yg_pair_1x10`, `yg_mirror_p1x1` and `yg_corebias` up together
