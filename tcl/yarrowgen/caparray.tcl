@@ -94,19 +94,7 @@ proc yg::caparray {params} {
 
 # Read the plates, bottom contact and metal3 of a saved unit cell
 proc yg::caparray::unit_geometry {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set layer ""
-    set boxes {}
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} {
-            continue
-        }
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
-            dict lappend boxes $layer [list $x0 $y0 $x1 $y1]
-        }
-    }
+    set boxes [yg::draw::read_rects $path]
     foreach layer {mimcap mimcapcontact metal3 metal4 via3} {
         if {![dict exists $boxes $layer]} {
             error "unit cell $path holds no $layer"

@@ -131,25 +131,12 @@ proc yg::csinv::merge_columns {rects} {
 # Metal1 (with the contacts under it) beside the gates forms the strips, source first and then
 # alternating. Metal1 above or below the gates is the pads, returned as the box that spans them.
 proc yg::csinv::device_geometry {path gate_layer fingers} {
-    if {![file readable $path]} {
-        error "device cell $path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set layer ""
-    set gates {}
+    set rects [yg::draw::read_rects $path]
+    set gates [expr {[dict exists $rects $gate_layer] ? [dict get $rects $gate_layer] : {}}]
     set metal {}
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} {
-            continue
-        }
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
-            if {$layer eq $gate_layer} {
-                lappend gates [list $x0 $y0 $x1 $y1]
-            } elseif {$layer in {metal1 viali}} {
-                lappend metal [list $x0 $y0 $x1 $y1]
-            }
+    foreach layer {metal1 viali} {
+        if {[dict exists $rects $layer]} {
+            lappend metal {*}[dict get $rects $layer]
         }
     }
     if {[llength $gates] != $fingers} {

@@ -74,11 +74,8 @@ proc yg::draw::port {name index layer x y} {
     ::magic::port make $index
 }
 
-# Read the gate, the source and drain strips and the gate bar of a saved device cell
-#
-# Metal1 above or below the gate is the bar, and the rest is sorted by side. Sort by height first,
-# because a short gate leaves pieces of the bar beside the gate.
-proc yg::draw::device_geometry {path gate_layer} {
+# Read the rectangles of a saved cell as a dict of layer to boxes in internal units
+proc yg::draw::read_rects {path} {
     if {![file readable $path]} {
         error "device cell $path is missing"
     }
@@ -86,20 +83,26 @@ proc yg::draw::device_geometry {path gate_layer} {
     set text [read $channel]
     close $channel
     set layer ""
-    set gate {}
-    set metal {}
+    set rects {}
     foreach line [split $text \n] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} {
             continue
         }
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
-            if {$layer eq $gate_layer} {
-                lappend gate [list $x0 $y0 $x1 $y1]
-            } elseif {$layer eq "metal1"} {
-                lappend metal [list $x0 $y0 $x1 $y1]
-            }
+            dict lappend rects $layer [list $x0 $y0 $x1 $y1]
         }
     }
+    return $rects
+}
+
+# Read the gate, the source and drain strips and the gate bar of a saved device cell
+#
+# Metal1 above or below the gate is the bar, and the rest is sorted by side. Sort by height first,
+# because a short gate leaves pieces of the bar beside the gate.
+proc yg::draw::device_geometry {path gate_layer} {
+    set rects [yg::draw::read_rects $path]
+    set gate [expr {[dict exists $rects $gate_layer] ? [dict get $rects $gate_layer] : {}}]
+    set metal [expr {[dict exists $rects metal1] ? [dict get $rects metal1] : {}}]
     if {[llength $gate] != 1} {
         error "device cell $path holds [llength $gate] $gate_layer gates, not one"
     }
