@@ -391,22 +391,12 @@ proc yg::array::draw {spec facts magdir} {
 # The dummy is the unit with its source, gate and drain stapled together in metal1.
 proc yg::array::units {spec facts magdir} {
     set name [dict get $spec name]
-    set type [dict get $spec type]
-    set params [[dict get $facts magic_${type}mos_defaults]]
-    dict set params w [dict get $spec w]
-    dict set params l [dict get $spec l]
-    foreach {key value} {nf 1 guard 0 full_metal 1 botc 1 topc 0 doports 0} {
-        dict set params $key $value
-    }
+    set type [dict get $spec type]mos
     foreach cell [list ${name}_unit ${name}_dummy] {
-        load $cell -silent
-        box 0 0 0 0
-        [dict get $facts magic_${type}mos_draw] $params
+        set bbox [yg::draw::mos_cell $facts $cell $type [dict get $spec w] [dict get $spec l] 1 0 1]
         if {$cell eq "${name}_unit"} {
-            select top cell
-            set bbox [box values]
             yg::draw::save_cell $cell $magdir
-            set unit [yg::draw::device_geometry [file join $magdir $cell.mag] ${type}mos]
+            set unit [yg::draw::device_geometry [file join $magdir $cell.mag] $type]
             dict set unit box $bbox
         } else {
             lassign [dict get $unit source] sx0 sy0 sx1 sy1

@@ -171,9 +171,9 @@ proc yg::corebias::draw_devices {p facts magdir} {
     set geometry {}
     foreach {device type size drain gate source} $devices {
         set cell [dict get $p name]_[string tolower $device]
-        load $cell -silent
-        box 0 0 0 0
         if {$type eq "mim"} {
+            load $cell -silent
+            box 0 0 0 0
             set device_params [[dict get $facts magic_mim_defaults]]
             dict set device_params w [dict get $p ${size}_side]
             dict set device_params l [dict get $p ${size}_side]
@@ -183,14 +183,8 @@ proc yg::corebias::draw_devices {p facts magdir} {
             dict set shape bbox [dict get $shape metal3]
         } else {
             set kind [expr {$type eq "n" ? "nmos" : "pmos"}]
-            set device_params [[dict get $facts magic_${kind}_defaults]]
-            foreach {key value} [list w [dict get $p ${size}_w] l [dict get $p ${size}_l] nf 1 guard 0 \
-                    full_metal 1 topc [expr {$type eq "n"}] botc [expr {$type eq "p"}] doports 0] {
-                dict set device_params $key $value
-            }
-            [dict get $facts magic_${kind}_draw] $device_params
-            select top cell
-            set bbox [box values]
+            set bbox [yg::draw::mos_cell $facts $cell $kind [dict get $p ${size}_w] [dict get $p ${size}_l] 1 \
+                [expr {$type eq "n"}] [expr {$type eq "p"}]]
             yg::draw::save_cell $cell $magdir
             set shape [yg::draw::device_geometry [file join $magdir $cell.mag] $kind]
             dict set shape bbox $bbox

@@ -185,20 +185,7 @@ proc yg::csinv::draw_devices {p facts magdir} {
     dict for {kind device} $devices {
         lassign $device type w l nf topc botc
         set cell ${name}_$kind
-        load $cell -silent
-        box 0 0 0 0
-        set device_params [[dict get $facts magic_${type}_defaults]]
-        dict set device_params w $w
-        dict set device_params l $l
-        dict set device_params nf $nf
-        dict set device_params guard 0
-        dict set device_params full_metal 1
-        dict set device_params topc $topc
-        dict set device_params botc $botc
-        dict set device_params doports 0
-        [dict get $facts magic_${type}_draw] $device_params
-        select top cell
-        set bbox [box values]
+        set bbox [yg::draw::mos_cell $facts $cell $type $w $l $nf $topc $botc]
         yg::draw::save_cell $cell $magdir
         set shape [yg::csinv::device_geometry [file join $magdir $cell.mag] $type $nf]
         dict set shape bbox $bbox

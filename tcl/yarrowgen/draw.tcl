@@ -74,6 +74,21 @@ proc yg::draw::port {name index layer x y} {
     ::magic::port make $index
 }
 
+# Draw one MOS device with the kit's generator into a fresh cell, and return its bounding box
+#
+# type is nmos or pmos. topc and botc put the gate contact bar on top or below.
+proc yg::draw::mos_cell {facts cell type w l nf topc botc} {
+    load $cell -silent
+    box 0 0 0 0
+    set params [[dict get $facts magic_${type}_defaults]]
+    foreach {key value} [list w $w l $l nf $nf guard 0 full_metal 1 topc $topc botc $botc doports 0] {
+        dict set params $key $value
+    }
+    [dict get $facts magic_${type}_draw] $params
+    select top cell
+    return [box values]
+}
+
 # Read the rectangles of a saved cell as a dict of layer to boxes in internal units
 proc yg::draw::read_rects {path} {
     if {![file readable $path]} {

@@ -73,27 +73,13 @@ proc yg::tgpair::place_box {rect dx dy mirror} {
 proc yg::tgpair::draw_devices {p facts magdir} {
     set name [dict get $p name]
     set devices [dict create \
-        n [dict create cell ${name}_n draw magic_nmos_draw defaults magic_nmos_defaults \
-            w [dict get $p wn] topc 0 botc 1 gate nmos] \
-        p [dict create cell ${name}_p draw magic_pmos_draw defaults magic_pmos_defaults \
-            w [dict get $p wp] topc 1 botc 0 gate pmos]]
+        n [dict create cell ${name}_n w [dict get $p wn] topc 0 botc 1 gate nmos] \
+        p [dict create cell ${name}_p w [dict get $p wp] topc 1 botc 0 gate pmos]]
     set geometry {}
     dict for {kind device} $devices {
         set cell [dict get $device cell]
-        load $cell -silent
-        box 0 0 0 0
-        set device_params [[dict get $facts [dict get $device defaults]]]
-        dict set device_params w [dict get $device w]
-        dict set device_params l [dict get $p l]
-        dict set device_params nf 1
-        dict set device_params guard 0
-        dict set device_params full_metal 1
-        dict set device_params topc [dict get $device topc]
-        dict set device_params botc [dict get $device botc]
-        dict set device_params doports 0
-        [dict get $facts [dict get $device draw]] $device_params
-        select top cell
-        set bbox [box values]
+        set bbox [yg::draw::mos_cell $facts $cell [dict get $device gate] [dict get $device w] [dict get $p l] 1 \
+            [dict get $device topc] [dict get $device botc]]
         yg::draw::save_cell $cell $magdir
         set shape [yg::draw::device_geometry [file join $magdir $cell.mag] [dict get $device gate]]
         dict set shape bbox $bbox
