@@ -400,3 +400,17 @@ signoff/prims_sky130.toml`` of 2026-12-23.
      - ``signoff/prims_sky130.toml`` holds two or three more cells of every primitive at the corners
        of its generator's range, drawn from source by ``layout/sizes.tcl``.
      - DRC, LVS and pex of every cell in signoff.
+   * - A5
+     - medium
+     - At the large ends of their ranges, ``yg::tgpair`` (W 20 µm, L 20 µm), ``yg::csinv`` (long,
+       wide devices) and ``yg::corebias`` (MIMs taller than the NMOS row) left diffusion more than
+       15 µm from a tap (LU.2, LU.3). Magic's full rules and the signoff DRC found it once the more
+       sizes were drawn.
+     - A tap column on the switch pair's axis, a tap column in each inverter row, and the core bias's
+       middle VSS band kept under the MIMs, each only where a strip lies more than 14 µm from a tap.
+       Sizes that no tap can still reach are refused, naming the width. The sensor's cells are
+       unchanged (their written files compared byte for byte).
+     - Tests ``layout-axis-taps`` in ``tests/tgpair.test``, ``layout-drc-long`` and
+       ``layout-refused-reach`` in ``tests/csinv.test``, ``layout-drc-wide`` and
+       ``layout-refused-reach`` in ``tests/corebias.test``. DRC of ``yg_tgpair_long``,
+       ``yg_csinv_large`` and ``yg_corebias_large`` in signoff.
