@@ -421,22 +421,34 @@ proc yg::core::judge_slow {facts sizes topology corner values fast} {
     return $points
 }
 
-# Return the failures of the slow power-ups as sentences
-proc yg::core::slow_failures {slow} {
-    set failures {}
+# Return every slow power-up as {corner ramp error temp scale point} rows, error being empty for a run
+# that gave its points and temp, scale and point empty for one that failed
+proc yg::core::slow_each {slow} {
+    set rows {}
     dict for {corner ramps} $slow {
         dict for {ramp points} $ramps {
             if {[dict exists $points error]} {
-                lappend failures "slow start-up: the run with a $ramp ms ramp at $corner failed: [dict get $points error]"
+                lappend rows [list $corner $ramp [dict get $points error] {} {} {}]
                 continue
             }
             dict for {key point} $points {
-                lassign [scale_label $key] temp scale
-                if {![dict get $point pass]} {
-                    lappend failures [format "slow start-up: with a %s ms ramp at %s, %s C, %s x VDD, V_S ends %.2f %% off the fast power-up" \
-                        $ramp $corner $temp $scale [expr {[dict get $point off] * 100}]]
-                }
+                lappend rows [list $corner $ramp {} {*}[scale_label $key] $point]
             }
+        }
+    }
+    return $rows
+}
+
+# Return the failures of the slow power-ups as sentences
+proc yg::core::slow_failures {slow} {
+    set failures {}
+    foreach row [slow_each $slow] {
+        lassign $row corner ramp error temp scale point
+        if {$error ne ""} {
+            lappend failures "slow start-up: the run with a $ramp ms ramp at $corner failed: $error"
+        } elseif {![dict get $point pass]} {
+            lappend failures [format "slow start-up: with a %s ms ramp at %s, %s C, %s x VDD, V_S ends %.2f %% off the fast power-up" \
+                $ramp $corner $temp $scale [expr {[dict get $point off] * 100}]]
         }
     }
     return $failures
@@ -612,18 +624,14 @@ proc yg::core::slow_rows {slow} {
         reaches the level given." "" \
         "| corner | T (°C) | supply | ramp (ms) | VDD at start (V) | V_S against the fast power-up | result |" \
         "|---|---|---|---|---|---|---|"]
-    dict for {corner ramps} $slow {
-        dict for {ramp points} $ramps {
-            if {[dict exists $points error]} {
-                lappend lines "| $corner | | | $ramp | | the run failed | FAIL |"
-                continue
-            }
-            dict for {key point} $points {
-                lassign [scale_label $key] temp scale
-                lappend lines [format "| %s | %d | %s × VDD | %s | %.2f | %+.3f %% | %s |" $corner $temp $scale $ramp \
-                    [dict get $point start_vdd] [expr {[dict get $point off] * 100}] \
-                    [expr {[dict get $point pass] ? "pass" : "FAIL"}]]
-            }
+    foreach row [slow_each $slow] {
+        lassign $row corner ramp error temp scale point
+        if {$error ne ""} {
+            lappend lines "| $corner | | | $ramp | | the run failed | FAIL |"
+        } else {
+            lappend lines [format "| %s | %d | %s × VDD | %s | %.2f | %+.3f %% | %s |" $corner $temp $scale $ramp \
+                [dict get $point start_vdd] [expr {[dict get $point off] * 100}] \
+                [expr {[dict get $point pass] ? "pass" : "FAIL"}]]
         }
     }
     return $lines
