@@ -26,4 +26,28 @@ return [dict create \
     mim_ca_f_um2    1.5e-15 \
     mim_dw_um       0.0 \
     mim_min         1.14 \
+    magic_nmos_draw sg13g2::sg13_lv_nmos_draw \
+    magic_nmos_defaults sg13g2::sg13_lv_nmos_defaults \
+    magic_pmos_draw sg13g2::sg13_lv_pmos_draw \
+    magic_pmos_defaults sg13g2::sg13_lv_pmos_defaults \
+    magic_mos_extra {viasrc 0 viadrn 0 viagate 0} \
+    magic_mim_draw  sg13g2::cap_cmim_draw \
+    magic_mim_defaults sg13g2::cap_cmim_defaults \
+    layer_m1        metal1 \
+    layer_m2        metal2 \
+    layer_via1      via1 \
+    layer_li        metal1 \
+    layer_mcon      metal1 \
+    layer_ptap      psubdiff \
+    layer_ptapc     psubdiffcont \
+    layer_ntap      nsubdiff \
+    layer_ntapc     nsubdiffcont \
+    layer_nwell     nwell \
+    nwell_tap_enclosure 0.24 \
+    layer_m3        metal5 \
+    layer_m4        metal6 \
+    mim_max         30.0 \
+    track_pitch     0.56 \
+    mos_lmin_folded 0.26 \
+    tap_band_roles  {} \
 ]

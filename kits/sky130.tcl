@@ -67,4 +67,5 @@ return [dict create \
     layer_m4        metal4 \
     m4_space        0.3 \
     mos_lmin_folded 0.26 \
+    tap_band_roles  {contact li} \
 ]

@@ -238,8 +238,9 @@ proc yg::array::check {spec} {
         error "parameter type: '$type' is none of n, p and mim"
     }
     dict set spec terminals [expr {$type eq "mim" ? {top bottom} : {d g s b}}]
-    dict set spec model [dict get [yg::kit::load_layout [dict get $spec kit]] [dict get $devices $type]]
-    dict set spec size "w=[dict get $spec w] l=[dict get $spec l]"
+    set facts [yg::kit::load_layout [dict get $spec kit]]
+    dict set spec model [dict get $facts [dict get $devices $type]]
+    dict set spec size [yg::draw::size $facts [dict get $spec w] [dict get $spec l]]
     check_plan $spec
     check_table $spec
     dummy_links [dict get $spec plan]
@@ -540,8 +541,9 @@ proc yg::array::joins {spec tracks} {
 
 # Draw the tap ring on the ring net, a tap band through every inner channel and, for PMOS, the n-well
 #
-# The bands carry local interconnect only, so that metal crosses them, because the middle of a wide
-# array is otherwise too far from a tap (LU.2, LU.3).
+# The bands carry only the layers of the kit's tap_band_roles, so that metal crosses them, because the
+# middle of a wide array is otherwise too far from a tap (LU.2, LU.3 on SKY130). On a kit whose first
+# wiring layer is metal1 a band is tap diffusion alone, joined to the ring's.
 proc yg::array::ring {spec facts frame} {
     variable ring_band
     variable band_half
@@ -563,9 +565,12 @@ proc yg::array::ring {spec facts frame} {
         yg::draw::rect $layer [expr {$x0 + $c0}] [expr {$y0 + $c0}] [expr {$x0 + $c1}] [expr {$y1 - $c0}]
         yg::draw::rect $layer [expr {$x1 - $c1}] [expr {$y0 + $c0}] [expr {$x1 - $c0}] [expr {$y1 - $c0}]
     }
+    set band_layers [lmap role [dict get $facts tap_band_roles] {
+        expr {$role eq "contact" ? $contact : [dict get $facts layer_$role]}
+    }]
     foreach y [dict get $frame bands] {
         yg::draw::rect $tap $x0 [expr {$y - $band_half}] $x1 [expr {$y + $band_half}]
-        foreach layer [list $contact $li] {
+        foreach layer $band_layers {
             yg::draw::rect $layer [expr {$x0 + $b / 2 - 17}] [expr {$y - 17}] [expr {$x1 - $b / 2 + 17}] [expr {$y + 17}]
         }
     }

@@ -102,11 +102,11 @@ proc yg::corebias::netlist {p} {
         if {$type eq "mim"} {
             # List the top plate first, as Magic extracts it
             set side [dict get $p ${size}_side]
-            lappend lines "X$device $drain $source [dict get $facts mim] w=$side l=$side"
+            lappend lines "X$device $drain $source [dict get $facts mim] [yg::draw::size $facts $side $side]"
         } else {
             set model [dict get $facts [expr {$type eq "n" ? "nmos" : "pmos"}]]
             lappend lines "X$device $drain $gate $source [dict get $rails $type] $model\
-                w=[dict get $p ${size}_w] l=[dict get $p ${size}_l]"
+                [yg::draw::size $facts [dict get $p ${size}_w] [dict get $p ${size}_l]]"
         }
     }
     lappend lines ".ends $name"

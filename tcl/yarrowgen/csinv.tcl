@@ -91,12 +91,12 @@ proc yg::csinv::netlist {p} {
     set wsp [yg::csinv::finger_width $p wsp]
     set wsn [yg::csinv::finger_width $p wsn]
     for {set i 0} {$i < [dict get $p fingers]} {incr i} {
-        lappend lines "XMSP_$i XP VBP VDD VDD $pmos w=$wsp l=[dict get $p lsp]"
+        lappend lines "XMSP_$i XP VBP VDD VDD $pmos [yg::draw::size $facts $wsp [dict get $p lsp]]"
     }
-    lappend lines "XMP OUT IN XP VDD $pmos w=[dict get $p wp] l=[dict get $p lp]" \
-        "XMN OUT IN XN VSS $nmos w=[dict get $p wn] l=[dict get $p ln]"
+    lappend lines "XMP OUT IN XP VDD $pmos [yg::draw::size $facts [dict get $p wp] [dict get $p lp]]" \
+        "XMN OUT IN XN VSS $nmos [yg::draw::size $facts [dict get $p wn] [dict get $p ln]]"
     for {set i 0} {$i < [dict get $p fingers]} {incr i} {
-        lappend lines "XMSN_$i XN VBN VSS VSS $nmos w=$wsn l=[dict get $p lsn]"
+        lappend lines "XMSN_$i XN VBN VSS VSS $nmos [yg::draw::size $facts $wsn [dict get $p lsn]]"
     }
     lappend lines ".ends $name"
     return "[join $lines \n]\n"

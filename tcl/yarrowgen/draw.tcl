@@ -74,6 +74,12 @@ proc yg::draw::port {name index layer x y} {
     ::magic::port make $index
 }
 
+# Return the width and length of a netlist device line, in the kit's length unit
+proc yg::draw::size {facts w l} {
+    set unit [dict get $facts spice_length]
+    return "w=$w$unit l=$l$unit"
+}
+
 # Draw one MOS device with the kit's generator into a fresh cell, and return its bounding box
 #
 # type is nmos or pmos. topc and botc put the gate contact bar on top or below.
@@ -83,6 +89,9 @@ proc yg::draw::mos_cell {facts cell type w l nf topc botc} {
     set params [[dict get $facts magic_${type}_defaults]]
     foreach {key value} [list w $w l $l nf $nf guard 0 full_metal 1 topc $topc botc $botc doports 0] {
         dict set params $key $value
+    }
+    if {[dict exists $facts magic_mos_extra]} {
+        set params [dict merge $params [dict get $facts magic_mos_extra]]
     }
     [dict get $facts magic_${type}_draw] $params
     select top cell
@@ -99,12 +108,18 @@ proc yg::draw::read_rects {path} {
     close $channel
     set layer ""
     set rects {}
+    # Scale lambda (0.01 um) to internal units, unless the file gives its own scale
+    set scale 2
     foreach line [split $text \n] {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            set scale [expr {2 * $numerator / $denominator}]
+            continue
+        }
         if {[regexp {^<< (\S+) >>} $line -> layer]} {
             continue
         }
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
-            dict lappend rects $layer [list $x0 $y0 $x1 $y1]
+            dict lappend rects $layer [lmap value [list $x0 $y0 $x1 $y1] {expr {$value * $scale}}]
         }
     }
     return $rects
@@ -227,6 +242,9 @@ proc yg::draw::write_cell {who p subcells draw netlist} {
         lappend written [file join $magdir ${name}_$suffix.mag]
     }
     file delete {*}$written
+
+    # Read boxes in internal units, which a kit's start-up file may have changed to microns
+    ::magic::units internal
 
     # Draw and write the netlist in the scratch folder, then move every file
     set scratch [yg::draw::scratch $name]

@@ -43,8 +43,8 @@ proc yg::tgpair::netlist {p} {
     set lines [list "* $name: transmission-gate pair written by yg::tgpair" \
         ".subckt $name [yg::tgpair::ports]"]
     foreach {gate outer phase phase_bar} {A A P1 P1B B B P2 P2B} {
-        lappend lines "XN$gate $outer $phase C VSS $nmos w=[dict get $p wn] l=$l" \
-            "XP$gate $outer $phase_bar C VDD $pmos w=[dict get $p wp] l=$l"
+        lappend lines "XN$gate $outer $phase C VSS $nmos [yg::draw::size $facts [dict get $p wn] $l]" \
+            "XP$gate $outer $phase_bar C VDD $pmos [yg::draw::size $facts [dict get $p wp] $l]"
     }
     lappend lines ".ends $name"
     return "[join $lines \n]\n"
