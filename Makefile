@@ -10,6 +10,7 @@ $(error KIT=$(KIT) is no kit of this project; the kits it knows are: $(KITS))
 endif
 PDK_ROOT ?= /opt/pdk
 MAGICRC_sky130 = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC_sg13g2 = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT))
 BUILD = build/$(KIT)
 LIBRARY = $(wildcard tcl/yarrowgen/*.tcl) kits/$(KIT).tcl
@@ -33,10 +34,10 @@ $(BUILD)/sizing.spice: sizing/size.tcl sizing/core.tcl tcl/yarrowgen/kit.tcl kit
 	test -s $(BUILD)/sizing.spice
 	test -s $(BUILD)/sizing.tcl
 
-# Draw the primitives at the sensor's sizes and at the sizes of layout/sizes.tcl
+# Draw the primitives at the sensor's sizes and at the sizes of layout/sizes_KIT.tcl
 layout: $(PRIMS)
 
-$(PRIMS) &: layout/prims.tcl layout/sizes.tcl $(LIBRARY) $(BUILD)/sizing.spice
+$(PRIMS) &: layout/prims.tcl layout/sizes_$(KIT).tcl $(LIBRARY) $(BUILD)/sizing.spice
 	rm -f $(PRIMS)
 	mkdir -p $(BUILD)
 	KIT=$(KIT) $(MAGIC) layout/prims.tcl > $(BUILD)/layout.log 2>&1 || { cat $(BUILD)/layout.log; exit 1; }

@@ -49,7 +49,7 @@ if {[catch {
     ]
 
     # Add the cells at more sizes
-    lappend cells {*}[source [file join layout sizes.tcl]]
+    lappend cells {*}[source [file join layout sizes_$kit.tcl]]
 
     # Draw each cell
     foreach {command params} $cells {

@@ -15,9 +15,15 @@ test kit-sg13g2-loads {the SG13G2 simulation facts load} -body {
     list [dict get $facts vdd] [dict get $facts nmos] [dict get $facts spice_length]
 } -result {1.2 sg13_lv_nmos u}
 
-test kit-sg13g2-no-layout {SG13G2 is refused for drawing and the missing fact is named} -body {
-    yg::kit::load_layout sg13g2
-} -returnCodes error -match glob -result {parameter kit: kit 'sg13g2' has no layout facts yet (lacks 'magic_nmos_draw')}
+test kit-sg13g2-layout {SG13G2 loads for drawing, with the kit's own generator} -body {
+    dict get [yg::kit::load_layout sg13g2] magic_nmos_draw
+} -result sg13g2::sg13_lv_nmos_draw
+
+test kit-layout-missing {a kit without a layout fact is refused for drawing and the fact is named} -body {
+    set facts [yg::kit::load sg13g2]
+    dict unset facts layer_via1
+    yg::kit::check_layout sg13g2 $facts
+} -returnCodes error -result {parameter kit: kit 'sg13g2' has no layout facts yet (lacks 'layer_via1')}
 
 test kit-sky130-layout {SKY130 loads for drawing} -body {
     dict get [yg::kit::load_layout sky130] magic_nmos_draw

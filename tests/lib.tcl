@@ -1,17 +1,31 @@
 # Shared helpers of the own tests
 
+# Return the kit that this run of a test file draws on, which tests/run.tcl sets
+proc test_kit {} {
+    global env
+    if {![info exists env(YG_KIT)]} {
+        return sky130
+    }
+    if {$env(YG_KIT) ni {sky130 sg13g2}} {
+        error "YG_KIT '$env(YG_KIT)' names no kit of this project"
+    }
+    return $env(YG_KIT)
+}
+
 # Draw cells in one Magic run and return its exit status and log
 #
 # cells is a flat list of a drawing proc and its parameter dict, and checks may name drc and
 # extract. The log keeps only the driver's own lines.
 proc draw_cells {out cells {checks {}}} {
     global env
+    set kit [test_kit]
     set env(DRAW_OUT) $out
     set env(DRAW_CELLS) $cells
     set env(DRAW_CHECKS) $checks
-    set rc [catch {exec magic -dnull -noconsole -rcfile \
-        [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] tests/cases/draw_cells.tcl 2>@1} log]
-    unset env(DRAW_OUT) env(DRAW_CELLS) env(DRAW_CHECKS)
+    set env(DRAW_KIT) $kit
+    set rcfile [file join $env(PDK_ROOT) [dict get [source [file join kits $kit.tcl]] magicrc]]
+    set rc [catch {exec magic -dnull -noconsole -rcfile $rcfile tests/cases/draw_cells.tcl 2>@1} log]
+    unset env(DRAW_OUT) env(DRAW_CELLS) env(DRAW_CHECKS) env(DRAW_KIT)
     set lines [lsearch -all -inline -glob [split $log \n] {draw: *}]
     foreach line $lines {
         puts $line

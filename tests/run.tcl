@@ -2,8 +2,9 @@
 #
 # tcltest exits 0 when a case fails, so each file runs in its own tclsh and its summary line is read
 # here. A file that prints no summary, exits non-zero, skips a case or holds no case counts as failed.
-# A failing case listed as yarrowgen:miss:NAME in signoff/pending is a known miss and is only reported;
-# a listed miss that passes again fails, so that its row gets dropped.
+# Every file runs once on each kit (YG_KITS narrows the list while you work), with YG_KIT set. A
+# failing case listed as yarrowgen:miss:NAME in signoff/pending is a known miss and is only
+# reported; a listed miss that passes again on every kit fails, so that its row gets dropped.
 
 set here [file dirname [file normalize [info script]]]
 set pattern [expr {$argc > 0 ? [lindex $argv 0] : "*.test"}]
@@ -34,45 +35,58 @@ set missed 0
 set broken {}
 set seen {}
 set output_all ""
+set kits {sky130 sg13g2}
+if {[info exists env(YG_KITS)]} {
+    set kits $env(YG_KITS)
+}
+foreach kit $kits {
+    if {$kit ni {sky130 sg13g2}} {
+        puts stderr "run.tcl: YG_KITS names '$kit', which is no kit of this project"
+        exit 1
+    }
+}
 foreach path $files {
-    set name [file tail $path]
-    puts "== $name"
-    flush stdout
+    foreach kit $kits {
+        set name "[file tail $path] on $kit"
+        puts "== $name"
+        flush stdout
 
-    # Run the file and keep its output
-    set status [catch {exec [info nameofexecutable] $path -verbose bpe 2>@1} output options]
-    puts $output
-    append output_all $output \n
-    set summary [regexp -line -- {^[^:]+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} \
-        $output -> total pass skip fail]
+        # Run the file on the kit and keep its output
+        set env(YG_KIT) $kit
+        set status [catch {exec [info nameofexecutable] $path -verbose bpe 2>@1} output options]
+        puts $output
+        append output_all $output \n
+        set summary [regexp -line -- {^[^:]+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} \
+            $output -> total pass skip fail]
 
-    # Sort failed cases into listed misses and failures
-    set listed 0
-    foreach {-> case} [regexp -all -inline -line -- {^==== (\S+) FAILED} $output] {
-        if {$case in $misses} {
-            incr listed
-            lappend seen $case
-            puts "run.tcl: $case fails and is listed as a miss"
+        # Sort failed cases into listed misses and failures
+        set listed 0
+        foreach {-> case} [regexp -all -inline -line -- {^==== (\S+) FAILED} $output] {
+            if {$case in $misses} {
+                incr listed
+                lappend seen $case
+                puts "run.tcl: $case fails and is listed as a miss"
+            }
         }
-    }
 
-    # Judge the file
-    if {!$summary} {
-        lappend broken "$name: no tcltest summary"
-        incr failed
-        continue
-    }
-    incr passed $pass
-    incr missed $listed
-    incr failed [expr {$fail - $listed + $skip}]
-    if {$status != 0 && $fail == 0} {
-        lappend broken "$name: exited non-zero"
-        incr failed
-    } elseif {$total == 0} {
-        lappend broken "$name: holds no case"
-        incr failed
-    } elseif {$skip > 0} {
-        lappend broken "$name: $skip cases skipped"
+        # Judge the file
+        if {!$summary} {
+            lappend broken "$name: no tcltest summary"
+            incr failed
+            continue
+        }
+        incr passed $pass
+        incr missed $listed
+        incr failed [expr {$fail - $listed + $skip}]
+        if {$status != 0 && $fail == 0} {
+            lappend broken "$name: exited non-zero"
+            incr failed
+        } elseif {$total == 0} {
+            lappend broken "$name: holds no case"
+            incr failed
+        } elseif {$skip > 0} {
+            lappend broken "$name: $skip cases skipped"
+        }
     }
 }
 

@@ -112,6 +112,9 @@ proc yg::draw::read_rects {path} {
     set scale 2
     foreach line [split $text \n] {
         if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            if {$numerator == 0 || $denominator == 0 || (2 * $numerator) % $denominator != 0} {
+                error "device cell $path has a scale of magscale $numerator $denominator, which is no whole number of internal units"
+            }
             set scale [expr {2 * $numerator / $denominator}]
             continue
         }

@@ -31,14 +31,19 @@ proc yg::kit::load {name} {
 
 # Return the fact dict of a kit for drawing, refusing a kit without layout facts
 proc yg::kit::load_layout {name} {
-    variable layout_required
     set facts [load $name]
+    check_layout $name $facts
+    return $facts
+}
+
+# Refuse a fact dict that lacks a layout fact, naming the first one missing
+proc yg::kit::check_layout {name facts} {
+    variable layout_required
     foreach key $layout_required {
         if {![dict exists $facts $key]} {
             error "parameter kit: kit '$name' has no layout facts yet (lacks '$key')"
         }
     }
-    return $facts
 }
 
 # Return the kit root folder, refusing a missing PDK_ROOT

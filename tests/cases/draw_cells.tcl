@@ -1,9 +1,10 @@
 # Cells drawn, checked and extracted for the layout tests
 #
-# Run in Magic from the project root. DRAW_OUT names the output folder and DRAW_CELLS holds a flat
-# list of a drawing proc and its parameter dict for each cell. DRAW_CHECKS may name drc (Magic's
-# full rules, latch-up included) and extract (a flat netlist in DRAW_OUT/CELL.extracted.spice). A
-# refused cell is reported and the rest are still drawn, and the run then exits 1.
+# Run in Magic from the project root. DRAW_KIT names the kit, DRAW_OUT the output folder, and
+# DRAW_CELLS holds a flat list of a drawing proc and its parameter dict for each cell. DRAW_CHECKS
+# may name drc (Magic's full rules, latch-up included) and extract (a flat netlist in
+# DRAW_OUT/CELL.extracted.spice). A refused cell is reported and the rest are still drawn, and the
+# run then exits 1.
 
 set refused 0
 if {[catch {
@@ -16,7 +17,7 @@ if {[catch {
         set name [dict get $params name]
 
         # Draw the cell and print its result
-        if {[catch {$command [dict merge [dict create kit sky130 outdir $out] $params]} result]} {
+        if {[catch {$command [dict merge [dict create kit $::env(DRAW_KIT) outdir $out] $params]} result]} {
             puts "draw: $name refused $result"
             set refused 1
             continue

@@ -1,9 +1,10 @@
-# Primitive cells at more sizes than the sensor's
+# SKY130 primitive cells at more sizes than the sensor's
 #
 # Sourced by layout/prims.tcl with kit set. It returns a flat list of a drawing proc and its
 # parameter dict for each cell. These cells have drawn checks only (DRC, LVS and pex in
-# signoff/prims_sky130.toml) and no bench. Keep SIZES in the Makefile and the [[cell]] tables of the
-# configuration in step with this list.
+# signoff/prims_sky130.toml) and no bench. Both kits draw the same cell names, so keep SIZES in the
+# Makefile, layout/sizes_sg13g2.tcl and the [[cell]] tables of both configurations in step with this
+# list.
 
 # Return the core bias parameters with one width and length for every transistor but the bias pair
 proc yg_corebias_sizes {kit name w l bias_l comp_pf startup_pf} {
