@@ -19,11 +19,12 @@ SIZES = yg_pair_min yg_pair_2x2 yg_pair_large yg_mirror_n1x4_min yg_mirror_n2x4 
 	yg_corebias_min yg_corebias_large
 CELLS = yg_pair_1x10 yg_mirror_p1x1 yg_caparray_16x2 yg_tgpair yg_csinv yg_corebias $(SIZES)
 PRIMS = $(foreach cell,$(CELLS),$(BUILD)/mag/$(cell).mag $(BUILD)/spice/$(cell).spice)
-CONFIGS = signoff/prims_sky130.toml
+BUILT_KITS = sky130 sg13g2
+CONFIG = signoff/prims_$(KIT).toml
 
-.PHONY: all size layout check test signoff compare clean
+.PHONY: all size layout check test signoff signoff-all compare clean
 
-all: signoff
+all: signoff-all
 
 # Size the core from eqs. (4) to (7)
 size: $(BUILD)/sizing.spice
@@ -54,16 +55,17 @@ compare: build/sky130/sizing.spice
 check:
 	tclsh tests/run.tcl
 
-# Judge every configuration with signoff
+# Judge the kit's primitive configuration with signoff
 signoff: layout
-	for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		rm -f build/signoff/$$name/report.json; \
-		signoff run $$config || exit 1; \
-		test -s build/signoff/$$name/report.json || { echo "$$config left no report"; exit 1; }; \
-	done
+	rm -f build/signoff/prims_$(KIT)/report.json
+	signoff run $(CONFIG)
+	test -s build/signoff/prims_$(KIT)/report.json || { echo "$(CONFIG) left no report"; exit 1; }
 
-test: check signoff
+# Size, draw and judge every kit in turn
+signoff-all:
+	for kit in $(BUILT_KITS); do $(MAKE) signoff KIT=$$kit || exit 1; done
+
+test: check signoff-all
 
 clean:
 	rm -rf build

@@ -14,10 +14,10 @@ vin in 0 pulse(0 {vdd} 1u 10n 10n 4u 8u)
 
 * chain at I
 ibn1 vdd vbn1 {1 * yg_csinv_i_na * 1e-9}
-xbn1 vbn1 vbn1 0 0 sky130_fd_pr__nfet_01v8 w={yg_csinv_wsn} l={yg_csinv_lsn} nf={yg_csinv_fingers}
+xbn1 vbn1 vbn1 0 0 yg_bench_nmos w={yg_csinv_wsn} l={yg_csinv_lsn} nf={yg_csinv_fingers}
 cbn1 vbn1 0 100p
 ibp1 vbp1 0 {1 * yg_csinv_i_na * 1e-9}
-xbp1 vbp1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w={yg_csinv_wsp} l={yg_csinv_lsp} nf={yg_csinv_fingers}
+xbp1 vbp1 vbp1 vdd vdd yg_bench_pmos w={yg_csinv_wsp} l={yg_csinv_lsp} nf={yg_csinv_fingers}
 cbp1 vbp1 vdd 100p
 xa1 in a1 vbn1 vbp1 vdd 0 yg_csinv
 xb1 a1 b1 vbn1 vbp1 vdd 0 yg_csinv
@@ -27,10 +27,10 @@ xe1 d1 e1 vbn1 vbp1 vdd 0 yg_csinv
 
 * chain at 2I
 ibn2 vdd vbn2 {2 * yg_csinv_i_na * 1e-9}
-xbn2 vbn2 vbn2 0 0 sky130_fd_pr__nfet_01v8 w={yg_csinv_wsn} l={yg_csinv_lsn} nf={yg_csinv_fingers}
+xbn2 vbn2 vbn2 0 0 yg_bench_nmos w={yg_csinv_wsn} l={yg_csinv_lsn} nf={yg_csinv_fingers}
 cbn2 vbn2 0 100p
 ibp2 vbp2 0 {2 * yg_csinv_i_na * 1e-9}
-xbp2 vbp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w={yg_csinv_wsp} l={yg_csinv_lsp} nf={yg_csinv_fingers}
+xbp2 vbp2 vbp2 vdd vdd yg_bench_pmos w={yg_csinv_wsp} l={yg_csinv_lsp} nf={yg_csinv_fingers}
 cbp2 vbp2 vdd 100p
 xa2 in a2 vbn2 vbp2 vdd 0 yg_csinv
 xb2 a2 b2 vbn2 vbp2 vdd 0 yg_csinv
@@ -40,10 +40,10 @@ xe2 d2 e2 vbn2 vbp2 vdd 0 yg_csinv
 
 * chain at 4I
 ibn4 vdd vbn4 {4 * yg_csinv_i_na * 1e-9}
-xbn4 vbn4 vbn4 0 0 sky130_fd_pr__nfet_01v8 w={yg_csinv_wsn} l={yg_csinv_lsn} nf={yg_csinv_fingers}
+xbn4 vbn4 vbn4 0 0 yg_bench_nmos w={yg_csinv_wsn} l={yg_csinv_lsn} nf={yg_csinv_fingers}
 cbn4 vbn4 0 100p
 ibp4 vbp4 0 {4 * yg_csinv_i_na * 1e-9}
-xbp4 vbp4 vbp4 vdd vdd sky130_fd_pr__pfet_01v8 w={yg_csinv_wsp} l={yg_csinv_lsp} nf={yg_csinv_fingers}
+xbp4 vbp4 vbp4 vdd vdd yg_bench_pmos w={yg_csinv_wsp} l={yg_csinv_lsp} nf={yg_csinv_fingers}
 cbp4 vbp4 vdd 100p
 xa4 in a4 vbn4 vbp4 vdd 0 yg_csinv
 xb4 a4 b4 vbn4 vbp4 vdd 0 yg_csinv

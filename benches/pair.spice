@@ -1,13 +1,18 @@
 * pair bench: dVGS of the 1:10 pair at equal PTAT currents over 0 to 85 C
 *
-* Ideal sources force I_PTAT(T) into M1 and out of M2's source. M1 is diode-connected at its own
-* drain (X1 to G), and the cascode gates sit 0.6 V above G so that M1C stays on at every corner.
+* Ideal sources force I_PTAT(T) into M1C's drain and out of M2's source. The cascode gates sit 0.6 V
+* above G, and an ideal amplifier drives G from M1C's drain, holding D1 0.2 V above the cascode gates,
+* as the core's level shifter does. M1's drain is then set by its cascode, not by its own V_GS, which
+* on SG13G2 falls to about 50 mV at ff, 85 C, under the 4 V_T that M1 needs (design review R28).
 
-xdut d1 d2 g x2 g cg s2 0 yg_pair_1x10
+xdut d1 d2 x1 x2 g cg s2 0 yg_pair_1x10
 bin1 0 d1 i = {yg_iptat_na} * 1e-9 * (temper + 273.15) / 300.15
 bin2 s2 0 i = {yg_iptat_na} * 1e-9 * (temper + 273.15) / 300.15
 ecg cg cg_base g 0 1
 vcg_base cg_base 0 0.6
+egate g 0 d1 dref 100
+edref dref dref_base cg 0 1
+vdref dref_base 0 0.2
 vd2 d2 0 {vdd / 2}
 
 .control
@@ -33,6 +38,10 @@ let dvgs_slope_uv_c = slope * 1e6
 
 * compare the slope with kT/q ln(10)
 let eta_eff = slope / (1.380649e-23 / 1.602176634e-19 * ln(10))
-print ptat_nl_pct dvgs_slope_uv_c eta_eff
+
+* keep M1's and M2's drain voltages on record
+let vds_m1_min_mv = 1000 * vecmin(v(x1))
+let vds_m2_min_mv = 1000 * vecmin(v(x2) - v(s2))
+print ptat_nl_pct dvgs_slope_uv_c eta_eff vds_m1_min_mv vds_m2_min_mv
 .endc
 .end
