@@ -2,8 +2,8 @@
 *
 * An ideal source pulls I_PTAT(T) out of IN, and OUT sits at V_REF, where the op-amp holds node X.
 * CG is held 0.3 V below IN, as a bias branch that tracks V_SG would hold it. The mirror devices then
-* keep about 0.24 V of V_SD (over 9 V_T) and the cascodes over 0.5 V at every corner and temperature,
-* while V_SG itself moves with both.
+* keep about 0.25 V of V_SD (over 9 V_T) on both kits while V_SG moves with corner and temperature,
+* and the bench prints the least V_SD of each level.
 
 xdut in out cg vdd yg_mirror_p1x1
 vsupply vdd 0 {vdd}
