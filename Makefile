@@ -27,9 +27,9 @@ all: signoff
 # Size the core from eqs. (4) to (7)
 size: $(BUILD)/sizing.spice
 
-$(BUILD)/sizing.spice: sizing/size.tcl sizing/core.tcl tcl/yarrowgen/kit.tcl kits/$(KIT).tcl
+$(BUILD)/sizing.spice: sizing/size.tcl sizing/core.tcl tcl/yarrowgen/kit.tcl kits/$(KIT).tcl $(wildcard sizing/$(KIT).req)
 	rm -f $(BUILD)/sizing.spice $(BUILD)/sizing.tcl
-	tclsh sizing/size.tcl $(KIT)
+	tclsh sizing/size.tcl $(KIT) $(if $(wildcard sizing/$(KIT).req),-request sizing/$(KIT).req)
 	test -s $(BUILD)/sizing.spice
 	test -s $(BUILD)/sizing.tcl
 

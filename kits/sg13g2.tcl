@@ -14,7 +14,8 @@ return [dict create \
     corners         {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs} \
     spice_length    u \
     vdd             1.2 \
-    vref            0.65 \
+    vref            auto \
+    vref_candidates {0.5 0.55 0.6 0.65 0.7 0.75 0.8} \
     fref_hz         1e6 \
     grid            0.005 \
     nmos            sg13_lv_nmos \

@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] size.tcl]
 
 namespace eval yg::compare {
     variable kits {sky130 sg13g2}
-    variable requests {sky130 {} sg13g2 sizing/sg13g2_core.req}
+    variable requests {sky130 {} sg13g2 sizing/sg13g2.req}
     variable names {
         plain {plain diode} wide {diode through the cascode} follower {level-shifted diode}
     }
@@ -35,6 +35,15 @@ proc yg::compare::setup {kit} {
         set request [dict merge $request [yg::size::read_request [file join $root $file]]]
     }
     yg::size::check_request $request
+
+    # Pick V_REF as the sizing does where the kit leaves it open
+    if {[dict get $facts vref] eq "auto"} {
+        set folder [file join $root build compare $kit vref]
+        file mkdir $folder
+        yg::size::spiceinit $folder $facts
+        dict set facts vref [dict get [yg::size::rate_vrefs $facts $request \
+            [yg::size::vref_candidates $facts] $folder] vref]
+    }
     if {$kit eq "sky130"} {
         set path [file join $root build sky130 sizing.tcl]
         if {![file readable $path]} {
@@ -395,9 +404,9 @@ proc yg::compare::write_doc {path all run cpu_s} {
     lappend out ""
     lappend out "Each point is a power-up from 0 V, read once it has settled, and the bench elements are those of the\
         sizing report: C_S2 as 1/(f_REF C_S2), X held at V_REF, replicas that set the op-amp output and V_OUT at lock.\
-        SKY130 uses the sizes of the *SKY130 sizing report*. SG13G2 uses the provisional sizes of\
-        \`sizing/sg13g2_core.req\`, at 1.2 V with V_REF = [dict get [lindex [dict get $all sg13g2 setup] 0] vref] V,\
-        chosen so that C_S2/C_S1 = 8 keeps f_PTAT between f_REF/2 and f_REF; its full sizing comes later." ""
+        SKY130 uses the sizes of the *SKY130 sizing report*. SG13G2 uses the sizes of its sizing request, at 1.2 V\
+        with V_REF = [dict get [lindex [dict get $all sg13g2 setup] 0] vref] V as its sizing picks it, and C_S1\
+        planned at η = 1; the *SG13G2 sizing report* holds its full sizing." ""
 
     write_circuit $all
     write_summary $all

@@ -89,6 +89,10 @@ namespace eval yg::size {
         lock_budget_us   80 \
         slope_tolerance_pct 10 \
         cap_tolerance_pct 1 \
+        mim_lib          {} \
+        vref_margin_mv   25 \
+        cc_tau_min_us    0 \
+        line_attempts    {} \
     ]
 }
 
@@ -422,8 +426,33 @@ proc yg::size::lib_line {facts corner} {
     return ".lib $lib [dict get [dict get $facts corners] $corner]"
 }
 
-proc yg::size::device {name d g s b model w l} {
-    return "X$name $d $g $s $b $model w=$w l=$l"
+# Return the line that loads the MIM model, empty where the MOS library holds it
+proc yg::size::mim_line {request} {
+    set mim_lib [dict get $request mim_lib]
+    if {[llength $mim_lib] == 0} {
+        return {}
+    }
+    if {[llength $mim_lib] != 2} {
+        error "parameter mim_lib: '$mim_lib' is not a library path and a section"
+    }
+    lassign $mim_lib path section
+    return [list ".lib [file join [yg::kit::pdk_root] $path] $section"]
+}
+
+proc yg::size::device {facts name d g s b model w l} {
+    set suffix [dict get $facts spice_length]
+    return "X$name $d $g $s $b $model w=$w$suffix l=$l$suffix"
+}
+
+# Return an operating-point quantity of a kit device instance, gm or id
+#
+# A compiled (OSDI) model sits in the kit's subcircuit as an N instance and names its drain current ids.
+proc yg::size::op_vector {facts instance model quantity} {
+    if {[dict exists $facts spice_osdi]} {
+        set quantity [dict get {gm gm id ids} $quantity]
+        return "@n.x$instance.n$model\[$quantity\]"
+    }
+    return "@m.x$instance.m$model\[$quantity\]"
 }
 
 # Build the switch, headroom and capacitor benches at ss, 0 °C, 0.9 x VDD
@@ -435,7 +464,7 @@ proc yg::size::switch_deck {facts request plan} {
     set probe [expr {[dict get $request ron_probe_ua] * 1e-6}]
     set lt [dict get $request tg_l]
     set lines [list "* yarrowgen sizing: switch, headroom and capacitor benches at ss, 0 C, 0.9 x VDD" \
-        [lib_line $facts ss] ".temp 0" "Vdd vdd 0 $vdd_low"]
+        [lib_line $facts ss] {*}[mim_line $request] ".temp 0" "Vdd vdd 0 $vdd_low"]
     set measures {}
 
     lappend lines "* transmission gates at 0 V and at V_REF, probed with a small current"
@@ -446,27 +475,28 @@ proc yg::size::switch_deck {facts request plan} {
         foreach tag {z r} level [list 0 $vref] {
             set p $tag$index
             lappend lines "Va$p a$p 0 $level" \
-                [device tn$p a$p vdd b$p 0 $nmos $wn $lt] \
-                [device tp$p a$p 0 b$p vdd $pmos $wp $lt] \
+                [device $facts tn$p a$p vdd b$p 0 $nmos $wn $lt] \
+                [device $facts tp$p a$p 0 b$p vdd $pmos $wp $lt] \
                 "Ib$p 0 b$p $probe"
             lappend measures "let ron = (v(b$p)-v(a$p))/$probe" "echo \"tg${index}_ron_$tag = \$&ron\""
         }
     }
 
     lappend lines "* F2I PMOS diode at the F2I current"
-    lappend lines [device f2i pd pd vdd vdd $pmos [dict get $request f2i_w] [dict get $request f2i_l]] \
+    lappend lines [device $facts f2i pd pd vdd vdd $pmos [dict get $request f2i_w] [dict get $request f2i_l]] \
         "If2i pd 0 [dict get $plan iptat_0c_a]"
 
     lappend lines "* op-amp input NMOS under its PMOS diode load, the whole op-amp current in one side"
     lappend lines "Vref vref 0 $vref" \
-        [device oin od vref os 0 $nmos [dict get $request opamp_w] [dict get $request opamp_l]] \
-        [device oload od od vdd vdd $pmos [dict get $request f2i_w] [dict get $request f2i_l]] \
+        [device $facts oin od vref os 0 $nmos [dict get $request opamp_w] [dict get $request opamp_l]] \
+        [device $facts oload od od vdd vdd $pmos [dict get $request f2i_w] [dict get $request f2i_l]] \
         "Itail os 0 [expr {[dict get $request opamp_ua] * 1e-6}]"
 
     lappend lines "* C_S2 from repeated unit capacitors"
+    set suffix [dict get $facts spice_length]
     lappend lines "Vcap ctop 0 dc 0 ac 1"
     for {set unit 1} {$unit <= [dict get $plan cs2_units]} {incr unit} {
-        lappend lines "Xcu$unit ctop 0 [dict get $facts mim] w=[dict get $plan cmim_w] l=[dict get $plan cmim_l]"
+        lappend lines "Xcu$unit ctop 0 [dict get $facts mim] w=[dict get $plan cmim_w]$suffix l=[dict get $plan cmim_l]$suffix"
     }
 
     lappend lines ".control" "set num_threads=1" "op" {*}$measures \
@@ -502,9 +532,9 @@ proc yg::size::pair_deck {facts request plan corner candidates {scale 1.0}} {
         foreach bench {a w} factor {1 1e-3} {
             set p $bench$index
             set current "I = [expr {$i27 * $factor}]*(temper+273.15)/300.15"
-            lappend lines "B${p}g 0 ${p}g $current" [device ${p}m1 ${p}g ${p}g 0 0 $nmos $w $l]
+            lappend lines "B${p}g 0 ${p}g $current" [device $facts ${p}m1 ${p}g ${p}g 0 0 $nmos $w $l]
             for {set unit 1} {$unit <= $ratio} {incr unit} {
-                lappend lines [device ${p}m2u$unit ${p}d ${p}g ${p}s 0 $nmos $w $l]
+                lappend lines [device $facts ${p}m2u$unit ${p}d ${p}g ${p}s 0 $nmos $w $l]
             }
             lappend lines "V${p}d ${p}d 0 $drain" "B${p}s ${p}s 0 $current"
         }
@@ -518,8 +548,9 @@ proc yg::size::pair_deck {facts request plan corner candidates {scale 1.0}} {
             set key k${k}_t$temp
             foreach bench {a w} suffix {{} w} {
                 foreach device [list ${bench}${k}m1 ${bench}${k}m2u1] which {1 2} {
-                    set model "@m.x$device.m$nmos"
-                    lappend lines "let q = $model\[gm\]/$model\[id\]" "echo \"${key}_gmid$which$suffix = \$&q\""
+                    set gm [op_vector $facts $device $nmos gm]
+                    set id [op_vector $facts $device $nmos id]
+                    lappend lines "let q = $gm/$id" "echo \"${key}_gmid$which$suffix = \$&q\""
                     lappend names ${key}_gmid$which$suffix
                 }
             }
@@ -723,16 +754,111 @@ proc yg::size::judge_switch {facts request plan values} {
     # Rate the follower F2I, a pass NMOS at node X under a PMOS diode
     set follower_margin [expr {$vdd_low - $vref - $vgs_p - 4.0 * $vt0}]
 
-    # Compare the simulated C_S2 with the kit formula
+    # Compare the simulated C_S2 with the kit formula, which doesn't depend on V_REF
+    set vref_failures $failures
+    set cap_failures {}
     set cap_err_pct [expr {100.0 * ([dict get $values cs2_f] / [dict get $plan cs2_mim_f] - 1.0)}]
     if {abs($cap_err_pct) > [dict get $request cap_tolerance_pct]} {
-        lappend failures [format "capacitor model: simulated C_S2 differs from the kit formula by %.2f %%" $cap_err_pct]
+        set cap_failures [list [format "capacitor model: simulated C_S2 differs from the kit formula by %.2f %%" $cap_err_pct]]
     }
 
     return [dict create gates $gates tg_wn $wn tg_wp $wp ron_0v_ohm $ron_z ron_vref_ohm $ron_r ron_ohm $ron \
         settle_s [expr {[dict get $request settle_taus] * $ron * [dict get $plan cs2_f]}] \
         vgs_p $vgs_p vgs_n $vgs_n headroom $headroom follower_margin $follower_margin \
-        opamp_vd [dict get $values opamp_vd] cap_err_pct $cap_err_pct failures $failures]
+        opamp_vd [dict get $values opamp_vd] cap_err_pct $cap_err_pct vref_failures $vref_failures \
+        cap_failures $cap_failures failures [concat $failures $cap_failures]]
+}
+
+# V_REF
+
+# Return the V_REF values to rate: the kit's value, or its candidates where the kit says auto
+proc yg::size::vref_candidates {facts} {
+    set vref [dict get $facts vref]
+    if {$vref ne "auto"} {
+        if {![string is double -strict $vref] || $vref <= 0} {
+            error "parameter vref: '$vref' is neither a voltage nor auto"
+        }
+        return [list $vref]
+    }
+    if {![dict exists $facts vref_candidates] || [llength [dict get $facts vref_candidates]] == 0} {
+        error "parameter vref: the kit says auto but gives no vref_candidates"
+    }
+    foreach value [dict get $facts vref_candidates] {
+        if {![string is double -strict $value] || $value <= 0 || $value >= [dict get $facts vdd]} {
+            error "parameter vref_candidates: '$value' is not a voltage between 0 and VDD"
+        }
+    }
+    return [dict get $facts vref_candidates]
+}
+
+# Take the highest V_REF whose headroom margins all reach margin_v and whose switch passes
+#
+# Each rated entry is a dict with vref, headroom (rule -> margin in V) and failures. Return the entry
+# chosen, refusing a garbled entry and naming the constraint when none serves.
+proc yg::size::pick_vref {rated margin_v} {
+    if {![string is double -strict $margin_v]} {
+        error "parameter vref_margin_mv: '$margin_v' is not a number"
+    }
+    if {[llength $rated] == 0} {
+        error "constraint V_REF: no candidate was rated"
+    }
+    set best {}
+    foreach entry $rated {
+        foreach key {vref headroom failures} {
+            if {[catch {dict exists $entry $key} present] || !$present} {
+                error "V_REF candidate '$entry' lacks $key"
+            }
+        }
+        set vref [dict get $entry vref]
+        if {![string is double -strict $vref]} {
+            error "V_REF candidate gives a garbled voltage '$vref'"
+        }
+        if {[catch {dict size [dict get $entry headroom]} size] || $size == 0} {
+            error "V_REF candidate $vref has no headroom margins"
+        }
+        set pass [expr {[llength [dict get $entry failures]] == 0}]
+        dict for {name margin} [dict get $entry headroom] {
+            if {![string is double -strict $margin]} {
+                error "V_REF candidate $vref gives a garbled margin for $name: '$margin'"
+            }
+            if {$margin < $margin_v} {
+                set pass 0
+            }
+        }
+        if {$pass && ($best eq "" || $vref > [dict get $best vref])} {
+            set best $entry
+        }
+    }
+    if {$best eq ""} {
+        error [format "constraint V_REF: no candidate of %s V keeps every headroom margin at %.1f mV or more" \
+            [join [lmap entry $rated {dict get $entry vref}] {, }] [expr {$margin_v * 1e3}]]
+    }
+    return $best
+}
+
+# Simulate the switch stage at every V_REF candidate, and return the judged switch of the one picked
+# with every candidate's entry in vref_choices
+#
+# C_S2 and the switch currents don't depend on V_REF, so one plan at the first candidate serves all.
+proc yg::size::rate_vrefs {facts request candidates runs} {
+    say "simulating switch, headroom and C_S2 at ss, 0 C, 0.9 x VDD for V_REF of [join $candidates {, }] V"
+    set plan [plan [dict replace $facts vref [lindex $candidates 0]] $request 1]
+    set batch {}
+    foreach vref $candidates {
+        set tried [dict replace $facts vref $vref]
+        lappend batch [list [file join $runs switch_vref_$vref] switch [switch_deck $tried $request $plan]]
+    }
+    set rated {}
+    foreach vref $candidates log [run_batch $batch [jobs] $facts] {
+        set tried [dict replace $facts vref $vref]
+        set judged [judge_switch $tried $request $plan [parse_output $log [switch_names $request]]]
+        lappend rated [dict merge $judged [dict create vref $vref failures [dict get $judged vref_failures] \
+            all_failures [dict get $judged failures]]]
+    }
+    set chosen [pick_vref $rated [expr {[dict get $request vref_margin_mv] * 1e-3}]]
+    dict set chosen failures [dict get $chosen all_failures]
+    dict set chosen vref_choices $rated
+    return $chosen
 }
 
 # Judge the pair stage
@@ -961,7 +1087,24 @@ proc yg::size::judge_loop {facts request plan judged} {
     if {8e6 * $tau > [dict get $request lock_budget_us]} {
         lappend failures [format "loop time: 8 tau = %.1f us exceeds %s us" [expr {8e6 * $tau}] [dict get $request lock_budget_us]]
     }
-    return [dict create slowest $slowest tau_s $tau failures $failures]
+
+    # Find the fastest point, where the loop comes nearest the op-amp pole
+    set fastest {}
+    set tau_fast 0.0
+    foreach row $rows {
+        set value [loop_tau_s [dict get $plan cc_f] [dict get $row slope_n] [thermal_voltage [dict get $row temp]] \
+            [dict get $row fptat] [dict get $plan cs1_f] [dict get $facts vref]]
+        if {$fastest eq "" || $value < $tau_fast} {
+            set fastest $row
+            set tau_fast $value
+        }
+    }
+    set floor_us [dict get $request cc_tau_min_us]
+    if {$floor_us > 0 && 1e6 * $tau_fast < $floor_us} {
+        lappend failures [format "loop stability: tau = %.2f us at %s, %d C is under the %s us of the loop that locked" \
+            [expr {1e6 * $tau_fast}] [dict get $fastest corner] [dict get $fastest temp] $floor_us]
+    }
+    return [dict create slowest $slowest tau_s $tau fastest $fastest tau_fast_s $tau_fast failures $failures]
 }
 
 # Outputs
@@ -1050,6 +1193,10 @@ proc yg::size::write_dict {path values run} {
     close $channel
 }
 
+proc yg::size::kit_label {facts} {
+    return [string map {sky130 SKY130 sg13g2 SG13G2} [dict get $facts name]]
+}
+
 proc yg::size::verdict {flag} {
     return [expr {$flag ? "pass" : "FAIL"}]
 }
@@ -1060,7 +1207,8 @@ proc yg::size::write_report {path facts request plan switch pairs judged core sl
     set sizes [core_sizes $facts $request $plan $pairs]
 
     set out {}
-    lappend out "# SKY130 sizing report" ""
+    set kit [dict get $facts name]
+    lappend out "# [kit_label $facts] sizing report" ""
     lappend out "This file is generated by sizing/size.tcl. Don't edit it by hand." ""
     lappend out "It was made by the run \`$run\`, which took [format %.1f $cpu_s] s of CPU in ngspice and tclsh\
         with one ngspice thread a run. $status" ""
@@ -1076,8 +1224,8 @@ proc yg::size::write_report {path facts request plan switch pairs judged core sl
     }
 
     lappend out "## Design" ""
-    lappend out "You get the values below in \`build/sky130/sizing.spice\` as \`.param\` lines and in\
-        \`build/sky130/sizing.tcl\` as a Tcl dict. Both are written only when every check passes.\
+    lappend out "You get the values below in \`build/$kit/sizing.spice\` as \`.param\` lines and in\
+        \`build/$kit/sizing.tcl\` as a Tcl dict. Both are written only when every check passes.\
         M1 and M2 have their bodies on VSS (design review R1). C_S2 and C_S1 are unit counts of one\
         \`[dict get $facts mim]\` unit, so their ratio is exact in the schematic. The core connection\
         is \`$topology\` (see Core, below)." ""
@@ -1131,6 +1279,21 @@ proc yg::size::write_report {path facts request plan switch pairs judged core sl
         yg_core_comp_pf {pF from M1C's drain to G, see Core} \
         yg_core_startup_pf {pF holding the kick on at power-up, see Core} \
     ]
+    if {[dict exists $switch vref_choices]} {
+        dict set reasons yg_vref [list V "highest candidate with every headroom margin at\
+            [dict get $request vref_margin_mv] mV or more, see V_REF headroom"]
+    }
+    if {[dict get $request cc_tau_min_us] > 0} {
+        dict set reasons yg_cc_pf {pF integrator, no faster than the loop that locked in the probe (design review R26, R33), see Capacitors}
+        dict set reasons yg_cb1_pf [list pF "noise filter on the source of M2, [dict get $request cb1_ratio] × C_S2 (design review R33)"]
+        dict set reasons yg_cb2_pf {pF noise filter on node X (design review R33)}
+    }
+    if {$kit ne "sky130"} {
+        foreach name {yg_unit_wiring_ff yg_csinv_i_na yg_csinv_wn yg_csinv_ln yg_csinv_wp yg_csinv_lp yg_csinv_wsn \
+                yg_csinv_lsn yg_csinv_wsp yg_csinv_lsp yg_csinv_fingers} {
+            dict set reasons $name [concat [dict get $reasons $name] (provisional)]
+        }
+    }
     foreach key {follower sink copy nbias pbias kick sense leak} {
         foreach side {w l} {
             dict set reasons yg_core_${key}_$side [list µm "[yg::core::describe [dict get \
@@ -1150,6 +1313,9 @@ proc yg::size::write_report {path facts request plan switch pairs judged core sl
 
     write_report_core out $facts $request $sizes $topology $core $supply
     lappend out {*}[yg::core::slow_rows $slow] ""
+    if {[llength [dict get $plan line_attempts]] > 0} {
+        write_attempts out $facts $core [dict get $plan line_attempts]
+    }
     write_report_plan out $facts $request $plan $judged
     write_report_rest out $facts $request $plan $switch $pairs $supply $loop
 
@@ -1260,11 +1426,14 @@ proc yg::size::write_report_plan {name facts request plan judged} {
     set rows [dict get $judged rows]
 
     lappend out "## Slope of eq. (7)" ""
-    lappend out "With η = 1 the hand calculation is 8 × (1 MHz / 0.75 V) × 86.17 µV/K × ln 10 =\
-        1.3333 MHz/V × 198.4 µV/K × 8 = 2116 Hz/°C. The script computes the same quantity from its inputs\
-        and the whole core's points." ""
+    # Work the hand figure with rounded constants, apart from the script's own
+    set per_volt_mhz [expr {$fref / $vref / 1e6}]
+    set hand [expr {$ratio * $per_volt_mhz * 198.4}]
+    lappend out [format "With η = 1 the hand calculation is %g × (%g MHz / %g V) × 86.17 µV/K × ln 10 =\
+        %.4f MHz/V × 198.4 µV/K × %g = %.0f Hz/°C. The script computes the same quantity from its inputs\
+        and the whole core's points." $ratio [expr {$fref / 1e6}] $vref $per_volt_mhz $ratio $hand] ""
     lappend out "| quantity | value |" "|---|---|"
-    lappend out "| hand calculation, η = 1 | 2116 Hz/°C |"
+    lappend out [format "| hand calculation, η = 1 | %.0f Hz/°C |" $hand]
     lappend out [format "| script, eq. (7) with η = 1 (%.0f × %.4f MHz/V × %.2f µV/K × %.4f) | %.1f Hz/°C |" \
         $ratio [expr {$fref / $vref / 1e6}] $kq_uv $ln_k [dict get $judged hand_hz_c]]
     lappend out [format "| script, eq. (7) with η_eff = %.4f (whole core, tt, 27 °C) | %.1f Hz/°C |" \
@@ -1273,7 +1442,8 @@ proc yg::size::write_report_plan {name facts request plan judged} {
     lappend out [format "| fit against eq. (7) with η_eff (limit ±%s %%) | %+.2f %% |" \
         [dict get $request slope_tolerance_pct] [dict get $judged slope_err_pct]]
     lappend out ""
-    lappend out "A factor of 2 would show as about 4230 or 1058 Hz/°C, and ln 5 in place of ln 10 as about 1479 Hz/°C."
+    lappend out [format "A factor of 2 would show as about %.0f or %.0f Hz/°C, and ln 5 in place of ln 10 as about %.0f Hz/°C." \
+        [expr {10.0 * round(0.2 * $hand)}] [expr {$hand / 2.0}] [expr {$hand * log(5) / log(10)}]]
     lappend out ""
 
     lappend out "## Weak inversion and the frequency plan" ""
@@ -1301,14 +1471,15 @@ proc yg::size::write_report_plan {name facts request plan judged} {
     lappend out ""
 
     lappend out "## Unit counts" ""
+    set drawn [expr {[dict get $facts name] eq "sky130" ? "" : " on SKY130, which stands in until the array is drawn on this kit"}]
     lappend out [format "A unit is %.2f fF of MIM plate and %s fF of wiring, the share of one unit that the extracted\
-        \`yg_caparray_16x2\` carries (see the unit-capacitor array report, Results). The currents and the loop use\
+        \`yg_caparray_16x2\` carries%s (see the unit-capacitor array report, Results). The currents and the loop use\
         the %.2f fF sum, so that they follow the drawn array. C_S2 is %d units, the count in steps of %d (the\
         array's common centroid needs whole columns) that eq. (4) gives for the %s nA target at 27 °C with η = 1.\
         C_S1 is then rated in steps of %d units against V_S of the whole core at all 20 points, and the count with\
         the widest margin, in ratio, between its f_PTAT range and the nearest edge of the frequency plan (%.0f kHz at\
         0 °C, f_REF/2 and f_REF) is taken." [expr {[dict get $plan mim_unit_f] * 1e15}] \
-        [dict get $request unit_wiring_ff] [expr {[dict get $plan unit_f] * 1e15}] [dict get $plan cs2_units] \
+        [dict get $request unit_wiring_ff] $drawn [expr {[dict get $plan unit_f] * 1e15}] [dict get $plan cs2_units] \
         [dict get $request cs2_step] [dict get $request iptat_target_na] [dict get $request cs1_step] \
         [expr {[dict get $request fptat_min_0c_hz] / 1e3}]]
     lappend out ""
@@ -1365,6 +1536,12 @@ proc yg::size::write_report_rest {name facts request plan switch pairs supply lo
     lappend out ""
 
     lappend out "## VCO inverter" ""
+    if {[dict get $facts name] ne "sky130"} {
+        lappend out "The sizes of the current-starved inverter are provisional request values. No \`csinv\` bench has run on\
+            [kit_label $facts] yet, because its primitives are not drawn, so this run checks only the VCO bias devices\
+            of the core table. Their replica takes [dict get $request csinv_i_na] nA a stage at\
+            [dict get $request vco_ref_khz] kHz and scales it with f_PTAT and VDD." ""
+    } else {
     lappend out "The sizes of the current-starved inverter are request values, chosen with the \`csinv\` bench on the\
         extracted \`yg_csinv\` (third of five stages, so that it sees the edge of a ring, in \`signoff run\
         signoff/prims_sky130.toml\` of 2026-12-22) and with gm/I_D runs at the 20 points. They are not simulated\
@@ -1379,6 +1556,7 @@ proc yg::size::write_report_rest {name facts request plan switch pairs supply lo
         \`csinv_lin\` row under 5 % at tt, ss and ff. At ff, 85 °C the ring needs about 161 nA to reach 931 kHz, and the\
         starving NMOS then reaches IC 0.112 at 4I."
     lappend out ""
+    }
 
     lappend out "## V_REF headroom" ""
     lappend out [format "The rule is provisional until the op-amp is drawn. Every figure comes from devices simulated at\
@@ -1389,13 +1567,28 @@ proc yg::size::write_report_rest {name facts request plan switch pairs supply lo
         [expr {[dict get $switch vgs_p] * 1e3}] [dict get $request opamp_w] [dict get $request opamp_l] \
         [dict get $request opamp_ua] [expr {[dict get $switch vgs_n] * 1e3}]]
     lappend out ""
+    if {[dict exists $switch vref_choices]} {
+        write_vref_choices out $request $switch
+    }
+    if {[dict get $switch follower_margin] >= 0} {
+        lappend out [format "An F2I in which a pass NMOS holds node X under a diode-connected PMOS mirror would need\
+            0.9 × VDD − V_REF ≥ |V_GS,p| + 4 V_T. On %s that holds by %.1f mV at this V_REF, but on SKY130 it fails\
+            for every V_REF, and one topology serves both kits (the plan, Section 1). The F2I therefore follows\
+            *Low-power temperature-to-frequency converter consisting of subthreshold CMOS circuits for integrated\
+            smart temperature sensors*, Section 2.1.4, with the op-amp output driving the gate of the F2I PMOS and its\
+            drain at node X, and the rules below apply to it." [kit_label $facts] \
+            [expr {[dict get $switch follower_margin] * 1e3}]]
+    } else {
     lappend out [format "An F2I in which a pass NMOS holds node X under a diode-connected PMOS mirror would need\
-        0.9 × VDD − V_REF ≥ |V_GS,p| + 4 V_T. On SKY130 that fails by %.1f mV, because \`%s\` needs about 1 V of\
-        |V_GS,p| at this current, and no V_REF can fix it, since the op-amp input needs V_REF ≥ V_GS,n + 4 V_T.\
+        0.9 × VDD − V_REF ≥ |V_GS,p| + 4 V_T. On [kit_label $facts] that fails by %.1f mV, because \`%s\` needs\
+        [expr {[dict get $switch vgs_p] > 0.95 ? "about 1 V of" : [format "%.0f mV of" [expr {[dict get $switch vgs_p] * 1e3}]]}]\
+        |V_GS,p| at this current, and [expr {[dict exists $switch vref_choices] ? "a lower V_REF starves the op-amp input" : "no V_REF can fix it"}],\
+        since the op-amp input needs V_REF ≥ V_GS,n + 4 V_T.\
         The F2I therefore follows *Low-power temperature-to-frequency converter consisting of subthreshold CMOS\
         circuits for integrated smart temperature sensors*, Section 2.1.4, with the op-amp output driving the gate of the F2I\
         PMOS and its drain at node X, and the rules below apply to it." \
         [expr {-[dict get $switch follower_margin] * 1e3}] [dict get $facts pmos]]
+    }
     lappend out ""
     lappend out "| device | rule | margin (mV) | result |" "|---|---|---|---|"
     set rules [dict create \
@@ -1413,6 +1606,9 @@ proc yg::size::write_report_rest {name facts request plan switch pairs supply lo
     lappend out ""
 
     lappend out "## Capacitors, supply and area" ""
+    if {[dict get $request cc_tau_min_us] > 0} {
+        write_capacitors out $facts $request $plan $loop
+    } else {
     lappend out [format "C_C is %.0f pF, the value that locked in the loop probe (design review R26), and C_B1 (5 × C_S2) and\
         C_B2 (%.0f pF) are half of their first values, so that the plates stay within the capacitor budget (design review\
         R33). With K_VCO = f/(n V_T) for a current-starved VCO in weak inversion, the loop time constant is\
@@ -1422,13 +1618,13 @@ proc yg::size::write_report_rest {name facts request plan switch pairs supply lo
         [dict get $slowest corner] [dict get $slowest temp] [dict get $slowest slope_n] [expr {$tau * 1e6}] \
         [expr {8e6 * $tau}] [dict get $request lock_budget_us]]
     lappend out ""
+    }
     lappend out [format "The supply row adds the largest DC current of the core, the subtractor, the F2I device and the\
         VCO bias over the 20 points at nominal VDD (%.3f µA at %s, %d °C, of which the core draws %.3f µA, %.2f ×\
         I_PTAT) to the whole budgets of the op-amp, the VCO and the clock generators (%.2f µA), so the VCO bias counts\
         twice." [dict get $supply simulated_ua] [dict get $supply corner] [dict get $supply temp] \
         [dict get $supply core_ua] [dict get $supply core_iptat] [dict get $supply fixed_ua]]
     lappend out ""
-    set lock_pass [expr {[llength [dict get $loop failures]] == 0}]
     set pair_pass [expr {[dict get $pairs pair_um2] <= [dict get $request pair_budget_um2]}]
     lappend out "| quantity | value | budget | result |" "|---|---|---|---|"
     lappend out [format "| capacitor plates (array of %d cells with its dummy ring, C_B1, C_B2, C_C and the core's %.1f pF) | %.0f µm² | %s µm² | %s |" \
@@ -1440,7 +1636,94 @@ proc yg::size::write_report_rest {name facts request plan switch pairs supply lo
     lappend out [format "| supply, simulated DC current + op-amp, VCO and clocks | %.2f µA | %s µA | %s |" \
         [dict get $supply total_ua] [dict get $request idd_budget_ua] \
         [verdict [expr {[llength [dict get $supply failures]] == 0}]]]
-    lappend out [format "| 8τ of the loop | %.1f µs | %s µs | %s |" [expr {8e6 * $tau}] [dict get $request lock_budget_us] [verdict $lock_pass]]
+    lappend out [format "| 8τ of the loop | %.1f µs | %s µs | %s |" [expr {8e6 * $tau}] [dict get $request lock_budget_us] \
+        [verdict [expr {8e6 * $tau <= [dict get $request lock_budget_us]}]]]
+    if {[dict get $request cc_tau_min_us] > 0} {
+        set tau_fast [dict get $loop tau_fast_s]
+        lappend out [format "| τ of the loop at its fastest point | %.2f µs | at least %s µs | %s |" [expr {1e6 * $tau_fast}] \
+            [dict get $request cc_tau_min_us] [verdict [expr {1e6 * $tau_fast >= [dict get $request cc_tau_min_us]}]]]
+    }
+    lappend out ""
+}
+
+# Write the attempts at the line share beside the sizes taken
+proc yg::size::write_attempts {name facts core attempts} {
+    upvar 1 $name out
+    set vdd [dict get $facts vdd]
+    lappend out "### Attempts at the line share" ""
+    lappend out "The sizes below were tried in this run with the same plan, and the last row is the core above. Every row\
+        gives the points that fail any rule of the core (of 60), the least margin over 4 V_T and the largest change\
+        of V_S over 0.9 to 1.1 × VDD." ""
+    lappend out "| sizes | points failing | least V_DS − 4 V_T | largest change of V_S with VDD |" "|---|---|---|---|"
+    foreach {label tried} [concat $attempts [list "taken (see the device table)" $core]] {
+        set good [dict filter $tried script {corner points} {expr {![dict exists $points error]}}]
+        if {[dict size $good] < [dict size $tried]} {
+            lappend out "| $label | runs failed | | |"
+            continue
+        }
+        set failed 0
+        dict for {corner points} $good {
+            dict for {key point} $points {
+                incr failed [expr {![dict get $point pass]}]
+            }
+        }
+        set least {}
+        dict for {device row} [yg::core::device_worst $good] {
+            if {$least eq "" || [lindex $row 0] < [lindex $least 1]} {
+                set least [list $device {*}$row]
+            }
+        }
+        lassign $least device margin corner key
+        lassign [yg::core::line_sensitivity $good $vdd] line line_corner line_temp
+        lappend out [format "| %s | %d | %.1f mV (%s at %s) | %.3f %%/V at %s, %d °C |" $label $failed \
+            [expr {$margin * 1e3}] $device [where $corner $key] $line $line_corner $line_temp]
+    }
+    lappend out ""
+}
+
+# Write the V_REF candidates and the reason for the one picked
+proc yg::size::write_vref_choices {name request switch} {
+    upvar 1 $name out
+    set margin [dict get $request vref_margin_mv]
+    lappend out [format "V_REF is picked by this run. Every candidate below is simulated with the benches of this section,\
+        and the highest whose four headroom margins all reach %s mV, and whose switch meets the settling rule, is\
+        taken. A high V_REF is wanted, because I_OUT = f_PTAT C_S1 V_REF, so an op-amp offset at node X moves\
+        f_PTAT by its ratio to V_REF. The margin leaves room for the op-amp that is still to be drawn. The ceiling\
+        comes from the op-amp input, whose source rises with V_REF while its drain stays one PMOS diode below VDD.\
+        The figures of the rest of this section are those of the V_REF picked, %s V." $margin [dict get $switch vref]]
+    lappend out ""
+    set names [dict keys [dict get [lindex [dict get $switch vref_choices] 0] headroom]]
+    lappend out "| V_REF (V) | [join [lmap key $names {string cat $key { (mV)}}] { | }] | R_on (kΩ) | result |" \
+        "|---|[string repeat ---| [llength $names]]---|---|"
+    foreach entry [dict get $switch vref_choices] {
+        set cells [lmap key $names {format %.1f [expr {[dict get $entry headroom $key] * 1e3}]}]
+        set low [worst_low [dict values [dict get $entry headroom]]]
+        set result [expr {[dict get $entry vref] == [dict get $switch vref] ? "picked" : \
+            ([llength [dict get $entry failures]] > 0 || $low < 0 ? "FAIL" : \
+            ($low < $margin * 1e-3 ? "under the margin" : "pass"))}]
+        lappend out [format "| %s | %s | %.2f | %s |" [dict get $entry vref] [join $cells { | }] \
+            [expr {[dict get $entry ron_ohm] / 1e3}] $result]
+    }
+    lappend out ""
+}
+
+# Write the capacitor paragraph where the loop check holds C_C to a floor
+proc yg::size::write_capacitors {name facts request plan loop} {
+    upvar 1 $name out
+    set slowest [dict get $loop slowest]
+    set fastest [dict get $loop fastest]
+    lappend out [format "With K_VCO = f/(n V_T) for a current-starved VCO in weak inversion, the loop time constant is\
+        τ = C_C n V_T/(f_PTAT C_S1 V_REF). The loop probe limit-cycled with 5 pF and locked with 15 pF on SKY130\
+        (design review R26), where 15 pF gives τ ≥ %s µs over every point. C_C is therefore held to the same τ at the\
+        fastest point, where the loop comes nearest the op-amp pole, and %.1f pF gives %.2f µs there (%s, %d °C).\
+        This sets C_C from the loop and not from the probe's value, and it wins the area back (design review R33).\
+        At the slowest point (%s, %d °C, n = %.3f from the weak reference of M1) τ is %.2f µs, so 8τ = %.1f µs fits\
+        within %s µs. C_B1 is %s × C_S2 and C_B2 is %.2f pF. The op-amp pole itself is left out of this estimate,\
+        which the loop's own bench replaces." \
+        [dict get $request cc_tau_min_us] [expr {[dict get $plan cc_f] * 1e12}] [expr {[dict get $loop tau_fast_s] * 1e6}] \
+        [dict get $fastest corner] [dict get $fastest temp] [dict get $slowest corner] [dict get $slowest temp] \
+        [dict get $slowest slope_n] [expr {[dict get $loop tau_s] * 1e6}] [expr {8e6 * [dict get $loop tau_s]}] \
+        [dict get $request lock_budget_us] [dict get $request cb1_ratio] [expr {[dict get $plan cb2_f] * 1e12}]]
     lappend out ""
 }
 
@@ -1494,6 +1777,15 @@ proc yg::size::main {arguments} {
     set start [clock milliseconds]
     set cpu_before [child_cpu_s]
 
+    # Pick V_REF where the kit leaves it to the sizing
+    set vrefs [vref_candidates $facts]
+    if {[dict get $facts vref] eq "auto"} {
+        set switch [rate_vrefs $facts $request $vrefs $runs]
+        dict set facts vref [dict get $switch vref]
+        say [format "V_REF %s V, the highest of %s V with every headroom margin at %s mV or more" \
+            [dict get $facts vref] [join $vrefs {, }] [dict get $request vref_margin_mv]]
+    }
+
     # Plan from the equations
     say "planning from eqs. (4) to (7) for $kit"
     set plan [plan $facts $request]
@@ -1504,15 +1796,17 @@ proc yg::size::main {arguments} {
         error "constraint [join [dict get $plan failures] {; constraint }]"
     }
 
-    # Simulate the switch stage
-    say "simulating switch, headroom and C_S2 at ss, 0 C, 0.9 x VDD"
-    set log [run_ngspice $runs switch [switch_deck $facts $request $plan]]
-    set switch_values [parse_output $log [switch_names $request]]
-    set switch [judge_switch $facts $request $plan $switch_values]
+    # Simulate the switch stage at the kit's V_REF
+    if {![info exists switch]} {
+        say "simulating switch, headroom and C_S2 at ss, 0 C, 0.9 x VDD"
+        set log [run_ngspice $runs switch [switch_deck $facts $request $plan]]
+        set switch_values [parse_output $log [switch_names $request]]
+        set switch [judge_switch $facts $request $plan $switch_values]
+    }
     say [format "R_on %.3f kOhm worst, 7 tau %.1f ns against %.1f ns" [expr {[dict get $switch ron_ohm] / 1e3}] \
         [expr {[dict get $switch settle_s] * 1e9}] [expr {[dict get $plan phase_s] * 1e9}]]
-    if {[llength [dict get $switch failures]] > 0} {
-        error "constraint [join [dict get $switch failures] {; constraint }]"
+    if {[llength [dict get $switch vref_failures]] > 0} {
+        error "constraint [join [dict get $switch vref_failures] {; constraint }]"
     }
 
     # Simulate the pair at every corner and pick the unit
@@ -1560,6 +1854,18 @@ proc yg::size::main {arguments} {
     dict set plan simulated_choices $simulated_choices
     dict set plan pair_scale $scale
 
+    # Simulate the earlier attempts at the line share, for the report
+    set attempts {}
+    foreach {label overrides} [dict get $request line_attempts] {
+        say "simulating the line attempt $label"
+        set tried [dict merge $request $overrides]
+        set tried_pairs [dict create w [lindex [dict get $tried pair_widths] 0] l [lindex [dict get $tried pair_lengths] 0]]
+        set tried_core [yg::core::simulate $facts [core_sizes $facts $tried $plan $tried_pairs] \
+            [dict get $request core_topology] [file join $runs attempt[expr {[llength $attempts] / 2 + 1}]] 0]
+        lappend attempts $label $tried_core
+    }
+    dict set plan line_attempts $attempts
+
     # Power the core up from slow ramps too
     set topology [dict get $request core_topology]
     say "simulating slow VDD ramps of [join [lmap ramp $yg::core::slow_ramps_us {expr {$ramp / 1000}}] { and }] ms\
@@ -1572,7 +1878,8 @@ proc yg::size::main {arguments} {
     # Write the report and, when every check passes, the parameters
     set loop [judge_loop $facts $request $plan $judged]
     set supply [judge_supply $request $plan $core]
-    set failures [concat [dict get $pairs failures] [dict get $judged failures] [yg::core::failures $core] \
+    set failures [concat [dict get $switch cap_failures] [dict get $pairs failures] [dict get $judged failures] \
+        [yg::core::failures $core] \
         [yg::core::slow_failures $slow] [yg::core::line_failures $core [dict get $facts vdd]] \
         [dict get $loop failures] [dict get $supply failures]]
     set values [values $facts $request $plan $switch $pairs $judged]

@@ -300,6 +300,103 @@ test supply-orders {the largest current is taken whichever corner holds it} -bod
         [dict get [yg::size::judge_supply $yg::size::defaults $sky_plan $second] corner]
 } -result {ff tt}
 
+# V_REF pick
+
+proc vref_entry {vref margins {failures {}}} {
+    return [dict create vref $vref headroom [dict create {*}$margins] failures $failures]
+}
+
+test vref-highest {the highest candidate with every margin at 25 mV or more is picked} -body {
+    dict get [yg::size::pick_vref [list [vref_entry 0.55 {a 0.08 b 0.06}] [vref_entry 0.6 {a 0.05 b 0.0425}] \
+        [vref_entry 0.65 {a 0.03 b 0.009}]] 0.025] vref
+} -result 0.6
+
+test vref-just-past {a margin 0.1 mV under 25 mV turns the higher candidate away} -body {
+    dict get [yg::size::pick_vref [list [vref_entry 0.6 {a 0.05 b 0.0251}] [vref_entry 0.65 {a 0.05 b 0.0249}]] 0.025] vref
+} -result 0.6
+
+test vref-at-margin {a margin of exactly 25 mV is enough} -body {
+    dict get [yg::size::pick_vref [list [vref_entry 0.6 {a 0.05}] [vref_entry 0.65 {a 0.025}]] 0.025] vref
+} -result 0.65
+
+test vref-orders {unequal candidates give the same pick in both orders} -body {
+    set low [vref_entry 0.5 {a 0.1}]
+    set high [vref_entry 0.7 {a 0.04}]
+    list [dict get [yg::size::pick_vref [list $low $high] 0.025] vref] \
+        [dict get [yg::size::pick_vref [list $high $low] 0.025] vref]
+} -result {0.7 0.7}
+
+test vref-switch-failure {a candidate whose switch fails is not picked, however wide its margins} -body {
+    dict get [yg::size::pick_vref [list [vref_entry 0.6 {a 0.05}] \
+        [vref_entry 0.7 {a 0.2} {{switch settling: too slow}}]] 0.025] vref
+} -result 0.6
+
+test vref-none {no candidate with the margin names the V_REF constraint} -body {
+    yg::size::pick_vref [list [vref_entry 0.6 {a 0.01}] [vref_entry 0.65 {a -0.02}]] 0.025
+} -returnCodes error -match glob -result {constraint V_REF: no candidate of 0.6, 0.65 V*25.0 mV*}
+
+test vref-empty {an empty candidate list is refused} -body {
+    yg::size::pick_vref {} 0.025
+} -returnCodes error -match glob -result {constraint V_REF: no candidate*}
+
+test vref-garbled-margin {a garbled margin is refused and named} -body {
+    yg::size::pick_vref [list [vref_entry 0.6 {a 0.05 b x1}]] 0.025
+} -returnCodes error -match glob -result {*garbled margin for b*}
+
+test vref-garbled-voltage {a garbled V_REF is refused} -body {
+    yg::size::pick_vref [list [vref_entry 0,6 {a 0.05}]] 0.025
+} -returnCodes error -match glob -result {*garbled voltage '0,6'*}
+
+test vref-missing-headroom {a candidate without margins is refused} -body {
+    yg::size::pick_vref [list [dict create vref 0.6 failures {}]] 0.025
+} -returnCodes error -match glob -result {*lacks headroom*}
+
+test vref-kit-value {a kit value is the only candidate} -body {
+    yg::size::vref_candidates {vref 0.75 vdd 1.8}
+} -result 0.75
+
+test vref-kit-auto {auto takes the kit's candidates} -body {
+    yg::size::vref_candidates {vref auto vdd 1.2 vref_candidates {0.5 0.6}}
+} -result {0.5 0.6}
+
+test vref-kit-auto-missing {auto without candidates is refused} -body {
+    yg::size::vref_candidates {vref auto vdd 1.2}
+} -returnCodes error -match glob -result {*gives no vref_candidates}
+
+test vref-kit-garbled {a candidate at or above VDD is refused} -body {
+    yg::size::vref_candidates {vref auto vdd 1.2 vref_candidates {0.5 1.2}}
+} -returnCodes error -match glob -result {parameter vref_candidates: '1.2'*}
+
+test vref-kit-word {a kit V_REF that is neither a voltage nor auto is refused} -body {
+    yg::size::vref_candidates {vref high vdd 1.2}
+} -returnCodes error -match glob -result {parameter vref: 'high'*}
+
+# Loop time constant floor
+
+proc loop_case {cc_pf floor_us} {
+    set request [dict merge $yg::size::defaults [dict create cc_pf $cc_pf cc_tau_min_us $floor_us]]
+    set plan [yg::size::plan $::sky_facts $request]
+    set rows {}
+    foreach temp {0 85} f {700e3 900e3} {
+        lappend rows [dict create corner tt temp $temp fptat $f slope_n 1.4]
+    }
+    set loop [yg::size::judge_loop $::sky_facts $request $plan [dict create rows $rows]]
+    return [list [format %.3f [expr {[dict get $loop tau_fast_s] * 1e6}]] [dict get $loop fastest temp] \
+        [llength [dict get $loop failures]]]
+}
+
+test loop-fastest {the fastest point is the cold one, 15 pF x 1.4 x 23.54 mV/(700 kHz x 219.5 fF x 0.75 V) = 4.289 us} -body {
+    loop_case 15 0
+} -result {4.289 0 0}
+
+test loop-floor-just-under {a floor 0.01 us over the fastest tau fails} -body {
+    lindex [loop_case 15 4.299] 2
+} -result 1
+
+test loop-floor-just-over {a floor 0.01 us under the fastest tau passes} -body {
+    lindex [loop_case 15 4.279] 2
+} -result 0
+
 # Whole runs that must stop
 
 test run-nokit {an unknown kit exits non-zero and names the kit} -body {

@@ -67,8 +67,8 @@ tables, and names the run that made it. `sizing/core.tcl` holds the core's devic
 judgement, which you can also run alone from Tcl.
 
 `make compare` simulates three connections of M1 (plain diode, diode through the cascode,
-level-shifted diode) on SKY130 and on SG13G2, with the provisional SG13G2 sizes of
-`sizing/sg13g2_core.req`, and rewrites `doc/core_sky130_sg13g2.md` with the comparison and the
+level-shifted diode) on SKY130 and on SG13G2, with the SG13G2 sizes of
+`sizing/sg13g2.req`, and rewrites `doc/core_sky130_sg13g2.md` with the comparison and the
 choice, with the start-up, line and V_OUT figures of the chosen one. It takes several minutes on 8
 cores and is not part of `make` or `make test`.
 
