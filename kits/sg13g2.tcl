@@ -4,7 +4,7 @@
 # layout facts that yg::draw needs come with the SG13G2 primitives, so a primitive refuses this kit
 # and names the first missing fact. V_REF is provisional until the SG13G2 sizing picks it.
 
-return [dict create \
+return [dict merge [dict create \
     name            sg13g2 \
     signoff_kit     ihp-sg13g2 \
     pdk             ihp-sg13g2 \
@@ -50,4 +50,13 @@ return [dict create \
     track_pitch     0.56 \
     mos_lmin_folded 0.26 \
     tap_band_roles  {} \
-]
+] [
+    # Facts of yg::array
+    #
+    # The array's inner tap bands carry contacts and metal1 like its ring, because metal1 is the first
+    # wiring layer and a band of tap diffusion alone ends more than 6 um from a contact (LU.d, LU.d1).
+    # Magic's via1 area is the 0.19 um cut (V1.a) with the 5 nm border that Magic's rules ask.
+    dict create \
+        tap_band_roles  {contact li} \
+        via1_size       0.2
+]]

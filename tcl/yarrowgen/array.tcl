@@ -474,6 +474,13 @@ proc yg::array::frame {spec unit} {
     set span [expr {($widest - 1) * $pitch / 2}]
     set axis [expr {$ring_band + $ring_margin - $ux0 + $span}]
 
+    # Give a band that carries metal1 a track slot of its own between the two rows' tracks
+    #
+    # The units' wires are metal1 and reach only their own row's tracks, so that slot is free of
+    # them. A band without metal1 sits in the middle of its channel, under the wires.
+    set facts [yg::kit::load_layout [dict get $spec kit]]
+    set own_slot [expr {"metal1" in [band_layers $facts]}]
+
     # Stack channels and rows upwards from the ring, with a tap band through every inner channel
     set cursor $ring_band
     set centers {}
@@ -483,16 +490,21 @@ proc yg::array::frame {spec unit} {
     for {set c 0} {$c <= $count} {incr c} {
         set keys [channel_tracks $spec $c]
         set inner [expr {$c > 0 && $c < $count}]
+        set slot [expr {$inner && $own_slot}]
+        set below [llength [lsearch -all -glob $keys *@[expr {$c - 1}].$c]]
         set height $ring_margin
         if {$inner || [llength $keys] > 0} {
-            set height [expr {max([llength $keys], 1) * $track_pitch + 2 * $outer_gap}]
+            set height [expr {max([llength $keys] + $slot, 1) * $track_pitch + 2 * $outer_gap}]
         }
         set k 0
         foreach key $keys {
-            dict set tracks $key [expr {$cursor + $outer_gap + $track_pitch / 2 + $k * $track_pitch}]
+            set place [expr {$slot && $k >= $below ? $k + 1 : $k}]
+            dict set tracks $key [expr {$cursor + $outer_gap + $track_pitch / 2 + $place * $track_pitch}]
             incr k
         }
-        if {$inner} {
+        if {$slot} {
+            lappend bands [expr {$cursor + $outer_gap + $track_pitch / 2 + $below * $track_pitch}]
+        } elseif {$inner} {
             lappend bands [expr {$cursor + $height / 2}]
         }
         set cursor [expr {$cursor + $height}]
@@ -516,7 +528,8 @@ proc yg::array::frame {spec unit} {
         error "parameter plan: the array would be [format %.0f $width_um] by [format %.0f $height_um] um, over the bound of $max_side_um um a side"
     }
     return [dict create pitch $pitch axis $axis centers $centers tracks $tracks bands $bands ring $ring \
-        track_x0 $track_x0 track_x1 $track_x1 port_x0 $port_x0 places $places joins $joins]
+        track_x0 $track_x0 track_x1 $track_x1 port_x0 $port_x0 places $places joins $joins \
+        cut [expr {[yg::draw::units [dict get $facts via1_size]] / 2}]]
 }
 
 # Return the track keys of every net, a join column left of the ring for every net with more than
@@ -539,11 +552,21 @@ proc yg::array::joins {spec tracks} {
     return [list $places $joins [expr {[dict size $joins] > 0 ? $x : -$outer_gap}]]
 }
 
+# Return the layers that a tap band carries along its middle besides its diffusion
+proc yg::array::band_layers {facts} {
+    return [lmap role [dict get $facts tap_band_roles] {
+        expr {$role eq "contact" ? "contact" : [dict get $facts layer_$role]}
+    }]
+}
+
 # Draw the tap ring on the ring net, a tap band through every inner channel and, for PMOS, the n-well
 #
-# The bands carry only the layers of the kit's tap_band_roles, so that metal crosses them, because the
-# middle of a wide array is otherwise too far from a tap (LU.2, LU.3 on SKY130). On a kit whose first
-# wiring layer is metal1 a band is tap diffusion alone, joined to the ring's.
+# A band carries the layers of the kit's tap_band_roles, because the middle of a wide array is
+# otherwise too far from a tap (LU.2, LU.3 on SKY130, LU.a, LU.b on SG13G2). Where the first wiring
+# layer is local interconnect, the band's contacts and local interconnect run under the metal1
+# wires. Where it is metal1, the band's contacts and metal1 run the whole band in a slot that no
+# wire crosses (see frame), so no tap diffusion lies more than 6 um beyond a contact (LU.d, LU.d1).
+# Only a dummy's tie to the dummy above crosses it, on the ring net itself.
 proc yg::array::ring {spec facts frame} {
     variable ring_band
     variable band_half
@@ -565,9 +588,7 @@ proc yg::array::ring {spec facts frame} {
         yg::draw::rect $layer [expr {$x0 + $c0}] [expr {$y0 + $c0}] [expr {$x0 + $c1}] [expr {$y1 - $c0}]
         yg::draw::rect $layer [expr {$x1 - $c1}] [expr {$y0 + $c0}] [expr {$x1 - $c0}] [expr {$y1 - $c0}]
     }
-    set band_layers [lmap role [dict get $facts tap_band_roles] {
-        expr {$role eq "contact" ? $contact : [dict get $facts layer_$role]}
-    }]
+    set band_layers [lmap layer [band_layers $facts] {expr {$layer eq "contact" ? $contact : $layer}}]
     foreach y [dict get $frame bands] {
         yg::draw::rect $tap $x0 [expr {$y - $band_half}] $x1 [expr {$y + $band_half}]
         foreach layer $band_layers {
@@ -623,7 +644,7 @@ proc yg::array::wire_units {spec unit frame placed} {
             } else {
                 yg::draw::rect metal1 $x0 [expr {$y - $pad_half_y}] $x1 [expr {$center + $b0}]
             }
-            yg::draw::via1 [expr {($x0 + $x1) / 2}] $y
+            yg::draw::via1 [expr {($x0 + $x1) / 2}] $y 26 32 [dict get $frame cut]
         }
     }
 }
@@ -679,13 +700,13 @@ proc yg::array::join_tracks {spec frame} {
         yg::draw::rect metal1 [expr {$x - $via_half}] [tcl::mathfunc::min {*}$ys] [expr {$x + $via_half}] \
             [tcl::mathfunc::max {*}$ys]
         foreach y $ys {
-            yg::draw::via1 $x $y
+            yg::draw::via1 $x $y 26 32 [dict get $frame cut]
         }
     }
     set ring [dict get $spec ring]
     if {[dict exists $frame places $ring]} {
         foreach key [dict get $frame places $ring] {
-            yg::draw::via1 [expr {$ring_band / 2}] [dict get $frame tracks $key]
+            yg::draw::via1 [expr {$ring_band / 2}] [dict get $frame tracks $key] 26 32 [dict get $frame cut]
         }
     }
 }

@@ -26,10 +26,15 @@ proc yg::draw::rect {layer x0 y0 x1 y1} {
 }
 
 # Draw a via1 with its metal1 and metal2 pads at a point in internal units
-proc yg::draw::via1 {x y {half 26} {pad 32}} {
+#
+# cut is the half width of the via1 area when it is smaller than the metal1 pad's half width.
+proc yg::draw::via1 {x y {half 26} {pad 32} {cut ""}} {
+    if {$cut eq ""} {
+        set cut $half
+    }
     rect metal1 [expr {$x - $half}] [expr {$y - $pad}] [expr {$x + $half}] [expr {$y + $pad}]
     rect metal2 [expr {$x - $pad}] [expr {$y - $half - 4}] [expr {$x + $pad}] [expr {$y + $half + 4}]
-    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect via1 [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
 }
 
 # Save a cell into a folder, keeping its name
