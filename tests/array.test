@@ -13,10 +13,14 @@ foreach primitive {pair mirror caparray} {
     source [file join $root tcl yarrowgen $primitive.tcl]
 }
 
+# Read the facts of the kit that this run draws on
+set kit [test_kit]
+set facts [yg::kit::load_layout $kit]
+
 # An input pair over its tail source, written by hand: the pair row faces its gates down and the
 # tail row, mirrored, faces its drains down into the same channel
 set tail_spec {
-    kit sky130 name yg_array_tail type n w 2 l 1 ring VSS title "input pair over its tail"
+    name yg_array_tail type n w 2 l 1 ring VSS title "input pair over its tail"
     plan {
         {orient n slots {DUM DUM DUM DUM DUM DUM}}
         {orient n slots {DUM A B B A DUM}}
@@ -26,14 +30,15 @@ set tail_spec {
     table {A {d OA g INP s TAIL b VSS} B {d OB g INN s TAIL b VSS} T {d TAIL g VB s VSS b VSS}}
     ports {OA OB INP INN VB VSS}
 }
+dict set tail_spec kit $kit
 
 # Return the specs of several arrays: the sensor's pair, a mirror with rows of unequal length, the
 # capacitor array and the hand-written tail
 proc specs {} {
-    global tail_spec
-    set pair [yg::pair::check {kit sky130 name p ratio 10 units1 1 w 20 l 2 cascode 1 cascode_units 1 cascode_ratio 10}]
-    set mirror [yg::mirror::check {kit sky130 name m type n ratio 3 units_in 2 w 1 l 0.5 cascode 1 cascode_units 1}]
-    set caparray [yg::caparray::check {kit sky130 name c units2 16 units1 2 w 6.92 l 6.92}]
+    global tail_spec kit
+    set pair [yg::pair::check [list kit $kit name p ratio 10 units1 1 w 20 l 2 cascode 1 cascode_units 1 cascode_ratio 10]]
+    set mirror [yg::mirror::check [list kit $kit name m type n ratio 3 units_in 2 w 1 l 0.5 cascode 1 cascode_units 1]]
+    set caparray [yg::caparray::check [list kit $kit name c units2 16 units1 2 w 6.92 l 6.92]]
     return [list [yg::pair::spec $pair] [yg::mirror::spec $mirror] [yg::caparray::spec $caparray] $tail_spec]
 }
 
@@ -154,7 +159,7 @@ test netlist-several {each netlist holds every unit of the plan once, with its t
         set text [yg::array::netlist $spec]
         set found {}
         set wrong 0
-        foreach {-> device index nets} [regexp -all -inline -line {^X(\w+)_(\d+) (.*) sky130_\S+ w=\S+ l=\S+$} $text] {
+        foreach {-> device index nets} [regexp -all -inline -line {^X(\w+)_(\d+) (.*) \S+ w=\S+ l=\S+$} $text] {
             dict incr found $device
             set expected [lmap terminal [dict get $spec terminals] {dict get $spec table $device $terminal}]
             if {$nets ne [join $expected]} {
@@ -168,13 +173,13 @@ test netlist-several {each netlist holds every unit of the plan once, with its t
 
 test netlist-hand {the tail's netlist, counted by hand: 2 A, 2 B and 4 T units with the ports in order} -body {
     set text [yg::array::netlist [yg::array::check $tail_spec]]
-    list [regexp -all -line {^XA_\d+ OA INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=1$} $text] \
+    list [regexp -all -line "^XA_\\d+ OA INP TAIL VSS [dict get $facts nmos] [yg::draw::size $facts 2 1]\$" $text] \
         [regexp -all -line {^XB_\d+ OB INN TAIL VSS } $text] [regexp -all -line {^XT_\d+ TAIL VB VSS VSS } $text] \
         [regexp -line {^\.subckt yg_array_tail OA OB INP INN VB VSS$} $text]
 } -result {2 2 4 1}
 
 test frame-order {each channel holds the tracks of the row below under those of the row above} -body {
-    set spec [yg::array::check [yg::mirror::spec [yg::mirror::check {kit sky130 name m type p ratio 1 units_in 2 w 8 l 4}]]]
+    set spec [yg::array::check [yg::mirror::spec [yg::mirror::check [list kit $kit name m type p ratio 1 units_in 2 w 8 l 4]]]]
     set frame [yg::array::frame $spec {box {0 0 400 1700}}]
     set tracks [dict get $frame tracks]
     set below [tcl::mathfunc::max {*}[lmap key [dict keys $tracks *@0.1] {dict get $tracks $key}]]
@@ -212,6 +217,66 @@ test bound-rows {16 rows pass and 17 are refused} -body {
     yg::array::check [one_device $tail_spec [plan_of {*}[lrepeat 16 {DUM A DUM}]]]
     yg::array::check [one_device $tail_spec [plan_of {*}[lrepeat 17 {DUM A DUM}]]]
 } -returnCodes error -result {parameter plan: 17 rows, over the bound of 16}
+
+# Return the tap rects of a ring of x1 by y1 um and bands at given heights, all in internal units
+#
+# Each band is {y_um contacts}, contacts a list of {x0_um x1_um}. The ring's sides carry contacts
+# unless sides is 0, so that a band's ends can be measured to its own contacts.
+proc ring_rects {x1 y1 bands {sides 1}} {
+    set x [expr {round($x1 / 0.005)}]
+    set y [expr {round($y1 / 0.005)}]
+    set taps [list [list 0 0 $x 114] [list 0 [expr {$y - 114}] $x $y] [list 0 0 114 $y] [list [expr {$x - 114}] 0 $x $y]]
+    set cuts [list [list 40 40 [expr {$x - 40}] 74] [list 40 [expr {$y - 74}] [expr {$x - 40}] [expr {$y - 40}]]]
+    if {$sides} {
+        lappend cuts [list 40 40 74 [expr {$y - 40}]] [list [expr {$x - 74}] 40 [expr {$x - 40}] [expr {$y - 40}]]
+    }
+    foreach band $bands {
+        lassign $band band_y contacts
+        set middle [expr {round($band_y / 0.005)}]
+        lappend taps [list 0 [expr {$middle - 41}] $x [expr {$middle + 41}]]
+        foreach contact $contacts {
+            lassign $contact a0 a1
+            lappend cuts [list [expr {round($a0 / 0.005)}] [expr {$middle - 17}] [expr {round($a1 / 0.005)}] [expr {$middle + 17}]]
+        }
+    }
+    return [dict create psubdiff $taps psubdiffcont $cuts]
+}
+
+# Return the band gaps of a ring and whether they are tied
+proc ring_gaps {args} {
+    set gaps [band_gaps [ring_rects {*}$args] psubdiff psubdiffcont]
+    return [list $gaps [bands_tied $gaps]]
+}
+
+test band-gaps-limits {contacts 12 um apart with ends 6 um out pass, and 12.005 or 6.005 at either end fail} -body {
+    list [ring_gaps 24.34 10 {{5 {{6 6.17} {18.17 18.34}}}} 0] \
+        [ring_gaps 24.345 10 {{5 {{6 6.17} {18.175 18.345}}}} 0] \
+        [ring_gaps 24.345 10 {{5 {{6.005 6.175} {18.175 18.345}}}} 0] \
+        [ring_gaps 24.345 10 {{5 {{6 6.17} {18.17 18.34}}}} 0]
+} -result {{{{5.000 12.000 6.000}} 1} {{{5.000 12.005 6.000}} 0} {{{5.000 12.000 6.005}} 0} {{{5.000 12.000 6.005}} 0}}
+
+test band-gaps-order {the widest gap and the farther end are picked in either order} -body {
+    list [ring_gaps 20 10 {{5 {{2 2.2} {5.2 5.4} {14.4 14.6}}}} 0] \
+        [ring_gaps 20 10 {{5 {{5.4 5.6} {14.6 14.8} {17.8 18}}}} 0]
+} -result {{{{5.000 9.000 5.400}} 1} {{{5.000 9.000 5.400}} 1}}
+
+test band-gaps-several {every band is measured, the ring's sides count as contacts, and the ring is no band} -body {
+    ring_gaps 40 30 {{10 {{20 20.17}}} {20 {{10 10.17} {25 25.17}}}}
+} -result {{{10.000 19.630 0.200} {20.000 14.830 0.200}} 0}
+
+test band-gaps-bare {a band without contact, in a ring without side contacts, has gaps as wide as itself} -body {
+    ring_gaps 30 10 {{5 {}}} 0
+} -result {{{5.000 30.000 30.000}} 0}
+
+test band-gaps-missing {no tap layer, or taps that hold no ring, are refused, and a ring alone has no band} -body {
+    list [catch {band_gaps {metal1 {{0 0 10 10}}} psubdiff psubdiffcont} message] $message \
+        [catch {band_gaps {psubdiff {{0 0 100 10}}} psubdiff psubdiffcont} message] $message \
+        [ring_gaps 20 10 {}]
+} -result {1 {no tap layer among psubdiff psubdiffcont} 1 {the tap layers hold no ring} {{} 1}}
+
+test bands-tied-garbled {a garbled band is refused} -body {
+    bands_tied {{5.000 twelve 0.200}}
+} -returnCodes error -result {'5.000 twelve 0.200' is no band of y, widest gap and end gap}
 
 # Return the message of a refused spec and the files it left in a fresh folder
 proc refused {spec} {
@@ -259,19 +324,20 @@ test refused-messages {each refusal says what is wrong} -body {
     }
 } -result {{parameter plan: row 0 names device 'X', which the table lacks} {parameter table: device B has no net on terminal d} {parameter plan: row 1 is empty}}
 
-# Draw the tail array, and in the same run a row of 48 units 20 um long that is over the bound
+# Draw the tail array, and in the same run a row of 48 units that is over the bound: 20 um long on
+# SKY130, and on SG13G2, whose longest unit of 10 um keeps the row under 1000 um, also 1000 um wide
 set drawn [makeDirectory drawn]
 set scratch [makeDirectory scratch]
 set env(TMPDIR) $scratch
 set long [one_device $tail_spec [plan_of [list DUM {*}[lrepeat 46 A] DUM]]]
-set long [dict merge $long {name yg_array_long l 20}]
+set long [dict merge $long {name yg_array_long} [dict get {sky130 {l 20} sg13g2 {l 10 w 1000}} $kit]]
 lassign [draw_cells $drawn [list yg::array::mos $tail_spec yg::array::mos $long] {drc extract}] rc drawlog
 unset env(TMPDIR)
 puts "array.test: Magic drew the tail array and refused the long row (status $rc)"
 
 test layout-refused-long {the long row is refused after its unit cell is drawn, and leaves no file} -body {
-    list $rc [regexp -line {^draw: yg_array_long refused parameter plan: the array would be (\d+) by} $drawlog -> width] \
-        [expr {$width > 1000}] [glob -nocomplain -directory $drawn -tails */yg_array_long*] \
+    list $rc [regexp -line {^draw: yg_array_long refused parameter plan: the array would be (\d+) by (\d+) um} $drawlog \
+        -> width height] [expr {max($width, $height) > 1000}] [glob -nocomplain -directory $drawn -tails */yg_array_long*] \
         [glob -nocomplain -directory $scratch *]
 } -result {1 1 1 {} {}}
 
@@ -282,10 +348,16 @@ test layout-drc {the tail array is clean under Magic's full rules} -body {
 test layout-devices {the extracted tail array holds the written devices on the written nets, and dummies on VSS} -body {
     set extracted [device_rows [read_text [file join $drawn yg_array_tail.extracted.spice]]]
     set written [device_rows [read_text [file join $drawn spice yg_array_tail.spice]]]
-    set dummy {sky130_fd_pr__nfet_01v8 {VSS VSS} VSS VSS 2 1}
+    set dummy [list [dict get $facts nmos] {VSS VSS} VSS VSS 2 1]
     list [expr {[lsearch -all -inline -not -exact $extracted $dummy] eq $written}] \
         [llength [lsearch -all -exact $extracted $dummy]] [llength $written]
 } -result {1 16 8}
+
+test layout-bands {each of the tail array's three inner tap bands has contacts at most 12 um apart} -body {
+    set gaps [band_gaps [yg::draw::read_rects [file join $drawn mag yg_array_tail.mag]] \
+        [list [dict get $facts layer_ptap]] [list [dict get $facts layer_ptapc]]]
+    list [llength $gaps] [bands_tied $gaps]
+} -result {3 1}
 
 test layout-centroid {in the written tail array A and B share one centroid} -body {
     set placed [placements [file join $drawn mag yg_array_tail.mag]]

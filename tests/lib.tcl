@@ -128,7 +128,8 @@ proc labels_of {path} {
 
 # Return the devices of a netlist as sorted rows
 #
-# A transistor gives {model {drain source} gate body w l}, a MIM {model {top bottom} w l}.
+# A transistor gives {model {drain source} gate body w l}, a MIM {model {top bottom} w l}, with w and
+# l in um whether the line writes them bare or with the unit u.
 proc device_rows {text} {
     set rows {}
     foreach line [split $text \n] {
@@ -138,13 +139,13 @@ proc device_rows {text} {
         set nets {}
         set model ""
         foreach word $rest {
-            if {$model eq "" && [string match sky130_* $word]} {
+            if {$model eq "" && ([string match sky130_* $word] || [string match sg13_* $word] || $word eq "cap_cmim")} {
                 set model $word
             } elseif {$model eq ""} {
                 lappend nets $word
             }
         }
-        if {![regexp {\mw=(\S+)} $rest -> w] || ![regexp {\ml=(\S+)} $rest -> l]} {
+        if {![regexp {\mw=([-0-9.e+]+)u?(\s|$)} $rest -> w] || ![regexp {\ml=([-0-9.e+]+)u?(\s|$)} $rest -> l]} {
             error "device line without w or l: $line"
         }
         if {[llength $nets] == 4} {
@@ -165,4 +166,103 @@ proc port_labels {path} {
         lappend labels [list $index $name $layer]
     }
     return [lsort -integer -index 0 $labels]
+}
+
+# Return the contact gaps of every inner tap band of an array as {y_um widest_gap_um end_gap_um}
+#
+# rects maps layers to boxes in internal units, as yg::draw::read_rects returns them, and taps names
+# the tap diffusion layers and contacts the tap contact layers. A band is a stripe of tap layers
+# that runs the whole width of the ring, other than the ring's own bottom and top. Along its middle
+# the widest stretch between two contacts and the longer stretch from a band end to its nearest
+# contact are measured. A band with no contact has gaps as wide as itself.
+proc band_gaps {rects taps contacts} {
+    set tiles {}
+    set cuts {}
+    foreach layer [concat $taps $contacts] {
+        if {[dict exists $rects $layer]} {
+            lappend tiles {*}[dict get $rects $layer]
+            if {$layer in $contacts} {
+                lappend cuts {*}[dict get $rects $layer]
+            }
+        }
+    }
+    if {[llength $tiles] == 0} {
+        error "no tap layer among [concat $taps $contacts]"
+    }
+    set xmin [tcl::mathfunc::min {*}[lmap tile $tiles {lindex $tile 0}]]
+    set xmax [tcl::mathfunc::max {*}[lmap tile $tiles {lindex $tile 2}]]
+
+    # Find the slabs in y that the tap layers cross from end to end
+    set levels [lsort -integer -unique [concat {*}[lmap tile $tiles {list [lindex $tile 1] [lindex $tile 3]}]]]
+    set stripes {}
+    foreach y0 [lrange $levels 0 end-1] y1 [lrange $levels 1 end] {
+        set spans [lsort -integer -index 0 [lmap tile $tiles {
+            lassign $tile a0 b0 a1 b1
+            if {$b0 > $y0 || $b1 < $y1} {
+                continue
+            }
+            list $a0 $a1
+        }]]
+        set reach $xmin
+        foreach span $spans {
+            if {[lindex $span 0] > $reach} {
+                break
+            }
+            set reach [expr {max($reach, [lindex $span 1])}]
+        }
+        if {$reach < $xmax} {
+            continue
+        }
+        if {[llength $stripes] > 0 && [lindex $stripes end 1] == $y0} {
+            lset stripes end 1 $y1
+        } else {
+            lappend stripes [list $y0 $y1]
+        }
+    }
+    if {[llength $stripes] < 2} {
+        error "the tap layers hold no ring"
+    }
+
+    # Measure the contacts along the middle of every inner band
+    set result {}
+    foreach stripe [lrange $stripes 1 end-1] {
+        set y [expr {([lindex $stripe 0] + [lindex $stripe 1]) / 2.0}]
+        set spans [lsort -real -index 0 [lmap cut $cuts {
+            lassign $cut a0 b0 a1 b1
+            if {$b0 > $y || $b1 < $y} {
+                continue
+            }
+            list $a0 $a1
+        }]]
+        set widest 0
+        set ends [expr {$xmax - $xmin}]
+        if {[llength $spans] > 0} {
+            set reach [lindex $spans 0 1]
+            foreach span [lrange $spans 1 end] {
+                set widest [expr {max($widest, [lindex $span 0] - $reach)}]
+                set reach [expr {max($reach, [lindex $span 1])}]
+            }
+            set ends [expr {max([lindex $spans 0 0] - $xmin, $xmax - $reach, 0)}]
+        } else {
+            set widest $ends
+        }
+        lappend result [list [format %.3f [expr {$y * 0.005}]] [format %.3f [expr {$widest * 0.005}]] \
+            [format %.3f [expr {$ends * 0.005}]]]
+    }
+    return $result
+}
+
+# Tell whether every band of band_gaps has its contacts at most spacing um apart and its ends at most
+# reach um from a contact, as LU.d and LU.d1 of SG13G2 ask for 6 um of reach
+proc bands_tied {gaps {spacing 12} {reach 6}} {
+    foreach band $gaps {
+        if {[llength $band] != 3 || ![string is double -strict [lindex $band 1]] || ![string is double -strict [lindex $band 2]]} {
+            error "'$band' is no band of y, widest gap and end gap"
+        }
+        lassign $band - widest ends
+        if {$widest > $spacing + 1e-9 || $ends > $reach + 1e-9} {
+            return 0
+        }
+    }
+    return 1
 }

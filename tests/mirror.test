@@ -11,7 +11,16 @@ source [file join $root tcl yarrowgen draw.tcl]
 source [file join $root tcl yarrowgen array.tcl]
 source [file join $root tcl yarrowgen mirror.tcl]
 
-set base {kit sky130 name yg_mirror_t type p ratio 1 units_in 2 w 8 l 4 cascode 1 cascode_units 2}
+# Read the kit of this run, its size limits and the sizes just past them
+set kit [test_kit]
+set facts [yg::kit::load_layout $kit]
+set wmin [dict get $facts mos_wmin]
+set lmin [dict get $facts mos_lmin]
+set lmax [dict get $facts mos_lmax]
+set wunder [format %.3f [expr {$wmin - 0.005}]]
+set lunder [format %.3f [expr {$lmin - 0.005}]]
+set lover [format %.3f [expr {$lmax + 0.005}]]
+set base [list kit $kit name yg_mirror_t type p ratio 1 units_in 2 w 8 l 4 cascode 1 cascode_units 2]
 
 # Return the rows planned for a parameter dict
 proc rows_of {params} {
@@ -182,20 +191,20 @@ test check-dummies-limit {dummies 1 passes and 0 is refused} -body {
     yg::mirror::check [dict merge $base {dummies 0}]
 } -returnCodes error -match glob -result {parameter dummies: '0' *}
 
-test check-w-minimum {w 0.42 passes and 0.415 is refused} -body {
-    yg::mirror::check [dict merge $base {w 0.42}]
-    yg::mirror::check [dict merge $base {w 0.415}]
-} -returnCodes error -result {parameter w: 0.415 um is under the kit minimum of 0.42 um}
+test check-w-minimum "w $wmin passes and $wunder is refused" -body {
+    yg::mirror::check [dict merge $base [list w $wmin]]
+    yg::mirror::check [dict merge $base [list w $wunder]]
+} -returnCodes error -result "parameter w: $wunder um is under the kit minimum of $wmin um"
 
-test check-l-minimum {l 0.15 passes and 0.145 is refused} -body {
-    yg::mirror::check [dict merge $base {l 0.15}]
-    yg::mirror::check [dict merge $base {l 0.145}]
-} -returnCodes error -result {parameter l: 0.145 um is under the kit minimum of 0.15 um}
+test check-l-minimum "l $lmin passes and $lunder is refused" -body {
+    yg::mirror::check [dict merge $base [list l $lmin]]
+    yg::mirror::check [dict merge $base [list l $lunder]]
+} -returnCodes error -result "parameter l: $lunder um is under the kit minimum of $lmin um"
 
-test check-l-maximum {l 20 passes and 20.005 is refused} -body {
-    yg::mirror::check [dict merge $base {l 20}]
-    yg::mirror::check [dict merge $base {l 20.005}]
-} -returnCodes error -result {parameter l: 20.005 um is over the kit maximum of 20 um}
+test check-l-maximum "l $lmax passes and $lover is refused" -body {
+    yg::mirror::check [dict merge $base [list l $lmax]]
+    yg::mirror::check [dict merge $base [list l $lover]]
+} -returnCodes error -result "parameter l: $lover um is over the kit maximum of $lmax um"
 
 test check-off-grid {w 4.002 is off the 5 nm grid} -body {
     yg::mirror::check [dict merge $base {w 4.002}]
@@ -232,8 +241,8 @@ test check-unknown {an unknown parameter is refused} -body {
 test refused-writes-nothing {every refused dict leaves the output folder empty} -body {
     set out [makeDirectory refused]
     set written {}
-    foreach bad {{ratio 0.999} {ratio 1.5} {units_in 0} {cascode_units 0} {dummies 0} {w 0.415}
-            {l 0.145} {l 20.005} {w 4.002} {w ""} {type x} {kit nokit} {name 1x1} {cascode 2} {m 2}} {
+    foreach bad [list {ratio 0.999} {ratio 1.5} {units_in 0} {cascode_units 0} {dummies 0} [list w $wunder] \
+            [list l $lunder] [list l $lover] {w 4.002} {w ""} {type x} {kit nokit} {name 1x1} {cascode 2} {m 2}] {
         set rc [catch {yg::mirror [dict merge $base $bad [list outdir $out]]} message]
         lappend written [list $rc [string match "parameter *" $message] \
             [llength [glob -nocomplain -directory $out -types f */* *]]]
@@ -245,7 +254,7 @@ test refused-writes-nothing {every refused dict leaves the output folder empty} 
 
 test netlist-units {the netlist repeats units, wires the wide-swing cascode and carries no m=} -body {
     set text [yg::mirror::netlist [yg::mirror::check [dict merge $base {ratio 3 units_in 1 cascode_units 2}]]]
-    list [regexp -all {\nXMIN_\d+ MID_IN IN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4} $text] \
+    list [regexp -all "\nXMIN_\\d+ MID_IN IN VDD VDD [dict get $facts pmos] [yg::draw::size $facts 8 4]" $text] \
         [regexp -all {\nXMOUT_\d+ MID_OUT IN VDD VDD } $text] \
         [regexp -all {\nXMINC_\d+ IN CG MID_IN VDD } $text] \
         [regexp -all {\nXMOUTC_\d+ OUT CG MID_OUT VDD } $text] \
@@ -254,7 +263,7 @@ test netlist-units {the netlist repeats units, wires the wide-swing cascode and 
 
 test netlist-nmos-plain {an NMOS mirror without cascodes is diode-connected at IN and tied to VSS} -body {
     set text [yg::mirror::netlist [yg::mirror::check [dict merge $base {type n cascode 0 ratio 2}]]]
-    list [regexp -all {\nXMIN_\d+ IN IN VSS VSS sky130_fd_pr__nfet_01v8 } $text] \
+    list [regexp -all "\nXMIN_\\d+ IN IN VSS VSS [dict get $facts nmos] " $text] \
         [regexp -all {\nXMOUT_\d+ OUT IN VSS VSS } $text] [regexp {\n.subckt yg_mirror_t IN OUT VSS\n} $text]
 } -result {2 4 1}
 
@@ -264,13 +273,13 @@ test ports-order {ports follow the type and the cascode option} -body {
 } -result {{IN OUT CG VDD} {IN OUT VSS}}
 
 # Draw four mirrors in one Magic run: the sensor's, a longer cascode row of other parity, a
-# longer mirror row with an odd cascode pair and two dummies, and a plain one at the minimum size
-set cells {
-    {name yg_mirror_test_p type p ratio 1 units_in 2 w 8 l 4 cascode 1 cascode_units 2}
-    {name yg_mirror_test_n12 type n ratio 2 units_in 1 w 2 l 1 cascode 1 cascode_units 2}
-    {name yg_mirror_test_n13 type n ratio 3 units_in 2 w 1 l 0.5 cascode 1 cascode_units 1 dummies 2}
-    {name yg_mirror_test_pmin type p ratio 1 units_in 1 w 0.42 l 0.15 cascode 0}
-}
+# longer mirror row with an odd cascode pair and two dummies, and a plain one at the kit minimum
+set cells [list \
+    {name yg_mirror_test_p type p ratio 1 units_in 2 w 8 l 4 cascode 1 cascode_units 2} \
+    {name yg_mirror_test_n12 type n ratio 2 units_in 1 w 2 l 1 cascode 1 cascode_units 2} \
+    {name yg_mirror_test_n13 type n ratio 3 units_in 2 w 1 l 0.5 cascode 1 cascode_units 1 dummies 2} \
+    [list name yg_mirror_test_pmin type p ratio 1 units_in 1 w $wmin l $lmin cascode 0] \
+]
 set drawn [makeDirectory drawn]
 lassign [draw_cells $drawn [concat {*}[lmap params $cells {list yg::mirror $params}]] drc] rc drawlog
 puts "mirror.test: Magic drew [llength $cells] test mirrors (status $rc)"
@@ -288,6 +297,15 @@ test layout-drawn {Magic draws the test mirrors and exits 0} -body {
 test layout-drc {every test mirror is clean under Magic's full rules} -body {
     lmap params $cells {reported $drawlog [dict get $params name] drc}
 } -result {0 0 0 0}
+
+test layout-bands {the tap band between the mirror and cascode rows has contacts at most 12 um apart} -body {
+    lmap params $cells {
+        set well [expr {[dict get $params type] eq "p" ? "n" : "p"}]
+        set gaps [band_gaps [yg::draw::read_rects [file join $drawn mag [dict get $params name].mag]] \
+            [list [dict get $facts layer_${well}tap]] [list [dict get $facts layer_${well}tapc]]]
+        list [llength $gaps] [bands_tied $gaps]
+    }
+} -result {{1 1} {1 1} {1 1} {0 1}}
 
 test layout-counts {the written unit counts equal the ratio times the input units} -body {
     lmap params $cells {

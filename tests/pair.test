@@ -11,7 +11,14 @@ source [file join $root tcl yarrowgen draw.tcl]
 source [file join $root tcl yarrowgen array.tcl]
 source [file join $root tcl yarrowgen pair.tcl]
 
-set base {kit sky130 name yg_pair_t ratio 10 units1 1 w 4 l 1 cascode 1 cascode_units 2}
+# Read the kit of this run, its minimum sizes and the sizes just under them
+set kit [test_kit]
+set facts [yg::kit::load_layout $kit]
+set wmin [dict get $facts mos_wmin]
+set lmin [dict get $facts mos_lmin]
+set wunder [format %.3f [expr {$wmin - 0.005}]]
+set lunder [format %.3f [expr {$lmin - 0.005}]]
+set base [list kit $kit name yg_pair_t ratio 10 units1 1 w 4 l 1 cascode 1 cascode_units 2]
 
 # Return the rows planned for a parameter dict
 proc rows_of {params} {
@@ -98,15 +105,15 @@ test check-ratio-fraction {a ratio that gives a fraction of a unit is refused} -
     yg::pair::check [dict merge $base {ratio 2.5}]
 } -returnCodes error -match glob -result {parameter ratio: *not a whole unit count}
 
-test check-w-minimum {w 0.42 passes and w 0.415 is refused} -body {
-    yg::pair::check [dict merge $base {w 0.42}]
-    yg::pair::check [dict merge $base {w 0.415}]
-} -returnCodes error -match glob -result {parameter w: 0.415 um is under the kit minimum*}
+test check-w-minimum "w $wmin passes and w $wunder is refused" -body {
+    yg::pair::check [dict merge $base [list w $wmin]]
+    yg::pair::check [dict merge $base [list w $wunder]]
+} -returnCodes error -match glob -result "parameter w: $wunder um is under the kit minimum*"
 
-test check-l-minimum {l 0.15 passes and l 0.145 is refused} -body {
-    yg::pair::check [dict merge $base {l 0.15}]
-    yg::pair::check [dict merge $base {l 0.145}]
-} -returnCodes error -match glob -result {parameter l: 0.145 um is under the kit minimum*}
+test check-l-minimum "l $lmin passes and l $lunder is refused" -body {
+    yg::pair::check [dict merge $base [list l $lmin]]
+    yg::pair::check [dict merge $base [list l $lunder]]
+} -returnCodes error -match glob -result "parameter l: $lunder um is under the kit minimum*"
 
 test check-off-grid {w 4.002 is off the 5 nm grid} -body {
     yg::pair::check [dict merge $base {w 4.002}]
@@ -150,8 +157,8 @@ test check-cascode-ratio-garbled {a cascode ratio of 0, 1.5 or ten is refused} -
 test refused-writes-nothing {every refused dict leaves the output folder empty} -body {
     set out [makeDirectory refused]
     set written {}
-    foreach bad {{ratio 0.5} {units1 1.5} {w 0.4} {l 0.1} {w 4.001} {kit nokit} {body source} {ratio 3}
-            {cascode_units 1 cascode_ratio 3} {cascode_units 2 cascode_ratio 10} {cascode_ratio 0}} {
+    foreach bad [list {ratio 0.5} {units1 1.5} [list w $wunder] [list l $lunder] {w 4.001} {kit nokit} {body source} \
+            {ratio 3} {cascode_units 1 cascode_ratio 3} {cascode_units 2 cascode_ratio 10} {cascode_ratio 0}] {
         catch {yg::pair [dict merge $base $bad [list outdir $out]]}
         lappend written [llength [glob -nocomplain -directory $out -types f */* *]]
     }
@@ -187,7 +194,7 @@ test plan-netlist-agree {plan and netlist hold the same unit counts at cascode_r
 test refused-oversize {the review's pair of 1000 units a side is refused at once and writes nothing} -body {
     set out [makeDirectory oversize]
     set started [clock milliseconds]
-    set rc [catch {yg::pair [list kit sky130 name p5 ratio 10 units1 1000 w 17 l 2 outdir $out]} message]
+    set rc [catch {yg::pair [list kit $kit name p5 ratio 10 units1 1000 w 17 l 2 outdir $out]} message]
     list $rc $message [expr {[clock milliseconds] - $started < 2000}] \
         [llength [glob -nocomplain -directory $out -types f */* *]]
 } -cleanup {
@@ -201,7 +208,7 @@ test check-units-bound {40 M2 units pass and 42 are refused} -body {
 
 # Draw two pairs in Magic for the layout tests: cascodes of two units a side, and 1:10 cascodes as
 # the sensor has
-set sensor_like {kit sky130 ratio 10 w 4 l 1 cascode 1 cascode_units 2}
+set sensor_like {ratio 10 w 4 l 1 cascode 1 cascode_units 2}
 set drawn [makeDirectory drawn]
 lassign [draw_cells $drawn [list \
     yg::pair [dict merge $sensor_like {name yg_pair_test}] \
@@ -215,6 +222,14 @@ test layout-drawn {Magic draws both test pairs and exits 0} -body {
 test layout-drc {both test pairs are clean under Magic's full rules} -body {
     list [reported $drawlog yg_pair_test drc] [reported $drawlog yg_pair_ratio drc]
 } -result {0 0}
+
+test layout-bands {each of the three inner tap bands of both pairs has contacts at most 12 um apart} -body {
+    lmap cell {yg_pair_test yg_pair_ratio} {
+        set gaps [band_gaps [yg::draw::read_rects [file join $drawn mag $cell.mag]] \
+            [list [dict get $facts layer_ptap]] [list [dict get $facts layer_ptapc]]]
+        list [llength $gaps] [bands_tied $gaps]
+    }
+} -result {{3 1} {3 1}}
 
 test layout-centroid {in the written layout M1 and M2 units share one centroid} -body {
     set placed [placements [file join $drawn mag yg_pair_test.mag]]

@@ -625,6 +625,7 @@ proc yg::array::tracks {spec frame} {
 
 # Wire every terminal of every unit to its track in the channel that the terminal faces
 proc yg::array::wire_units {spec unit frame placed} {
+    variable via_half
     variable pad_half_y
     set parts {s source d drain g bar}
     foreach unit_place $placed {
@@ -644,7 +645,7 @@ proc yg::array::wire_units {spec unit frame placed} {
             } else {
                 yg::draw::rect metal1 $x0 [expr {$y - $pad_half_y}] $x1 [expr {$center + $b0}]
             }
-            yg::draw::via1 [expr {($x0 + $x1) / 2}] $y 26 32 [dict get $frame cut]
+            yg::draw::via1 [expr {($x0 + $x1) / 2}] $y $via_half $pad_half_y [dict get $frame cut]
         }
     }
 }
@@ -694,19 +695,21 @@ proc yg::array::wire_dummies {spec unit frame placed} {
 # Join the tracks of every net that has more than one left of the ring, and tie the ring net's tracks
 proc yg::array::join_tracks {spec frame} {
     variable via_half
+    variable pad_half_y
     variable ring_band
     dict for {net x} [dict get $frame joins] {
         set ys [lmap key [dict get $frame places $net] {dict get $frame tracks $key}]
         yg::draw::rect metal1 [expr {$x - $via_half}] [tcl::mathfunc::min {*}$ys] [expr {$x + $via_half}] \
             [tcl::mathfunc::max {*}$ys]
         foreach y $ys {
-            yg::draw::via1 $x $y 26 32 [dict get $frame cut]
+            yg::draw::via1 $x $y $via_half $pad_half_y [dict get $frame cut]
         }
     }
     set ring [dict get $spec ring]
     if {[dict exists $frame places $ring]} {
         foreach key [dict get $frame places $ring] {
-            yg::draw::via1 [expr {$ring_band / 2}] [dict get $frame tracks $key] 26 32 [dict get $frame cut]
+            yg::draw::via1 [expr {$ring_band / 2}] [dict get $frame tracks $key] $via_half $pad_half_y \
+                [dict get $frame cut]
         }
     }
 }
