@@ -187,6 +187,26 @@ test frame-order {each channel holds the tracks of the row below under those of 
     list [expr {$below < $above}] [lsort [dict keys [dict get $frame joins]]] [llength [dict keys $tracks *@0.1]]
 } -result {1 {IN MID_IN MID_OUT} 3}
 
+# Return how far the band of a two-row spec lies above the highest track of the row below and below
+# the lowest track of the row above, and the via1 half width, in internal units
+proc band_clearance {spec} {
+    set frame [yg::array::frame [yg::array::check $spec] {box {0 0 400 1700}}]
+    set band [lindex [dict get $frame bands] 0]
+    set tracks [dict get $frame tracks]
+    set below [tcl::mathfunc::max {*}[lmap key [dict keys $tracks *@0.1] {dict get $tracks $key}]]
+    set above [tcl::mathfunc::min {*}[lmap key [dict keys $tracks *@1.1] {dict get $tracks $key}]]
+    return [list [expr {$band - $below}] [expr {$above - $band}] [dict get $frame cut]]
+}
+
+test frame-band-slot {a band with metal1 takes a slot of its own, with more tracks below or above, and one without sits mid-channel} -body {
+    set two_rows {{orient n slots {DUM A B B A DUM}} {orient v slots {DUM T T T T DUM}}}
+    set tail [with $tail_spec plan $two_rows]
+    set mirror [yg::mirror::spec [yg::mirror::check {name m type p ratio 1 units_in 2 w 8 l 4}]]
+    lmap name {sky130 sg13g2} {
+        list [band_clearance [with $tail kit $name]] [band_clearance [with $mirror kit $name]]
+    }
+} -result {{{0 112 26} {112 0 26}} {{112 112 20} {112 112 20}}}
+
 test frame-width-bound {an array of 999.98 um passes and one of 1000.01 um is refused} -body {
     # Width in internal units is 724 + 3 x for a unit x wide in a row of three slots, with no join
     set spec [yg::array::check [one_device $tail_spec {{orient n slots {DUM A DUM}}}]]
