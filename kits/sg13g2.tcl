@@ -25,7 +25,7 @@ return [dict merge [dict create \
     mos_lmax        10 \
     mim             cap_cmim \
     mim_ca_f_um2    1.5e-15 \
-    mim_dw_um       0.0 \
+    mim_dw_um       0.053 \
     mim_min         1.14 \
     magic_nmos_draw sg13g2::sg13_lv_nmos_draw \
     magic_nmos_defaults sg13g2::sg13_lv_nmos_defaults \
