@@ -1201,8 +1201,13 @@ proc yg::size::verdict {flag} {
     return [expr {$flag ? "pass" : "FAIL"}]
 }
 
-proc yg::size::write_report {path facts request plan switch pairs judged core slow supply loop values run cpu_s failures} {
+proc yg::size::write_report {path facts request plan switch pairs judged core slow supply loop values run cpu_s failures
+        {listed {}}} {
     set status [expr {[llength $failures] == 0 ? "Every check passes." : "The run FAILS."}]
+    if {[llength $failures] > 0 && [llength $listed] > 0} {
+        append status " The open list names [join [lmap key $listed {string cat `yarrowgen:miss:$key`}] {, }]\
+            as known misses."
+    }
     set topology [dict get $request core_topology]
     set sizes [core_sizes $facts $request $plan $pairs]
 
@@ -1741,10 +1746,10 @@ proc yg::size::main {arguments} {
 
     # Read the arguments
     if {[llength $arguments] < 1 || [llength $arguments] % 2 != 1} {
-        error "usage: tclsh sizing/size.tcl KIT ?-request FILE? ?-build FOLDER? ?-report FILE?"
+        error "usage: tclsh sizing/size.tcl KIT ?-request FILE? ?-build FOLDER? ?-report FILE? ?-pending FILE?"
     }
     set kit [lindex $arguments 0]
-    set options [dict create -request {} -build {} -report {}]
+    set options [dict create -request {} -build {} -report {} -pending [file join $root signoff pending]]
     foreach {flag value} [lrange $arguments 1 end] {
         if {![dict exists $options $flag]} {
             error "parameter $flag: unknown option"
@@ -1884,16 +1889,72 @@ proc yg::size::main {arguments} {
         [dict get $loop failures] [dict get $supply failures]]
     set values [values $facts $request $plan $switch $pairs $judged]
     set cpu_s [expr {[child_cpu_s] - $cpu_before + [own_cpu_s]}]
+    lassign [sort_misses $kit $failures [dict get $options -pending]] listed unlisted stale
     write_report $report $facts $request $plan $switch $pairs $judged $core $slow $supply $loop $values $run \
-        $cpu_s $failures
+        $cpu_s $failures $listed
     say "wrote $report"
-    if {[llength $failures] > 0} {
-        error "constraint [join $failures {; constraint }]"
+    if {[llength $unlisted] > 0} {
+        error "constraint [join $unlisted {; constraint }]"
+    }
+    if {[llength $stale] > 0} {
+        error "[join [lmap key $stale {string cat $key " passes now: drop yarrowgen:miss:$key from signoff/pending"}] {; }]"
+    }
+    if {[llength $listed] > 0} {
+        set run "$run, failing the known misses [join $listed {, }]"
+        say "every failed constraint is a known miss of the open list: [join $listed {, }]"
     }
     write_params $params_path $values $run
     write_dict $dict_path $values $run
     say "wrote $params_path and $dict_path"
     say [format "done in %.1f s wall, %.1f s CPU" [expr {([clock milliseconds] - $start) / 1e3}] $cpu_s]
+}
+
+# Known misses
+
+# Return the open-list name of a failed constraint, from the words before its colon
+proc yg::size::miss_key {kit failure} {
+    if {![regexp {^([a-zA-Z0-9 ()]+):} $failure -> words]} {
+        error "failure '$failure' names no constraint"
+    }
+    set slug [string trim [regsub -all {[^a-z0-9]+} [string tolower $words] _] _]
+    return sizing_${kit}_$slug
+}
+
+# Sort failures by the yarrowgen:miss rows of the open list
+#
+# Returns the listed keys, the failures that no row names, and the rows of this kit's sizing that
+# name no failure, which must be dropped once the constraint is met.
+proc yg::size::sort_misses {kit failures pending_path} {
+    if {![file readable $pending_path]} {
+        error "parameter pending: $pending_path is missing"
+    }
+    set channel [open $pending_path]
+    set rows {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^yarrowgen:miss:(sizing_\S+)} $line -> key]} {
+            lappend rows $key
+        }
+    }
+    close $channel
+    set listed {}
+    set unlisted {}
+    foreach failure $failures {
+        set key [miss_key $kit $failure]
+        if {$key in $rows} {
+            if {$key ni $listed} {
+                lappend listed $key
+            }
+        } else {
+            lappend unlisted $failure
+        }
+    }
+    set stale {}
+    foreach key $rows {
+        if {[string match sizing_${kit}_* $key] && $key ni $listed} {
+            lappend stale $key
+        }
+    }
+    return [list $listed $unlisted $stale]
 }
 
 # Read CPU time of finished children and of this process from /proc
