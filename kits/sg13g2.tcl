@@ -4,7 +4,7 @@
 # layout facts that yg::draw needs come with the SG13G2 primitives, so a primitive refuses this kit
 # and names the first missing fact. V_REF is provisional until the SG13G2 sizing picks it.
 
-return [dict create \
+return [dict merge [dict create \
     name            sg13g2 \
     signoff_kit     ihp-sg13g2 \
     pdk             ihp-sg13g2 \
@@ -50,4 +50,18 @@ return [dict create \
     track_pitch     0.56 \
     mos_lmin_folded 0.26 \
     tap_band_roles  {} \
-]
+] [
+    # Facts of yg::corebias
+    #
+    # The generator draws a MIM's bottom-plate contact beside the plate only when asked. Via pads
+    # hold Via1 to Via4 of 0.19 um in 0.005 um all round (V1.a, V2.a, V2.c), Metal2 to Metal4 of
+    # 0.144 um2 (M2.d), and TopVia1 of 0.42 um in 0.1 um of Metal5 (TV1.a, TV1.c) under TopMetal1 of
+    # 1.64 um (TM1.a). Metal1 spacing is M1.b.
+    dict create \
+        magic_mim_extra {upcontact 1} \
+        m1_space        0.18 \
+        route_width     {metal1 0.16 metal2 0.2 metal3 0.2 metal4 0.2 metal5 0.2 metal6 1.64} \
+        route_contacts  {via1 via2 via3 via4 via5} \
+        route_pad       {via1 {0.2 0.38 0.38} via2 {0.2 0.38 0.38} via3 {0.2 0.38 0.38}
+                         via4 {0.2 0.38 0.38} via5 {0.62 0.62 1.64}}
+]]

@@ -177,10 +177,13 @@ proc yg::corebias::draw_devices {p facts magdir} {
             set device_params [[dict get $facts magic_mim_defaults]]
             dict set device_params w [dict get $p ${size}_side]
             dict set device_params l [dict get $p ${size}_side]
+            if {[dict exists $facts magic_mim_extra]} {
+                set device_params [dict merge $device_params [dict get $facts magic_mim_extra]]
+            }
             [dict get $facts magic_mim_draw] $device_params
             yg::draw::save_cell $cell $magdir
-            set shape [yg::caparray::unit_geometry [file join $magdir $cell.mag]]
-            dict set shape bbox [dict get $shape metal3]
+            set shape [yg::corebias::mim_geometry $facts [file join $magdir $cell.mag]]
+            dict set shape bbox [yg::draw::bound [list [dict get $shape bottom] [dict get $shape contact]]]
         } else {
             set kind [expr {$type eq "n" ? "nmos" : "pmos"}]
             set bbox [yg::draw::mos_cell $facts $cell $kind [dict get $p ${size}_w] [dict get $p ${size}_l] 1 \
@@ -195,6 +198,38 @@ proc yg::corebias::draw_devices {p facts magdir} {
         dict set geometry $device $shape
     }
     return $geometry
+}
+
+# Read the plates and the bottom-plate contact of a saved MIM cell
+#
+# The top plate is the MIM contact with the top metal on and around it, the contact the top metal
+# right of the MIM, and the bottom plate the bound of the bottom metal.
+proc yg::corebias::mim_geometry {facts path} {
+    set boxes [yg::draw::read_rects $path]
+    set bottom_layer [dict get $facts layer_m3]
+    set top_layer [dict get $facts layer_m4]
+    foreach layer [list mimcap mimcapcontact $bottom_layer $top_layer] {
+        if {![dict exists $boxes $layer]} {
+            error "MIM cell $path holds no $layer"
+        }
+    }
+
+    # Sort the top metal into plate and contact
+    set capm [yg::draw::bound [concat [dict get $boxes mimcap] [dict get $boxes mimcapcontact]]]
+    set plate [dict get $boxes mimcapcontact]
+    set contact {}
+    foreach rect [dict get $boxes $top_layer] {
+        if {[lindex $rect 0] >= [lindex $capm 2]} {
+            lappend contact $rect
+        } else {
+            lappend plate $rect
+        }
+    }
+    if {$contact eq ""} {
+        error "MIM cell $path has no bottom-plate contact beside its plate"
+    }
+    return [dict create capm $capm plate [yg::draw::bound $plate] contact [yg::draw::bound $contact] \
+        bottom [yg::draw::bound [dict get $boxes $bottom_layer]]]
 }
 
 # Shift a box by an offset
@@ -617,17 +652,22 @@ proc yg::corebias::wire_mos {layout device shape drain gate source} {
 
 # Strap a MIM's plates to their tracks, or to a rail's band
 #
-# The top plate leaves on metal4 from its left part and the bottom plate on metal3 above its
-# contact, so that the two straps and their via stacks stay well apart.
+# The top plate leaves on the top metal from its left part and the bottom plate on the bottom
+# metal above its contact, so that the two straps and their via stacks stay well apart. A strap is
+# never narrower than its layer allows.
 proc yg::corebias::wire_mim {layout facts device shape top bottom} {
     variable strap_half
     lassign [dict get $layout place $device] dx dy
     lassign [yg::corebias::shift [dict get $shape plate] $dx $dy] px0 py0 px1 py1
-    lassign [yg::corebias::shift [dict get $shape metal3] $dx $dy] mx0 my0 mx1 my1
+    lassign [yg::corebias::shift [dict get $shape bottom] $dx $dy] mx0 my0 mx1 my1
     lassign [yg::corebias::shift [dict get $shape contact] $dx $dy] cx0 - cx1 -
+    set top_layer [dict get $facts layer_m4]
+    set bottom_layer [dict get $facts layer_m3]
+    set top_x [expr {$px0 + $strap_half + [yg::corebias::half_width $facts $top_layer]}]
     set points {}
-    foreach {net layer x middle} [list $top metal4 [expr {$px0 + 2 * $strap_half}] [expr {($py0 + $py1) / 2}] \
-            $bottom metal3 [expr {($cx0 + $cx1) / 2}] [expr {($my0 + $my1) / 2}]] {
+    foreach {net layer x middle} [list $top $top_layer $top_x [expr {($py0 + $py1) / 2}] \
+            $bottom $bottom_layer [expr {($cx0 + $cx1) / 2}] [expr {($my0 + $my1) / 2}]] {
+        set half [yg::corebias::half_width $facts $layer]
         if {$net in {VDD VSS}} {
             set y [dict get $layout rail_y $net]
             set from metal1
@@ -637,11 +677,18 @@ proc yg::corebias::wire_mim {layout facts device shape top bottom} {
             set from metal2
             lappend points [list $channel $net $x]
         }
-        yg::draw::rect $layer [expr {$x - $strap_half}] [expr {min($y, $middle) - $strap_half}] \
-            [expr {$x + $strap_half}] [expr {max($y, $middle) + $strap_half}]
+        yg::draw::rect $layer [expr {$x - $half}] [expr {min($y, $middle) - $half}] \
+            [expr {$x + $half}] [expr {max($y, $middle) + $half}]
         yg::route::draw_stack $facts [expr {$x * 0.005}] [expr {$y * 0.005}] $from $layer
     }
     return $points
+}
+
+# Return the half width of a MIM strap on a layer, in internal units
+proc yg::corebias::half_width {facts layer} {
+    variable strap_half
+    set least [expr {[yg::draw::units [dict get $facts route_width $layer]] / 2}]
+    return [expr {max($strap_half, $least)}]
 }
 
 # Raise every jumper through its net's tracks, or into its rail
@@ -696,7 +743,7 @@ proc yg::corebias::draw_tracks {layout points} {
 }
 
 # Tap the substrate on VSS along the bottom and the n-well on VDD along the top
-proc yg::corebias::draw_taps {layout facts} {
+proc yg::corebias::draw_taps {layout facts geometry} {
     variable tap_band
     variable band_half
     set x_right [dict get $layout x_right]
@@ -712,14 +759,83 @@ proc yg::corebias::draw_taps {layout facts} {
         [expr {$x_right + $enclosure}] [expr {[dict get $layout vdd_y1] + $enclosure}]
 
     # Run the middle bands in local interconnect only, so that gate stubs cross them on metal1
+    set x0 [expr {$tap_band / 2}]
+    set x1 [expr {$x_right - $tap_band / 2}]
     dict for {net y} [dict get $layout middle] {
         set kind [expr {$net eq "VSS" ? "ptap" : "ntap"}]
         yg::draw::rect [dict get $facts layer_$kind] 0 [expr {$y - $band_half}] $x_right [expr {$y + $band_half}]
-        foreach layer [list [dict get $facts layer_${kind}c] [dict get $facts layer_li]] reach {17 33} {
-            yg::draw::rect $layer [expr {$tap_band / 2 - $reach}] [expr {$y - 17}] \
-                [expr {$x_right - $tap_band / 2 + $reach}] [expr {$y + 17}]
+        if {[dict get $facts layer_li] ne [dict get $facts layer_m1]} {
+            foreach layer [list [dict get $facts layer_${kind}c] [dict get $facts layer_li]] reach {17 33} {
+                yg::draw::rect $layer [expr {$x0 - $reach}] [expr {$y - 17}] [expr {$x1 + $reach}] [expr {$y + 17}]
+            }
+            continue
+        }
+        yg::corebias::draw_band_pieces $layout $facts $geometry $net $kind $y $x0 $x1
+    }
+}
+
+# Draw a middle band's contacts in pieces between the metal1 that crosses it, joined on metal2
+#
+# A kit whose contacts land on metal1 itself, with no local interconnect below it, would short
+# every gate stub and jumper that crosses a whole band. Each piece gets a via1 to a metal2 strap
+# along the band, so that no piece hangs on the diffusion alone.
+proc yg::corebias::draw_band_pieces {layout facts geometry net kind y x0 x1} {
+    variable track_half
+    set space [yg::draw::units [dict get $facts m1_space]]
+    set pieces [yg::corebias::band_pieces [yg::corebias::crossings $layout $geometry $net] \
+        [expr {$x0 - 33}] [expr {$x1 + 33}] $space 100]
+    if {[llength $pieces] == 0} {
+        error "the middle $net band has no room for a contact between the metal1 that crosses it"
+    }
+    set xs {}
+    foreach piece $pieces {
+        lassign $piece a b
+        yg::draw::rect [dict get $facts layer_${kind}c] [expr {$a + 16}] [expr {$y - 17}] [expr {$b - 16}] [expr {$y + 17}]
+        yg::draw::rect [dict get $facts layer_li] $a [expr {$y - 33}] $b [expr {$y + 33}]
+        set x [expr {($a + $b) / 2}]
+        yg::draw::via1 $x $y
+        lappend xs $x
+    }
+    yg::draw::rect metal2 [expr {[lindex $xs 0] - 32}] [expr {$y - $track_half}] \
+        [expr {[lindex $xs end] + 32}] [expr {$y + $track_half}]
+}
+
+# Return the spans {x0 x1} of metal1 that cross the middle band of a rail: the gate stubs of the
+# rail's row and every jumper of another net
+proc yg::corebias::crossings {layout geometry net} {
+    set row [dict get {VSS n VDD p} $net]
+    set spans {}
+    dict for {device shape} $geometry {
+        if {[dict get $shape type] ne $row || [lindex [dict get $shape nets] 1] eq $net} {
+            continue
+        }
+        lassign [dict get $layout place $device] dx dy
+        lassign [yg::corebias::shift [dict get $shape bar] $dx $dy] bx0 - bx1 -
+        set x [expr {($bx0 + $bx1) / 2}]
+        lappend spans [list [expr {$x - 26}] [expr {$x + 26}]]
+    }
+    dict for {other x} [dict get $layout jumpers] {
+        if {$other ne $net} {
+            lappend spans [list [expr {$x - 26}] [expr {$x + 26}]]
         }
     }
+    return [lsort -integer -index 0 $spans]
+}
+
+# Return the pieces {x0 x1} of a span that keep a spacing clear of every crossing span, leaving
+# out pieces shorter than a length
+proc yg::corebias::band_pieces {crossings x0 x1 space shortest} {
+    set pieces {}
+    set start $x0
+    foreach span [concat $crossings [list [list [expr {$x1 + $space}] [expr {$x1 + $space}]]]] {
+        lassign $span a b
+        set end [expr {min($x1, $a - $space)}]
+        if {$end - $start >= $shortest} {
+            lappend pieces [list $start $end]
+        }
+        set start [expr {max($start, $b + $space)}]
+    }
+    return $pieces
 }
 
 # Label the ports in order, signals at the left end of their middle tracks and rails on their bands,
@@ -780,7 +896,7 @@ proc yg::corebias::draw {p magdir} {
     yg::corebias::draw_tracks $layout $points
 
     # Tap, label and save
-    yg::corebias::draw_taps $layout $facts
+    yg::corebias::draw_taps $layout $facts $geometry
     set pins [yg::corebias::draw_labels $layout]
     set bbox [lmap value [yg::draw::bbox_um] {format %.3f $value}]
     yg::draw::save_cell $name $magdir
