@@ -25,7 +25,7 @@ return [dict merge [dict create \
     mim             cap_cmim \
     mim_ca_f_um2    1.5e-15 \
     mim_dw_um       0.0 \
-    mim_min         1.14 \
+    mim_min         1.54 \
     magic_nmos_draw sg13g2::sg13_lv_nmos_draw \
     magic_nmos_defaults sg13g2::sg13_lv_nmos_defaults \
     magic_pmos_draw sg13g2::sg13_lv_pmos_draw \
@@ -53,12 +53,13 @@ return [dict merge [dict create \
 ] [
     # Facts of yg::corebias
     #
-    # The generator draws a MIM's bottom-plate contact beside the plate only when asked. Via pads
-    # hold Via1 to Via4 of 0.19 um in 0.005 um all round (V1.a, V2.a, V2.c), Metal2 to Metal4 of
-    # 0.144 um2 (M2.d), and TopVia1 of 0.42 um in 0.1 um of Metal5 (TV1.a, TV1.c) under TopMetal1 of
-    # 1.64 um (TM1.a). Metal1 spacing is M1.b.
+    # Via pads hold Via1 to Via4 of 0.19 um in 0.005 um all round (V1.a, V2.a, V2.c), Metal2 to
+    # Metal4 of 0.144 um2 (M2.d), and TopVia1 of 0.42 um in 0.1 um of Metal5 (TV1.a, TV1.c) under
+    # TopMetal1 of 1.64 um (TM1.a). Metal1 spacing is M1.b. Taps reach 1 um short of the 20 um
+    # of LU.a and LU.b. mim_min above is the smallest side whose mimcapcontact still holds a Vmim
+    # (TV1.a, MIM.d, MIM.h), 1.54 um and not the 1.14 um of MIM.a.
     dict create \
-        magic_mim_extra {upcontact 1} \
+        tap_reach       19.0 \
         m1_space        0.18 \
         route_width     {metal1 0.16 metal2 0.2 metal3 0.2 metal4 0.2 metal5 0.2 metal6 1.64} \
         route_contacts  {via1 via2 via3 via4 via5} \

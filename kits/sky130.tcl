@@ -2,6 +2,7 @@
 #
 # Every length is in um. Paths are relative to $PDK_ROOT. The file returns one dict, which
 # yg::kit::load checks and hands to the primitives, the sizing script and the benches.
+# tap_reach keeps every diffusion 1 um inside the 15 um of LU.2 and LU.3.
 
 return [dict create \
     name            sky130 \
@@ -68,4 +69,5 @@ return [dict create \
     m4_space        0.3 \
     mos_lmin_folded 0.26 \
     tap_band_roles  {contact li} \
+    tap_reach       14.0 \
 ]

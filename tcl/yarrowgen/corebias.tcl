@@ -38,8 +38,6 @@ namespace eval yg::corebias {
     variable pocket_gap 60
     variable band_half 41
     variable margin 120
-    # Keep every diffusion within 14 um of a tap of its own kind, against the 15 um of LU.2 and LU.3
-    variable tap_reach 2800
 }
 
 # Check a parameter dict and fill in defaults and the MIM sides
@@ -177,13 +175,10 @@ proc yg::corebias::draw_devices {p facts magdir} {
             set device_params [[dict get $facts magic_mim_defaults]]
             dict set device_params w [dict get $p ${size}_side]
             dict set device_params l [dict get $p ${size}_side]
-            if {[dict exists $facts magic_mim_extra]} {
-                set device_params [dict merge $device_params [dict get $facts magic_mim_extra]]
-            }
             [dict get $facts magic_mim_draw] $device_params
             yg::draw::save_cell $cell $magdir
             set shape [yg::corebias::mim_geometry $facts [file join $magdir $cell.mag]]
-            dict set shape bbox [yg::draw::bound [list [dict get $shape bottom] [dict get $shape contact]]]
+            dict set shape bbox [dict get $shape bottom]
         } else {
             set kind [expr {$type eq "n" ? "nmos" : "pmos"}]
             set bbox [yg::draw::mos_cell $facts $cell $kind [dict get $p ${size}_w] [dict get $p ${size}_l] 1 \
@@ -203,12 +198,13 @@ proc yg::corebias::draw_devices {p facts magdir} {
 # Read the plates and the bottom-plate contact of a saved MIM cell
 #
 # The top plate is the MIM contact with the top metal on and around it, the contact the top metal
-# right of the MIM, and the bottom plate the bound of the bottom metal.
+# right of the MIM, if the kit's generator draws one, and the bottom plate the bound of the bottom
+# metal.
 proc yg::corebias::mim_geometry {facts path} {
     set boxes [yg::draw::read_rects $path]
     set bottom_layer [dict get $facts layer_m3]
     set top_layer [dict get $facts layer_m4]
-    foreach layer [list mimcap mimcapcontact $bottom_layer $top_layer] {
+    foreach layer [list mimcap mimcapcontact $bottom_layer] {
         if {![dict exists $boxes $layer]} {
             error "MIM cell $path holds no $layer"
         }
@@ -218,17 +214,17 @@ proc yg::corebias::mim_geometry {facts path} {
     set capm [yg::draw::bound [concat [dict get $boxes mimcap] [dict get $boxes mimcapcontact]]]
     set plate [dict get $boxes mimcapcontact]
     set contact {}
-    foreach rect [dict get $boxes $top_layer] {
+    foreach rect [expr {[dict exists $boxes $top_layer] ? [dict get $boxes $top_layer] : {}}] {
         if {[lindex $rect 0] >= [lindex $capm 2]} {
             lappend contact $rect
         } else {
             lappend plate $rect
         }
     }
-    if {$contact eq ""} {
-        error "MIM cell $path has no bottom-plate contact beside its plate"
+    if {$contact ne ""} {
+        set contact [yg::draw::bound $contact]
     }
-    return [dict create capm $capm plate [yg::draw::bound $plate] contact [yg::draw::bound $contact] \
+    return [dict create capm $capm plate [yg::draw::bound $plate] contact $contact \
         bottom [yg::draw::bound [dict get $boxes $bottom_layer]]]
 }
 
@@ -243,7 +239,7 @@ proc yg::corebias::shift {rect dx dy} {
 # Each MIM goes into a pocket that a short device leaves in its row. A MIM that fits no pocket
 # either goes to the right of the NMOS row or gets a pocket made tall enough by a taller channel,
 # whichever gives the smaller cell.
-proc yg::corebias::plan {geometry} {
+proc yg::corebias::plan {geometry reach} {
     set mims {}
     dict for {device shape} $geometry {
         if {[dict get $shape type] eq "mim"} {
@@ -252,7 +248,7 @@ proc yg::corebias::plan {geometry} {
         }
     }
     set mims [lmap mim [lsort -integer -decreasing -index 1 $mims] {lindex $mim 0}]
-    set layout [yg::corebias::arrange $geometry {} {}]
+    set layout [yg::corebias::arrange $geometry $reach {} {}]
     lassign [yg::corebias::fill_pockets $layout $geometry $mims] filled left
     if {[llength $left] == 0} {
         return $filled
@@ -265,11 +261,11 @@ proc yg::corebias::plan {geometry} {
             lappend inside $mim
         }
     }
-    set beside [yg::corebias::arrange $geometry $left {}]
+    set beside [yg::corebias::arrange $geometry $reach $left {}]
     set options [list [lindex [yg::corebias::fill_pockets $beside $geometry $inside] 0]]
 
     # Try taller channels
-    set grown [yg::corebias::arrange $geometry {} [yg::corebias::shortfall $layout $geometry $left]]
+    set grown [yg::corebias::arrange $geometry $reach {} [yg::corebias::shortfall $layout $geometry $left]]
     lassign [yg::corebias::fill_pockets $grown $geometry $mims] grown rest
     if {[llength $rest] == 0} {
         lappend options $grown
@@ -377,11 +373,10 @@ proc yg::corebias::fill_pockets {layout geometry mims} {
 # middle channel (gate_n below gate_p), the PMOS row in its n-well, the psd channel and the VDD tap
 # band. bands names the rails that also get a tap band in the middle channel, which is added by
 # itself for a row whose far side is out of a tap band's reach.
-proc yg::corebias::arrange {geometry beside grow {bands auto}} {
+proc yg::corebias::arrange {geometry reach beside grow {bands auto}} {
     variable tap_band
     variable outer_gap
     variable band_half
-    variable tap_reach
     set nets [yg::corebias::channels]
     set grow [dict merge {nsd 0 psd 0} $grow]
     set middle {}
@@ -418,7 +413,7 @@ proc yg::corebias::arrange {geometry beside grow {bands auto}} {
         well_y0 $well_y0 vdd_y0 $y vdd_y1 [expr {$y + $tap_band}] middle $middle \
         rail_y [dict create VSS [expr {$tap_band / 2}] VDD [expr {$y + $tap_band / 2}]]]
 
-    # Add middle tap bands where the rails are out of reach (LU.2, LU.3)
+    # Add middle tap bands where the rails are out of reach
     if {$bands ne "auto"} {
         return $layout
     }
@@ -430,15 +425,15 @@ proc yg::corebias::arrange {geometry beside grow {bands auto}} {
         }
         lassign [dict get $shape gate] - g0 - g1
         set y [lindex [dict get $place $device] 1]
-        if {($type eq "n" && $y + $g1 - $tap_band > $tap_reach)
-                || ($type eq "p" && $y + $g0 + $tap_reach < [dict get $layout vdd_y0])} {
+        if {($type eq "n" && $y + $g1 - $tap_band > $reach)
+                || ($type eq "p" && $y + $g0 + $reach < [dict get $layout vdd_y0])} {
             lappend far [dict get {n VSS p VDD} $type]
         }
     }
     if {[llength $far] == 0} {
         return $layout
     }
-    return [yg::corebias::arrange $geometry $beside $grow [lsort -unique $far]]
+    return [yg::corebias::arrange $geometry $reach $beside $grow [lsort -unique $far]]
 }
 
 # Return the jumper columns, the device columns and the right edge
@@ -553,11 +548,10 @@ proc yg::corebias::devices_top {place geometry row} {
 #
 # The bands span the whole width, so only heights count. Such a transistor is refused naming its
 # width, because the cell has no tap beside its rows.
-proc yg::corebias::check_reach {p layout geometry} {
+proc yg::corebias::check_reach {p layout geometry reach} {
     variable devices
     variable tap_band
     variable band_half
-    variable tap_reach
     foreach {device type size drain gate source} $devices {
         if {$type eq "mim"} {
             continue
@@ -569,22 +563,22 @@ proc yg::corebias::check_reach {p layout geometry} {
 
         # Find the span out of reach of the outer band and of the middle band, if any
         if {$type eq "n"} {
-            set low [expr {max($g0, $tap_band + $tap_reach)}]
+            set low [expr {max($g0, $tap_band + $reach)}]
             set high $g1
             if {[dict exists $layout middle VSS]} {
-                set high [expr {min($g1, [dict get $layout middle VSS] - $band_half - $tap_reach)}]
+                set high [expr {min($g1, [dict get $layout middle VSS] - $band_half - $reach)}]
             }
         } else {
             set low $g0
-            set high [expr {min($g1, [dict get $layout vdd_y0] - $tap_reach)}]
+            set high [expr {min($g1, [dict get $layout vdd_y0] - $reach)}]
             if {[dict exists $layout middle VDD]} {
-                set low [expr {max($g0, [dict get $layout middle VDD] + $band_half + $tap_reach)}]
+                set low [expr {max($g0, [dict get $layout middle VDD] + $band_half + $reach)}]
             }
         }
         if {$low < $high} {
             error [format "parameter %s_w: %s um leaves %.2f um of the diffusion of %s over %g um from the\
-                tap bands of its row, the reach kept against latch-up (LU.2, LU.3)" $size [dict get $p ${size}_w] \
-                [expr {($high - $low) * 0.005}] $device [expr {$tap_reach * 0.005}]]
+                tap bands of its row, the kit's reach kept against latch-up" $size [dict get $p ${size}_w] \
+                [expr {($high - $low) * 0.005}] $device [expr {$reach * 0.005}]]
         }
     }
 }
@@ -653,20 +647,26 @@ proc yg::corebias::wire_mos {layout device shape drain gate source} {
 # Strap a MIM's plates to their tracks, or to a rail's band
 #
 # The top plate leaves on the top metal from its left part and the bottom plate on the bottom
-# metal above its contact, so that the two straps and their via stacks stay well apart. A strap is
-# never narrower than its layer allows.
+# metal above its contact, or along its right edge where the kit's generator draws no contact, so
+# that the two straps and their via stacks stay well apart. A strap is never narrower than its
+# layer allows.
 proc yg::corebias::wire_mim {layout facts device shape top bottom} {
     variable strap_half
     lassign [dict get $layout place $device] dx dy
     lassign [yg::corebias::shift [dict get $shape plate] $dx $dy] px0 py0 px1 py1
     lassign [yg::corebias::shift [dict get $shape bottom] $dx $dy] mx0 my0 mx1 my1
-    lassign [yg::corebias::shift [dict get $shape contact] $dx $dy] cx0 - cx1 -
     set top_layer [dict get $facts layer_m4]
     set bottom_layer [dict get $facts layer_m3]
     set top_x [expr {$px0 + $strap_half + [yg::corebias::half_width $facts $top_layer]}]
+    if {[dict get $shape contact] ne ""} {
+        lassign [yg::corebias::shift [dict get $shape contact] $dx $dy] cx0 - cx1 -
+        set bottom_x [expr {($cx0 + $cx1) / 2}]
+    } else {
+        set bottom_x [expr {$mx1 - [yg::corebias::half_width $facts $bottom_layer]}]
+    }
     set points {}
     foreach {net layer x middle} [list $top $top_layer $top_x [expr {($py0 + $py1) / 2}] \
-            $bottom $bottom_layer [expr {($cx0 + $cx1) / 2}] [expr {($my0 + $my1) / 2}]] {
+            $bottom $bottom_layer $bottom_x [expr {($my0 + $my1) / 2}]] {
         set half [yg::corebias::half_width $facts $layer]
         if {$net in {VDD VSS}} {
             set y [dict get $layout rail_y $net]
@@ -874,8 +874,10 @@ proc yg::corebias::draw {p magdir} {
         }
     }
     set geometry [yg::corebias::draw_devices $p $facts $magdir]
-    set layout [yg::corebias::plan $geometry]
-    yg::corebias::check_reach $p $layout $geometry
+    # Keep every diffusion within the kit's reach of a tap of its own kind
+    set reach [yg::draw::units [dict get $facts tap_reach]]
+    set layout [yg::corebias::plan $geometry $reach]
+    yg::corebias::check_reach $p $layout $geometry $reach
 
     # Place every device
     load $name -silent
