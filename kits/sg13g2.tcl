@@ -57,9 +57,12 @@ return [dict merge [dict create \
     # Metal4 of 0.144 um2 (M2.d), and TopVia1 of 0.42 um in 0.1 um of Metal5 (TV1.a, TV1.c) under
     # TopMetal1 of 1.64 um (TM1.a). Metal1 spacing is M1.b. Taps reach 1 um short of the 20 um
     # of LU.a and LU.b. mim_min above is the smallest side whose mimcapcontact still holds a Vmim
-    # (TV1.a, MIM.d, MIM.h), 1.54 um and not the 1.14 um of MIM.a.
+    # (TV1.a, MIM.d, MIM.h), 1.54 um and not the 1.14 um of MIM.a. The via1 pads cover Magic's
+    # 0.26 um via1 area by 0.005 um all round and 0.045 um on two sides, as Magic's rules ask.
     dict create \
         tap_reach       19.0 \
+        via1_m1_pad     {0.27 0.35} \
+        via1_m2_pad     {0.35 0.27} \
         m1_space        0.18 \
         route_width     {metal1 0.16 metal2 0.2 metal3 0.2 metal4 0.2 metal5 0.2 metal6 1.64} \
         route_contacts  {via1 via2 via3 via4 via5} \

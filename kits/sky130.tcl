@@ -70,4 +70,6 @@ return [dict create \
     mos_lmin_folded 0.26 \
     tap_band_roles  {contact li} \
     tap_reach       14.0 \
+    via1_m1_pad     {0.26 0.32} \
+    via1_m2_pad     {0.32 0.30} \
 ]

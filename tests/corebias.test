@@ -10,19 +10,48 @@ source [file join $root tcl yarrowgen kit.tcl]
 source [file join $root tcl yarrowgen draw.tcl]
 source [file join $root tcl yarrowgen corebias.tcl]
 
-set base {kit sky130 name yg_corebias_t follower_w 4 follower_l 2 sink_w 4 sink_l 2 copy_w 8 copy_l 2
-    nbias_w 1 nbias_l 20 pbias_w 0.42 pbias_l 20 kick_w 1 kick_l 1 sense_w 8 sense_l 4
-    leak_w 0.42 leak_l 1 comp_pf 0.2 startup_pf 0.1}
-set minimum {follower_w 0.42 follower_l 0.15 sink_w 0.42 sink_l 0.15 copy_w 0.42 copy_l 0.15
-    nbias_w 0.42 nbias_l 0.15 pbias_w 0.42 pbias_l 0.15 kick_w 0.42 kick_l 0.15 sense_w 0.42
-    sense_l 0.15 leak_w 0.42 leak_l 0.15 comp_pf 0.01 startup_pf 0.01}
-set nfet sky130_fd_pr__nfet_01v8
-set pfet sky130_fd_pr__pfet_01v8
-set mim sky130_fd_pr__cap_mim_m3_1
+# Choose the sizes and limits of the kit of this run
+set kit [test_kit]
+set facts [yg::kit::load $kit]
+set nfet [dict get $facts nmos]
+set pfet [dict get $facts pmos]
+set mim [dict get $facts mim]
+set sizes {
+    sky130 {
+        base {follower_w 4 follower_l 2 sink_w 4 sink_l 2 copy_w 8 copy_l 2 nbias_w 1 nbias_l 20
+            pbias_w 0.42 pbias_l 20 kick_w 1 kick_l 1 sense_w 8 sense_l 4 leak_w 0.42 leak_l 1
+            comp_pf 0.2 startup_pf 0.1}
+        w_min 0.42 w_under 0.415 w_bad 0.4 l_min 0.15 l_under 0.145 l_max 20 l_over 20.005
+        mim_min 2.0 mim_least_pf 0.01 mim_under_pf 0.005 sides {9.85 6.92 3.93}
+        ports {{XCDG D1 G sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85} {XCSU SUB VDD sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92}}
+        wide_pf {comp_pf 1.8 startup_pf 1.5} area {60 32} far_w 28 reach 14
+    }
+    sg13g2 {
+        base {follower_w 0.2 follower_l 10 sink_w 16 sink_l 4 copy_w 8 copy_l 4 nbias_w 0.5 nbias_l 10
+            pbias_w 0.3 pbias_l 10 kick_w 0.15 kick_l 10 sense_w 0.3 sense_l 10 leak_w 8 leak_l 4
+            comp_pf 0.2 startup_pf 0.1}
+        w_min 0.15 w_under 0.145 w_bad 0.145 l_min 0.13 l_under 0.125 l_max 10 l_over 10.005
+        mim_min 1.54 mim_least_pf 0.00356 mim_under_pf 0.00351 sides {11.55 8.16 4.71}
+        ports {{XCDG D1 G cap_cmim w=11.55u l=11.55u} {XCSU SUB VDD cap_cmim w=8.16u l=8.16u}}
+        wide_pf {comp_pf 1.35 startup_pf 1.2} area {80 32} far_w 40 reach 19
+    }
+}
+set sizes [dict get $sizes $kit]
+set base [dict merge [list kit $kit name yg_corebias_t] [dict get $sizes base]]
+set w_min [dict get $sizes w_min]
+set l_min [dict get $sizes l_min]
+set minimum {}
+foreach device {follower sink copy nbias pbias kick sense leak} {
+    dict set minimum ${device}_w $w_min
+    dict set minimum ${device}_l $l_min
+}
+dict set minimum comp_pf [dict get $sizes mim_least_pf]
+dict set minimum startup_pf [dict get $sizes mim_least_pf]
+puts "corebias.test: kit $kit"
 
 # Return the device rows the cell must have for a parameter dict, from the table of the design
 proc expected_rows {params} {
-    global nfet pfet mim
+    global nfet pfet mim facts
     set rows {}
     foreach {type size drain gate source} {
         n follower VDD D1 G  n sink G G VSS  n copy PCG G VSS  n nbias CG CG VSS  n leak SUB CG VSS
@@ -34,7 +63,7 @@ proc expected_rows {params} {
             [format %g [dict get $params ${size}_w]] [format %g [dict get $params ${size}_l]]]
     }
     foreach {size top bottom} {comp D1 G startup SUB VDD} {
-        set side [format %g [yg::corebias::mim_side [yg::kit::load sky130] ${size}_pf [dict get $params ${size}_pf]]]
+        set side [format %g [yg::corebias::mim_side $facts ${size}_pf [dict get $params ${size}_pf]]]
         lappend rows [list $mim [list $top $bottom] $side $side]
     }
     return [lsort $rows]
@@ -44,20 +73,20 @@ test check-kit {an unknown kit is refused} -body {
     yg::corebias::check [dict merge $base {kit nokit}]
 } -returnCodes error -match glob -result {parameter kit: unknown kit 'nokit'*}
 
-test check-w-minimum {follower_w 0.42 passes and 0.415 is refused} -body {
-    yg::corebias::check [dict merge $base {follower_w 0.42}]
-    yg::corebias::check [dict merge $base {follower_w 0.415}]
-} -returnCodes error -match glob -result {parameter follower_w: 0.415 um is under the kit minimum*}
+test check-w-minimum "follower_w $w_min passes and [dict get $sizes w_under] is refused" -body {
+    yg::corebias::check [dict merge $base [list follower_w $w_min]]
+    yg::corebias::check [dict merge $base [list follower_w [dict get $sizes w_under]]]
+} -returnCodes error -match glob -result "parameter follower_w: [dict get $sizes w_under] um is under the kit minimum*"
 
-test check-l-minimum {kick_l 0.15 passes and 0.145 is refused} -body {
-    yg::corebias::check [dict merge $base {kick_l 0.15}]
-    yg::corebias::check [dict merge $base {kick_l 0.145}]
-} -returnCodes error -match glob -result {parameter kick_l: 0.145 um is under the kit minimum*}
+test check-l-minimum "kick_l $l_min passes and [dict get $sizes l_under] is refused" -body {
+    yg::corebias::check [dict merge $base [list kick_l $l_min]]
+    yg::corebias::check [dict merge $base [list kick_l [dict get $sizes l_under]]]
+} -returnCodes error -match glob -result "parameter kick_l: [dict get $sizes l_under] um is under the kit minimum*"
 
-test check-l-maximum {nbias_l 20 passes and pbias_l 20.005 is refused at the kit's 20 um} -body {
-    yg::corebias::check [dict merge $base {nbias_l 20}]
-    yg::corebias::check [dict merge $base {pbias_l 20.005}]
-} -returnCodes error -match glob -result {parameter pbias_l: 20.005 um is over the kit maximum of 20 um}
+test check-l-maximum "nbias_l [dict get $sizes l_max] passes and pbias_l [dict get $sizes l_over] is refused at the kit's [dict get $sizes l_max] um" -body {
+    yg::corebias::check [dict merge $base [list nbias_l [dict get $sizes l_max]]]
+    yg::corebias::check [dict merge $base [list pbias_l [dict get $sizes l_over]]]
+} -returnCodes error -result "parameter pbias_l: [dict get $sizes l_over] um is over the kit maximum of [dict get $sizes l_max] um"
 
 test check-off-grid {sizes 2 nm off the 5 nm grid are refused, each naming its parameter} -body {
     set keys {}
@@ -69,10 +98,16 @@ test check-off-grid {sizes 2 nm off the 5 nm grid are refused, each naming its p
     set keys
 } -result {sink_w copy_l sense_w leak_l}
 
-test check-mim-minimum {a capacitance whose side falls under the kit's 2 um MIM is refused} -body {
-    yg::corebias::check [dict merge $base {startup_pf 0.01}]
-    yg::corebias::check [dict merge $base {comp_pf 0.005}]
-} -returnCodes error -match glob -result {parameter comp_pf: 0.005 pF needs a side of * um, under the kit minimum of 2.0 um*}
+test check-mim-minimum "a capacitance whose side falls under the kit's [dict get $sizes mim_min] um MIM is refused, naming the least capacitance" -body {
+    yg::corebias::check [dict merge $base [list startup_pf [dict get $sizes mim_least_pf]]]
+    yg::corebias::check [dict merge $base [list comp_pf [dict get $sizes mim_under_pf]]]
+} -returnCodes error -match glob -result "parameter comp_pf: [dict get $sizes mim_under_pf] pF needs a side of * um, under the kit minimum of [dict get $sizes mim_min] um (* pF)"
+
+test check-mim-least {the least capacitance that a refusal names passes} -body {
+    catch {yg::corebias::check [dict merge $base [list comp_pf [dict get $sizes mim_under_pf]]]} message
+    regexp {\((\S+) pF\)$} $message -> least
+    expr {[dict get [yg::corebias::check [dict merge $base [list comp_pf $least]]] comp_side] == [dict get $sizes mim_min]}
+} -result 1
 
 test check-mim-maximum {a capacitance whose side passes the kit's 30 um MIM is refused} -body {
     yg::corebias::check [dict merge $base {startup_pf 2}]
@@ -93,7 +128,6 @@ test check-missing-size {a dict without nbias_w is refused} -body {
 } -returnCodes error -result {parameter nbias_w: '' is not a length in um}
 
 test mim-side {MIM sides come from the kit's capacitance per area and edge, on the 5 nm grid} -body {
-    set facts [yg::kit::load sky130]
     set result {}
     foreach pf {0.2 0.1 0.0333} {
         set side [yg::corebias::mim_side $facts comp_pf $pf]
@@ -101,13 +135,14 @@ test mim-side {MIM sides come from the kit's capacitance per area and edge, on t
         lappend result $side [yg::kit::on_grid $facts $side] [expr {abs($back - $pf) < 0.002 * $pf + 1e-4}]
     }
     set result
-} -result {9.85 1 1 6.92 1 1 3.93 1 1}
+} -result [concat {*}[lmap side [dict get $sizes sides] {list $side 1 1}]]
 
 test refused-writes-nothing {every refused dict leaves the output folder empty} -body {
     set out [makeDirectory refused]
     set written {}
-    foreach bad {{kit nokit} {follower_w 0.4} {kick_l 0.1} {nbias_l 20.005} {copy_w 8.001} {comp_pf 0.005}
-            {startup_pf nothing} {name {}}} {
+    foreach bad [list {kit nokit} [list follower_w [dict get $sizes w_bad]] {kick_l 0.1} \
+            [list nbias_l [dict get $sizes l_over]] {copy_w 8.001} [list comp_pf [dict get $sizes mim_under_pf]] \
+            {startup_pf nothing} {name {}}] {
         catch {yg::corebias [dict merge $base $bad [list outdir $out]]}
         lappend written [llength [glob -nocomplain -directory $out -types f */* *]]
     }
@@ -130,7 +165,7 @@ test netlist-ports {the subcircuit line holds the ports in order, MIMs list thei
     list [lindex [regexp -line -inline {^\.subckt .*$} $text] 0] \
         [lindex [regexp -line -inline {^XCDG .*$} $text] 0] [lindex [regexp -line -inline {^XCSU .*$} $text] 0] \
         [regexp -all -nocase {\sm=} $text] [regexp -all -line {^X} $text]
-} -result {{.subckt yg_corebias_t D1 G CG PCG PG VDD VSS} {XCDG D1 G sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85} {XCSU SUB VDD sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92} 0 11}
+} -result [list {.subckt yg_corebias_t D1 G CG PCG PG VDD VSS} {*}[dict get $sizes ports] 0 11]
 
 test channels-no-rail-tracks {no channel carries a track of its own row's rail, and every port off the rails has a middle track} -body {
     set nets [yg::corebias::channels]
@@ -142,8 +177,8 @@ test channels-no-rail-tracks {no channel carries a track of its own row's rail, 
 # Draw the cell in Magic at the sensor's sizes, at the kit minimum, at sizes large enough for
 # middle tap bands and a MIM beside the NMOS row, and with every transistor 20 um wide beside MIMs
 # taller than the row, and extract each
-set wide {follower_w 20 sink_w 20 copy_w 20 nbias_w 20 pbias_w 20 kick_w 20 sense_w 20 leak_w 20
-    follower_l 4 sink_l 4 copy_l 4 kick_l 4 sense_l 4 leak_l 4 comp_pf 1.8 startup_pf 1.5}
+set wide [dict merge {follower_w 20 sink_w 20 copy_w 20 nbias_w 20 pbias_w 20 kick_w 20 sense_w 20 leak_w 20
+    follower_l 4 sink_l 4 copy_l 4 kick_l 4 sense_l 4 leak_l 4} [dict get $sizes wide_pf]]
 set cases [list sensor {} minimum $minimum large {copy_w 20 sense_w 15 comp_pf 1 startup_pf 0.5 nbias_l 5} \
     wide $wide]
 set drawn [makeDirectory drawn]
@@ -187,9 +222,10 @@ foreach {case extra} $cases {
     } -result {{D1 G CG PCG PG VDD VSS} {1 2 3 4 5 6 7} 7 {{SUB metal2 0}}}
 }
 
-test layout-area {the cell at the sensor's sizes stays inside 60 x 32 um} -body {
+lassign [dict get $sizes area] width_um height_um
+test layout-area "the cell at the sensor's sizes stays inside $width_um x $height_um um" -body {
     lassign [reported $drawlog yg_corebias_sensor bbox] x0 y0 x1 y1
-    list [expr {$x1 - $x0 <= 60}] [expr {$y1 - $y0 <= 32}]
+    list [expr {$x1 - $x0 <= $width_um}] [expr {$y1 - $y0 <= $height_um}]
 } -result {1 1}
 
 test drc-count-garbled {a Magic log without a DRC count fails} -body {
@@ -200,11 +236,12 @@ removeDirectory drawn
 
 # Draw a cell whose follower is too wide for the tap bands of its row to reach
 set far [makeDirectory drawn_far]
-lassign [draw_cells $far [list yg::corebias [dict merge $base {name yg_corebias_far follower_w 28}]]] far_rc far_log
+set far_w [dict get $sizes far_w]
+lassign [draw_cells $far [list yg::corebias [dict merge $base [list name yg_corebias_far follower_w $far_w]]]] far_rc far_log
 puts "corebias.test: Magic tried the out-of-reach cell (status $far_rc)"
 
 test layout-refused-reach {a transistor with diffusion out of reach of both tap bands is refused, naming its width, and leaves no file} -body {
-    list $far_rc [regexp -line {^draw: yg_corebias_far refused parameter follower_w: 28 um leaves \S+ um of the diffusion of MF over 14 um from the tap bands} $far_log] \
+    list $far_rc [regexp -line "^draw: yg_corebias_far refused parameter follower_w: $far_w um leaves \\S+ um of the diffusion of MF over [dict get $sizes reach] um from the tap bands" $far_log] \
         [llength [glob -nocomplain -directory $far -types f */* *]]
 } -result {1 1 0}
 removeDirectory drawn_far

@@ -128,7 +128,8 @@ proc labels_of {path} {
 
 # Return the devices of a netlist as sorted rows
 #
-# A transistor gives {model {drain source} gate body w l}, a MIM {model {top bottom} w l}.
+# A transistor gives {model {drain source} gate body w l}, a MIM {model {top bottom} w l}, with w and
+# l in um whether the line writes them bare or with the unit u.
 proc device_rows {text} {
     set rows {}
     foreach line [split $text \n] {
@@ -138,13 +139,13 @@ proc device_rows {text} {
         set nets {}
         set model ""
         foreach word $rest {
-            if {$model eq "" && [string match sky130_* $word]} {
+            if {$model eq "" && ([string match sky130_* $word] || [string match sg13_* $word] || $word eq "cap_cmim")} {
                 set model $word
             } elseif {$model eq ""} {
                 lappend nets $word
             }
         }
-        if {![regexp {\mw=(\S+)} $rest -> w] || ![regexp {\ml=(\S+)} $rest -> l]} {
+        if {![regexp {\mw=([-0-9.e+]+)u?(\s|$)} $rest -> w] || ![regexp {\ml=([-0-9.e+]+)u?(\s|$)} $rest -> l]} {
             error "device line without w or l: $line"
         }
         if {[llength $nets] == 4} {

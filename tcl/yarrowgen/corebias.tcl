@@ -586,7 +586,7 @@ proc yg::corebias::check_reach {p layout geometry reach} {
 # Wire a transistor's strips and gate bar to their tracks, or into its rail
 #
 # Returns the points {channel net x} where it meets a track.
-proc yg::corebias::wire_mos {layout device shape drain gate source} {
+proc yg::corebias::wire_mos {layout facts device shape drain gate source} {
     variable rails
     variable pad_half_y
     lassign [dict get $layout place $device] dx dy
@@ -604,7 +604,7 @@ proc yg::corebias::wire_mos {layout device shape drain gate source} {
         } else {
             set channel [expr {$up ? "psd" : "nsd"}]
             set y [dict get $layout tracks $channel $net]
-            yg::draw::via1 [expr {($x0 + $x1) / 2}] $y
+            yg::draw::kit_via1 $facts [expr {($x0 + $x1) / 2}] $y
             lappend points [list $channel $net [expr {($x0 + $x1) / 2}]]
         }
         if {$up} {
@@ -639,7 +639,7 @@ proc yg::corebias::wire_mos {layout device shape drain gate source} {
     } else {
         yg::draw::rect metal1 [expr {$x - 26}] $by1 [expr {$x + 26}] [expr {$y + $pad_half_y}]
     }
-    yg::draw::via1 $x $y
+    yg::draw::kit_via1 $facts $x $y
     lappend points [list $channel $gate $x]
     return $points
 }
@@ -710,7 +710,7 @@ proc yg::corebias::wire_jumpers {layout facts} {
         dict for {channel tracks} [dict get $layout tracks] {
             if {[dict exists $tracks $net]} {
                 lappend ys [dict get $tracks $net]
-                yg::draw::via1 $x [dict get $tracks $net]
+                yg::draw::kit_via1 $facts $x [dict get $tracks $net]
                 lappend points [list $channel $net $x]
             }
         }
@@ -778,7 +778,8 @@ proc yg::corebias::draw_taps {layout facts geometry} {
 #
 # A kit whose contacts land on metal1 itself, with no local interconnect below it, would short
 # every gate stub and jumper that crosses a whole band. Each piece gets a via1 to a metal2 strap
-# along the band, so that no piece hangs on the diffusion alone.
+# along the band, so that no piece hangs on the diffusion alone, and is as tall as the via1's metal1
+# pad, so that the pad leaves no notch beside a jumper.
 proc yg::corebias::draw_band_pieces {layout facts geometry net kind y x0 x1} {
     variable track_half
     set space [yg::draw::units [dict get $facts m1_space]]
@@ -788,12 +789,13 @@ proc yg::corebias::draw_band_pieces {layout facts geometry net kind y x0 x1} {
         error "the middle $net band has no room for a contact between the metal1 that crosses it"
     }
     set xs {}
+    set half [expr {max(33, [yg::draw::units [expr {[lindex [dict get $facts via1_m1_pad] 1] / 2.0}]])}]
     foreach piece $pieces {
         lassign $piece a b
         yg::draw::rect [dict get $facts layer_${kind}c] [expr {$a + 16}] [expr {$y - 17}] [expr {$b - 16}] [expr {$y + 17}]
-        yg::draw::rect [dict get $facts layer_li] $a [expr {$y - 33}] $b [expr {$y + 33}]
+        yg::draw::rect [dict get $facts layer_li] $a [expr {$y - $half}] $b [expr {$y + $half}]
         set x [expr {($a + $b) / 2}]
-        yg::draw::via1 $x $y
+        yg::draw::kit_via1 $facts $x $y
         lappend xs $x
     }
     yg::draw::rect metal2 [expr {[lindex $xs 0] - 32}] [expr {$y - $track_half}] \
@@ -892,7 +894,7 @@ proc yg::corebias::draw {p magdir} {
         if {$type eq "mim"} {
             lappend points {*}[yg::corebias::wire_mim $layout $facts $device $shape $drain $source]
         } else {
-            lappend points {*}[yg::corebias::wire_mos $layout $device $shape $drain $gate $source]
+            lappend points {*}[yg::corebias::wire_mos $layout $facts $device $shape $drain $gate $source]
         }
     }
     yg::corebias::draw_tracks $layout $points
