@@ -11,6 +11,9 @@ source [file join $root tcl yarrowgen draw.tcl]
 source [file join $root tcl yarrowgen corebias.tcl]
 
 # Choose the sizes and limits of the kit of this run
+#
+# The SG13G2 sizes are the provisional SG13G2 sizing's. Its area bound holds that cell (78.5 x 31.1
+# um, with both MIMs beside the NMOS row) and is no floorplan figure.
 set kit [test_kit]
 set facts [yg::kit::load $kit]
 set nfet [dict get $facts nmos]
@@ -173,6 +176,65 @@ test channels-no-rail-tracks {no channel carries a track of its own row's rail, 
     list [expr {"VSS" in [dict get $nets nsd]}] [expr {"VDD" in [dict get $nets psd]}] \
         [lmap port {D1 G CG PCG PG SUB} {expr {$port in $middle}}]
 } -result {0 0 {1 1 1 1 1 1}}
+
+test band-pieces-gaps {band pieces keep the spacing clear of crossings, overlapping crossings too} -body {
+    list [yg::corebias::band_pieces {} 0 1000 36 100] \
+        [yg::corebias::band_pieces {{400 452}} 0 1000 36 100] \
+        [yg::corebias::band_pieces {{300 352} {340 392}} 0 1000 36 100] \
+        [yg::corebias::band_pieces {{980 1032}} 0 1000 36 100]
+} -result {{{0 1000}} {{0 364} {488 1000}} {{0 264} {428 1000}} {{0 944}}}
+
+test band-pieces-shortest {a piece exactly as long as the shortest stays, and one unit shorter goes} -body {
+    list [yg::corebias::band_pieces {{136 188}} 0 1000 36 100] [yg::corebias::band_pieces {{135 187}} 0 1000 36 100]
+} -result {{{0 100} {224 1000}} {{223 1000}}}
+
+test band-pieces-none {a band crossed all along has no piece} -body {
+    yg::corebias::band_pieces {{0 400} {420 1000}} 0 1000 36 100
+} -result {}
+
+# Write a MIM cell in the kit's layers, with or without a bottom contact right of the plate
+proc write_mim {path layers} {
+    set channel [open $path w]
+    puts $channel "magic\ntech test\nmagscale 1 2"
+    dict for {layer rects} $layers {
+        puts $channel "<< $layer >>"
+        foreach rect $rects {
+            puts $channel "rect $rect"
+        }
+    }
+    puts $channel "<< end >>"
+    close $channel
+}
+
+test mim-geometry {the MIM reader finds plate, bottom plate and any contact right of the MIM, in the kit's layers} -body {
+    set folder [makeDirectory mim]
+    set bottom [dict get $facts layer_m3]
+    set top [dict get $facts layer_m4]
+    set plain [dict create mimcap {{-100 -100 100 -80}} mimcapcontact {{-80 -80 80 80}} $bottom {{-160 -160 160 160}}]
+    write_mim [file join $folder plain.mag] $plain
+    write_mim [file join $folder contact.mag] [dict merge $plain [list $top {{-81 -81 81 81} {120 -90 150 90}}]]
+    set result {}
+    foreach name {plain contact} {
+        set shape [yg::corebias::mim_geometry $facts [file join $folder $name.mag]]
+        lappend result [dict get $shape plate] [dict get $shape contact] [dict get $shape bottom]
+    }
+    set result
+} -cleanup {
+    removeDirectory mim
+} -result {{-80 -80 80 80} {} {-160 -160 160 160} {-81 -81 81 81} {120 -90 150 90} {-160 -160 160 160}}
+
+test mim-geometry-missing {a MIM cell without a plate contact, or no file at all, is refused} -body {
+    set folder [makeDirectory mim]
+    write_mim [file join $folder bare.mag] [list mimcap {{-100 -100 100 100}} [dict get $facts layer_m3] {{-160 -160 160 160}}]
+    set messages {}
+    foreach name {bare none} {
+        catch {yg::corebias::mim_geometry $facts [file join $folder $name.mag]} message
+        lappend messages [regsub {^\S+ cell \S+/} $message {}]
+    }
+    set messages
+} -cleanup {
+    removeDirectory mim
+} -result {{bare.mag holds no mimcapcontact} {none.mag is missing}}
 
 # Draw the cell in Magic at the sensor's sizes, at the kit minimum, at sizes large enough for
 # middle tap bands and a MIM beside the NMOS row, and with every transistor 20 um wide beside MIMs
