@@ -38,8 +38,6 @@ namespace eval yg::corebias {
     variable pocket_gap 60
     variable band_half 41
     variable margin 120
-    # Keep every diffusion within 14 um of a tap of its own kind, against the 15 um of LU.2 and LU.3
-    variable tap_reach 2800
 }
 
 # Check a parameter dict and fill in defaults and the MIM sides
@@ -179,8 +177,8 @@ proc yg::corebias::draw_devices {p facts magdir} {
             dict set device_params l [dict get $p ${size}_side]
             [dict get $facts magic_mim_draw] $device_params
             yg::draw::save_cell $cell $magdir
-            set shape [yg::caparray::unit_geometry [file join $magdir $cell.mag]]
-            dict set shape bbox [dict get $shape metal3]
+            set shape [yg::corebias::mim_geometry $facts [file join $magdir $cell.mag]]
+            dict set shape bbox [dict get $shape bottom]
         } else {
             set kind [expr {$type eq "n" ? "nmos" : "pmos"}]
             set bbox [yg::draw::mos_cell $facts $cell $kind [dict get $p ${size}_w] [dict get $p ${size}_l] 1 \
@@ -197,6 +195,39 @@ proc yg::corebias::draw_devices {p facts magdir} {
     return $geometry
 }
 
+# Read the plates and the bottom-plate contact of a saved MIM cell
+#
+# The top plate is the MIM contact with the top metal on and around it, the contact the top metal
+# right of the MIM, if the kit's generator draws one, and the bottom plate the bound of the bottom
+# metal.
+proc yg::corebias::mim_geometry {facts path} {
+    set boxes [yg::draw::read_rects $path]
+    set bottom_layer [dict get $facts layer_m3]
+    set top_layer [dict get $facts layer_m4]
+    foreach layer [list mimcap mimcapcontact $bottom_layer] {
+        if {![dict exists $boxes $layer]} {
+            error "MIM cell $path holds no $layer"
+        }
+    }
+
+    # Sort the top metal into plate and contact
+    set capm [yg::draw::bound [concat [dict get $boxes mimcap] [dict get $boxes mimcapcontact]]]
+    set plate [dict get $boxes mimcapcontact]
+    set contact {}
+    foreach rect [expr {[dict exists $boxes $top_layer] ? [dict get $boxes $top_layer] : {}}] {
+        if {[lindex $rect 0] >= [lindex $capm 2]} {
+            lappend contact $rect
+        } else {
+            lappend plate $rect
+        }
+    }
+    if {$contact ne ""} {
+        set contact [yg::draw::bound $contact]
+    }
+    return [dict create capm $capm plate [yg::draw::bound $plate] contact $contact \
+        bottom [yg::draw::bound [dict get $boxes $bottom_layer]]]
+}
+
 # Shift a box by an offset
 proc yg::corebias::shift {rect dx dy} {
     lassign $rect x0 y0 x1 y1
@@ -208,7 +239,7 @@ proc yg::corebias::shift {rect dx dy} {
 # Each MIM goes into a pocket that a short device leaves in its row. A MIM that fits no pocket
 # either goes to the right of the NMOS row or gets a pocket made tall enough by a taller channel,
 # whichever gives the smaller cell.
-proc yg::corebias::plan {geometry} {
+proc yg::corebias::plan {geometry reach} {
     set mims {}
     dict for {device shape} $geometry {
         if {[dict get $shape type] eq "mim"} {
@@ -217,7 +248,7 @@ proc yg::corebias::plan {geometry} {
         }
     }
     set mims [lmap mim [lsort -integer -decreasing -index 1 $mims] {lindex $mim 0}]
-    set layout [yg::corebias::arrange $geometry {} {}]
+    set layout [yg::corebias::arrange $geometry $reach {} {}]
     lassign [yg::corebias::fill_pockets $layout $geometry $mims] filled left
     if {[llength $left] == 0} {
         return $filled
@@ -230,11 +261,11 @@ proc yg::corebias::plan {geometry} {
             lappend inside $mim
         }
     }
-    set beside [yg::corebias::arrange $geometry $left {}]
+    set beside [yg::corebias::arrange $geometry $reach $left {}]
     set options [list [lindex [yg::corebias::fill_pockets $beside $geometry $inside] 0]]
 
     # Try taller channels
-    set grown [yg::corebias::arrange $geometry {} [yg::corebias::shortfall $layout $geometry $left]]
+    set grown [yg::corebias::arrange $geometry $reach {} [yg::corebias::shortfall $layout $geometry $left]]
     lassign [yg::corebias::fill_pockets $grown $geometry $mims] grown rest
     if {[llength $rest] == 0} {
         lappend options $grown
@@ -342,11 +373,10 @@ proc yg::corebias::fill_pockets {layout geometry mims} {
 # middle channel (gate_n below gate_p), the PMOS row in its n-well, the psd channel and the VDD tap
 # band. bands names the rails that also get a tap band in the middle channel, which is added by
 # itself for a row whose far side is out of a tap band's reach.
-proc yg::corebias::arrange {geometry beside grow {bands auto}} {
+proc yg::corebias::arrange {geometry reach beside grow {bands auto}} {
     variable tap_band
     variable outer_gap
     variable band_half
-    variable tap_reach
     set nets [yg::corebias::channels]
     set grow [dict merge {nsd 0 psd 0} $grow]
     set middle {}
@@ -383,7 +413,7 @@ proc yg::corebias::arrange {geometry beside grow {bands auto}} {
         well_y0 $well_y0 vdd_y0 $y vdd_y1 [expr {$y + $tap_band}] middle $middle \
         rail_y [dict create VSS [expr {$tap_band / 2}] VDD [expr {$y + $tap_band / 2}]]]
 
-    # Add middle tap bands where the rails are out of reach (LU.2, LU.3)
+    # Add middle tap bands where the rails are out of reach
     if {$bands ne "auto"} {
         return $layout
     }
@@ -395,15 +425,15 @@ proc yg::corebias::arrange {geometry beside grow {bands auto}} {
         }
         lassign [dict get $shape gate] - g0 - g1
         set y [lindex [dict get $place $device] 1]
-        if {($type eq "n" && $y + $g1 - $tap_band > $tap_reach)
-                || ($type eq "p" && $y + $g0 + $tap_reach < [dict get $layout vdd_y0])} {
+        if {($type eq "n" && $y + $g1 - $tap_band > $reach)
+                || ($type eq "p" && $y + $g0 + $reach < [dict get $layout vdd_y0])} {
             lappend far [dict get {n VSS p VDD} $type]
         }
     }
     if {[llength $far] == 0} {
         return $layout
     }
-    return [yg::corebias::arrange $geometry $beside $grow [lsort -unique $far]]
+    return [yg::corebias::arrange $geometry $reach $beside $grow [lsort -unique $far]]
 }
 
 # Return the jumper columns, the device columns and the right edge
@@ -518,11 +548,10 @@ proc yg::corebias::devices_top {place geometry row} {
 #
 # The bands span the whole width, so only heights count. Such a transistor is refused naming its
 # width, because the cell has no tap beside its rows.
-proc yg::corebias::check_reach {p layout geometry} {
+proc yg::corebias::check_reach {p layout geometry reach} {
     variable devices
     variable tap_band
     variable band_half
-    variable tap_reach
     foreach {device type size drain gate source} $devices {
         if {$type eq "mim"} {
             continue
@@ -534,22 +563,22 @@ proc yg::corebias::check_reach {p layout geometry} {
 
         # Find the span out of reach of the outer band and of the middle band, if any
         if {$type eq "n"} {
-            set low [expr {max($g0, $tap_band + $tap_reach)}]
+            set low [expr {max($g0, $tap_band + $reach)}]
             set high $g1
             if {[dict exists $layout middle VSS]} {
-                set high [expr {min($g1, [dict get $layout middle VSS] - $band_half - $tap_reach)}]
+                set high [expr {min($g1, [dict get $layout middle VSS] - $band_half - $reach)}]
             }
         } else {
             set low $g0
-            set high [expr {min($g1, [dict get $layout vdd_y0] - $tap_reach)}]
+            set high [expr {min($g1, [dict get $layout vdd_y0] - $reach)}]
             if {[dict exists $layout middle VDD]} {
-                set low [expr {max($g0, [dict get $layout middle VDD] + $band_half + $tap_reach)}]
+                set low [expr {max($g0, [dict get $layout middle VDD] + $band_half + $reach)}]
             }
         }
         if {$low < $high} {
             error [format "parameter %s_w: %s um leaves %.2f um of the diffusion of %s over %g um from the\
-                tap bands of its row, the reach kept against latch-up (LU.2, LU.3)" $size [dict get $p ${size}_w] \
-                [expr {($high - $low) * 0.005}] $device [expr {$tap_reach * 0.005}]]
+                tap bands of its row, the kit's reach kept against latch-up" $size [dict get $p ${size}_w] \
+                [expr {($high - $low) * 0.005}] $device [expr {$reach * 0.005}]]
         }
     }
 }
@@ -557,7 +586,7 @@ proc yg::corebias::check_reach {p layout geometry} {
 # Wire a transistor's strips and gate bar to their tracks, or into its rail
 #
 # Returns the points {channel net x} where it meets a track.
-proc yg::corebias::wire_mos {layout device shape drain gate source} {
+proc yg::corebias::wire_mos {layout facts device shape drain gate source} {
     variable rails
     variable pad_half_y
     lassign [dict get $layout place $device] dx dy
@@ -575,7 +604,7 @@ proc yg::corebias::wire_mos {layout device shape drain gate source} {
         } else {
             set channel [expr {$up ? "psd" : "nsd"}]
             set y [dict get $layout tracks $channel $net]
-            yg::draw::via1 [expr {($x0 + $x1) / 2}] $y
+            yg::draw::kit_via1 $facts [expr {($x0 + $x1) / 2}] $y
             lappend points [list $channel $net [expr {($x0 + $x1) / 2}]]
         }
         if {$up} {
@@ -610,24 +639,35 @@ proc yg::corebias::wire_mos {layout device shape drain gate source} {
     } else {
         yg::draw::rect metal1 [expr {$x - 26}] $by1 [expr {$x + 26}] [expr {$y + $pad_half_y}]
     }
-    yg::draw::via1 $x $y
+    yg::draw::kit_via1 $facts $x $y
     lappend points [list $channel $gate $x]
     return $points
 }
 
 # Strap a MIM's plates to their tracks, or to a rail's band
 #
-# The top plate leaves on metal4 from its left part and the bottom plate on metal3 above its
-# contact, so that the two straps and their via stacks stay well apart.
+# The top plate leaves on the top metal from its left part and the bottom plate on the bottom
+# metal above its contact, or along its right edge where the kit's generator draws no contact, so
+# that the two straps and their via stacks stay well apart. A strap is never narrower than its
+# layer allows.
 proc yg::corebias::wire_mim {layout facts device shape top bottom} {
     variable strap_half
     lassign [dict get $layout place $device] dx dy
     lassign [yg::corebias::shift [dict get $shape plate] $dx $dy] px0 py0 px1 py1
-    lassign [yg::corebias::shift [dict get $shape metal3] $dx $dy] mx0 my0 mx1 my1
-    lassign [yg::corebias::shift [dict get $shape contact] $dx $dy] cx0 - cx1 -
+    lassign [yg::corebias::shift [dict get $shape bottom] $dx $dy] mx0 my0 mx1 my1
+    set top_layer [dict get $facts layer_m4]
+    set bottom_layer [dict get $facts layer_m3]
+    set top_x [expr {$px0 + $strap_half + [yg::corebias::half_width $facts $top_layer]}]
+    if {[dict get $shape contact] ne ""} {
+        lassign [yg::corebias::shift [dict get $shape contact] $dx $dy] cx0 - cx1 -
+        set bottom_x [expr {($cx0 + $cx1) / 2}]
+    } else {
+        set bottom_x [expr {$mx1 - [yg::corebias::half_width $facts $bottom_layer]}]
+    }
     set points {}
-    foreach {net layer x middle} [list $top metal4 [expr {$px0 + 2 * $strap_half}] [expr {($py0 + $py1) / 2}] \
-            $bottom metal3 [expr {($cx0 + $cx1) / 2}] [expr {($my0 + $my1) / 2}]] {
+    foreach {net layer x middle} [list $top $top_layer $top_x [expr {($py0 + $py1) / 2}] \
+            $bottom $bottom_layer $bottom_x [expr {($my0 + $my1) / 2}]] {
+        set half [yg::corebias::half_width $facts $layer]
         if {$net in {VDD VSS}} {
             set y [dict get $layout rail_y $net]
             set from metal1
@@ -637,11 +677,18 @@ proc yg::corebias::wire_mim {layout facts device shape top bottom} {
             set from metal2
             lappend points [list $channel $net $x]
         }
-        yg::draw::rect $layer [expr {$x - $strap_half}] [expr {min($y, $middle) - $strap_half}] \
-            [expr {$x + $strap_half}] [expr {max($y, $middle) + $strap_half}]
+        yg::draw::rect $layer [expr {$x - $half}] [expr {min($y, $middle) - $half}] \
+            [expr {$x + $half}] [expr {max($y, $middle) + $half}]
         yg::route::draw_stack $facts [expr {$x * 0.005}] [expr {$y * 0.005}] $from $layer
     }
     return $points
+}
+
+# Return the half width of a MIM strap on a layer, in internal units
+proc yg::corebias::half_width {facts layer} {
+    variable strap_half
+    set least [expr {[yg::draw::units [dict get $facts route_width $layer]] / 2}]
+    return [expr {max($strap_half, $least)}]
 }
 
 # Raise every jumper through its net's tracks, or into its rail
@@ -663,7 +710,7 @@ proc yg::corebias::wire_jumpers {layout facts} {
         dict for {channel tracks} [dict get $layout tracks] {
             if {[dict exists $tracks $net]} {
                 lappend ys [dict get $tracks $net]
-                yg::draw::via1 $x [dict get $tracks $net]
+                yg::draw::kit_via1 $facts $x [dict get $tracks $net]
                 lappend points [list $channel $net $x]
             }
         }
@@ -696,7 +743,7 @@ proc yg::corebias::draw_tracks {layout points} {
 }
 
 # Tap the substrate on VSS along the bottom and the n-well on VDD along the top
-proc yg::corebias::draw_taps {layout facts} {
+proc yg::corebias::draw_taps {layout facts geometry} {
     variable tap_band
     variable band_half
     set x_right [dict get $layout x_right]
@@ -712,14 +759,85 @@ proc yg::corebias::draw_taps {layout facts} {
         [expr {$x_right + $enclosure}] [expr {[dict get $layout vdd_y1] + $enclosure}]
 
     # Run the middle bands in local interconnect only, so that gate stubs cross them on metal1
+    set x0 [expr {$tap_band / 2}]
+    set x1 [expr {$x_right - $tap_band / 2}]
     dict for {net y} [dict get $layout middle] {
         set kind [expr {$net eq "VSS" ? "ptap" : "ntap"}]
         yg::draw::rect [dict get $facts layer_$kind] 0 [expr {$y - $band_half}] $x_right [expr {$y + $band_half}]
-        foreach layer [list [dict get $facts layer_${kind}c] [dict get $facts layer_li]] reach {17 33} {
-            yg::draw::rect $layer [expr {$tap_band / 2 - $reach}] [expr {$y - 17}] \
-                [expr {$x_right - $tap_band / 2 + $reach}] [expr {$y + 17}]
+        if {[dict get $facts layer_li] ne [dict get $facts layer_m1]} {
+            foreach layer [list [dict get $facts layer_${kind}c] [dict get $facts layer_li]] reach {17 33} {
+                yg::draw::rect $layer [expr {$x0 - $reach}] [expr {$y - 17}] [expr {$x1 + $reach}] [expr {$y + 17}]
+            }
+            continue
+        }
+        yg::corebias::draw_band_pieces $layout $facts $geometry $net $kind $y $x0 $x1
+    }
+}
+
+# Draw a middle band's contacts in pieces between the metal1 that crosses it, joined on metal2
+#
+# A kit whose contacts land on metal1 itself, with no local interconnect below it, would short
+# every gate stub and jumper that crosses a whole band. Each piece gets a via1 to a metal2 strap
+# along the band, so that no piece hangs on the diffusion alone, and is as tall as the via1's metal1
+# pad, so that the pad leaves no notch beside a jumper.
+proc yg::corebias::draw_band_pieces {layout facts geometry net kind y x0 x1} {
+    variable track_half
+    set space [yg::draw::units [dict get $facts m1_space]]
+    set pieces [yg::corebias::band_pieces [yg::corebias::crossings $layout $geometry $net] \
+        [expr {$x0 - 33}] [expr {$x1 + 33}] $space 100]
+    if {[llength $pieces] == 0} {
+        error "the middle $net band has no room for a contact between the metal1 that crosses it"
+    }
+    set xs {}
+    set half [expr {max(33, [yg::draw::units [expr {[lindex [dict get $facts via1_m1_pad] 1] / 2.0}]])}]
+    foreach piece $pieces {
+        lassign $piece a b
+        yg::draw::rect [dict get $facts layer_${kind}c] [expr {$a + 16}] [expr {$y - 17}] [expr {$b - 16}] [expr {$y + 17}]
+        yg::draw::rect [dict get $facts layer_li] $a [expr {$y - $half}] $b [expr {$y + $half}]
+        set x [expr {($a + $b) / 2}]
+        yg::draw::kit_via1 $facts $x $y
+        lappend xs $x
+    }
+    yg::draw::rect metal2 [expr {[lindex $xs 0] - 32}] [expr {$y - $track_half}] \
+        [expr {[lindex $xs end] + 32}] [expr {$y + $track_half}]
+}
+
+# Return the spans {x0 x1} of metal1 that cross the middle band of a rail: the gate stubs of the
+# rail's row and every jumper of another net
+proc yg::corebias::crossings {layout geometry net} {
+    set row [dict get {VSS n VDD p} $net]
+    set spans {}
+    dict for {device shape} $geometry {
+        if {[dict get $shape type] ne $row || [lindex [dict get $shape nets] 1] eq $net} {
+            continue
+        }
+        lassign [dict get $layout place $device] dx dy
+        lassign [yg::corebias::shift [dict get $shape bar] $dx $dy] bx0 - bx1 -
+        set x [expr {($bx0 + $bx1) / 2}]
+        lappend spans [list [expr {$x - 26}] [expr {$x + 26}]]
+    }
+    dict for {other x} [dict get $layout jumpers] {
+        if {$other ne $net} {
+            lappend spans [list [expr {$x - 26}] [expr {$x + 26}]]
         }
     }
+    return [lsort -integer -index 0 $spans]
+}
+
+# Return the pieces {x0 x1} of a span that keep a spacing clear of every crossing span, leaving
+# out pieces shorter than a length
+proc yg::corebias::band_pieces {crossings x0 x1 space shortest} {
+    set pieces {}
+    set start $x0
+    foreach span [concat $crossings [list [list [expr {$x1 + $space}] [expr {$x1 + $space}]]]] {
+        lassign $span a b
+        set end [expr {min($x1, $a - $space)}]
+        if {$end - $start >= $shortest} {
+            lappend pieces [list $start $end]
+        }
+        set start [expr {max($start, $b + $space)}]
+    }
+    return $pieces
 }
 
 # Label the ports in order, signals at the left end of their middle tracks and rails on their bands,
@@ -758,8 +876,10 @@ proc yg::corebias::draw {p magdir} {
         }
     }
     set geometry [yg::corebias::draw_devices $p $facts $magdir]
-    set layout [yg::corebias::plan $geometry]
-    yg::corebias::check_reach $p $layout $geometry
+    # Keep every diffusion within the kit's reach of a tap of its own kind
+    set reach [yg::draw::units [dict get $facts tap_reach]]
+    set layout [yg::corebias::plan $geometry $reach]
+    yg::corebias::check_reach $p $layout $geometry $reach
 
     # Place every device
     load $name -silent
@@ -774,13 +894,13 @@ proc yg::corebias::draw {p magdir} {
         if {$type eq "mim"} {
             lappend points {*}[yg::corebias::wire_mim $layout $facts $device $shape $drain $source]
         } else {
-            lappend points {*}[yg::corebias::wire_mos $layout $device $shape $drain $gate $source]
+            lappend points {*}[yg::corebias::wire_mos $layout $facts $device $shape $drain $gate $source]
         }
     }
     yg::corebias::draw_tracks $layout $points
 
     # Tap, label and save
-    yg::corebias::draw_taps $layout $facts
+    yg::corebias::draw_taps $layout $facts $geometry
     set pins [yg::corebias::draw_labels $layout]
     set bbox [lmap value [yg::draw::bbox_um] {format %.3f $value}]
     yg::draw::save_cell $name $magdir
