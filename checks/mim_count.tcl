@@ -4,11 +4,21 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl yarrowgen kit.tcl]
 
 namespace eval mim_count {
-    # Give each layer read its conductor classes, a via belonging to both metals
-    variable classes {
-        metal3 {m3} via3 {m3 m4} metal4 {m4} mimcapcontact {m4 capm} mimcap {capm}
-    }
+    variable classes {}
+    variable mimcap ""
+    variable mimcapc ""
     variable unit_um 0.005
+}
+
+# Give each layer of a kit's MIM its conductor classes, a via belonging to both metals
+proc mim_count::use_kit {facts} {
+    variable classes
+    variable mimcap
+    variable mimcapc
+    set mimcap [dict get $facts layer_mimcap]
+    set mimcapc [dict get $facts layer_mimcapc]
+    set classes [dict create [dict get $facts layer_m3] {m3} [dict get $facts layer_via3] {m3 m4} \
+        [dict get $facts layer_m4] {m4} $mimcapc {m4 capm} $mimcap {capm}]
 }
 
 # Read one .mag file into rects, uses and labels
@@ -239,6 +249,8 @@ proc mim_count::outline {rects} {
 proc mim_count::count {path} {
     variable unit_um
     variable cache
+    variable mimcap
+    variable mimcapc
     array unset cache
     set folder [file dirname $path]
     set cell [file rootname [file tail $path]]
@@ -279,10 +291,10 @@ proc mim_count::count {path} {
     set index 0
     foreach rect $rects {
         set layer [lindex $rect 0]
-        if {$layer in {mimcap mimcapcontact}} {
+        if {$layer in [list $mimcap $mimcapc]} {
             set plate [lindex $plate_roots $index]
             dict lappend plates $plate $rect
-            if {$layer eq "mimcapcontact"} {
+            if {$layer eq $mimcapc} {
                 set root [lindex $net_roots $index]
                 set name [expr {[dict exists $names $root] ? [dict get $names $root] : "unnamed"}]
                 if {[dict exists $plate_net $plate] && [dict get $plate_net $plate] ne $name} {
@@ -351,6 +363,7 @@ proc mim_count::main {argv} {
         }
     }
     set facts [yg::kit::load $kit]
+    use_kit $facts
 
     puts "mim_count: reading $path"
     set nets [count $path]

@@ -4,7 +4,7 @@
 # layout facts that yg::draw needs come with the SG13G2 primitives, so a primitive refuses this kit
 # and names the first missing fact. V_REF is provisional until the SG13G2 sizing picks it.
 
-return [dict create \
+return [dict merge [dict create \
     name            sg13g2 \
     signoff_kit     ihp-sg13g2 \
     pdk             ihp-sg13g2 \
@@ -25,7 +25,7 @@ return [dict create \
     mim             cap_cmim \
     mim_ca_f_um2    1.5e-15 \
     mim_dw_um       0.0 \
-    mim_min         1.14 \
+    mim_min         1.54 \
     magic_nmos_draw sg13g2::sg13_lv_nmos_draw \
     magic_nmos_defaults sg13g2::sg13_lv_nmos_defaults \
     magic_pmos_draw sg13g2::sg13_lv_pmos_draw \
@@ -50,4 +50,23 @@ return [dict create \
     track_pitch     0.56 \
     mos_lmin_folded 0.26 \
     tap_band_roles  {} \
-]
+] [
+    # Facts of yg::caparray
+    #
+    # The generator draws a MIM's bottom-plate contact (TopVia1 under TopMetal1) beside the plate
+    # only when asked, and labels no ports with doports 0. The unit's plates are MIM under the
+    # TopMetal1 of its mimcapcontact on a Metal5 bottom plate. Top-plate lines, their stubs and
+    # their margin past the Metal5 sheet keep TopMetal1 width and space, 1.64 um (TM1.a, TM1.b),
+    # which also keeps a line over 0.6 um from an unrelated MIM (MIM.e). mim_min is the smallest
+    # side whose mimcapcontact still holds a Vmim, 0.42 um (TV1.a) in 0.36 um (MIM.d) inside the
+    # generator's 0.2 um of MIM around it, so 1.54 um and not the 1.14 um of MIM.a.
+    dict create \
+        magic_mim_extra {upcontact 1 doports 0} \
+        layer_mimcap    mimcap \
+        layer_mimcapc   mimcapcontact \
+        layer_via3      via5 \
+        mim_line_width  1.64 \
+        mim_line_space  1.64 \
+        mim_stub_width  1.64 \
+        mim_margin      1.64
+]]

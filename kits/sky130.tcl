@@ -3,7 +3,7 @@
 # Every length is in um. Paths are relative to $PDK_ROOT. The file returns one dict, which
 # yg::kit::load checks and hands to the primitives, the sizing script and the benches.
 
-return [dict create \
+return [dict merge [dict create \
     name            sky130 \
     signoff_kit     sky130 \
     pdk             sky130A \
@@ -68,4 +68,18 @@ return [dict create \
     m4_space        0.3 \
     mos_lmin_folded 0.26 \
     tap_band_roles  {contact li} \
-]
+] [
+    # Facts of yg::caparray
+    #
+    # The unit's plate layers and the via3 that joins its bottom plate to the metal4 contact beside
+    # it. Top-plate lines, their stubs and their margin past the metal3 sheet are drawn 0.4 um wide
+    # at 0.4 um, over the 0.3 um of m4.1 and m4.2.
+    dict create \
+        layer_mimcap    mimcap \
+        layer_mimcapc   mimcapcontact \
+        layer_via3      via3 \
+        mim_line_width  0.4 \
+        mim_line_space  0.4 \
+        mim_stub_width  0.4 \
+        mim_margin      1.0
+]]

@@ -11,8 +11,23 @@ source [file join $root tcl yarrowgen draw.tcl]
 source [file join $root tcl yarrowgen array.tcl]
 source [file join $root tcl yarrowgen caparray.tcl]
 
-set base {kit sky130 name yg_caparray_t units2 16 units1 2 w 6.92 l 6.92}
-set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+# Take the sensor's unit side and the side limits of this run's kit
+set kit [test_kit]
+set facts [yg::kit::load_layout $kit]
+set side [dict get {sky130 6.92 sg13g2 8.165} $kit]
+set minimum [dict get $facts mim_min]
+set maximum [dict get $facts mim_max]
+set below [format %.3f [expr {$minimum - 0.005}]]
+set above [format %.3f [expr {$maximum + 0.005}]]
+set base [list kit $kit name yg_caparray_t units2 16 units1 2 w $side l $side]
+
+# Leave out the Magic rules that the kit's Magic deck gets wrong
+#
+# Magic's MIM.e on SG13G2 takes a plate's own TopMetal1 outside its MIM contact for unrelated metal,
+# so it flags every strap to a top plate, the straps of the kit generator's own two-plate array
+# (ny 2) included. KLayout's MIM.e in the sign-off deck judges these straps.
+set magic_skipped [dict get {sky130 {} sg13g2 {MIM.e}} $kit]
+puts "caparray.test: kit $kit, unit side $side um, sides from $minimum to $maximum um"
 
 # Return the rows planned for a parameter dict
 proc rows_of {params} {
@@ -23,6 +38,47 @@ proc rows_of {params} {
 proc mim_count {args} {
     set status [catch {exec [info nameofexecutable] checks/mim_count.tcl {*}$args 2>@1} output]
     return [list $status $output]
+}
+
+# Return a string as a regular expression that matches it literally
+proc literal {text} {
+    return [regsub -all {[^A-Za-z0-9_= ]} $text {\\&}]
+}
+
+# Write a unit cell with the kit's MIM layers and return its path, leaving out one layer or the contact
+proc unit_mag {facts name {without ""}} {
+    set boxes [list [dict get $facts layer_m3] {-1185 -937 1045 937} [dict get $facts layer_via3] {921 -817 1045 817} \
+        [dict get $facts layer_mimcap] {-1065 -817 569 -777} [dict get $facts layer_mimcapc] {-1025 -777 529 777} \
+        [dict get $facts layer_m4] {857 -881 1185 881}]
+    set text "magic\ntech [dict get $facts name]\nmagscale 1 2\n"
+    foreach {layer rect} $boxes {
+        if {$layer eq $without} {
+            continue
+        }
+        if {$without eq "contact" && $layer eq [dict get $facts layer_m4]} {
+            set rect {-1025 -777 529 777}
+        }
+        append text "<< $layer >>\nrect $rect\n"
+    }
+    append text "<< end >>\n"
+    return [makeFile $text $name.mag]
+}
+
+# Return the DRC errors that Magic printed for a cell, less those of the rules left out
+proc drc_count {log cell skipped} {
+    set total [reported $log $cell drc]
+    foreach line [split $log \n] {
+        if {![regexp "^draw: $cell drc_why (.*) \\((\\d+)\\) " $line -> why count]} {
+            continue
+        }
+        foreach rule $skipped {
+            if {[string match "*($rule)*" $why]} {
+                puts "caparray.test: $cell has $count errors of $rule in Magic, left to the sign-off deck"
+                set total [expr {$total - $count}]
+            }
+        }
+    }
+    return $total
 }
 
 # Return the value printed under a name
@@ -84,25 +140,25 @@ test check-units2-columns {units2 of 16 passes and 18 is refused} -body {
     yg::caparray::check [dict merge $base {units2 18}]
 } -returnCodes error -match glob -result {parameter units2: 18 is no multiple of 4*}
 
-test check-w-minimum {w 2.0 passes and w 1.995 is under the MIM minimum} -body {
-    yg::caparray::check [dict merge $base {w 2.0}]
-    yg::caparray::check [dict merge $base {w 1.995}]
-} -returnCodes error -match glob -result {parameter w: 1.995 um is under the kit minimum of 2.0 um}
+test check-w-minimum {w at the kit minimum passes and 5 nm less is under it} -body {
+    yg::caparray::check [dict merge $base [list w $minimum]]
+    yg::caparray::check [dict merge $base [list w $below]]
+} -returnCodes error -match glob -result "parameter w: $below um is under the kit minimum of $minimum um"
 
-test check-l-minimum {l 2.0 passes and l 1.995 is under the MIM minimum} -body {
-    yg::caparray::check [dict merge $base {l 2.0}]
-    yg::caparray::check [dict merge $base {l 1.995}]
-} -returnCodes error -match glob -result {parameter l: 1.995 um is under the kit minimum of 2.0 um}
+test check-l-minimum {l at the kit minimum passes and 5 nm less is under it} -body {
+    yg::caparray::check [dict merge $base [list l $minimum]]
+    yg::caparray::check [dict merge $base [list l $below]]
+} -returnCodes error -match glob -result "parameter l: $below um is under the kit minimum of $minimum um"
 
-test check-w-maximum {w 30 passes and w 30.005 is over the MIM maximum} -body {
-    yg::caparray::check [dict merge $base {w 30}]
-    yg::caparray::check [dict merge $base {w 30.005}]
-} -returnCodes error -match glob -result {parameter w: 30.005 um is over the kit maximum of 30.0 um}
+test check-w-maximum {w at the kit maximum passes and 5 nm more is over it} -body {
+    yg::caparray::check [dict merge $base [list w $maximum]]
+    yg::caparray::check [dict merge $base [list w $above]]
+} -returnCodes error -match glob -result "parameter w: $above um is over the kit maximum of $maximum um"
 
-test check-l-maximum {l 30 passes and l 30.005 is over the MIM maximum} -body {
-    yg::caparray::check [dict merge $base {l 30}]
-    yg::caparray::check [dict merge $base {l 30.005}]
-} -returnCodes error -match glob -result {parameter l: 30.005 um is over the kit maximum of 30.0 um}
+test check-l-maximum {l at the kit maximum passes and 5 nm more is over it} -body {
+    yg::caparray::check [dict merge $base [list l $maximum]]
+    yg::caparray::check [dict merge $base [list l $above]]
+} -returnCodes error -match glob -result "parameter l: $above um is over the kit maximum of $maximum um"
 
 test check-off-grid {w 6.922 is off the 5 nm grid} -body {
     yg::caparray::check [dict merge $base {w 6.922}]
@@ -131,8 +187,8 @@ test check-name {a name that is no cell name is refused} -body {
 test refused-writes-nothing {every refused dict leaves the output folder empty} -body {
     set out [makeDirectory refused]
     set written {}
-    foreach bad {{units1 1.5} {units2 4 units1 6} {units1 3} {units2 18} {w 1.995} {l 1.995} {w 30.005}
-            {w 6.922} {kit nokit} {name ""}} {
+    foreach bad [list {units1 1.5} {units2 4 units1 6} {units1 3} {units2 18} [list w $below] [list l $below] \
+            [list w $above] {w 6.922} {kit nokit} {name ""}] {
         set code [catch {yg::caparray [dict merge $base $bad [list outdir $out]]} message]
         lappend written $code[string match {parameter *} $message][llength [glob -nocomplain -directory $out -types f */* *]]
     }
@@ -143,10 +199,54 @@ test refused-writes-nothing {every refused dict leaves the output folder empty} 
 
 test netlist-units {the netlist repeats units, top plate first, and carries no m=} -body {
     set text [yg::caparray::netlist [yg::caparray::check $base]]
-    list [regexp -all {\nXC2_\d+ C2 VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92} $text] \
-        [regexp -all {\nXC1_\d+ C1 VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92} $text] \
+    set device [literal "[dict get $facts mim] [yg::draw::size $facts $side $side]"]
+    list [regexp -all -line "^XC2_\\d+ C2 VSS $device\$" $text] [regexp -all -line "^XC1_\\d+ C1 VSS $device\$" $text] \
         [regexp -all -nocase {\sm=} $text] [regexp {\.subckt yg_caparray_t C2 C1 VSS\n} $text]
 } -result {16 2 0 1}
+
+test wiring-kit {the top-plate wiring takes the kit's sizes in internal units} -body {
+    set wiring [yg::caparray::wiring $facts]
+    set sizes [list [dict get $wiring line_width] [dict get $wiring line_gap] [expr {2 * [dict get $wiring stub_half]}] \
+        [dict get $wiring outer_margin]]
+    set expected [lmap key {mim_line_width mim_line_space mim_stub_width mim_margin} {
+        expr {int(round([dict get $facts $key] / 0.005))}
+    }]
+    expr {$sizes eq $expected}
+} -result 1
+
+test wiring-stub-off-grid {a stub 1.64 um wide passes and one 1.645 um wide has no half on the grid} -body {
+    yg::caparray::wiring [dict merge $facts {mim_stub_width 1.64}]
+    yg::caparray::wiring [dict merge $facts {mim_stub_width 1.645}]
+} -returnCodes error -result {length 0.8225 um is off the 0.005 um grid}
+
+test wiring-missing {a kit without the top-plate line width is refused} -body {
+    yg::caparray::wiring [dict remove $facts mim_line_width]
+} -returnCodes error -match glob -result {key "mim_line_width" not known in dictionary}
+
+test unit-geometry {a unit's plate, contact and bottom plate are read in the kit's layers} -body {
+    set geometry [yg::caparray::unit_geometry $facts [unit_mag $facts unit_whole]]
+    list [dict get $geometry plate] [dict get $geometry contact] [dict get $geometry bottom] [dict get $geometry capm]
+} -cleanup {
+    removeFile unit_whole.mag
+} -result {{-1025 -777 529 777} {857 -881 1185 881} {-1185 -937 1045 937} {-1065 -817 569 777}}
+
+test unit-no-via {a unit without the via to its bottom plate is refused} -body {
+    yg::caparray::unit_geometry $facts [unit_mag $facts unit_novia [dict get $facts layer_via3]]
+} -cleanup {
+    removeFile unit_novia.mag
+} -returnCodes error -match glob -result "unit cell * holds no [dict get $facts layer_via3]"
+
+test unit-no-bottom {a unit without its bottom plate is refused} -body {
+    yg::caparray::unit_geometry $facts [unit_mag $facts unit_nobottom [dict get $facts layer_m3]]
+} -cleanup {
+    removeFile unit_nobottom.mag
+} -returnCodes error -match glob -result "unit cell * holds no [dict get $facts layer_m3]"
+
+test unit-no-contact {a unit whose top metal lies all on its plate has no bottom-plate contact} -body {
+    yg::caparray::unit_geometry $facts [unit_mag $facts unit_nocontact contact]
+} -cleanup {
+    removeFile unit_nocontact.mag
+} -returnCodes error -match glob -result {unit cell * has no bottom-plate contact beside its plate}
 
 test count-ratio {the count gives areas, perimeters and a ratio of 2} -body {
     lassign [mim_count tests/cases/caparray_count_two.mag A B] status output
@@ -217,10 +317,10 @@ test count-options {-expect without -within fails} -body {
 
 # Draw the array at the sensor's sizes and at the kit minimum in Magic
 set drawn [makeDirectory drawn]
-lassign [draw_cells $drawn {
-    yg::caparray {name yg_caparray_16x2 units2 16 units1 2 w 6.92 l 6.92}
-    yg::caparray {name yg_caparray_min units2 4 units1 2 w 2 l 2}
-} drc] rc drawlog
+lassign [draw_cells $drawn [list \
+    yg::caparray [list name yg_caparray_16x2 units2 16 units1 2 w $side l $side] \
+    yg::caparray [list name yg_caparray_min units2 4 units1 2 w $minimum l $minimum] \
+] drc] rc drawlog
 puts "caparray.test: Magic drew the sensor's and the smallest array (status $rc)"
 set mag [file join $drawn mag yg_caparray_16x2.mag]
 
@@ -229,8 +329,13 @@ test layout-drawn {Magic draws both arrays and exits 0} -body {
 } -result 0
 
 test layout-drc {Magic finds no DRC error in either array} -body {
-    list [reported $drawlog yg_caparray_16x2 drc] [reported $drawlog yg_caparray_min drc]
+    list [drc_count $drawlog yg_caparray_16x2 $magic_skipped] [drc_count $drawlog yg_caparray_min $magic_skipped]
 } -result {0 0}
+
+test drc-count-skipped {a skipped rule's errors are taken off the total and others are kept} -body {
+    set log "draw: c drc 7\ndraw: c drc_why Spacing < 1 (M1.b) (3) {0 0 1 1}\ndraw: c drc_why Far (X.e) (4) {1 1 2 2}"
+    list [drc_count $log c {}] [drc_count $log c X.e] [drc_count $log c M1.b] [drc_count $log c {M1.b X.e}]
+} -result {7 3 4 0}
 
 test layout-counts {the written layout holds 16 C2, 2 C1 and 26 dummy units} -body {
     set placed [placements $mag]
@@ -253,10 +358,11 @@ test layout-ports {the ports are labelled on metal in the order of the .subckt l
     set text [read $channel]
     close $channel
     regexp -all -inline {rlabel (metal\d) [-\d ]+ (\S+)\nport (\d+)} $text
-} -match glob -result {*metal4 C2 1* *metal4 C1 2* *metal3 VSS 3*}
+} -match glob -result [string map [list M4 [dict get $facts layer_m4] M3 [dict get $facts layer_m3]] \
+    {*M4 C2 1* *M4 C1 2* *M3 VSS 3*}]
 
 test layout-count {the MIM count of the written layout gives 16 and 2 plates and a ratio of 8} -body {
-    lassign [mim_count -expect 8 -within 0.01 $mag C2 C1] status output
+    lassign [mim_count -kit $kit -expect 8 -within 0.01 $mag C2 C1] status output
     list $status [regexp -line {net C2: 16 plates} $output] [regexp -line {net C1: 2 plates} $output] \
         [printed $output ratio]
 } -result {0 1 1 8.000000}

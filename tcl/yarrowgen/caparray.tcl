@@ -2,12 +2,8 @@
 
 namespace eval yg::caparray {
     variable defaults {kit sky130 name "" units2 16 units1 2 w "" l "" outdir ""}
-    # Set spacings in internal units of 5 nm
-    variable line_width 80
-    variable line_gap 80
-    variable stub_half 40
+    # Set the gap between rows in internal units of 5 nm
     variable row_gap 240
-    variable outer_margin 200
     # Most units of C_S2 and of C_S1, which keep a row within the array's bound of 48 slots
     variable max_units2 64
     variable max_units1 16
@@ -92,20 +88,33 @@ proc yg::caparray {params} {
         [yg::array::netlist $spec]]
 }
 
-# Read the plates, bottom contact and metal3 of a saved unit cell
-proc yg::caparray::unit_geometry {path} {
+# Return the top-plate wiring sizes of a kit in internal units
+proc yg::caparray::wiring {facts} {
+    return [dict create line_width [yg::draw::units [dict get $facts mim_line_width]] \
+        line_gap [yg::draw::units [dict get $facts mim_line_space]] \
+        stub_half [yg::draw::units [expr {[dict get $facts mim_stub_width] / 2.0}]] \
+        outer_margin [yg::draw::units [dict get $facts mim_margin]]]
+}
+
+# Read the plates, bottom contact and bottom plate of a saved unit cell
+#
+# The kit's layer_m3 is the bottom plate and layer_m4 the top plate, reached from the bottom plate
+# through layer_via3 beside the plate.
+proc yg::caparray::unit_geometry {facts path} {
     set boxes [yg::draw::read_rects $path]
-    foreach layer {mimcap mimcapcontact metal3 metal4 via3} {
+    set layers [lmap role {mimcap mimcapc m3 m4 via3} {dict get $facts layer_$role}]
+    lassign $layers mimcap mimcapc m3 m4
+    foreach layer $layers {
         if {![dict exists $boxes $layer]} {
             error "unit cell $path holds no $layer"
         }
     }
 
-    # Sort metal4 into top plate and bottom contact by the via3 beside the plate
-    set capm [yg::draw::bound [concat [dict get $boxes mimcap] [dict get $boxes mimcapcontact]]]
-    set plate [dict get $boxes mimcapcontact]
+    # Sort the top metal into top plate and bottom contact by the via beside the plate
+    set capm [yg::draw::bound [concat [dict get $boxes $mimcap] [dict get $boxes $mimcapc]]]
+    set plate [dict get $boxes $mimcapc]
     set contact {}
-    foreach rect [dict get $boxes metal4] {
+    foreach rect [dict get $boxes $m4] {
         if {[lindex $rect 0] >= [lindex $capm 2]} {
             lappend contact $rect
         } else {
@@ -116,7 +125,7 @@ proc yg::caparray::unit_geometry {path} {
         error "unit cell $path has no bottom-plate contact beside its plate"
     }
     return [dict create capm $capm plate [yg::draw::bound $plate] \
-        contact [yg::draw::bound $contact] metal3 [yg::draw::bound [dict get $boxes metal3]]]
+        contact [yg::draw::bound $contact] bottom [yg::draw::bound [dict get $boxes $m3]]]
 }
 
 # Draw the unit cells, the array and its wiring
@@ -130,12 +139,13 @@ proc yg::caparray::draw {p spec magdir} {
     set unit [yg::caparray::units $p $facts $magdir]
 
     # Set the pitch so that a line of the top-plate net fits left of every unit
-    variable line_width
-    variable line_gap
     variable row_gap
+    set wiring [yg::caparray::wiring $facts]
+    set line_width [dict get $wiring line_width]
+    set line_gap [dict get $wiring line_gap]
     lassign [dict get $unit plate] px0
     lassign [dict get $unit contact] - - cx1
-    lassign [dict get $unit metal3] - my0 - my1
+    lassign [dict get $unit bottom] - my0 - my1
     set pitch_x [expr {$cx1 - $px0 + 2 * $line_gap + $line_width}]
     set pitch_y [expr {$my1 - $my0 + $row_gap}]
     set columns [llength [dict get [lindex $rows 0] slots]]
@@ -167,11 +177,14 @@ proc yg::caparray::draw {p spec magdir} {
 #
 # The dummy is the unit with its top plate tied to its bottom-plate contact.
 proc yg::caparray::units {p facts magdir} {
-    variable stub_half
+    set stub_half [dict get [yg::caparray::wiring $facts] stub_half]
     set name [dict get $p name]
     set params [[dict get $facts magic_mim_defaults]]
     dict set params w [dict get $p w]
     dict set params l [dict get $p l]
+    if {[dict exists $facts magic_mim_extra]} {
+        set params [dict merge $params [dict get $facts magic_mim_extra]]
+    }
     foreach cell [list $name ${name}_unit ${name}_dummy] {
         if {$cell in [cellname list allcells]} {
             cellname delete $cell
@@ -183,7 +196,7 @@ proc yg::caparray::units {p facts magdir} {
         [dict get $facts magic_mim_draw] $params
         if {$cell eq "${name}_unit"} {
             yg::draw::save_cell $cell $magdir
-            set unit [yg::caparray::unit_geometry [file join $magdir $cell.mag]]
+            set unit [yg::caparray::unit_geometry $facts [file join $magdir $cell.mag]]
         } else {
             lassign [dict get $unit plate] - - px1
             lassign [dict get $unit contact] cx0
@@ -194,9 +207,9 @@ proc yg::caparray::units {p facts magdir} {
     return $unit
 }
 
-# Merge the bottom plates into one metal3 sheet on VSS, and join each column's contacts in metal4
+# Merge the bottom plates into one sheet on VSS, and join each column's contacts in the top metal
 proc yg::caparray::bottom_plates {facts unit grid} {
-    lassign [dict get $unit metal3] mx0 my0 mx1 my1
+    lassign [dict get $unit bottom] mx0 my0 mx1 my1
     lassign [dict get $unit contact] cx0 cy0 cx1 cy1
     set last_x [dict get $grid last_x]
     set last_y [dict get $grid last_y]
@@ -213,13 +226,14 @@ proc yg::caparray::bottom_plates {facts unit grid} {
 # collector and the C1 lead differ. The C1 lead is drawn as long as the collector times
 # units1/units2, which keeps the wiring of both capacitors in proportion to their unit counts.
 proc yg::caparray::top_plates {p facts unit grid placed} {
-    variable line_width
-    variable line_gap
-    variable stub_half
-    variable outer_margin
+    set wiring [yg::caparray::wiring $facts]
+    set line_width [dict get $wiring line_width]
+    set line_gap [dict get $wiring line_gap]
+    set stub_half [dict get $wiring stub_half]
+    set outer_margin [dict get $wiring outer_margin]
     set m4 [dict get $facts layer_m4]
     lassign [dict get $unit plate] px0
-    lassign [dict get $unit metal3] - my0 - my1
+    lassign [dict get $unit bottom] - my0 - my1
     set line_top [expr {[dict get $grid last_y] + $my1 + $outer_margin}]
     set line_bottom [expr {$my0 - $outer_margin}]
 
@@ -262,9 +276,8 @@ proc yg::caparray::top_plates {p facts unit grid placed} {
 
 # Label the ports on metal and return the pins in um
 proc yg::caparray::label {facts unit wires} {
-    variable line_width
-    set half [expr {$line_width / 2}]
-    lassign [dict get $unit metal3] mx0 my0
+    set half [expr {[dict get [yg::caparray::wiring $facts] line_width] / 2}]
+    lassign [dict get $unit bottom] mx0 my0
     set spots [dict create VSS [list [expr {$mx0 + $half}] [expr {$my0 + $half}] [dict get $facts layer_m3]]]
     foreach port {C2 C1} {
         lassign [dict get $wires $port] x y

@@ -179,8 +179,8 @@ proc yg::corebias::draw_devices {p facts magdir} {
             dict set device_params l [dict get $p ${size}_side]
             [dict get $facts magic_mim_draw] $device_params
             yg::draw::save_cell $cell $magdir
-            set shape [yg::caparray::unit_geometry [file join $magdir $cell.mag]]
-            dict set shape bbox [dict get $shape metal3]
+            set shape [yg::caparray::unit_geometry $facts [file join $magdir $cell.mag]]
+            dict set shape bbox [dict get $shape bottom]
         } else {
             set kind [expr {$type eq "n" ? "nmos" : "pmos"}]
             set bbox [yg::draw::mos_cell $facts $cell $kind [dict get $p ${size}_w] [dict get $p ${size}_l] 1 \
@@ -623,7 +623,7 @@ proc yg::corebias::wire_mim {layout facts device shape top bottom} {
     variable strap_half
     lassign [dict get $layout place $device] dx dy
     lassign [yg::corebias::shift [dict get $shape plate] $dx $dy] px0 py0 px1 py1
-    lassign [yg::corebias::shift [dict get $shape metal3] $dx $dy] mx0 my0 mx1 my1
+    lassign [yg::corebias::shift [dict get $shape bottom] $dx $dy] mx0 my0 mx1 my1
     lassign [yg::corebias::shift [dict get $shape contact] $dx $dy] cx0 - cx1 -
     set points {}
     foreach {net layer x middle} [list $top metal4 [expr {$px0 + 2 * $strap_half}] [expr {($py0 + $py1) / 2}] \
