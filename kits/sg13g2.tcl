@@ -78,4 +78,23 @@ return [dict merge [dict create \
         route_contacts  {via1 via2 via3 via4 via5} \
         route_pad       {via1 {0.2 0.38 0.38} via2 {0.2 0.38 0.38} via3 {0.2 0.38 0.38}
                          via4 {0.2 0.38 0.38} via5 {0.62 0.62 1.64}}
+] [
+    # Facts of yg::caparray
+    #
+    # The generator draws a MIM's bottom-plate contact (TopVia1 under TopMetal1) beside the plate
+    # only when asked, and labels no ports with doports 0. The unit's plates are MIM under the
+    # TopMetal1 of its mimcapcontact on a Metal5 bottom plate. Top-plate lines, their stubs and
+    # their margin past the Metal5 sheet keep TopMetal1 width and space, 1.64 um (TM1.a, TM1.b),
+    # which also keeps a line over 0.6 um from an unrelated MIM (MIM.e). mim_min is the smallest
+    # side whose mimcapcontact still holds a Vmim, 0.42 um (TV1.a) in 0.36 um (MIM.d) inside the
+    # generator's 0.2 um of MIM around it, so 1.54 um and not the 1.14 um of MIM.a.
+    dict create \
+        magic_mim_extra {upcontact 1 doports 0} \
+        layer_mimcap    mimcap \
+        layer_mimcapc   mimcapcontact \
+        layer_via3      via5 \
+        mim_line_width  1.64 \
+        mim_line_space  1.64 \
+        mim_stub_width  1.64 \
+        mim_margin      1.64
 ]]

@@ -4,7 +4,7 @@
 # yg::kit::load checks and hands to the primitives, the sizing script and the benches.
 # tap_reach keeps every diffusion 1 um inside the 15 um of LU.2 and LU.3.
 
-return [dict create \
+return [dict merge [dict create \
     name            sky130 \
     signoff_kit     sky130 \
     pdk             sky130A \
@@ -72,4 +72,18 @@ return [dict create \
     tap_reach       14.0 \
     via1_m1_pad     {0.26 0.32} \
     via1_m2_pad     {0.32 0.30} \
-]
+] [
+    # Facts of yg::caparray
+    #
+    # The unit's plate layers and the via3 that joins its bottom plate to the metal4 contact beside
+    # it. Top-plate lines, their stubs and their margin past the metal3 sheet are drawn 0.4 um wide
+    # at 0.4 um, over the 0.3 um of m4.1 and m4.2.
+    dict create \
+        layer_mimcap    mimcap \
+        layer_mimcapc   mimcapcontact \
+        layer_via3      via3 \
+        mim_line_width  0.4 \
+        mim_line_space  0.4 \
+        mim_stub_width  0.4 \
+        mim_margin      1.0
+]]
