@@ -1917,7 +1917,7 @@ proc yg::size::miss_key {kit failure} {
         error "failure '$failure' names no constraint"
     }
     set slug [string trim [regsub -all {[^a-z0-9]+} [string tolower $words] _] _]
-    return sizing_${kit}_$slug
+    return sizing.$kit.$slug
 }
 
 # Sort failures by the yarrowgen:miss rows of the open list
@@ -1931,7 +1931,7 @@ proc yg::size::sort_misses {kit failures pending_path} {
     set channel [open $pending_path]
     set rows {}
     foreach line [split [read $channel] \n] {
-        if {[regexp {^yarrowgen:miss:(sizing_\S+)} $line -> key]} {
+        if {[regexp {^yarrowgen:miss:(sizing\.\S+)} $line -> key]} {
             lappend rows $key
         }
     }
@@ -1950,7 +1950,7 @@ proc yg::size::sort_misses {kit failures pending_path} {
     }
     set stale {}
     foreach key $rows {
-        if {[string match sizing_${kit}_* $key] && $key ni $listed} {
+        if {[string match sizing.$kit.* $key] && $key ni $listed} {
             lappend stale $key
         }
     }

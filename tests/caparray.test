@@ -21,12 +21,13 @@ set below [format %.3f [expr {$minimum - 0.005}]]
 set above [format %.3f [expr {$maximum + 0.005}]]
 set base [list kit $kit name yg_caparray_t units2 16 units1 2 w $side l $side]
 
-# Leave out the Magic rules that the kit's Magic deck gets wrong
+# Count every Magic rule
 #
 # Magic's MIM.e on SG13G2 takes a plate's own TopMetal1 outside its MIM contact for unrelated metal,
-# so it flags every strap to a top plate, the straps of the kit generator's own two-plate array
-# (ny 2) included. KLayout's MIM.e in the sign-off deck judges these straps.
-set magic_skipped [dict get {sky130 {} sg13g2 {MIM.e}} $kit]
+# so it flags every strap to a top plate, the straps of the kit generator's own two-plate array (ny 2)
+# included, while KLayout's MIM.e in the sign-off deck passes them. No rule is left out here, so
+# layout-drc fails on SG13G2 and is listed as a known miss in signoff/pending.
+set magic_skipped {}
 puts "caparray.test: kit $kit, unit side $side um, sides from $minimum to $maximum um"
 
 # Return the rows planned for a parameter dict

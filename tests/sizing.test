@@ -432,34 +432,34 @@ proc pending_file {rows} {
 
 test miss-key {a failure is named by the words before its colon} -body {
     yg::size::miss_key sg13g2 {gate driver: M1's V_DS is -11.0 mV off its target}
-} -result sizing_sg13g2_gate_driver
+} -result sizing.sg13g2.gate_driver
 
 test miss-key-garbled {a failure without a constraint name is refused} -body {
     yg::size::miss_key sg13g2 {M1's V_DS is off}
 } -returnCodes error -match glob -result {*names no constraint*}
 
 test miss-all-listed {failures whose constraints are listed are known misses} -body {
-    set path [pending_file {{yarrowgen:miss:sizing_sg13g2_line        reason} {yarrowgen:bench:lock  other}}]
+    set path [pending_file {{yarrowgen:miss:sizing.sg13g2.line        reason} {yarrowgen:bench:lock  other}}]
     yg::size::sort_misses sg13g2 {{line: 0.7 %/V at ss, 85 C} {line: 0.6 %/V at tt, 85 C}} $path
-} -result {sizing_sg13g2_line {} {}}
+} -result {sizing.sg13g2.line {} {}}
 
 test miss-one-unlisted {a failure that no row names stays a failure} -body {
-    set path [pending_file {{yarrowgen:miss:sizing_sg13g2_line  reason}}]
+    set path [pending_file {{yarrowgen:miss:sizing.sg13g2.line  reason}}]
     yg::size::sort_misses sg13g2 {{line: 0.7 %/V} {gate driver: -11.0 mV}} $path
-} -result {sizing_sg13g2_line {{gate driver: -11.0 mV}} {}}
+} -result {sizing.sg13g2.line {{gate driver: -11.0 mV}} {}}
 
 test miss-unlisted-first {the order of the failures does not change the sort} -body {
-    set path [pending_file {{yarrowgen:miss:sizing_sg13g2_line  reason}}]
+    set path [pending_file {{yarrowgen:miss:sizing.sg13g2.line  reason}}]
     yg::size::sort_misses sg13g2 {{gate driver: -11.0 mV} {line: 0.7 %/V}} $path
-} -result {sizing_sg13g2_line {{gate driver: -11.0 mV}} {}}
+} -result {sizing.sg13g2.line {{gate driver: -11.0 mV}} {}}
 
 test miss-stale {a listed miss of the kit that no longer fails must be dropped} -body {
-    set path [pending_file {{yarrowgen:miss:sizing_sg13g2_line  reason} {yarrowgen:miss:sizing_sg13g2_gate_driver  reason}}]
+    set path [pending_file {{yarrowgen:miss:sizing.sg13g2.line  reason} {yarrowgen:miss:sizing.sg13g2.gate_driver  reason}}]
     yg::size::sort_misses sg13g2 {{line: 0.7 %/V}} $path
-} -result {sizing_sg13g2_line {} sizing_sg13g2_gate_driver}
+} -result {sizing.sg13g2.line {} sizing.sg13g2.gate_driver}
 
 test miss-other-kit {a listed miss of the other kit is left alone} -body {
-    set path [pending_file {{yarrowgen:miss:sizing_sg13g2_line  reason}}]
+    set path [pending_file {{yarrowgen:miss:sizing.sg13g2.line  reason}}]
     yg::size::sort_misses sky130 {} $path
 } -result {{} {} {}}
 
