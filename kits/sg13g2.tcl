@@ -50,4 +50,8 @@ return [dict create \
     track_pitch     0.56 \
     mos_lmin_folded 0.26 \
     tap_band_roles  {} \
+    device_metal1_layers {metal1 ndiffc pdiffc polycont} \
+    m1_area_min     0.09 \
+    m1_space        0.18 \
+    m2_area_min     0.144 \
 ]

@@ -68,4 +68,7 @@ return [dict create \
     m4_space        0.3 \
     mos_lmin_folded 0.26 \
     tap_band_roles  {contact li} \
+    device_metal1_layers {metal1 viali} \
+    m1_area_min     0.083 \
+    m2_area_min     0.0676 \
 ]

@@ -16,6 +16,8 @@ namespace eval yg::csinv {
     variable well_diff_space 70
     variable well_enclosure 40
     variable track_half 30
+    # Half width and half height of the metal1 pad that yg::draw::via1 draws
+    variable via_pad_half {26 32}
     # Keep every diffusion within 14 um of a tap of its own kind, against the 15 um of LU.2 and LU.3
     variable tap_reach 2800
 }
@@ -128,13 +130,14 @@ proc yg::csinv::merge_columns {rects} {
 
 # Read the strips, gate pads and gate span of a saved device cell of one or more fingers
 #
-# Metal1 (with the contacts under it) beside the gates forms the strips, source first and then
-# alternating. Metal1 above or below the gates is the pads, returned as the box that spans them.
-proc yg::csinv::device_geometry {path gate_layer fingers} {
+# Metal1, with the layers that stand for metal1 in the file (metal_layers), beside the gates forms
+# the strips, source first and then alternating. Metal1 above or below the gates is the pads,
+# returned as the box that spans them.
+proc yg::csinv::device_geometry {path gate_layer fingers metal_layers} {
     set rects [yg::draw::read_rects $path]
     set gates [expr {[dict exists $rects $gate_layer] ? [dict get $rects $gate_layer] : {}}]
     set metal {}
-    foreach layer {metal1 viali} {
+    foreach layer $metal_layers {
         if {[dict exists $rects $layer]} {
             lappend metal {*}[dict get $rects $layer]
         }
@@ -162,7 +165,17 @@ proc yg::csinv::device_geometry {path gate_layer fingers} {
     if {[llength $pads] == 0} {
         error "device cell $path has no gate pad"
     }
-    return [dict create strips $strips bar [yg::draw::bound $pads] gate [list $gx0 $gy0 $gx1 $gy1]]
+
+    # Bound the diffusion, which a narrow gate may leave wider at its contacts, and any own n-well
+    set diffusion $gates
+    foreach layer {ndiff pdiff ndiffc pdiffc} {
+        if {[dict exists $rects $layer]} {
+            lappend diffusion {*}[dict get $rects $layer]
+        }
+    }
+    set well [expr {[dict exists $rects nwell] ? [yg::draw::bound [dict get $rects nwell]] : ""}]
+    return [dict create strips $strips bar [yg::draw::bound $pads] gate [list $gx0 $gy0 $gx1 $gy1] \
+        diffusion [yg::draw::bound $diffusion] well $well]
 }
 
 # Shift a box by an offset
@@ -187,7 +200,8 @@ proc yg::csinv::draw_devices {p facts magdir} {
         set cell ${name}_$kind
         set bbox [yg::draw::mos_cell $facts $cell $type $w $l $nf $topc $botc]
         yg::draw::save_cell $cell $magdir
-        set shape [yg::csinv::device_geometry [file join $magdir $cell.mag] $type $nf]
+        set shape [yg::csinv::device_geometry [file join $magdir $cell.mag] $type $nf \
+            [dict get $facts device_metal1_layers]]
         dict set shape bbox $bbox
         dict set geometry $kind $shape
     }
@@ -251,19 +265,22 @@ proc yg::csinv::plan_rows {geometry} {
     set msn_y [dict get $row_y msn]
     set mn_y [dict get $row_y mn]
 
-    # Keep the PMOS row clear of the n-well spacing and of the NMOS pads
-    set n_diff_top [expr {max($msn_y + [lindex [dict get $geometry msn gate] 3], \
-        $mn_y + [lindex [dict get $geometry mn gate] 3])}]
+    # Keep the PMOS row and its own wells clear of the n-well spacing and of the NMOS pads
+    set n_diff_top [expr {max($msn_y + [lindex [dict get $geometry msn diffusion] 3], \
+        $mn_y + [lindex [dict get $geometry mn diffusion] 3])}]
     set n_pad_top [expr {max($msn_y + [lindex [dict get $geometry msn bar] 3], \
         $mn_y + [lindex [dict get $geometry mn bar] 3])}]
     set well_y0 [expr {$n_diff_top + $well_diff_space}]
     set p_y {}
     foreach kind {msp mp} {
-        set gate_y0 [lindex [dict get $geometry $kind gate] 1]
+        set diffusion_y0 [lindex [dict get $geometry $kind diffusion] 1]
         set bar_y0 [lindex [dict get $geometry $kind bar] 1]
-        set by_well [expr {$well_y0 + $well_enclosure - $gate_y0}]
+        set by_well [expr {$well_y0 + $well_enclosure - $diffusion_y0}]
         set by_pads [expr {$n_pad_top + 2 * $pad_gap - $bar_y0}]
-        lappend p_y [expr {max($by_well, $by_pads)}]
+        lappend p_y $by_well $by_pads
+        if {[dict get $geometry $kind well] ne ""} {
+            lappend p_y [expr {$well_y0 - [lindex [dict get $geometry $kind well] 1]}]
+        }
     }
     set p_base [tcl::mathfunc::max {*}$p_y]
     dict set row_y msp $p_base
@@ -388,11 +405,24 @@ proc yg::csinv::wire_sources {layout shapes} {
     }
 }
 
+# Draw a via1 with its metal1 pad widened to the kit's least metal1 area
+proc yg::csinv::via {facts x y} {
+    variable via_pad_half
+    yg::draw::via1 $x $y
+    lassign $via_pad_half half_x half_y
+    set width [expr {[dict get $facts m1_area_min] / (2 * $half_y * 0.005)}]
+    set half_x [expr {max($half_x, int(ceil($width / 0.01 - 1e-6)))}]
+    yg::draw::rect metal1 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+}
+
 # Join the starving drains to the inverter's sources and the two inverter drains to OUT
-proc yg::csinv::wire_drains {layout shapes} {
+proc yg::csinv::wire_drains {layout shapes facts} {
     variable track_half
     variable out_half
+    variable via_pad_half
     set out_x [dict get $layout out_x]
+    set space [yg::draw::units [dict get $facts m1_space]]
+    set half_y [lindex $via_pad_half 1]
 
     # Join each starving drain to the inverter's source on metal2, midway along the span both
     # strips share
@@ -401,6 +431,17 @@ proc yg::csinv::wire_drains {layout shapes} {
         lassign [lindex [dict get $shapes $inverter strips] 0] sx0 sy0 sx1 sy1
         lassign [lindex [dict get $shapes $starve strips] 1] - ty0 - ty1
         set y [expr {(max($sy0, $ty0) + min($sy1, $ty1)) / 2}]
+
+        # Move the pads away from the gate pads of both devices where short strips bring them too near
+        foreach kind [list $starve $inverter] {
+            lassign [dict get $shapes $kind bar] - b0 - b1
+            lassign [lindex [dict get $shapes $kind strips] 0] - - - s1
+            if {$b0 >= $s1} {
+                set y [expr {min($y, $b0 - $space - $half_y)}]
+            } else {
+                set y [expr {max($y, $b1 + $space + $half_y)}]
+            }
+        }
         dict set middles $inverter $y
         set first_x [expr {($sx0 + $sx1) / 2}]
         set index 0
@@ -409,11 +450,11 @@ proc yg::csinv::wire_drains {layout shapes} {
             if {$index % 2 == 1} {
                 set x [expr {($x0 + $x1) / 2}]
                 set first_x [expr {min($first_x, $x)}]
-                yg::draw::via1 $x $y
+                yg::csinv::via $facts $x $y
             }
             incr index
         }
-        yg::draw::via1 [expr {($sx0 + $sx1) / 2}] $y
+        yg::csinv::via $facts [expr {($sx0 + $sx1) / 2}] $y
         yg::draw::rect metal2 $first_x [expr {$y - $track_half}] [expr {($sx0 + $sx1) / 2}] [expr {$y + $track_half}]
     }
 
@@ -491,7 +532,7 @@ proc yg::csinv::draw {p magdir} {
     set shapes [yg::csinv::place_devices $name $layout $geometry]
     yg::csinv::draw_taps $layout $facts
     yg::csinv::wire_sources $layout $shapes
-    yg::csinv::wire_drains $layout $shapes
+    yg::csinv::wire_drains $layout $shapes $facts
     set spots [yg::csinv::wire_gates $layout $shapes]
 
     # Label and save

@@ -11,6 +11,8 @@ namespace eval yg::tgpair {
     variable track_pitch 112
     variable track_half 30
     variable pad_half_y 32
+    # Half width and half height of the metal2 pad that yg::draw::via1 draws
+    variable via_pad_half {32 30}
     # Keep every diffusion within 14 um of a tap of its own kind, against the 15 um of LU.2 and LU.3
     variable tap_reach 2800
 }
@@ -186,8 +188,9 @@ proc yg::tgpair::place_gates {layout geometry} {
 #
 # Each NMOS strip joins the PMOS strip above it. The source strips, drawn on the left, go to A or B,
 # and the drain strips, which face the axis in both gates once B is mirrored, go to C.
-proc yg::tgpair::wire_signals {layout shapes} {
+proc yg::tgpair::wire_signals {layout shapes facts} {
     variable track_half
+    variable via_pad_half
     set middle_y [dict get $layout middle_y]
 
     # Join each NMOS strip to the PMOS strip above it
@@ -217,6 +220,12 @@ proc yg::tgpair::wire_signals {layout shapes} {
     # Join the two C strips across the axis, with a via to metal2 on the axis
     yg::draw::rect metal1 [dict get $wires A,C] [expr {$middle_y - 35}] [dict get $wires B,C] [expr {$middle_y + 35}]
     yg::draw::via1 0 $middle_y
+
+    # Stretch the C pad along the axis to the kit's least metal2 area, because no track leaves it
+    lassign $via_pad_half half_x half_y
+    set length [expr {[dict get $facts m2_area_min] / (2 * $half_x * 0.005)}]
+    set half_y [expr {max($half_y, int(ceil($length / 0.01 - 1e-6)))}]
+    yg::draw::rect metal2 [expr {-$half_x}] [expr {$middle_y - $half_y}] $half_x [expr {$middle_y + $half_y}]
 }
 
 # Bring the phases out from the gate pads, NMOS gates below and PMOS gates above
@@ -331,7 +340,7 @@ proc yg::tgpair::draw {p magdir} {
     # Place and wire the gates
     load $name -silent
     set shapes [yg::tgpair::place_gates $layout $geometry]
-    yg::tgpair::wire_signals $layout $shapes
+    yg::tgpair::wire_signals $layout $shapes $facts
     yg::tgpair::wire_phases $layout $shapes
 
     # Tap, label and save
