@@ -203,9 +203,30 @@ proc yg::csinv::draw_devices {p facts magdir} {
         set shape [yg::csinv::device_geometry [file join $magdir $cell.mag] $type $nf \
             [dict get $facts device_metal1_layers]]
         dict set shape bbox $bbox
+        if {$kind in {msp msn}} {
+            dict set shape bar [yg::csinv::clear_bar $shape [yg::draw::units [dict get $facts m1_space]]]
+        }
         dict set geometry $kind $shape
     }
     return $geometry
+}
+
+# Return the box of the metal1 bar that joins a starving device's gate pads across its strips
+#
+# The bar covers the pads, moved away from the strips where the generator leaves a pad nearer to
+# them than the metal1 space, because the bar runs over the strips and the pad does not.
+proc yg::csinv::clear_bar {shape space} {
+    lassign [dict get $shape bar] x0 y0 x1 y1
+    set strips [yg::draw::bound [dict get $shape strips]]
+    set height [expr {$y1 - $y0}]
+    if {$y0 >= [lindex $strips 3]} {
+        set y0 [expr {max($y0, [lindex $strips 3] + $space)}]
+        set y1 [expr {max($y1, $y0 + $height)}]
+    } else {
+        set y1 [expr {min($y1, [lindex $strips 1] - $space)}]
+        set y0 [expr {min($y0, $y1 - $height)}]
+    }
+    return [list $x0 $y0 $x1 $y1]
 }
 
 # Lay out the columns in internal units, starving devices on the left and the inverter on the right
