@@ -51,7 +51,8 @@ return [dict create \
     mos_lmin_folded 0.26 \
     tap_band_roles  {} \
     device_metal1_layers {metal1 ndiffc pdiffc polycont} \
-    m1_area_min     0.09 \
+    via1_m1_pad     {0.27 0.35} \
+    via1_m2_pad     {0.35 0.27} \
     m1_space        0.18 \
     m2_area_min     0.144 \
 ]

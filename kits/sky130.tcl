@@ -69,6 +69,7 @@ return [dict create \
     mos_lmin_folded 0.26 \
     tap_band_roles  {contact li} \
     device_metal1_layers {metal1 viali} \
-    m1_area_min     0.083 \
+    via1_m1_pad     {0.26 0.32} \
+    via1_m2_pad     {0.32 0.30} \
     m2_area_min     0.0676 \
 ]

@@ -16,8 +16,6 @@ namespace eval yg::csinv {
     variable well_diff_space 70
     variable well_enclosure 40
     variable track_half 30
-    # Half width and half height of the metal1 pad that yg::draw::via1 draws
-    variable via_pad_half {26 32}
     # Keep every diffusion within 14 um of a tap of its own kind, against the 15 um of LU.2 and LU.3
     variable tap_reach 2800
 }
@@ -426,24 +424,13 @@ proc yg::csinv::wire_sources {layout shapes} {
     }
 }
 
-# Draw a via1 with its metal1 pad widened to the kit's least metal1 area
-proc yg::csinv::via {facts x y} {
-    variable via_pad_half
-    yg::draw::via1 $x $y
-    lassign $via_pad_half half_x half_y
-    set width [expr {[dict get $facts m1_area_min] / (2 * $half_y * 0.005)}]
-    set half_x [expr {max($half_x, int(ceil($width / 0.01 - 1e-6)))}]
-    yg::draw::rect metal1 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
-}
-
 # Join the starving drains to the inverter's sources and the two inverter drains to OUT
 proc yg::csinv::wire_drains {layout shapes facts} {
     variable track_half
     variable out_half
-    variable via_pad_half
     set out_x [dict get $layout out_x]
     set space [yg::draw::units [dict get $facts m1_space]]
-    set half_y [lindex $via_pad_half 1]
+    set half_y [yg::draw::units [expr {[lindex [dict get $facts via1_m1_pad] 1] / 2.0}]]
 
     # Join each starving drain to the inverter's source on metal2, midway along the span both
     # strips share
@@ -471,11 +458,11 @@ proc yg::csinv::wire_drains {layout shapes facts} {
             if {$index % 2 == 1} {
                 set x [expr {($x0 + $x1) / 2}]
                 set first_x [expr {min($first_x, $x)}]
-                yg::csinv::via $facts $x $y
+                yg::draw::kit_via1 $facts $x $y
             }
             incr index
         }
-        yg::csinv::via $facts [expr {($sx0 + $sx1) / 2}] $y
+        yg::draw::kit_via1 $facts [expr {($sx0 + $sx1) / 2}] $y
         yg::draw::rect metal2 $first_x [expr {$y - $track_half}] [expr {($sx0 + $sx1) / 2}] [expr {$y + $track_half}]
     }
 
@@ -492,7 +479,7 @@ proc yg::csinv::wire_drains {layout shapes facts} {
 # Join the inverter gates across the channel and bring VBP and VBN out to the left edge
 #
 # Returns the spots of the IN, VBN and VBP labels.
-proc yg::csinv::wire_gates {layout shapes} {
+proc yg::csinv::wire_gates {layout shapes facts} {
     variable bar_reach
     variable track_half
 
@@ -511,7 +498,7 @@ proc yg::csinv::wire_gates {layout shapes} {
         set reach [expr {min($x0, [lindex [dict get $shapes $kind strips] 0 0]) - $bar_reach}]
         yg::draw::rect metal1 $reach $y0 $x1 $y1
         set y [expr {($y0 + $y1) / 2}]
-        yg::draw::via1 [expr {$reach + 26}] $y
+        yg::draw::kit_via1 $facts [expr {$reach + 26}] $y
         yg::draw::rect metal2 [dict get $layout x_left] [expr {$y - $track_half}] [expr {$reach + 26}] [expr {$y + $track_half}]
         dict set spots $port [list $pin_x $y metal2]
     }
@@ -554,7 +541,7 @@ proc yg::csinv::draw {p magdir} {
     yg::csinv::draw_taps $layout $facts
     yg::csinv::wire_sources $layout $shapes
     yg::csinv::wire_drains $layout $shapes $facts
-    set spots [yg::csinv::wire_gates $layout $shapes]
+    set spots [yg::csinv::wire_gates $layout $shapes $facts]
 
     # Label and save
     set pins [yg::csinv::draw_labels $layout $spots]

@@ -11,8 +11,6 @@ namespace eval yg::tgpair {
     variable track_pitch 112
     variable track_half 30
     variable pad_half_y 32
-    # Half width and half height of the metal2 pad that yg::draw::via1 draws
-    variable via_pad_half {32 30}
     # Keep every diffusion within 14 um of a tap of its own kind, against the 15 um of LU.2 and LU.3
     variable tap_reach 2800
 }
@@ -190,7 +188,6 @@ proc yg::tgpair::place_gates {layout geometry} {
 # and the drain strips, which face the axis in both gates once B is mirrored, go to C.
 proc yg::tgpair::wire_signals {layout shapes facts} {
     variable track_half
-    variable via_pad_half
     set middle_y [dict get $layout middle_y]
 
     # Join each NMOS strip to the PMOS strip above it
@@ -207,7 +204,7 @@ proc yg::tgpair::wire_signals {layout shapes facts} {
     # Bring A and B out on metal2 at the two sides
     foreach gate {A B} {
         set x [dict get $wires $gate,$gate]
-        yg::draw::via1 $x $middle_y
+        yg::draw::kit_via1 $facts $x $middle_y
         if {$gate eq "A"} {
             yg::draw::rect metal2 [dict get $layout x_left] [expr {$middle_y - $track_half}] \
                 $x [expr {$middle_y + $track_half}]
@@ -219,17 +216,18 @@ proc yg::tgpair::wire_signals {layout shapes facts} {
 
     # Join the two C strips across the axis, with a via to metal2 on the axis
     yg::draw::rect metal1 [dict get $wires A,C] [expr {$middle_y - 35}] [dict get $wires B,C] [expr {$middle_y + 35}]
-    yg::draw::via1 0 $middle_y
+    yg::draw::kit_via1 $facts 0 $middle_y
 
     # Stretch the C pad along the axis to the kit's least metal2 area, because no track leaves it
-    lassign $via_pad_half half_x half_y
-    set length [expr {[dict get $facts m2_area_min] / (2 * $half_x * 0.005)}]
-    set half_y [expr {max($half_y, int(ceil($length / 0.01 - 1e-6)))}]
+    lassign [dict get $facts via1_m2_pad] width height
+    set half_x [yg::draw::units [expr {$width / 2.0}]]
+    set length [expr {max($height, [dict get $facts m2_area_min] / $width)}]
+    set half_y [expr {int(ceil($length / 0.01 - 1e-6))}]
     yg::draw::rect metal2 [expr {-$half_x}] [expr {$middle_y - $half_y}] $half_x [expr {$middle_y + $half_y}]
 }
 
 # Bring the phases out from the gate pads, NMOS gates below and PMOS gates above
-proc yg::tgpair::wire_phases {layout shapes} {
+proc yg::tgpair::wire_phases {layout shapes facts} {
     variable track_half
     variable pad_half_y
     foreach gate {A B} {
@@ -241,7 +239,7 @@ proc yg::tgpair::wire_phases {layout shapes} {
             } else {
                 yg::draw::rect metal1 $x0 $y0 $x1 [expr {$track_y + $pad_half_y}]
             }
-            yg::draw::via1 $x $track_y
+            yg::draw::kit_via1 $facts $x $track_y
             if {$gate eq "A"} {
                 yg::draw::rect metal2 [dict get $layout x_left] [expr {$track_y - $track_half}] \
                     $x [expr {$track_y + $track_half}]
@@ -341,7 +339,7 @@ proc yg::tgpair::draw {p magdir} {
     load $name -silent
     set shapes [yg::tgpair::place_gates $layout $geometry]
     yg::tgpair::wire_signals $layout $shapes $facts
-    yg::tgpair::wire_phases $layout $shapes
+    yg::tgpair::wire_phases $layout $shapes $facts
 
     # Tap, label and save
     yg::tgpair::draw_taps $layout $facts
