@@ -126,6 +126,14 @@ proc labels_of {path} {
     return $labels
 }
 
+# Return a netlist length in um, written bare or with the u of SG13G2 netlists
+proc length_um {value} {
+    if {![regexp {^([-+0-9.eE]+)u?$} $value -> number] || ![string is double -strict $number]} {
+        error "length '$value' is no length in um"
+    }
+    return [format %g $number]
+}
+
 # Return the devices of a netlist as sorted rows
 #
 # A transistor gives {model {drain source} gate body w l}, a MIM {model {top bottom} w l}.
@@ -138,7 +146,7 @@ proc device_rows {text} {
         set nets {}
         set model ""
         foreach word $rest {
-            if {$model eq "" && [string match sky130_* $word]} {
+            if {$model eq "" && [regexp {^(sky130_|sg13_|cap_cmim$)} $word]} {
                 set model $word
             } elseif {$model eq ""} {
                 lappend nets $word
@@ -149,9 +157,9 @@ proc device_rows {text} {
         }
         if {[llength $nets] == 4} {
             lassign $nets d g s b
-            lappend rows [list $model [lsort [list $d $s]] $g $b [format %g $w] [format %g $l]]
+            lappend rows [list $model [lsort [list $d $s]] $g $b [length_um $w] [length_um $l]]
         } else {
-            lappend rows [list $model $nets [format %g $w] [format %g $l]]
+            lappend rows [list $model $nets [length_um $w] [length_um $l]]
         }
     }
     return [lsort $rows]

@@ -10,9 +10,25 @@ source [file join $root tcl yarrowgen kit.tcl]
 source [file join $root tcl yarrowgen draw.tcl]
 source [file join $root tcl yarrowgen tgpair.tcl]
 
-set base {kit sky130 name yg_tgpair_t wn 4 wp 8 l 0.15}
-set nfet sky130_fd_pr__nfet_01v8
-set pfet sky130_fd_pr__pfet_01v8
+# Take the sizes and limits of the kit of this run
+set kit [test_kit]
+set facts [yg::kit::load_layout $kit]
+set nfet [dict get $facts nmos]
+set pfet [dict get $facts pmos]
+set wmin [dict get $facts mos_wmin]
+set lmin [dict get $facts mos_lmin]
+set lmax [dict get $facts mos_lmax]
+set sensor [dict get {sky130 {wn 4 wp 8 l 0.15} sg13g2 {wn 2 wp 4 l 0.13}} $kit]
+set base [dict merge [list kit $kit name yg_tgpair_t] $sensor]
+puts "tgpair.test: kit $kit, sensor sizes $sensor"
+
+# Return a length one grid step under or over a value, as written in messages
+proc below {value} {
+    return [format %g [expr {$value - 0.005}]]
+}
+proc above {value} {
+    return [format %g [expr {$value + 0.005}]]
+}
 
 # Return the device rows a pair of given sizes must have
 proc expected_rows {wn wp l} {
@@ -61,31 +77,32 @@ proc run_bench {folder resistances} {
     return $printed
 }
 
-test check-wn-minimum {wn 0.42 passes and wn 0.415 is refused} -body {
-    yg::tgpair::check [dict merge $base {wn 0.42}]
-    yg::tgpair::check [dict merge $base {wn 0.415}]
-} -returnCodes error -match glob -result {parameter wn: 0.415 um is under the kit minimum*}
+test check-wn-minimum "wn $wmin passes and wn [below $wmin] is refused" -body {
+    yg::tgpair::check [dict merge $base [list wn $wmin]]
+    yg::tgpair::check [dict merge $base [list wn [below $wmin]]]
+} -returnCodes error -match glob -result "parameter wn: [below $wmin] um is under the kit minimum*"
 
-test check-wp-minimum {wp 0.42 passes and wp 0.415 is refused} -body {
-    yg::tgpair::check [dict merge $base {wp 0.42}]
-    yg::tgpair::check [dict merge $base {wp 0.415}]
-} -returnCodes error -match glob -result {parameter wp: 0.415 um is under the kit minimum*}
+test check-wp-minimum "wp $wmin passes and wp [below $wmin] is refused" -body {
+    yg::tgpair::check [dict merge $base [list wp $wmin]]
+    yg::tgpair::check [dict merge $base [list wp [below $wmin]]]
+} -returnCodes error -match glob -result "parameter wp: [below $wmin] um is under the kit minimum*"
 
-test check-l-minimum {l 0.15 passes and l 0.145 is refused} -body {
-    yg::tgpair::check [dict merge $base {l 0.15}]
-    yg::tgpair::check [dict merge $base {l 0.145}]
-} -returnCodes error -match glob -result {parameter l: 0.145 um is under the kit minimum*}
+test check-l-minimum "l $lmin passes and l [below $lmin] is refused" -body {
+    yg::tgpair::check [dict merge $base [list l $lmin]]
+    yg::tgpair::check [dict merge $base [list l [below $lmin]]]
+} -returnCodes error -match glob -result "parameter l: [below $lmin] um is under the kit minimum*"
 
-test check-l-maximum {l 20 passes and l 20.005 is refused} -body {
-    yg::tgpair::check [dict merge $base {l 20}]
-    yg::tgpair::check [dict merge $base {l 20.005}]
-} -returnCodes error -match glob -result {parameter l: 20.005 um is over the kit maximum*}
+test check-l-maximum "l $lmax passes and l [above $lmax] is refused" -body {
+    yg::tgpair::check [dict merge $base [list l $lmax]]
+    yg::tgpair::check [dict merge $base [list l [above $lmax]]]
+} -returnCodes error -match glob -result "parameter l: [above $lmax] um is over the kit maximum*"
 
 test check-off-grid {sizes 2 nm off the 5 nm grid are refused, each naming its parameter} -body {
     set messages {}
-    foreach bad {{wn 4.002} {wp 8.002} {l 0.152}} {
-        catch {yg::tgpair::check [dict merge $base $bad]} message
-        lappend messages [regexp {^parameter (\w+): \S+ um is off the 0.005 um grid$} $message -> key] $key
+    foreach key {wn wp l} {
+        set bad [format %g [expr {[dict get $base $key] + 0.002}]]
+        catch {yg::tgpair::check [dict merge $base [list $key $bad]]} message
+        lappend messages [regexp {^parameter (\w+): \S+ um is off the 0.005 um grid$} $message -> name] $name
     }
     set messages
 } -result {1 wn 1 wp 1 l}
@@ -111,7 +128,9 @@ test check-missing-size {a dict without wp is refused} -body {
 test refused-writes-nothing {every refused dict leaves the output folder empty} -body {
     set out [makeDirectory refused]
     set written {}
-    foreach bad {{wn 0.415} {wp 0.4} {l 0.1} {l 20.005} {wn 4.001} {kit nokit} {name {}} {wn four}} {
+    foreach bad [list [list wn [below $wmin]] [list wp [format %g [expr {$wmin - 0.02}]]] \
+            [list l [format %g [expr {$lmin - 0.03}]]] [list l [above $lmax]] [list wn [expr {[dict get $base wn] + 0.001}]] \
+            {kit nokit} {name {}} {wn four}] {
         catch {yg::tgpair [dict merge $base $bad [list outdir $out]]} message
         lappend written [llength [glob -nocomplain -directory $out -types f */* *]]
     }
@@ -129,6 +148,11 @@ test netlist-ports {the subcircuit line holds the ports in order and no device h
     set text [yg::tgpair::netlist [yg::tgpair::check $base]]
     list [lindex [regexp -line -inline {^\.subckt .*$} $text] 0] [regexp -all -nocase {\sm=} $text]
 } -result {{.subckt yg_tgpair_t A B C P1 P1B P2 P2B VDD VSS} 0}
+
+test netlist-lengths {device rows read lengths bare and with the u of SG13G2, and refuse a garbled one} -body {
+    set rows [device_rows "XA A P1 C VSS sg13_lv_nmos w=2u l=0.13u\nXB B P2 C VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15"]
+    list $rows [catch {device_rows "XA A P1 C VSS sg13_lv_nmos w=2um l=0.13u"} message] $message
+} -result {{{sg13_lv_nmos {A C} P1 VSS 2 0.13} {sky130_fd_pr__nfet_01v8 {B C} P2 VSS 2 0.15}} 1 {length '2um' is no length in um}}
 
 # Run the bench on stand-in resistances, putting the worst in each of the four places
 set benchdir [makeDirectory bench]
@@ -161,12 +185,19 @@ test bench-missing-cell {without the cell the bench prints no figure} -body {
 
 removeDirectory bench
 
-# Draw the pair in Magic at the sensor's sizes, at the kit minimum and long and wide enough for a
-# tap column on the axis, and extract each
-set cases {sensor {} minimum {wn 0.42 wp 0.84 l 0.5} long {wn 20 wp 20 l 20}}
+# Draw the pair in Magic at the sensor's sizes, at the kit minimum and at the kit's longest gate, and
+# extract each
+#
+# On SKY130 the long pair is long and wide enough for a tap column on the axis. On SG13G2 even the
+# longest gate of 10 um keeps every strip within reach of the outer taps.
+set cases [dict get {
+    sky130 {sensor {wn 4 wp 8 l 0.15} minimum {wn 0.42 wp 0.84 l 0.5} long {wn 20 wp 20 l 20}}
+    sg13g2 {sensor {wn 2 wp 4 l 0.13} minimum {wn 0.15 wp 0.15 l 0.13} long {wn 20 wp 20 l 10}}
+} $kit]
+set axis_expected [dict get {sky130 {{} {} {nsubdiff psubdiff}} sg13g2 {{} {} {}}} $kit]
 set drawn [makeDirectory drawn]
-lassign [draw_cells $drawn [concat {*}[lmap {case extra} $cases {
-    list yg::tgpair [dict merge {wn 4 wp 8 l 0.15} $extra [list name yg_tgpair_$case]]
+lassign [draw_cells $drawn [concat {*}[lmap {case sizes} $cases {
+    list yg::tgpair [dict merge $sizes [list name yg_tgpair_$case]]
 }]] {drc extract}] rc drawlog
 puts "tgpair.test: Magic drew the three pairs (status $rc)"
 
@@ -182,7 +213,7 @@ test layout-drawn {Magic draws the three pairs and exits 0} -body {
     set rc
 } -result 0
 
-foreach {case extra} $cases {
+foreach {case sizes} $cases {
     set cell yg_tgpair_$case
     set mag [file join $drawn mag $cell.mag]
 
@@ -191,7 +222,7 @@ foreach {case extra} $cases {
     } -result 0
 
     test layout-devices-$case "the extracted $case pair has the written devices and nets" -body {
-        lassign [dict values [dict merge {wn 4 wp 8 l 0.15} $extra]] wn wp l
+        dict with sizes {}
         set extracted [device_rows [read_text [file join $drawn $cell.extracted.spice]]]
         set written [device_rows [read_text [file join $drawn spice $cell.spice]]]
         list [expr {$extracted eq [expected_rows $wn $wp $l]}] [expr {$extracted eq $written}]
@@ -233,11 +264,11 @@ proc axis_columns {path} {
     return [lsort $layers]
 }
 
-test layout-axis-taps {only the long pair, whose inner strips are out of reach of the outer taps, has tap columns on the axis} -body {
+test layout-axis-taps {only a pair whose inner strips are out of reach of the outer taps has tap columns on the axis} -body {
     lmap case {sensor minimum long} {
         axis_columns [file join $drawn mag yg_tgpair_$case.mag]
     }
-} -result {{} {} {nsubdiff psubdiff}}
+} -result $axis_expected
 
 test drc-count-garbled {a Magic log without a DRC count fails} -body {
     drc_count "draw: yg_tgpair_sensor bbox 0 0 1 1" yg_tgpair_sensor
