@@ -10,10 +10,29 @@ source [file join $root tcl yarrowgen kit.tcl]
 source [file join $root tcl yarrowgen draw.tcl]
 source [file join $root tcl yarrowgen csinv.tcl]
 
-set base {kit sky130 name yg_csinv_t wn 1.5 ln 0.25 wp 3 lp 0.25 wsn 10 lsn 0.2 wsp 10 lsp 0.2}
-set nfet sky130_fd_pr__nfet_01v8
-set pfet sky130_fd_pr__pfet_01v8
+# Take the sizes and limits of the kit of this run
+set kit [test_kit]
+set facts [yg::kit::load_layout $kit]
+set nfet [dict get $facts nmos]
+set pfet [dict get $facts pmos]
+set wmin [dict get $facts mos_wmin]
+set lmin [dict get $facts mos_lmin]
+set lmax [dict get $facts mos_lmax]
+set sensor [dict get {
+    sky130 {wn 1.5 ln 0.25 wp 3 lp 0.25 wsn 10 lsn 0.2 wsp 10 lsp 0.2}
+    sg13g2 {wn 1 ln 0.5 wp 2 lp 0.5 wsn 0.5 lsn 8 wsp 1 lsp 4}
+} $kit]
+set base [dict merge [list kit $kit name yg_csinv_t] $sensor]
 set ports {IN OUT VBN VBP VDD VSS}
+puts "csinv.test: kit $kit, sensor sizes $sensor"
+
+# Return a length one grid step under or over a value, as written in messages
+proc below {value} {
+    return [format %g [expr {$value - 0.005}]]
+}
+proc above {value} {
+    return [format %g [expr {$value + 0.005}]]
+}
 
 # Return the devices of a netlist as sorted {model {drain source} gate body w l} rows
 #
@@ -29,7 +48,7 @@ proc inverter_rows {text} {
         if {![regexp {\mw=(\S+)} $rest -> w] || ![regexp {\ml=(\S+)} $rest -> l]} {
             error "device line without w or l: $line"
         }
-        lappend devices [list $model $d $g $s $b [format %g $w] [format %g $l]]
+        lappend devices [list $model $d $g $s $b [length_um $w] [length_um $l]]
     }
     set names {}
     foreach device $devices {
@@ -104,32 +123,32 @@ proc spread_of {delays} {
     return [expr {100 * ([tcl::mathfunc::max {*}$products] - [tcl::mathfunc::min {*}$products]) / $mean}]
 }
 
-test check-w-minimum {each width passes at 0.42 um and is refused at 0.415 um} -body {
+test check-w-minimum "each width passes at $wmin um and is refused at [below $wmin] um" -body {
     set keys {}
     foreach key {wn wp wsn wsp} {
-        yg::csinv::check [dict merge $base [list $key 0.42]]
-        catch {yg::csinv::check [dict merge $base [list $key 0.415]]} message
-        lappend keys [regexp "^parameter $key: 0.415 um is under the kit minimum" $message]
+        yg::csinv::check [dict merge $base [list $key $wmin]]
+        catch {yg::csinv::check [dict merge $base [list $key [below $wmin]]]} message
+        lappend keys [regexp "^parameter $key: [below $wmin] um is under the kit minimum" $message]
     }
     set keys
 } -result {1 1 1 1}
 
-test check-l-minimum {each length passes at 0.15 um and is refused at 0.145 um} -body {
+test check-l-minimum "each length passes at $lmin um and is refused at [below $lmin] um" -body {
     set keys {}
     foreach key {ln lp lsn lsp} {
-        yg::csinv::check [dict merge $base [list $key 0.15]]
-        catch {yg::csinv::check [dict merge $base [list $key 0.145]]} message
-        lappend keys [regexp "^parameter $key: 0.145 um is under the kit minimum" $message]
+        yg::csinv::check [dict merge $base [list $key $lmin]]
+        catch {yg::csinv::check [dict merge $base [list $key [below $lmin]]]} message
+        lappend keys [regexp "^parameter $key: [below $lmin] um is under the kit minimum" $message]
     }
     set keys
 } -result {1 1 1 1}
 
-test check-l-maximum {each length passes at 20 um and is refused at 20.005 um} -body {
+test check-l-maximum "each length passes at $lmax um and is refused at [above $lmax] um" -body {
     set keys {}
     foreach key {ln lp lsn lsp} {
-        yg::csinv::check [dict merge $base [list $key 20]]
-        catch {yg::csinv::check [dict merge $base [list $key 20.005]]} message
-        lappend keys [regexp "^parameter $key: 20.005 um is over the kit maximum" $message]
+        yg::csinv::check [dict merge $base [list $key $lmax]]
+        catch {yg::csinv::check [dict merge $base [list $key [above $lmax]]]} message
+        lappend keys [regexp "^parameter $key: [above $lmax] um is over the kit maximum" $message]
     }
     set keys
 } -result {1 1 1 1}
@@ -144,10 +163,12 @@ test check-off-grid {sizes 2 nm off the 5 nm grid are refused, each naming its p
     set keys
 } -result {wn ln wp lp wsn lsn wsp lsp}
 
-test check-finger-minimum {a finger of 0.42 um passes and one of 0.415 um is refused} -body {
-    yg::csinv::check [dict merge $base {fingers 2 wsn 0.84 lsn 0.26 lsp 0.26}]
-    yg::csinv::check [dict merge $base {fingers 2 wsn 0.83 lsn 0.26 lsp 0.26}]
-} -returnCodes error -result {parameter wsn: 0.83 um in 2 fingers gives 0.415 um a finger, under the kit minimum of 0.42 um}
+set two_fingers [format %g [expr {2 * $wmin}]]
+set two_short [format %g [expr {2 * $wmin - 0.01}]]
+test check-finger-minimum "a finger of $wmin um passes and one of [below $wmin] um is refused" -body {
+    yg::csinv::check [dict merge $base [list fingers 2 wsn $two_fingers wsp 1 lsn 0.26 lsp 0.26]]
+    yg::csinv::check [dict merge $base [list fingers 2 wsn $two_short wsp 1 lsn 0.26 lsp 0.26]]
+} -returnCodes error -result "parameter wsn: $two_short um in 2 fingers gives [below $wmin] um a finger, under the kit minimum of $wmin um"
 
 test check-finger-grid {a finger off the grid is refused though the total is on it} -body {
     yg::csinv::check [dict merge $base {fingers 3 wsn 9 wsp 1.5 lsn 0.26 lsp 0.26}]
@@ -159,8 +180,8 @@ test check-folded-length {folded, lsn passes at 0.26 um and is refused at 0.255 
     yg::csinv::check [dict merge $base {fingers 2 lsn 0.255 lsp 0.26}]
 } -returnCodes error -match glob -result {parameter lsn: 0.255 um is under 0.26 um, the shortest gate*}
 
-test check-folded-length-p {folded, lsp at 0.255 um is refused while one finger takes 0.15 um} -body {
-    yg::csinv::check [dict merge $base {fingers 1 lsn 0.15 lsp 0.15}]
+test check-folded-length-p "folded, lsp at 0.255 um is refused while one finger takes $lmin um" -body {
+    yg::csinv::check [dict merge $base [list fingers 1 lsn $lmin lsp $lmin]]
     yg::csinv::check [dict merge $base {fingers 2 lsn 0.26 lsp 0.255}]
 } -returnCodes error -match glob -result {parameter lsp: 0.255 um is under 0.26 um*}
 
@@ -194,8 +215,9 @@ test check-missing-size {a dict without lsn is refused} -body {
 test refused-writes-nothing {every refused dict leaves the output folder empty} -body {
     set out [makeDirectory csinv_refused]
     set written {}
-    foreach bad {{wn 0.415} {lp 0.1} {lsn 20.005} {wsp 10.001} {kit nokit} {name {}} {fingers 0}
-            {fingers 2 wsn 0.83 lsn 0.26 lsp 0.26} {fingers 2 lsn 0.2 lsp 0.26}} {
+    foreach bad [list [list wn [below $wmin]] [list lp [format %g [expr {$lmin - 0.03}]]] [list lsn [above $lmax]] \
+            [list wsp [expr {[dict get $base wsp] + 0.001}]] {kit nokit} {name {}} {fingers 0} \
+            [list fingers 2 wsn $two_short wsp 1 lsn 0.26 lsp 0.26] {fingers 2 wsn 1 wsp 1 lsn 0.2 lsp 0.26}] {
         catch {yg::csinv [dict merge $base $bad [list outdir $out]]} message
         lappend written [llength [glob -nocomplain -directory $out -types f */* *]]
     }
@@ -233,22 +255,60 @@ test merge-columns-orders {touching pieces merge into left-to-right strips in ei
     list [yg::csinv::merge_columns $pieces] [yg::csinv::merge_columns [lreverse $pieces]]
 } -result {{{0 0 40 100} {100 -5 140 100}} {{0 0 40 100} {100 -5 140 100}}}
 
+# Read device cells of both kits, each with the layers its kit reads as metal1
+set sky130_metal [dict get [yg::kit::load_layout sky130] device_metal1_layers]
+set sg13g2_metal [dict get [yg::kit::load_layout sg13g2] device_metal1_layers]
+
 test geometry-two-fingers {a two-finger device reads as three strips and one bar over both pads} -body {
-    set shape [yg::csinv::device_geometry tests/cases/csinv_device_two.mag nmos 2]
-    list [dict get $shape strips] [dict get $shape bar]
-} -result {{{-133 -569 -87 631} {-23 -569 23 631} {87 -569 133 631}} {-84 -647 84 -601}}
+    set shape [yg::csinv::device_geometry tests/cases/csinv_device_two.mag nmos 2 $sky130_metal]
+    list [dict get $shape strips] [dict get $shape bar] [dict get $shape diffusion] [dict get $shape well]
+} -result {{{-133 -569 -87 631} {-23 -569 23 631} {87 -569 133 631}} {-84 -647 84 -601} {-139 -569 139 631} {}}
+
+test geometry-two-fingers-sg13g2 {an SG13G2 two-finger device, its metal1 split around the contacts, reads as three strips} -body {
+    set shape [yg::csinv::device_geometry tests/cases/csinv_device_two_sg13g2.mag nmos 2 $sg13g2_metal]
+    list [dict get $shape strips] [dict get $shape bar] [dict get $shape diffusion]
+} -result {{{-154 -47 -102 9} {-26 -47 26 9} {102 -47 154 9}} {-90 51 90 83} {-158 -61 158 23}}
+
+test geometry-contacts-unread {the SG13G2 device read without its contact layers falls apart into six pieces} -body {
+    yg::csinv::device_geometry tests/cases/csinv_device_two_sg13g2.mag nmos 2 $sky130_metal
+} -returnCodes error -match glob -result {device cell * has 6 metal1 strips, not 3}
+
+test geometry-narrow-sg13g2 {a narrow SG13G2 PMOS reads its diffusion wider than the gate at the contacts, and its own n-well} -body {
+    set shape [yg::csinv::device_geometry tests/cases/csinv_device_narrow_sg13g2.mag pmos 1 $sg13g2_metal]
+    list [dict get $shape gate] [dict get $shape diffusion] [dict get $shape well]
+} -result {{-13 12 13 42} {-87 -3 87 57} {-149 -65 149 119}}
 
 test geometry-wrong-count {a device with one gate fewer than asked is refused} -body {
-    yg::csinv::device_geometry tests/cases/csinv_device_two.mag nmos 3
+    yg::csinv::device_geometry tests/cases/csinv_device_two.mag nmos 3 $sky130_metal
 } -returnCodes error -match glob -result {device cell * holds 2 nmos gates, not 3}
 
 test geometry-garbled {a device whose metal1 was cut short is refused} -body {
-    yg::csinv::device_geometry tests/cases/csinv_device_garbled.mag nmos 2
+    yg::csinv::device_geometry tests/cases/csinv_device_garbled.mag nmos 2 $sky130_metal
+} -returnCodes error -match glob -result {device cell * has 2 metal1 strips, not 3}
+
+test geometry-garbled-sg13g2 {an SG13G2 device without its middle contact is refused} -body {
+    yg::csinv::device_geometry tests/cases/csinv_device_garbled_sg13g2.mag nmos 2 $sg13g2_metal
 } -returnCodes error -match glob -result {device cell * has 2 metal1 strips, not 3}
 
 test geometry-missing {a missing device cell is refused} -body {
-    yg::csinv::device_geometry tests/cases/csinv_device_none.mag nmos 2
+    yg::csinv::device_geometry tests/cases/csinv_device_none.mag nmos 2 $sky130_metal
 } -returnCodes error -match glob -result {device cell * is missing}
+
+# Clear the gate bar of the strips, above and below, at and just under the metal1 space of 36
+set strips {{0 0 30 100} {100 -10 130 90}}
+test clear-bar-above {a bar 36 over the strips stays and one 35 over moves up by 1, keeping its height} -body {
+    list [yg::csinv::clear_bar [dict create strips $strips bar {20 136 110 168}] 36] \
+        [yg::csinv::clear_bar [dict create strips $strips bar {20 135 110 167}] 36]
+} -result {{20 136 110 168} {20 136 110 168}}
+
+test clear-bar-below {a bar 36 under the strips stays and one 35 under moves down by 1, keeping its height} -body {
+    list [yg::csinv::clear_bar [dict create strips $strips bar {20 -78 110 -46}] 36] \
+        [yg::csinv::clear_bar [dict create strips $strips bar {20 -77 110 -45}] 36]
+} -result {{20 -78 110 -46} {20 -78 110 -46}}
+
+test clear-bar-order {the strips may come in either order} -body {
+    yg::csinv::clear_bar [dict create strips [lreverse $strips] bar {20 135 110 167}] 36
+} -result {20 136 110 168}
 
 # Run the bench on the stand-in, whose delays land exactly on the bench's 0.5 ns time grid
 set benchdir [makeDirectory csinv_bench]
@@ -297,12 +357,22 @@ removeDirectory csinv_bench
 
 # Draw the sensor's inverter, one at the kit minimum, a folded one, a tall one and a long one that
 # needs middle tap columns in Magic
-set cases [dict create \
-    sensor {wn 1.5 ln 0.25 wp 3 lp 0.25 wsn 10 lsn 0.2 wsp 10 lsp 0.2} \
-    minimum {wn 0.42 ln 0.15 wp 0.42 lp 0.15 wsn 0.42 lsn 0.15 wsp 0.42 lsp 0.15} \
-    folded {wn 0.84 ln 0.5 wp 1.4 lp 0.5 wsn 12 lsn 0.26 wsp 8 lsp 0.3 fingers 2} \
-    tall {wn 1.5 ln 0.25 wp 3 lp 0.25 wsn 10 lsn 0.2 wsp 20 lsp 0.2} \
-    long {wn 20 ln 20 wp 20 lp 20 wsn 20 lsn 20 wsp 20 lsp 20}]
+set cases [dict get {
+    sky130 {
+        sensor {wn 1.5 ln 0.25 wp 3 lp 0.25 wsn 10 lsn 0.2 wsp 10 lsp 0.2}
+        minimum {wn 0.42 ln 0.15 wp 0.42 lp 0.15 wsn 0.42 lsn 0.15 wsp 0.42 lsp 0.15}
+        folded {wn 0.84 ln 0.5 wp 1.4 lp 0.5 wsn 12 lsn 0.26 wsp 8 lsp 0.3 fingers 2}
+        tall {wn 1.5 ln 0.25 wp 3 lp 0.25 wsn 10 lsn 0.2 wsp 20 lsp 0.2}
+        long {wn 20 ln 20 wp 20 lp 20 wsn 20 lsn 20 wsp 20 lsp 20}
+    }
+    sg13g2 {
+        sensor {wn 1 ln 0.5 wp 2 lp 0.5 wsn 0.5 lsn 8 wsp 1 lsp 4}
+        minimum {wn 0.15 ln 0.13 wp 0.15 lp 0.13 wsn 0.15 lsn 0.13 wsp 0.15 lsp 0.13}
+        folded {wn 0.5 ln 0.13 wp 1 lp 0.13 wsn 0.45 lsn 0.3 wsp 0.9 lsp 0.3 fingers 3}
+        tall {wn 1 ln 0.5 wp 2 lp 0.5 wsn 5 lsn 0.2 wsp 20 lsp 0.2}
+        long {wn 20 ln 10 wp 20 lp 10 wsn 20 lsn 10 wsp 20 lsp 10}
+    }
+} $kit]
 set drawn [makeDirectory csinv_drawn]
 lassign [draw_cells $drawn [concat {*}[lmap {case sizes} $cases {
     list yg::csinv [dict merge [list name yg_csinv_$case] $sizes]
@@ -346,9 +416,11 @@ test drc-count-garbled {a Magic log without a DRC count fails} -body {
 } -returnCodes error -result {Magic printed no DRC count for yg_csinv_sensor}
 
 # Draw an inverter whose long, wide starving fingers no tap can reach
-lassign [draw_cells $drawn {
-    yg::csinv {name yg_csinv_far wn 20 ln 20 wp 20 lp 20 wsn 80 lsn 20 wsp 80 lsp 20 fingers 4}
-}] far_rc far_log
+set far [dict get {
+    sky130 {wn 20 ln 20 wp 20 lp 20 wsn 80 lsn 20 wsp 80 lsp 20 fingers 4}
+    sg13g2 {wn 20 ln 10 wp 20 lp 10 wsn 80 lsn 10 wsp 80 lsp 10 fingers 4}
+} $kit]
+lassign [draw_cells $drawn [list yg::csinv [dict merge {name yg_csinv_far} $far]]] far_rc far_log
 puts "csinv.test: Magic tried the out-of-reach inverter (status $far_rc)"
 
 test layout-refused-reach {an inverter with diffusion out of reach of every tap is refused, naming the width, and leaves no file} -body {
