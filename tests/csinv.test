@@ -370,7 +370,7 @@ set cases [dict get {
         minimum {wn 0.15 ln 0.13 wp 0.15 lp 0.13 wsn 0.15 lsn 0.13 wsp 0.15 lsp 0.13}
         folded {wn 0.5 ln 0.13 wp 1 lp 0.13 wsn 0.45 lsn 0.3 wsp 0.9 lsp 0.3 fingers 3}
         tall {wn 1 ln 0.5 wp 2 lp 0.5 wsn 5 lsn 0.2 wsp 20 lsp 0.2}
-        long {wn 20 ln 10 wp 20 lp 10 wsn 20 lsn 10 wsp 20 lsp 10}
+        long {wn 20 ln 10 wp 20 lp 10 wsn 30 lsn 10 wsp 60 lsp 10 fingers 3}
     }
 } $kit]
 set drawn [makeDirectory csinv_drawn]
@@ -410,6 +410,28 @@ dict for {case sizes} $cases {
             [llength [lsearch -all -inline -regexp [lmap label $labels {lindex $label 2}] {^metal\d$}]]
     } -result {{IN OUT VBN VBP VDD VSS} 6}
 }
+
+# Return the tap layers that have a column inside the cell, clear of the two outer columns
+proc middle_columns {path} {
+    set rects [yg::draw::read_rects $path]
+    set right [lindex [yg::draw::bound [dict get $rects psubdiff]] 2]
+    set layers {}
+    foreach layer {nsubdiff psubdiff} {
+        foreach rect [dict get $rects $layer] {
+            lassign $rect x0 y0 x1 y1
+            if {$x0 >= 114 && $x1 <= $right - 114 && $y1 - $y0 > 114 && $layer ni $layers} {
+                lappend layers $layer
+            }
+        }
+    }
+    return $layers
+}
+
+test layout-middle-taps {only the long inverter, whose inner strips are out of reach of the outer taps, has middle tap columns} -body {
+    lmap case [dict keys $cases] {
+        middle_columns [file join $drawn mag yg_csinv_$case.mag]
+    }
+} -result {{} {} {} {} {nsubdiff psubdiff}}
 
 test drc-count-garbled {a Magic log without a DRC count fails} -body {
     drc_count "draw: yg_csinv_sensor bbox 0 0 1 1" yg_csinv_sensor
