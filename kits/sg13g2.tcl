@@ -51,6 +51,8 @@ return [dict merge [dict create \
     track_pitch     0.56 \
     mos_lmin_folded 0.26 \
     tap_band_roles  {} \
+    device_metal1_layers {metal1 ndiffc pdiffc polycont} \
+    m2_area_min     0.144 \
 ] [
     # Facts of yg::array
     #

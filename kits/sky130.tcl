@@ -69,6 +69,8 @@ return [dict merge [dict create \
     m4_space        0.3 \
     mos_lmin_folded 0.26 \
     tap_band_roles  {contact li} \
+    device_metal1_layers {metal1 viali} \
+    m2_area_min     0.0676 \
     tap_reach       14.0 \
     via1_m1_pad     {0.26 0.32} \
     via1_m2_pad     {0.32 0.30} \
