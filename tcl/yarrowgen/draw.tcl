@@ -51,20 +51,6 @@ proc yg::draw::kit_via1 {facts x y} {
     }
 }
 
-# Draw a via1 at a point in internal units with the kit's metal1 and metal2 pads
-#
-# The kit's pads are painted over the ones via1 draws, so a kit whose pads have the via1 sizes gets
-# exactly the via1 boxes.
-proc yg::draw::kit_via1 {facts x y} {
-    via1 $x $y
-    foreach {layer key} {metal1 via1_m1_pad metal2 via1_m2_pad} {
-        lassign [dict get $facts $key] width height
-        set half_x [units [expr {$width / 2.0}]]
-        set half_y [units [expr {$height / 2.0}]]
-        rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
-    }
-}
-
 # Save a cell into a folder, keeping its name
 #
 # Magic renames a cell saved under a path, so the save runs from inside the folder.
