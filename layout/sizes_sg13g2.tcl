@@ -4,7 +4,8 @@
 # parameter dict for each cell. These cells have drawn checks only (DRC, LVS and pex in
 # signoff/prims_sg13g2.toml) and no bench. Both kits draw the same cell names, so keep SIZES in the
 # Makefile, layout/sizes_sky130.tcl and the [[cell]] tables of both configurations in step with this
-# list. The sizes follow SKY130's, at this kit's minimum of 0.15/0.13 um and maximum length of 10 um.
+# list. The sizes follow SKY130's, at this kit's minimum of 0.15/0.13 um, its longest gate of 10 um
+# and its largest MIM of 30 um a side (1.35 pF).
 
 # Return the core bias parameters with one width and length for every transistor but the bias pair
 proc yg_corebias_sizes {kit name w l bias_l comp_pf startup_pf} {
@@ -39,5 +40,5 @@ return [list \
     yg::csinv [dict create kit $kit name yg_csinv_large wn 20 ln 10 wp 20 lp 10 \
         wsn 20 lsn 10 wsp 20 lsp 10 fingers 1] \
     yg::corebias [yg_corebias_sizes $kit yg_corebias_min 0.15 0.13 0.13 0.01 0.01] \
-    yg::corebias [yg_corebias_sizes $kit yg_corebias_large 20 4 10 1.8 1.5] \
+    yg::corebias [yg_corebias_sizes $kit yg_corebias_large 20 4 10 1.35 1.2] \
 ]
