@@ -34,8 +34,8 @@ set sizes {
             pbias_w 0.3 pbias_l 10 kick_w 0.15 kick_l 10 sense_w 0.3 sense_l 10 leak_w 8 leak_l 4
             comp_pf 0.2 startup_pf 0.1}
         w_min 0.15 w_under 0.145 w_bad 0.145 l_min 0.13 l_under 0.125 l_max 10 l_over 10.005
-        mim_min 1.54 mim_least_pf 0.00356 mim_under_pf 0.00351 sides {11.55 8.16 4.71}
-        ports {{XCDG D1 G cap_cmim w=11.55u l=11.55u} {XCSU SUB VDD cap_cmim w=8.16u l=8.16u}}
+        mim_min 1.54 mim_least_pf 0.00381 mim_under_pf 0.00376 sides {11.49 8.11 4.66}
+        ports {{XCDG D1 G cap_cmim w=11.49u l=11.49u} {XCSU SUB VDD cap_cmim w=8.11u l=8.11u}}
         wide_pf {comp_pf 1.35 startup_pf 1.2} area {80 32} far_w 40 reach 19
     }
 }

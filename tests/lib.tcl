@@ -153,7 +153,7 @@ proc device_rows {text} {
                 lappend nets $word
             }
         }
-        if {![regexp {\mw=([-0-9.e+]+)u?(\s|$)} $rest -> w] || ![regexp {\ml=([-0-9.e+]+)u?(\s|$)} $rest -> l]} {
+        if {![regexp {\mw=(\S+)} $rest -> w] || ![regexp {\ml=(\S+)} $rest -> l]} {
             error "device line without w or l: $line"
         }
         if {[llength $nets] == 4} {

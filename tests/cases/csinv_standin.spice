@@ -6,13 +6,13 @@
 * at half supply. The stages switch on the bench's 0.5 ns time grid, so delays on that grid come out
 * exactly.
 
-.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 nf=1
+.subckt yg_bench_nmos d g s b w=1 l=1 nf=1
 r1 d s 1meg
-.ends sky130_fd_pr__nfet_01v8
+.ends yg_bench_nmos
 
-.subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=1 nf=1
+.subckt yg_bench_pmos d g s b w=1 l=1 nf=1
 r1 d s 1meg
-.ends sky130_fd_pr__pfet_01v8
+.ends yg_bench_pmos
 
 .subckt yg_csinv in out vbn vbp vdd vss
 btarget step vss v = v(vdd) * 0.5 * (1 - tanh(1e4 * (v(in) - v(vdd) / 2)))
