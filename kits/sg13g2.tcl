@@ -1,8 +1,10 @@
 # IHP SG13G2 kit facts
 #
-# Every length is in um. Paths are relative to $PDK_ROOT. This file holds the simulation facts; the
-# layout facts that yg::draw needs come with the SG13G2 primitives, so a primitive refuses this kit
-# and names the first missing fact. V_REF is provisional until the SG13G2 sizing picks it.
+# Every length is in um. Paths are relative to $PDK_ROOT. The file returns one dict, which
+# yg::kit::load checks and hands to the primitives, the sizing script and the benches. The sizing
+# script picks V_REF from vref_candidates. Rule names in the comments are those of the SG13G2
+# layout rules. Metal1 is the first wiring layer, so the roles of SKY130's local interconnect and
+# its contact to metal1 (layer_li, layer_mcon) both fall to metal1.
 
 return [dict merge [dict create \
     name            sg13g2 \
@@ -50,7 +52,6 @@ return [dict merge [dict create \
     mim_max         30.0 \
     track_pitch     0.56 \
     mos_lmin_folded 0.26 \
-    tap_band_roles  {} \
     device_metal1_layers {metal1 ndiffc pdiffc polycont} \
     m2_area_min     0.144 \
 ] [
