@@ -398,7 +398,7 @@ signoff/prims_sky130.toml`` of 2026-12-23.
      - medium
      - Every primitive was signed off at the sensor's sizes only.
      - ``signoff/prims_sky130.toml`` holds two or three more cells of every primitive at the corners
-       of its generator's range, drawn from source by ``layout/sizes.tcl``.
+       of its generator's range, drawn from source by ``layout/sizes_sky130.tcl``.
      - DRC, LVS and pex of every cell in signoff.
    * - A5
      - medium

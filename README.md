@@ -8,7 +8,7 @@ set by a second switched capacitor C_S2 at f_REF. f_PTAT is then proportional to
 temperature. The project targets SKY130 and IHP SG13G2.
 
 This release holds the sizing script, the check of the whole PTAT core, and the primitives of the
-sensor on SKY130: the 1:10 common-centroid pair of the PTAT core with its 1:10 cascodes, the core
+sensor on both kits: the 1:10 common-centroid pair of the PTAT core with its 1:10 cascodes, the core
 bias (level shift, cascode biases and start-up kick), the ratioed mirror, the unit-capacitor array of
 C_S2 and C_S1, the transmission-gate switch pair, and a router for wiring between their pins.
 
@@ -36,16 +36,16 @@ The installed ihp-sg13g2 tree carries a Magic tech file (`libs.tech/magic/ihp-sg
 ## Run
 
 ```sh
-make          # sizing, layout and signoff run signoff/prims_sky130.toml
-make test     # own tests, then signoff
+make          # sizing, layout and signoff of both kits, in turn
+make test     # own tests on both kits, then signoff of both kits
 ```
 
-`make` sizes the core (`make size`, which writes `build/sky130/sizing.spice` and the committed
-report `sizing/sky130.md`), draws the primitives at those sizes and at the more sizes of
-`layout/sizes.tcl` (`make layout`, which writes `build/sky130/mag/` and `build/sky130/spice/`) and
-runs `signoff`. `make check` runs the own tests alone. Pass `KIT=` to pick a kit. Only `sky130` is
-built so far, and a name without a file in `kits/` stops `make` with a message that lists the kits
-it knows.
+For each kit, `make` sizes the core (`make size`, which writes `build/KIT/sizing.spice` and the
+committed report `sizing/KIT.md`), draws the primitives at those sizes and at the more sizes of
+`layout/sizes_KIT.tcl` (`make layout`, which writes `build/KIT/mag/` and `build/KIT/spice/`) and
+runs `signoff run signoff/prims_KIT.toml`. `make signoff KIT=sg13g2` does the same for one kit, and
+`make check` runs the own tests alone. `KIT` defaults to `sky130`, and a name without a file in
+`kits/` stops `make` with a message that lists the kits it knows.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
 listed in `signoff/pending`, which holds the open figures and the parts not yet built, one exact
@@ -66,6 +66,18 @@ constraint when a request can't be met. `sizing/sky130.md` gives the chosen valu
 tables, and names the run that made it. `sizing/core.tcl` holds the core's device table, decks and
 judgement, which you can also run alone from Tcl.
 
+On SG13G2 the script reads its request from `sizing/sg13g2.req` (the Makefile passes `-request
+sizing/KIT.req` where that file exists) and picks V_REF from the kit's `vref_candidates`. It takes
+the highest candidate whose four headroom margins at ss, 0 °C, 0.9 × VDD keep 25 mV and whose switch
+settles, because an op-amp offset at node X moves f_PTAT by offset/V_REF. `sizing/sg13g2.md` gives
+the reason, the check table of all 20 points and the attempts at the line share.
+
+A failed constraint that the open list names as a known miss (`yarrowgen:miss:sizing.KIT.CHECK`,
+where CHECK is the failure's name before its colon, such as `line` or `gate_driver`) still fails in
+the report, but the script then writes the parameters, so that the primitives and benches are built
+and judged. Any other failure stops the script, and so does a listed miss that passes, so that its
+row gets dropped.
+
 `make compare` simulates three connections of M1 (plain diode, diode through the cascode,
 level-shifted diode) on SKY130 and on SG13G2, with the SG13G2 sizes of
 `sizing/sg13g2.req`, and rewrites `doc/core_sky130_sg13g2.md` with the comparison and the
@@ -77,6 +89,27 @@ cores and is not part of `make` or `make test`.
 Every proc draws its cell into a scratch folder under `$TMPDIR` (or `/tmp`) and moves the layout
 and the netlist into `build/KIT/mag/` and `build/KIT/spice/` only when the whole cell is drawn. A
 refused parameter, a failed step or a stopped run leaves no file of the cell there.
+
+### Both kits
+
+Every cell is drawn by the same proc on both kits, with the kit's own device generators
+(`sky130::*_draw` and `sg13g2::*_draw`) and the facts of `kits/KIT.tcl`. No proc tests the kit's
+name. The kits differ in these facts, and the rule names are those of each kit's layout rules.
+
+| fact | SKY130 | SG13G2 |
+|---|---|---|
+| wiring at the devices | local interconnect under metal1 | metal1, the first wiring layer |
+| inner tap bands of the array | local interconnect in the middle of the channel, under the metal1 that crosses it | contacts and metal1 in a track slot of their own, which no wire crosses (LU.d, LU.d1) |
+| MIM | `sky130_fd_pr__cap_mim_m3_1`, metal3 under metal4 | `cap_cmim`, Metal5 under TopMetal1, with lines of 1.64 µm (TM1.a, TM1.b) |
+| smallest MIM side | 2 µm | 1.54 µm, the smallest that holds a Vmim (MIM.h) |
+| via1 pads, metal1 and metal2 | 0.26 × 0.32 µm and 0.32 × 0.30 µm | 0.27 × 0.35 µm and 0.35 × 0.27 µm (V1.c1, M2.d) |
+| reach of a tap in the core bias | 14 µm (LU.2, LU.3) | 19 µm (LU.a, LU.b) |
+| longest gate | 20 µm | 10 µm |
+| lengths in the netlists | µm, written bare | µm, written with the unit `u` |
+
+The kit's start-up file for Magic sets the units to microns on SG13G2, so each proc switches Magic to
+internal units before it reads a box, and the cell reader honours a file's `magscale`, because the
+SG13G2 MIM generator writes lambda units.
 
 ### Matched-unit array
 
@@ -168,11 +201,12 @@ The level shifter, the cascode biases and the start-up kick of the PTAT core, dr
 the layout and the netlist are made from it. Each transistor is a single kit device (nf 1). The
 NMOS devices sit in a row over a p-tap band on VSS, and the PMOS devices in a row inside one n-well
 with an n-tap band on VDD, so every NMOS body is on VSS and every PMOS body on VDD. The two MIM
-capacitors (`sky130_fd_pr__cap_mim_m3_1`) sit in the room that short devices leave in their rows,
-or to the right of the NMOS row where none is large enough. When a row's diffusion reaches more than
-14 µm from its band, a second tap band runs in local interconnect along the row's inner side, just
-clear of the transistors and under any taller MIM beside them, because latch-up rules LU.2 and LU.3
-allow 15 µm.
+capacitors (the kit's MIM) sit in the room that short devices leave in their rows,
+or to the right of the NMOS row where none is large enough. When a row's diffusion reaches beyond
+the kit's tap reach from its band, a second tap band runs along the row's inner side, just clear of
+the transistors and under any taller MIM beside them. On SKY130 it is local interconnect, which the
+gate wires cross. On SG13G2 its contacts sit on metal1, so they are drawn in pieces that keep a
+metal1 space from every crossing wire, each tied by a via1 to a metal2 strip.
 
 | device | role | size keys | drain | gate | source |
 |---|---|---|---|---|---|
@@ -200,10 +234,12 @@ allow 15 µm.
 The inner node `SUB` is labelled too, so that a bench can probe it. Each MIM is square, and its
 side comes from the capacitance through the kit's capacitance per area and edge allowance
 (`mim_ca_f_um2` and `mim_dw_um`), rounded to 10 nm because the kit generator draws the plate about
-its centre. At the sensor's values CDG is 9.85 µm and CSU 6.92 µm square. A size off the grid or
-under the kit minimum, a length over the kit maximum of 20 µm, a capacitance under the smallest
-MIM and a transistor too wide for the two bands of its row to reach (from about 23 µm, depending on
-the channels) stop the proc with an error that names the parameter, and nothing is written.
+its centre. At the sensor's values CDG is 9.85 µm and CSU 6.92 µm square on SKY130. A size off the
+grid or under the kit minimum, a length over the kit maximum (20 µm on SKY130, 10 µm on SG13G2), a
+capacitance under the smallest MIM or over the largest (30 µm a side on both kits, 1.35 pF on
+SG13G2), and a transistor too wide for the two bands of its row to reach (from about 23 µm on
+SKY130, depending on the channels) stop the proc with an error that names the parameter, and
+nothing is written.
 
 ```tcl
 yg::corebias {kit sky130 name yg_corebias follower_w 4 follower_l 2 sink_w 4 sink_l 2
@@ -211,7 +247,7 @@ yg::corebias {kit sky130 name yg_corebias follower_w 4 follower_l 2 sink_w 4 sin
     sense_w 2 sense_l 4 leak_w 8 leak_l 2 comp_pf 0.2 startup_pf 0.1}
 ```
 
-`make layout` reads these sizes from `build/sky130/sizing.tcl` under the same keys with the prefix
+`make layout` reads these sizes from `build/KIT/sizing.tcl` under the same keys with the prefix
 `yg_core_`.
 
 ### `yg_mirror_p1x1`
@@ -275,10 +311,15 @@ both long and wide, stops the proc with an error that names the device's width.
 
 ### More sizes
 
-`layout/sizes.tcl` lists the primitives at sizes beside the sensor's, chosen at the ends of each
+`layout/sizes_KIT.tcl` lists the primitives at sizes beside the sensor's, chosen at the ends of each
 proc's range, and `make layout` draws them after the sensor's cells. They have the drawn checks
-only (DRC, LVS and pex) and no bench. When you add a cell, add its name to `SIZES` in the
-`Makefile` and to `signoff/prims_sky130.toml` too.
+only (DRC, LVS and pex) and no bench. Both kits draw the same cell names. When you add a cell, add
+it to both sizes files, to `SIZES` in the `Makefile` and to both `signoff/prims_KIT.toml`.
+
+The table gives the SKY130 sizes. On SG13G2 each kit minimum of W 0.42 and L 0.15 µm is the kit's
+W 0.15 and L 0.13 µm, each L of 20 µm is 10 µm (`yg_tgpair_long`, `yg_csinv_large`, the bias pair
+of `yg_corebias_large`), and `yg_corebias_large` takes 1.35 and 1.2 pF, because the largest MIM of 30
+µm a side holds 1.35 pF there.
 
 | cell | parameters |
 |---|---|
@@ -330,7 +371,7 @@ the extracted cells.
 | `core_sat_margin` | 30.3 mV | ≥ 0 | same run |
 | `core_m1_err` | 2.66 mV | ≤ 10 mV | same run |
 | `core_drift` | 0.0003 mV | ≤ 0.5 mV | same run |
-| DRC, LVS and pex of the 22 cells, the 16 of `layout/sizes.tcl` among them | all pass | no violation, every device and port matched | `signoff run signoff/prims_sky130.toml`, 2026-12-23 |
+| DRC, LVS and pex of the 22 cells, the 16 of `layout/sizes_sky130.tcl` among them | all pass | no violation, every device and port matched | `signoff run signoff/prims_sky130.toml`, 2026-12-23 |
 
 The `core` bench powers the extracted `yg_pair_1x10`, `yg_mirror_p1x1` and `yg_corebias` up together
 from 0 V at each primitive corner, with C_S2 as its mean resistance, and checks the saturation of
