@@ -49,11 +49,11 @@ proc yg::core::devices {sizes topology} {
         set d1 g
     } else {
         set d1 [expr {$topology eq "wide" ? "g" : "d1"}]
-        set rows [list [list m1 x1 g s1 0 n pair 1 sat] [list m1c $d1 cg x1 0 n pair $casc sat]]
+        set rows [list [list m1 x1 g s1 0 n pair 1 sat] [list m1c $d1 cg x1 0 n casc $casc sat]]
     }
     lappend rows \
         [list m2 x2 g s2 0 n pair $ratio sat] \
-        [list m2c pg cg x2 0 n pair $casc2 sat] \
+        [list m2c pg cg x2 0 n casc $casc2 sat] \
         [list mp1 y1 pg vddc vddc p mirror $mirror sat] \
         [list mpc1 $d1 pcg y1 vddc p mirror $mirror_casc sat] \
         [list mp2 y2 pg vddc vddc p mirror $mirror sat] \
@@ -80,7 +80,7 @@ proc yg::core::devices {sizes topology} {
 
     # Subtractor, F2I mirror and VCO bias at lock
     lappend rows [list mns xs g 0 0 n pair 1 sat] \
-        [list mnsc vout cg xs 0 n pair $casc sat] \
+        [list mnsc vout cg xs 0 n casc $casc sat] \
         [list mpo yo oa vdd vdd p mirror $mirror sat] \
         [list mpoc vout pcg yo vdd p mirror $mirror_casc sat] \
         [list mpf yf oa vdd vdd p mirror $mirror sat] \
@@ -150,7 +150,7 @@ proc yg::core::bench_lines {facts sizes topology {loop 1}} {
             "Evout vout 0 vrep 0 1" "Vx xf 0 [dict get $sizes vref]" "Vamv vin vbn 0"
 
         # Set M1's drain target with a replica of M1C at M1's current, its drain where M2C's drain is
-        lappend lines {*}[instance_lines $facts $sizes [list [list m1crep pgrep cg x1rep 0 n pair [dict get $sizes casc_units]]]] \
+        lappend lines {*}[instance_lines $facts $sizes [list [list m1crep pgrep cg x1rep 0 n casc [dict get $sizes casc_units]]]] \
             "Epgrep pgrep 0 pg 0 1" "Fm1rep x1rep 0 vam1 1"
     }
     return $lines

@@ -25,6 +25,8 @@ namespace eval yg::size {
         pair_widths      {4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20} \
         casc_units       1 \
         casc_ratio       10 \
+        casc_w           pair \
+        casc_l           pair \
         core_topology    follower \
         core_follower_w  4 \
         core_follower_l  2 \
@@ -402,6 +404,43 @@ proc yg::size::check_request {request} {
     if {[dict get $request ratio_k] < 2} {
         error "parameter ratio_k: K2/K1 must be at least 2"
     }
+    foreach key {casc_w casc_l} {
+        set value [dict get $request $key]
+        if {$value ne "pair" && (![string is double -strict $value] || $value <= 0)} {
+            error "parameter $key: '$value' is neither pair nor a positive length in um"
+        }
+    }
+}
+
+proc yg::size::own_cascode {request} {
+    return [expr {[dict get $request casc_w] ne "pair" || [dict get $request casc_l] ne "pair"}]
+}
+
+# Add the cascode unit after yg_casc_ratio where the request gives it a size of its own
+proc yg::size::values_cascode {request pairs values} {
+    if {![own_cascode $request]} {
+        return $values
+    }
+    lassign [cascode_size $request [dict get $pairs w] [dict get $pairs l]] casc_w casc_l
+    set placed [dict create]
+    dict for {name value} $values {
+        dict set placed $name $value
+        if {$name eq "yg_casc_ratio"} {
+            dict set placed yg_casc_w $casc_w
+            dict set placed yg_casc_l $casc_l
+        }
+    }
+    return $placed
+}
+
+# Return the cascode size {w l} of M1C and M2C, the pair unit's wherever the request says pair
+proc yg::size::cascode_size {request w l} {
+    set size {}
+    foreach key {casc_w casc_l} unit [list $w $l] {
+        set value [dict get $request $key]
+        lappend size [expr {$value eq "pair" ? $unit : $value}]
+    }
+    return $size
 }
 
 # Decks
@@ -911,20 +950,32 @@ proc yg::size::judge_pairs {request results candidates} {
         }
     }
 
-    # Estimate the drawn pair: a dummy row, the pair row, the cascode row and a dummy row, each as wide as
-    # the pair row with a dummy at each end. The column pitch and the row overhead are those of yg_pair_1x10
-    # as drawn at W 17 and W 20 um (3319 and 3805 um2).
-    set ratio_k [dict get $request ratio_k]
-    set columns [expr {1 + $ratio_k + 2}]
-    set sites [expr {4 * $columns}]
-    set units [expr {1 + $ratio_k + [dict get $request casc_units] * (1 + [dict get $request casc_ratio])}]
-    set gate_um2 [expr {$units * $w * $l}]
-    set pair_um2 [expr {$columns * ($l + 1.12) * 4 * ($w + 3.455)}]
+    set area [pair_area $request $w $l]
+    lappend failures {*}[pair_area_failures $request [dict get $area pair_um2]]
+    return [dict merge [dict create chosen $chosen w $w l $l rows $rows failures $failures] $area]
+}
+
+proc yg::size::pair_area_failures {request pair_um2} {
     if {$pair_um2 > [dict get $request pair_budget_um2]} {
-        lappend failures [format "pair area: %.0f um2 exceeds %.0f um2" $pair_um2 [dict get $request pair_budget_um2]]
+        return [list [format "pair area: %.0f um2 exceeds %.0f um2" $pair_um2 [dict get $request pair_budget_um2]]]
     }
-    return [dict create chosen $chosen w $w l $l rows $rows units $units sites $sites gate_um2 $gate_um2 \
-        pair_um2 $pair_um2 failures $failures]
+    return {}
+}
+
+# Estimate the drawn pair: a dummy row, the pair row, the cascode row and a dummy row, each as wide as
+# the pair row with a dummy at each end. The column pitch and the row overhead are those of yg_pair_1x10
+# as drawn at W 17 and W 20 um (3319 and 3805 um2).
+#
+# A cascode of its own size draws its row and the dummy row beside it at its own pitch, so the longer of
+# the two lengths sets the width of every row.
+proc yg::size::pair_area {request w l} {
+    set ratio_k [dict get $request ratio_k]
+    lassign [cascode_size $request $w $l] casc_w casc_l
+    set columns [expr {1 + $ratio_k + 2}]
+    set casc_count [expr {[dict get $request casc_units] * (1 + [dict get $request casc_ratio])}]
+    return [dict create units [expr {1 + $ratio_k + $casc_count}] sites [expr {4 * $columns}] \
+        gate_um2 [expr {(1 + $ratio_k) * $w * $l + $casc_count * $casc_w * $casc_l}] \
+        pair_um2 [expr {$columns * (max($l, $casc_l) + 1.12) * 2 * ($w + $casc_w + 2 * 3.455)}]]
 }
 
 # Simulate the pair candidates at every corner with the current scaled
@@ -948,7 +999,8 @@ proc yg::size::pair_results {facts request plan candidates runs scale} {
 
 # Return the size dict of the whole core and its loop for yg::core
 proc yg::size::core_sizes {facts request plan pairs} {
-    set sizes [dict create pair_w [dict get $pairs w] pair_l [dict get $pairs l] \
+    lassign [cascode_size $request [dict get $pairs w] [dict get $pairs l]] casc_w casc_l
+    set sizes [dict create pair_w [dict get $pairs w] pair_l [dict get $pairs l] casc_w $casc_w casc_l $casc_l \
         ratio_k [dict get $request ratio_k] casc_units [dict get $request casc_units] \
         casc_units2 [expr {[dict get $request casc_units] * [dict get $request casc_ratio]}] \
         mirror_w [dict get $request f2i_w] mirror_l [dict get $request f2i_l] \
@@ -1158,6 +1210,7 @@ proc yg::size::values {facts request plan switch pairs judged} {
         yg_opamp_w [dict get $request opamp_w] \
         yg_opamp_l [dict get $request opamp_l] \
     ]
+    set values [values_cascode $request $pairs $values]
     foreach key {follower sink copy nbias pbias kick sense leak} {
         dict set values yg_core_${key}_w [dict get $request core_${key}_w]
         dict set values yg_core_${key}_l [dict get $request core_${key}_l]
@@ -1279,6 +1332,12 @@ proc yg::size::write_report {path facts request plan switch pairs judged core sl
         yg_core_comp_pf {pF from M1C's drain to G, see Core} \
         yg_core_startup_pf {pF holding the kick on at power-up, see Core} \
     ]
+    if {[own_cascode $request]} {
+        dict set reasons yg_casc_units {units M1C, of the cascode unit}
+        foreach name {yg_casc_w yg_casc_l} {
+            dict set reasons $name {µm cascode unit of M1C, M2C and the subtractor's cascode, a size of its own, see Attempts at the line share}
+        }
+    }
     if {[dict exists $switch vref_choices]} {
         dict set reasons yg_vref [list V "highest candidate with every headroom margin at\
             [dict get $request vref_margin_mv] mV or more, see V_REF headroom"]
@@ -1314,7 +1373,7 @@ proc yg::size::write_report {path facts request plan switch pairs judged core sl
     write_report_core out $facts $request $sizes $topology $core $supply
     lappend out {*}[yg::core::slow_rows $slow] ""
     if {[llength [dict get $plan line_attempts]] > 0} {
-        write_attempts out $facts $core [dict get $plan line_attempts]
+        write_attempts out $facts $request $core [dict get $pairs pair_um2] [dict get $plan line_attempts]
     }
     write_report_plan out $facts $request $plan $judged
     write_report_rest out $facts $request $plan $switch $pairs $supply $loop
@@ -1347,6 +1406,15 @@ proc yg::size::write_report_core {name facts request sizes topology core supply}
         near VSS once the core runs, whatever the VDD ramp. A capacitor from VDD to SUB raises SUB with a fast ramp.\
         The comparison with the\
         other connections on both kits is in *Core connection on SKY130 and SG13G2*." ""
+    if {[own_cascode $request]} {
+        lappend out "M1C, M2C and the subtractor's cascode use a cascode unit of their own,\
+            [dict get $sizes casc_w]/[dict get $sizes casc_l] µm against the pair's\
+            [dict get $sizes pair_w]/[dict get $sizes pair_l] µm. PG follows VDD one to one, and M2C passes part\
+            of that swing to M2's drain while the follower holds M1C's drain, so X2 − X1 and with it V_S move\
+            with VDD. A narrow, long cascode in moderate inversion passes less of it. M1 and M2 alone must stay\
+            under IC 0.1. The cascode's higher V_GS is taken back by a higher CG, from more bias current\
+            through a narrower NMOS bias diode, with a wider PMOS bias diode that keeps PCG in place." ""
+    }
     lappend out "Every point below is a power-up from 0 V on every node, with VDD ramped in\
         [dict get $sizes ramp_us] µs and read after [dict get $sizes settle_us] µs, at the 5 corners, at 0, 27, 50 and\
         85 °C, and at 0.9, 1.0 and 1.1 × VDD. The loop is held at lock by bench elements: C_S2 is its mean resistance\
@@ -1647,18 +1715,20 @@ proc yg::size::write_report_rest {name facts request plan switch pairs supply lo
 }
 
 # Write the attempts at the line share beside the sizes taken
-proc yg::size::write_attempts {name facts core attempts} {
+proc yg::size::write_attempts {name facts request core pair_um2 attempts} {
     upvar 1 $name out
     set vdd [dict get $facts vdd]
     lappend out "### Attempts at the line share" ""
     lappend out "The sizes below were tried in this run with the same plan, and the last row is the core above. Every row\
-        gives the points that fail any rule of the core (of 60), the least margin over 4 V_T and the largest change\
-        of V_S over 0.9 to 1.1 × VDD." ""
-    lappend out "| sizes | points failing | least V_DS − 4 V_T | largest change of V_S with VDD |" "|---|---|---|---|"
-    foreach {label tried} [concat $attempts [list "taken (see the device table)" $core]] {
+        gives the points that fail any rule of the core (of 60), the least margin over 4 V_T, the largest change\
+        of V_S over 0.9 to 1.1 × VDD and the pair's area, which must stay within\
+        [format %.0f [dict get $request pair_budget_um2]] µm²." ""
+    lappend out "| sizes | points failing | least V_DS − 4 V_T | largest change of V_S with VDD | pair area |" \
+        "|---|---|---|---|---|"
+    foreach {label tried area} [concat $attempts [list "taken (see the device table)" $core $pair_um2]] {
         set good [dict filter $tried script {corner points} {expr {![dict exists $points error]}}]
         if {[dict size $good] < [dict size $tried]} {
-            lappend out "| $label | runs failed | | |"
+            lappend out [format "| %s | runs failed | | | %.0f µm² |" $label $area]
             continue
         }
         set failed 0
@@ -1675,8 +1745,8 @@ proc yg::size::write_attempts {name facts core attempts} {
         }
         lassign $least device margin corner key
         lassign [yg::core::line_sensitivity $good $vdd] line line_corner line_temp
-        lappend out [format "| %s | %d | %.1f mV (%s at %s) | %.3f %%/V at %s, %d °C |" $label $failed \
-            [expr {$margin * 1e3}] $device [where $corner $key] $line $line_corner $line_temp]
+        lappend out [format "| %s | %d | %.1f mV (%s at %s) | %.3f %%/V at %s, %d °C | %.0f µm² |" $label $failed \
+            [expr {$margin * 1e3}] $device [where $corner $key] $line $line_corner $line_temp $area]
     }
     lappend out ""
 }
@@ -1859,10 +1929,12 @@ proc yg::size::main {arguments} {
     foreach {label overrides} [dict get $request line_attempts] {
         say "simulating the line attempt $label"
         set tried [dict merge $request $overrides]
+        check_request $tried
         set tried_pairs [dict create w [lindex [dict get $tried pair_widths] 0] l [lindex [dict get $tried pair_lengths] 0]]
         set tried_core [yg::core::simulate $facts [core_sizes $facts $tried $plan $tried_pairs] \
-            [dict get $request core_topology] [file join $runs attempt[expr {[llength $attempts] / 2 + 1}]] 0]
-        lappend attempts $label $tried_core
+            [dict get $request core_topology] [file join $runs attempt[expr {[llength $attempts] / 3 + 1}]] 0]
+        lappend attempts $label $tried_core \
+            [dict get [pair_area $tried [dict get $tried_pairs w] [dict get $tried_pairs l]] pair_um2]
     }
     dict set plan line_attempts $attempts
 

@@ -294,6 +294,10 @@ test table-ratio {M2C carries the pair's ratio} -body {
     lindex [lsearch -inline -index 0 [yg::core::devices $table_sizes follower] m2c] 7
 } -result 10
 
+test table-cascode-size {M1C, M2C, the subtractor's cascode and nothing else take the cascode unit} -body {
+    lsort [lmap row [yg::core::devices $table_sizes follower] {expr {[lindex $row 6] eq "casc" ? [lindex $row 0] : [continue]}}]
+} -result {m1c m2c mnsc}
+
 # ngspice output of the point runs
 
 test output-good {a clean point output gives its values} -body {
@@ -325,6 +329,19 @@ test deck-points {a deck holds one power-up a point and names every node of each
     list [regexp -all -line {^tran } $deck] [expr {[llength $names] == 12 * ($nodes + 1 + 7)}] \
         [regexp -line [format {^Rs2 s2 0 %s$} [dict get $sky_sizes rs2_ohm]] $deck]
 } -result {12 1 1}
+
+test deck-cascode-default {without a cascode size M2C and the M1C replica are drawn at the pair unit} -body {
+    lassign [yg::core::points_deck $facts $sky_sizes follower tt] deck names
+    list [regexp -line {^Xm2c_10 pg cg x2 0 \S+ w=20 l=2$} $deck] [regexp -line {^Xm1crep_1 pgrep cg x1rep 0 \S+ w=20 l=2$} $deck]
+} -result {1 1}
+
+test deck-cascode-own {a cascode size of its own reaches M2C and the M1C replica, and leaves M2 at the pair unit} -body {
+    set own [yg::size::core_sizes $facts [dict merge $request {casc_w 0.4 casc_l 8.5}] $plan {w 20 l 2}]
+    lassign [yg::core::points_deck $facts $own follower tt] deck names
+    list [regexp -line {^Xm2c_10 pg cg x2 0 \S+ w=0.4 l=8.5$} $deck] \
+        [regexp -line {^Xm1crep_1 pgrep cg x1rep 0 \S+ w=0.4 l=8.5$} $deck] \
+        [regexp -line {^Xm2_10 x2 g s2 0 \S+ w=20 l=2$} $deck]
+} -result {1 1 1}
 
 test power-up-equals-dc {the settled power-up at tt, 27 C equals a DC solution started from it} -body {
     set folder [file join [::tcltest::temporaryDirectory] core_dc_[pid]]

@@ -397,6 +397,55 @@ test loop-floor-just-over {a floor 0.01 us under the fastest tau passes} -body {
     lindex [loop_case 15 4.279] 2
 } -result 0
 
+# Cascode unit and pair area
+
+test casc-default {a request without a cascode size takes the pair unit} -body {
+    yg::size::cascode_size $yg::size::defaults 8 5.5
+} -result {8 5.5}
+
+test casc-own {a cascode size of its own is taken as given, each side apart} -body {
+    list [yg::size::cascode_size [dict merge $yg::size::defaults {casc_w 0.4 casc_l 8.5}] 8 5.5] \
+        [yg::size::cascode_size [dict merge $yg::size::defaults {casc_l 10}] 8 5.5]
+} -result {{0.4 8.5} {8 10}}
+
+test casc-garbled {a cascode width that is no number is refused and named} -body {
+    yg::size::check_request [dict merge $yg::size::defaults {casc_w 0.4um}]
+} -returnCodes error -result {parameter casc_w: '0.4um' is neither pair nor a positive length in um}
+
+test casc-zero {a cascode length of 0 is refused} -body {
+    yg::size::check_request [dict merge $yg::size::defaults {casc_l 0}]
+} -returnCodes error -result {parameter casc_l: '0' is neither pair nor a positive length in um}
+
+test casc-missing {a cascode key left without a value is refused} -body {
+    yg::size::check_request [dict merge $yg::size::defaults {casc_l {}}]
+} -returnCodes error -result {parameter casc_l: '' is neither pair nor a positive length in um}
+
+test area-pair-unit {cascodes at the pair unit give the drawn estimate, 13 x 6.62 x 4 x 11.455 = 3943.3 um2} -body {
+    set area [yg::size::pair_area $yg::size::defaults 8 5.5]
+    list [format %.1f [dict get $area pair_um2]] [format %.1f [dict get $area gate_um2]] [dict get $area sites]
+} -result {3943.3 968.0 52}
+
+test area-own-cascode {0.4/8.5 cascodes set the pitch, 13 x 9.62 x 2 x (8 + 0.4 + 6.91) = 3829.3 um2} -body {
+    set area [yg::size::pair_area [dict merge $yg::size::defaults {casc_w 0.4 casc_l 8.5}] 8 5.5]
+    list [format %.1f [dict get $area pair_um2]] [format %.1f [dict get $area gate_um2]]
+} -result {3829.3 521.4}
+
+test area-just-under {0.4/8.92 cascodes give 3996.5 um2, within the budget} -body {
+    set request [dict merge $yg::size::defaults {casc_w 0.4 casc_l 8.92}]
+    yg::size::pair_area_failures $request [dict get [yg::size::pair_area $request 8 5.5] pair_um2]
+} -result {}
+
+test area-just-over {0.4/8.93 cascodes give 4000.5 um2, over the budget} -body {
+    set request [dict merge $yg::size::defaults {casc_w 0.4 casc_l 8.93}]
+    yg::size::pair_area_failures $request [dict get [yg::size::pair_area $request 8 5.5] pair_um2]
+} -result {{pair area: 4001 um2 exceeds 4000 um2}}
+
+test values-cascode-rows {the cascode size is written only where the request gives it} -body {
+    set pairs {w 8 l 5.5}
+    list [lsearch -all -inline [dict keys [yg::size::values_cascode $yg::size::defaults $pairs {yg_casc_ratio 10 yg_cmim_w 8}]] yg_casc_*] \
+        [dict keys [yg::size::values_cascode [dict merge $yg::size::defaults {casc_l 10}] $pairs {yg_casc_ratio 10 yg_cmim_w 8}]]
+} -result {yg_casc_ratio {yg_casc_ratio yg_casc_w yg_casc_l yg_cmim_w}}
+
 # Whole runs that must stop
 
 test run-nokit {an unknown kit exits non-zero and names the kit} -body {
@@ -422,6 +471,11 @@ test run-settling {a 2 ns phase can't be met and names switch settling} -body {
 test run-weak {a long, narrow unit at the sensor's current can't be met and names weak inversion} -body {
     lassign [size_run [list sky130 -request [file join $cases unmeetable_weak.req]]] status written output
     list $status $written [string match {*constraint weak inversion*} $output]
+} -result {1 0 1}
+
+test run-garbled-casc {a garbled cascode width exits non-zero and names it} -body {
+    lassign [size_run [list sg13g2 -request [file join $cases garbled_casc.req]]] status written output
+    list $status $written [string match {*parameter casc_w: '0.4um'*} $output]
 } -result {1 0 1}
 
 cleanupTests
