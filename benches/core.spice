@@ -13,7 +13,7 @@ xbias d1 g cg pcg pg vdd 0 yg_corebias
 rs2 s2 0 {1 / (yg_fref_hz * yg_cs2_wired_pf * 1e-12)}
 
 * target of M1's drain, the thermal voltage at the run's temperature, and I_PTAT in nA
-xreplica pgcopy cg x1rep 0 yg_bench_nmos w={yg_pair_w} l={yg_pair_l}
+xreplica pgcopy cg x1rep 0 yg_bench_nmos w={yg_casc_w} l={yg_casc_l}
 epgcopy pgcopy 0 pg 0 1
 breplica x1rep 0 i = v(s2) * yg_fref_hz * yg_cs2_wired_pf * 1e-12
 bthermal vt 0 v = 1.380649e-23 * (temper + 273.15) / 1.602176634e-19

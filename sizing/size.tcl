@@ -416,11 +416,8 @@ proc yg::size::own_cascode {request} {
     return [expr {[dict get $request casc_w] ne "pair" || [dict get $request casc_l] ne "pair"}]
 }
 
-# Add the cascode unit after yg_casc_ratio where the request gives it a size of its own
+# Add the cascode unit after yg_casc_ratio, the pair unit unless the request gives it a size of its own
 proc yg::size::values_cascode {request pairs values} {
-    if {![own_cascode $request]} {
-        return $values
-    }
     lassign [cascode_size $request [dict get $pairs w] [dict get $pairs l]] casc_w casc_l
     set placed [dict create]
     dict for {name value} $values {
@@ -1341,6 +1338,10 @@ proc yg::size::write_report {path facts request plan switch pairs judged core sl
         dict set reasons yg_casc_units {units M1C, of the cascode unit}
         foreach name {yg_casc_w yg_casc_l} {
             dict set reasons $name {µm cascode unit of M1C, M2C and the subtractor's cascode, a size of its own, see Attempts at the line share}
+        }
+    } else {
+        foreach name {yg_casc_w yg_casc_l} {
+            dict set reasons $name {µm cascode unit of M1C, M2C and the subtractor's cascode, the pair unit}
         }
     }
     if {[dict exists $switch vref_choices]} {

@@ -440,11 +440,11 @@ test area-just-over {0.4/8.93 cascodes give 4000.5 um2, over the budget} -body {
     yg::size::pair_area_failures $request [dict get [yg::size::pair_area $request 8 5.5] pair_um2]
 } -result {{pair area: 4001 um2 exceeds 4000 um2}}
 
-test values-cascode-rows {the cascode size is written only where the request gives it} -body {
+test values-cascode-rows {the cascode size follows yg_casc_ratio, the pair unit unless the request gives its own} -body {
     set pairs {w 8 l 5.5}
-    list [lsearch -all -inline [dict keys [yg::size::values_cascode $yg::size::defaults $pairs {yg_casc_ratio 10 yg_cmim_w 8}]] yg_casc_*] \
-        [dict keys [yg::size::values_cascode [dict merge $yg::size::defaults {casc_l 10}] $pairs {yg_casc_ratio 10 yg_cmim_w 8}]]
-} -result {yg_casc_ratio {yg_casc_ratio yg_casc_w yg_casc_l yg_cmim_w}}
+    list [yg::size::values_cascode $yg::size::defaults $pairs {yg_casc_ratio 10 yg_cmim_w 8}] \
+        [yg::size::values_cascode [dict merge $yg::size::defaults {casc_l 10}] $pairs {yg_casc_ratio 10 yg_cmim_w 8}]
+} -result {{yg_casc_ratio 10 yg_casc_w 8 yg_casc_l 5.5 yg_cmim_w 8} {yg_casc_ratio 10 yg_casc_w 8 yg_casc_l 10 yg_cmim_w 8}}
 
 # Whole runs that must stop
 
