@@ -22,7 +22,7 @@ PRIMS = $(foreach cell,$(CELLS),$(BUILD)/mag/$(cell).mag $(BUILD)/spice/$(cell).
 BUILT_KITS = sky130 sg13g2
 CONFIG = signoff/prims_$(KIT).toml
 
-.PHONY: all size layout check test signoff signoff-all compare clean
+.PHONY: all size attempts layout check test signoff signoff-all compare clean
 
 all: signoff-all
 
@@ -34,6 +34,13 @@ $(BUILD)/sizing.spice: sizing/size.tcl sizing/core.tcl tcl/yarrowgen/kit.tcl kit
 	tclsh sizing/size.tcl $(KIT) $(if $(wildcard sizing/$(KIT).req),-request sizing/$(KIT).req)
 	test -s $(BUILD)/sizing.spice
 	test -s $(BUILD)/sizing.tcl
+
+# Simulate the earlier sizes of the request's line_attempts, by hand: it rewrites sizing/KIT_attempts.md
+attempts: sizing/$(KIT).req
+	rm -f sizing/$(KIT)_attempts.md
+	tclsh sizing/size.tcl $(KIT) -request sizing/$(KIT).req -build $(BUILD)/attempts \
+		-report $(BUILD)/attempts/report.md -attempts sizing/$(KIT)_attempts.md
+	test -s sizing/$(KIT)_attempts.md
 
 # Draw the primitives at the sensor's sizes and at the sizes of layout/sizes_KIT.tcl
 layout: $(PRIMS)

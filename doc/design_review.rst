@@ -414,3 +414,103 @@ signoff/prims_sky130.toml`` of 2026-12-23.
        ``layout-refused-reach`` in ``tests/csinv.test``, ``layout-drc-wide`` and
        ``layout-refused-reach`` in ``tests/corebias.test``. DRC of ``yg_tgpair_long``,
        ``yg_csinv_large`` and ``yg_corebias_large`` in signoff.
+
+SG13G2 primitives
+-----------------
+
+These rows come from drawing the five primitives and the core bias on SG13G2 with the same procs as
+on SKY130. The sizing figures are from the run ``tclsh sizing/size.tcl sg13g2 -request
+sizing/sg13g2.req`` (through ``make size KIT=sg13g2``) and the signoff figures from ``signoff run
+signoff/prims_sg13g2.toml``, both of 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R8
+     - high
+     - A transmission gate on SG13G2 measured 54 kΩ at ss, 0 °C, 1.08 V, over the 20 kΩ row.
+     - The SG13G2 corners take ss at 0 °C and 1.08 V, and the sizing picks the switch there
+       (``wn`` 2, ``wp`` 4, ``l`` 0.15 µm).
+     - ``tg_ron`` is 9.01 kΩ at worst on the extracted ``yg_tgpair`` (ss). The *SG13G2 sizing
+       report* gives R_on and 7 R_on C_S2 against the phase at ss, 0 °C, 0.9 × VDD.
+   * - R12
+     - high
+     - At 1.08 V the M1 branch of the SG13G2 core left its PMOS devices little headroom, and V_S moved
+       0.98 %/V with VDD against the core's 0.5 %/V share of the ``line`` row. Its cause was M2C's
+       drain, which follows VDD through the PMOS mirror's gate.
+     - The cascodes M1C and M2C take a size of their own, 0.4/8.5 µm, whose gain in moderate
+       inversion lets X2 follow PG less, with a higher NMOS cascode bias to keep M1's V_DS. The pair
+       area counts them at that size, and ``yg::pair`` draws them so (``cascode_w``,
+       ``cascode_l``).
+     - *SG13G2 sizing report*: 0.421 %/V at worst (ss, 85 °C), every device at 4 V_T or more at all
+       60 points, least margin 24.2 mV. The eight earlier sizes are in *SG13G2 attempts at the line
+       share* (``make attempts KIT=sg13g2``). Tests ``casc-*``, ``area-*`` and
+       ``values-cascode-rows`` in ``tests/sizing.test``.
+   * - R30
+     - high
+     - With the first SG13G2 sizes M1's V_DS was 11.0 mV off its target at ff, 85 °C, 1.1 × VDD, and
+       the ``core_m1_err`` row on the drawn cells gave 11.04 mV.
+     - The same cascode size raises M1C's gain, which holds M1's drain.
+     - *SG13G2 sizing report*: −7.88 mV at worst. ``core_m1_err`` on the extracted pair, mirror and
+       core bias in signoff.
+   * - R33
+     - medium
+     - The SG13G2 plates needed 19,523 µm² against 15,000 µm² with C_C = 15 pF.
+     - C_C is 12.5 pF, held by the loop check to the time constant that 15 pF gives SKY130 at its
+       fastest point (4.4 µs), C_B1 is 4 × C_S2 and C_B2 0.5 pF. I_PTAT moves to 85.6 nA with 12
+       units of C_S2.
+     - *SG13G2 sizing report*, Capacitors, supply and area: 14,778 µm². Tests ``loop-fastest``,
+       ``loop-floor-just-under`` and ``loop-floor-just-over`` in ``tests/sizing.test``.
+   * - S1
+     - high
+     - The array's inner tap bands on SG13G2 were tap diffusion alone, because metal1 crosses them,
+       and the kit's deck refused them (LU.d1, LU.d: no tie Activ more than 6 µm beyond a Cont).
+     - Where the kit's bands carry metal1, each band takes a track slot of its own between the
+       tracks of the row below and those of the row above, so no wire crosses it, and it carries
+       contacts and metal1 along its length like the ring.
+     - Tests ``frame-band-slot``, ``layout-bands`` and ``band-gaps-*`` in ``tests/array.test``.
+       DRC of every pair and mirror cell in signoff.
+   * - S2
+     - high
+     - The pair bench held M1 as a diode at its own drain. On SG13G2, where M1's V_GS falls to about
+       50 mV, that left M1 out of saturation and gave 3.2 % of ``pair_ptat_nl`` on the schematic at
+       tt.
+     - The bench drives G from M1C's drain through an ideal amplifier, as the core's level
+       shifter does, so that M1's drain is set by its cascode on both kits.
+     - ``pair_ptat_nl`` on SG13G2 and on SKY130 in signoff (SKY130 moved from 0.111 % to about
+       0.09 % with the new bench).
+   * - S3
+     - medium
+     - The SG13G2 VCO stage at the SKY130 sizes (starving devices 10/0.2 µm) gave 5.49 % of
+       ``csinv_lin`` at ss, 0 °C, 1.08 V, over the 5 % row.
+     - The SG13G2 request gives the starving devices 4/0.5 µm. Shorter devices showed DIBL, and
+       larger ones loaded the inner nodes (schematic runs of the ``csinv`` bench at 4/0.5, 4/1, 2/2,
+       10/1 and other sizes).
+     - ``csinv_lin`` on the extracted ``yg_csinv`` in signoff.
+   * - S4
+     - medium
+     - The kit formula of the SG13G2 MIM left out the edge capacitance of ``cap_cmim`` (CJSW =
+       40 aF/µm), and the simulated C_S2 was 1.30 % above it, over the sizing's 1 %.
+     - ``mim_dw_um`` is 0.053 µm, 2 CJSW/CA.
+     - *SG13G2 sizing report*: −0.006 %.
+   * - S5
+     - medium
+     - Magic's SG13G2 rule MIM.e counts a top plate's own TopMetal1 as unrelated metal. The kit's
+       own ``cap_cmim`` of 2 µm with no wiring gets 4 such errors, and so do the array and the core
+       bias, while the kit's KLayout MIM.e passes them.
+     - No rule is left out of the own tests, so their Magic DRC cases fail on SG13G2.
+     - Listed as known misses ``yarrowgen:miss:test.caparray.layout-drc`` and the four
+       ``yarrowgen:miss:test.corebias.layout-drc-*`` rows. DRC of every cell in signoff.
+   * - S6
+     - low
+     - The smallest MIM side that MIM.a allows (1.14 µm) holds no Vmim, so DRC fails MIM.h and LVS
+       loses the plate.
+     - ``mim_min`` is 1.54 µm on SG13G2.
+     - Tests ``check-mim-minimum`` and ``check-mim-least`` in ``tests/corebias.test``, the side
+       limits in ``tests/caparray.test``.
