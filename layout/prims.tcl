@@ -24,13 +24,22 @@ if {[catch {
     }
     set sizes [source $sizes_path]
 
+    # Give the PTAT pair's cascodes their own size when the sizing writes one
+    set pair [dict create kit $kit name yg_pair_1x10 \
+        ratio [dict get $sizes yg_pair_ratio] units1 [dict get $sizes yg_pair_units1] \
+        w [dict get $sizes yg_pair_w] l [dict get $sizes yg_pair_l] \
+        cascode 1 cascode_units [dict get $sizes yg_casc_units] \
+        cascode_ratio [dict get $sizes yg_casc_ratio]]
+    if {[dict exists $sizes yg_casc_w] && [dict exists $sizes yg_casc_l]} {
+        dict set pair cascode_w [dict get $sizes yg_casc_w]
+        dict set pair cascode_l [dict get $sizes yg_casc_l]
+    } elseif {[dict exists $sizes yg_casc_w] || [dict exists $sizes yg_casc_l]} {
+        error "$sizes_path gives only one of yg_casc_w and yg_casc_l"
+    }
+
     # List the cells with their procs and parameters
     set cells [list \
-        yg::pair [dict create kit $kit name yg_pair_1x10 \
-            ratio [dict get $sizes yg_pair_ratio] units1 [dict get $sizes yg_pair_units1] \
-            w [dict get $sizes yg_pair_w] l [dict get $sizes yg_pair_l] \
-            cascode 1 cascode_units [dict get $sizes yg_casc_units] \
-            cascode_ratio [dict get $sizes yg_casc_ratio]] \
+        yg::pair $pair \
         yg::mirror [dict create kit $kit name yg_mirror_p1x1 type p ratio 1 \
             units_in [dict get $sizes yg_mirror_units] w [dict get $sizes yg_f2i_w] l [dict get $sizes yg_f2i_l] \
             cascode 1 cascode_units [dict get $sizes yg_mirror_casc_units]] \

@@ -90,6 +90,11 @@ proc dummies_tied {rows links} {
     return 1
 }
 
+# Return the units of a checked spec of one size, all of one bounding box in internal units
+proc one_unit {spec box} {
+    return [dict create [list [dict get $spec w] [dict get $spec l]] [dict create box $box]]
+}
+
 # Return a spec of one row of slots holding device A, with its ports
 proc one_device {spec rows} {
     dict set spec table {A {d OA g INP s VSS b VSS}}
@@ -180,7 +185,7 @@ test netlist-hand {the tail's netlist, counted by hand: 2 A, 2 B and 4 T units w
 
 test frame-order {each channel holds the tracks of the row below under those of the row above} -body {
     set spec [yg::array::check [yg::mirror::spec [yg::mirror::check [list kit $kit name m type p ratio 1 units_in 2 w 8 l 4]]]]
-    set frame [yg::array::frame $spec {box {0 0 400 1700}}]
+    set frame [yg::array::frame $spec [one_unit $spec {0 0 400 1700}]]
     set tracks [dict get $frame tracks]
     set below [tcl::mathfunc::max {*}[lmap key [dict keys $tracks *@0.1] {dict get $tracks $key}]]
     set above [tcl::mathfunc::min {*}[lmap key [dict keys $tracks *@1.1] {dict get $tracks $key}]]
@@ -190,7 +195,8 @@ test frame-order {each channel holds the tracks of the row below under those of 
 # Return how far the band of a two-row spec lies above the highest track of the row below and below
 # the lowest track of the row above, and the via1 half width, in internal units
 proc band_clearance {spec} {
-    set frame [yg::array::frame [yg::array::check $spec] {box {0 0 400 1700}}]
+    set spec [yg::array::check $spec]
+    set frame [yg::array::frame $spec [one_unit $spec {0 0 400 1700}]]
     set band [lindex [dict get $frame bands] 0]
     set tracks [dict get $frame tracks]
     set below [tcl::mathfunc::max {*}[lmap key [dict keys $tracks *@0.1] {dict get $tracks $key}]]
@@ -210,15 +216,15 @@ test frame-band-slot {a band with metal1 takes a slot of its own, with more trac
 test frame-width-bound {an array of 999.98 um passes and one of 1000.01 um is refused} -body {
     # Width in internal units is 724 + 3 x for a unit x wide in a row of three slots, with no join
     set spec [yg::array::check [one_device $tail_spec {{orient n slots {DUM A DUM}}}]]
-    yg::array::frame $spec {box {0 0 66424 100}}
-    yg::array::frame $spec {box {0 0 66426 100}}
+    yg::array::frame $spec [one_unit $spec {0 0 66424 100}]
+    yg::array::frame $spec [one_unit $spec {0 0 66426 100}]
 } -returnCodes error -result {parameter plan: the array would be 1000 by 6 um, over the bound of 1000 um a side}
 
 test frame-height-bound {an array of 999.995 um passes in height and one of 1000.005 um is refused} -body {
     # Height in internal units is 1044 + y for a unit y high, with one track below and two above
     set spec [yg::array::check [one_device $tail_spec {{orient n slots {DUM A DUM}}}]]
-    yg::array::frame $spec {box {0 0 100 198955}}
-    yg::array::frame $spec {box {0 0 100 198957}}
+    yg::array::frame $spec [one_unit $spec {0 0 100 198955}]
+    yg::array::frame $spec [one_unit $spec {0 0 100 198957}]
 } -returnCodes error -result {parameter plan: the array would be 5 by 1000 um, over the bound of 1000 um a side}
 
 test bound-slots {a row of 48 slots passes and one of 49 is refused} -body {
@@ -344,6 +350,105 @@ test refused-messages {each refusal says what is wrong} -body {
     }
 } -result {{parameter plan: row 0 names device 'X', which the table lacks} {parameter table: device B has no net on terminal d} {parameter plan: row 1 is empty}}
 
+# The tail with its tail source T at a size of its own, longer than the pair's units
+set sized_spec [dict merge $tail_spec {name yg_array_sized sizes {T {w 1 l 4}}}]
+
+# Return the size of every device line of a netlist as {device w l}, lengths in um
+proc line_sizes {text} {
+    set result {}
+    foreach {-> device w l} [regexp -all -inline -line {^X(\w+)_\d+ .* w=(\S+) l=(\S+)$} $text] {
+        set row [list $device [length_um $w] [length_um $l]]
+        if {$row ni $result} {
+            lappend result $row
+        }
+    }
+    return [lsort $result]
+}
+
+test sizes-netlist {each device is written at its own size, and a device without one at the spec's} -body {
+    line_sizes [yg::array::netlist [yg::array::check $sized_spec]]
+} -result {{A 2 1} {B 2 1} {T 1 4}}
+
+test sizes-netlist-unit {a size of its own is written in the kit's length unit} -body {
+    set text [yg::array::netlist [yg::array::check $sized_spec]]
+    list [regexp -all -line "^XT_\\d+ TAIL VB VSS VSS [dict get $facts nmos] [yg::draw::size $facts 1 4]\$" $text] \
+        [regexp -all -line "^XA_\\d+ .* [yg::draw::size $facts 2 1]\$" $text]
+} -result {4 2}
+
+test sizes-same {an entry of the spec's own lengths, spelled apart, is the spec's size and changes nothing} -body {
+    set spec [yg::array::check [dict merge $tail_spec {sizes {T {w 2.0 l 1.00}}}]]
+    list [dict get $spec device_size T] [lsort -unique [dict get $spec row_size]] \
+        [expr {[yg::array::netlist $spec] eq [yg::array::netlist [yg::array::check $tail_spec]]}]
+} -result {{2 1} {{2 1}} 1}
+
+test sizes-spelling {two entries of equal lengths spelled apart share the spelling met first} -body {
+    set spec [yg::array::check [dict merge $tail_spec {sizes {A {w 1.5 l 3} B {w 1.50 l 3.0}}}]]
+    list [dict get $spec device_size A] [dict get $spec device_size B] [lindex [dict get $spec row_size] 1]
+} -result {{1.5 3} {1.5 3} {1.5 3}}
+
+test sizes-rows {a row of dummies alone takes the size of the nearest row with devices} -body {
+    dict get [yg::array::check $sized_spec] row_size
+} -result {{2 1} {2 1} {1 4} {1 4}}
+
+test sizes-rows-tie {a row of dummies alone halfway between two sizes takes the lower row's, in either order} -body {
+    set plan [list {orient n slots {DUM A B B A DUM}} {orient n slots {DUM DUM DUM DUM DUM DUM}} \
+        {orient v slots {DUM T T T T DUM}}]
+    set spec [dict create w 2 l 1 plan $plan device_size {A {2 1} B {2 1} T {1 4}}]
+    list [yg::array::row_sizes $spec] [yg::array::row_sizes [dict set spec plan [lreverse $plan]]]
+} -result {{{2 1} {2 1} {1 4}} {{1 4} {1 4} {2 1}}}
+
+test sizes-mixed-row {a row of devices of two sizes is refused, naming the row, in either order} -body {
+    lmap sizes {{A {w 1 l 4}} {B {w 1 l 4}}} {
+        lindex [refused [dict merge $tail_spec [list sizes $sizes]]] 1
+    }
+} -result {{parameter plan: row 1 mixes sizes, A at w 1 l 4 and B at w 2 l 1 um} {parameter plan: row 1 mixes sizes, A at w 2 l 1 and B at w 1 l 4 um}}
+
+test sizes-refused {a garbled, unknown, off-grid or out-of-range size is refused, naming sizes, and writes nothing} -body {
+    set wmin [dict get $facts mos_wmin]
+    set lmin [dict get $facts mos_lmin]
+    set lmax [dict get $facts mos_lmax]
+    set bad [list {T {w 1 l}} {X {w 1 l 4}} {T {w 1}} {T {w 1 l 4 m 2}} {T {w 1.002 l 4}} \
+        [list T [list w [expr {$wmin - 0.005}] l 4]] [list T [list w 1 l [expr {$lmin - 0.005}]]] \
+        [list T [list w 1 l [expr {$lmax + 0.005}]]] {T {w wide l 4}}]
+    lmap sizes $bad {
+        lassign [refused [dict merge $tail_spec [list sizes $sizes]]] rc message files
+        list $rc [regexp {^parameter sizes( \(T [wl]\))?: } $message] $files
+    }
+} -result {{1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0}}
+
+test sizes-limits {a size at the kit's minimum width and length and at its maximum length passes} -body {
+    set wmin [dict get $facts mos_wmin]
+    set lmin [dict get $facts mos_lmin]
+    set lmax [dict get $facts mos_lmax]
+    lmap size [list [list w $wmin l $lmin] [list w $wmin l $lmax]] {
+        dict get [yg::array::check [dict merge $tail_spec [list sizes [list T $size]]]] device_size T
+    }
+} -result [list [list [dict get $facts mos_wmin] [dict get $facts mos_lmin]] \
+    [list [dict get $facts mos_wmin] [dict get $facts mos_lmax]]]
+
+test sizes-mim {sizes of their own are refused for a capacitor array} -body {
+    set spec [lindex [specs] 2]
+    yg::array::check [dict merge $spec {sizes {C1 {w 5 l 5}}}]
+} -returnCodes error -result {parameter sizes: sizes of their own are drawn for MOS devices only, not for type mim}
+
+test frame-sizes {the columns take the widest unit's pitch, and a narrower unit sits in the middle of its column} -body {
+    set spec [yg::array::check $sized_spec]
+    set units [dict create {2 1} {box {0 0 400 1700}} {1 4} {box {-100 0 700 300}}]
+    set frame [yg::array::frame $spec $units]
+    set wide [yg::array::frame $spec [dict create {2 1} {box {0 0 400 1700}} {1 4} {box {0 0 400 300}}]]
+    list [dict get $frame pitch] [dict get $frame offsets] [dict get $wide pitch] [dict get $wide offsets] \
+        [expr {[lindex [dict get $frame centers] 3] - [lindex [dict get $frame centers] 2]
+            < [lindex [dict get $frame centers] 1] - [lindex [dict get $frame centers] 0]}]
+} -result {868 {{2 1} 100 {1 4} 0} 468 {{2 1} 0 {1 4} 0} 1}
+
+test frame-sizes-order {the widest unit sets the pitch whichever row it is drawn in} -body {
+    set spec [yg::array::check $sized_spec]
+    lmap units [list [dict create {2 1} {box {0 0 800 1700}} {1 4} {box {0 0 400 300}}] \
+            [dict create {2 1} {box {0 0 400 1700}} {1 4} {box {0 0 800 300}}]] {
+        dict get [yg::array::frame $spec $units] pitch
+    }
+} -result {868 868}
+
 # Draw the tail array, and in the same run a row of 48 units that is over the bound: 20 um long on
 # SKY130, and on SG13G2, whose longest unit of 10 um keeps the row under 1000 um, also 1000 um wide
 set drawn [makeDirectory drawn]
@@ -351,9 +456,11 @@ set scratch [makeDirectory scratch]
 set env(TMPDIR) $scratch
 set long [one_device $tail_spec [plan_of [list DUM {*}[lrepeat 46 A] DUM]]]
 set long [dict merge $long {name yg_array_long} [dict get {sky130 {l 20} sg13g2 {l 10 w 1000}} $kit]]
-lassign [draw_cells $drawn [list yg::array::mos $tail_spec yg::array::mos $long] {drc extract}] rc drawlog
+set sized_earlier [dict merge $sized_spec {sizes {T {w 1 l 3}}}]
+lassign [draw_cells $drawn [list yg::array::mos $tail_spec yg::array::mos $long yg::array::mos $sized_earlier \
+    yg::array::mos $sized_spec] {drc extract}] rc drawlog
 unset env(TMPDIR)
-puts "array.test: Magic drew the tail array and refused the long row (status $rc)"
+puts "array.test: Magic drew the tail arrays and refused the long row (status $rc)"
 
 test layout-refused-long {the long row is refused after its unit cell is drawn, and leaves no file} -body {
     list $rc [regexp -line {^draw: yg_array_long refused parameter plan: the array would be (\d+) by (\d+) um} $drawlog \
@@ -391,6 +498,38 @@ test layout-ports {the tail array labels its ports in subcircuit order and TAIL 
     set ports [lsort -integer -index 2 [lsearch -all -inline -not -index 2 $labels 0]]
     list [lmap label $ports {lindex $label 0}] [lmap label [lsearch -all -inline -index 2 $labels 0] {lindex $label 0}]
 } -result {{OA OB INP INN VB VSS} TAIL}
+
+test layout-sized-drc {the tail array with T at a size of its own is clean under Magic's full rules} -body {
+    reported $drawlog yg_array_sized drc
+} -result 0
+
+test layout-sized-devices {the extracted sized tail holds the written devices, and dummies at the size of their rows} -body {
+    set extracted [device_rows [read_text [file join $drawn yg_array_sized.extracted.spice]]]
+    set written [device_rows [read_text [file join $drawn spice yg_array_sized.spice]]]
+    set model [dict get $facts nmos]
+    set dummies [list [list $model {VSS VSS} VSS VSS 2 1] [list $model {VSS VSS} VSS VSS 1 4]]
+    set devices [lsearch -all -inline -not -regexp $extracted "^[list $model] \{VSS VSS\} VSS VSS "]
+    list [expr {$devices eq $written}] [lmap dummy $dummies {llength [lsearch -all -exact $extracted $dummy]}] \
+        [llength $written] [llength $extracted]
+} -result {1 {8 8} 8 24}
+
+test layout-sized-cells {the sized tail writes a unit and a dummy cell of each size, and none of an earlier size} -body {
+    lsort [glob -nocomplain -directory [file join $drawn mag] -tails yg_array_sized*.mag]
+} -result {yg_array_sized.mag yg_array_sized_dummy.mag yg_array_sized_dummy_w1_l4.mag yg_array_sized_unit.mag yg_array_sized_unit_w1_l4.mag}
+
+test layout-sized-bands {each of the sized tail's three inner tap bands has contacts at most 12 um apart} -body {
+    set gaps [band_gaps [yg::draw::read_rects [file join $drawn mag yg_array_sized.mag]] \
+        [list [dict get $facts layer_ptap]] [list [dict get $facts layer_ptapc]]]
+    list [llength $gaps] [bands_tied $gaps]
+} -result {3 1}
+
+test layout-sized-centroid {in the written sized tail A and B share one centroid, and T's centroid is on their axis} -body {
+    set placed [placements [file join $drawn mag yg_array_sized.mag]]
+    lassign [mean_of $placed A] xa ya na
+    lassign [mean_of $placed B] xb yb nb
+    lassign [mean_of $placed T] xt yt nt
+    list [expr {abs($xa - $xb) < 1e-6 && abs($ya - $yb) < 1e-6}] [expr {abs($xt - $xa) <= 1}] $na $nb $nt
+} -result {1 1 2 2 4}
 
 removeDirectory scratch
 removeDirectory drawn

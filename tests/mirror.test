@@ -377,6 +377,55 @@ test layout-ports {ports are labelled on metal in the order of the .subckt line}
 
 removeDirectory drawn
 
+test cascode-size-netlist {MINC and MOUTC are written at the cascode size and MIN and MOUT at the mirror's} -body {
+    set text [yg::mirror::netlist [yg::mirror::check [dict merge $base {cascode_w 0.5 cascode_l 8}]]]
+    lmap device {MIN MOUT MINC MOUTC} {
+        lsort -unique [lmap {-> w l} [regexp -all -inline -line "^X${device}_\\d+ .* w=(\\S+) l=(\\S+)\$" $text] {
+            list [length_um $w] [length_um $l]
+        }]
+    }
+} -result {{{8 4}} {{8 4}} {{0.5 8}} {{0.5 8}}}
+
+test cascode-size-default {the cascode size defaults to the mirror's, and an equal one changes nothing} -body {
+    set p [yg::mirror::check $base]
+    list [dict get $p cascode_w] [dict get $p cascode_l] [expr {[yg::mirror::netlist $p] eq
+        [yg::mirror::netlist [yg::mirror::check [dict merge $base {cascode_w 8.0 cascode_l 4}]]]}]
+} -result {8 4 1}
+
+test cascode-size-limits "cascode_l $lmax passes, and cascode_w $wunder and cascode_l $lover are refused" -body {
+    yg::mirror::check [dict merge $base [list cascode_l $lmax]]
+    lmap bad [list [list cascode_w $wunder] [list cascode_l $lover] {cascode_w 0.502} {cascode_l long}] {
+        catch {yg::mirror::check [dict merge $base $bad]} message
+        lindex [split $message :] 0
+    }
+} -result {{parameter cascode_w} {parameter cascode_l} {parameter cascode_w} {parameter cascode_l}}
+
+test cascode-size-without-cascode {a cascode size of its own is refused without cascodes} -body {
+    yg::mirror::check [dict merge $base {cascode 0 cascode_w 2}]
+} -returnCodes error -result {parameter cascode_w: a mirror without cascodes (cascode 0) has no cascode size of its own}
+
+# Draw an NMOS mirror whose cascodes are narrow and long at a size of their own, checked and extracted
+set sized [makeDirectory sized]
+set sized_cell {name yg_mirror_test_sized type n ratio 2 units_in 2 w 1 l 4 cascode 1 cascode_units 2 cascode_w 0.5 cascode_l 8}
+lassign [draw_cells $sized [list yg::mirror $sized_cell] {drc extract}] rc drawlog
+puts "mirror.test: Magic drew the mirror with its own cascode size (status $rc)"
+
+test layout-sized-drc {the mirror with its own cascode size is clean under Magic's full rules} -body {
+    list $rc [reported $drawlog yg_mirror_test_sized drc]
+} -result {0 0}
+
+test layout-sized-devices {the extracted mirror holds the written devices, and dummies at each row's size} -body {
+    set extracted [device_rows [read_text [file join $sized yg_mirror_test_sized.extracted.spice]]]
+    set written [device_rows [read_text [file join $sized spice yg_mirror_test_sized.spice]]]
+    set model [dict get $facts nmos]
+    set devices [lsearch -all -inline -not -regexp $extracted "^[list $model] \\{VSS VSS\\} VSS VSS "]
+    list [expr {$devices eq $written}] [llength $written] \
+        [llength [lsearch -all -exact $extracted [list $model {VSS VSS} VSS VSS 1 4]]] \
+        [llength [lsearch -all -exact $extracted [list $model {VSS VSS} VSS VSS 0.5 8]]]
+} -result {1 12 2 2}
+
+removeDirectory sized
+
 # Run the bench on the stand-in with given errors and return its printed figures
 proc bench_figures {params {stub 1}} {
     global root

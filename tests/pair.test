@@ -154,18 +154,84 @@ test check-cascode-ratio-garbled {a cascode ratio of 0, 1.5 or ten is refused} -
     set messages
 } -result {1 1 1}
 
+# Read the kit's longest unit and the lengths just past the limits for the cascodes
+set lmax [dict get $facts mos_lmax]
+set lover [format %.3f [expr {$lmax + 0.005}]]
+
+test cascode-size-default {cascode_w and cascode_l default to the pair's w and l, and give the same netlist when equal} -body {
+    set p [yg::pair::check $base]
+    set same [yg::pair::check [dict merge $base {cascode_w 4.0 cascode_l 1}]]
+    list [dict get $p cascode_w] [dict get $p cascode_l] \
+        [expr {[yg::pair::netlist $p] eq [yg::pair::netlist $same]}] \
+        [expr {[yg::array::netlist [yg::array::check [dict remove [yg::pair::spec $p] sizes]]] eq [yg::pair::netlist $p]}]
+} -result {4 1 1 1}
+
+test cascode-size-netlist {M1C and M2C are written at the cascode size and M1 and M2 at the pair's} -body {
+    set p [yg::pair::check [dict merge $base {cascode_units 1 cascode_ratio 10 cascode_w 0.5 cascode_l 8}]]
+    set text [yg::pair::netlist $p]
+    set result {}
+    foreach device {M1 M2 M1C M2C} {
+        set lines [regexp -all -inline -line "^X${device}_\\d+ .*\$" $text]
+        lappend result [llength $lines] [lsort -unique [lmap line $lines {
+            regexp {w=(\S+) l=(\S+)$} $line -> w l
+            list [length_um $w] [length_um $l]
+        }]]
+    }
+    set result
+} -result {1 {{4 1}} 10 {{4 1}} 1 {{0.5 8}} 10 {{0.5 8}}}
+
+test cascode-size-rows {the cascode row and the dummy row above it are at the cascode size} -body {
+    set p [yg::pair::check [dict merge $base {cascode_w 0.5 cascode_l 8}]]
+    dict get [yg::array::check [yg::pair::spec $p]] row_size
+} -result {{4 1} {4 1} {0.5 8} {0.5 8}}
+
+test check-cascode-w-minimum "cascode_w $wmin passes and $wunder is refused" -body {
+    yg::pair::check [dict merge $base [list cascode_w $wmin]]
+    yg::pair::check [dict merge $base [list cascode_w $wunder]]
+} -returnCodes error -result "parameter cascode_w: $wunder um is under the kit minimum of $wmin um"
+
+test check-cascode-l-minimum "cascode_l $lmin passes and $lunder is refused" -body {
+    yg::pair::check [dict merge $base [list cascode_l $lmin]]
+    yg::pair::check [dict merge $base [list cascode_l $lunder]]
+} -returnCodes error -result "parameter cascode_l: $lunder um is under the kit minimum of $lmin um"
+
+test check-cascode-l-maximum "cascode_l $lmax passes and $lover is refused" -body {
+    yg::pair::check [dict merge $base [list cascode_l $lmax]]
+    yg::pair::check [dict merge $base [list cascode_l $lover]]
+} -returnCodes error -result "parameter cascode_l: $lover um is over the kit maximum of $lmax um"
+
+test check-cascode-off-grid {a cascode_w or cascode_l off the 5 nm grid is refused, naming it} -body {
+    lmap bad {{cascode_w 0.502} {cascode_l 8.503}} {
+        catch {yg::pair::check [dict merge $base $bad]} message
+        set message
+    }
+} -match glob -result {{parameter cascode_w: 0.502 um is off the*grid} {parameter cascode_l: 8.503 um is off the*grid}}
+
+test check-cascode-garbled {a cascode_w or cascode_l that is no length is refused, naming it} -body {
+    lmap bad {{cascode_w wide} {cascode_l 8um}} {
+        catch {yg::pair::check [dict merge $base $bad]} message
+        set message
+    }
+} -result {{parameter cascode_w: 'wide' is not a length in um} {parameter cascode_l: '8um' is not a length in um}}
+
+test check-cascode-size-without-cascode {a cascode size of its own is refused when the pair has no cascodes} -body {
+    yg::pair::check [dict merge $base {cascode 0 cascode_w 4 cascode_l 1}]
+    yg::pair::check [dict merge $base {cascode 0 cascode_l 8}]
+} -returnCodes error -result {parameter cascode_l: a pair without cascodes (cascode 0) has no cascode size of its own}
+
 test refused-writes-nothing {every refused dict leaves the output folder empty} -body {
     set out [makeDirectory refused]
     set written {}
     foreach bad [list {ratio 0.5} {units1 1.5} [list w $wunder] [list l $lunder] {w 4.001} {kit nokit} {body source} \
-            {ratio 3} {cascode_units 1 cascode_ratio 3} {cascode_units 2 cascode_ratio 10} {cascode_ratio 0}] {
+            {ratio 3} {cascode_units 1 cascode_ratio 3} {cascode_units 2 cascode_ratio 10} {cascode_ratio 0} \
+            [list cascode_w $wunder] [list cascode_l $lover] {cascode_w 0.502}] {
         catch {yg::pair [dict merge $base $bad [list outdir $out]]}
         lappend written [llength [glob -nocomplain -directory $out -types f */* *]]
     }
     set written
 } -cleanup {
     removeDirectory refused
-} -result {0 0 0 0 0 0 0 0 0 0 0}
+} -result {0 0 0 0 0 0 0 0 0 0 0 0 0 0}
 
 test netlist-no-m {the netlist repeats units and carries no m=} -body {
     set text [yg::pair::netlist [yg::pair::check $base]]
@@ -206,22 +272,52 @@ test check-units-bound {40 M2 units pass and 42 are refused} -body {
     yg::pair::check [dict merge $base {ratio 21 units1 2 cascode 0}]
 } -returnCodes error -result {parameter ratio: M2 would have 42 units, over the bound of 40}
 
-# Draw two pairs in Magic for the layout tests: cascodes of two units a side, and 1:10 cascodes as
-# the sensor has
+# Draw three pairs in Magic for the layout tests: cascodes of two units a side, 1:10 cascodes as
+# the sensor has, and 1:10 cascodes narrow and long at a size of their own (2/10 um on SKY130,
+# 0.4/8.5 um on SG13G2, within each kit's lengths)
 set sensor_like {ratio 10 w 4 l 1 cascode 1 cascode_units 2}
+set cascode_size [dict get {sky130 {cascode_w 2 cascode_l 10} sg13g2 {cascode_w 0.4 cascode_l 8.5}} $kit]
 set drawn [makeDirectory drawn]
 lassign [draw_cells $drawn [list \
     yg::pair [dict merge $sensor_like {name yg_pair_test}] \
-    yg::pair [dict merge $sensor_like {name yg_pair_ratio cascode_units 1 cascode_ratio 10}]] drc] rc drawlog
+    yg::pair [dict merge $sensor_like {name yg_pair_ratio cascode_units 1 cascode_ratio 10}] \
+    yg::pair [dict merge $sensor_like {name yg_pair_casc cascode_units 1 cascode_ratio 10} $cascode_size]] \
+    {drc extract}] rc drawlog
 puts "pair.test: Magic drew the test pairs (status $rc)"
 
-test layout-drawn {Magic draws both test pairs and exits 0} -body {
+test layout-drawn {Magic draws the three test pairs and exits 0} -body {
     set rc
 } -result 0
 
-test layout-drc {both test pairs are clean under Magic's full rules} -body {
-    list [reported $drawlog yg_pair_test drc] [reported $drawlog yg_pair_ratio drc]
-} -result {0 0}
+test layout-drc {the three test pairs are clean under Magic's full rules} -body {
+    lmap cell {yg_pair_test yg_pair_ratio yg_pair_casc} {reported $drawlog $cell drc}
+} -result {0 0 0}
+
+test layout-casc-devices {the extracted pair with its own cascode size holds the written devices, and dummies at each row's size} -body {
+    set extracted [device_rows [read_text [file join $drawn yg_pair_casc.extracted.spice]]]
+    set written [device_rows [read_text [file join $drawn spice yg_pair_casc.spice]]]
+    set model [dict get $facts nmos]
+    set devices [lsearch -all -inline -not -regexp $extracted "^[list $model] \\{VSS VSS\\} VSS VSS "]
+    set cascode [list [dict get $cascode_size cascode_w] [dict get $cascode_size cascode_l]]
+    set dummies [list [list $model {VSS VSS} VSS VSS 4 1] [list $model {VSS VSS} VSS VSS {*}$cascode]]
+    list [expr {$devices eq $written}] [llength $written] \
+        [lmap dummy $dummies {llength [lsearch -all -exact $extracted $dummy]}] \
+        [llength [lsearch -all -index 4 $written [lindex $cascode 0]]]
+} -result {1 22 {15 15} 11}
+
+test layout-casc-bands {each of the three inner tap bands of the pair with its own cascode size has contacts at most 12 um apart} -body {
+    set gaps [band_gaps [yg::draw::read_rects [file join $drawn mag yg_pair_casc.mag]] \
+        [list [dict get $facts layer_ptap]] [list [dict get $facts layer_ptapc]]]
+    list [llength $gaps] [bands_tied $gaps]
+} -result {3 1}
+
+test layout-casc-centroid {in the pair with its own cascode size M1C over M2C shares one centroid, on the pair's axis} -body {
+    set placed [placements [file join $drawn mag yg_pair_casc.mag]]
+    lassign [mean_of $placed M1C] x1 y1 n1
+    lassign [mean_of $placed M2C] x2 y2 n2
+    lassign [mean_of $placed M1] x0
+    list [expr {abs($x1 - $x2) < 1e-6 && abs($y1 - $y2) < 1e-6}] [expr {abs($x1 - $x0) <= 1}] $n1 $n2
+} -result {1 1 1 10}
 
 test layout-bands {each of the three inner tap bands of both pairs has contacts at most 12 um apart} -body {
     lmap cell {yg_pair_test yg_pair_ratio} {

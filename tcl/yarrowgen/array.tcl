@@ -219,10 +219,12 @@ proc yg::array::nets {spec} {
     return $result
 }
 
-# Check the plan and table of an array, and fill in the terminals, the kit's device and its size
+# Check the plan and table of an array, and fill in the terminals, the kit's device and the size of
+# every device and row
 #
 # type is n or p for a MOS array, whose terminals are d g s b, or mim for a capacitor array, whose
-# terminals are top and bottom.
+# terminals are top and bottom. sizes may give a MOS device a size {w W l L} of its own, and the
+# devices of one row must share one size.
 proc yg::array::check {spec} {
     foreach key {kit name type w l plan table ports ring title} {
         if {![dict exists $spec $key]} {
@@ -240,11 +242,122 @@ proc yg::array::check {spec} {
     dict set spec terminals [expr {$type eq "mim" ? {top bottom} : {d g s b}}]
     set facts [yg::kit::load_layout [dict get $spec kit]]
     dict set spec model [dict get $facts [dict get $devices $type]]
-    dict set spec size [yg::draw::size $facts [dict get $spec w] [dict get $spec l]]
     check_plan $spec
     check_table $spec
     dummy_links [dict get $spec plan]
+    dict set spec device_size [device_sizes $spec $facts]
+    dict set spec row_size [row_sizes $spec]
     return $spec
+}
+
+# Return the size {w l} of every device of the table, refusing a garbled or unknown entry of sizes
+#
+# A device without an entry takes the spec's w and l, and so does one whose entry gives the same
+# lengths, so that equal sizes share one unit cell. Entries of equal lengths written apart share the
+# spelling met first.
+proc yg::array::device_sizes {spec facts} {
+    set default [list [dict get $spec w] [dict get $spec l]]
+    set sizes [expr {[dict exists $spec sizes] ? [dict get $spec sizes] : {}}]
+    if {[catch {dict size $sizes}]} {
+        error "parameter sizes: '$sizes' is not a dict of devices and their sizes"
+    }
+    if {[dict size $sizes] > 0 && [dict get $spec type] ni {n p}} {
+        error "parameter sizes: sizes of their own are drawn for MOS devices only, not for type [dict get $spec type]"
+    }
+
+    # Read the spelling of each size by its lengths in internal units
+    set spelled [dict create [size_key $default] $default]
+    set result {}
+    dict for {device size} $sizes {
+        if {![dict exists $spec table $device]} {
+            error "parameter sizes: device '$device' is not in the table"
+        }
+        if {[catch {lsort [dict keys $size]} keys] || $keys ne {l w}} {
+            error "parameter sizes: the size of $device is not a dict of w and l"
+        }
+        yg::draw::check_length $facts "sizes ($device w)" [dict get $size w] [dict get $facts mos_wmin]
+        yg::draw::check_length $facts "sizes ($device l)" [dict get $size l] [dict get $facts mos_lmin] \
+            [dict get $facts mos_lmax]
+        set key [size_key [list [dict get $size w] [dict get $size l]]]
+        if {![dict exists $spelled $key]} {
+            dict set spelled $key [list [dict get $size w] [dict get $size l]]
+        }
+        dict set result $device [dict get $spelled $key]
+    }
+    foreach device [dict keys [dict get $spec table]] {
+        if {![dict exists $result $device]} {
+            dict set result $device $default
+        }
+    }
+    return $result
+}
+
+# Return a size {w l} in um as its lengths in internal units
+proc yg::array::size_key {size} {
+    return [lmap length $size {yg::draw::units $length}]
+}
+
+# Return the size of every row, refusing a row whose devices differ in size
+#
+# A row of dummies alone takes the size of the nearest row with devices, the lower one of two at the
+# same distance, so that the dummies beside a row are drawn at its size.
+proc yg::array::row_sizes {spec} {
+    set rows [dict get $spec plan]
+    set own {}
+    set r 0
+    foreach row $rows {
+        set size ""
+        set first ""
+        foreach slot [dict get $row slots] {
+            if {$slot eq "DUM"} {
+                continue
+            }
+            set other [dict get $spec device_size $slot]
+            if {$size eq ""} {
+                set size $other
+                set first $slot
+            } elseif {$other ne $size} {
+                error "parameter plan: row $r mixes sizes, $first at w [lindex $size 0] l [lindex $size 1] and $slot at w [lindex $other 0] l [lindex $other 1] um"
+            }
+        }
+        lappend own $size
+        incr r
+    }
+    set filled [lsearch -all -not -exact $own ""]
+    if {[llength $filled] == 0} {
+        return [lrepeat [llength $rows] [list [dict get $spec w] [dict get $spec l]]]
+    }
+    set result {}
+    for {set r 0} {$r < [llength $rows]} {incr r} {
+        set nearest [lindex $filled 0]
+        foreach k $filled {
+            if {abs($k - $r) < abs($nearest - $r)} {
+                set nearest $k
+            }
+        }
+        lappend result [lindex $own $nearest]
+    }
+    return $result
+}
+
+# Return the suffix of the unit and dummy cells of a size, empty for the spec's own w and l
+proc yg::array::size_suffix {spec size} {
+    if {$size eq [list [dict get $spec w] [dict get $spec l]]} {
+        return ""
+    }
+    lassign $size w l
+    return [string map {. p} "_w[format %g $w]_l[format %g $l]"]
+}
+
+# Return the sizes of the rows once each, in order of the rows
+proc yg::array::sizes_drawn {spec} {
+    set result {}
+    foreach size [dict get $spec row_size] {
+        if {$size ni $result} {
+            lappend result $size
+        }
+    }
+    return $result
 }
 
 # Return the wires that tie every dummy to the ring, refusing a dummy with no way there
@@ -302,10 +415,12 @@ proc yg::array::netlist {spec} {
     set counts [counts [dict get $spec plan]]
     set lines [list "* $name: [dict get $spec title], written by yg::array from its plan and table" \
         ".subckt $name [dict get $spec ports]"]
+    set facts [yg::kit::load_layout [dict get $spec kit]]
     dict for {device nets} [dict get $spec table] {
         set line_nets [lmap terminal [dict get $spec terminals] {dict get $nets $terminal}]
+        set size [yg::draw::size $facts {*}[dict get $spec device_size $device]]
         for {set i 0} {$i < [dict get $counts $device]} {incr i} {
-            lappend lines "X${device}_$i [join $line_nets] [dict get $spec model] [dict get $spec size]"
+            lappend lines "X${device}_$i [join $line_nets] [dict get $spec model] $size"
         }
     }
     lappend lines ".ends $name"
@@ -314,8 +429,9 @@ proc yg::array::netlist {spec} {
 
 # Place the cells of every row, centred on an axis, and return each as {slot x y orient row column}
 #
-# cells maps each slot name to the suffix of the cell drawn there.
-proc yg::array::place {name rows cells axis pitch centers} {
+# cells maps each slot name to the suffix of the cell drawn there. suffixes and offsets may give each
+# row an ending of those suffixes and a shift in x off its columns, for a row of units of another size.
+proc yg::array::place {name rows cells axis pitch centers {suffixes {}} {offsets {}}} {
     load $name -silent
     set counters {}
     set placed {}
@@ -323,12 +439,14 @@ proc yg::array::place {name rows cells axis pitch centers} {
     foreach row $rows center $centers {
         set orient [dict get $row orient]
         set slots [dict get $row slots]
-        set x [expr {$axis - ([llength $slots] - 1) * $pitch / 2}]
+        set suffix [lindex $suffixes $r]
+        set offset [expr {$r < [llength $offsets] ? [lindex $offsets $r] : 0}]
+        set x [expr {$axis - ([llength $slots] - 1) * $pitch / 2 + $offset}]
         set column 0
         foreach slot $slots {
             dict incr counters $slot
-            yg::draw::place ${name}_[dict get $cells $slot] "${slot}_[expr {[dict get $counters $slot] - 1}]" \
-                $x $center $orient
+            set cell ${name}_[dict get $cells $slot]$suffix
+            yg::draw::place $cell "${slot}_[expr {[dict get $counters $slot] - 1}]" $x $center $orient
             lappend placed [list $slot $x $center $orient $r $column]
             incr x $pitch
             incr column
@@ -340,8 +458,10 @@ proc yg::array::place {name rows cells axis pitch centers} {
 
 # Draw a matched MOS array in Magic, and write its layout and netlist from one plan and table
 #
-# spec holds kit, name, type (n or p), w, l, plan, table, ports, ring, title and outdir, which is
-# build/KIT when left out.
+# spec holds kit, name, type (n or p), w, l, plan, table, ports, ring, title, outdir, which is
+# build/KIT when left out, and sizes, which is optional. A unit and a dummy cell are drawn for each
+# size, those of w and l as NAME_unit and NAME_dummy and the others as NAME_unit_wW_lL and
+# NAME_dummy_wW_lL with p for the decimal point.
 proc yg::array::mos {spec} {
     set spec [check $spec]
     if {[dict get $spec type] ni {n p}} {
@@ -351,30 +471,52 @@ proc yg::array::mos {spec} {
         dict set spec outdir [file join build [dict get $spec kit]]
     }
     set facts [yg::kit::load_layout [dict get $spec kit]]
-    return [yg::draw::write_cell yg::array $spec {unit dummy} [list yg::array::draw $spec $facts] \
+    set subcells {}
+    foreach size [sizes_drawn $spec] {
+        set suffix [size_suffix $spec $size]
+        lappend subcells unit$suffix dummy$suffix
+    }
+
+    # Remove unit cells of sizes that an earlier run drew and this one does not
+    set name [dict get $spec name]
+    set pattern {^((?:unit|dummy)_w\d+(?:p\d+)?_l\d+(?:p\d+)?)\.mag$}
+    foreach path [glob -nocomplain -directory [file join [dict get $spec outdir] mag] -tails ${name}_*.mag] {
+        set rest [string range $path [string length ${name}_] end]
+        if {[regexp $pattern $rest -> suffix] && $suffix ni $subcells} {
+            lappend subcells $suffix
+        }
+    }
+    return [yg::draw::write_cell yg::array $spec $subcells [list yg::array::draw $spec $facts] \
         [netlist $spec]]
 }
 
 # Draw the unit cells, the rows, the ring, the wiring and the labels
 proc yg::array::draw {spec facts magdir} {
     set name [dict get $spec name]
-    foreach cell [list $name ${name}_unit ${name}_dummy] {
+    set cells [list $name]
+    foreach size [sizes_drawn $spec] {
+        set suffix [size_suffix $spec $size]
+        lappend cells ${name}_unit$suffix ${name}_dummy$suffix
+    }
+    foreach cell $cells {
         if {$cell in [cellname list allcells]} {
             cellname delete $cell
         }
     }
-    set unit [units $spec $facts $magdir]
-    set frame [frame $spec $unit]
+    set units [units $spec $facts $magdir]
+    set frame [frame $spec $units]
     set cells {DUM dummy}
     foreach device [dict keys [dict get $spec table]] {
         dict set cells $device unit
     }
+    set suffixes [lmap size [dict get $spec row_size] {size_suffix $spec $size}]
+    set offsets [lmap size [dict get $spec row_size] {dict get $frame offsets $size}]
     set placed [place $name [dict get $spec plan] $cells [dict get $frame axis] [dict get $frame pitch] \
-        [dict get $frame centers]]
+        [dict get $frame centers] $suffixes $offsets]
     ring $spec $facts $frame
     tracks $spec $frame
-    wire_units $spec $unit $frame $placed
-    wire_dummies $spec $unit $frame $placed
+    wire_units $spec $units $frame $placed
+    wire_dummies $spec $units $frame $placed
     join_tracks $spec $frame
     set pins [label $spec $frame]
 
@@ -387,15 +529,26 @@ proc yg::array::draw {spec facts magdir} {
         units [counts [dict get $spec plan]]]
 }
 
-# Draw the unit and dummy cells with the kit's generator, and return the unit's geometry
+# Draw the unit and dummy cells of every size with the kit's generator, and return each unit's geometry
 #
-# The dummy is the unit with its source, gate and drain stapled together in metal1.
+# The dummy is the unit with its source, gate and drain stapled together in metal1. The result maps
+# each size {w l} to its unit's geometry.
 proc yg::array::units {spec facts magdir} {
+    set result {}
+    foreach size [sizes_drawn $spec] {
+        dict set result $size [unit_cells $spec $facts $magdir $size]
+    }
+    return $result
+}
+
+# Draw the unit and dummy cells of one size, and return the unit's geometry
+proc yg::array::unit_cells {spec facts magdir size} {
     set name [dict get $spec name]
     set type [dict get $spec type]mos
-    foreach cell [list ${name}_unit ${name}_dummy] {
-        set bbox [yg::draw::mos_cell $facts $cell $type [dict get $spec w] [dict get $spec l] 1 0 1]
-        if {$cell eq "${name}_unit"} {
+    set suffix [size_suffix $spec $size]
+    foreach cell [list ${name}_unit$suffix ${name}_dummy$suffix] {
+        set bbox [yg::draw::mos_cell $facts $cell $type {*}$size 1 0 1]
+        if {$cell eq "${name}_unit$suffix"} {
             yg::draw::save_cell $cell $magdir
             set unit [yg::draw::device_geometry [file join $magdir $cell.mag] $type]
             dict set unit box $bbox
@@ -455,15 +608,32 @@ proc yg::array::channel_tracks {spec c} {
 }
 
 # Lay out the columns, channels, rows, ring and joins in internal units
-proc yg::array::frame {spec unit} {
+#
+# units maps each size {w l} of the rows to its unit's geometry. Every column is as wide as the
+# widest unit, and a unit of another size sits in the middle of its column, shifted by its offset.
+proc yg::array::frame {spec units} {
     variable column_gap
     variable ring_margin
     variable ring_band
     variable outer_gap
     variable track_pitch
     variable max_side_um
-    lassign [dict get $unit box] ux0 uy0 ux1 uy1
     set rows [dict get $spec plan]
+
+    # Find the widest unit, the first of the rows when several are as wide
+    set widest_box ""
+    dict for {size unit} $units {
+        lassign [dict get $unit box] bx0 - bx1 -
+        if {$widest_box eq "" || $bx1 - $bx0 > [lindex $widest_box 2] - [lindex $widest_box 0]} {
+            set widest_box [dict get $unit box]
+        }
+    }
+    lassign $widest_box ux0 uy0 ux1 uy1
+    set offsets {}
+    dict for {size unit} $units {
+        lassign [dict get $unit box] bx0 - bx1 -
+        dict set offsets $size [expr {($ux0 + $ux1 - $bx0 - $bx1) / 2}]
+    }
 
     # Keep the pitch even so that a row of other parity sits half a pitch over on the grid
     set pitch [expr {$ux1 - $ux0 + $column_gap}]
@@ -510,7 +680,8 @@ proc yg::array::frame {spec unit} {
         set cursor [expr {$cursor + $height}]
         if {$c < $count} {
             set orient [dict get [lindex $rows $c] orient]
-            lassign [yg::draw::orient_box [list $ux0 $uy0 $ux1 $uy1] $orient] - low - high
+            set box [dict get $units [lindex [dict get $spec row_size] $c] box]
+            lassign [yg::draw::orient_box $box $orient] - low - high
             lappend centers [expr {$cursor - $low}]
             set cursor [expr {$cursor - $low + $high}]
         }
@@ -527,9 +698,9 @@ proc yg::array::frame {spec unit} {
     if {max($width_um, $height_um) > $max_side_um} {
         error "parameter plan: the array would be [format %.0f $width_um] by [format %.0f $height_um] um, over the bound of $max_side_um um a side"
     }
-    return [dict create pitch $pitch axis $axis centers $centers tracks $tracks bands $bands ring $ring \
-        track_x0 $track_x0 track_x1 $track_x1 port_x0 $port_x0 places $places joins $joins \
-        cut [expr {[yg::draw::units [dict get $facts via1_size]] / 2}]]
+    return [dict create pitch $pitch axis $axis offsets $offsets centers $centers tracks $tracks \
+        bands $bands ring $ring track_x0 $track_x0 track_x1 $track_x1 port_x0 $port_x0 places $places \
+        joins $joins cut [expr {[yg::draw::units [dict get $facts via1_size]] / 2}]]
 }
 
 # Return the track keys of every net, a join column left of the ring for every net with more than
@@ -624,7 +795,7 @@ proc yg::array::tracks {spec frame} {
 }
 
 # Wire every terminal of every unit to its track in the channel that the terminal faces
-proc yg::array::wire_units {spec unit frame placed} {
+proc yg::array::wire_units {spec units frame placed} {
     variable via_half
     variable pad_half_y
     set parts {s source d drain g bar}
@@ -633,6 +804,7 @@ proc yg::array::wire_units {spec unit frame placed} {
         if {$slot eq "DUM"} {
             continue
         }
+        set unit [dict get $units [lindex [dict get $spec row_size] $r]]
         foreach terminal {s d g} {
             set c [expr {$terminal in [facing $orient down] ? $r : $r + 1}]
             set net [dict get $spec table $slot $terminal]
@@ -651,36 +823,49 @@ proc yg::array::wire_units {spec unit frame placed} {
 }
 
 # Tie every dummy along its source strip to the dummy above it, and the edge rows' dummies to the ring
-proc yg::array::wire_dummies {spec unit frame placed} {
+#
+# Between rows of two sizes the tie spans both source strips. It crosses only the dummies' own column
+# and joins metal1 of dummies, whose terminals are all tied together.
+proc yg::array::wire_dummies {spec units frame placed} {
     variable ring_band
-    lassign [dict get $unit source] a0 - a1 -
 
-    # Find the reach of the unit's metal1 in both orientations
+    # Find the source strip and the reach of each unit's metal1 in both orientations
     set reach {}
-    foreach orient {n v} {
-        set ys {}
-        foreach part {source drain bar} {
-            lassign [yg::draw::orient_box [dict get $unit $part] $orient] - b0 - b1
-            lappend ys $b0 $b1
+    set strip {}
+    dict for {size unit} $units {
+        lassign [dict get $unit source] a0 - a1 -
+        dict set strip $size [list $a0 $a1]
+        foreach orient {n v} {
+            set ys {}
+            foreach part {source drain bar} {
+                lassign [yg::draw::orient_box [dict get $unit $part] $orient] - b0 - b1
+                lappend ys $b0 $b1
+            }
+            dict set reach $size $orient [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
         }
-        dict set reach $orient [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
     }
     set at {}
     foreach unit_place $placed {
         lassign $unit_place slot x center orient r column
-        dict set at $r,$column [list $x $center $orient]
+        dict set at $r,$column [list $x $center $orient [lindex [dict get $spec row_size] $r]]
     }
     set ring_top_y [expr {[lindex [dict get $frame ring] 3] - $ring_band / 2}]
 
     # Draw each link
     foreach link [dummy_links [dict get $spec plan]] {
         lassign $link r i other side
-        lassign [dict get $at $r,$i] x center orient
-        lassign [dict get $reach $orient] low high
+        lassign [dict get $at $r,$i] x center orient size
+        lassign [dict get $reach $size $orient] low high
+        lassign [dict get $strip $size] a0 a1
+        set x0 [expr {$x + $a0}]
+        set x1 [expr {$x + $a1}]
         if {$other ne "ring"} {
-            lassign [dict get $at $other,$side] - center_above orient_above
+            lassign [dict get $at $other,$side] x_above center_above orient_above size_above
+            lassign [dict get $strip $size_above] b0 b1
+            set x0 [expr {min($x0, $x_above + $b0)}]
+            set x1 [expr {max($x1, $x_above + $b1)}]
             set y0 [expr {$center + $high}]
-            set y1 [expr {$center_above + [lindex [dict get $reach $orient_above] 0]}]
+            set y1 [expr {$center_above + [lindex [dict get $reach $size_above $orient_above] 0]}]
         } elseif {$side eq "bottom"} {
             set y0 [expr {$ring_band / 2}]
             set y1 [expr {$center + $low}]
@@ -688,7 +873,7 @@ proc yg::array::wire_dummies {spec unit frame placed} {
             set y0 [expr {$center + $high}]
             set y1 $ring_top_y
         }
-        yg::draw::rect metal1 [expr {$x + $a0}] $y0 [expr {$x + $a1}] $y1
+        yg::draw::rect metal1 $x0 $y0 $x1 $y1
     }
 }
 

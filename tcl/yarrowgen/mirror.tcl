@@ -3,7 +3,7 @@
 namespace eval yg::mirror {
     variable defaults {
         kit sky130 name "" type p ratio 1 units_in 2 w "" l "" dummies 1 cascode 1 cascode_units 2
-        outdir ""
+        cascode_w "" cascode_l "" outdir ""
     }
     # Most units of the output side and most dummies at a row end
     variable max_units_out 40
@@ -52,6 +52,23 @@ proc yg::mirror::check {params} {
     yg::draw::check_length $facts l [dict get $p l] [dict get $facts mos_lmin] [dict get $facts mos_lmax]
     if {[dict get $p cascode] ni {0 1}} {
         error "parameter cascode: '[dict get $p cascode]' is neither 0 nor 1"
+    }
+
+    # Cascode size, the mirror's own unless given
+    foreach key {w l} {
+        if {[dict get $p cascode_$key] eq ""} {
+            dict set p cascode_$key [dict get $p $key]
+        }
+    }
+    yg::draw::check_length $facts cascode_w [dict get $p cascode_w] [dict get $facts mos_wmin]
+    yg::draw::check_length $facts cascode_l [dict get $p cascode_l] [dict get $facts mos_lmin] \
+        [dict get $facts mos_lmax]
+    if {[dict get $p cascode] ne "1"} {
+        foreach key {w l} {
+            if {[dict get $p cascode_$key] != [dict get $p $key]} {
+                error "parameter cascode_$key: a mirror without cascodes (cascode 0) has no cascode size of its own"
+            }
+        }
     }
     return $p
 }
@@ -110,10 +127,15 @@ proc yg::mirror::table {p} {
 
 # Return the array description of a mirror
 proc yg::mirror::spec {p} {
-    return [dict create kit [dict get $p kit] name [dict get $p name] outdir [dict get $p outdir] \
+    set spec [dict create kit [dict get $p kit] name [dict get $p name] outdir [dict get $p outdir] \
         type [dict get $p type] w [dict get $p w] l [dict get $p l] plan [yg::mirror::plan $p] \
         table [yg::mirror::table $p] ports [yg::mirror::ports $p] ring [yg::mirror::supply $p] \
         title "1:[dict get $p ratio] mirror"]
+    if {[dict get $p cascode]} {
+        set size [list w [dict get $p cascode_w] l [dict get $p cascode_l]]
+        dict set spec sizes [dict create MINC $size MOUTC $size]
+    }
+    return $spec
 }
 
 # Return the SPICE subcircuit of a mirror

@@ -3,7 +3,7 @@
 namespace eval yg::pair {
     variable defaults {
         kit sky130 name "" ratio 10 units1 1 w "" l "" dummies 1 cascode 0 cascode_units 1
-        cascode_ratio 1 body common outdir ""
+        cascode_ratio 1 cascode_w "" cascode_l "" body common outdir ""
     }
     # Most units of M2, well inside the array's bound of 128 units a device and 48 slots a row
     variable max_units2 40
@@ -67,14 +67,32 @@ proc yg::pair::check {params} {
     if {[dict get $p body] ne "common"} {
         error "parameter body: '[dict get $p body]' asks for a body per device, which interleaved units can't have (one shared p-well)"
     }
+
+    # Cascode size, the pair's own unless given
+    foreach key {w l} {
+        if {[dict get $p cascode_$key] eq ""} {
+            dict set p cascode_$key [dict get $p $key]
+        }
+    }
+    yg::draw::check_length $facts cascode_w [dict get $p cascode_w] [dict get $facts mos_wmin]
+    yg::draw::check_length $facts cascode_l [dict get $p cascode_l] [dict get $facts mos_lmin] \
+        [dict get $facts mos_lmax]
+    if {[dict get $p cascode] ne "1"} {
+        foreach key {w l} {
+            if {[dict get $p cascode_$key] != [dict get $p $key]} {
+                error "parameter cascode_$key: a pair without cascodes (cascode 0) has no cascode size of its own"
+            }
+        }
+    }
     return $p
 }
 
 # Return the rows of the array, bottom first
 #
-# A full dummy row lies below and above. The pair row holds M1 in the middle and M2 split evenly on
-# both sides, and the cascode row M1C and M2C interleaved the same way, padded with dummies to the
-# pair row's width. Each row is a dict with its orientation (n, or v for mirrored in y) and slots.
+# A full dummy row lies below and above, drawn at the size of the row next to it. The pair row holds
+# M1 in the middle and M2 split evenly on both sides, and the cascode row M1C and M2C interleaved the
+# same way, padded with dummies to the pair row's width. Each row is a dict with its orientation (n,
+# or v for mirrored in y) and slots.
 proc yg::pair::plan {p} {
     set units1 [dict get $p units1]
     set width [expr {$units1 + [dict get $p units2] + 2}]
@@ -109,10 +127,17 @@ proc yg::pair::ports {p} {
 }
 
 # Return the array description of a pair
+#
+# The cascodes get a size of their own, which the array draws as the pair's unit when it is the same.
 proc yg::pair::spec {p} {
-    return [dict create kit [dict get $p kit] name [dict get $p name] outdir [dict get $p outdir] type n \
+    set spec [dict create kit [dict get $p kit] name [dict get $p name] outdir [dict get $p outdir] type n \
         w [dict get $p w] l [dict get $p l] plan [yg::pair::plan $p] table [yg::pair::table $p] \
         ports [yg::pair::ports $p] ring VSS title "1:[dict get $p ratio] pair"]
+    if {[dict get $p cascode]} {
+        set size [list w [dict get $p cascode_w] l [dict get $p cascode_l]]
+        dict set spec sizes [dict create M1C $size M2C $size]
+    }
+    return $spec
 }
 
 # Return the SPICE subcircuit of a pair
