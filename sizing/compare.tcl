@@ -422,9 +422,9 @@ proc yg::compare::write_doc {path all run cpu_s} {
 proc yg::compare::main {} {
     set root $yg::size::root
     set run "tclsh sizing/compare.tcl, [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
-    set cpu_before [yg::size::child_cpu_s]
+    set yg::size::ngspice_cpu_s 0.0
     set all [run]
-    set cpu_s [expr {[yg::size::child_cpu_s] - $cpu_before + [yg::size::own_cpu_s]}]
+    set cpu_s [expr {$yg::size::ngspice_cpu_s + [yg::size::own_cpu_s]}]
     set path [file join $root doc core_sky130_sg13g2.md]
     write_doc $path $all $run $cpu_s
     say "wrote $path"

@@ -1,6 +1,8 @@
 # Sizing of the PTAT frequency-locked loop
 
 namespace eval yg::size {
+    # CPU seconds of the ngspice runs of this sizing run
+    variable ngspice_cpu_s 0.0
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
     variable boltzmann 1.380649e-23
@@ -293,7 +295,9 @@ proc yg::size::run_ngspice {folder deck_name deck_text} {
     set ::env(OMP_NUM_THREADS) 1
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b $deck_name.spice >$log 2>@1} message]
+    file delete -force $deck_name.cpu
+    set status [catch {exec sh -c "ngspice -b '$deck_name.spice' > '$deck_name.log' 2>&1; code=\$?;\
+        times > '$deck_name.cpu'; exit \$code"} message]
     cd $here
     if {$status} {
         set code [lindex $::errorCode 0]
@@ -304,6 +308,7 @@ proc yg::size::run_ngspice {folder deck_name deck_text} {
             error "ngspice failed on $deck: $message"
         }
     }
+    add_cpu [file join $folder $deck_name.cpu]
     return $log
 }
 
@@ -318,7 +323,8 @@ proc yg::size::run_batch {runs jobs facts} {
         set channel [open [file join $folder $deck_name.spice] w]
         puts -nonewline $channel $deck_text
         close $channel
-        file delete -force [file join $folder $deck_name.log] [file join $folder $deck_name.rc]
+        file delete -force [file join $folder $deck_name.log] [file join $folder $deck_name.rc] \
+            [file join $folder $deck_name.cpu]
         lappend pending [list $folder $deck_name]
     }
     set running {}
@@ -329,7 +335,7 @@ proc yg::size::run_batch {runs jobs facts} {
             lassign [lindex $pending 0] folder deck_name
             set pending [lrange $pending 1 end]
             exec sh -c "cd '$folder' && OMP_NUM_THREADS=1 ngspice -b '$deck_name.spice' > '$deck_name.log' 2>&1;\
-                echo \$? > '$deck_name.rc'" &
+                code=\$?; times > '$deck_name.cpu'; echo \$code > '$deck_name.rc'" &
             lappend running [list $folder $deck_name]
         }
 
@@ -349,6 +355,7 @@ proc yg::size::run_batch {runs jobs facts} {
             if {$code ne "0"} {
                 error "ngspice exited $code on [file join $folder $deck_name.spice] (see $deck_name.log)"
             }
+            add_cpu [file join $folder $deck_name.cpu]
         }
         set running $still
     }
@@ -1345,8 +1352,8 @@ proc yg::size::write_report {path facts request plan switch pairs judged core sl
         }
     }
     if {[dict exists $switch vref_choices]} {
-        dict set reasons yg_vref [list V "highest candidate with every headroom margin at\
-            [dict get $request vref_margin_mv] mV or more, see V_REF headroom"]
+        dict set reasons yg_vref "V highest candidate with every headroom margin at\
+            [dict get $request vref_margin_mv] mV or more, see V_REF headroom"
     }
     if {[dict get $request cc_tau_min_us] > 0} {
         dict set reasons yg_cc_pf {pF integrator, no faster than the loop that locked in the probe (design review R26, R33), see Capacitors}
@@ -1863,7 +1870,8 @@ proc yg::size::main {arguments} {
     file mkdir $runs
     spiceinit $runs $facts
     set start [clock milliseconds]
-    set cpu_before [child_cpu_s]
+    variable ngspice_cpu_s
+    set ngspice_cpu_s 0.0
 
     # Pick V_REF where the kit leaves it to the sizing
     set vrefs [vref_candidates $facts]
@@ -1973,7 +1981,7 @@ proc yg::size::main {arguments} {
         [yg::core::slow_failures $slow] [yg::core::line_failures $core [dict get $facts vdd]] \
         [dict get $loop failures] [dict get $supply failures]]
     set values [values $facts $request $plan $switch $pairs $judged]
-    set cpu_s [expr {[child_cpu_s] - $cpu_before + [own_cpu_s]}]
+    set cpu_s [expr {$ngspice_cpu_s + [own_cpu_s]}]
     lassign [sort_misses $kit $failures [dict get $options -pending]] listed unlisted stale
     write_report $report $facts $request $plan $switch $pairs $judged $core $slow $supply $loop $values $run \
         $cpu_s $failures $listed
@@ -2058,6 +2066,24 @@ proc yg::size::proc_times {} {
     set ticks 100.0
     return [list [expr {([lindex $fields 11] + [lindex $fields 12]) / $ticks}] \
         [expr {([lindex $fields 13] + [lindex $fields 14]) / $ticks}]]
+}
+
+# Add the CPU time of a finished ngspice run, read from the shell's times line of its children
+#
+# Runs are started in the background and reaped by Tcl only now and then, so the children's CPU of
+# this process misses most of them.
+proc yg::size::add_cpu {path} {
+    variable ngspice_cpu_s
+    if {![file readable $path]} {
+        error "ngspice run left no CPU time in $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] != 2 || ![regexp {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$} [lindex $lines 1] -> um us sm ss]} {
+        error "ngspice run left a garbled CPU time in $path"
+    }
+    set ngspice_cpu_s [expr {$ngspice_cpu_s + 60 * $um + $us + 60 * $sm + $ss}]
 }
 
 proc yg::size::own_cpu_s {} {

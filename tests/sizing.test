@@ -521,4 +521,20 @@ test miss-no-pending {a missing open list is refused} -body {
     yg::size::sort_misses sg13g2 {{line: 0.7 %/V}} [file join [::tcltest::temporaryDirectory] no_such_pending]
 } -returnCodes error -match glob -result {parameter pending: * is missing}
 
+# CPU time of the ngspice runs
+
+test cpu-added {a run's children line adds user and system time} -body {
+    set yg::size::ngspice_cpu_s 1.5
+    yg::size::add_cpu [makeFile "0m0.001s 0m0.002s\n1m2.500s 0m0.250s" run.cpu]
+    format %.3f $yg::size::ngspice_cpu_s
+} -result 64.250
+
+test cpu-missing {a run that left no CPU time fails} -body {
+    yg::size::add_cpu [file join [::tcltest::temporaryDirectory] no_such.cpu]
+} -returnCodes error -match glob -result {*left no CPU time*}
+
+test cpu-garbled {a garbled times line fails} -body {
+    yg::size::add_cpu [makeFile "0m0.001s 0m0.002s\n1.2 0.3" garbled.cpu]
+} -returnCodes error -match glob -result {*garbled CPU time*}
+
 cleanupTests
