@@ -84,6 +84,10 @@ level-shifted diode) on SKY130 and on SG13G2, with the SG13G2 sizes of
 choice, with the start-up, line and V_OUT figures of the chosen one. It takes several minutes on 8
 cores and is not part of `make` or `make test`.
 
+`make attempts KIT=sg13g2` simulates the earlier sizes listed under `line_attempts` in the request
+and rewrites `sizing/sg13g2_attempts.md` with their figures beside the sizes taken. It takes about
+ten minutes on 8 cores and is not part of `make` or `make test` either.
+
 ## Cells
 
 Every proc draws its cell into a scratch folder under `$TMPDIR` (or `/tmp`) and moves the layout
@@ -149,6 +153,11 @@ row out with dummies, and `yg::array::centroid`, `yg::array::coincide` and `yg::
 check a plan. `yg::caparray` uses the same plan, centroid, dummy-ring, placement and netlist steps
 with its own MIM wiring.
 
+A device may have a unit size of its own through `sizes {DEVICE {w W l L}}`, which the pair and the
+mirror use for their cascodes. A row must hold devices of one size, a row of dummies takes the size
+of the nearest row with devices, every column keeps the pitch of the widest unit, and the netlist
+writes each device at its own size.
+
 The array refuses a plan that is beyond these bounds before it draws, with an error that names
 `plan` or `table`:
 
@@ -184,8 +193,11 @@ split evenly on both sides, so that both centroids coincide. Every body is on th
 | `VSS` | supply | source of M1, every body, ring and dummies |
 
 You call it in Magic as below. `cascode_units` gives the units of M1C, and M2C gets
-`cascode_units` times `cascode_ratio`. At a `cascode_ratio` of 1 the two cascodes are
-interleaved mirror-symmetrically (ABBA). An odd M2C count, a cascode row wider than the pair row
+`cascode_units` times `cascode_ratio`. `cascode_w` and `cascode_l` give the cascodes a unit size of
+their own (the pair's `w` and `l` when you leave them out). The cascode row and the dummy row above
+it are then drawn at that size, and every column keeps the pitch of the wider unit. On SG13G2 the
+sizing asks for 0.4/8.5 µm cascodes under an 8/5.5 µm pair. At a `cascode_ratio` of 1 the two
+cascodes are interleaved mirror-symmetrically (ABBA). An odd M2C count, a cascode row wider than the pair row
 and more than 40 units of M2 are refused. A bad parameter stops it with an error that names the
 parameter, and nothing is written.
 
