@@ -436,20 +436,22 @@ signoff/prims_sg13g2.toml``, both of 2026-12-23.
      - high
      - A transmission gate on SG13G2 measured 54 kΩ at ss, 0 °C, 1.08 V, over the 20 kΩ row.
      - The SG13G2 corners take ss at 0 °C and 1.08 V, and the sizing picks the switch there
-       (``wn`` 2, ``wp`` 4, ``l`` 0.15 µm).
+       (``wn`` 2, ``wp`` 4, ``l`` 0.15 µm). It also picks V_REF there: 0.6 V, the highest candidate
+       whose four headroom margins all keep 25 mV.
      - ``tg_ron`` is 9.01 kΩ at worst on the extracted ``yg_tgpair`` (ss). The *SG13G2 sizing
-       report* gives R_on and 7 R_on C_S2 against the phase at ss, 0 °C, 0.9 × VDD.
+       report* gives R_on and 7 R_on C_S2 against the phase at ss, 0 °C, 0.9 × VDD, and the V_REF
+       candidates with their margins. Tests ``vref-*`` in ``tests/sizing.test``.
    * - R12
      - high
      - At 1.08 V the M1 branch of the SG13G2 core left its PMOS devices little headroom, and V_S moved
        0.98 %/V with VDD against the core's 0.5 %/V share of the ``line`` row. Its cause was M2C's
        drain, which follows VDD through the PMOS mirror's gate.
-     - The cascodes M1C and M2C take a size of their own, 0.4/8.5 µm, whose gain in moderate
+     - The cascodes M1C and M2C take a size of their own, 0.3/7.5 µm, whose gain in moderate
        inversion lets X2 follow PG less, with a higher NMOS cascode bias to keep M1's V_DS. The pair
        area counts them at that size, and ``yg::pair`` draws them so (``cascode_w``,
        ``cascode_l``).
-     - *SG13G2 sizing report*: 0.421 %/V at worst (ss, 85 °C), every device at 4 V_T or more at all
-       60 points, least margin 24.2 mV. The eight earlier sizes are in *SG13G2 attempts at the line
+     - *SG13G2 sizing report*: 0.368 %/V at worst (ss, 27 °C), every device at 4 V_T or more at all
+       60 points, least margin 23.9 mV. The ten earlier sizes are in *SG13G2 attempts at the line
        share* (``make attempts KIT=sg13g2``). Tests ``casc-*``, ``area-*`` and
        ``values-cascode-rows`` in ``tests/sizing.test``.
    * - R30
@@ -457,8 +459,8 @@ signoff/prims_sg13g2.toml``, both of 2026-12-23.
      - With the first SG13G2 sizes M1's V_DS was 11.0 mV off its target at ff, 85 °C, 1.1 × VDD, and
        the ``core_m1_err`` row on the drawn cells gave 11.04 mV.
      - The same cascode size raises M1C's gain, which holds M1's drain.
-     - *SG13G2 sizing report*: −7.88 mV at worst. ``core_m1_err`` on the extracted pair, mirror and
-       core bias in signoff.
+     - *SG13G2 sizing report*: −7.47 mV at worst. ``core_m1_err`` is 7.47 mV on the extracted pair,
+       mirror and core bias (ff).
    * - R33
      - medium
      - The SG13G2 plates needed 19,523 µm² against 15,000 µm² with C_C = 15 pF.
@@ -483,8 +485,8 @@ signoff/prims_sg13g2.toml``, both of 2026-12-23.
        tt.
      - The bench drives G from M1C's drain through an ideal amplifier, as the core's level
        shifter does, so that M1's drain is set by its cascode on both kits.
-     - ``pair_ptat_nl`` on SG13G2 and on SKY130 in signoff (SKY130 moved from 0.111 % to about
-       0.09 % with the new bench).
+     - ``pair_ptat_nl`` is 0.299 % on SG13G2 and 0.090 % on SKY130 in signoff (SKY130 gave 0.111 %
+       with the old bench).
    * - S3
      - medium
      - The SG13G2 VCO stage at the SKY130 sizes (starving devices 10/0.2 µm) gave 5.49 % of
@@ -492,7 +494,7 @@ signoff/prims_sg13g2.toml``, both of 2026-12-23.
      - The SG13G2 request gives the starving devices 4/0.5 µm. Shorter devices showed DIBL, and
        larger ones loaded the inner nodes (schematic runs of the ``csinv`` bench at 4/0.5, 4/1, 2/2,
        10/1 and other sizes).
-     - ``csinv_lin`` on the extracted ``yg_csinv`` in signoff.
+     - ``csinv_lin`` is 4.03 % at worst (ss) on the extracted ``yg_csinv`` in signoff.
    * - S4
      - medium
      - The kit formula of the SG13G2 MIM left out the edge capacitance of ``cap_cmim`` (CJSW =
@@ -514,3 +516,19 @@ signoff/prims_sg13g2.toml``, both of 2026-12-23.
      - ``mim_min`` is 1.54 µm on SG13G2.
      - Tests ``check-mim-minimum`` and ``check-mim-least`` in ``tests/corebias.test``, the side
        limits in ``tests/caparray.test``.
+   * - S7
+     - medium
+     - The sizing's estimate of the pair's area undercounts the drawn cell (3829 µm² against
+       4120 µm² with 0.4/8.5 µm cascodes), because the cascodes' length sets the pitch of every
+       column, and the drawn cell was over the plan's 4,000 µm².
+     - The cascodes are 0.3/7.5 µm, which also moves V_S less with VDD, and both primitive
+       configurations hold the drawn ``yg_pair_1x10`` to 4,000 µm² as a goal.
+     - The ``goals`` check of both configurations: 3944.8 µm² on SKY130, 3677.7 µm² on SG13G2. The
+       0.4/8.5 µm row stands in *SG13G2 attempts at the line share*.
+   * - S8
+     - medium
+     - The capacitor budget is checked on the MIM plates, while the drawn arrays are much larger than
+       their plates: ``yg_caparray_16x2`` is 4730.2 µm² on SKY130 for about 1,800 µm² of plates, and
+       8842.8 µm² on SG13G2 for about 2,400 µm², where TopMetal1 lines and spaces are 1.64 µm.
+     - None in this issue. The block's ``area`` row judges the drawn area once the block is laid out.
+     - ``fll_sky130:*`` and ``fll_sg13g2:*`` in ``signoff/pending``. Figures from both signoff runs.

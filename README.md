@@ -363,7 +363,7 @@ to each pin's layer. It returns the corner points and the length.
 ### Results
 
 Each figure below names the run that made it. The signoff figures are the worst of tt, ss and ff on
-the extracted cells.
+the extracted cells. On SKY130:
 
 | figure | value | limit | run |
 |---|---|---|---|
@@ -375,7 +375,7 @@ the extracted cells.
 | η_eff of the whole core at tt, 27 °C | 1.200 | reported | same run |
 | I_PTAT at tt, 27 °C | 125.5 nA | reported | same run |
 | f_PTAT at tt, 0 to 85 °C | 696 to 904 kHz | 400 kHz at 0 °C, no f_REF/2 crossing | same run |
-| `pair_ptat_nl` | 0.111 % | ≤ 0.5 % | `signoff run signoff/prims_sky130.toml`, 2026-12-23 |
+| `pair_ptat_nl` | 0.090 % | ≤ 0.5 % | `signoff run signoff/prims_sky130.toml`, 2026-12-23 |
 | `mirror_ratio` | 0.0015 % | ≤ 1 % | same run |
 | `cap_ratio` | 0.074 % | ≤ 0.5 % | same run |
 | `tg_ron` | 5.553 kΩ | ≤ 20 kΩ | same run |
@@ -384,6 +384,30 @@ the extracted cells.
 | `core_m1_err` | 2.66 mV | ≤ 10 mV | same run |
 | `core_drift` | 0.0003 mV | ≤ 0.5 mV | same run |
 | DRC, LVS and pex of the 22 cells, the 16 of `layout/sizes_sky130.tcl` among them | all pass | no violation, every device and port matched | `signoff run signoff/prims_sky130.toml`, 2026-12-23 |
+| drawn area of `yg_pair_1x10` | 3944.8 µm² | ≤ 4,000 µm² (goal) | same run |
+
+On SG13G2:
+
+| figure | value | limit | run |
+|---|---|---|---|
+| V_REF | 0.6 V | highest candidate with 25 mV of headroom at ss, 0 °C, 0.9 × VDD | `make size KIT=sg13g2` (`tclsh sizing/size.tcl sg13g2 -request sizing/sg13g2.req`), 2026-12-23 |
+| C_S2, C_S1 | 12 and 2 units of 8.11 µm | f_PTAT inside the plan | same run |
+| unit size of M1 and M2, of M1C and M2C | W 8 µm, L 5.5 µm; W 0.3 µm, L 7.5 µm | IC < 0.1 at 20 points for M1 and M2 | same run |
+| least V_DS − 4 V_T over the core and loop devices | 23.9 mV (`mpoc`, ff, 85 °C, 0.9 × VDD) | ≥ 0 at 60 points | same run |
+| M1's V_DS against its target | 7.47 mV | ≤ 10 mV | same run |
+| change of V_S over 0.9 to 1.1 × VDD | 0.368 %/V | ≤ 0.5 %/V | same run |
+| slow VDD ramps that start the core | 40 of 40 | all | same run |
+| capacitor plates | 14,778 µm² | ≤ 15,000 µm² | same run |
+| `pair_ptat_nl` | 0.299 % | ≤ 0.5 % | `signoff run signoff/prims_sg13g2.toml`, 2026-12-23 |
+| `mirror_ratio` | 0.023 % | ≤ 1 % | same run |
+| `cap_ratio` | 0.154 % | ≤ 0.5 % | same run |
+| `tg_ron` | 9.01 kΩ | ≤ 20 kΩ | same run |
+| `csinv_lin` | 4.03 % | ≤ 5 % | same run |
+| `core_sat_margin` | 24.6 mV | ≥ 0 | same run |
+| `core_m1_err` | 7.47 mV | ≤ 10 mV | same run |
+| `core_drift` | 0.0001 mV | ≤ 0.5 mV | same run |
+| DRC, LVS and pex of the 22 cells | all pass | no violation, every device and port matched | same run |
+| drawn area of `yg_pair_1x10` | 3677.7 µm² | ≤ 4,000 µm² (goal) | same run |
 
 The `core` bench powers the extracted `yg_pair_1x10`, `yg_mirror_p1x1` and `yg_corebias` up together
 from 0 V at each primitive corner, with C_S2 as its mean resistance, and checks the saturation of

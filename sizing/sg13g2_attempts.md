@@ -14,4 +14,6 @@ The sizes below were tried with the same plan as the sizing report, and the last
 | 6, cascodes 0.5/10, bias as in 4 | 51 | -24.9 mV (m1 at ff, 85 °C, 0.9 × VDD) | 2.051 %/V at ff, 0 °C | 4455 µm² |
 | 7, cascodes 0.5/10, NMOS cascode bias 0.15/10, copy 12/4, PMOS cascode bias 0.6/10 | 0 | 24.3 mV (mpoc at ff, 85 °C, 0.9 × VDD) | 0.439 %/V at ss, 85 °C | 4455 µm² |
 | 8, cascodes 0.5/8.5, bias as in 7 | 0 | 25.0 mV (mpoc at ff, 85 °C, 0.9 × VDD) | 0.476 %/V at ss, 85 °C | 3854 µm² |
-| taken, the sizes of the sizing report | 0 | 24.2 mV (mpoc at ff, 85 °C, 0.9 × VDD) | 0.421 %/V at ss, 85 °C | 3829 µm² |
+| 9, cascodes 0.4/8.5, bias as in 7, whose drawn pair of 4120 µm² is over the budget | 0 | 24.2 mV (mpoc at ff, 85 °C, 0.9 × VDD) | 0.421 %/V at ss, 85 °C | 3829 µm² |
+| 10, cascodes 0.3/8, bias as in 7 | 0 | 23.6 mV (mpoc at ff, 85 °C, 0.9 × VDD) | 0.358 %/V at ss, 27 °C | 3607 µm² |
+| taken, the sizes of the sizing report | 0 | 23.9 mV (mpoc at ff, 85 °C, 0.9 × VDD) | 0.368 %/V at ss, 27 °C | 3409 µm² |
