@@ -528,7 +528,7 @@ signoff/prims_sg13g2.toml``, both of 2026-12-23.
    * - S8
      - medium
      - The capacitor budget is checked on the MIM plates, while the drawn arrays are much larger than
-       their plates: ``yg_caparray_16x2`` is 4730.2 µm² on SKY130 for about 1,800 µm² of plates, and
+       their plates: ``yg_caparray_16x2`` is 4730.2 µm² on SKY130 for about 1,700 µm² of plates, and
        8842.8 µm² on SG13G2 for about 2,400 µm², where TopMetal1 lines and spaces are 1.64 µm.
      - None in this issue. The block's ``area`` row judges the drawn area once the block is laid out.
      - ``fll_sky130:*`` and ``fll_sg13g2:*`` in ``signoff/pending``. Figures from both signoff runs.

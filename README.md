@@ -196,7 +196,7 @@ You call it in Magic as below. `cascode_units` gives the units of M1C, and M2C g
 `cascode_units` times `cascode_ratio`. `cascode_w` and `cascode_l` give the cascodes a unit size of
 their own (the pair's `w` and `l` when you leave them out). The cascode row and the dummy row above
 it are then drawn at that size, and every column keeps the pitch of the wider unit. On SG13G2 the
-sizing asks for 0.4/8.5 µm cascodes under an 8/5.5 µm pair. At a `cascode_ratio` of 1 the two
+sizing asks for 0.3/7.5 µm cascodes under an 8/5.5 µm pair. At a `cascode_ratio` of 1 the two
 cascodes are interleaved mirror-symmetrically (ABBA). An odd M2C count, a cascode row wider than the pair row
 and more than 40 units of M2 are refused. A bad parameter stops it with an error that names the
 parameter, and nothing is written.
