@@ -427,6 +427,28 @@ proc yg::array::netlist {spec} {
     return "[join $lines \n]\n"
 }
 
+# Fill in and check the cascode size of a pair or mirror, its unit size where none is given
+#
+# what names the primitive in the error of a cascode size without cascodes.
+proc yg::array::cascode_size {p facts what} {
+    foreach key {w l} {
+        if {[dict get $p cascode_$key] eq ""} {
+            dict set p cascode_$key [dict get $p $key]
+        }
+    }
+    yg::draw::check_length $facts cascode_w [dict get $p cascode_w] [dict get $facts mos_wmin]
+    yg::draw::check_length $facts cascode_l [dict get $p cascode_l] [dict get $facts mos_lmin] \
+        [dict get $facts mos_lmax]
+    if {[dict get $p cascode] ne "1"} {
+        foreach key {w l} {
+            if {[dict get $p cascode_$key] != [dict get $p $key]} {
+                error "parameter cascode_$key: a $what without cascodes (cascode 0) has no cascode size of its own"
+            }
+        }
+    }
+    return $p
+}
+
 # Place the cells of every row, centred on an axis, and return each as {slot x y orient row column}
 #
 # cells maps each slot name to the suffix of the cell drawn there. suffixes and offsets may give each

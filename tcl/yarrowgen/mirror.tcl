@@ -55,22 +55,7 @@ proc yg::mirror::check {params} {
     }
 
     # Cascode size, the mirror's own unless given
-    foreach key {w l} {
-        if {[dict get $p cascode_$key] eq ""} {
-            dict set p cascode_$key [dict get $p $key]
-        }
-    }
-    yg::draw::check_length $facts cascode_w [dict get $p cascode_w] [dict get $facts mos_wmin]
-    yg::draw::check_length $facts cascode_l [dict get $p cascode_l] [dict get $facts mos_lmin] \
-        [dict get $facts mos_lmax]
-    if {[dict get $p cascode] ne "1"} {
-        foreach key {w l} {
-            if {[dict get $p cascode_$key] != [dict get $p $key]} {
-                error "parameter cascode_$key: a mirror without cascodes (cascode 0) has no cascode size of its own"
-            }
-        }
-    }
-    return $p
+    return [yg::array::cascode_size $p $facts mirror]
 }
 
 # Return the rows of the array, bottom first
