@@ -532,3 +532,17 @@ signoff/prims_sg13g2.toml``, both of 2026-12-23.
        8842.8 µm² on SG13G2 for about 2,400 µm², where TopMetal1 lines and spaces are 1.64 µm.
      - None in this issue. The block's ``area`` row judges the drawn area once the block is laid out.
      - ``fll_sky130:*`` and ``fll_sg13g2:*`` in ``signoff/pending``. Figures from both signoff runs.
+   * - S9
+     - low
+     - What the kit's Magic generators and start-up file do on SG13G2: the start-up file sets
+       Magic's units to microns, the ``cap_cmim`` generator writes its cell in lambda units, draws
+       no bottom-plate contact unless asked (``upcontact 1``), labels ports unless told not to, and
+       centres its plate, so a side of an odd number of 5 nm steps (8.165 µm) comes out one step
+       larger. Its MOS generator draws via1 and metal2 on every terminal unless told not to. The
+       kit's deck refused none of the generators' devices, so no ``tool:`` row was needed.
+     - Each proc switches Magic to internal units, the cell reader honours ``magscale``, the kit
+       file passes ``upcontact 1 doports 0`` for the MIM and ``viasrc 0 viadrn 0 viagate 0`` for the
+       MOS generators, and the sizing rounds MIM sides to 10 nm (8.11 µm on SG13G2, 6.92 µm on
+       SKY130, both unchanged by it).
+     - Tests ``rects-lambda``, ``rects-half-lambda`` and ``rects-bad-scale`` in
+       ``tests/draw.test``. DRC and LVS of every cell in signoff.

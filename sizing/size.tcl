@@ -177,8 +177,9 @@ proc yg::size::mim_f {facts w l} {
 
 proc yg::size::mim_side {facts target_f} {
     set side [expr {sqrt($target_f / [dict get $facts mim_ca_f_um2]) - [dict get $facts mim_dw_um]}]
-    set grid [dict get $facts grid]
-    set side [expr {round($side / $grid) * $grid}]
+    # Round to two grid steps, because the kit generators draw the plate about its centre
+    set step [expr {2 * [dict get $facts grid]}]
+    set side [expr {round($side / $step) * $step}]
     set side [format %.3f $side]
     if {$side < [dict get $facts mim_min]} {
         error "constraint unit capacitor: side $side um is under the kit minimum [dict get $facts mim_min] um"

@@ -537,4 +537,16 @@ test cpu-garbled {a garbled times line fails} -body {
     yg::size::add_cpu [makeFile "0m0.001s 0m0.002s\n1.2 0.3" garbled.cpu]
 } -returnCodes error -match glob -result {*garbled CPU time*}
 
+# Unit MIM side
+
+test mim-side-ten-nm {a MIM side is rounded to 10 nm, because the generator centres the plate} -body {
+    list [yg::size::mim_side $sky_facts [expr {2e-15 * (6.914 + 0.15) ** 2}]] \
+        [yg::size::mim_side $sky_facts [expr {2e-15 * (6.916 + 0.15) ** 2}]] \
+        [yg::size::mim_side $sky_facts [expr {2e-15 * (6.925 + 0.15) ** 2}]]
+} -result {6.91 6.92 6.93}
+
+test mim-side-under {a side that rounds under the kit minimum is refused} -body {
+    yg::size::mim_side $sky_facts [expr {2e-15 * (1.99 + 0.15) ** 2}]
+} -returnCodes error -match glob -result {constraint unit capacitor: side 1.990 um is under the kit minimum*}
+
 cleanupTests
