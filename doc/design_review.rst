@@ -141,10 +141,11 @@ and 1.1 × VDD.
        by the cascode bias, M1C:M2C repeat the pair's 1:10 ratio, and both cascode biases track
        (PMOS and NMOS diodes fed from G). A capacitor from M1C's drain to G keeps the local loop
        stable.
-     - *Core connection on SKY130 and SG13G2*: the plain diode fails 24 of 60 points on SG13G2
-       (M1 63.4 mV short at ff, 85 °C, 0.9 × VDD), the diode through the cascode fails all 60
-       (M1C 121.1 mV short), and the level-shifted diode passes all 60 points on both kits (least
-       margin 21.3 mV on SKY130, 38.9 mV on SG13G2). The saturation check and its cases are in
+     - *Core connection on SKY130 and SG13G2* (run of 2026-12-23 with the SG13G2 sizes of its
+       request): the plain diode fails 27 of 60 points on SG13G2 (M1 65.4 mV short at ff, 85 °C,
+       0.9 × VDD), the diode through the cascode fails all 60 (M1C 97.8 mV short), and the
+       level-shifted diode passes all 60 points on both kits (least margin 21.3 mV on SKY130,
+       23.9 mV on SG13G2). The saturation check and its cases are in
        ``tests/core.test``.
    * - R30
      - high
@@ -216,9 +217,8 @@ It found no fault in the headroom claims, the cascode biases, the stability of t
        saturated current.
      - The core's V_S is held to half of the ``line`` row, 0.5 %/V, at every corner and
        temperature. SG13G2 sizes moved to a 0.8/10 µm mirror and a 0.2/10 µm follower.
-     - SKY130 passes (*SKY130 sizing report*, Core). SG13G2 still misses it at about 1 %/V after
-       three recorded attempts (*Core connection on SKY130 and SG13G2*, More than saturation), and the
-       SG13G2 sizing carries it (issue 4). Tests ``line-just-under``, ``line-just-over`` and
+     - SKY130 passes (*SKY130 sizing report*, Core). SG13G2 passes at 0.368 %/V at worst with a
+       cascode unit of its own (*SG13G2 sizing report*, row R12 of the SG13G2 primitives below). Tests ``line-just-under``, ``line-just-over`` and
        ``line-falling``.
    * - F3
      - medium
