@@ -294,9 +294,10 @@ proc yg::compare::write_other_rules {all} {
     }
     lappend out ""
     lappend out "On SG13G2 at 1.08 V the M1 branch leaves its two PMOS devices little more than 4 V_T each, and they\
-        are in moderate inversion, so V_S follows VDD. Three attempts at the sizes are below, the last being the\
-        one the table above uses. None reaches the core's share of the \`line\` row; the SG13G2 sizing must win it\
-        back, for example with a lower D1 at 0.9 × VDD or PMOS devices deeper in weak inversion." ""
+        are in moderate inversion, so V_S follows VDD. The three mirror and follower sizes below were tried on top\
+        of the SG13G2 request, the last being the one the table above uses. The cascode unit of its own that\
+        holds V_S within the core's share of the \`line\` row is the SG13G2 request's, and *SG13G2 attempts at the\
+        line share* gives the sizes tried on the way." ""
     lappend out "| attempt | points failing (of 60) | least V_DS − 4 V_T | largest change of V_S with VDD |" "|---|---|---|---|"
     set index 0
     foreach {label summary} [dict get $all attempts] {
@@ -315,9 +316,9 @@ proc yg::compare::write_budgets {all} {
     variable kits
     lappend out "## Budgets" ""
     lappend out "The supply estimate adds the largest simulated DC current at nominal VDD (core, subtractor, F2I device,\
-        VCO bias) to the whole budgets of the op-amp, VCO and clock generators. The capacitor plates count C_C at\
-        15 pF, the value that locked in the loop probe (design review R33), C_B1 = 5 × C_S2, C_B2 = 1 pF and the\
-        core's compensation and kick capacitors, all as MIM." ""
+        VCO bias) to the whole budgets of the op-amp, VCO and clock generators. The capacitor plates count C_C,\
+        C_B1 and C_B2 as each kit's sizing request gives them (design review R33) and the core's compensation and\
+        kick capacitors, all as MIM." ""
     lappend out "| kit | supply estimate | core current | capacitor plates |" "|---|---|---|---|"
     foreach kit $kits {
         lassign [dict get $all $kit setup] facts request plan pair
@@ -334,9 +335,8 @@ proc yg::compare::write_budgets {all} {
     lappend out ""
     lappend out "The core draws more than the 2 × I_PTAT that the plan gave it, for the follower and the two bias\
         branches, and the excess comes out of the margin between the sum of the plan's budgets and the 4 µA row.\
-        On SG13G2 the MIM density (1.5 fF/µm² against 2 fF/µm²) puts the plates over the capacitor budget with\
-        C_C at 15 pF; C_C as a MOS capacitor, which has several times the density and whose voltage dependence the\
-        integrator tolerates, is the lever for the SG13G2 sizing." ""
+        The SG13G2 MIM holds 1.5 fF/µm² against 2 fF/µm², which is why its request takes a smaller C_C, C_B1\
+        and C_B2 (*SG13G2 sizing report*)." ""
 }
 
 # Write every point of the chosen connection on both kits
