@@ -4,8 +4,8 @@
 * capacitor of the same array is held at 0 V, so wiring coupling between them counts in both charges.
 * The charge is the integral of the source current.
 
-xc2 c2 0 0 yg_caparray_16x2
-xc1 0 c1 0 yg_caparray_16x2
+xc2 c2 0 0 yg_caparray_cs
+xc1 0 c1 0 yg_caparray_cs
 vc2 c2 0 pwl(0 0 5n 0 6n {vdd})
 vc1 c1 0 pwl(0 0 5n 0 6n {vdd})
 .csparam units2 = {yg_cs2_units}

@@ -7,8 +7,8 @@
 * the mirror's inner nets.
 
 vsupply vdd 0 pwl(0 0 5u {vdd})
-xpair d1 pg x1 x2 g cg s2 0 yg_pair_1x10
-xmirror pg d1 pcg vdd yg_mirror_p1x1
+xpair d1 pg x1 x2 g cg s2 0 yg_pair_ptat
+xmirror pg d1 pcg vdd yg_mirror_f2i
 xbias d1 g cg pcg pg vdd 0 yg_corebias
 rs2 s2 0 {1 / (yg_fref_hz * yg_cs2_wired_pf * 1e-12)}
 

@@ -19,11 +19,11 @@ cbn1 vbn1 0 100p
 ibp1 vbp1 0 {1 * yg_csinv_i_na * 1e-9}
 xbp1 vbp1 vbp1 vdd vdd yg_bench_pmos w={yg_csinv_wsp} l={yg_csinv_lsp} nf={yg_csinv_fingers}
 cbp1 vbp1 vdd 100p
-xa1 in a1 vbn1 vbp1 vdd 0 yg_csinv
-xb1 a1 b1 vbn1 vbp1 vdd 0 yg_csinv
-xc1 b1 c1 vbn1 vbp1 vdd 0 yg_csinv
-xd1 c1 d1 vbn1 vbp1 vdd 0 yg_csinv
-xe1 d1 e1 vbn1 vbp1 vdd 0 yg_csinv
+xa1 in a1 vbn1 vbp1 vdd 0 yg_csinv_vco
+xb1 a1 b1 vbn1 vbp1 vdd 0 yg_csinv_vco
+xc1 b1 c1 vbn1 vbp1 vdd 0 yg_csinv_vco
+xd1 c1 d1 vbn1 vbp1 vdd 0 yg_csinv_vco
+xe1 d1 e1 vbn1 vbp1 vdd 0 yg_csinv_vco
 
 * chain at 2I
 ibn2 vdd vbn2 {2 * yg_csinv_i_na * 1e-9}
@@ -32,11 +32,11 @@ cbn2 vbn2 0 100p
 ibp2 vbp2 0 {2 * yg_csinv_i_na * 1e-9}
 xbp2 vbp2 vbp2 vdd vdd yg_bench_pmos w={yg_csinv_wsp} l={yg_csinv_lsp} nf={yg_csinv_fingers}
 cbp2 vbp2 vdd 100p
-xa2 in a2 vbn2 vbp2 vdd 0 yg_csinv
-xb2 a2 b2 vbn2 vbp2 vdd 0 yg_csinv
-xc2 b2 c2 vbn2 vbp2 vdd 0 yg_csinv
-xd2 c2 d2 vbn2 vbp2 vdd 0 yg_csinv
-xe2 d2 e2 vbn2 vbp2 vdd 0 yg_csinv
+xa2 in a2 vbn2 vbp2 vdd 0 yg_csinv_vco
+xb2 a2 b2 vbn2 vbp2 vdd 0 yg_csinv_vco
+xc2 b2 c2 vbn2 vbp2 vdd 0 yg_csinv_vco
+xd2 c2 d2 vbn2 vbp2 vdd 0 yg_csinv_vco
+xe2 d2 e2 vbn2 vbp2 vdd 0 yg_csinv_vco
 
 * chain at 4I
 ibn4 vdd vbn4 {4 * yg_csinv_i_na * 1e-9}
@@ -45,11 +45,11 @@ cbn4 vbn4 0 100p
 ibp4 vbp4 0 {4 * yg_csinv_i_na * 1e-9}
 xbp4 vbp4 vbp4 vdd vdd yg_bench_pmos w={yg_csinv_wsp} l={yg_csinv_lsp} nf={yg_csinv_fingers}
 cbp4 vbp4 vdd 100p
-xa4 in a4 vbn4 vbp4 vdd 0 yg_csinv
-xb4 a4 b4 vbn4 vbp4 vdd 0 yg_csinv
-xc4 b4 c4 vbn4 vbp4 vdd 0 yg_csinv
-xd4 c4 d4 vbn4 vbp4 vdd 0 yg_csinv
-xe4 d4 e4 vbn4 vbp4 vdd 0 yg_csinv
+xa4 in a4 vbn4 vbp4 vdd 0 yg_csinv_vco
+xb4 a4 b4 vbn4 vbp4 vdd 0 yg_csinv_vco
+xc4 b4 c4 vbn4 vbp4 vdd 0 yg_csinv_vco
+xd4 c4 d4 vbn4 vbp4 vdd 0 yg_csinv_vco
+xe4 d4 e4 vbn4 vbp4 vdd 0 yg_csinv_vco
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@
 * keep about 0.25 V of V_SD (over 9 V_T) on both kits while V_SG moves with corner and temperature,
 * and the bench prints the least V_SD of each level.
 
-xdut in out cg vdd yg_mirror_p1x1
+xdut in out cg vdd yg_mirror_f2i
 vsupply vdd 0 {vdd}
 vin in in_sink 0
 bin in_sink 0 i = {yg_iptat_na} * 1e-9 * (temper + 273.15) / 300.15

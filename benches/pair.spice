@@ -5,7 +5,7 @@
 * as the core's level shifter does. M1's drain is then set by its cascode, not by its own V_GS, which
 * on SG13G2 falls to about 50 mV at ff, 85 C, under the 4 V_T that M1 needs (design review R28).
 
-xdut d1 d2 x1 x2 g cg s2 0 yg_pair_1x10
+xdut d1 d2 x1 x2 g cg s2 0 yg_pair_ptat
 bin1 0 d1 i = {yg_iptat_na} * 1e-9 * (temper + 273.15) / 300.15
 bin2 s2 0 i = {yg_iptat_na} * 1e-9 * (temper + 273.15) / 300.15
 ecg cg cg_base g 0 1

@@ -3,8 +3,8 @@
 * Both gates are on. Node C of one copy is held at 0 V and of the other at V_REF by ideal sources,
 * and 1 uA is forced into A and into B, so each gate drops its own R_on times 1 uA.
 
-xlow a0 b0 c0 vdd 0 vdd 0 vdd 0 yg_tgpair
-xref ar br cr vdd 0 vdd 0 vdd 0 yg_tgpair
+xlow a0 b0 c0 vdd 0 vdd 0 vdd 0 yg_tgpair_cs
+xref ar br cr vdd 0 vdd 0 vdd 0 yg_tgpair_cs
 vsupply vdd 0 {vdd}
 vlow c0 0 0
 vref cr 0 {yg_vref}

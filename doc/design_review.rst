@@ -25,7 +25,7 @@ Findings R1 to R13
        interleaved units. The sizing script takes η_eff = V_S/(V_T ln 10) from the whole core in
        that connection (R28).
      - Test ``check-body`` in ``tests/pair.test``. η_eff = 1.200 at tt, 27 °C in the *SKY130 sizing
-       report* (run ``tclsh sizing/size.tcl sky130``, 2026-12-23). LVS of ``yg_pair_1x10`` in
+       report* (run ``tclsh sizing/size.tcl sky130``, 2026-12-23). LVS of ``yg_pair_ptat`` in
        ``signoff run signoff/prims_sky130.toml``.
    * - R2
      - high
@@ -74,7 +74,7 @@ Findings R1 to R13
      - ``sizing/sky130.md`` (run ``tclsh sizing/size.tcl sky130``, 2026-12-22) gives R_on 5.553 kΩ and
        the four headroom margins at that point. The primitive corners in
        ``signoff/prims_sky130.limits.toml`` take 1.62 V at ss, 0 °C, where the ``tg`` bench gives
-       5.553 kΩ on the extracted ``yg_tgpair`` (``signoff run signoff/prims_sky130.toml``,
+       5.553 kΩ on the extracted ``yg_tgpair_cs`` (``signoff run signoff/prims_sky130.toml``,
        2026-12-22). Tests ``settling-just-over`` and ``ron-just-over`` cover the limits. The
        crossing runs stay open (``yarrowgen:crossings``).
    * - R9
@@ -97,12 +97,12 @@ Findings R1 to R13
      - high
      - A plain 1:10 beta multiplier moves 7.3 %/V with VDD, because M2's drain follows VDD.
      - ``yg::pair`` takes a cascode option with M1C and M2C in their own common-centroid row.
-       ``yg_pair_1x10`` is drawn cascoded.
+       ``yg_pair_ptat`` is drawn cascoded.
      - Tests ``plan-centroid-cascode`` and ``layout-cascode-centroid`` in ``tests/pair.test``. LVS
        of the cascoded cell in ``signoff run signoff/prims_sky130.toml``. The cascodes now repeat
        the pair's 1:10 ratio on biases that track (R28), and the *SKY130 sizing report*, Core, gives
        the change of V_S over 0.9 to 1.1 × VDD of the whole core. ``yg::mirror`` takes the same
-       option, and ``yg_mirror_p1x1`` is drawn cascoded (tests ``plan-centroid-cascode-odd``,
+       option, and ``yg_mirror_f2i`` is drawn cascoded (tests ``plan-centroid-cascode-odd``,
        ``layout-centroid`` and ``layout-symmetric`` in ``tests/mirror.test``, LVS in the same run).
        The line bench of the sensor comes later (``yarrowgen:bench:line``).
    * - R13
@@ -306,11 +306,11 @@ You can compare each figure that ``signoff`` does not re-simulate with a second 
      - 8.0000 from the MIM area and perimeter of each net
      - ``tclsh checks/mim_count.tcl``, see ``doc/caparray_sky130.md``, 2026-12-22
    * - ``tg`` on-resistance at ss
-     - 5.553 kΩ (``tg`` bench on the extracted ``yg_tgpair``)
+     - 5.553 kΩ (``tg`` bench on the extracted ``yg_tgpair_cs``)
      - 5.553 kΩ in the sizing probe and 5.167 kΩ from settling, above
      - ``signoff run signoff/prims_sky130.toml`` and the sizing run, 2026-12-22
    * - ``csinv`` stage delay at I, tt
-     - 91.05 ns (``csinv`` bench on the extracted ``yg_csinv``)
+     - 91.05 ns (``csinv`` bench on the extracted ``yg_csinv_vco``)
      - an extracted seven-stage ring at the same bias ran at 786 kHz, against 1/(14 × 91.05 ns) = 784.5 kHz
      - a ring deck on the ``signoff extract`` netlist, 2026-12-22
    * - C_S2
@@ -333,7 +333,7 @@ configuration, and each is carried to the part that will show it.
      - where it goes
    * - mirror mismatch
      - A 30-sample mismatch run of the ``mirror`` bench at tt gave about 2 % σ of ratio error for
-       ``yg_mirror_p1x1`` (two 8/4 µm units a side), against the 1 % limit of a row that is judged
+       ``yg_mirror_f2i`` (two 8/4 µm units a side), against the 1 % limit of a row that is judged
        without mismatch (``signoff sim`` with ``--samples 30``, 2026-12-22).
      - The Monte Carlo rows of the sensor (``yarrowgen:bench:mcslope``). Larger units or a lower
        gm/I_D in the mirrors are the levers.
@@ -346,7 +346,7 @@ configuration, and each is carried to the part that will show it.
        (``doc/caparray_sky130.md``). It leaves the ratio alone but raises I_PTAT.
      - Taken into the sizing as ``unit_wiring_ff``, which moved the pair from W 16 to W 17 µm.
    * - weak inversion of the VCO starving devices
-     - The starving PMOS of ``yg_csinv`` reaches IC 1.26 at 4I, and no practical size brings it under
+     - The starving PMOS of ``yg_csinv_vco`` reaches IC 1.26 at 4I, and no practical size brings it under
        0.1 with this model (0.46 at 400/0.25 µm). The starving NMOS keeps IC under 0.1 at the tt lock
        bias (0.094 at 4I), but at ff, 85 °C the ring needs about 161 nA and the NMOS then reaches 0.112
        (gm/I_D runs over the 20 points and the ``csinv`` bench, 2026-12-22, recorded in
@@ -438,7 +438,7 @@ signoff/prims_sg13g2.toml``, both of 2026-12-23.
      - The SG13G2 corners take ss at 0 °C and 1.08 V, and the sizing picks the switch there
        (``wn`` 2, ``wp`` 4, ``l`` 0.15 µm). It also picks V_REF there: 0.6 V, the highest candidate
        whose four headroom margins all keep 25 mV.
-     - ``tg_ron`` is 9.01 kΩ at worst on the extracted ``yg_tgpair`` (ss). The *SG13G2 sizing
+     - ``tg_ron`` is 9.01 kΩ at worst on the extracted ``yg_tgpair_cs`` (ss). The *SG13G2 sizing
        report* gives R_on and 7 R_on C_S2 against the phase at ss, 0 °C, 0.9 × VDD, and the V_REF
        candidates with their margins. Tests ``vref-*`` in ``tests/sizing.test``.
    * - R12
@@ -494,7 +494,7 @@ signoff/prims_sg13g2.toml``, both of 2026-12-23.
      - The SG13G2 request gives the starving devices 4/0.5 µm. Shorter devices showed DIBL, and
        larger ones loaded the inner nodes (schematic runs of the ``csinv`` bench at 4/0.5, 4/1, 2/2,
        10/1 and other sizes).
-     - ``csinv_lin`` is 4.03 % at worst (ss) on the extracted ``yg_csinv`` in signoff.
+     - ``csinv_lin`` is 4.03 % at worst (ss) on the extracted ``yg_csinv_vco`` in signoff.
    * - S4
      - medium
      - The kit formula of the SG13G2 MIM left out the edge capacitance of ``cap_cmim`` (CJSW =
@@ -522,13 +522,13 @@ signoff/prims_sg13g2.toml``, both of 2026-12-23.
        4120 µm² with 0.4/8.5 µm cascodes), because the cascodes' length sets the pitch of every
        column, and the drawn cell was over the plan's 4,000 µm².
      - The cascodes are 0.3/7.5 µm, which also moves V_S less with VDD, and both primitive
-       configurations hold the drawn ``yg_pair_1x10`` to 4,000 µm² as a goal.
+       configurations hold the drawn ``yg_pair_ptat`` to 4,000 µm² as a goal.
      - The ``goals`` check of both configurations: 3944.8 µm² on SKY130, 3677.7 µm² on SG13G2. The
        0.4/8.5 µm row stands in *SG13G2 attempts at the line share*.
    * - S8
      - medium
      - The capacitor budget is checked on the MIM plates, while the drawn arrays are much larger than
-       their plates: ``yg_caparray_16x2`` is 4730.2 µm² on SKY130 for about 1,700 µm² of plates, and
+       their plates: ``yg_caparray_cs`` is 4730.2 µm² on SKY130 for about 1,700 µm² of plates, and
        8842.8 µm² on SG13G2 for about 2,400 µm², where TopMetal1 lines and spaces are 1.64 µm.
      - None in this issue. The block's ``area`` row judges the drawn area once the block is laid out.
      - ``fll_sky130:*`` and ``fll_sg13g2:*`` in ``signoff/pending``. Figures from both signoff runs.

@@ -18,14 +18,14 @@ if {[catch {
     set kit $::env(KIT)
     lappend auto_path [file join [pwd] tcl]
     package require yarrowgen
-    set sizes_path [file join build $kit sizing.tcl]
+    set sizes_path [file join sizing $kit.tcl]
     if {![file readable $sizes_path]} {
-        error "$sizes_path is missing: run make size first"
+        error "$sizes_path is missing: run make size KIT=$kit"
     }
     set sizes [source $sizes_path]
 
     # Give the PTAT pair's cascodes their own size when the sizing writes one
-    set pair [dict create kit $kit name yg_pair_1x10 \
+    set pair [dict create kit $kit name yg_pair_ptat \
         ratio [dict get $sizes yg_pair_ratio] units1 [dict get $sizes yg_pair_units1] \
         w [dict get $sizes yg_pair_w] l [dict get $sizes yg_pair_l] \
         cascode 1 cascode_units [dict get $sizes yg_casc_units] \
@@ -40,15 +40,15 @@ if {[catch {
     # List the cells with their procs and parameters
     set cells [list \
         yg::pair $pair \
-        yg::mirror [dict create kit $kit name yg_mirror_p1x1 type p ratio 1 \
+        yg::mirror [dict create kit $kit name yg_mirror_f2i type p ratio 1 \
             units_in [dict get $sizes yg_mirror_units] w [dict get $sizes yg_f2i_w] l [dict get $sizes yg_f2i_l] \
             cascode 1 cascode_units [dict get $sizes yg_mirror_casc_units]] \
-        yg::caparray [dict create kit $kit name yg_caparray_16x2 \
+        yg::caparray [dict create kit $kit name yg_caparray_cs \
             units2 [dict get $sizes yg_cs2_units] units1 [dict get $sizes yg_cs1_units] \
             w [dict get $sizes yg_cmim_w] l [dict get $sizes yg_cmim_l]] \
-        yg::tgpair [dict create kit $kit name yg_tgpair \
+        yg::tgpair [dict create kit $kit name yg_tgpair_cs \
             wn [dict get $sizes yg_tg_wn] wp [dict get $sizes yg_tg_wp] l [dict get $sizes yg_tg_l]] \
-        yg::csinv [dict create kit $kit name yg_csinv \
+        yg::csinv [dict create kit $kit name yg_csinv_vco \
             wn [dict get $sizes yg_csinv_wn] ln [dict get $sizes yg_csinv_ln] \
             wp [dict get $sizes yg_csinv_wp] lp [dict get $sizes yg_csinv_lp] \
             wsn [dict get $sizes yg_csinv_wsn] lsn [dict get $sizes yg_csinv_lsn] \

@@ -23,7 +23,7 @@ proc yg::compare::say {text} {
 
 # Return the facts, request, plan and pair unit of a kit
 #
-# SKY130 takes its pair unit and C_S1 from the sizing run in build/sky130/sizing.tcl, so that the
+# SKY130 takes its pair unit and C_S1 from the committed sizing in sizing/sky130.tcl, so that the
 # comparison simulates the sized design. SG13G2 takes the provisional request and plans C_S1 at eta = 1.
 proc yg::compare::setup {kit} {
     variable requests
@@ -45,7 +45,7 @@ proc yg::compare::setup {kit} {
             [yg::size::vref_candidates $facts] $folder] vref]
     }
     if {$kit eq "sky130"} {
-        set path [file join $root build sky130 sizing.tcl]
+        set path [file join $root sizing sky130.tcl]
         if {![file readable $path]} {
             error "$path is missing: run make size first"
         }

@@ -185,8 +185,12 @@ proc yg::core::points_deck {facts sizes topology corner {temperatures_c {}} {sup
     set stop [dict get $sizes settle_us]
     set early [expr {$stop - [dict get $sizes window_us]}]
 
-    # Cap the time step at 100 ns, or for a slow ramp at a twentieth of the window
-    set step [expr {min(max(100, round($ramp * 0.5)), round([dict get $sizes window_us] * 50))}]
+    # Cap the time step at 100 ns, or for a slow ramp at half of the last window
+    #
+    # A slow ramp is quasi-static, so the coarse cap still catches the kick. Against a cap of a
+    # twentieth of the window, V_S and the start time came out the same within 0.1 uV and 0.1 ms on
+    # both kits, at a seventh to a tenth of the CPU.
+    set step [expr {min(max(100, round($ramp * 0.5)), round([dict get $sizes window_us] * 500))}]
     set lines [header $facts $corner "power-up of the $topology core and loop at $corner"]
     lappend lines "Vdd vdd 0 pwl(0 0 ${ramp}u $vdd)" {*}[instance_lines $facts $sizes $rows] \
         {*}[bench_lines $facts $sizes $topology] ".options itl1=2000" ".control" "set num_threads=1"
@@ -384,8 +388,23 @@ proc yg::core::simulate_slow {facts sizes topology folder fast {strict 1}} {
             lappend runs [list $ramp $corner $slow_sizes]
         }
     }
+
+    # Start the longest ramps first, so that the short ones fill the cores left over
+    set keyed {}
+    foreach run $runs {
+        lappend keyed [list [lindex $run 0] [llength $keyed]]
+    }
+    set order [lsort -integer -decreasing -index 0 $keyed]
+    set logs [dict create]
+    foreach item $order log [yg::size::run_batch [lmap item $order {lindex $batch [lindex $item 1]}] \
+            [yg::size::jobs] $facts] {
+        dict set logs [lindex $item 1] $log
+    }
     set results [dict create]
-    foreach run $runs log [yg::size::run_batch $batch [yg::size::jobs] $facts] names $wanted {
+    set index 0
+    foreach run $runs names $wanted {
+        set log [dict get $logs $index]
+        incr index
         lassign $run ramp corner slow_sizes
         if {[catch {judge_slow $facts $slow_sizes $topology $corner [yg::size::parse_output $log $names] $fast} \
                 points]} {

@@ -9,6 +9,9 @@ namespace eval yg::size {
     variable charge 1.602176634e-19
     variable temperatures_c {0 27 50 85}
     variable corners {tt ss ff sf fs}
+    variable lock_taus 8
+    variable lock_windows 3
+    variable lock_periods 10
 
     # Default request, every value can be overridden by a request file
     variable defaults [dict create \
@@ -363,9 +366,13 @@ proc yg::size::run_batch {runs jobs facts} {
     return [lmap run $runs {file join [lindex $run 0] [lindex $run 1].log}]
 }
 
-# Return how many runs may go at once: the machine's cores
+# Return how many runs may go at once: the cores that this process may use
+#
+# nproc counts OMP_NUM_THREADS as a core limit, and every ngspice run here sets it to 1, so it is
+# asked without the OpenMP variables.
 proc yg::size::jobs {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count] || \
+            ![string is integer -strict $count] || $count < 1} {
         return 1
     }
     return $count
@@ -968,7 +975,7 @@ proc yg::size::pair_area_failures {request pair_um2} {
 }
 
 # Estimate the drawn pair: a dummy row, the pair row, the cascode row and a dummy row, each as wide as
-# the pair row with a dummy at each end. The column pitch and the row overhead are those of yg_pair_1x10
+# the pair row with a dummy at each end. The column pitch and the row overhead are those of yg_pair_ptat
 # as drawn at W 17 and W 20 um (3319 and 3805 um2).
 #
 # A cascode of its own size draws its row and the dummy row beside it at its own pitch, so the longer of
@@ -1090,9 +1097,10 @@ proc yg::size::judge_plan {facts request plan core pairs} {
         lappend failures [format "eq. (7) slope: fitted %.1f Hz/C differs from eq. (7) %.1f Hz/C by %.1f %%" \
             $fit $eq7 $slope_err_pct]
     }
+    set row27 [lindex $tt_rows [lsearch $temps 27]]
     return [dict create rows $rows fit_hz_c $fit eq7_hz_c $eq7 hand_hz_c $hand eta27 $eta27 \
         slope_err_pct $slope_err_pct tt_f0 [lindex $freqs 0] tt_f85 [lindex $freqs end] \
-        iptat27 [dict get [lindex $tt_rows [lsearch $temps 27]] iptat] failures $failures]
+        tt_f27 [dict get $row27 fptat] vs27 [dict get $row27 vs] iptat27 [dict get $row27 iptat] failures $failures]
 }
 
 # Simulate the whole core and its loop at every corner, temperature and supply
@@ -1161,17 +1169,68 @@ proc yg::size::judge_loop {facts request plan judged} {
         lappend failures [format "loop stability: tau = %.2f us at %s, %d C is under the %s us of the loop that locked" \
             [expr {1e6 * $tau_fast}] [dict get $fastest corner] [dict get $fastest temp] $floor_us]
     }
-    return [dict create slowest $slowest tau_s $tau fastest $fastest tau_fast_s $tau_fast failures $failures]
+    return [dict merge [dict create slowest $slowest tau_s $tau fastest $fastest tau_fast_s $tau_fast \
+        failures $failures] [lock_cap $facts $request $plan $rows]]
+}
+
+# Lock cap of the sensor benches
+#
+# The slowest lock that a bench must still reach is a slope fault at 0 C: C_S2 halved halves f_PTAT
+# and doubles the loop's time constant, while M2 at 5 units only takes f_PTAT to ln 5/ln 10 of its
+# value. At each corner the cap is eight time constants, of the loop or of the core through C_B1,
+# whichever is longer, plus three windows of 10 periods, and the largest corner sets it, rounded up to
+# 10 us. The core's time constant is 2 C_B1/(g_CS2 + g_M2), with g_M2 = I/(n V_T), and both
+# conductances halve with C_S2.
+proc yg::size::lock_cap {facts request plan rows} {
+    variable lock_taus
+    variable lock_windows
+    variable lock_periods
+    set cap_s 0.0
+    set worst {}
+    foreach row $rows {
+        if {[dict get $row temp] != 0} {
+            continue
+        }
+        set vt [thermal_voltage 0]
+        set fault_hz [expr {[dict get $row fptat] / 2.0}]
+        set loop_s [loop_tau_s [dict get $plan cc_f] [dict get $row slope_n] $vt $fault_hz [dict get $plan cs1_f] \
+            [dict get $facts vref]]
+        set conductance [expr {([dict get $facts fref_hz] * [dict get $plan cs2_f] + \
+            [dict get $row iptat] / ([dict get $row slope_n] * $vt)) / 2.0}]
+        set core_s [expr {2.0 * [dict get $plan cb1_f] / $conductance}]
+        set tau_s [expr {max($loop_s, $core_s)}]
+        set total_s [expr {$lock_taus * $tau_s + $lock_windows * $lock_periods / $fault_hz}]
+        if {$worst eq "" || $total_s > $cap_s} {
+            set cap_s $total_s
+            set worst [dict create lock_corner [dict get $row corner] lock_fault_hz $fault_hz lock_loop_s $loop_s \
+                lock_core_s $core_s lock_tau_s $tau_s lock_total_s $total_s]
+        }
+    }
+    if {$worst eq ""} {
+        error "no point at 0 C to set the lock cap"
+    }
+    dict set worst lock_cap_us [lock_cap_us [dict get $worst lock_tau_s] [dict get $worst lock_fault_hz]]
+    return $worst
+}
+
+# Round eight time constants and three 10-period windows up to whole 10 us
+proc yg::size::lock_cap_us {tau_s fault_hz} {
+    variable lock_taus
+    variable lock_windows
+    variable lock_periods
+    set total_us [expr {1e6 * ($lock_taus * $tau_s + $lock_windows * $lock_periods / $fault_hz)}]
+    return [expr {10 * int(ceil($total_us / 10.0 - 1e-9))}]
 }
 
 # Outputs
 
-proc yg::size::values {facts request plan switch pairs judged} {
+proc yg::size::values {facts request plan switch pairs judged loop} {
     set fmt {%.6g}
     set values [dict create \
         yg_vref [dict get $facts vref] \
         yg_fref_hz [format $fmt [dict get $facts fref_hz]] \
         yg_iptat_na [format %.3f [expr {[dict get $judged iptat27] * 1e9}]] \
+        yg_vs_mv [format %.4f [expr {[dict get $judged vs27] * 1e3}]] \
         yg_pair_w [dict get $pairs w] \
         yg_pair_l [dict get $pairs l] \
         yg_pair_units1 1 \
@@ -1194,6 +1253,7 @@ proc yg::size::values {facts request plan switch pairs judged} {
         yg_cb1_pf [format %.3f [expr {[dict get $plan cb1_f] * 1e12}]] \
         yg_cb2_pf [format %.3f [expr {[dict get $plan cb2_f] * 1e12}]] \
         yg_fptat_0c_khz [format %.2f [expr {[dict get $judged tt_f0] / 1e3}]] \
+        yg_fptat_27c_khz [format %.3f [expr {[dict get $judged tt_f27] / 1e3}]] \
         yg_fptat_85c_khz [format %.2f [expr {[dict get $judged tt_f85] / 1e3}]] \
         yg_slope_hz_c [format %.1f [dict get $judged fit_hz_c]] \
         yg_eta_eff [format %.4f [dict get $judged eta27]] \
@@ -1214,6 +1274,9 @@ proc yg::size::values {facts request plan switch pairs judged} {
         yg_mirror_casc_units [dict get $request mirror_casc_units] \
         yg_opamp_w [dict get $request opamp_w] \
         yg_opamp_l [dict get $request opamp_l] \
+        yg_lock_fault_khz [format %.2f [expr {[dict get $loop lock_fault_hz] / 1e3}]] \
+        yg_lock_tau_us [format %.3f [expr {[dict get $loop lock_tau_s] * 1e6}]] \
+        yg_lock_cap_us [dict get $loop lock_cap_us] \
     ]
     set values [values_cascode $request $pairs $values]
     foreach key {follower sink copy nbias pbias kick sense leak} {
@@ -1229,26 +1292,246 @@ proc yg::size::values {facts request plan switch pairs judged} {
     return $values
 }
 
-proc yg::size::write_params {path values run} {
-    set channel [open $path w]
-    puts $channel "* yarrowgen sizing parameters, generated by sizing/size.tcl"
-    puts $channel "* run: $run"
+proc yg::size::write_params {path values run_id records} {
+    set lines [list "* yarrowgen sizing parameters"]
     dict for {name value} $values {
-        puts $channel ".param $name=$value"
+        lappend lines ".param $name=$value"
     }
+    write_generated $path $run_id $records [join $lines \n]\n
+}
+
+proc yg::size::write_dict {path values run_id records} {
+    set lines [list "# yarrowgen sizing parameters" "return \[dict create \\"]
+    dict for {name value} $values {
+        lappend lines "    $name $value \\"
+    }
+    lappend lines "\]"
+    write_generated $path $run_id $records [join $lines \n]\n
+}
+
+# Records of a generated file
+#
+# Each generated file opens with a header in the comments of its format: a line that names the
+# generator and the run, a line for every input that the run read with its sha256, and the sha256 of
+# the body that follows. No file age is used, because a clone gives every file the same time.
+
+# Return the comment prefix and suffix of a generated file, from its extension
+proc yg::size::comment_style {path} {
+    set styles [dict create .spice {{* } {}} .tcl {{# } {}} .md {{<!-- } { -->}}]
+    set extension [file extension $path]
+    if {![dict exists $styles $extension]} {
+        error "$path is no generated sizing file (.spice, .tcl or .md)"
+    }
+    return [dict get $styles $extension]
+}
+
+proc yg::size::sha256_bytes {bytes} {
+    set channel [open |[list sha256sum] r+]
+    fconfigure $channel -translation binary
+    puts -nonewline $channel $bytes
+    chan close $channel write
+    set sum [lindex [read $channel] 0]
+    close $channel
+    return $sum
+}
+
+proc yg::size::sha256_file {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "input $path is missing or unreadable"
+    }
+    return [lindex [exec sha256sum $path] 0]
+}
+
+# Return the model files that libraries read, each once
+#
+# Each entry is {path section}, an empty section standing for a whole file. A section runs from
+# ".lib NAME" to ".endl". Inside what is read, ".lib FILE NAME" reads that section and ".include FILE"
+# the whole file, while the sections that a whole file defines are read only where named.
+proc yg::size::model_files {entries} {
+    set files {}
+    set seen {}
+    set queue $entries
+    while {[llength $queue] > 0} {
+        lassign [lindex $queue 0] path section
+        set queue [lrange $queue 1 end]
+        set path [file normalize $path]
+        set section [string tolower $section]
+        if {[list $path $section] in $seen} {
+            continue
+        }
+        lappend seen [list $path $section]
+        if {![file isfile $path] || ![file readable $path]} {
+            error "model file $path is missing or unreadable"
+        }
+        if {$path ni $files} {
+            lappend files $path
+        }
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+
+        # Walk the lines, keeping track of the section that each stands in
+        set inside ""
+        set found [expr {$section eq ""}]
+        foreach line [split $text \n] {
+            set words [regexp -inline -all {\S+} $line]
+            set keyword [string tolower [lindex $words 0]]
+            if {$keyword eq ".lib" && [llength $words] == 2} {
+                set inside [string tolower [lindex $words 1]]
+                if {$inside eq $section} {
+                    set found 1
+                }
+                continue
+            }
+            if {$keyword eq ".endl"} {
+                set inside ""
+                continue
+            }
+            if {$inside ne $section} {
+                continue
+            }
+            if {$keyword in {.include .inc} && [llength $words] >= 2} {
+                set next [list [lindex $words 1] ""]
+            } elseif {$keyword eq ".lib" && [llength $words] >= 3} {
+                set next [list [lindex $words 1] [lindex $words 2]]
+            } else {
+                continue
+            }
+            set name [string trim [lindex $next 0] {"'}]
+            if {[file pathtype $name] ne "absolute"} {
+                set name [file join [file dirname $path] $name]
+            }
+            lappend queue [list $name [lindex $next 1]]
+        }
+        if {!$found} {
+            error "model file $path has no section $section"
+        }
+    }
+    return $files
+}
+
+# Return the name of a file for a record: relative to the project or to the kits where it lies there
+proc yg::size::input_name {path base} {
+    set path [file normalize $path]
+    set base [file normalize $base]
+    if {[string first $base/ $path] == 0} {
+        return [string range $path [string length $base/] end]
+    }
+    return $path
+}
+
+# Return the input records of a run as {kind name sha256} rows: the scripts, the kit file, the request
+# (name and hash none where there is none), every model file and the ngspice version
+proc yg::size::inputs {kit facts request request_path {root {}}} {
+    if {$root eq ""} {
+        set root $yg::size::root
+    }
+    set records {}
+    foreach path {sizing/size.tcl sizing/core.tcl tcl/yarrowgen/kit.tcl} {
+        lappend records [list script $path [sha256_file [file join $root $path]]]
+    }
+    lappend records [list kit kits/$kit.tcl [sha256_file [file join $root kits $kit.tcl]]]
+    if {$request_path eq ""} {
+        lappend records {request none none}
+    } else {
+        lappend records [list request [input_name $request_path $root] [sha256_file $request_path]]
+    }
+
+    # Follow the MOS and MIM libraries, and add the compiled models
+    set pdk [yg::kit::pdk_root]
+    set libraries [lmap {corner section} [dict get $facts corners] {
+        list [file join $pdk [dict get $facts spice_lib]] $section
+    }]
+    if {[llength [dict get $request mim_lib]] == 2} {
+        lassign [dict get $request mim_lib] path section
+        lappend libraries [list [file join $pdk $path] $section]
+    }
+    set models [model_files $libraries]
+    if {[dict exists $facts spice_osdi]} {
+        lappend models {*}[lmap model [dict get $facts spice_osdi] {file join $pdk $model}]
+    }
+    foreach path $models {
+        lappend records [list model [input_name $path $pdk] [sha256_file $path]]
+    }
+
+    # Hash the version text, which names the build as well as the release
+    if {[catch {exec ngspice -v 2>@1} version]} {
+        error "ngspice -v failed: $version"
+    }
+    if {![regexp {ngspice-(\S+)} $version release]} {
+        error "ngspice -v names no release: [string range $version 0 200]"
+    }
+    lappend records [list ngspice $release [sha256_bytes [encoding convertto utf-8 $version]]]
+    return $records
+}
+
+# Write a generated file: its header, then the body
+proc yg::size::write_generated {path run_id records body} {
+    lassign [comment_style $path] prefix suffix
+    set bytes [encoding convertto utf-8 $body]
+    set lines [list "generated by sizing/size.tcl, run $run_id"]
+    foreach record $records {
+        lappend lines "input [join $record { }]"
+    }
+    lappend lines "body [sha256_bytes $bytes]"
+    set header [join [lmap line $lines {string cat $prefix $line $suffix}] \n]\n
+    set channel [open $path wb]
+    puts -nonewline $channel [encoding convertto utf-8 $header]$bytes
     close $channel
 }
 
-proc yg::size::write_dict {path values run} {
-    set channel [open $path w]
-    puts $channel "# yarrowgen sizing parameters, generated by sizing/size.tcl"
-    puts $channel "# run: $run"
-    puts $channel "return \[dict create \\"
-    dict for {name value} $values {
-        puts $channel "    $name $value \\"
+# Read a generated file as a dict of run, records and body, refusing a missing file, a garbled header
+# and a body that doesn't match its hash
+proc yg::size::read_generated {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$path is missing or unreadable"
     }
-    puts $channel "\]"
+    lassign [comment_style $path] prefix suffix
+    set channel [open $path rb]
+    set bytes [read $channel]
     close $channel
+    set offset 0
+    set run_id ""
+    set records {}
+    set body_hash ""
+    while {$body_hash eq ""} {
+        set end [string first \n $bytes $offset]
+        if {$end < 0} {
+            error "$path: the header ends before its body line"
+        }
+        set line [encoding convertfrom utf-8 [string range $bytes $offset [expr {$end - 1}]]]
+        set offset [expr {$end + 1}]
+        set inner [string range $line [string length $prefix] end-[string length $suffix]]
+        if {[string range $line 0 [string length $prefix]-1] ne $prefix || \
+                ($suffix ne "" && [string range $line end-[expr {[string length $suffix] - 1}] end] ne $suffix)} {
+            error "$path: garbled header line '$line'"
+        }
+        if {$run_id eq ""} {
+            if {![regexp {^generated by sizing/size\.tcl, run (\S+)$} $inner -> run_id]} {
+                error "$path: its first line names no generator and run: '$line'"
+            }
+        } elseif {[regexp {^input (\S+) (\S+) ([0-9a-f]{64}|none)$} $inner -> kind name hash]} {
+            lappend records [list $kind $name $hash]
+        } elseif {![regexp {^body ([0-9a-f]{64})$} $inner -> body_hash]} {
+            error "$path: garbled header line '$line'"
+        }
+    }
+    set body [string range $bytes $offset end]
+    if {[sha256_bytes $body] ne $body_hash} {
+        error "$path: the body does not match the hash in its header"
+    }
+    return [dict create run $run_id records $records body [encoding convertfrom utf-8 $body]]
+}
+
+# Return the request: the defaults, overridden by a request file where one is given
+proc yg::size::load_request {path} {
+    variable defaults
+    set request $defaults
+    if {$path ne ""} {
+        set request [dict merge $request [read_request $path]]
+    }
+    check_request $request
+    return $request
 }
 
 proc yg::size::kit_label {facts} {
@@ -1259,8 +1542,9 @@ proc yg::size::verdict {flag} {
     return [expr {$flag ? "pass" : "FAIL"}]
 }
 
-proc yg::size::write_report {path facts request plan switch pairs judged core slow supply loop values run cpu_s failures
-        {listed {}}} {
+proc yg::size::write_report {path facts request plan switch pairs judged core slow supply loop values run times failures
+        listed records run_id} {
+    lassign $times cpu_s wall_s jobs
     set status [expr {[llength $failures] == 0 ? "Every check passes." : "The run FAILS."}]
     if {[llength $failures] > 0 && [llength $listed] > 0} {
         append status " The open list names [join [lmap key $listed {string cat `yarrowgen:miss:$key`}] {, }]\
@@ -1272,9 +1556,9 @@ proc yg::size::write_report {path facts request plan switch pairs judged core sl
     set out {}
     set kit [dict get $facts name]
     lappend out "# [kit_label $facts] sizing report" ""
-    lappend out "This file is generated by sizing/size.tcl. Don't edit it by hand." ""
-    lappend out "It was made by the run \`$run\`, which took [format %.1f $cpu_s] s of CPU in ngspice and tclsh\
-        with one ngspice thread a run. $status" ""
+    lappend out "This file is generated by sizing/size.tcl (\`make size KIT=$kit\`). Don't edit it by hand." ""
+    lappend out "It was made by the run \`$run\`, which took [format %.1f $wall_s] s of wall time with up to $jobs\
+        ngspice runs at once, one thread each, and [format %.1f $cpu_s] s of CPU in ngspice and tclsh. $status" ""
     if {[llength $failures] > 0} {
         lappend out "| failed constraint |" "|---|"
         foreach failure [lrange $failures 0 29] {
@@ -1287,8 +1571,9 @@ proc yg::size::write_report {path facts request plan switch pairs judged core sl
     }
 
     lappend out "## Design" ""
-    lappend out "You get the values below in \`build/$kit/sizing.spice\` as \`.param\` lines and in\
-        \`build/$kit/sizing.tcl\` as a Tcl dict. Both are written only when every check passes.\
+    lappend out "You get the values below in \`sizing/$kit.spice\` as \`.param\` lines and in\
+        \`sizing/$kit.tcl\` as a Tcl dict. Both are written only when every check passes, and\
+        \`make size-check KIT=$kit\` holds them to this run.\
         M1 and M2 have their bodies on VSS (design review R1). C_S2 and C_S1 are unit counts of one\
         \`[dict get $facts mim]\` unit, so their ratio is exact in the schematic. The core connection\
         is \`$topology\` (see Core, below)." ""
@@ -1297,6 +1582,7 @@ proc yg::size::write_report {path facts request plan switch pairs judged core sl
         yg_vref {V kit value} \
         yg_fref_hz {Hz kit value} \
         yg_iptat_na {nA V_S/R_S2 of the whole core at tt, 27 °C} \
+        yg_vs_mv {mV V_S of the whole core at tt, 27 °C, nominal VDD} \
         yg_pair_w {µm first candidate in weak inversion at all 20 points, at the core's current} \
         yg_pair_l {µm first candidate in weak inversion at all 20 points, at the core's current} \
         yg_pair_units1 {units M1} \
@@ -1319,6 +1605,10 @@ proc yg::size::write_report {path facts request plan switch pairs judged core sl
         yg_cb1_pf {pF noise filter on the source of M2, 5 × C_S2 (design review R33)} \
         yg_cb2_pf {pF noise filter on node X, about 5 × C_S1 (design review R33)} \
         yg_fptat_0c_khz {kHz whole core, tt} \
+        yg_fptat_27c_khz {kHz whole core, tt, eq. (7) from V_S} \
+        yg_lock_fault_khz {kHz slowest faulted f_PTAT(0 °C), C_S2 halved, see Lock cap} \
+        yg_lock_tau_us {µs longer of the loop's and the core's time constant there, see Lock cap} \
+        yg_lock_cap_us {µs lock cap of the sensor benches, see Lock cap} \
         yg_fptat_85c_khz {kHz whole core, tt} \
         yg_slope_hz_c {Hz/°C fit of the four tt points of the whole core} \
         yg_eta_eff {{} whole core at tt, 27 °C} \
@@ -1380,7 +1670,7 @@ proc yg::size::write_report {path facts request plan switch pairs judged core sl
     }
     dict for {name value} $values {
         set reason [dict get $reasons $name]
-        lappend out "| `$name` | $value | [lindex $reason 0] | [lrange $reason 1 end] |"
+        lappend out "| `$name` | $value | [lindex $reason 0] | [join [lrange $reason 1 end]] |"
     }
     lappend out ""
 
@@ -1393,10 +1683,37 @@ proc yg::size::write_report {path facts request plan switch pairs judged core sl
     }
     write_report_plan out $facts $request $plan $judged
     write_report_rest out $facts $request $plan $switch $pairs $supply $loop
+    write_lock_cap out $facts $plan $loop
+    write_generated $path $run_id $records [join $out \n]\n
+}
 
-    set channel [open $path w]
-    puts -nonewline $channel [join $out \n]\n
-    close $channel
+# Write the lock cap of the sensor benches
+proc yg::size::write_lock_cap {name facts plan loop} {
+    variable lock_taus
+    variable lock_windows
+    variable lock_periods
+    upvar 1 $name out
+    set fault_hz [dict get $loop lock_fault_hz]
+    lappend out "## Lock cap" ""
+    lappend out [format "Every lock of the sensor benches runs until its windows agree, up to the lock cap of the kit, so\
+        that a slope fault still locks and shows its slope (design review R42). The slowest such lock is the fault\
+        with C_S2 halved at 0 °C, which halves f_PTAT and doubles the loop's time constant. M2 at 5 units only takes\
+        f_PTAT to ln 5/ln 10 of its value. The cap is %d time constants, of the loop (C_C n V_T/(f_PTAT C_S1 V_REF))\
+        or of the core (2 C_B1/(g_CS2 + g_M2), both conductances halved), whichever is longer, plus %d windows of %d\
+        periods at the faulted frequency, at the corner where that is longest, rounded up to 10 µs." \
+        $lock_taus $lock_windows $lock_periods]
+    lappend out ""
+    lappend out "| quantity | value |" "|---|---|"
+    lappend out "| corner | [dict get $loop lock_corner], 0 °C |"
+    lappend out [format "| faulted f_PTAT(0 °C) | %.2f kHz |" [expr {$fault_hz / 1e3}]]
+    lappend out [format "| loop time constant there | %.3f µs |" [expr {[dict get $loop lock_loop_s] * 1e6}]]
+    lappend out [format "| core time constant there (C_B1 %.3f pF) | %.3f µs |" [expr {[dict get $plan cb1_f] * 1e12}] \
+        [expr {[dict get $loop lock_core_s] * 1e6}]]
+    lappend out [format "| %d τ + %d × %d periods | %.1f µs + %.1f µs = %.1f µs |" $lock_taus $lock_windows $lock_periods \
+        [expr {$lock_taus * [dict get $loop lock_tau_s] * 1e6}] [expr {1e6 * $lock_windows * $lock_periods / $fault_hz}] \
+        [expr {[dict get $loop lock_total_s] * 1e6}]]
+    lappend out "| lock cap (\`yg_lock_cap_us\`) | [dict get $loop lock_cap_us] µs |"
+    lappend out ""
 }
 
 # Name a point of the core runs
@@ -1557,7 +1874,7 @@ proc yg::size::write_report_plan {name facts request plan judged} {
     lappend out "## Unit counts" ""
     set drawn [expr {[dict get $facts name] eq "sky130" ? "" : " on SKY130, which stands in until the array is drawn on this kit"}]
     lappend out [format "A unit is %.2f fF of MIM plate and %s fF of wiring, the share of one unit that the extracted\
-        \`yg_caparray_16x2\` carries%s (see the unit-capacitor array report, Results). The currents and the loop use\
+        \`yg_caparray_cs\` carries%s (see the unit-capacitor array report, Results). The currents and the loop use\
         the %.2f fF sum, so that they follow the drawn array. C_S2 is %d units, the count in steps of %d (the\
         array's common centroid needs whole columns) that eq. (4) gives for the %s nA target at 27 °C with η = 1.\
         C_S1 is then rated in steps of %d units against V_S of the whole core at all 20 points, and the count with\
@@ -1621,13 +1938,14 @@ proc yg::size::write_report_rest {name facts request plan switch pairs supply lo
 
     lappend out "## VCO inverter" ""
     if {[dict get $facts name] ne "sky130"} {
-        lappend out "The sizes of the current-starved inverter are provisional request values. No \`csinv\` bench has run on\
-            [kit_label $facts] yet, because its primitives are not drawn, so this run checks only the VCO bias devices\
-            of the core table. Their replica takes [dict get $request csinv_i_na] nA a stage at\
-            [dict get $request vco_ref_khz] kHz and scales it with f_PTAT and VDD." ""
+        lappend out "The sizes of the current-starved inverter are provisional request values, chosen with schematic runs\
+            of the \`csinv\` bench and judged on the extracted \`yg_csinv_vco\` by \`signoff run\
+            signoff/prims_[dict get $facts name].toml\`. This run checks only the VCO bias devices of the core table.\
+            Their replica takes [dict get $request csinv_i_na] nA a stage at [dict get $request vco_ref_khz] kHz and\
+            scales it with f_PTAT and VDD." ""
     } else {
     lappend out "The sizes of the current-starved inverter are request values, chosen with the \`csinv\` bench on the\
-        extracted \`yg_csinv\` (third of five stages, so that it sees the edge of a ring, in \`signoff run\
+        extracted \`yg_csinv\`, now \`yg_csinv_vco\` (third of five stages, so that it sees the edge of a ring, in \`signoff run\
         signoff/prims_sky130.toml\` of 2026-12-22) and with gm/I_D runs at the 20 points. They are not simulated\
         again here, so the figures of this paragraph come from those runs. At I = [dict get $request csinv_i_na] nA a stage delays 91.05 ns at\
         tt, 27 °C, which is 1/(14 × 784.5 kHz), so a seven-stage ring meets f_PTAT(tt, 27 °C) at that bias. The\
@@ -1837,10 +2155,11 @@ proc yg::size::main {arguments} {
 
     # Read the arguments
     if {[llength $arguments] < 1 || [llength $arguments] % 2 != 1} {
-        error "usage: tclsh sizing/size.tcl KIT ?-request FILE? ?-build FOLDER? ?-report FILE? ?-pending FILE? ?-attempts FILE?"
+        error "usage: tclsh sizing/size.tcl KIT ?-request FILE? ?-build FOLDER? ?-out FOLDER? ?-pending FILE? ?-attempts FILE?"
     }
     set kit [lindex $arguments 0]
-    set options [dict create -request {} -build {} -report {} -pending [file join $root signoff pending] -attempts {}]
+    set options [dict create -request {} -build {} -out [file join $root sizing] -pending [file join $root signoff pending] \
+        -attempts {}]
     foreach {flag value} [lrange $arguments 1 end] {
         if {![dict exists $options $flag]} {
             error "parameter $flag: unknown option"
@@ -1848,29 +2167,27 @@ proc yg::size::main {arguments} {
         dict set options $flag $value
     }
     set facts [yg::kit::load $kit]
-    set request $defaults
-    if {[dict get $options -request] ne ""} {
-        set request [dict merge $request [read_request [dict get $options -request]]]
-    }
-    check_request $request
+    set request [load_request [dict get $options -request]]
     set build [dict get $options -build]
     if {$build eq ""} {
         set build [file join $root build $kit]
     }
-    set report [dict get $options -report]
-    if {$report eq ""} {
-        set report [file join $root sizing $kit.md]
-    }
-    set run "tclsh sizing/size.tcl [join $arguments { }], [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
+    set out [dict get $options -out]
+    set report [file join $out $kit.md]
+    set start [clock milliseconds]
+    set run_id "$kit-[clock format [expr {$start / 1000}] -format %Y%m%dT%H%M%SZ -gmt 1]"
+    set run "tclsh sizing/size.tcl [join $arguments { }], run $run_id"
 
     # Delete the outputs first
-    set params_path [file join $build sizing.spice]
-    set dict_path [file join $build sizing.tcl]
-    file delete -force $params_path $dict_path
+    set params_path [file join $out $kit.spice]
+    set dict_path [file join $out $kit.tcl]
+    file delete -force $params_path $dict_path $report
+    file mkdir $out
+    set records [inputs $kit $facts $request [dict get $options -request]]
     set runs [file join $build sizing_runs]
+    file delete -force $runs
     file mkdir $runs
     spiceinit $runs $facts
-    set start [clock milliseconds]
     variable ngspice_cpu_s
     set ngspice_cpu_s 0.0
 
@@ -1981,11 +2298,12 @@ proc yg::size::main {arguments} {
         [yg::core::failures $core] \
         [yg::core::slow_failures $slow] [yg::core::line_failures $core [dict get $facts vdd]] \
         [dict get $loop failures] [dict get $supply failures]]
-    set values [values $facts $request $plan $switch $pairs $judged]
+    set values [values $facts $request $plan $switch $pairs $judged $loop]
     set cpu_s [expr {$ngspice_cpu_s + [own_cpu_s]}]
+    set wall_s [expr {([clock milliseconds] - $start) / 1e3}]
     lassign [sort_misses $kit $failures [dict get $options -pending]] listed unlisted stale
     write_report $report $facts $request $plan $switch $pairs $judged $core $slow $supply $loop $values $run \
-        $cpu_s $failures $listed
+        [list $cpu_s $wall_s [jobs]] $failures $listed $records $run_id
     say "wrote $report"
     if {[dict get $options -attempts] ne ""} {
         write_attempts_report [dict get $options -attempts] $facts $request $core [dict get $pairs pair_um2] \
@@ -1999,13 +2317,12 @@ proc yg::size::main {arguments} {
         error "[join [lmap key $stale {string cat $key " passes now: drop yarrowgen:miss:$key from signoff/pending"}] {; }]"
     }
     if {[llength $listed] > 0} {
-        set run "$run, failing the known misses [join $listed {, }]"
         say "every failed constraint is a known miss of the open list: [join $listed {, }]"
     }
-    write_params $params_path $values $run
-    write_dict $dict_path $values $run
+    write_params $params_path $values $run_id $records
+    write_dict $dict_path $values $run_id $records
     say "wrote $params_path and $dict_path"
-    say [format "done in %.1f s wall, %.1f s CPU" [expr {([clock milliseconds] - $start) / 1e3}] $cpu_s]
+    say [format "done in %.1f s wall, %.1f s CPU" $wall_s $cpu_s]
 }
 
 # Known misses

@@ -2,7 +2,8 @@
 #
 # tcltest exits 0 when a case fails, so each file runs in its own tclsh and its summary line is read
 # here. A file that prints no summary, exits non-zero, skips a case or holds no case counts as failed.
-# Every file runs once on each kit (YG_KITS narrows the list while you work), with YG_KIT set. A
+# Every file runs once on each kit (YG_KITS narrows the list while you work), with YG_KIT set, and
+# YG_JOBS files run at once, each with a scratch folder of its own. A
 # failing case listed as yarrowgen:miss:test.FILE.CASE in signoff/pending (FILE without .test) is
 # a known miss and is only reported; a listed miss that passes again on every kit fails, so that its
 # row gets dropped. Rows yarrowgen:miss:sizing.KIT.CHECK belong to the sizing script.
@@ -49,15 +50,65 @@ foreach kit $kits {
         exit 1
     }
 }
+# Run every file on every kit, YG_JOBS at a time, each in a tclsh and a scratch folder of its own
+set jobs 1
+if {[info exists env(YG_JOBS)] && [string is integer -strict $env(YG_JOBS)] && $env(YG_JOBS) > 0} {
+    set jobs $env(YG_JOBS)
+}
+set queue {}
+foreach path $files {
+    foreach kit $kits {
+        lappend queue [list $path $kit]
+    }
+}
+set results [dict create]
+set running 0
+
+# Start one file on one kit, its output collected by a file event
+proc start {path kit} {
+    global running env
+    set env(YG_KIT) $kit
+    set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+        yg_test_[pid]_[file rootname [file tail $path]]_$kit]
+    file delete -force $scratch
+    file mkdir $scratch
+    set channel [open |[list [info nameofexecutable] $path -verbose bpe -tmpdir $scratch 2>@1] r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list collect $channel $path $kit $scratch]
+    set ::collected($channel) ""
+    incr running
+    puts "run.tcl: started [file tail $path] on $kit"
+    flush stdout
+}
+
+# Collect output, and on its end the exit status
+proc collect {channel path kit scratch} {
+    global running results
+    append ::collected($channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel}]
+    file delete -force $scratch
+    dict set results [list $path $kit] [list $status $::collected($channel)]
+    unset ::collected($channel)
+    incr running -1
+}
+
+while {[llength $queue] > 0 || $running > 0} {
+    while {$running < $jobs && [llength $queue] > 0} {
+        start {*}[lindex $queue 0]
+        set queue [lrange $queue 1 end]
+    }
+    vwait running
+}
+
 foreach path $files {
     foreach kit $kits {
         set name "[file tail $path] on $kit"
         puts "== $name"
-        flush stdout
-
-        # Run the file on the kit and keep its output
-        set env(YG_KIT) $kit
-        set status [catch {exec [info nameofexecutable] $path -verbose bpe 2>@1} output options]
+        lassign [dict get $results [list $path $kit]] status output
         puts $output
         set summary [regexp -line -- {^[^:]+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} \
             $output -> total pass skip fail]

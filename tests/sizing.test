@@ -17,10 +17,10 @@ proc size_run {arguments} {
     set scratch [file join [::tcltest::temporaryDirectory] sizing_[clock clicks]]
     file mkdir $scratch
     set command [list tclsh [file join $::root sizing size.tcl] {*}$arguments \
-        -build [file join $scratch build] -report [file join $scratch report.md]]
+        -build [file join $scratch build] -out [file join $scratch out]]
     puts "sizing.test: running $arguments"
     set status [catch {exec {*}$command 2>@1} output]
-    set written [llength [glob -nocomplain -directory [file join $scratch build] sizing.*]]
+    set written [llength [glob -nocomplain -directory [file join $scratch out] *.spice *.tcl]]
     file delete -force $scratch
     return [list $status $written $output]
 }
@@ -378,7 +378,7 @@ proc loop_case {cc_pf floor_us} {
     set plan [yg::size::plan $::sky_facts $request]
     set rows {}
     foreach temp {0 85} f {700e3 900e3} {
-        lappend rows [dict create corner tt temp $temp fptat $f slope_n 1.4]
+        lappend rows [dict create corner tt temp $temp fptat $f slope_n 1.4 iptat 100e-9]
     }
     set loop [yg::size::judge_loop $::sky_facts $request $plan [dict create rows $rows]]
     return [list [format %.3f [expr {[dict get $loop tau_fast_s] * 1e6}]] [dict get $loop fastest temp] \
@@ -396,6 +396,70 @@ test loop-floor-just-under {a floor 0.01 us over the fastest tau fails} -body {
 test loop-floor-just-over {a floor 0.01 us under the fastest tau passes} -body {
     lindex [loop_case 15 4.279] 2
 } -result 0
+
+# Lock cap of the sensor benches
+
+set lock_facts {vref 0.75 fref_hz 1e6}
+set lock_plan {cc_f 15e-12 cs1_f 0.2e-12 cs2_f 1.6e-12 cb1_f 8e-12}
+
+proc lock_row {corner temp f {iptat 100e-9}} {
+    return [dict create corner $corner temp $temp fptat $f slope_n 1.25 iptat $iptat]
+}
+
+proc lock_figures {cap} {
+    return [list [dict get $cap lock_corner] [format %.4f [expr {[dict get $cap lock_loop_s] * 1e6}]] \
+        [format %.4f [expr {[dict get $cap lock_core_s] * 1e6}]] [format %.2f [expr {[dict get $cap lock_total_s] * 1e6}]] \
+        [dict get $cap lock_cap_us]]
+}
+
+test lock-cap-hand {C_S2 halved at 700 kHz: loop 15 pF x 1.25 x 23.5382 mV/(350 kHz x 0.2 pF x 0.75 V) = 8.4065 us,\
+        core 16 pF/((1.6 uS + 100 nA/(1.25 x 23.5382 mV))/2) = 6.4016 us, 8 x 8.4065 + 30/350 kHz = 152.97 us, so 160 us} -body {
+    lock_figures [yg::size::lock_cap $lock_facts {} $lock_plan [list [lock_row tt 0 700e3] [lock_row tt 85 900e3]]]
+} -result {tt 8.4065 6.4016 152.97 160}
+
+test lock-cap-core-longer {C_B1 of 20 pF makes the core's 40 pF/2.4994 uS = 16.0041 us the one that counts, 214 us, so 220 us} -body {
+    set cap [yg::size::lock_cap $lock_facts {} [dict replace $lock_plan cb1_f 20e-12] [list [lock_row tt 0 700e3]]]
+    list [format %.4f [expr {[dict get $cap lock_tau_s] * 1e6}]] [dict get $cap lock_cap_us]
+} -result {16.0041 220}
+
+test lock-cap-orders {the slowest corner sets the cap in both orders} -body {
+    set rows [list [lock_row tt 0 700e3] [lock_row ss 0 650e3]]
+    list [dict get [yg::size::lock_cap $lock_facts {} $lock_plan $rows] lock_corner] \
+        [dict get [yg::size::lock_cap $lock_facts {} $lock_plan [lreverse $rows]] lock_corner]
+} -result {ss ss}
+
+test lock-cap-round-at {a total of exactly 150 us stays 150 us} -body {
+    yg::size::lock_cap_us [expr {(150e-6 - 30.0 / 400e3) / 8}] 400e3
+} -result 150
+
+test lock-cap-round-past {a total just past 150 us is rounded up to 160 us} -body {
+    yg::size::lock_cap_us [expr {(150.01e-6 - 30.0 / 400e3) / 8}] 400e3
+} -result 160
+
+test lock-cap-no-cold-point {points without 0 C can't set the cap} -body {
+    yg::size::lock_cap $lock_facts {} $lock_plan [list [lock_row tt 27 700e3]]
+} -returnCodes error -result {no point at 0 C to set the lock cap}
+
+test lock-cap-garbled {a point without its current is refused} -body {
+    yg::size::lock_cap $lock_facts {} $lock_plan [list [dict create corner tt temp 0 fptat 700e3 slope_n 1.25]]
+} -returnCodes error -match glob -result {*iptat*}
+
+# Reasons of the committed reports
+
+test report-reasons-plain {no reason in the committed reports is printed inside Tcl braces} -body {
+    set lines {}
+    foreach kit {sky130 sg13g2} {
+        set channel [open [file join $root sizing $kit.md]]
+        set text [read $channel]
+        close $channel
+        foreach line [split $text \n] {
+            if {[string match {| `yg_*} $line] && [regexp {[{}]} $line]} {
+                lappend lines $line
+            }
+        }
+    }
+    set lines
+} -result {}
 
 # Cascode unit and pair area
 

@@ -6,7 +6,7 @@
 * tau ln 10, with tau = R_on C_S2 near V_REF, where the gate is weakest.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include build/sky130/sizing.spice
+.include sizing/sky130.spice
 .temp 0
 
 * supply, V_REF and one clock edge

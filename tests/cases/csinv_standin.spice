@@ -14,10 +14,10 @@ r1 d s 1meg
 r1 d s 1meg
 .ends yg_bench_pmos
 
-.subckt yg_csinv in out vbn vbp vdd vss
+.subckt yg_csinv_vco in out vbn vbp vdd vss
 btarget step vss v = v(vdd) * 0.5 * (1 - tanh(1e4 * (v(in) - v(vdd) / 2)))
 rstep step target 1k
 cstep target vss 1f
 bdrive vss out i = (v(target) - v(out)) * 1e-12 * ln(2) / (v(vbn) < 0.15 ? d1 : (v(vbn) < 0.3 ? d2 : d4))
 cout out vss 1p
-.ends yg_csinv
+.ends yg_csinv_vco

@@ -3,7 +3,7 @@
 * Each gate is an ideal conductance whose resistance steps from r_low to r_ref as node C passes
 * 0.3 V, so that the bench sees four values the test chooses.
 
-.subckt yg_tgpair A B C P1 P1B P2 P2B VDD VSS
+.subckt yg_tgpair_cs A B C P1 P1B P2 P2B VDD VSS
 ba A C i = v(A,C) / (v(C) < 0.3 ? {ra_low} : {ra_ref})
 bb B C i = v(B,C) / (v(C) < 0.3 ? {rb_low} : {rb_ref})
-.ends yg_tgpair
+.ends yg_tgpair_cs

@@ -42,13 +42,13 @@ with whole columns of C_S1 and equal halves of C_S2. A refused dict writes nothi
 You instantiate the sensor's array inside Magic as follows.
 
 ```tcl
-set caps [yg::caparray [dict create kit sky130 name yg_caparray_16x2 \
+set caps [yg::caparray [dict create kit sky130 name yg_caparray_cs \
     units2 [dict get $sizes yg_cs2_units] units1 [dict get $sizes yg_cs1_units] \
     w [dict get $sizes yg_cmim_w] l [dict get $sizes yg_cmim_l]]]
 ```
 
-The proc writes `yg_caparray_16x2.mag` with its subcells `yg_caparray_16x2_unit` and
-`yg_caparray_16x2_dummy`, and the netlist `yg_caparray_16x2.spice`. The netlist is written from the
+The proc writes `yg_caparray_cs.mag` with its subcells `yg_caparray_cs_unit` and
+`yg_caparray_cs_dummy`, and the netlist `yg_caparray_cs.spice`. The netlist is written from the
 parameters, one instance for each unit with the top plate first, and holds no dummies. The returned
 dict carries `cell`, `ports`, `pins`, `bbox`, `units` and `c1_lead_um`.
 
@@ -94,7 +94,7 @@ C = Ca (w + dw)(l + dw) for each plate with Ca = 2.0 fF/µm² and dw = 0.15 µm.
 0.15 fF/µm and C0 = Ca dw² = 0.045 fF. The kit file holds Ca and dw as `mim_ca_f_um2` and `mim_dw_um`.
 
 The table comes from the run `tclsh checks/mim_count.tcl -expect 8.0052 -within 1
-build/sky130/mag/yg_caparray_16x2.mag C2 C1` of 2026-12-22, where 8.0052 is Q2/Q1 of the bench at
+build/sky130/mag/yg_caparray_cs.mag C2 C1` of 2026-12-22, where 8.0052 is Q2/Q1 of the bench at
 tt.
 
 | net | plates | area (µm²) | perimeter (µm) | C (fF) |
