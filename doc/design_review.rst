@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows the findings R1 to R13 of *Design review of the yarrowgen plan* and the cases of
+This table follows the findings of *Design review of the yarrowgen plan* and the cases of
 the second review of the plan. Each row gives the failing case, its severity, the fix or the reason
 for none, and the test or run that covers it. Where a part is not built yet, the row names the issue
 that builds it and the pending row that keeps it open.
@@ -31,8 +31,8 @@ Findings R1 to R13
      - high
      - CI could run past 60 minutes once the fault re-simulations are counted.
      - Every run of ``signoff run``, faults included, counts against 50 minutes on 2 cores.
-     - Not measured yet for the sensor. The lock cost is measured in issue 6
-       (``yarrowgen:bench:speed``).
+     - The primitives' share is measured (R35 below). The sensor configurations are not built yet,
+       and the lock cost is measured with ``yarrowgen:bench:speed``.
    * - R3
      - high
      - Five 20-period means don't fit the simulated-time budget at 330 kHz.
@@ -178,6 +178,77 @@ and 1.1 × VDD.
        SG13G2 the plates need 19523 µm² with MIM (*Core connection on SKY130 and SG13G2*,
        Budgets), which the SG13G2 sizing must win back (issue 4).
 
+Findings R35, R36, R39, R40 and R42
+-----------------------------------
+
+These findings concern CI's time budget and the committed sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R35
+     - high
+     - CI took 39 minutes with the primitives alone, 30 of them in the two sizing runs, whose 1 s
+       VDD ramps no core count shortens, and the ``failing_test`` fault ran the own tests of both
+       kits again inside each primitive configuration.
+     - The sizing files are committed, and CI runs ``make size-check`` in place of the sizing. The
+       fault runs ``make check TESTS=kit.test YG_KITS=KIT`` alone. ``make test`` runs the own tests,
+       both size checks and both layouts as parallel make jobs, and the test runner starts one file
+       a core. The slow ramps step at half of their last window, and the sizing counts its cores
+       without the ``OMP_NUM_THREADS`` of its ngspice runs, which had made every SKY130 run after the
+       first go one at a time.
+     - ``.ci/run`` and ``make test`` print the seconds of every step, and the README gives the
+       figures of a clean-clone run under ``taskset -c 0,1`` (CI_RUN). *Time step of the slow VDD
+       ramps* compares the new step with the old one at all 40 slow points of both kits.
+   * - R36
+     - medium
+     - ``yg_caparray_16x2`` was drawn on SG13G2 with C_S2:C_S1 = 12:2, and any count in a cell name
+       goes stale at the next sizing.
+     - The sensor's cells are named by role on both kits: ``yg_pair_ptat``, ``yg_mirror_f2i``,
+       ``yg_caparray_cs``, ``yg_tgpair_cs``, ``yg_csinv_vco`` and ``yg_corebias``. The cells at more
+       sizes keep sizes in their names.
+     - Both primitive configurations sign off the renamed cells (``signoff run
+       signoff/prims_sky130.toml`` and ``signoff/prims_sg13g2.toml``, 2026-12-23).
+   * - R39
+     - high
+     - A size check that repeats only eqs. (4) to (7) and one operating point passes an edited script,
+       kit file or request, and SKY130 had no request.
+     - Each committed file records the sha256 of every input of its run (``size.tcl``, ``core.tcl``,
+       ``kit.tcl``, the kit file, the request, every model file the decks include and the text of
+       ``ngspice -v``), and the check names the input that differs. SKY130 has
+       ``sizing/sky130.req``. ``make size`` is phony, and the size check is a step of ``make test``,
+       never a prerequisite of ``make layout``.
+     - Tests ``committed-inputs``, ``input-script``, ``input-kit-file``, ``input-request``,
+       ``input-model``, ``input-ngspice``, ``input-request-added`` and ``input-model-dropped`` in
+       ``tests/sizecheck.test``, on both kits. The ``cs1_merged`` fault still builds its layout from
+       the committed sizes.
+   * - R40
+     - high
+     - A value edited by hand (C_C from 12.5 to 18 pF) or a merge of two sizings passes a check that
+       looks only at the tt operating point.
+     - Each file carries the sha256 of its body, the three files share one run id, and the check fails
+       on a body that doesn't match, on files of two runs, on a key that is missing, repeated, not a
+       number or different between the ``.spice`` and the ``.tcl``, and on a value that the arithmetic
+       of eqs. (4) to (7) does not give.
+     - Tests ``moved-raw``, ``moved-iptat``, ``moved-vs`` (a value moved by 0.2 %, with and without
+       new hashes, through ``make size-check``), ``moved-cc``, ``body-edited``, ``two-runs``,
+       ``file-*``, ``key-*`` and ``tolerance-*`` in ``tests/sizecheck.test``.
+   * - R42
+     - high
+     - A lock cap of 150 µs is too short for the C_S2 fault at the committed sizes (157 and 173 µs).
+     - The sizing computes the cap from the committed sizes and writes it as ``yg_lock_cap_us``, with
+       the faulted frequency and the time constant beside it, and the size check repeats its
+       arithmetic.
+     - 160 µs on SKY130 and 180 µs on SG13G2 in the sizing reports, Lock cap (runs
+       ``sky130-20261223T192803Z`` and ``sg13g2-20261223T192900Z``). Tests ``lock-cap-*`` in
+       ``tests/sizing.test``. No bench reads the cap yet (``yarrowgen:bench:lock``).
+
 Review of the core connection
 -----------------------------
 
@@ -317,6 +388,22 @@ You can compare each figure that ``signoff`` does not re-simulate with a second 
      - 1.5995 pF of MIM plate from the kit formula
      - the same within 0.001 % from an AC run of 16 unit instances
      - ``tclsh sizing/size.tcl sky130``, 2026-12-22
+   * - operating point of the size check at tt, 27 °C
+     - V_S 71.4407 mV, I_PTAT 125.471 nA, f_PTAT 762.034 kHz on SKY130; V_S 65.7896 mV, I_PTAT
+       86.645 nA, f_PTAT 657.896 kHz on SG13G2 (``make size-check``)
+     - by hand from the committed V_S, C_S2 and V_REF: 71.4407 mV × 1 MHz × 1.7563 pF = 125.471 nA
+       and 8 × (1 MHz/0.75 V) × 71.4407 mV = 762.034 kHz; 65.7896 mV × 1 MHz × 1.3170 pF = 86.645 nA
+       and 6 × (1 MHz/0.6 V) × 65.7896 mV = 657.896 kHz. The committed reports give 125.473 nA and
+       86.646 nA (from the unrounded C_S2) and the same V_S and f_PTAT.
+     - ``make size-check`` against the runs ``sky130-20261223T192803Z`` and
+       ``sg13g2-20261223T192900Z``
+   * - lock cap
+     - 157.1 µs on SKY130 (8 × 8.870 µs + 86.2 µs), 160 µs after rounding, in the *SKY130 sizing
+       report*, Lock cap
+     - 157 µs in *Design review of the yarrowgen plan*, R42, for the same f_PTAT(0 °C) of 696 kHz.
+       The formula is held by hand in test ``lock-cap-hand`` (15 pF × 1.25 × 23.5382 mV/(350 kHz ×
+       0.2 pF × 0.75 V) = 8.4065 µs, 152.97 µs in all)
+     - ``make size KIT=sky130``, run ``sky130-20261223T192803Z``
 
 Weaknesses found while building
 -------------------------------

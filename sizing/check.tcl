@@ -188,19 +188,9 @@ proc yg::sizecheck::facts {kit values} {
 proc yg::sizecheck::plan_failures {facts request values} {
     set plan [yg::size::plan $facts $request [dict get $values yg_cs1_units]]
     set failures [dict get $plan failures]
-    set planned [dict create \
-        yg_cs2_units [dict get $plan cs2_units] \
-        yg_cmim_w [dict get $plan cmim_w] \
-        yg_cmim_l [dict get $plan cmim_l] \
-        yg_cs2_pf [format %.4f [expr {[dict get $plan cs2_mim_f] * 1e12}]] \
-        yg_cs1_pf [format %.4f [expr {[dict get $plan cs1_mim_f] * 1e12}]] \
-        yg_cs2_wired_pf [format %.4f [expr {[dict get $plan cs2_f] * 1e12}]] \
-        yg_cs1_wired_pf [format %.4f [expr {[dict get $plan cs1_f] * 1e12}]] \
-        yg_cc_pf [format %.3f [expr {[dict get $plan cc_f] * 1e12}]] \
-        yg_cb1_pf [format %.3f [expr {[dict get $plan cb1_f] * 1e12}]] \
-        yg_cb2_pf [format %.3f [expr {[dict get $plan cb2_f] * 1e12}]] \
-        yg_lock_cap_us [yg::size::lock_cap_us [expr {[dict get $values yg_lock_tau_us] * 1e-6}] \
-            [expr {[dict get $values yg_lock_fault_khz] * 1e3}]]]
+    set planned [yg::size::plan_values $plan]
+    dict set planned yg_lock_cap_us [yg::size::lock_cap_us [expr {[dict get $values yg_lock_tau_us] * 1e-6}] \
+        [expr {[dict get $values yg_lock_fault_khz] * 1e3}]]
     dict for {name value} $planned {
         if {$value != [dict get $values $name]} {
             lappend failures "$name: the arithmetic gives $value, the committed file [dict get $values $name]"

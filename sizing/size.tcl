@@ -1237,21 +1237,11 @@ proc yg::size::values {facts request plan switch pairs judged loop} {
         yg_pair_ratio [dict get $request ratio_k] \
         yg_casc_units [dict get $request casc_units] \
         yg_casc_ratio [dict get $request casc_ratio] \
-        yg_cmim_w [dict get $plan cmim_w] \
-        yg_cmim_l [dict get $plan cmim_l] \
-        yg_cs2_units [dict get $plan cs2_units] \
-        yg_cs1_units [dict get $plan cs1_units] \
-        yg_cs2_pf [format %.4f [expr {[dict get $plan cs2_mim_f] * 1e12}]] \
-        yg_cs1_pf [format %.4f [expr {[dict get $plan cs1_mim_f] * 1e12}]] \
+        {*}[plan_values $plan] \
         yg_unit_wiring_ff [dict get $request unit_wiring_ff] \
-        yg_cs2_wired_pf [format %.4f [expr {[dict get $plan cs2_f] * 1e12}]] \
-        yg_cs1_wired_pf [format %.4f [expr {[dict get $plan cs1_f] * 1e12}]] \
         yg_tg_wn [dict get $switch tg_wn] \
         yg_tg_wp [dict get $switch tg_wp] \
         yg_tg_l [dict get $request tg_l] \
-        yg_cc_pf [format %.3f [expr {[dict get $plan cc_f] * 1e12}]] \
-        yg_cb1_pf [format %.3f [expr {[dict get $plan cb1_f] * 1e12}]] \
-        yg_cb2_pf [format %.3f [expr {[dict get $plan cb2_f] * 1e12}]] \
         yg_fptat_0c_khz [format %.2f [expr {[dict get $judged tt_f0] / 1e3}]] \
         yg_fptat_27c_khz [format %.3f [expr {[dict get $judged tt_f27] / 1e3}]] \
         yg_fptat_85c_khz [format %.2f [expr {[dict get $judged tt_f85] / 1e3}]] \
@@ -1290,6 +1280,22 @@ proc yg::size::values {facts request plan switch pairs judged loop} {
         dict set values yg_${key}_l [dict get $request ${key}_l]
     }
     return $values
+}
+
+# Return the values that the arithmetic of eqs. (4) to (7) sets, as they are written
+proc yg::size::plan_values {plan} {
+    return [dict create \
+        yg_cmim_w [dict get $plan cmim_w] \
+        yg_cmim_l [dict get $plan cmim_l] \
+        yg_cs2_units [dict get $plan cs2_units] \
+        yg_cs1_units [dict get $plan cs1_units] \
+        yg_cs2_pf [format %.4f [expr {[dict get $plan cs2_mim_f] * 1e12}]] \
+        yg_cs1_pf [format %.4f [expr {[dict get $plan cs1_mim_f] * 1e12}]] \
+        yg_cs2_wired_pf [format %.4f [expr {[dict get $plan cs2_f] * 1e12}]] \
+        yg_cs1_wired_pf [format %.4f [expr {[dict get $plan cs1_f] * 1e12}]] \
+        yg_cc_pf [format %.3f [expr {[dict get $plan cc_f] * 1e12}]] \
+        yg_cb1_pf [format %.3f [expr {[dict get $plan cb1_f] * 1e12}]] \
+        yg_cb2_pf [format %.3f [expr {[dict get $plan cb2_f] * 1e12}]]]
 }
 
 proc yg::size::write_params {path values run_id records} {

@@ -9,43 +9,44 @@ VDD at which the kick starts the core.
 
 You can read the comparison below. The old runs are the decks of `make size` at main 8a6d6a0 (step cap
 10 µs, run of 2026-12-23), and the new runs are the decks of the committed sizing runs
-`sky130-20261223T190702Z` and `sg13g2-20261223T190749Z` (step cap 100 µs), with the same sizes. Each
+`sky130-20261223T192803Z` and `sg13g2-20261223T192900Z` (step cap 100 µs), with the same sizes. Each
 row holds the four points of one run (0 and 27 °C, 0.9 and 1.1 × VDD). The table was made by reading
 the ngspice logs and CPU times of both sets of runs.
 
 | kit | corner | ramp (ms) | largest change of V_S (µV) | largest change of the start time (ms) | CPU, old (s) | CPU, new (s) |
 |---|---|---|---|---|---|---|
-| SKY130 | tt | 100 | 0.10 | 0.033 | 16.4 | 5.5 |
-| SKY130 | ss | 100 | 0.10 | 0.039 | 14.7 | 5.6 |
-| SKY130 | ff | 100 | 0.00 | 0.035 | 14.8 | 5.8 |
-| SKY130 | sf | 100 | 0.00 | 0.035 | 17.4 | 5.3 |
-| SKY130 | fs | 100 | 0.00 | 0.028 | 18.4 | 5.2 |
-| SKY130 | tt | 1000 | 0.00 | 0.048 | 114.0 | 13.6 |
-| SKY130 | ss | 1000 | 0.00 | 0.093 | 110.6 | 13.4 |
-| SKY130 | ff | 1000 | 0.00 | 0.088 | 105.8 | 13.5 |
-| SKY130 | sf | 1000 | 0.00 | 0.081 | 114.3 | 13.2 |
-| SKY130 | fs | 1000 | 0.00 | 0.078 | 112.6 | 13.4 |
-| SG13G2 | tt | 100 | 0.00 | 0.035 | 26.2 | 4.5 |
-| SG13G2 | ss | 100 | 0.00 | 0.024 | 25.6 | 4.5 |
-| SG13G2 | ff | 100 | 0.00 | 0.034 | 25.9 | 4.6 |
-| SG13G2 | sf | 100 | 0.00 | 0.037 | 26.3 | 4.5 |
-| SG13G2 | fs | 100 | 0.10 | 0.047 | 27.1 | 4.5 |
-| SG13G2 | tt | 1000 | 0.00 | 0.095 | 246.1 | 20.9 |
-| SG13G2 | ss | 1000 | 0.00 | 0.089 | 241.4 | 20.9 |
-| SG13G2 | ff | 1000 | 0.00 | 0.058 | 242.2 | 21.1 |
-| SG13G2 | sf | 1000 | 0.00 | 0.086 | 237.4 | 21.0 |
-| SG13G2 | fs | 1000 | 0.00 | 0.085 | 240.3 | 20.9 |
+| SKY130 | tt | 100 | 0.10 | 0.033 | 16.4 | 6.5 |
+| SKY130 | ss | 100 | 0.10 | 0.039 | 14.7 | 6.3 |
+| SKY130 | ff | 100 | 0.00 | 0.035 | 14.8 | 7.0 |
+| SKY130 | sf | 100 | 0.00 | 0.035 | 17.4 | 6.8 |
+| SKY130 | fs | 100 | 0.00 | 0.028 | 18.4 | 6.6 |
+| SKY130 | tt | 1000 | 0.00 | 0.048 | 114.0 | 15.0 |
+| SKY130 | ss | 1000 | 0.00 | 0.093 | 110.6 | 15.4 |
+| SKY130 | ff | 1000 | 0.00 | 0.088 | 105.8 | 15.3 |
+| SKY130 | sf | 1000 | 0.00 | 0.081 | 114.3 | 14.9 |
+| SKY130 | fs | 1000 | 0.00 | 0.078 | 112.6 | 15.5 |
+| SG13G2 | tt | 100 | 0.00 | 0.035 | 26.2 | 5.2 |
+| SG13G2 | ss | 100 | 0.00 | 0.024 | 25.6 | 5.1 |
+| SG13G2 | ff | 100 | 0.00 | 0.034 | 25.9 | 5.3 |
+| SG13G2 | sf | 100 | 0.00 | 0.037 | 26.3 | 4.8 |
+| SG13G2 | fs | 100 | 0.10 | 0.047 | 27.1 | 4.8 |
+| SG13G2 | tt | 1000 | 0.00 | 0.095 | 246.1 | 22.8 |
+| SG13G2 | ss | 1000 | 0.00 | 0.089 | 241.4 | 22.5 |
+| SG13G2 | ff | 1000 | 0.00 | 0.058 | 242.2 | 22.7 |
+| SG13G2 | sf | 1000 | 0.00 | 0.086 | 237.4 | 22.5 |
+| SG13G2 | fs | 1000 | 0.00 | 0.085 | 240.3 | 22.5 |
 
 V_S is printed with six digits, so 0.1 µV is the resolution of the logs. The start time is the last
 time at which V_S stood 1 % off its end value, and it moved by less than 0.1 ms of a 100 ms or 1 s
 ramp, which is under 0.1 % of VDD. Every point passes its checks in both runs.
 
-On 8 cores the wall time of `make size` fell from 815.5 s to 47.5 s on SKY130 and from 280.9 s to
-26.9 s on SG13G2. The earlier figures come from the sizing of main 8a6d6a0, with both kits run side
+On 8 cores the wall time of `make size` fell from 815.5 s to 56.4 s on SKY130 and from 280.9 s to
+29.2 s on SG13G2. The earlier figures come from the sizing of main 8a6d6a0, with both kits run side
 by side on 2026-12-23, and the new ones from the committed runs named above. Most of the SKY130 gain came from a
 second change: the script counted its cores with `nproc`, which obeys the `OMP_NUM_THREADS=1` that
 each ngspice run sets, so after the first run every SKY130 run went one at a time. The longest
 single run of the earlier sizing was a 1 s ramp of 246 s on SG13G2 and 114 s on SKY130. The sizing
 steps still depend on each other (switch, pair, core, pair again at the core's current, core again,
-slow ramps), so a run now takes two to four times its longest single run, 21 s on SG13G2 and 14 s
-on SKY130.
+slow ramps), so a run still takes longer than its longest single run: 1.3 times on SG13G2 (a 1 s
+ramp of 22.8 s) and 3.6 times on SKY130 (15.5 s), where the pair and the core are simulated twice,
+the second time at the current that the core really carries.
