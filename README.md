@@ -63,7 +63,23 @@ row each. No release is cut while that list holds a row.
 The steps below were timed by the clean-clone run of `.ci/run` under `taskset -c 0,1` named under
 the table, which stands for a machine of 2 cores.
 
-STEP_TIMES
+| step | seconds | runs beside |
+|---|---|---|
+| install packages (already installed) | 4 | |
+| tools present | 0 | |
+| size check, SKY130 | 8 | the own tests and the layouts |
+| size check, SG13G2 | 2 | the own tests and the layouts |
+| layout, SKY130 | 5 | the own tests |
+| layout, SG13G2 | 4 | the own tests |
+| own tests, both kits (1125 cases, 5 listed misses) | 100 | the size checks and layouts |
+| `signoff run signoff/prims_sky130.toml` (SIGNOFF PASS) | 66 | |
+| `signoff run signoff/prims_sg13g2.toml` (SIGNOFF PASS) | 56 | |
+| `make test` | 222 | |
+| all of `.ci/run` | 226 | |
+
+The run was `bash .ci/run` with `CI=true` and an empty HOME, on a fresh clone of main at 9d6fea8,
+2026-12-23. Everything apart from the sensor configurations, which are not built yet, takes 3 min 46
+s there, against the 12 minutes that the plan allows it.
 
 ## Sizing
 
@@ -487,7 +503,7 @@ mismatch will show in the Monte Carlo rows of the sensor.
 | `kits/` | kit facts, one Tcl file a kit |
 | `tcl/yarrowgen/` | the Magic Tcl package |
 | `layout/` | Magic batch scripts that draw the cells at the sensor's sizes and at more sizes |
-| `sizing/` | sizing script and its reports |
+| `sizing/` | sizing script, size check, requests, and the committed sizes and reports that `make size` writes |
 | `benches/` | ngspice benches that `signoff` runs |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | own tests (tcltest), their inputs in `tests/cases/` and fault patches in `tests/faults/` |
