@@ -248,7 +248,7 @@ These findings concern CI's time budget and the committed sizes.
        the faulted frequency and the time constant beside it, and the size check repeats its
        arithmetic.
      - 160 µs on SKY130 and 180 µs on SG13G2 in the sizing reports, Lock cap (runs
-       ``sky130-20261223T192803Z`` and ``sg13g2-20261223T192900Z``). Tests ``lock-cap-*`` in
+       ``sky130-20261223T194108Z`` and ``sg13g2-20261223T194206Z``). Tests ``lock-cap-*`` in
        ``tests/sizing.test``. No bench reads the cap yet (``yarrowgen:bench:lock``).
 
 Review of the core connection
@@ -397,15 +397,15 @@ You can compare each figure that ``signoff`` does not re-simulate with a second 
        and 8 × (1 MHz/0.75 V) × 71.4407 mV = 762.034 kHz; 65.7896 mV × 1 MHz × 1.3170 pF = 86.645 nA
        and 6 × (1 MHz/0.6 V) × 65.7896 mV = 657.896 kHz. The committed reports give 125.473 nA and
        86.646 nA (from the unrounded C_S2) and the same V_S and f_PTAT.
-     - ``make size-check`` against the runs ``sky130-20261223T192803Z`` and
-       ``sg13g2-20261223T192900Z``
+     - ``make size-check`` against the runs ``sky130-20261223T194108Z`` and
+       ``sg13g2-20261223T194206Z``
    * - lock cap
      - 157.1 µs on SKY130 (8 × 8.870 µs + 86.2 µs), 160 µs after rounding, in the *SKY130 sizing
        report*, Lock cap
      - 157 µs in *Design review of the yarrowgen plan*, R42, for the same f_PTAT(0 °C) of 696 kHz.
        The formula is held by hand in test ``lock-cap-hand`` (15 pF × 1.25 × 23.5382 mV/(350 kHz ×
        0.2 pF × 0.75 V) = 8.4065 µs, 152.97 µs in all)
-     - ``make size KIT=sky130``, run ``sky130-20261223T192803Z``
+     - ``make size KIT=sky130``, run ``sky130-20261223T194108Z``
 
 Weaknesses found while building
 -------------------------------

@@ -378,7 +378,9 @@ proc yg::core::simulate_slow {facts sizes topology folder fast {strict 1}} {
     set batch {}
     set wanted {}
     set runs {}
-    foreach ramp $slow_ramps_us {
+
+    # Start the longest ramps first, so that the short ones fill the cores left over
+    foreach ramp [lsort -integer -decreasing $slow_ramps_us] {
         set slow_sizes [dict merge $sizes [dict create ramp_us $ramp settle_us [expr {$ramp + $slow_hold_us}] \
             window_us [expr {$slow_hold_us / 5}]]]
         foreach corner $corners {
@@ -388,23 +390,8 @@ proc yg::core::simulate_slow {facts sizes topology folder fast {strict 1}} {
             lappend runs [list $ramp $corner $slow_sizes]
         }
     }
-
-    # Start the longest ramps first, so that the short ones fill the cores left over
-    set keyed {}
-    foreach run $runs {
-        lappend keyed [list [lindex $run 0] [llength $keyed]]
-    }
-    set order [lsort -integer -decreasing -index 0 $keyed]
-    set logs [dict create]
-    foreach item $order log [yg::size::run_batch [lmap item $order {lindex $batch [lindex $item 1]}] \
-            [yg::size::jobs] $facts] {
-        dict set logs [lindex $item 1] $log
-    }
     set results [dict create]
-    set index 0
-    foreach run $runs names $wanted {
-        set log [dict get $logs $index]
-        incr index
+    foreach run $runs log [yg::size::run_batch $batch [yg::size::jobs] $facts] names $wanted {
         lassign $run ramp corner slow_sizes
         if {[catch {judge_slow $facts $slow_sizes $topology $corner [yg::size::parse_output $log $names] $fast} \
                 points]} {

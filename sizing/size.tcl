@@ -1170,7 +1170,7 @@ proc yg::size::judge_loop {facts request plan judged} {
             [expr {1e6 * $tau_fast}] [dict get $fastest corner] [dict get $fastest temp] $floor_us]
     }
     return [dict merge [dict create slowest $slowest tau_s $tau fastest $fastest tau_fast_s $tau_fast \
-        failures $failures] [lock_cap $facts $request $plan $rows]]
+        failures $failures] [lock_cap $facts $plan $rows]]
 }
 
 # Lock cap of the sensor benches
@@ -1181,11 +1181,7 @@ proc yg::size::judge_loop {facts request plan judged} {
 # whichever is longer, plus three windows of 10 periods, and the largest corner sets it, rounded up to
 # 10 us. The core's time constant is 2 C_B1/(g_CS2 + g_M2), with g_M2 = I/(n V_T), and both
 # conductances halve with C_S2.
-proc yg::size::lock_cap {facts request plan rows} {
-    variable lock_taus
-    variable lock_windows
-    variable lock_periods
-    set cap_s 0.0
+proc yg::size::lock_cap {facts plan rows} {
     set worst {}
     foreach row $rows {
         if {[dict get $row temp] != 0} {
@@ -1199,9 +1195,8 @@ proc yg::size::lock_cap {facts request plan rows} {
             [dict get $row iptat] / ([dict get $row slope_n] * $vt)) / 2.0}]
         set core_s [expr {2.0 * [dict get $plan cb1_f] / $conductance}]
         set tau_s [expr {max($loop_s, $core_s)}]
-        set total_s [expr {$lock_taus * $tau_s + $lock_windows * $lock_periods / $fault_hz}]
-        if {$worst eq "" || $total_s > $cap_s} {
-            set cap_s $total_s
+        set total_s [lock_total_s $tau_s $fault_hz]
+        if {$worst eq "" || $total_s > [dict get $worst lock_total_s]} {
             set worst [dict create lock_corner [dict get $row corner] lock_fault_hz $fault_hz lock_loop_s $loop_s \
                 lock_core_s $core_s lock_tau_s $tau_s lock_total_s $total_s]
         }
@@ -1213,13 +1208,17 @@ proc yg::size::lock_cap {facts request plan rows} {
     return $worst
 }
 
-# Round eight time constants and three 10-period windows up to whole 10 us
-proc yg::size::lock_cap_us {tau_s fault_hz} {
+# Return eight time constants and three 10-period windows in seconds
+proc yg::size::lock_total_s {tau_s fault_hz} {
     variable lock_taus
     variable lock_windows
     variable lock_periods
-    set total_us [expr {1e6 * ($lock_taus * $tau_s + $lock_windows * $lock_periods / $fault_hz)}]
-    return [expr {10 * int(ceil($total_us / 10.0 - 1e-9))}]
+    return [expr {$lock_taus * $tau_s + $lock_windows * $lock_periods / $fault_hz}]
+}
+
+# Round the lock time up to whole 10 us
+proc yg::size::lock_cap_us {tau_s fault_hz} {
+    return [expr {10 * int(ceil(1e5 * [lock_total_s $tau_s $fault_hz] - 1e-9))}]
 }
 
 # Outputs

@@ -414,18 +414,18 @@ proc lock_figures {cap} {
 
 test lock-cap-hand {C_S2 halved at 700 kHz: loop 15 pF x 1.25 x 23.5382 mV/(350 kHz x 0.2 pF x 0.75 V) = 8.4065 us,\
         core 16 pF/((1.6 uS + 100 nA/(1.25 x 23.5382 mV))/2) = 6.4016 us, 8 x 8.4065 + 30/350 kHz = 152.97 us, so 160 us} -body {
-    lock_figures [yg::size::lock_cap $lock_facts {} $lock_plan [list [lock_row tt 0 700e3] [lock_row tt 85 900e3]]]
+    lock_figures [yg::size::lock_cap $lock_facts $lock_plan [list [lock_row tt 0 700e3] [lock_row tt 85 900e3]]]
 } -result {tt 8.4065 6.4016 152.97 160}
 
 test lock-cap-core-longer {C_B1 of 20 pF makes the core's 40 pF/2.4994 uS = 16.0041 us the one that counts, 214 us, so 220 us} -body {
-    set cap [yg::size::lock_cap $lock_facts {} [dict replace $lock_plan cb1_f 20e-12] [list [lock_row tt 0 700e3]]]
+    set cap [yg::size::lock_cap $lock_facts [dict replace $lock_plan cb1_f 20e-12] [list [lock_row tt 0 700e3]]]
     list [format %.4f [expr {[dict get $cap lock_tau_s] * 1e6}]] [dict get $cap lock_cap_us]
 } -result {16.0041 220}
 
 test lock-cap-orders {the slowest corner sets the cap in both orders} -body {
     set rows [list [lock_row tt 0 700e3] [lock_row ss 0 650e3]]
-    list [dict get [yg::size::lock_cap $lock_facts {} $lock_plan $rows] lock_corner] \
-        [dict get [yg::size::lock_cap $lock_facts {} $lock_plan [lreverse $rows]] lock_corner]
+    list [dict get [yg::size::lock_cap $lock_facts $lock_plan $rows] lock_corner] \
+        [dict get [yg::size::lock_cap $lock_facts $lock_plan [lreverse $rows]] lock_corner]
 } -result {ss ss}
 
 test lock-cap-round-at {a total of exactly 150 us stays 150 us} -body {
@@ -437,11 +437,11 @@ test lock-cap-round-past {a total just past 150 us is rounded up to 160 us} -bod
 } -result 160
 
 test lock-cap-no-cold-point {points without 0 C can't set the cap} -body {
-    yg::size::lock_cap $lock_facts {} $lock_plan [list [lock_row tt 27 700e3]]
+    yg::size::lock_cap $lock_facts $lock_plan [list [lock_row tt 27 700e3]]
 } -returnCodes error -result {no point at 0 C to set the lock cap}
 
 test lock-cap-garbled {a point without its current is refused} -body {
-    yg::size::lock_cap $lock_facts {} $lock_plan [list [dict create corner tt temp 0 fptat 700e3 slope_n 1.25]]
+    yg::size::lock_cap $lock_facts $lock_plan [list [dict create corner tt temp 0 fptat 700e3 slope_n 1.25]]
 } -returnCodes error -match glob -result {*iptat*}
 
 # Reasons of the committed reports

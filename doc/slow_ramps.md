@@ -9,7 +9,9 @@ VDD at which the kick starts the core.
 
 You can read the comparison below. The old runs are the decks of `make size` at main 8a6d6a0 (step cap
 10 µs, run of 2026-12-23), and the new runs are the decks of the committed sizing runs
-`sky130-20261223T192803Z` and `sg13g2-20261223T192900Z` (step cap 100 µs), with the same sizes. Each
+`sky130-20261223T192803Z` and `sg13g2-20261223T192900Z` (step cap 100 µs), with the same sizes. The
+committed runs `sky130-20261223T194108Z` and `sg13g2-20261223T194206Z` simulate the same decks and
+only start the 1 s ramps first. Each
 row holds the four points of one run (0 and 27 °C, 0.9 and 1.1 × VDD). The table was made by reading
 the ngspice logs and CPU times of both sets of runs.
 
@@ -41,12 +43,13 @@ time at which V_S stood 1 % off its end value, and it moved by less than 0.1 ms 
 ramp, which is under 0.1 % of VDD. Every point passes its checks in both runs.
 
 On 8 cores the wall time of `make size` fell from 815.5 s to 56.4 s on SKY130 and from 280.9 s to
-29.2 s on SG13G2. The earlier figures come from the sizing of main 8a6d6a0, with both kits run side
-by side on 2026-12-23, and the new ones from the committed runs named above. Most of the SKY130 gain came from a
+29.2 s on SG13G2 in the runs of the table, and the committed runs took 58.1 s and 32.7 s. The
+earlier figures come from the sizing of main 8a6d6a0, with both kits run side by side on
+2026-12-23. Most of the SKY130 gain came from a
 second change: the script counted its cores with `nproc`, which obeys the `OMP_NUM_THREADS=1` that
 each ngspice run sets, so after the first run every SKY130 run went one at a time. The longest
 single run of the earlier sizing was a 1 s ramp of 246 s on SG13G2 and 114 s on SKY130. The sizing
 steps still depend on each other (switch, pair, core, pair again at the core's current, core again,
-slow ramps), so a run still takes longer than its longest single run: 1.3 times on SG13G2 (a 1 s
-ramp of 22.8 s) and 3.6 times on SKY130 (15.5 s), where the pair and the core are simulated twice,
+slow ramps), so a run of the table still takes longer than its longest single run: 1.3 times on SG13G2 (a
+1 s ramp of 22.8 s) and 3.6 times on SKY130 (15.5 s), where the pair and the core are simulated twice,
 the second time at the current that the core really carries.
