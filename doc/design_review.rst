@@ -204,8 +204,8 @@ These findings concern CI's time budget and the committed sizes.
        without the ``OMP_NUM_THREADS`` of its ngspice runs, which had made every SKY130 run after the
        first go one at a time.
      - ``.ci/run`` and ``make test`` print the seconds of every step, and the README gives the
-       figures of a clean-clone run under ``taskset -c 0,1``: 226 s in all for main at 9d6fea8,
-       2026-12-23, of which 122 s are the two primitive configurations, their fault runs taking 17 s
+       figures of a clean-clone run under ``taskset -c 0,1``: 185 s in all for main at f0326e8,
+       2026-12-23, of which 106 s are the two primitive configurations, their fault runs taking 15 s
        and 12 s. *Time step of the slow VDD
        ramps* compares the new step with the old one at all 40 slow points of both kits.
    * - R36

@@ -65,20 +65,20 @@ the table, which stands for a machine of 2 cores.
 
 | step | seconds | runs beside |
 |---|---|---|
-| install packages (already installed) | 4 | |
+| install packages (already installed) | 2 | |
 | tools present | 0 | |
-| size check, SKY130 | 8 | the own tests and the layouts |
-| size check, SG13G2 | 2 | the own tests and the layouts |
-| layout, SKY130 | 5 | the own tests |
-| layout, SG13G2 | 4 | the own tests |
-| own tests, both kits (1125 cases, 5 listed misses) | 100 | the size checks and layouts |
-| `signoff run signoff/prims_sky130.toml` (SIGNOFF PASS) | 66 | |
-| `signoff run signoff/prims_sg13g2.toml` (SIGNOFF PASS) | 56 | |
-| `make test` | 222 | |
-| all of `.ci/run` | 226 | |
+| size check, SKY130 | 12 | the own tests and the layouts |
+| size check, SG13G2 | 1 | the own tests and the layouts |
+| layout, SKY130 | 4 | the own tests |
+| layout, SG13G2 | 3 | the own tests |
+| own tests, both kits (1125 cases, 5 listed misses) | 77 | the size checks and layouts |
+| `signoff run signoff/prims_sky130.toml` (SIGNOFF PASS, faults 15 s) | 55 | |
+| `signoff run signoff/prims_sg13g2.toml` (SIGNOFF PASS, faults 12 s) | 51 | |
+| `make test` | 183 | |
+| all of `.ci/run` | 185 | |
 
-The run was `bash .ci/run` with `CI=true` and an empty HOME, on a fresh clone of main at 9d6fea8,
-2026-12-23. Everything apart from the sensor configurations, which are not built yet, takes 3 min 46
+The run was `bash .ci/run` with `CI=true` and an empty HOME, on a fresh clone of main at f0326e8,
+2026-12-23. Everything apart from the sensor configurations, which are not built yet, takes 3 min 5
 s there, against the 12 minutes that the plan allows it.
 
 ## Sizing
