@@ -18,7 +18,7 @@ LIBRARY = $(wildcard tcl/yarrowgen/*.tcl) kits/$(KIT).tcl
 SIZES = yg_pair_min yg_pair_2x2 yg_pair_large yg_mirror_n1x4_min yg_mirror_n2x4 yg_mirror_p2x6_large \
 	yg_caparray_4x2 yg_caparray_32x8 yg_tgpair_min yg_tgpair_large yg_tgpair_long yg_csinv_min yg_csinv_f4 yg_csinv_large \
 	yg_corebias_min yg_corebias_large
-CELLS = yg_pair_ptat yg_mirror_f2i yg_caparray_cs yg_tgpair_cs yg_csinv_vco yg_corebias $(SIZES)
+CELLS = yg_pair_ptat yg_mirror_f2i yg_mirror_sub yg_caparray_cs yg_tgpair_cs yg_tgpair_f2i yg_csinv_vco yg_corebias $(SIZES)
 PRIMS = $(foreach cell,$(CELLS),$(BUILD)/mag/$(cell).mag $(BUILD)/spice/$(cell).spice)
 BUILT_KITS = sky130 sg13g2
 CONFIG = signoff/prims_$(KIT).toml
@@ -28,7 +28,7 @@ JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 # Run a step and print its seconds: $(TIMED) NAME COMMAND...
 TIMED = sh -c 'start=$$(date +%s); "$$@"; code=$$?; echo "== step $$0: $$(($$(date +%s) - start)) s"; exit $$code'
 
-.PHONY: all size size-check size-check-all attempts layout layout-all check test prepare signoff signoff-all compare clean
+.PHONY: all size size-check ron-settling size-check-all attempts layout layout-all check test prepare signoff signoff-all compare clean
 
 all: signoff-all
 
@@ -61,6 +61,13 @@ $(PRIMS) &: layout/prims.tcl layout/sizes_$(KIT).tcl $(LIBRARY) sizing/$(KIT).tc
 	KIT=$(KIT) $(MAGIC) layout/prims.tcl > $(BUILD)/layout.log 2>&1 || { cat $(BUILD)/layout.log; exit 1; }
 	grep '^prims.tcl:' $(BUILD)/layout.log
 	for file in $(PRIMS); do test -s $$file || { echo "$$file was not written"; exit 1; }; done
+
+# Run the second simulation of the switch settling, by hand, with the kit's .lib line from PDK_ROOT
+ron-settling:
+	mkdir -p build/sky130
+	rm -f build/sky130/ss.lib.spice
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice ss" > build/sky130/ss.lib.spice
+	ngspice -b doc/checks/ron_settling.spice
 
 # Compare the core connections on both kits, by hand: it rewrites doc/core_sky130_sg13g2.md
 compare:

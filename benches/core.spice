@@ -10,14 +10,14 @@ vsupply vdd 0 pwl(0 0 5u {vdd})
 xpair d1 pg x1 x2 g cg s2 0 yg_pair_ptat
 xmirror pg d1 pcg vdd yg_mirror_f2i
 xbias d1 g cg pcg pg vdd 0 yg_corebias
-rs2 s2 0 {1 / (yg_fref_hz * yg_cs2_wired_pf * 1e-12)}
+rs2 s2 0 {1 / (yg_fref_hz * yg_cs2_node_pf * 1e-12)}
 
 * target of M1's drain, the thermal voltage at the run's temperature, and I_PTAT in nA
 xreplica pgcopy cg x1rep 0 yg_bench_nmos w={yg_casc_w} l={yg_casc_l}
 epgcopy pgcopy 0 pg 0 1
-breplica x1rep 0 i = v(s2) * yg_fref_hz * yg_cs2_wired_pf * 1e-12
+breplica x1rep 0 i = v(s2) * yg_fref_hz * yg_cs2_node_pf * 1e-12
 bthermal vt 0 v = 1.380649e-23 * (temper + 273.15) / 1.602176634e-19
-bcurrent iptat 0 v = 1e9 * v(s2) * yg_fref_hz * yg_cs2_wired_pf * 1e-12
+bcurrent iptat 0 v = 1e9 * v(s2) * yg_fref_hz * yg_cs2_node_pf * 1e-12
 
 .control
 set num_threads=1

@@ -2,8 +2,9 @@
 *
 * An ideal source pulls I_PTAT(T) out of IN, and OUT sits at V_REF, where the op-amp holds node X.
 * CG is held 0.3 V below IN, as a bias branch that tracks V_SG would hold it. The mirror devices then
-* keep about 0.25 V of V_SD (over 9 V_T) on both kits while V_SG moves with corner and temperature,
-* and the bench prints the least V_SD of each level.
+* keep about 0.25 V of V_SD (over 9 V_T) on both kits while V_SG moves with corner and temperature.
+* The bench prints the ratio error at 0, 27 and 85 C, the slope error of the same run and the least
+* V_SD of each level.
 
 xdut in out cg vdd yg_mirror_f2i
 vsupply vdd 0 {vdd}
@@ -29,6 +30,9 @@ let picked[1] = ratio_err_27c_pct
 let picked[2] = ratio_err_85c_pct
 let ratio_err_pct = vecmax(abs(picked))
 
+* keep the part of the error that does not fall as 1/T, which moves the slope
+let slope_err_pct = (358.15 * ratio_err_85c_pct - 273.15 * ratio_err_0c_pct) / 85
+
 * keep the headroom of both levels on record
 let vsd_mirror = v(vdd) - v(xdut.mid_in)
 let vsd_mirror_out = v(vdd) - v(xdut.mid_out)
@@ -38,7 +42,7 @@ let vsd_mirror_min_mv = 1000 * vecmin(vsd_mirror)
 let vsd_cascode_min_mv = 1000 * vecmin(vsd_cascode)
 let vsd_cascode_out_min_mv = 1000 * vecmin(vsd_cascode_out)
 let vds_match_mv = 1000 * vecmax(abs(vsd_mirror - vsd_mirror_out))
-print ratio_err_0c_pct ratio_err_27c_pct ratio_err_85c_pct ratio_err_pct
+print ratio_err_0c_pct ratio_err_27c_pct ratio_err_85c_pct ratio_err_pct slope_err_pct
 print vsd_mirror_min_mv vsd_cascode_min_mv vsd_cascode_out_min_mv vds_match_mv
 .endc
 .end

@@ -24,7 +24,7 @@ Findings R1 to R13
      - Both bodies go to the island's p-well (VSS). ``yg::pair`` refuses ``body source`` with
        interleaved units. The sizing script takes η_eff = V_S/(V_T ln 10) from the whole core in
        that connection (R28).
-     - Test ``check-body`` in ``tests/pair.test``. η_eff = 1.200 at tt, 27 °C in the *SKY130 sizing
+     - Test ``check-body`` in ``tests/pair.test``. η_eff = 1.199 at tt, 27 °C in the *SKY130 sizing
        report* (run ``tclsh sizing/size.tcl sky130``, 2026-12-23). LVS of ``yg_pair_ptat`` in
        ``signoff run signoff/prims_sky130.toml``.
    * - R2
@@ -37,7 +37,7 @@ Findings R1 to R13
      - high
      - Five 20-period means don't fit the simulated-time budget at 330 kHz.
      - Lock is three successive 10-period means within 0.05 %, and f_PTAT(0 °C) ≥ 400 kHz.
-     - The 400 kHz rule is checked at all 20 points in ``sizing/sky130.md`` (lowest 715.2 kHz, fs,
+     - The 400 kHz rule is checked at all 20 points in ``sizing/sky130.md`` (lowest 687.3 kHz, fs,
        0 °C) and by tests ``frequency-cold-just-under`` and ``frequency-cold-just-over``. The lock
        rule waits for issue 6 (``yarrowgen:bench:lock``).
    * - R4
@@ -109,10 +109,159 @@ Findings R1 to R13
      - medium
      - A 50 kΩ switch can't settle a large C_S2 in one phase.
      - The sizing script checks 7 R_on C_S2 against the phase time for the C_S2 it picks.
-     - ``sizing/sky130.md`` gives 7 R_on C_S2 = 68.3 ns against 450 ns, with the wired C_S2 of 1.756 pF. Tests
+     - ``sizing/sky130.md`` gives 7 R_on C_S2 = 67.7 ns against 450 ns, with the C_S2 node of 1.742 pF. Tests
        ``settling-just-under``, ``settling-just-over`` and ``run-settling``. The ``tg_ron`` row is met
        at tt, ss and ff with 5.553 kΩ at worst (``signoff run signoff/prims_sky130.toml``,
        2026-12-22).
+
+Findings R14 to R27, R29 and R34
+--------------------------------
+
+R14 to R22 concern the lock, the calibration and the matching budget, R23 to R27 the loop probe, R29
+the charge of the switch pairs and R34 the stored lock states. Issue 6 as filed ended, and its benches
+and stored states are now built by the schematics issue (19) and the lock-state issue (20). The
+sizing runs named here are ``make size KIT=sky130`` and ``make size KIT=sg13g2`` of 2026-12-23 (run ids
+in the *SKY130 sizing report* and the *SG13G2 sizing report*), and the signoff runs are ``signoff run
+signoff/prims_sky130.toml`` of the same day.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R14
+     - high
+     - A start from 0 V at ff, 85 °C, 1.1 × VDD can leave V_OUT on the rail while FOUT is steady, and
+       three equal windows declare lock.
+     - ``locked`` is 1 only when the start also ends within 0.1 % of a reference lock from the stored
+       state of the same corner, temperature and VDD.
+     - Not built yet. Pending row ``yarrowgen:bench:lock`` (issues 19 and 20).
+   * - R15
+     - high
+     - A sample's error from its 0 to 85 °C slope alone misses a bow, so a sample 4 % slow reads
+       2.0 °C and is 3.97 °C off in truth.
+     - Each ``mcslope`` sample is locked at 0, 50 and 85 °C and its errors come from f − f(50 °C).
+     - Not built yet. Pending row ``yarrowgen:bench:mcslope`` (issues 19 and 20).
+   * - R16
+     - high
+     - A 1:1 PMOS mirror of two 8/4 µm units a side has σ(ε) of 1.9 % at 0 °C, and the plan had no
+       budget for mirror mismatch.
+     - The ``mirror`` and ``subtractor`` benches print ``slope_err_pct``, δ = (358.15 ε_85 − 273.15
+       ε_0)/85 of their own 0 and 85 °C points. ``yg_mirror_f2i`` serves the F2I and the core's PMOS
+       mirror, and the new ``yg_mirror_sub`` is the subtractor's copy of M1, drawn by ``yg::mirror``
+       with its input outside. Rows ``mirror_slope_sigma`` and ``subtractor_slope_sigma`` hold σ(δ)
+       over 40 samples to 0.8 %. The *SKY130 sizing report*, Matching, adds the terms of Section 6
+       against 2 %. No size had to move.
+     - ``mirror_slope_sigma`` 0.447 % (largest \|δ\| 0.99 %) and ``subtractor_slope_sigma`` 0.017 %
+       on the extracted cells (``signoff run signoff/prims_sky130.toml``). The sizing's 40 schematic
+       samples give 0.546 % and 0.017 %, and 0.626 % for the whole slope. Tests ``slope-error-*``,
+       ``spread-*`` and ``matching-*`` in ``tests/sizing.test``, and ``outside-*`` in
+       ``tests/mirror.test``. The hand comparison of one sample is under Cross-checks.
+   * - R17
+     - high
+     - ``csinv_lin`` on the extracted stage was 5.11 % at ss, 85 °C, 1.62 V, over its 5 % limit.
+     - At ss_hot the products of delay and current of the falling edge, which the starving NMOS
+       times, spread by 9 % over I, 2I and 4I while the rising edge stayed within 2.6 %, and at ss,
+       0 °C the spread leaned the other way. The stage was sized on the extracted cell to balance the
+       two: inverter 1.15/0.19 and 3.85/0.25 µm, starving NMOS 12.85/0.2 µm, starving PMOS 8.8/0.23
+       µm, at 105.5 nA a stage, which keeps the stage delay of 91.03 ns at tt, 27 °C that the
+       seven-stage ring needs at 784.5 kHz. The corner ``ss_hot`` (ss, 85 °C, 1.62 V, res and cap high)
+       is now a corner of ``signoff/prims_sky130.toml``, so every primitive row holds there.
+     - ``csinv_lin`` 0.61, 3.87, 1.23 and 3.35 % at tt, ss, ff and ss_hot, and every other row met at
+       ss_hot (``signoff run signoff/prims_sky130.toml``, 2026-12-23). *SKY130 sizing report*, VCO
+       inverter. The SG13G2 stage is issue 18.
+   * - R18
+     - high
+     - The probe's own figures give 5.7 s for a 60 µs lock and about 10.5 s on the full schematic, so
+       430 locks need 115 CPU-minutes.
+     - The lock budget is 7 s on the schematic and 11 s extracted, with about 150 MOS, measured on the
+       full schematic with its clock generators.
+     - Not built yet. Pending row ``yarrowgen:bench:speed`` (issue 20).
+   * - R19
+     - high
+     - A lock at ss, 0 °C from the tt state of its temperature settles C_B1 for 5.2 µs, and the window
+       means disagree by 0.24 %.
+     - One stored state for each corner and temperature, and a settling allowance that counts the
+       core as well as the loop.
+     - The allowance is in the lock cap (R42 below). The stored states are not built yet
+       (``yarrowgen:bench:tempco``, issue 20).
+   * - R20
+     - high
+     - A stuck start near 10 MHz costs about 1,550 s of CPU for 1 ms extracted.
+     - A start ends as unlocked once f_PTAT has stayed above f_REF with V_OUT within 50 mV of a rail,
+       or without a FOUT edge, for five loop time constants, and never runs past 1 ms.
+     - Not built yet. The rule is in the reason of ``yarrowgen:bench:lock`` (issues 19 and 20).
+   * - R21
+     - high
+     - A start 0.99 % from its reference reads up to 3.7 °C wrong and still counts as locked.
+     - The start tolerance is 0.1 %, about 0.3 °C.
+     - Not built yet. The reason of ``yarrowgen:bench:lock`` now gives 0.1 %.
+   * - R22
+     - medium
+     - With C_S2 halved the windows take 83.7 µs and the faulted ``tempco`` never locks, so its slope
+       is never measured.
+     - Every lock runs until its windows agree, up to the lock cap of its kit, and the slope faults
+       are budgeted at their slower lock.
+     - The cap comes from the committed sizes (R42 below, 160 µs on SKY130). The faults are not built
+       yet (``yarrowgen:fault:m2_5units``, ``yarrowgen:fault:cs2_half``).
+   * - R23
+     - high
+     - 60 µs of lock took 25.2 s of CPU with trapezoidal integration at 2 ns, and a 5 ns step spread
+       the window means by 0.5 %.
+     - The bench setting is measured against a converged reference, and the block is made cheaper to
+       simulate.
+     - Not built yet. Pending row ``yarrowgen:bench:speed`` (issue 20, which holds the setting to R44).
+   * - R24
+     - high
+     - The probe's cascode bias had a zero-current state of its own, and a diode start-up took 120 µs.
+     - Every bias loop has a start-up path, and a kick brings the core up.
+     - The core's level kick and tracking biases (R28 below) start the core from 0 V at 60 points and
+       from slow ramps in the sizing. The loop's own biases come with the schematics (issue 19).
+   * - R25
+     - high
+     - During the VDD ramp X rose to 1.5 V, I_OUT was zero and the VCO outran its clock generator, so
+       the loop latched.
+     - The VCO bias current is limited, or X is preset at power-up, and the ``lock`` bench ends such a
+       start early.
+     - Not built yet (issues 19 and 20, ``yarrowgen:bench:lock``).
+   * - R26
+     - high
+     - C_C = 5 pF limit-cycled once the op-amp had its compensation, and 15 pF locked.
+     - C_C is chosen from the loop with the op-amp pole and checked at every corner.
+     - The sizing holds 15 pF and leaves out the op-amp pole (*SKY130 sizing report*, Capacitors).
+       The loop's bench comes with the schematics (issue 19).
+   * - R27
+     - high
+     - Started from the 27 °C state, a lock at 0 °C was still rising after 60 µs.
+     - One stored state for each corner and temperature, read with ``.ic`` and without ``uic``.
+     - Not built yet (issue 20, ``yarrowgen:bench:tempco``).
+   * - R29
+     - high
+     - With the five primitives extracted the loop locked 4 % low, because the switch pair and its
+       wiring add charge to the C_S1 node, near the 10 % limit of ``eq7`` against the drawn plates.
+     - The ``charge`` bench measures the charge that each extracted switch pair adds to its node over
+       its swing, and the sizing counts it in C_S2 and C_S1 (``switch_cs2_ff``, ``switch_cs1_ff`` in
+       the request). With the 4/8 µm pair on C_S1 it was 19.8 fF, 9 % of the node, and would have put
+       the slope about 11 % from eq. (7) with drawn plates. The F2I now has a pair of its own,
+       ``yg_tgpair_f2i`` at 1/2 µm, held by the own row ``tg_f2i_ron`` (120 kΩ, so that 2 × 7 R_on C_S1
+       fits one phase). The SKY130 unit fell from 100 to 98 fF, because the 1 % more current of the
+       C_S2 node would have taken M1 out of weak inversion at ss, 0 °C.
+     - *SKY130 sizing report*, Switch charge: 4.9 and 16.8 fF, f_PTAT 1.27 % lower, the slope
+       −3.74 % from eq. (7) with node capacitances and −4.96 % with drawn plates, both within the 8 %
+       that the sizing now allows. *SG13G2 sizing report*: 5.8 and 6.0 fF. ``tg_f2i_ron`` 100.9 kΩ at
+       ss. Tests ``switch-*``, ``eq7-*`` and ``f2i-settling-*`` in ``tests/sizing.test``, and
+       ``bench-f2i-*`` in ``tests/tgpair.test``.
+   * - R34
+     - high
+     - An unlabelled net changes its name with a layout edit, and ngspice only warns about an ``.ic``
+       line on a missing node.
+     - Every net that a stored state sets is labelled, and each bench compares the state's node list
+       with the netlist and fails on a difference.
+     - Not built yet (issue 20, ``yarrowgen:bench:lock``).
 
 Findings R28 and R30 to R33
 ---------------------------
@@ -161,8 +310,8 @@ and 1.1 × VDD.
      - The check holds the subtractor, the F2I device and the VCO bias at lock, with X at V_REF and
        V_OUT from a replica of the VCO input at its lock current. The VCO input is a PMOS with its
        gate at V_OUT, as in the paper's eq. (5), so V_OUT sits far above 8 V_T.
-     - *SKY130 sizing report*, Core: V_OUT is at least 741.3 mV at ff, 85 °C against
-       8 V_T = 246.9 mV, and every loop device keeps 4 V_T (least margin 21.5 mV, ``mpf``). The lock
+     - *SKY130 sizing report*, Core: V_OUT is at least 743.7 mV at ff, 85 °C against
+       8 V_T = 246.9 mV, and every loop device keeps 4 V_T (least margin 21.0 mV, ``mpf``). The lock
        current is provisional until the schematic locks (issue 6).
    * - R32
      - high
@@ -174,7 +323,7 @@ and 1.1 × VDD.
      - medium
      - The C_C that locked (15 pF) breaks the capacitor budget.
      - The area check counts C_C = 15 pF. C_B1 drops to 5 × C_S2 and C_B2 to 1 pF.
-     - *SKY130 sizing report*, Capacitors, supply and area: 14640 µm² against 15,000 µm². On
+     - *SKY130 sizing report*, Capacitors, supply and area: 14520 µm² against 15,000 µm². On
        SG13G2 the plates need 19523 µm² with MIM (*Core connection on SKY130 and SG13G2*,
        Budgets), which the SG13G2 sizing must win back (issue 4).
 
@@ -248,7 +397,7 @@ These findings concern CI's time budget and the committed sizes.
        the faulted frequency and the time constant beside it, and the size check repeats its
        arithmetic.
      - 160 µs on SKY130 and 180 µs on SG13G2 in the sizing reports, Lock cap (runs
-       ``sky130-20261223T194108Z`` and ``sg13g2-20261223T194206Z``). Tests ``lock-cap-*`` in
+       ``sky130-20261223T222325Z`` and ``sg13g2-20261223T222327Z``). Tests ``lock-cap-*`` in
        ``tests/sizing.test``. No bench reads the cap yet (``yarrowgen:bench:lock``).
 
 Review of the core connection
@@ -357,22 +506,40 @@ You can compare each figure that ``signoff`` does not re-simulate with a second 
      - 2116 Hz/°C by hand
      - hand calculation in the report, test ``slope-hand``
    * - V_S slope at tt
-     - 229.1 µV/°C from the whole core's points in the *SKY130 sizing report*, (84.76 − 65.29) mV
+     - 229.1 µV/°C from the whole core's points in the *SKY130 sizing report*, (84.74 − 65.27) mV
        over 85 °C
      - 234.4 µV/°C, least-squares fit of ΔV_GS of the extracted pair alone, whose drains sit
        apart, so about 2 % apart is expected
      - ``pair`` bench in ``signoff run signoff/prims_sky130.toml``, 2026-12-22
    * - I_PTAT of the whole core at tt, 27 °C
-     - 125.47 nA as V_S/R_S2 (71.441 mV over 569.4 kΩ)
-     - 125.48 nA through an ammeter in M1's source
+     - 124.39 nA as V_S/R_S2 (71.423 mV over 574.2 kΩ, the C_S2 node of 1.7416 pF)
+     - 124.40 nA through an ammeter in M1's source
      - ``make size``, 2026-12-23 (values ``p27_100_s2`` and ``p27_100_im1`` of the tt run)
    * - operating point read at the end of a power-up
      - every node of the core and loop at tt, 27 °C, 1.8 V after 60 µs
      - a DC solution started from those nodes: V_S within 0.05 mV and every node within 2 mV
      - test ``power-up-equals-dc`` in ``tests/core.test``
+   * - ``slope_err_pct`` of one mirror sample
+     - −0.37144 % printed by the ``mirror`` bench for sample 1 at tt, from ε_0 = −1.55295 % and
+       ε_85 = −1.27254 %
+     - −0.37144 % by hand, (358.15 × −1.27254 − 273.15 × −1.55295)/85; a swapped pair of
+       temperatures would give +0.65 %, and a factor of 2 shows at once
+     - ``signoff sim signoff/prims_sky130.toml mirror --samples 40``, 2026-12-23, and test
+       ``slope-error-hand``
+   * - σ(δ) of the mirrors
+     - 0.447 % (``yg_mirror_f2i``) and 0.017 % (``yg_mirror_sub`` against M1), extracted, 40 samples
+     - 0.546 % and 0.017 % on the schematic in the sizing's own 40 samples, and 0.437 % and 0.021 %
+       for the bare devices
+     - ``signoff run signoff/prims_sky130.toml`` and ``make size KIT=sky130``, 2026-12-23
+   * - charge of the F2I switch pair on C_S1
+     - 4.9 fF from the ``charge`` bench on the extracted ``yg_tgpair_f2i`` at tt
+     - 1.2 fF of channel and overlap charge from the same bench on the schematic pair, plus 2.0 fF of
+       wiring to node C in the extracted netlist, leaves 1.7 fF for 1.74 µm² of drain junction and
+       14.3 µm of its edge, about 1 fF/µm², the size of a junction in this kit
+     - ``signoff sim signoff/prims_sky130.toml charge`` and the bench on the schematic pair, 2026-12-23
    * - R_on of the chosen switch near V_REF
      - 5.553 kΩ by the 1 µA probe (``sizing/sky130.md``)
-     - 5.167 kΩ from the last decade of settling of the wired C_S2, which reaches 0.1 % in 43.1 ns
+     - 5.167 kΩ from the last decade of settling of the wired C_S2 (1.7248 pF), which reaches 0.1 % in 42.3 ns
      - ``ngspice -b doc/checks/ron_settling.spice``, 2026-12-22
    * - ``caps`` ratio C_S2/C_S1
      - 8.0052 at tt (``caps`` bench on the extracted array)
@@ -391,21 +558,22 @@ You can compare each figure that ``signoff`` does not re-simulate with a second 
      - the same within 0.001 % from an AC run of 16 unit instances
      - ``tclsh sizing/size.tcl sky130``, 2026-12-22
    * - operating point of the size check at tt, 27 °C
-     - V_S 71.4407 mV, I_PTAT 125.471 nA, f_PTAT 762.034 kHz on SKY130; V_S 65.7896 mV, I_PTAT
-       86.645 nA, f_PTAT 657.896 kHz on SG13G2 (``make size-check``)
-     - by hand from the committed V_S, C_S2 and V_REF: 71.4407 mV × 1 MHz × 1.7563 pF = 125.471 nA
-       and 8 × (1 MHz/0.75 V) × 71.4407 mV = 762.034 kHz; 65.7896 mV × 1 MHz × 1.3170 pF = 86.645 nA
-       and 6 × (1 MHz/0.6 V) × 65.7896 mV = 657.896 kHz. The committed reports give 125.473 nA and
-       86.646 nA (from the unrounded C_S2) and the same V_S and f_PTAT.
-     - ``make size-check`` against the runs ``sky130-20261223T194108Z`` and
-       ``sg13g2-20261223T194206Z``
+     - V_S 71.4233 mV, I_PTAT 124.391 nA, f_PTAT 752.174 kHz on SKY130; V_S 65.8003 mV, I_PTAT
+       87.055 nA, f_PTAT 643.985 kHz on SG13G2 (``make size-check``)
+     - by hand from the committed V_S, node capacitances and V_REF: 71.4233 mV × 1 MHz × 1.7416 pF
+       = 124.39 nA and (1.7416/0.2205) × (1 MHz/0.75 V) × 71.4233 mV = 752.2 kHz; 65.8003 mV × 1 MHz
+       × 1.3230 pF = 87.05 nA and (1.3230/0.2253) × (1 MHz/0.6 V) × 65.8003 mV = 644.0 kHz, the last
+       digits set by the rounding of the committed capacitances
+     - ``make size-check`` against the runs ``sky130-20261223T222325Z`` and
+       ``sg13g2-20261223T222327Z``
    * - lock cap
-     - 157.1 µs on SKY130 (8 × 8.870 µs + 86.2 µs), 160 µs after rounding, in the *SKY130 sizing
+     - 158.9 µs on SKY130 (8 × 8.947 µs + 87.3 µs), 160 µs after rounding, in the *SKY130 sizing
        report*, Lock cap
-     - 157 µs in *Design review of the yarrowgen plan*, R42, for the same f_PTAT(0 °C) of 696 kHz.
+     - 157 µs in *Design review of the yarrowgen plan*, R42, for an f_PTAT(0 °C) of 696 kHz against
+       687 kHz now.
        The formula is held by hand in test ``lock-cap-hand`` (15 pF × 1.25 × 23.5382 mV/(350 kHz ×
        0.2 pF × 0.75 V) = 8.4065 µs, 152.97 µs in all)
-     - ``make size KIT=sky130``, run ``sky130-20261223T194108Z``
+     - ``make size KIT=sky130``, run ``sky130-20261223T222325Z``
 
 Weaknesses found while building
 -------------------------------

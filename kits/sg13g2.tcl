@@ -14,6 +14,7 @@ return [dict merge [dict create \
     spice_lib       ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib \
     spice_osdi      {ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi} \
     corners         {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs} \
+    mismatch        mos_tt_mismatch \
     spice_length    u \
     vdd             1.2 \
     vref            auto \

@@ -11,6 +11,7 @@ return [dict merge [dict create \
     magicrc         sky130A/libs.tech/magic/sky130A.magicrc \
     spice_lib       sky130A/libs.tech/combined/sky130.lib.spice \
     corners         {tt tt ss ss ff ff sf sf fs fs} \
+    mismatch        tt_mm \
     cap_corners     {typical {} high sky130A/libs.tech/combined/continuous/parameters_cap_high.spice low sky130A/libs.tech/combined/continuous/parameters_cap_low.spice} \
     spice_length    {} \
     vdd             1.8 \

@@ -43,11 +43,17 @@ if {[catch {
         yg::mirror [dict create kit $kit name yg_mirror_f2i type p ratio 1 \
             units_in [dict get $sizes yg_mirror_units] w [dict get $sizes yg_f2i_w] l [dict get $sizes yg_f2i_l] \
             cascode 1 cascode_units [dict get $sizes yg_mirror_casc_units]] \
+        yg::mirror [dict create kit $kit name yg_mirror_sub type n ratio 1 input outside \
+            units_in [dict get $sizes yg_pair_units1] w [dict get $sizes yg_pair_w] l [dict get $sizes yg_pair_l] \
+            cascode 1 cascode_units [dict get $sizes yg_casc_units] \
+            cascode_w [dict get $sizes yg_casc_w] cascode_l [dict get $sizes yg_casc_l]] \
         yg::caparray [dict create kit $kit name yg_caparray_cs \
             units2 [dict get $sizes yg_cs2_units] units1 [dict get $sizes yg_cs1_units] \
             w [dict get $sizes yg_cmim_w] l [dict get $sizes yg_cmim_l]] \
         yg::tgpair [dict create kit $kit name yg_tgpair_cs \
             wn [dict get $sizes yg_tg_wn] wp [dict get $sizes yg_tg_wp] l [dict get $sizes yg_tg_l]] \
+        yg::tgpair [dict create kit $kit name yg_tgpair_f2i \
+            wn [dict get $sizes yg_f2i_tg_wn] wp [dict get $sizes yg_f2i_tg_wp] l [dict get $sizes yg_tg_l]] \
         yg::csinv [dict create kit $kit name yg_csinv_vco \
             wn [dict get $sizes yg_csinv_wn] ln [dict get $sizes yg_csinv_ln] \
             wp [dict get $sizes yg_csinv_wp] lp [dict get $sizes yg_csinv_lp] \

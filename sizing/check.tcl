@@ -8,7 +8,8 @@ namespace eval yg::sizecheck {
     # Keys that the layout, the benches and this check read
     variable required {yg_vref yg_fref_hz yg_iptat_na yg_vs_mv yg_pair_w yg_pair_l yg_pair_units1 yg_pair_ratio
         yg_casc_units yg_casc_ratio yg_casc_w yg_casc_l yg_cmim_w yg_cmim_l yg_cs2_units yg_cs1_units yg_cs2_pf
-        yg_cs1_pf yg_cs2_wired_pf yg_cs1_wired_pf yg_tg_wn yg_tg_wp yg_tg_l yg_cc_pf yg_cb1_pf yg_cb2_pf
+        yg_cs1_pf yg_cs2_wired_pf yg_cs1_wired_pf yg_cs2_node_pf yg_cs1_node_pf yg_tg_wn yg_tg_wp yg_tg_l
+        yg_f2i_tg_wn yg_f2i_tg_wp yg_switch_cs1_ff yg_switch_cs2_ff yg_cc_pf yg_cb1_pf yg_cb2_pf
         yg_fptat_27c_khz yg_eta_eff yg_f2i_w yg_f2i_l yg_mirror_units yg_mirror_casc_units yg_csinv_i_na
         yg_csinv_wn yg_csinv_ln yg_csinv_wp yg_csinv_lp yg_csinv_wsn yg_csinv_lsn yg_csinv_wsp yg_csinv_lsp
         yg_csinv_fingers yg_core_follower_w yg_core_follower_l yg_core_sink_w yg_core_sink_l yg_core_copy_w
@@ -218,8 +219,8 @@ proc yg::sizecheck::core_sizes {facts request values} {
     }
     dict set request core_comp_pf [dict get $values yg_core_comp_pf]
     dict set request core_startup_pf [dict get $values yg_core_startup_pf]
-    set plan [dict create cs2_f [expr {[dict get $values yg_cs2_wired_pf] * 1e-12}] \
-        cap_ratio [expr {double([dict get $values yg_cs2_units]) / [dict get $values yg_cs1_units]}]]
+    set plan [dict create cs2_f [expr {[dict get $values yg_cs2_node_pf] * 1e-12}] \
+        cap_ratio [expr {[dict get $values yg_cs2_node_pf] / [dict get $values yg_cs1_node_pf]}]]
     set pairs [dict create w [dict get $values yg_pair_w] l [dict get $values yg_pair_l]]
     return [yg::size::core_sizes $facts $request $plan $pairs]
 }

@@ -23,6 +23,11 @@ namespace eval yg::size {
         cs1_step         2 \
         unit_wiring_ff   9.8 \
         unit_cap_ff      100 \
+        switch_cs1_ff    none \
+        switch_cs2_ff    none \
+        f2i_tg_wn        1 \
+        f2i_tg_wp        2 \
+        f2i_settle_margin 2 \
         fptat_min_0c_hz  400e3 \
         gap_ns           25 \
         ic_limit         0.1 \
@@ -95,11 +100,17 @@ namespace eval yg::size {
         cc_pf            15 \
         lock_budget_us   80 \
         slope_tolerance_pct 10 \
+        slope_margin_pct 2 \
         cap_tolerance_pct 1 \
         mim_lib          {} \
         vref_margin_mv   25 \
         cc_tau_min_us    0 \
         line_attempts    {} \
+        matching_samples 40 \
+        matching_budget_pct 2 \
+        mirror_share_pct 0.8 \
+        opamp_share_pct  0.8 \
+        cap_share_pct    0.1 \
     ]
 }
 
@@ -225,6 +236,15 @@ proc yg::size::frequency_failures {label fmin_hz fmax_hz fref_hz min_0c_hz f0c_h
 
 proc yg::size::phase_s {fref_hz gap_s} {
     return [expr {0.5 / $fref_hz - 2.0 * $gap_s}]
+}
+
+proc yg::size::f2i_settling_failures {ron_ohm cs1_f taus margin phase_s} {
+    set settle_s [expr {$margin * $taus * $ron_ohm * $cs1_f}]
+    if {$settle_s > $phase_s} {
+        return [list [format "F2I switch settling: %s x %d R_on C_S1 = %.1f ns exceeds the %.1f ns phase" \
+            $margin $taus [expr {$settle_s * 1e9}] [expr {$phase_s * 1e9}]]]
+    }
+    return {}
 }
 
 proc yg::size::settling_failures {ron_ohm cs2_f taus phase_s ron_limit_ohm} {
@@ -425,6 +445,12 @@ proc yg::size::check_request {request} {
             error "parameter $key: '$value' is neither pair nor a positive length in um"
         }
     }
+    foreach key {switch_cs1_ff switch_cs2_ff} {
+        set value [dict get $request $key]
+        if {![string is double -strict $value] || $value < 0} {
+            error "parameter $key: '$value' is no capacitance in fF; measure it with the charge bench on the extracted switch pair"
+        }
+    }
 }
 
 proc yg::size::own_cascode {request} {
@@ -533,6 +559,16 @@ proc yg::size::switch_deck {facts request plan} {
         }
     }
 
+    lappend lines "* C_S1 switch of the F2I at 0 V and at V_REF"
+    foreach tag {z r} level [list 0 $vref] {
+        set p f$tag
+        lappend lines "Va$p a$p 0 $level" \
+            [device $facts tn$p a$p vdd b$p 0 $nmos [dict get $request f2i_tg_wn] $lt] \
+            [device $facts tp$p a$p 0 b$p vdd $pmos [dict get $request f2i_tg_wp] $lt] \
+            "Ib$p 0 b$p $probe"
+        lappend measures "let ron = (v(b$p)-v(a$p))/$probe" "echo \"f2i_tg_ron_$tag = \$&ron\""
+    }
+
     lappend lines "* F2I PMOS diode at the F2I current"
     lappend lines [device $facts f2i pd pd vdd vdd $pmos [dict get $request f2i_w] [dict get $request f2i_l]] \
         "If2i pd 0 [dict get $plan iptat_0c_a]"
@@ -558,7 +594,7 @@ proc yg::size::switch_deck {facts request plan} {
 }
 
 proc yg::size::switch_names {request} {
-    set names {f2i_vd opamp_vs opamp_vd cs2_f}
+    set names {f2i_vd opamp_vs opamp_vd cs2_f f2i_tg_ron_z f2i_tg_ron_r}
     for {set index 1} {$index <= [llength [dict get $request tg_widths]]} {incr index} {
         lappend names tg${index}_ron_z tg${index}_ron_r
     }
@@ -637,12 +673,15 @@ proc yg::size::pick_cs2 {request fref_hz unit_f} {
 
 # Rate every C_S1 count against the frequency plan over a list of points {temp_c source_v}, and take the
 # count whose range sits furthest, in ratio, from the nearest edge it must not cross
-proc yg::size::cs1_choices {cs2_units fref_hz vref min_0c_hz points {step 1}} {
+#
+# The ratio is that of the nodes: unit_f a unit, with the switch pairs' own charge on each node.
+proc yg::size::cs1_choices {cs2_units fref_hz vref min_0c_hz points {step 1} {unit_f 1.0} {switch1_f 0.0}
+        {switch2_f 0.0}} {
     set choices {}
     set best 0
     set best_margin 0.0
     for {set units $step} {$units <= $cs2_units} {incr units $step} {
-        set ratio [expr {double($cs2_units) / $units}]
+        set ratio [expr {($cs2_units * $unit_f + $switch2_f) / ($units * $unit_f + $switch1_f)}]
         set freqs {}
         set cold {}
         foreach point $points {
@@ -696,6 +735,8 @@ proc yg::size::plan {facts request {simulated_cs1 0}} {
     set side [mim_side $facts [expr {[dict get $request unit_cap_ff] * 1e-15}]]
     set mim_unit_f [mim_f $facts $side $side]
     set unit_f [expr {$mim_unit_f + [dict get $request unit_wiring_ff] * 1e-15}]
+    set switch1_f [expr {[dict get $request switch_cs1_ff] * 1e-15}]
+    set switch2_f [expr {[dict get $request switch_cs2_ff] * 1e-15}]
 
     # Count the units, C_S1 from eta = 1 until the pair is simulated
     set cs2_units [dict get $request cs2_units]
@@ -708,15 +749,19 @@ proc yg::size::plan {facts request {simulated_cs1 0}} {
         set cs1_units $simulated_cs1
     } elseif {$cs1_units eq "auto"} {
         lassign [cs1_choices $cs2_units $fref $vref [dict get $request fptat_min_0c_hz] [ideal_points $ratio_k] \
-            [dict get $request cs1_step]] cs1_units choices
+            [dict get $request cs1_step] $unit_f $switch1_f $switch2_f] cs1_units choices
         if {$cs1_units == 0} {
             error "constraint frequency plan: no C_S1 count of 1 to $cs2_units units puts f_PTAT at eta = 1 inside\
                 the plan"
         }
     }
-    set cap_ratio [expr {double($cs2_units) / $cs1_units}]
-    set cs2_f [expr {$cs2_units * $unit_f}]
-    set cs1_f [expr {$cs1_units * $unit_f}]
+    # Count the switch pairs' charge on each node, so that the currents follow the drawn nodes
+    set drawn_ratio [expr {double($cs2_units) / $cs1_units}]
+    set cs2_wired_f [expr {$cs2_units * $unit_f}]
+    set cs1_wired_f [expr {$cs1_units * $unit_f}]
+    set cs2_f [expr {$cs2_wired_f + $switch2_f}]
+    set cs1_f [expr {$cs1_wired_f + $switch1_f}]
+    set cap_ratio [expr {$cs2_f / $cs1_f}]
     set cs2_mim_f [expr {$cs2_units * $mim_unit_f}]
     set cs1_mim_f [expr {$cs1_units * $mim_unit_f}]
 
@@ -733,7 +778,7 @@ proc yg::size::plan {facts request {simulated_cs1 0}} {
     set i85 [iptat_a $fref $cs2_f 1.0 $ratio_k 85]
 
     # Add up the capacitor plates, the core's compensation and kick capacitors among them
-    set cb1_f [expr {[dict get $request cb1_ratio] * $cs2_f}]
+    set cb1_f [expr {[dict get $request cb1_ratio] * $cs2_wired_f}]
     set cb2_f [expr {[dict get $request cb2_pf] * 1e-12}]
     set cc_f [expr {[dict get $request cc_pf] * 1e-12}]
     set core_f [expr {([dict get $request core_comp_pf] + [dict get $request core_startup_pf]) * 1e-12}]
@@ -751,7 +796,9 @@ proc yg::size::plan {facts request {simulated_cs1 0}} {
         lappend failures [format "switch settling: gaps of %s ns leave no phase" [dict get $request gap_ns]]
     }
 
-    return [dict create cs2_units $cs2_units cs1_units $cs1_units choices $choices cap_ratio $cap_ratio cmim_w $side cmim_l $side unit_f $unit_f \
+    return [dict create cs2_units $cs2_units cs1_units $cs1_units choices $choices cap_ratio $cap_ratio \
+        drawn_ratio $drawn_ratio cs2_wired_f $cs2_wired_f cs1_wired_f $cs1_wired_f switch1_f $switch1_f \
+        switch2_f $switch2_f cmim_w $side cmim_l $side unit_f $unit_f \
         mim_unit_f $mim_unit_f cs2_f $cs2_f cs1_f $cs1_f cs2_mim_f $cs2_mim_f cs1_mim_f $cs1_mim_f \
         cb1_f $cb1_f cb2_f $cb2_f cc_f $cc_f cells $cells array_um2 $array_um2 cap_um2 $cap_um2 \
         iptat_0c_a $i0 iptat_27c_a $i27 iptat_85c_a $i85 core_f $core_f phase_s $phase \
@@ -787,6 +834,12 @@ proc yg::size::judge_switch {facts request plan values} {
     lappend failures {*}[settling_failures $ron [dict get $plan cs2_f] [dict get $request settle_taus] \
         [dict get $plan phase_s] [expr {[dict get $request ron_limit_kohm] * 1e3}]]
 
+    # Settle C_S1 through the F2I switch with margin, in a phase no longer than f_REF's
+    set f2i_ron [worst_high [list [dict get $values f2i_tg_ron_z] [dict get $values f2i_tg_ron_r]]]
+    set f2i_settle_s [expr {[dict get $request settle_taus] * $f2i_ron * [dict get $plan cs1_f]}]
+    lappend failures {*}[f2i_settling_failures $f2i_ron [dict get $plan cs1_f] [dict get $request settle_taus] \
+        [dict get $request f2i_settle_margin] [dict get $plan phase_s]]
+
     # Check the headroom of the op-amp and of the directly driven F2I PMOS
     set vgs_p [expr {$vdd_low - [dict get $values f2i_vd]}]
     set vgs_n [expr {$vref - [dict get $values opamp_vs]}]
@@ -814,6 +867,8 @@ proc yg::size::judge_switch {facts request plan values} {
     }
 
     return [dict create gates $gates tg_wn $wn tg_wp $wp ron_0v_ohm $ron_z ron_vref_ohm $ron_r ron_ohm $ron \
+        f2i_ron_0v_ohm [dict get $values f2i_tg_ron_z] f2i_ron_vref_ohm [dict get $values f2i_tg_ron_r] \
+        f2i_ron_ohm $f2i_ron f2i_settle_s $f2i_settle_s \
         settle_s [expr {[dict get $request settle_taus] * $ron * [dict get $plan cs2_f]}] \
         vgs_p $vgs_p vgs_n $vgs_n headroom $headroom follower_margin $follower_margin \
         opamp_vd [dict get $values opamp_vd] cap_err_pct $cap_err_pct vref_failures $vref_failures \
@@ -1090,15 +1145,24 @@ proc yg::size::judge_plan {facts request plan core pairs} {
     set freqs [lmap row $tt_rows {dict get $row fptat}]
     set eta27 [dict get [lindex $tt_rows [lsearch $temps 27]] eta]
     set fit [fit_slope $temps $freqs]
+    set drawn [dict get $plan drawn_ratio]
     set eq7 [slope_hz_c $ratio $fref $vref $eta27 [dict get $request ratio_k]]
-    set hand [slope_hz_c $ratio $fref $vref 1.0 [dict get $request ratio_k]]
+    set eq7_drawn [slope_hz_c $drawn $fref $vref $eta27 [dict get $request ratio_k]]
+    set hand [slope_hz_c $drawn $fref $vref 1.0 [dict get $request ratio_k]]
     set slope_err_pct [expr {100.0 * ($fit / $eq7 - 1.0)}]
-    if {abs($slope_err_pct) > [dict get $request slope_tolerance_pct]} {
-        lappend failures [format "eq. (7) slope: fitted %.1f Hz/C differs from eq. (7) %.1f Hz/C by %.1f %%" \
-            $fit $eq7 $slope_err_pct]
+    set drawn_err_pct [expr {100.0 * ($fit / $eq7_drawn - 1.0)}]
+
+    # Keep both errors clear of the eq7 row by the margin, against node and drawn capacitances
+    set allowed [expr {[dict get $request slope_tolerance_pct] - [dict get $request slope_margin_pct]}]
+    foreach {label err target} [list "the node capacitances" $slope_err_pct $eq7 "the drawn plates" $drawn_err_pct $eq7_drawn] {
+        if {abs($err) > $allowed} {
+            lappend failures [format "eq. (7) slope: fitted %.1f Hz/C differs from eq. (7) with %s, %.1f Hz/C, by %.1f %%,\
+                over %.1f %%" $fit $label $target $err $allowed]
+        }
     }
     set row27 [lindex $tt_rows [lsearch $temps 27]]
     return [dict create rows $rows fit_hz_c $fit eq7_hz_c $eq7 hand_hz_c $hand eta27 $eta27 \
+        eq7_drawn_hz_c $eq7_drawn drawn_err_pct $drawn_err_pct \
         slope_err_pct $slope_err_pct tt_f0 [lindex $freqs 0] tt_f85 [lindex $freqs end] \
         tt_f27 [dict get $row27 fptat] vs27 [dict get $row27 vs] iptat27 [dict get $row27 iptat] failures $failures]
 }
@@ -1221,6 +1285,209 @@ proc yg::size::lock_cap_us {tau_s fault_hz} {
     return [expr {10 * int(ceil(1e5 * [lock_total_s $tau_s $fault_hz] - 1e-9))}]
 }
 
+# Matching
+
+# Build one mismatch sample of the matching budget's terms at tt, 27 °C
+#
+# Each mirror stands in the circuit of its bench: the F2I mirror with I_PTAT(T) pulled from its
+# diode side and its output at V_REF, and the subtractor's sink against M1 and M1C, G held 0.5 V
+# under M1C's drain and CG where M1's drain sits at 0.25 V. Their bare devices, without cascodes, stand beside them as
+# the prediction, and the op-amp's input pair is two diodes at half the op-amp current each.
+proc yg::size::matching_deck {facts request values seed} {
+    set nmos [dict get $facts nmos]
+    set pmos [dict get $facts pmos]
+    set vdd [dict get $facts vdd]
+    set vref [dict get $facts vref]
+    set lib [file join [yg::kit::pdk_root] [dict get $facts spice_lib]]
+    set iptat [expr {[dict get $values yg_iptat_na] * 1e-9}]
+    set source "i = $iptat * (temper + 273.15) / 300.15"
+    set mw [dict get $request f2i_w]
+    set ml [dict get $request f2i_l]
+    set pw [dict get $values yg_pair_w]
+    set pl [dict get $values yg_pair_l]
+    set cw [dict get $values yg_casc_w]
+    set cl [dict get $values yg_casc_l]
+    set lines [list "* yarrowgen sizing: mismatch sample $seed of the matching budget at tt" \
+        ".lib $lib [dict get $facts mismatch]" ".option seed=$seed" ".temp 27" "Vdd vdd 0 $vdd"]
+
+    lappend lines "* F2I mirror, wide-swing and cascoded, in its bench circuit"
+    for {set unit 1} {$unit <= [dict get $request mirror_units]} {incr unit} {
+        lappend lines [device $facts min$unit mmid min vdd vdd $pmos $mw $ml] \
+            [device $facts mout$unit mmo min vdd vdd $pmos $mw $ml]
+    }
+    for {set unit 1} {$unit <= [dict get $request mirror_casc_units]} {incr unit} {
+        lappend lines [device $facts minc$unit min mcg mmid vdd $pmos $mw $ml] \
+            [device $facts moutc$unit mout mcg mmo vdd $pmos $mw $ml]
+    }
+    lappend lines "Vmin min mins 0" "Bmin mins 0 $source" "Vmout mout 0 $vref" "Emcg mcg mcgb min 0 1" \
+        "Vmcgb mcgb 0 -0.3"
+
+    lappend lines "* F2I mirror's bare devices"
+    for {set unit 1} {$unit <= [dict get $request mirror_units]} {incr unit} {
+        lappend lines [device $facts pin$unit pin pin vdd vdd $pmos $mw $ml] \
+            [device $facts pout$unit pout pin vdd vdd $pmos $mw $ml]
+    }
+    lappend lines "Vpin pin pins 0" "Bpin pins 0 $source" "Vpout pout 0 $vref"
+
+    lappend lines "* subtractor's copy of I_PTAT, M1 and M1C against the sink and its cascode"
+    lappend lines [device $facts s1 sx1 sg 0 0 $nmos $pw $pl] [device $facts s1c sd1 scg sx1 0 $nmos $cw $cl] \
+        [device $facts ss sxs sg 0 0 $nmos $pw $pl] [device $facts ssc sout scg sxs 0 $nmos $cw $cl] \
+        "Bsin vdd sfeed $source" "Vsin sfeed sd1 0" "Esg sg sgb sd1 0 1" "Vsgb sgb 0 -0.5" \
+        "Escg scg sg sx1ref sx1 1000" "Vsx1ref sx1ref 0 0.25" "Vsout sout 0 [expr {$vdd / 2.0}]"
+
+    lappend lines "* subtractor's bare devices"
+    lappend lines [device $facts q1 q1 q1 0 0 $nmos $pw $pl] [device $facts q2 q2 q1 0 0 $nmos $pw $pl] \
+        "Bqin vdd qfeed $source" "Vqin qfeed q1 0" "Vq2 q2 0 [expr {$vdd / 2.0}]"
+
+    lappend lines "* op-amp input pair at half the op-amp current each"
+    set half [expr {[dict get $request opamp_ua] * 0.5e-6}]
+    lappend lines [device $facts o1 o1 o1 0 0 $nmos [dict get $request opamp_w] [dict get $request opamp_l]] \
+        [device $facts o2 o2 o2 0 0 $nmos [dict get $request opamp_w] [dict get $request opamp_l]] \
+        "Io1 vdd o1 $half" "Io2 vdd o2 $half"
+
+    lappend lines ".control" "set num_threads=1" "dc temp 0 85 85" \
+        "let mirror = 100 * (i(vmout) / i(vmin) - 1)" \
+        "let mirror_bare = 100 * (i(vpout) / i(vpin) - 1)" \
+        "let sub = 100 * (-i(vsout) / i(vsin) - 1)" \
+        "let sub_bare = 100 * (-i(vq2) / i(vqin) - 1)" \
+        "let opamp = -100 * (v(o1) - v(o2)) / $vref"
+    foreach name {mirror mirror_bare sub sub_bare opamp} {
+        foreach index {0 1} temp {0 85} {
+            lappend lines "let value = ${name}\[$index\]" "echo \"${name}_${temp} = \$&value\""
+        }
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Return the slope error of one sample, the part of a relative error that does not fall as 1/T
+proc yg::size::slope_error {err_0 err_85} {
+    return [expr {(358.15 * $err_85 - 273.15 * $err_0) / 85.0}]
+}
+
+# Return the sample standard deviation and the largest magnitude of a list
+proc yg::size::spread {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "matching: [llength $values] samples can't give a spread"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    set largest 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+        set largest [expr {double([worst_high [list $largest [expr {abs($value)}]]])}]
+    }
+    return [list [expr {sqrt($sum / ($count - 1))}] $largest $mean]
+}
+
+# Run the mismatch samples and judge every term of the matching budget against its share
+proc yg::size::run_matching {facts request values runs} {
+    set count [dict get $request matching_samples]
+    set jobs {}
+    for {set seed 1} {$seed <= $count} {incr seed} {
+        lappend jobs [list [file join $runs matching sample$seed] matching [matching_deck $facts $request $values $seed]]
+    }
+    set names {}
+    foreach name {mirror mirror_bare sub sub_bare opamp} {
+        lappend names ${name}_0 ${name}_85
+    }
+    set deltas [dict create]
+    foreach log [run_batch $jobs [jobs] $facts] {
+        set sample [parse_output $log $names]
+        foreach name {mirror mirror_bare sub sub_bare opamp} {
+            dict lappend deltas $name [slope_error [dict get $sample ${name}_0] [dict get $sample ${name}_85]]
+        }
+    }
+    return [judge_matching $request $deltas]
+}
+
+# Judge the terms from the slope errors of every sample, {name {delta ...}}
+#
+# The core's PMOS mirror is the F2I mirror's cell at the same current, and its error reaches V_S
+# through ln 10. The capacitor ratio is held by the cap_ratio row and counted at its share.
+proc yg::size::judge_matching {request deltas} {
+    set ln10 [expr {log(10)}]
+    set mirror_share [dict get $request mirror_share_pct]
+    set terms {}
+    foreach {term enters predicted measured divide share} [list \
+            "F2I mirror (\`yg_mirror_f2i\`)" "δ" mirror_bare mirror 1.0 $mirror_share \
+            "subtractor's copy of I_PTAT (M1 against \`yg_mirror_sub\`)" "δ" sub_bare sub 1.0 $mirror_share \
+            "1:1 PMOS mirror of the PTAT core (\`yg_mirror_f2i\`)" "δ / ln 10" mirror_bare mirror $ln10 \
+                [expr {$mirror_share / $ln10}] \
+            "op-amp offset over V_REF (input pair)" "V_os / V_REF" opamp "" 1.0 [dict get $request opamp_share_pct]] {
+        lassign [spread [dict get $deltas $predicted]] predicted_sigma
+        set sigma ""
+        set largest ""
+        set used [expr {$predicted_sigma / $divide}]
+        if {$measured ne ""} {
+            lassign [spread [dict get $deltas $measured]] sigma largest
+            set sigma [expr {$sigma / $divide}]
+            set largest [expr {$largest / $divide}]
+            set used $sigma
+        }
+        lappend terms [dict create term $term enters $enters predicted [expr {$predicted_sigma / $divide}] \
+            sigma $sigma largest $largest used $used share $share pass [expr {$used <= $share}]]
+    }
+    set cap [dict get $request cap_share_pct]
+    lappend terms [dict create term "C_S2/C_S1 of the extracted array" enters "\`cap_ratio\` error" predicted "" \
+        sigma "" largest "" used $cap share $cap pass 1]
+    set sum 0.0
+    set failures {}
+    foreach term $terms {
+        set sum [expr {$sum + [dict get $term used] ** 2}]
+        if {![dict get $term pass]} {
+            lappend failures [format "matching: %s gives sigma(delta) %.3f %% over its share of %.3f %%" \
+                [dict get $term term] [dict get $term used] [dict get $term share]]
+        }
+    }
+    set total [expr {sqrt($sum)}]
+    if {$total > [dict get $request matching_budget_pct]} {
+        lappend failures [format "matching: the root sum of squares %.3f %% exceeds %s %%" $total \
+            [dict get $request matching_budget_pct]]
+    }
+    return [dict create terms $terms total $total samples [llength [dict get $deltas mirror]] failures $failures]
+}
+
+# Write the matching table
+proc yg::size::write_report_matching {name facts request matching run} {
+    upvar 1 $name out
+    lappend out "## Matching" ""
+    lappend out [format "One-point calibration turns a relative slope error δ into about 50 δ °C at 0 °C, so the whole\
+        slope is held to σ(δ) ≤ %s %% as a root sum of squares. Only the part of a term's error that does not fall as\
+        1/T moves the slope: from its errors ε_0 at 0 °C and ε_85 at 85 °C in one sample, δ = (358.15 ε_85 −\
+        273.15 ε_0)/85. The figures come from %d mismatch samples at tt of this run (\`%s\`, seeds 1 to %d), on the\
+        schematic of each term. The prediction is the term's bare matched devices, without cascodes. The circuit\
+        column holds the cell as its bench holds it, and \`signoff run\` judges its extracted figure in the row\
+        given wherever the kit's primitive configuration holds that row.\
+        ΔV_T of M1 and M2 is a constant offset of V_S, which the trim at 50 °C removes to first order, so it is not\
+        counted." [dict get $request matching_budget_pct] [dict get $matching samples] $run \
+        [dict get $matching samples]] ""
+    lappend out "| term | enters f_PTAT as | prediction, σ(δ) | circuit, σ(δ) | circuit, largest \\|δ\\| | share | row | result |" \
+        "|---|---|---|---|---|---|---|---|"
+    set rows [dict create "F2I mirror (\`yg_mirror_f2i\`)" "\`mirror_slope_sigma\`" \
+        "subtractor's copy of I_PTAT (M1 against \`yg_mirror_sub\`)" "\`subtractor_slope_sigma\`" \
+        "1:1 PMOS mirror of the PTAT core (\`yg_mirror_f2i\`)" "\`mirror_slope_sigma\`, divided by ln 10" \
+        "C_S2/C_S1 of the extracted array" "\`cap_ratio\`, at most 0.5 %"]
+    foreach term [dict get $matching terms] {
+        set cells {}
+        foreach key {predicted sigma largest} {
+            set value [dict get $term $key]
+            lappend cells [expr {$value eq "" ? "" : [format "%.3f %%" $value]}]
+        }
+        set row [expr {[dict exists $rows [dict get $term term]] ? [dict get $rows [dict get $term term]] : ""}]
+        set note [expr {[dict get $term sigma] eq "" && [dict get $term predicted] eq "" ? "counted at its share" : \
+            [verdict [dict get $term pass]]}]
+        lappend out [format "| %s | %s | %s | %s | %s | %.3f %% | %s | %s |" [dict get $term term] [dict get $term enters] \
+            {*}$cells [dict get $term share] $row $note]
+    }
+    lappend out [format "| root sum of squares, the circuit where there is one | | | %.3f %% | | %s %% | | %s |" \
+        [dict get $matching total] [dict get $request matching_budget_pct] \
+        [verdict [expr {[dict get $matching total] <= [dict get $request matching_budget_pct]}]]]
+    lappend out ""
+    lappend out "The op-amp is not drawn yet, so its term counts the input pair alone at its provisional size." ""
+}
+
 # Outputs
 
 proc yg::size::values {facts request plan switch pairs judged loop} {
@@ -1241,6 +1508,10 @@ proc yg::size::values {facts request plan switch pairs judged loop} {
         yg_tg_wn [dict get $switch tg_wn] \
         yg_tg_wp [dict get $switch tg_wp] \
         yg_tg_l [dict get $request tg_l] \
+        yg_f2i_tg_wn [dict get $request f2i_tg_wn] \
+        yg_f2i_tg_wp [dict get $request f2i_tg_wp] \
+        yg_switch_cs1_ff [dict get $request switch_cs1_ff] \
+        yg_switch_cs2_ff [dict get $request switch_cs2_ff] \
         yg_fptat_0c_khz [format %.2f [expr {[dict get $judged tt_f0] / 1e3}]] \
         yg_fptat_27c_khz [format %.3f [expr {[dict get $judged tt_f27] / 1e3}]] \
         yg_fptat_85c_khz [format %.2f [expr {[dict get $judged tt_f85] / 1e3}]] \
@@ -1290,8 +1561,10 @@ proc yg::size::plan_values {plan} {
         yg_cs1_units [dict get $plan cs1_units] \
         yg_cs2_pf [format %.4f [expr {[dict get $plan cs2_mim_f] * 1e12}]] \
         yg_cs1_pf [format %.4f [expr {[dict get $plan cs1_mim_f] * 1e12}]] \
-        yg_cs2_wired_pf [format %.4f [expr {[dict get $plan cs2_f] * 1e12}]] \
-        yg_cs1_wired_pf [format %.4f [expr {[dict get $plan cs1_f] * 1e12}]] \
+        yg_cs2_wired_pf [format %.4f [expr {[dict get $plan cs2_wired_f] * 1e12}]] \
+        yg_cs1_wired_pf [format %.4f [expr {[dict get $plan cs1_wired_f] * 1e12}]] \
+        yg_cs2_node_pf [format %.4f [expr {[dict get $plan cs2_f] * 1e12}]] \
+        yg_cs1_node_pf [format %.4f [expr {[dict get $plan cs1_f] * 1e12}]] \
         yg_cc_pf [format %.3f [expr {[dict get $plan cc_f] * 1e12}]] \
         yg_cb1_pf [format %.3f [expr {[dict get $plan cb1_f] * 1e12}]] \
         yg_cb2_pf [format %.3f [expr {[dict get $plan cb2_f] * 1e12}]]]
@@ -1447,6 +1720,9 @@ proc yg::size::inputs {kit facts request request_path {root {}}} {
     set libraries [lmap {corner section} [dict get $facts corners] {
         list [file join $pdk [dict get $facts spice_lib]] $section
     }]
+    if {[dict exists $facts mismatch]} {
+        lappend libraries [list [file join $pdk [dict get $facts spice_lib]] [dict get $facts mismatch]]
+    }
     if {[llength [dict get $request mim_lib]] == 2} {
         lassign [dict get $request mim_lib] path section
         lappend libraries [list [file join $pdk $path] $section]
@@ -1547,7 +1823,7 @@ proc yg::size::verdict {flag} {
     return [expr {$flag ? "pass" : "FAIL"}]
 }
 
-proc yg::size::write_report {path facts request plan switch pairs judged core slow supply loop values run times failures
+proc yg::size::write_report {path facts request plan switch pairs judged core slow supply loop values matching run times failures
         listed records run_id} {
     lassign $times cpu_s wall_s jobs
     set status [expr {[llength $failures] == 0 ? "Every check passes." : "The run FAILS."}]
@@ -1594,8 +1870,8 @@ proc yg::size::write_report {path facts request plan switch pairs judged core sl
         yg_pair_ratio {units K2/K1} \
         yg_casc_units {units M1C, of the pair unit} \
         yg_casc_ratio {{} M2C over M1C, the pair's ratio} \
-        yg_cmim_w {µm unit MIM side for about 100 fF} \
-        yg_cmim_l {µm unit MIM side for about 100 fF} \
+        yg_cmim_w {µm unit MIM side for the requested unit} \
+        yg_cmim_l {µm unit MIM side for the requested unit} \
         yg_cs2_units {units eq. (4) for the target I_PTAT at 27 °C with η = 1, in steps of the array} \
         yg_cs1_units {units widest margin of the whole core's f_PTAT to the plan's edges, see below} \
         yg_cs2_pf {pF MIM plates, kit formula} \
@@ -1603,9 +1879,15 @@ proc yg::size::write_report {path facts request plan switch pairs judged core sl
         yg_unit_wiring_ff {fF wiring of one unit in the drawn array, see below} \
         yg_cs2_wired_pf {pF plates and wiring, as extracted} \
         yg_cs1_wired_pf {pF plates and wiring, as extracted} \
-        yg_tg_wn {µm first switch width with R_on under the target (provisional)} \
-        yg_tg_wp {µm switch PMOS (provisional)} \
-        yg_tg_l {µm switch length} \
+        yg_cs2_node_pf {pF plates, wiring and the switch pair's charge, see Switch charge} \
+        yg_cs1_node_pf {pF plates, wiring and the switch pair's charge, see Switch charge} \
+        yg_tg_wn {µm C_S2 switch, first width with R_on under the target (provisional)} \
+        yg_tg_wp {µm C_S2 switch PMOS (provisional)} \
+        yg_tg_l {µm switch length of both pairs} \
+        yg_f2i_tg_wn {µm C_S1 switch of the F2I, see Switch charge} \
+        yg_f2i_tg_wp {µm C_S1 switch PMOS of the F2I, see Switch charge} \
+        yg_switch_cs1_ff {fF charge of the F2I switch pair on the C_S1 node, see Switch charge} \
+        yg_switch_cs2_ff {fF charge of the C_S2 switch pair on its node, see Switch charge} \
         yg_cc_pf {pF integrator, the value that locked in the loop probe (design review R26, R33)} \
         yg_cb1_pf {pF noise filter on the source of M2, 5 × C_S2 (design review R33)} \
         yg_cb2_pf {pF noise filter on node X, about 5 × C_S1 (design review R33)} \
@@ -1651,6 +1933,9 @@ proc yg::size::write_report {path facts request plan switch pairs judged core sl
         dict set reasons yg_vref "V highest candidate with every headroom margin at\
             [dict get $request vref_margin_mv] mV or more, see V_REF headroom"
     }
+    foreach name {yg_cmim_w yg_cmim_l} {
+        dict set reasons $name [list µm "unit MIM side for [dict get $request unit_cap_ff] fF, see Unit counts"]
+    }
     if {[dict get $request cc_tau_min_us] > 0} {
         dict set reasons yg_cc_pf {pF integrator, no faster than the loop that locked in the probe (design review R26, R33), see Capacitors}
         dict set reasons yg_cb1_pf [list pF "noise filter on the source of M2, [dict get $request cb1_ratio] × C_S2 (design review R33)"]
@@ -1687,7 +1972,8 @@ proc yg::size::write_report {path facts request plan switch pairs judged core sl
             which writes *[kit_label $facts] attempts at the line share* with the core above as its last row." ""
     }
     write_report_plan out $facts $request $plan $judged
-    write_report_rest out $facts $request $plan $switch $pairs $supply $loop
+    write_report_matching out $facts $request $matching $run
+    write_report_rest out $facts $request $plan $switch $pairs $supply $loop $judged
     write_lock_cap out $facts $plan $loop
     write_generated $path $run_id $records [join $out \n]\n
 }
@@ -1824,7 +2110,7 @@ proc yg::size::write_report_core {name facts request sizes topology core supply}
 # Write the slope, the weak inversion and frequency plan, and the unit counts
 proc yg::size::write_report_plan {name facts request plan judged} {
     upvar 1 $name out
-    set ratio [dict get $plan cap_ratio]
+    set ratio [dict get $plan drawn_ratio]
     set fref [dict get $facts fref_hz]
     set vref [dict get $facts vref]
     set kq_uv [expr {1e6 * $yg::size::boltzmann / $yg::size::charge}]
@@ -1842,11 +2128,16 @@ proc yg::size::write_report_plan {name facts request plan judged} {
     lappend out [format "| hand calculation, η = 1 | %.0f Hz/°C |" $hand]
     lappend out [format "| script, eq. (7) with η = 1 (%.0f × %.4f MHz/V × %.2f µV/K × %.4f) | %.1f Hz/°C |" \
         $ratio [expr {$fref / $vref / 1e6}] $kq_uv $ln_k [dict get $judged hand_hz_c]]
-    lappend out [format "| script, eq. (7) with η_eff = %.4f (whole core, tt, 27 °C) | %.1f Hz/°C |" \
-        [dict get $judged eta27] [dict get $judged eq7_hz_c]]
+    lappend out [format "| script, eq. (7) with η_eff = %.4f (whole core, tt, 27 °C), drawn plates | %.1f Hz/°C |" \
+        [dict get $judged eta27] [dict get $judged eq7_drawn_hz_c]]
+    lappend out [format "| script, eq. (7) with η_eff, node capacitances (C_S2/C_S1 = %.4f) | %.1f Hz/°C |" \
+        [dict get $plan cap_ratio] [dict get $judged eq7_hz_c]]
     lappend out [format "| script, fit of the whole core's tt points over 0 to 85 °C | %.1f Hz/°C |" [dict get $judged fit_hz_c]]
-    lappend out [format "| fit against eq. (7) with η_eff (limit ±%s %%) | %+.2f %% |" \
-        [dict get $request slope_tolerance_pct] [dict get $judged slope_err_pct]]
+    set allowed [expr {[dict get $request slope_tolerance_pct] - [dict get $request slope_margin_pct]}]
+    lappend out [format "| fit against eq. (7) with η_eff, node capacitances (at most ±%s %%, the row's %s %% less %s %%) | %+.2f %% |" \
+        $allowed [dict get $request slope_tolerance_pct] [dict get $request slope_margin_pct] [dict get $judged slope_err_pct]]
+    lappend out [format "| fit against eq. (7) with η_eff, drawn plates (at most ±%s %%) | %+.2f %% |" \
+        $allowed [dict get $judged drawn_err_pct]]
     lappend out ""
     lappend out [format "A factor of 2 would show as about %.0f or %.0f Hz/°C, and ln 5 in place of ln 10 as about %.0f Hz/°C." \
         [expr {10.0 * round(0.2 * $hand)}] [expr {$hand / 2.0}] [expr {$hand * log(5) / log(10)}]]
@@ -1910,7 +2201,47 @@ proc yg::size::write_report_plan {name facts request plan judged} {
 }
 
 # Write the switch, VCO, headroom, capacitor, supply and area sections
-proc yg::size::write_report_rest {name facts request plan switch pairs supply loop} {
+proc yg::size::write_report_charge {name facts request plan switch judged} {
+    upvar 1 $name out
+    set margin [dict get $request f2i_settle_margin]
+    set taus [dict get $request settle_taus]
+    lappend out "## Switch charge" ""
+    lappend out [format "Each switch pair adds charge to its capacitor node: the junctions, overlaps and channels of its\
+        devices and its own wiring (design review R29). The \`charge\` bench measures it on the extracted cells at tt,\
+        \`yg_tgpair_cs\` on the C_S2 node, which swings by V_S, and \`yg_tgpair_f2i\` on the C_S1 node, which swings by\
+        V_REF, as the charge that the held side gives in one period less that of the wired array. The request gives\
+        the two figures (\`switch_cs2_ff\` and \`switch_cs1_ff\`), and the currents, the loop and f_PTAT use the node\
+        capacitances below. Only the F2I's C_S1 node is small enough for this to matter, so the F2I has a switch pair\
+        of its own, %s/%s µm, sized so that %s × %d R_on C_S1 still fits one phase." \
+        [dict get $request f2i_tg_wn] [dict get $request f2i_tg_wp] $margin $taus] ""
+    lappend out "| node | plates and wiring (pF) | switch charge (fF) | node (pF) | share of the node |" "|---|---|---|---|---|"
+    foreach label {C_S2 C_S1} index {2 1} {
+        set wired [dict get $plan cs${index}_wired_f]
+        set extra [dict get $plan switch${index}_f]
+        lappend out [format "| %s | %.4f | %.1f | %.4f | %.2f %% |" $label [expr {$wired * 1e12}] [expr {$extra * 1e15}] \
+            [expr {($wired + $extra) * 1e12}] [expr {100.0 * $extra / ($wired + $extra)}]]
+    }
+    lappend out ""
+    set wired_ratio [expr {[dict get $plan cs2_wired_f] / [dict get $plan cs1_wired_f]}]
+    set node_ratio [dict get $plan cap_ratio]
+    set f27 [dict get $judged tt_f27]
+    lappend out [format "The switch charge moves C_S2/C_S1 from %.4f to %.4f, so f_PTAT at tt, 27 °C falls by %.2f %%,\
+        from %.1f kHz to %.1f kHz at the same V_S. The fit of the whole core's slope sits %+.2f %% from eq. (7) with\
+        the node capacitances and %+.2f %% from eq. (7) with the drawn plates (Slope of eq. (7), above)." \
+        $wired_ratio $node_ratio [expr {100.0 * (1.0 - $node_ratio / $wired_ratio)}] \
+        [expr {$f27 * $wired_ratio / $node_ratio / 1e3}] [expr {$f27 / 1e3}] [dict get $judged slope_err_pct] \
+        [dict get $judged drawn_err_pct]] ""
+    set settle [dict get $switch f2i_settle_s]
+    set pass [expr {$margin * $settle <= [dict get $plan phase_s]}]
+    lappend out "| F2I switch at ss, 0 °C, 0.9 × VDD | value | limit | result |" "|---|---|---|---|"
+    lappend out [format "| R_on at 0 V | %.3f kΩ | reported | |" [expr {[dict get $switch f2i_ron_0v_ohm] / 1e3}]]
+    lappend out [format "| R_on at V_REF | %.3f kΩ | reported | |" [expr {[dict get $switch f2i_ron_vref_ohm] / 1e3}]]
+    lappend out [format "| %s × %d R_on C_S1 | %.1f ns | %.0f ns, one f_REF phase, no longer than one of f_PTAT | %s |" \
+        $margin $taus [expr {$margin * $settle * 1e9}] [expr {[dict get $plan phase_s] * 1e9}] [verdict $pass]]
+    lappend out ""
+}
+
+proc yg::size::write_report_rest {name facts request plan switch pairs supply loop judged} {
     upvar 1 $name out
     set vt0 [thermal_voltage 0]
     set slowest [dict get $loop slowest]
@@ -1940,6 +2271,7 @@ proc yg::size::write_report_rest {name facts request plan switch pairs supply lo
     lappend out [format "| simulated C_S2 against the kit formula | %+.3f %% | ±%s %% | %s |" [dict get $switch cap_err_pct] \
         [dict get $request cap_tolerance_pct] [verdict [expr {abs([dict get $switch cap_err_pct]) <= [dict get $request cap_tolerance_pct]}]]]
     lappend out ""
+    write_report_charge out $facts $request $plan $switch $judged
 
     lappend out "## VCO inverter" ""
     if {[dict get $facts name] ne "sky130"} {
@@ -1950,18 +2282,28 @@ proc yg::size::write_report_rest {name facts request plan switch pairs supply lo
             scales it with f_PTAT and VDD." ""
     } else {
     lappend out "The sizes of the current-starved inverter are request values, chosen with the \`csinv\` bench on the\
-        extracted \`yg_csinv\`, now \`yg_csinv_vco\` (third of five stages, so that it sees the edge of a ring, in \`signoff run\
-        signoff/prims_sky130.toml\` of 2026-12-22) and with gm/I_D runs at the 20 points. They are not simulated\
-        again here, so the figures of this paragraph come from those runs. At I = [dict get $request csinv_i_na] nA a stage delays 91.05 ns at\
-        tt, 27 °C, which is 1/(14 × 784.5 kHz), so a seven-stage ring meets f_PTAT(tt, 27 °C) at that bias. The\
-        starving NMOS ([dict get $request csinv_wsn]/[dict get $request csinv_lsn] µm) keeps IC under 0.1 up to 4I at\
-        that bias (worst 0.094). The starving PMOS can't reach IC < 0.1 at any practical size with this model (1.26\
-        at 10/0.2 µm, 0.46 at 400/0.25 µm at 4I), so it is sized for the linearity of delay × current instead. The\
-        0.2 µm length makes both starving devices copy slightly more current as it rises, which offsets the drift of\
-        the inverter itself. The inverter devices ([dict get $request csinv_wn]/[dict get $request csinv_ln] and\
-        [dict get $request csinv_wp]/[dict get $request csinv_lp] µm) are the smallest tried that keep the\
-        \`csinv_lin\` row under 5 % at tt, ss and ff. At ff, 85 °C the ring needs about 161 nA to reach 931 kHz, and the\
-        starving NMOS then reaches IC 0.112 at 4I."
+        extracted \`yg_csinv_vco\` (third of five stages, so that it sees the edge of a ring) at the four corners of\
+        \`signoff/prims_sky130.toml\`, tt, ss, ff and ss_hot (ss, 85 °C, 1.62 V). They are not simulated again here,\
+        so the figures of this paragraph come from \`signoff run signoff/prims_sky130.toml\` of 2026-12-23. At\
+        I = [dict get $request csinv_i_na] nA a stage delays 91.03 ns at tt, 27 °C, which is 1/(14 × 784.5 kHz), so a\
+        seven-stage ring meets that frequency at that bias, and the VCO replica of the core scales the current with\
+        f_PTAT." ""
+    lappend out "The first stage (inverter 1.5/0.25 and 3/0.25 µm, starving devices 10/0.2 µm, 108 nA) gave\
+        \`csinv_lin\` 5.11 % at ss_hot (design review R17). There the products of delay and current of the falling\
+        edge, which the starving NMOS times, were 68.1, 64.9 and 62.5 at I, 2I and 4I, while those of the rising\
+        edge stayed within 2.6 %, and at ss, 0 °C the spread leaned the other way. Those sizes relied on the\
+        0.2 µm starving devices copying more current as their bias rises to offset the inverter's own drift, and\
+        the opposite spreads of the two ss corners show that the offset holds at one temperature only. The stage\
+        was therefore sized on the extracted cell to balance ss, 0 °C against ss, 85 °C: a shorter and\
+        narrower inverter NMOS ([dict get $request csinv_wn]/[dict get $request csinv_ln] µm) with a wider PMOS\
+        ([dict get $request csinv_wp]/[dict get $request csinv_lp] µm), a wider starving NMOS\
+        ([dict get $request csinv_wsn]/[dict get $request csinv_lsn] µm) and a narrower, longer starving PMOS\
+        ([dict get $request csinv_wsp]/[dict get $request csinv_lsp] µm)." ""
+    lappend out "| corner | \`csinv_lin\` | limit |" "|---|---|---|"
+    foreach {corner figure} {tt 0.61 ss 3.87 ff 1.23 ss_hot 3.35} {
+        lappend out "| $corner | $figure % | 5 % |"
+    }
+    lappend out "" "The inversion coefficients of the starving devices were not measured again at these sizes."
     lappend out ""
     }
 
@@ -2257,7 +2599,8 @@ proc yg::size::main {arguments} {
     if {[dict get $request cs1_units] eq "auto"} {
         set points [lmap row [yg::core::source_points $core] {lrange $row 1 2}]
         lassign [cs1_choices [dict get $plan cs2_units] [dict get $facts fref_hz] [dict get $facts vref] \
-            [dict get $request fptat_min_0c_hz] $points [dict get $request cs1_step]] cs1_units simulated_choices
+            [dict get $request fptat_min_0c_hz] $points [dict get $request cs1_step] [dict get $plan unit_f] \
+            [dict get $plan switch1_f] [dict get $plan switch2_f]] cs1_units simulated_choices
         # Keep the planned count when none fits, so that the judged points name every failure
         if {$cs1_units == 0} {
             say "no C_S1 count puts the simulated f_PTAT inside the plan, keeping [dict get $plan cs1_units] units"
@@ -2304,10 +2647,14 @@ proc yg::size::main {arguments} {
         [yg::core::slow_failures $slow] [yg::core::line_failures $core [dict get $facts vdd]] \
         [dict get $loop failures] [dict get $supply failures]]
     set values [values $facts $request $plan $switch $pairs $judged $loop]
+    say "simulating [dict get $request matching_samples] mismatch samples of the matching budget at tt"
+    set matching [run_matching $facts $request $values $runs]
+    say [format "sigma(delta) of the slope %.3f %% as a root sum of squares" [dict get $matching total]]
+    lappend failures {*}[dict get $matching failures]
     set cpu_s [expr {$ngspice_cpu_s + [own_cpu_s]}]
     set wall_s [expr {([clock milliseconds] - $start) / 1e3}]
     lassign [sort_misses $kit $failures [dict get $options -pending]] listed unlisted stale
-    write_report $report $facts $request $plan $switch $pairs $judged $core $slow $supply $loop $values $run \
+    write_report $report $facts $request $plan $switch $pairs $judged $core $slow $supply $loop $values $matching $run \
         [list $cpu_s $wall_s [jobs]] $failures $listed $records $run_id
     say "wrote $report"
     if {[dict get $options -attempts] ne ""} {

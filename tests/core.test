@@ -8,6 +8,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases core]
 source [file join $root sizing size.tcl]
 
+# Start from the defaults with no switch charge, which a request must give
+set request_base [dict merge $yg::size::defaults {switch_cs1_ff 0 switch_cs2_ff 0}]
+
 proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
 }
@@ -319,7 +322,7 @@ test output-failed {an operating point that ngspice could not find fails} -body 
 # Decks and one power-up against a DC solution
 
 set facts [yg::kit::load sky130]
-set request $yg::size::defaults
+set request $::request_base
 set plan [yg::size::plan $facts $request]
 set sky_sizes [yg::size::core_sizes $facts $request $plan {w 20 l 2}]
 

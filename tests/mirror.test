@@ -272,6 +272,30 @@ test ports-order {ports follow the type and the cascode option} -body {
         [yg::mirror::ports [yg::mirror::check [dict merge $base {type n cascode 0}]]]
 } -result {{IN OUT CG VDD} {IN OUT VSS}}
 
+test outside-plan {with the input outside, each row holds the output side alone between its dummies} -body {
+    slots_of [dict merge $base {type n units_in 1 cascode_units 1 input outside}]
+} -result {{DUM MOUT DUM} {DUM MOUTC DUM}}
+
+test outside-ratio {with the input outside, the output still carries the ratio times the input units} -body {
+    set rows [rows_of [dict merge $base {type n ratio 3 units_in 1 cascode_units 1 input outside}]]
+    list [count_of $rows MOUT] [count_of $rows MOUTC] [count_of $rows MIN]
+} -result {3 3 0}
+
+test outside-netlist {with the input outside, the gates sit on port G and no input device is written} -body {
+    set text [yg::mirror::netlist [yg::mirror::check [dict merge $base {type n units_in 1 cascode_units 1 input outside}]]]
+    list [regexp -all "\nXMOUT_\\d+ MID_OUT G VSS VSS [dict get $facts nmos] " $text] \
+        [regexp -all {\nXMOUTC_\d+ OUT CG MID_OUT VSS } $text] [regexp -all {XMIN} $text] \
+        [regexp {\n.subckt yg_mirror_t G OUT CG VSS\n} $text]
+} -result {1 1 0 1}
+
+test outside-no-centroid {with the input outside, no common centroid is claimed} -body {
+    yg::mirror::common_centroid [rows_of [dict merge $base {type n units_in 1 cascode_units 1 input outside}]]
+} -result 0
+
+test check-input {an input other than diode or outside is refused} -body {
+    yg::mirror::check [dict merge $base {input gate}]
+} -returnCodes error -result {parameter input: 'gate' is neither diode nor outside}
+
 # Draw four mirrors in one Magic run: the sensor's, a longer cascode row of other parity, a
 # longer mirror row with an odd cascode pair and two dummies, and a plain one at the kit minimum
 set cells [list \

@@ -8,6 +8,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases sizing]
 source [file join $root sizing size.tcl]
 
+# Start from the defaults with no switch charge, which a request must give
+set request_base [dict merge $yg::size::defaults {switch_cs1_ff 0 switch_cs2_ff 0}]
+
 proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
 }
@@ -237,32 +240,168 @@ proc core_of {vs_script {idd_of {}}} {
 }
 
 set sky_facts [yg::kit::load sky130]
-set sky_plan [yg::size::plan $sky_facts $yg::size::defaults]
+set sky_plan [yg::size::plan $sky_facts $::request_base]
 
 proc slope_error_case {error} {
     # V_S = V0 + b T fits b, while eq. (7) at eta_eff of 27 C gives (V0 + 27 b)/300.15
     set b 0.2e-3
     set v0 [expr {$b * (300.15 / (1.0 + $error) - 27.0)}]
     lassign [core_of "expr {$v0 + $b * \$temp}"] core pairs
-    set judged [yg::size::judge_plan $::sky_facts $yg::size::defaults $::sky_plan $core $pairs]
+    set judged [yg::size::judge_plan $::sky_facts $::request_base $::sky_plan $core $pairs]
     return [list [format %.2f [dict get $judged slope_err_pct]] [llength [dict get $judged failures]]]
 }
 
-test eq7-just-inside-high {a fit 9.9 % over eq. (7) passes} -body {
-    slope_error_case 0.099
-} -result {9.90 0}
+test eq7-just-inside-high {a fit 7.9 % over eq. (7) passes, 2 % inside the row's 10 %} -body {
+    slope_error_case 0.079
+} -result {7.90 0}
 
-test eq7-just-outside-high {a fit 10.1 % over eq. (7) fails} -body {
-    slope_error_case 0.101
-} -result {10.10 1}
+test eq7-just-outside-high {a fit 8.1 % over eq. (7) fails, against node and drawn capacitances alike} -body {
+    slope_error_case 0.081
+} -result {8.10 2}
 
-test eq7-just-outside-low {a fit 10.1 % under eq. (7) fails} -body {
-    slope_error_case -0.101
-} -result {-10.10 1}
+test eq7-just-outside-low {a fit 8.1 % under eq. (7) fails} -body {
+    slope_error_case -0.081
+} -result {-8.10 2}
+
+# Plan with a switch charge on C_S1 that puts the node ratio a given error from the drawn one
+proc drawn_case {drawn_err} {
+    set unit_ff [expr {[dict get $::sky_plan unit_f] * 1e15}]
+    set extra [expr {2 * $unit_ff * (1.0 / (1.0 + $drawn_err) - 1.0)}]
+    set request [dict merge $::request_base [list switch_cs1_ff $extra]]
+    set plan [yg::size::plan $::sky_facts $request 2]
+    lassign [core_of {expr {0.0714 * ($temp + 273.15) / 300.15}}] core pairs
+    set judged [yg::size::judge_plan $::sky_facts $request $plan $core $pairs]
+    return [list [expr {abs([dict get $judged slope_err_pct]) < 1e-6}] [format %.2f [dict get $judged drawn_err_pct]] \
+        [llength [dict get $judged failures]]]
+}
+
+test eq7-drawn-inside {a switch charge that moves the slope 7.9 % from the drawn plates passes} -body {
+    drawn_case -0.079
+} -result {1 -7.90 0}
+
+test eq7-drawn-outside {a switch charge that moves the slope 8.1 % from the drawn plates fails} -body {
+    drawn_case -0.081
+} -result {1 -8.10 1}
+
+test eq7-drawn-names {the failure names the drawn plates} -body {
+    lassign [drawn_case -0.081] node drawn count
+    set unit_ff [expr {[dict get $::sky_plan unit_f] * 1e15}]
+    set request [dict merge $::request_base [list switch_cs1_ff [expr {2 * $unit_ff * (1.0 / 0.919 - 1.0)}]]]
+    set plan [yg::size::plan $::sky_facts $request 2]
+    lassign [core_of {expr {0.0714 * ($temp + 273.15) / 300.15}}] core pairs
+    lindex [dict get [yg::size::judge_plan $::sky_facts $request $plan $core $pairs] failures] 0
+} -match glob -result {*eq. (7) with the drawn plates*}
+
+# Switch charge in the plan
+
+test switch-node-ratio {the node ratio counts each node's switch charge by hand} -body {
+    set request [dict merge $::request_base {switch_cs1_ff 5 switch_cs2_ff 17}]
+    set plan [yg::size::plan $::sky_facts $request 2]
+    set unit [dict get $plan unit_f]
+    set hand [expr {(16 * $unit + 17e-15) / (2 * $unit + 5e-15)}]
+    list [expr {abs([dict get $plan cap_ratio] / $hand - 1) < 1e-12}] [dict get $plan drawn_ratio] \
+        [expr {abs([dict get $plan cs1_f] - 2 * $unit - 5e-15) < 1e-21}]
+} -result {1 8.0 1}
+
+test switch-choices-ratio {C_S1 counts are rated at the node ratio} -body {
+    lassign [yg::size::cs1_choices 16 1e6 0.75 400e3 {{0 0.06} {85 0.08}} 2 1e-13 2e-14 0] best choices
+    format %.4f [dict get [lindex $choices 0] ratio]
+} -result [format %.4f [expr {16e-13 / 2.2e-13}]]
+
+test switch-charge-missing {a request without the switch charge is refused, naming the bench} -body {
+    lassign [size_run [list sky130 -request [file join $cases no_switch.req]]] status written output
+    list $status $written [string match {*parameter switch_cs1_ff: 'none'*charge bench*} $output]
+} -result {1 0 1}
+
+test switch-charge-garbled {a switch charge with its unit written in is refused} -body {
+    yg::size::check_request [dict merge $::request_base {switch_cs1_ff 4.9fF}]
+} -returnCodes error -match glob -result {parameter switch_cs1_ff: '4.9fF'*}
+
+test switch-charge-negative {a negative switch charge is refused} -body {
+    yg::size::check_request [dict merge $::request_base {switch_cs2_ff -1}]
+} -returnCodes error -match glob -result {parameter switch_cs2_ff: '-1'*}
+
+test f2i-settling-just-under {2 x 7 R_on C_S1 just under the phase passes} -body {
+    set phase [yg::size::phase_s 1e6 25e-9]
+    yg::size::f2i_settling_failures [expr {0.999 * $phase / (14 * 0.22e-12)}] 0.22e-12 7 2 $phase
+} -result {}
+
+test f2i-settling-just-over {2 x 7 R_on C_S1 just over the phase fails} -body {
+    set phase [yg::size::phase_s 1e6 25e-9]
+    yg::size::f2i_settling_failures [expr {1.001 * $phase / (14 * 0.22e-12)}] 0.22e-12 7 2 $phase
+} -match glob -result {*F2I switch settling*}
+
+# Matching budget
+
+test slope-error-constant {a constant ratio error moves the slope whole} -body {
+    format %.6f [yg::size::slope_error 1.0 1.0]
+} -result 1.000000
+
+test slope-error-inverse {an error that falls as 1/T leaves the slope alone} -body {
+    format %.6f [yg::size::slope_error [expr {2.0 / 273.15}] [expr {2.0 / 358.15}]]
+} -result 0.000000
+
+test slope-error-hand {a sample of the mirror bench by hand: -1.5530 % at 0 C, -1.2725 % at 85 C} -body {
+    format %.4f [yg::size::slope_error -1.552951752 -1.272543667]
+} -result -0.3714
+
+test spread-hand {sample deviation and largest magnitude of 1 2 3 4} -body {
+    lassign [yg::size::spread {1 2 3 4}] sigma largest mean
+    list [format %.4f $sigma] $largest $mean
+} -result {1.2910 4.0 2.5}
+
+test spread-largest-orders {the largest magnitude is found in both orders} -body {
+    list [lindex [yg::size::spread {-5 1}] 1] [lindex [yg::size::spread {1 -5}] 1]
+} -result {5.0 5.0}
+
+test spread-one-sample {one sample gives no spread} -body {
+    yg::size::spread {0.3}
+} -returnCodes error -match glob -result {matching: 1 samples*}
+
+# Return matching deltas whose sample deviation is sigma for each name, two samples each
+proc deltas_of {mirror sub opamp} {
+    set deltas [dict create]
+    foreach {name sigma} [list mirror $mirror mirror_bare $mirror sub $sub sub_bare $sub opamp $opamp] {
+        set half [expr {$sigma / sqrt(2.0)}]
+        dict set deltas $name [list $half [expr {-$half}]]
+    }
+    return $deltas
+}
+
+test matching-just-under {every term just under its share passes} -body {
+    dict get [yg::size::judge_matching $::request_base [deltas_of 0.799 0.799 0.799]] failures
+} -result {}
+
+test matching-mirror-over {the F2I mirror just over 0.8 % fails and is named, and so does the same cell in the core} -body {
+    set failures [dict get [yg::size::judge_matching $::request_base [deltas_of 0.801 0.1 0.1]] failures]
+    list [llength $failures] [string match {*F2I mirror*0.801 %*} [lindex $failures 0]] \
+        [string match {*PTAT core*} [lindex $failures 1]]
+} -result {2 1 1}
+
+test matching-sub-over {the subtractor just over 0.8 % fails, the mirror under it passes} -body {
+    set failures [dict get [yg::size::judge_matching $::request_base [deltas_of 0.1 0.801 0.1]] failures]
+    list [llength $failures] [string match {*subtractor*} [lindex $failures 0]]
+} -result {1 1}
+
+test matching-core-share {the core's share is the mirror's over ln 10} -body {
+    set terms [dict get [yg::size::judge_matching $::request_base [deltas_of 0.5 0.1 0.1]] terms]
+    list [format %.4f [dict get [lindex $terms 2] sigma]] [format %.4f [dict get [lindex $terms 2] share]]
+} -result [list [format %.4f [expr {0.5 / log(10)}]] [format %.4f [expr {0.8 / log(10)}]]]
+
+test matching-total-hand {the root sum of squares by hand} -body {
+    set judged [yg::size::judge_matching $::request_base [deltas_of 0.5 0.2 0.3]]
+    format %.4f [dict get $judged total]
+} -result [format %.4f [expr {sqrt(0.25 + 0.04 + (0.5 / log(10)) ** 2 + 0.09 + 0.01)}]]
+
+test matching-total-over {a total over 2 % fails though every term meets its share} -body {
+    set request [dict merge $::request_base {matching_budget_pct 1.0}]
+    set failures [dict get [yg::size::judge_matching $request [deltas_of 0.7 0.7 0.1]] failures]
+    list [llength $failures] [string match {*root sum of squares*} [lindex $failures 0]]
+} -result {1 1}
 
 test eq7-ptat {an exactly PTAT V_S agrees with eq. (7)} -body {
     lassign [core_of {expr {0.0714 * ($temp + 273.15) / 300.15}}] core pairs
-    expr {abs([dict get [yg::size::judge_plan $sky_facts $yg::size::defaults $sky_plan $core $pairs] slope_err_pct]) < 1e-9}
+    expr {abs([dict get [yg::size::judge_plan $sky_facts $::request_base $sky_plan $core $pairs] slope_err_pct]) < 1e-9}
 } -result 1
 
 test core-scale-hand {V_S of 1.2 V_T ln 10 at every point carries 1.2 times the planned current} -body {
@@ -284,20 +423,20 @@ test core-scale-floor {a core carrying less than planned keeps the planned curre
 
 test supply-just-under {2.299 uA simulated and 1.7 uA of budgets pass the 4 uA row} -body {
     lassign [core_of {expr {0.07}} {expr {2.299e-6}}] core
-    set supply [yg::size::judge_supply $yg::size::defaults $sky_plan $core]
+    set supply [yg::size::judge_supply $::request_base $sky_plan $core]
     list [format %.3f [dict get $supply total_ua]] [llength [dict get $supply failures]]
 } -result {3.999 0}
 
 test supply-just-over {2.301 uA simulated fails the 4 uA row} -body {
     lassign [core_of {expr {0.07}} {expr {2.301e-6}}] core
-    llength [dict get [yg::size::judge_supply $yg::size::defaults $sky_plan $core] failures]
+    llength [dict get [yg::size::judge_supply $::request_base $sky_plan $core] failures]
 } -result 1
 
 test supply-orders {the largest current is taken whichever corner holds it} -body {
     set first [lindex [core_of {expr {0.07}} {expr {$corner eq "ff" ? 2.0e-6 : 1.0e-6}}] 0]
     set second [lindex [core_of {expr {0.07}} {expr {$corner eq "tt" ? 2.0e-6 : 1.0e-6}}] 0]
-    list [dict get [yg::size::judge_supply $yg::size::defaults $sky_plan $first] corner] \
-        [dict get [yg::size::judge_supply $yg::size::defaults $sky_plan $second] corner]
+    list [dict get [yg::size::judge_supply $::request_base $sky_plan $first] corner] \
+        [dict get [yg::size::judge_supply $::request_base $sky_plan $second] corner]
 } -result {ff tt}
 
 # V_REF pick
@@ -374,7 +513,7 @@ test vref-kit-word {a kit V_REF that is neither a voltage nor auto is refused} -
 # Loop time constant floor
 
 proc loop_case {cc_pf floor_us} {
-    set request [dict merge $yg::size::defaults [dict create cc_pf $cc_pf cc_tau_min_us $floor_us]]
+    set request [dict merge $::request_base [dict create cc_pf $cc_pf cc_tau_min_us $floor_us]]
     set plan [yg::size::plan $::sky_facts $request]
     set rows {}
     foreach temp {0 85} f {700e3 900e3} {
@@ -464,50 +603,50 @@ test report-reasons-plain {no reason in the committed reports is printed inside 
 # Cascode unit and pair area
 
 test casc-default {a request without a cascode size takes the pair unit} -body {
-    yg::size::cascode_size $yg::size::defaults 8 5.5
+    yg::size::cascode_size $::request_base 8 5.5
 } -result {8 5.5}
 
 test casc-own {a cascode size of its own is taken as given, each side apart} -body {
-    list [yg::size::cascode_size [dict merge $yg::size::defaults {casc_w 0.4 casc_l 8.5}] 8 5.5] \
-        [yg::size::cascode_size [dict merge $yg::size::defaults {casc_l 10}] 8 5.5]
+    list [yg::size::cascode_size [dict merge $::request_base {casc_w 0.4 casc_l 8.5}] 8 5.5] \
+        [yg::size::cascode_size [dict merge $::request_base {casc_l 10}] 8 5.5]
 } -result {{0.4 8.5} {8 10}}
 
 test casc-garbled {a cascode width that is no number is refused and named} -body {
-    yg::size::check_request [dict merge $yg::size::defaults {casc_w 0.4um}]
+    yg::size::check_request [dict merge $::request_base {casc_w 0.4um}]
 } -returnCodes error -result {parameter casc_w: '0.4um' is neither pair nor a positive length in um}
 
 test casc-zero {a cascode length of 0 is refused} -body {
-    yg::size::check_request [dict merge $yg::size::defaults {casc_l 0}]
+    yg::size::check_request [dict merge $::request_base {casc_l 0}]
 } -returnCodes error -result {parameter casc_l: '0' is neither pair nor a positive length in um}
 
 test casc-missing {a cascode key left without a value is refused} -body {
-    yg::size::check_request [dict merge $yg::size::defaults {casc_l {}}]
+    yg::size::check_request [dict merge $::request_base {casc_l {}}]
 } -returnCodes error -result {parameter casc_l: '' is neither pair nor a positive length in um}
 
 test area-pair-unit {cascodes at the pair unit give the drawn estimate, 13 x 6.62 x 4 x 11.455 = 3943.3 um2} -body {
-    set area [yg::size::pair_area $yg::size::defaults 8 5.5]
+    set area [yg::size::pair_area $::request_base 8 5.5]
     list [format %.1f [dict get $area pair_um2]] [format %.1f [dict get $area gate_um2]] [dict get $area sites]
 } -result {3943.3 968.0 52}
 
 test area-own-cascode {0.4/8.5 cascodes set the pitch, 13 x 9.62 x 2 x (8 + 0.4 + 6.91) = 3829.3 um2} -body {
-    set area [yg::size::pair_area [dict merge $yg::size::defaults {casc_w 0.4 casc_l 8.5}] 8 5.5]
+    set area [yg::size::pair_area [dict merge $::request_base {casc_w 0.4 casc_l 8.5}] 8 5.5]
     list [format %.1f [dict get $area pair_um2]] [format %.1f [dict get $area gate_um2]]
 } -result {3829.3 521.4}
 
 test area-just-under {0.4/8.92 cascodes give 3996.5 um2, within the budget} -body {
-    set request [dict merge $yg::size::defaults {casc_w 0.4 casc_l 8.92}]
+    set request [dict merge $::request_base {casc_w 0.4 casc_l 8.92}]
     yg::size::pair_area_failures $request [dict get [yg::size::pair_area $request 8 5.5] pair_um2]
 } -result {}
 
 test area-just-over {0.4/8.93 cascodes give 4000.5 um2, over the budget} -body {
-    set request [dict merge $yg::size::defaults {casc_w 0.4 casc_l 8.93}]
+    set request [dict merge $::request_base {casc_w 0.4 casc_l 8.93}]
     yg::size::pair_area_failures $request [dict get [yg::size::pair_area $request 8 5.5] pair_um2]
 } -result {{pair area: 4001 um2 exceeds 4000 um2}}
 
 test values-cascode-rows {the cascode size follows yg_casc_ratio, the pair unit unless the request gives its own} -body {
     set pairs {w 8 l 5.5}
-    list [yg::size::values_cascode $yg::size::defaults $pairs {yg_casc_ratio 10 yg_cmim_w 8}] \
-        [yg::size::values_cascode [dict merge $yg::size::defaults {casc_l 10}] $pairs {yg_casc_ratio 10 yg_cmim_w 8}]
+    list [yg::size::values_cascode $::request_base $pairs {yg_casc_ratio 10 yg_cmim_w 8}] \
+        [yg::size::values_cascode [dict merge $::request_base {casc_l 10}] $pairs {yg_casc_ratio 10 yg_cmim_w 8}]
 } -result {{yg_casc_ratio 10 yg_casc_w 8 yg_casc_l 5.5 yg_cmim_w 8} {yg_casc_ratio 10 yg_casc_w 8 yg_casc_l 10 yg_cmim_w 8}}
 
 # Whole runs that must stop

@@ -57,6 +57,9 @@ proc transforms {path} {
 proc run_bench {folder resistances} {
     global root
     set lines [split [read_text [file join $root benches tg.spice]] \n]
+    if {$resistances ne ""} {
+        set resistances [dict merge {fa_low 1e3 fa_ref 1e3 fb_low 1e3 fb_ref 1e3} $resistances]
+    }
     set deck [list [lindex $lines 0] ".param vdd=1.8 yg_vref=0.75 [join [lmap {k v} $resistances {string cat $k = $v}]]"]
     if {$resistances ne ""} {
         lappend deck ".include [file join $root tests cases tgpair_standin.spice]"
@@ -178,6 +181,15 @@ test bench-four-values {the bench prints each of the four values in its own name
     set printed [run_bench $benchdir {ra_low 1e3 ra_ref 2e3 rb_low 3e3 rb_ref 4e3}]
     lmap name {ron_a_0v_kohm ron_a_vref_kohm ron_b_0v_kohm ron_b_vref_kohm} {dict get $printed $name}
 } -result {1 2 3 4}
+
+test bench-f2i-worst-a-0v {the F2I pair's worst is gate A at 0 V, apart from the C_S2 pair's} -body {
+    set printed [run_bench $benchdir {ra_low 1e3 ra_ref 1e3 rb_low 1e3 rb_ref 1e3 fa_low 90e3 fa_ref 20e3 fb_low 30e3 fb_ref 40e3}]
+    list [dict get $printed ron_f2i_kohm] [dict get $printed ron_kohm]
+} -result {90 1}
+
+test bench-f2i-worst-b-vref {the F2I pair's worst is gate B at V_REF, the others reversed} -body {
+    dict get [run_bench $benchdir {ra_low 1e3 ra_ref 1e3 rb_low 1e3 rb_ref 1e3 fa_low 40e3 fa_ref 30e3 fb_low 20e3 fb_ref 90e3}] ron_f2i_kohm
+} -result 90
 
 test bench-missing-cell {without the cell the bench prints no figure} -body {
     run_bench $benchdir {}

@@ -3,7 +3,7 @@
 namespace eval yg::mirror {
     variable defaults {
         kit sky130 name "" type p ratio 1 units_in 2 w "" l "" dummies 1 cascode 1 cascode_units 2
-        cascode_w "" cascode_l "" outdir ""
+        cascode_w "" cascode_l "" input diode outdir ""
     }
     # Most units of the output side and most dummies at a row end
     variable max_units_out 40
@@ -53,6 +53,9 @@ proc yg::mirror::check {params} {
     if {[dict get $p cascode] ni {0 1}} {
         error "parameter cascode: '[dict get $p cascode]' is neither 0 nor 1"
     }
+    if {[dict get $p input] ni {diode outside}} {
+        error "parameter input: '[dict get $p input]' is neither diode nor outside"
+    }
 
     # Cascode size, the mirror's own unless given
     return [yg::array::cascode_size $p $facts mirror]
@@ -62,14 +65,23 @@ proc yg::mirror::check {params} {
 #
 # The mirror row and the cascode row each interleave their two devices in common centroid, with
 # the given number of dummies at each end. Each row is a dict with its orientation (n, or v for
-# mirrored in y) and slots.
+# mirrored in y) and slots. With the input outside, the rows hold the output side alone.
 proc yg::mirror::plan {p} {
     set ends [lrepeat [dict get $p dummies] DUM]
-    set mirror [yg::array::spread [dict get $p units_in] [dict get $p units_out] MIN MOUT]
+    set outside [expr {[dict get $p input] eq "outside"}]
+    if {$outside} {
+        set mirror [lrepeat [dict get $p units_out] MOUT]
+    } else {
+        set mirror [yg::array::spread [dict get $p units_in] [dict get $p units_out] MIN MOUT]
+    }
     set rows [list [dict create orient n slots [list {*}$ends {*}$mirror {*}$ends]]]
     if {[dict get $p cascode]} {
-        set cascode [yg::array::spread [dict get $p cascode_units] [dict get $p cascode_units_out] \
-            MINC MOUTC]
+        if {$outside} {
+            set cascode [lrepeat [dict get $p cascode_units_out] MOUTC]
+        } else {
+            set cascode [yg::array::spread [dict get $p cascode_units] [dict get $p cascode_units_out] \
+                MINC MOUTC]
+        }
         lappend rows [dict create orient v slots [list {*}$ends {*}$cascode {*}$ends]]
     }
     return $rows
@@ -77,6 +89,9 @@ proc yg::mirror::plan {p} {
 
 # Tell whether every pair of devices that is matched shares one centroid
 proc yg::mirror::common_centroid {rows} {
+    if {![dict exists [yg::array::counts $rows] MIN]} {
+        return 0
+    }
     set pairs {{MIN MOUT}}
     if {[llength $rows] > 1} {
         lappend pairs {MINC MOUTC}
@@ -90,18 +105,30 @@ proc yg::mirror::supply {p} {
 }
 
 # Return the ports of a mirror in order
+#
+# With the input outside, G is the gate of the input device that another cell holds.
 proc yg::mirror::ports {p} {
+    set input [expr {[dict get $p input] eq "outside" ? "G" : "IN"}]
     if {[dict get $p cascode]} {
-        return [list IN OUT CG [yg::mirror::supply $p]]
+        return [list $input OUT CG [yg::mirror::supply $p]]
     }
-    return [list IN OUT [yg::mirror::supply $p]]
+    return [list $input OUT [yg::mirror::supply $p]]
 }
 
 # Return the connection table, each device's drain, gate, source and body
 #
-# The input side is wide-swing: both mirror gates sit on IN, the drain of the input cascode.
+# The input side is wide-swing: both mirror gates sit on IN, the drain of the input cascode. With
+# the input outside, the output's gate is the port G.
 proc yg::mirror::table {p} {
     set supply [yg::mirror::supply $p]
+    if {[dict get $p input] eq "outside"} {
+        set table [dict create MOUT [list d OUT g G s $supply b $supply]]
+        if {[dict get $p cascode]} {
+            set table [dict create MOUT [list d MID_OUT g G s $supply b $supply] \
+                MOUTC [list d OUT g CG s MID_OUT b $supply]]
+        }
+        return $table
+    }
     if {[dict get $p cascode]} {
         return [dict create \
             MIN [list d MID_IN g IN s $supply b $supply] MOUT [list d MID_OUT g IN s $supply b $supply] \
@@ -116,9 +143,15 @@ proc yg::mirror::spec {p} {
         type [dict get $p type] w [dict get $p w] l [dict get $p l] plan [yg::mirror::plan $p] \
         table [yg::mirror::table $p] ports [yg::mirror::ports $p] ring [yg::mirror::supply $p] \
         title "1:[dict get $p ratio] mirror"]
+    if {[dict get $p input] eq "outside"} {
+        dict set spec title "copy of 1:[dict get $p ratio] from an outside input"
+    }
     if {[dict get $p cascode]} {
         set size [list w [dict get $p cascode_w] l [dict get $p cascode_l]]
         dict set spec sizes [dict create MINC $size MOUTC $size]
+        if {[dict get $p input] eq "outside"} {
+            dict set spec sizes [dict create MOUTC $size]
+        }
     }
     return $spec
 }
