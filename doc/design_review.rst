@@ -39,7 +39,7 @@ Findings R1 to R13
      - Lock is three successive 10-period means within 0.05 %, and f_PTAT(0 °C) ≥ 400 kHz.
      - The 400 kHz rule is checked at all 20 points in ``sizing/sky130.md`` (lowest 687.3 kHz, fs,
        0 °C) and by tests ``frequency-cold-just-under`` and ``frequency-cold-just-over``. The lock
-       rule waits for issue 6 (``yarrowgen:bench:lock``).
+       rule waits for issues 19 and 20 (``yarrowgen:bench:lock``).
    * - R4
      - medium
      - The 1 MHz ripple aliases to DC with a shift that depends on one arbitrary phase.
@@ -65,7 +65,7 @@ Findings R1 to R13
      - high
      - S_nom rebuilt from a patched design follows the fault and hides it.
      - S_nom and the stored lock state are committed inputs, written only by a manual target.
-     - Not built yet. ``make calibrate`` comes with issue 6.
+     - Not built yet. ``make calibrate`` comes with issue 20.
    * - R8
      - high
      - No corner reached slow, cold and low supply, where a switch is weakest.
@@ -92,7 +92,7 @@ Findings R1 to R13
      - high
      - The per-lock CPU budget was far below what was measured.
      - The lock cost is measured on the schematic before any bench count is fixed.
-     - Not built yet (``yarrowgen:bench:speed``, issue 6).
+     - Not built yet (``yarrowgen:bench:speed``, issue 20).
    * - R12
      - high
      - A plain 1:10 beta multiplier moves 7.3 %/V with VDD, because M2's drain follows VDD.
@@ -312,7 +312,7 @@ and 1.1 × VDD.
        gate at V_OUT, as in the paper's eq. (5), so V_OUT sits far above 8 V_T.
      - *SKY130 sizing report*, Core: V_OUT is at least 743.7 mV at ff, 85 °C against
        8 V_T = 246.9 mV, and every loop device keeps 4 V_T (least margin 21.0 mV, ``mpf``). The lock
-       current is provisional until the schematic locks (issue 6).
+       current is provisional until the schematic locks (issue 19).
    * - R32
      - high
      - A check at nominal VDD only misses the SKY130 M1 branch at 1.62 V.
@@ -355,7 +355,8 @@ These findings concern CI's time budget and the committed sizes.
      - ``.ci/run`` and ``make test`` print the seconds of every step, and the README gives the
        figures of a clean-clone run under ``taskset -c 0,1``: 185 s in all for main at f0326e8,
        2026-12-23, of which 106 s are the two primitive configurations, their fault runs taking 15 s
-       and 12 s. *Time step of the slow VDD
+       and 12 s. With the ``ss_hot`` corner and the 40-sample rows of R16 the run of main at c62a0b0
+       took 276 s, 168 s of them in the two configurations. *Time step of the slow VDD
        ramps* compares the new step with the old one at all 40 slow points of both kits.
    * - R36
      - medium
@@ -540,7 +541,8 @@ You can compare each figure that ``signoff`` does not re-simulate with a second 
    * - R_on of the chosen switch near V_REF
      - 5.553 kΩ by the 1 µA probe (``sizing/sky130.md``)
      - 5.167 kΩ from the last decade of settling of the wired C_S2 (1.7248 pF), which reaches 0.1 % in 42.3 ns
-     - ``ngspice -b doc/checks/ron_settling.spice``, 2026-12-22
+     - ``make ron-settling``, 2026-12-23, which writes the kit's ``.lib`` line from ``PDK_ROOT`` into
+       ``build/sky130/ss.lib.spice`` and runs ``ngspice -b doc/checks/ron_settling.spice``
    * - ``caps`` ratio C_S2/C_S1
      - 8.0052 at tt (``caps`` bench on the extracted array)
      - 8.0000 from the MIM area and perimeter of each net
@@ -608,8 +610,36 @@ configuration, and each is carried to the part that will show it.
        bias (0.094 at 4I), but at ff, 85 °C the ring needs about 161 nA and the NMOS then reaches 0.112
        (gm/I_D runs over the 20 points and the ``csinv`` bench, 2026-12-22, recorded in
        ``sizing/sky130.md``). The ``csinv_lin`` row is met at tt, ss and ff.
-     - The VCO of the sensor (issue 6). Its line and tempco rows show whether the PMOS in moderate
-       inversion costs linearity in the loop.
+     - The VCO of the sensor (issues 19 and 20). Its line and tempco rows show whether the PMOS in
+       moderate inversion costs linearity in the loop. The stage was sized again for ``ss_hot`` (R17),
+       and the inversion coefficients were not measured again at the new sizes.
+   * - mirror mismatch, now held
+     - Most of the 2 % σ of ratio error above falls as 1/T and is trimmed away; the slope part is
+       0.447 % σ for ``yg_mirror_f2i`` (R16).
+     - Rows ``mirror_slope_sigma`` and ``subtractor_slope_sigma``.
+   * - weak inversion of M1 at ss, 0 °C
+     - M1's inversion coefficient is 0.0996 at ss, 0 °C against the limit of 0.1. With the switch
+       charge counted on C_S2 and the 100 fF unit, the core's 1 % more current took M1 over the limit,
+       so the unit fell to 98 fF (R29). About 0.4 % more current than the sizing counts would do the
+       same (*SKY130 sizing report*, Weak inversion and the frequency plan).
+     - Kept as it is. A wider pair unit would break the 4,000 µm² goal of ``yg_pair_ptat`` (3944.8 µm²
+       drawn), so the sensor's own ``tempco`` rows will show whether M1 near IC 0.1 costs linearity.
+   * - operating point of the subtractor bench
+     - The ``subtractor`` bench sets CG so that M1's drain sits at 0.25 V, while in the core the
+       tracking bias puts it near 0.15 V, and it holds the sink's drain at VDD/2 rather than at V_OUT
+       of a lock.
+     - The ratio error under mismatch is set by M1 and the sink, which both stay saturated, so the
+       slope figure stands. The sensor's ``mcslope`` rows see the real point.
+   * - core's PMOS mirror at its own point
+     - ``yg_mirror_f2i`` serves the F2I and the core's 1:1 PMOS mirror, and its 40-sample row is held
+       at the F2I point only. In the core its error enters V_S through ln 10.
+     - The matching table of the sizing report takes the same figure divided by ln 10 (0.237 % on
+       the schematic). The ``core`` bench has no mismatch row yet (issue 18).
+   * - switch charge as a request value
+     - The sizing counts the switch pairs' charge from the request, measured once by the ``charge``
+       bench. A change of either pair's layout moves the charge without a new sizing run.
+     - Rows ``switch_cs1_charge`` and ``switch_cs2_charge`` hold the extracted figures at tt within
+       10 % of the request's values on both kits.
 
 Review of the matched-unit array
 --------------------------------

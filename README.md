@@ -65,21 +65,22 @@ the table, which stands for a machine of 2 cores.
 
 | step | seconds | runs beside |
 |---|---|---|
-| install packages (already installed) | 2 | |
+| install packages (already installed) | 4 | |
 | tools present | 0 | |
-| size check, SKY130 | 12 | the own tests and the layouts |
+| size check, SKY130 | 11 | the own tests and the layouts |
 | size check, SG13G2 | 1 | the own tests and the layouts |
-| layout, SKY130 | 4 | the own tests |
-| layout, SG13G2 | 3 | the own tests |
-| own tests, both kits (1125 cases, 5 listed misses) | 77 | the size checks and layouts |
-| `signoff run signoff/prims_sky130.toml` (SIGNOFF PASS, faults 15 s) | 55 | |
-| `signoff run signoff/prims_sg13g2.toml` (SIGNOFF PASS, faults 12 s) | 51 | |
-| `make test` | 183 | |
-| all of `.ci/run` | 185 | |
+| layout, SKY130 | 5 | the own tests |
+| layout, SG13G2 | 5 | the own tests |
+| own tests, both kits (1183 cases, 5 listed misses) | 104 | the size checks and layouts |
+| `signoff run signoff/prims_sky130.toml` (SIGNOFF PASS, four corners, two 40-sample rows, faults 24 s) | 99 | |
+| `signoff run signoff/prims_sg13g2.toml` (SIGNOFF PASS, faults 14 s) | 69 | |
+| `make test` | 272 | |
+| all of `.ci/run` | 276 | |
 
-The run was `bash .ci/run` with `CI=true` and an empty HOME, on a fresh clone of main at f0326e8,
-2026-12-23. Everything apart from the sensor configurations, which are not built yet, takes 3 min 5
-s there, against the 12 minutes that the plan allows it.
+The run was `bash .ci/run` with `CI=true` and an empty HOME, on a fresh clone of main at c62a0b0,
+2026-12-23, while a sizing search of another worktree ran on the other cores of the machine.
+Everything apart from the sensor configurations, which are not built yet, takes 4 min 36 s there,
+against the 12 minutes that the plan allows it.
 
 ## Sizing
 
@@ -487,6 +488,7 @@ tt, ss and ff on SG13G2. On SKY130:
 | `subtractor_slope_sigma` | 0.017 % | ≤ 0.8 %, 40 samples | same run |
 | `subtractor_ratio` | 0.024 % | ≤ 1 % | same run |
 | `tg_f2i_ron` | 100.9 kΩ | ≤ 120 kΩ | same run |
+| `switch_cs1_charge`, `switch_cs2_charge` at tt | 4.95 and 16.98 fF | 4.41 to 5.39 and 15.12 to 18.48 fF | same run |
 | DRC, LVS and pex of the 24 cells, the 16 of `layout/sizes_sky130.tcl` among them | all pass | no violation, every device and port matched | same run |
 | drawn area of `yg_pair_ptat` | 3944.8 µm² | ≤ 4,000 µm² (goal) | same run |
 
@@ -513,6 +515,7 @@ On SG13G2:
 | `core_m1_err` | 7.45 mV | ≤ 10 mV | same run |
 | `core_drift` | 0.00005 mV | ≤ 0.5 mV | same run |
 | `tg_f2i_ron` | 17.2 kΩ | ≤ 120 kΩ | same run |
+| `switch_cs1_charge`, `switch_cs2_charge` at tt | 5.78 and 6.04 fF | 5.22 to 6.38 and 5.40 to 6.60 fF | same run |
 | DRC, LVS and pex of the 24 cells | all pass | no violation, every device and port matched | same run |
 | drawn area of `yg_pair_ptat` | 3677.7 µm² | ≤ 4,000 µm² (goal) | same run |
 
@@ -527,8 +530,9 @@ as 1/T and becomes a frequency offset that the trim at 50 °C removes, so the `m
 `mirror_slope_sigma` and `subtractor_slope_sigma` hold its σ over 40 samples to 0.8 %. The sizing
 report adds every term of the slope's matching budget (Matching). The `charge` bench measures the
 charge that each switch pair adds to its capacitor node, which the sizing counts through the request.
-No row reads it, so `signoff run` leaves it out, and you run it with `signoff sim signoff/prims_KIT.toml
-charge`.
+The rows `switch_cs1_charge` and `switch_cs2_charge` hold its tt figures within 10 % of the values
+that the request gives the sizing, so a change of either switch pair's layout that the sizing does not
+count fails `signoff run`.
 
 ## Layout of the repository
 
