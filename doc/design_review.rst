@@ -164,14 +164,19 @@ signoff/prims_sky130.toml`` of the same day.
    * - R17
      - high
      - ``csinv_lin`` on the extracted stage was 5.11 % at ss, 85 °C, 1.62 V, over its 5 % limit.
-     - At ss_hot the products of delay and current of the falling edge, which the starving NMOS
-       times, spread by 9 % over I, 2I and 4I while the rising edge stayed within 2.6 %, and at ss,
-       0 °C the spread leaned the other way. The stage was sized on the extracted cell to balance the
-       two: inverter 1.15/0.19 and 3.85/0.25 µm, starving NMOS 12.85/0.2 µm, starving PMOS 8.8/0.23
-       µm, at 105.5 nA a stage, which keeps the stage delay of 91.03 ns at tt, 27 °C that the
-       seven-stage ring needs at 784.5 kHz. The corner ``ss_hot`` (ss, 85 °C, 1.62 V, res and cap high)
+     - Two effects set delay × current. The inverter device that turns off conducts a crowbar
+       current set by its input voltage, which takes a larger share of I than of 4I and grows steeply
+       with heat, and a 0.2 µm starving device copies less current as its bias rises (DIBL of the
+       diode), which lifts delay × current by 7 to 10 % from I to 4I at every corner. They cancelled at
+       tt but not at 85 °C, where the falling edge's products fell from 68.1 to 62.5. With ideal
+       starving sources the inverter alone spreads 19.4 % at ss_hot. The starving PMOS is now narrow
+       (1.5/0.25 µm), so the slow rising edge, which spreads under 3 % at 0 and 85 °C, is about 72 %
+       of the delay, and the inverter PMOS length (3.85/0.27 µm) balances ss against ss_hot
+       (inverter NMOS 1.15/0.15 µm, starving NMOS 13/0.2 µm, 113 nA a stage, 91.04 ns at tt, 27 °C,
+       the delay the seven-stage ring needs at 784.5 kHz). The attempts are listed under *Attempts at
+       the VCO stage* below. The corner ``ss_hot`` (ss, 85 °C, 1.62 V, res and cap high)
        is now a corner of ``signoff/prims_sky130.toml``, so every primitive row holds there.
-     - ``csinv_lin`` 0.61, 3.87, 1.23 and 3.35 % at tt, ss, ff and ss_hot, and every other row met at
+     - ``csinv_lin`` 0.68, 1.78, 0.73 and 1.88 % at tt, ss, ff and ss_hot, and every other row met at
        ss_hot (``signoff run signoff/prims_sky130.toml``, 2026-12-23). *SKY130 sizing report*, VCO
        inverter. The SG13G2 stage is issue 18.
    * - R18
@@ -262,6 +267,80 @@ signoff/prims_sky130.toml`` of the same day.
      - Every net that a stored state sets is labelled, and each bench compares the state's node list
        with the netlist and fails on a difference.
      - Not built yet (issue 20, ``yarrowgen:bench:lock``).
+
+Attempts at the VCO stage
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt was drawn, extracted and run through the ``csinv`` bench at the four corners of
+``signoff/prims_sky130.toml`` (``make layout`` and ``signoff sim signoff/prims_sky130.toml csinv``,
+2026-12-23). Sizes are W/L in µm of the inverter NMOS, inverter PMOS, starving NMOS and starving PMOS;
+figures are ``csinv_lin`` in %. About 300 screening runs on a schematic cell with estimated
+parasitics came before attempt 1 and are not listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 40 8 8 8 8 12
+
+   * - attempt
+     - I (nA)
+     - sizes
+     - tt
+     - ss
+     - ff
+     - ss_hot
+     - delay at tt (ns)
+   * - first
+     - 108
+     - 1.5/0.25, 3/0.25, 10/0.2, 10/0.2
+     - 0.75
+     - 3.19
+     - 0.60
+     - 5.11
+     - 91.05
+   * - 1
+     - 105.5
+     - 1.15/0.19, 3.85/0.25, 12.85/0.2, 8.8/0.23 (the balance of the first commit of this repair)
+     - 0.61
+     - 3.87
+     - 1.23
+     - 3.35
+     - 91.03
+   * - 2
+     - 111.3
+     - 1.15/0.16, 3.85/0.25, 12.85/0.2, 1.5/0.25
+     - 1.04
+     - 1.43
+     - 1.07
+     - 2.27
+     - 91.07
+   * - 14
+     - 111.6
+     - 1.15/0.15, 3.85/0.26, 13/0.2, 1.5/0.25
+     - 0.89
+     - 1.59
+     - 0.74
+     - 2.11
+     - 91.03
+   * - chosen
+     - 113
+     - 1.15/0.15, 3.85/0.27, 13/0.2, 1.5/0.25
+     - 0.68
+     - 1.78
+     - 0.73
+     - 1.88
+     - 91.04
+   * - 17
+     - 114.5
+     - 1.15/0.15, 3.85/0.28, 13/0.2, 1.5/0.25
+     - 0.48
+     - 1.97
+     - 0.71
+     - 1.68
+     - 91.03
+
+Twelve more attempts between 2 and 14 moved one size at a time and stayed between 1.3 and 2.6 % at
+worst. Attempts with a 0.245 µm gate don't count, because the layout draws it as 0.25 µm while the
+bench diode takes 0.245 µm.
 
 Findings R28 and R30 to R33
 ---------------------------
@@ -398,7 +477,7 @@ These findings concern CI's time budget and the committed sizes.
        the faulted frequency and the time constant beside it, and the size check repeats its
        arithmetic.
      - 160 µs on SKY130 and 180 µs on SG13G2 in the sizing reports, Lock cap (runs
-       ``sky130-20261223T222325Z`` and ``sg13g2-20261223T222327Z``). Tests ``lock-cap-*`` in
+       ``sky130-20261223T230339Z`` and ``sg13g2-20261223T230341Z``). Tests ``lock-cap-*`` in
        ``tests/sizing.test``. No bench reads the cap yet (``yarrowgen:bench:lock``).
 
 Review of the core connection
@@ -566,8 +645,8 @@ You can compare each figure that ``signoff`` does not re-simulate with a second 
        = 124.39 nA and (1.7416/0.2205) × (1 MHz/0.75 V) × 71.4233 mV = 752.2 kHz; 65.8003 mV × 1 MHz
        × 1.3230 pF = 87.05 nA and (1.3230/0.2253) × (1 MHz/0.6 V) × 65.8003 mV = 644.0 kHz, the last
        digits set by the rounding of the committed capacitances
-     - ``make size-check`` against the runs ``sky130-20261223T222325Z`` and
-       ``sg13g2-20261223T222327Z``
+     - ``make size-check`` against the runs ``sky130-20261223T230339Z`` and
+       ``sg13g2-20261223T230341Z``
    * - lock cap
      - 158.9 µs on SKY130 (8 × 8.947 µs + 87.3 µs), 160 µs after rounding, in the *SKY130 sizing
        report*, Lock cap
@@ -575,7 +654,7 @@ You can compare each figure that ``signoff`` does not re-simulate with a second 
        687 kHz now.
        The formula is held by hand in test ``lock-cap-hand`` (15 pF × 1.25 × 23.5382 mV/(350 kHz ×
        0.2 pF × 0.75 V) = 8.4065 µs, 152.97 µs in all)
-     - ``make size KIT=sky130``, run ``sky130-20261223T222325Z``
+     - ``make size KIT=sky130``, run ``sky130-20261223T230339Z``
 
 Weaknesses found while building
 -------------------------------
@@ -611,8 +690,10 @@ configuration, and each is carried to the part that will show it.
        (gm/I_D runs over the 20 points and the ``csinv`` bench, 2026-12-22, recorded in
        ``sizing/sky130.md``). The ``csinv_lin`` row is met at tt, ss and ff.
      - The VCO of the sensor (issues 19 and 20). Its line and tempco rows show whether the PMOS in
-       moderate inversion costs linearity in the loop. The stage was sized again for ``ss_hot`` (R17),
-       and the inversion coefficients were not measured again at the new sizes.
+       moderate inversion costs linearity in the loop. The stage was sized again for ``ss_hot`` (R17):
+       the starving NMOS (13/0.2 µm) keeps IC under 0.1 up to 4I (worst 0.086), and the narrow starving
+       PMOS (1.5/0.25 µm) is at IC 1.12 at worst. Its rise and fall times now differ (130 and 52 ns at
+       tt), so the ring runs near 53/47 % duty, which the clock generator of issue 19 must take.
    * - mirror mismatch, now held
      - Most of the 2 % σ of ratio error above falls as 1/T and is trimmed away; the slope part is
        0.447 % σ for ``yg_mirror_f2i`` (R16).

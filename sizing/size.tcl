@@ -2283,27 +2283,37 @@ proc yg::size::write_report_rest {name facts request plan switch pairs supply lo
     } else {
     lappend out "The sizes of the current-starved inverter are request values, chosen with the \`csinv\` bench on the\
         extracted \`yg_csinv_vco\` (third of five stages, so that it sees the edge of a ring) at the four corners of\
-        \`signoff/prims_sky130.toml\`, tt, ss, ff and ss_hot (ss, 85 °C, 1.62 V). They are not simulated again here,\
-        so the figures of this paragraph come from \`signoff run signoff/prims_sky130.toml\` of 2026-12-23. At\
-        I = [dict get $request csinv_i_na] nA a stage delays 91.03 ns at tt, 27 °C, which is 1/(14 × 784.5 kHz), so a\
-        seven-stage ring meets that frequency at that bias, and the VCO replica of the core scales the current with\
-        f_PTAT." ""
-    lappend out "The first stage (inverter 1.5/0.25 and 3/0.25 µm, starving devices 10/0.2 µm, 108 nA) gave\
-        \`csinv_lin\` 5.11 % at ss_hot (design review R17). There the products of delay and current of the falling\
-        edge, which the starving NMOS times, were 68.1, 64.9 and 62.5 at I, 2I and 4I, while those of the rising\
-        edge stayed within 2.6 %, and at ss, 0 °C the spread leaned the other way. Those sizes relied on the\
-        0.2 µm starving devices copying more current as their bias rises to offset the inverter's own drift, and\
-        the opposite spreads of the two ss corners show that the offset holds at one temperature only. The stage\
-        was therefore sized on the extracted cell to balance ss, 0 °C against ss, 85 °C: a shorter and\
-        narrower inverter NMOS ([dict get $request csinv_wn]/[dict get $request csinv_ln] µm) with a wider PMOS\
-        ([dict get $request csinv_wp]/[dict get $request csinv_lp] µm), a wider starving NMOS\
-        ([dict get $request csinv_wsn]/[dict get $request csinv_lsn] µm) and a narrower, longer starving PMOS\
-        ([dict get $request csinv_wsp]/[dict get $request csinv_lsp] µm)." ""
+        \`signoff/prims_sky130.toml\`, tt, ss, ff and ss_hot (ss, 85 °C, 1.62 V), and with gm/I_D runs at the 20\
+        points. They are not simulated again here, so the figures of this section come from \`signoff run\
+        signoff/prims_sky130.toml\` and those runs, of 2026-12-23. At I = [dict get $request csinv_i_na] nA a stage\
+        delays 91.04 ns at tt, 27 °C, which is 1/(14 × 784.5 kHz), and the VCO replica of the core scales the current\
+        with f_PTAT." ""
+    lappend out "Two effects set the spread of delay × current. The inverter device that turns off still conducts\
+        during the slow tail of its input edge, a crowbar current set by the input voltage rather than by the bias,\
+        so it takes a larger share of I than of 4I, and it grows steeply with heat (the 3/0.25 µm inverter PMOS\
+        carries 31 nA at V_SG = 0.5 V at ss, 85 °C against 0.32 nA at ss, 0 °C). A 0.2 µm starving device copies\
+        less current as its bias rises, because the diode's own V_DS rises with its V_GS (1.071, 1.044 and 1.019 of\
+        the diode's current at I, 2I and 4I at ss_hot and 0.5 V of V_DS), which lifts delay × current by 7 to 10 %\
+        from I to 4I at every corner. With ideal starving sources the inverter alone spreads 15.9 % at tt and 19.4 %\
+        at ss_hot. The first sizes (inverter 1.5/0.25 and 3/0.25 µm, starving devices 10/0.2 µm, 108 nA) let the\
+        two cancel at tt but not at 85 °C: \`csinv_lin\` was 5.11 % at ss_hot (design review R17), where the\
+        products of the falling edge fell from 68.1 to 62.5 from I to 4I." ""
+    lappend out [format "The starving PMOS is now narrow (%s/%s µm), so the slow rising edge spreads by less than 3 %%\
+        at 0 and 85 °C and makes up about 72 %% of the stage delay (130 ns rise against 52 ns fall at tt). The\
+        falling edge, whose crowbar through the inverter PMOS still grows with heat, weighs less, and the length of\
+        the inverter PMOS (%s/%s µm) balances ss against ss_hot. The inverter NMOS is %s/%s µm and the starving NMOS\
+        %s/%s µm. The rise and fall times differ, so a seven-stage ring runs near 53/47 %% duty." \
+        [dict get $request csinv_wsp] [dict get $request csinv_lsp] [dict get $request csinv_wp] \
+        [dict get $request csinv_lp] [dict get $request csinv_wn] [dict get $request csinv_ln] \
+        [dict get $request csinv_wsn] [dict get $request csinv_lsn]] ""
     lappend out "| corner | \`csinv_lin\` | limit |" "|---|---|---|"
-    foreach {corner figure} {tt 0.61 ss 3.87 ff 1.23 ss_hot 3.35} {
+    foreach {corner figure} {tt 0.68 ss 1.78 ff 0.73 ss_hot 1.88} {
         lappend out "| $corner | $figure % | 5 % |"
     }
-    lappend out "" "The inversion coefficients of the starving devices were not measured again at these sizes."
+    lappend out "" "The starving NMOS keeps IC under 0.1 up to 4I at every point (worst 0.086 at ss, 0 °C). The\
+        starving PMOS is in moderate inversion (worst IC 1.12 at 4I, sf, 85 °C) and is sized for the linearity of\
+        delay × current instead. At ff, 85 °C the ring needs about 160 nA to reach 904 kHz, and the starving NMOS\
+        is then at IC 0.079 there, 0.099 at worst over the 20 points at that current."
     lappend out ""
     }
 
