@@ -477,7 +477,7 @@ These findings concern CI's time budget and the committed sizes.
        the faulted frequency and the time constant beside it, and the size check repeats its
        arithmetic.
      - 160 µs on SKY130 and 180 µs on SG13G2 in the sizing reports, Lock cap (runs
-       ``sky130-20261223T230339Z`` and ``sg13g2-20261223T230341Z``). Tests ``lock-cap-*`` in
+       ``sky130-20261223T231305Z`` and ``sg13g2-20261223T231307Z``). Tests ``lock-cap-*`` in
        ``tests/sizing.test``. No bench reads the cap yet (``yarrowgen:bench:lock``).
 
 Review of the core connection
@@ -645,8 +645,8 @@ You can compare each figure that ``signoff`` does not re-simulate with a second 
        = 124.39 nA and (1.7416/0.2205) × (1 MHz/0.75 V) × 71.4233 mV = 752.2 kHz; 65.8003 mV × 1 MHz
        × 1.3230 pF = 87.05 nA and (1.3230/0.2253) × (1 MHz/0.6 V) × 65.8003 mV = 644.0 kHz, the last
        digits set by the rounding of the committed capacitances
-     - ``make size-check`` against the runs ``sky130-20261223T230339Z`` and
-       ``sg13g2-20261223T230341Z``
+     - ``make size-check`` against the runs ``sky130-20261223T231305Z`` and
+       ``sg13g2-20261223T231307Z``
    * - lock cap
      - 158.9 µs on SKY130 (8 × 8.947 µs + 87.3 µs), 160 µs after rounding, in the *SKY130 sizing
        report*, Lock cap
@@ -654,7 +654,7 @@ You can compare each figure that ``signoff`` does not re-simulate with a second 
        687 kHz now.
        The formula is held by hand in test ``lock-cap-hand`` (15 pF × 1.25 × 23.5382 mV/(350 kHz ×
        0.2 pF × 0.75 V) = 8.4065 µs, 152.97 µs in all)
-     - ``make size KIT=sky130``, run ``sky130-20261223T230339Z``
+     - ``make size KIT=sky130``, run ``sky130-20261223T231305Z``
 
 Weaknesses found while building
 -------------------------------

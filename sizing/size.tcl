@@ -1291,8 +1291,9 @@ proc yg::size::lock_cap_us {tau_s fault_hz} {
 #
 # Each mirror stands in the circuit of its bench: the F2I mirror with I_PTAT(T) pulled from its
 # diode side and its output at V_REF, and the subtractor's sink against M1 and M1C, G held 0.5 V
-# under M1C's drain and CG where M1's drain sits at 0.25 V. Their bare devices, without cascodes, stand beside them as
-# the prediction, and the op-amp's input pair is two diodes at half the op-amp current each.
+# under M1C's drain and CG where M1's drain sits at 0.25 V. Their bare devices, without cascodes,
+# stand beside them as the prediction, and the op-amp's input pair is two diodes at half the op-amp
+# current each.
 proc yg::size::matching_deck {facts request values seed} {
     set nmos [dict get $facts nmos]
     set pmos [dict get $facts pmos]
@@ -1870,8 +1871,6 @@ proc yg::size::write_report {path facts request plan switch pairs judged core sl
         yg_pair_ratio {units K2/K1} \
         yg_casc_units {units M1C, of the pair unit} \
         yg_casc_ratio {{} M2C over M1C, the pair's ratio} \
-        yg_cmim_w {µm unit MIM side for the requested unit} \
-        yg_cmim_l {µm unit MIM side for the requested unit} \
         yg_cs2_units {units eq. (4) for the target I_PTAT at 27 °C with η = 1, in steps of the array} \
         yg_cs1_units {units widest margin of the whole core's f_PTAT to the plan's edges, see below} \
         yg_cs2_pf {pF MIM plates, kit formula} \

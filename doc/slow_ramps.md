@@ -11,7 +11,7 @@ You can read the comparison below. The old runs are the decks of `make size` at 
 10 µs, run of 2026-12-23), and the new runs are the decks of the committed sizing runs
 `sky130-20261223T192803Z` and `sg13g2-20261223T192900Z` (step cap 100 µs), with the same sizes. The
 runs `sky130-20261223T194108Z` and `sg13g2-20261223T194206Z` simulated the same decks and only started
-the 1 s ramps first. The committed runs `sky130-20261223T230339Z` and `sg13g2-20261223T230341Z` count
+the 1 s ramps first. The committed runs `sky130-20261223T231305Z` and `sg13g2-20261223T231307Z` count
 the switch charge on C_S2, and on SKY130 a unit of 98 fF, which move the core's current by under 1 %. Each
 row holds the four points of one run (0 and 27 °C, 0.9 and 1.1 × VDD). The table was made by reading
 the ngspice logs and CPU times of both sets of runs.
